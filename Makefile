@@ -1,0 +1,37 @@
+# badsinc lane. `make lane` runs the lane at the typical corner; `make test` runs the sign-off.
+PY      := .venv/bin/python
+SIGNOFF := signoff
+CONFIG  := signoff/lane.toml
+BENCH   ?= lane
+CORNER  ?= tt
+
+.PHONY: venv lane test sim plots clean
+
+venv: .venv/.stamp
+
+.venv/.stamp: requirements.txt
+	python3 -m venv .venv
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# The whole lane in transistors at the typical corner, through the sign-off's single-bench runner.
+lane: venv
+	$(SIGNOFF) sim $(CONFIG) lane --corner tt
+
+# The sign-off: every row of the specification; then the list of what is not met or not built yet.
+test: venv
+	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	echo "---- signoff/pending: rows not met and parts not built yet ----"; \
+	cat signoff/pending; exit $$status
+
+# One bench at one corner while designing: make sim BENCH=channel CORNER=tt
+sim: venv
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# The committed plots: channel loss and pulse check, the lane's eye at tt.
+plots: venv
+	$(PY) bench/channel.py --plot
+	$(PY) bench/lane.py --corner tt --plot
+
+clean:
+	rm -rf build

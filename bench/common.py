@@ -1,0 +1,205 @@
+"""Shared plumbing of the badsinc benches: corner, header, cell netlist, ngspice runs and their logs.
+
+A bench runs under `signoff` (which sets SIGNOFF_CORNER, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
+the corner's parameters) or by hand (`python3 bench/NAME.py --corner tt`), when the header and the cell
+netlist are made here from the locked corner table and spice/{cell}.sp. Every ngspice run gets its own
+folder, its own .spiceinit (one thread, the kit's OSDI model) and its log is read for aborts: ASAP7 runs
+can abort with exit code 0, and a failed `meas` keeps no value, so a missing measure fails the bench.
+"""
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "lane.limits.toml"
+MODEL_FILE = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+
+class BenchError(Exception):
+    """A simulation failed, aborted or left a measure unset: the bench prints no figure."""
+
+
+def die(msg, code=2):
+    """Stop a bench on bad input or a failed run with one clear line."""
+    print(f"{Path(sys.argv[0]).stem}: {msg}", file=sys.stderr)
+    sys.exit(code)
+
+
+def corners():
+    """The corner table of the specification's check, by name."""
+    if not LIMITS.is_file():
+        die(f"missing {LIMITS.relative_to(ROOT)}: copy the lock first")
+    with open(LIMITS, "rb") as f:
+        table = tomllib.load(f)
+    return {c["name"]: c for c in table["corner"]}
+
+
+def corner(name=None, wl=None):
+    """The corner to run: SIGNOFF_* when signoff runs the bench, else the named row of the corner table."""
+    if os.environ.get("SIGNOFF_CORNER") and name is None:
+        c = {
+            "name": os.environ["SIGNOFF_CORNER"],
+            "process": os.environ.get("SIGNOFF_PROCESS", os.environ["SIGNOFF_CORNER"]),
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "rscale": float(os.environ["SIGNOFF_RSCALE"]),
+            "cscale": float(os.environ["SIGNOFF_CSCALE"]),
+            "wl": float(os.environ["SIGNOFF_WL"]),
+            "seed": os.environ.get("SIGNOFF_SEED") or "1",
+        }
+    else:
+        name = name or "tt"
+        table = corners()
+        if name not in table:
+            die(f"unknown corner '{name}': known {', '.join(table)}")
+        row = table[name]
+        c = {"name": name, "process": row["process"], "vdd": row["vdd"], "temp": row["temp"],
+             "rscale": row["params"]["rscale"], "cscale": row["params"]["cscale"],
+             "wl": row["params"]["wl"], "seed": "1"}
+    if wl is not None:
+        c["wl"] = float(wl)
+    return c
+
+
+def header(workdir, c):
+    """Path of the header that loads the corner's models and parameters."""
+    env = os.environ.get("SIGNOFF_HEADER")
+    if env and os.environ.get("SIGNOFF_CORNER") == c["name"]:
+        if not Path(env).is_file():
+            die(f"missing SIGNOFF_HEADER file {env}")
+        return Path(env)
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        die("PDK_ROOT is not set: it names the folder that holds asap7")
+    model = Path(pdk) / "asap7" / "models" / "ngspice" / MODEL_FILE.get(c["process"], "")
+    if c["process"] not in MODEL_FILE or not model.is_file():
+        die(f"missing model file {model}")
+    path = Path(workdir) / "header.spice"
+    path.write_text(
+        f"* {c['name']} (made by bench/common.py)\n.include {model}\n.option seed={c['seed']}\n"
+        f".temp {c['temp']}\n.param vdd={c['vdd']}\n.param rscale={c['rscale']}\n"
+        f".param cscale={c['cscale']}\n.param wl={c['wl']}\n")
+    return path
+
+
+def cells(workdir, names, behavioural=()):
+    """Path of a netlist holding the named leaf cells.
+
+    Under signoff the transistor cells come from SIGNOFF_NETLIST; cells named in `behavioural` are taken
+    from spice/behavioural/ instead (the fast view, never the signed-off one)."""
+    env = os.environ.get("SIGNOFF_NETLIST")
+    parts = []
+    if env and not behavioural:
+        if not Path(env).is_file():
+            die(f"missing SIGNOFF_NETLIST file {env}")
+        return Path(env)
+    for n in names:
+        if env and n not in behavioural:
+            continue
+        src = ROOT / "spice" / ("behavioural" if n in behavioural else "") / f"{n}.sp"
+        if not src.is_file():
+            die(f"missing netlist {src.relative_to(ROOT)}")
+        parts.append(f"* {src.relative_to(ROOT)}\n" + src.read_text())
+    if env:
+        parts.insert(0, Path(env).read_text())
+    path = Path(workdir) / "cells.spice"
+    path.write_text("\n".join(parts))
+    return path
+
+
+def include(name):
+    """An absolute path of a hierarchy file (slice.sp, rx_afe.sp) or a bench file, checked to exist."""
+    p = ROOT / name
+    if not p.is_file():
+        die(f"missing netlist {name}")
+    return p
+
+
+def spiceinit(workdir):
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        die("PDK_ROOT is not set: it names the folder that holds asap7")
+    osdi = Path(pdk) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    if not osdi.is_file():
+        die(f"missing model file {osdi}")
+    (Path(workdir) / ".spiceinit").write_text(
+        f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {osdi}\n")
+
+
+ABORT = re.compile(r"(simulation\(s\) aborted|Timestep too small|timestep too small|singular matrix|"
+                   r"^Error|^ERROR|error on line|fatal|Fatal|could not find|unknown subckt|"
+                   r"Unable to find definition|no such vector|gmin stepping failed|"
+                   r"source stepping failed|Segmentation)", re.M)
+
+
+def run(deck_text, workdir, name="deck"):
+    """Run one ngspice deck in its own folder, one thread; return the log text or raise BenchError."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    spiceinit(workdir)
+    deck = workdir / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = workdir / f"{name}.log"
+    p = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=workdir,
+                       stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                       text=True)
+    text = (log.read_text(errors="replace") if log.is_file() else "") + "\n" + p.stdout
+    if p.returncode != 0:
+        raise BenchError(f"{deck}: ngspice exit {p.returncode}")
+    m = ABORT.search(text)
+    if m:
+        raise BenchError(f"{deck}: run failed: '{m.group(0)}' in {log}")
+    return text
+
+
+MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)", re.M)
+
+
+def measures(text, names):
+    """The named `meas` or `print` results of a log; any one missing or failed is a failed run."""
+    found = {}
+    for k, v in MEAS.findall(text):
+        found[k.lower()] = float(v)
+    out = {}
+    for n in names:
+        if n.lower() not in found:
+            raise BenchError(f"measure '{n}' missing or failed")
+        out[n] = found[n.lower()]
+    return out
+
+
+def rundir(bench, c, tag=""):
+    """The bench's run folder: $SIGNOFF_DIR under signoff, else build/bench/BENCH/CORNER[_wlN]."""
+    env = os.environ.get("SIGNOFF_DIR")
+    if env:
+        d = Path(env)
+    else:
+        d = ROOT / "build" / "bench" / bench / (c["name"] + (f"_wl{c['wl']:g}" if c["wl"] != 1 else ""))
+    if tag:
+        d = d / tag
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+def figure(name, value, fmt="{:.6g}"):
+    """Print one figure as signoff reads it: `name = number`."""
+    print(f"{name} = {fmt.format(value)}", flush=True)
+
+
+def read_wrdata(path):
+    """Columns of an ngspice `wrdata` file (time, value pairs per vector) as a list of float lists."""
+    rows = []
+    for line in Path(path).read_text().split("\n"):
+        s = line.split()
+        if not s:
+            continue
+        try:
+            rows.append([float(x) for x in s])
+        except ValueError:
+            raise BenchError(f"{path}: unparsed line '{line[:60]}'")
+    if not rows:
+        raise BenchError(f"{path}: no data")
+    return rows

@@ -1,0 +1,411 @@
+"""Lane bench: the whole badsinc receiver through the channel with both aggressors (architecture, section 4).
+
+Four decks side by side, the victim PRBS7 advanced 0, 1, 2, 3 UI (R5), each in its own run folder, one
+ngspice thread each. Each deck: three transmitters (bench/tx.py) into the coupled channel (bench/channel.sp),
+the victim's far end AC-coupled (100 nF a side) into rx_afe (spice/rx_afe.sp, spice/slice.sp and the leaf
+cells), four clock phases through 100 ohm with static skews, IREF from 25 uA behind 200 kohm || 50 fF.
+
+    python3 bench/lane.py --corner tt [--wl 2] [--behavioural all|ctle,integ,...] [--decks 0,1,2,3]
+                          [--phase-ps X] [--plot] [--sweep-phase 0:62.5:4]
+
+Under signoff it takes the corner from the environment and every cell as transistors. It prints `name =
+number` figures (signoff adds `lane.`), or exits non-zero with one line on stderr when a run fails or aborts,
+a vector is missing, a checker never locks, a deck has fewer than 127 checked bits, or a deck's pad levels
+are off (R1, R2).
+"""
+import argparse
+import os
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import common  # noqa: E402
+import prbs  # noqa: E402
+import tx  # noqa: E402
+
+CELLS = ["rx_term", "rx_bias", "ctle", "integ", "ladder", "sacmp", "ckbuf", "phgen"]
+UI = 62.5e-12
+T_CK = 4 * UI                   # slice period: 4 GHz clocks
+RATE = 16e9                     # bit/s
+LEAD = 1.0e-9                   # s of zero differential at every TX after the operating point (R1)
+PHASE_PS = 36.0                 # victim data-to-clock offset: TX start = LEAD + PHASE (docs/notes/lane-phase.md)
+LAG_A = 0.50 * UI               # aggressor A lags the victim (architecture, section 4)
+LAG_B = 0.25 * UI               # aggressor B lags the victim
+SKEW_PS = (0.0, 1.0, 0.0, -1.0) # static clock skews of PH0..PH3 (R3)
+CK_EDGE = 15e-12 / 0.8          # 0-100 % ramp of a 10-90 % 15 ps edge
+CK_FIRST = 0.1e-9               # PH0's first mid-rise
+FLIGHT = 0.75e-9                # s: TX to the latched decision (channel ~0.58 ns + receiver); only sizes the run
+N_LOCK = 7 + prbs.LOCK_BITS     # bits to seed and lock the checker
+N_CHECK = 130                   # checked bits wanted a deck (>= 127, R5)
+N_SPARE = 6                     # bits of margin at the start of the data
+MIN_CHECKED = 127
+PAD_DIFF_MAX_MV = 5.0
+PAD_CM_MAX_MV = 10.0
+CONTROLS = {"EQ": (3, 2), "G": (2, 2), "LS": (2, 2), "CAL": (0, 1), "TRIM": (32, 6), "IOS": (16, 5),
+            "OS": (32, 6)}      # code, width
+
+
+def bits_of(code, width):
+    """MSB first, as the ports run (X5 .. X0)."""
+    return [(code >> b) & 1 for b in range(width - 1, -1, -1)]
+
+
+def afe_ports():
+    """The rx_afe port nets of the deck, in the subckt's order, with the static controls on hi / lo."""
+    lv = lambda b: "hi" if b else "lo"  # noqa: E731
+    p = ["rxp", "rxn", "ph0", "ph1", "ph2", "ph3", "iref", "vdda", "vddck", "0"]
+    for name in ("EQ", "G", "LS"):
+        p += [lv(b) for b in bits_of(*CONTROLS[name])]
+    p += [lv(CONTROLS["CAL"][0])]
+    for name in ("TRIM", "IOS"):
+        p += [lv(b) for _ in range(4) for b in bits_of(*CONTROLS[name])]
+    p += [lv(b) for _ in range(4) for _ in range(7) for b in bits_of(*CONTROLS["OS"])]
+    p += [f"d{k}_{j}" for k in range(4) for j in range(1, 8)]
+    p += [f"ckr{k}" for k in range(4)] + ["ckw"]
+    return p
+
+
+VECTORS = (["v(ph0)", "v(rxp)", "v(rxn)", "v(xafe.vcmt)", "v(xafe.vrt)", "v(xafe.vrb)", "v(xafe.xs0.hp)",
+            "v(xafe.xs0.hn)", "v(xafe.xs0.int)", "v(xafe.xs0.ckc)", "i(vvdda)", "i(vvddck)"]
+           + [f"v(ckr{k})" for k in range(4)] + [f"v(d{k}_{j})" for k in range(4) for j in range(1, 8)])
+
+
+def plan(deck, phase):
+    """Timing and patterns of one deck."""
+    t_start = LEAD + phase
+    n_bits = int(np.ceil(FLIGHT / UI)) + N_SPARE + N_LOCK + N_CHECK + 8
+    tstop = t_start + FLIGHT + (N_SPARE + N_LOCK + N_CHECK) * UI + T_CK
+    return {"deck": deck, "t_start": t_start, "tstop": tstop,
+            "victim": prbs.prbs(7, n_bits, start=deck),
+            "a": prbs.prbs(9, n_bits + 2), "b": prbs.prbs(11, n_bits + 2)}
+
+
+def deck_text(p, c, hdr, cellnet, channel, maxstep):
+    lines = [f"* lane deck {p['deck']}: victim PRBS7 advanced {p['deck']} UI (made by bench/lane.py)",
+             f".include {hdr}", f".include {cellnet}", f".include {common.include('spice/slice.sp')}",
+             f".include {common.include('spice/rx_afe.sp')}", f".include {channel}",
+             "* the kit's OSDI devices leave the plain Newton operating point singular (their #t node): go",
+             "* straight to gmin stepping, which converges cleanly",
+             ".options noopiter",
+             "VVDDA vdda 0 {vdd}", "VVDDCK vddck 0 {vdd}", "Vhi hi 0 {vdd}", "Vlo lo 0 0",
+             "* IREF: 25 uA from t = 0 behind 200 kohm || 50 fF (R1)",
+             "Iiref 0 iref 25u", "Riref iref 0 200k", "Ciref iref 0 50f"]
+    for k in range(4):
+        td = CK_FIRST + k * UI + SKEW_PS[k] * 1e-12 - CK_EDGE / 2
+        pw = T_CK / 2 - CK_EDGE
+        lines += [f"Vph{k} ph{k}s 0 PULSE(0 {{vdd}} {td:.6g} {CK_EDGE:.6g} {CK_EDGE:.6g} {pw:.6g} {T_CK:.6g})",
+                  f"Rph{k} ph{k}s ph{k} 100"]
+    lines += [tx.tx_lines("tva", "nap", "nan", p["a"], p["t_start"] + LAG_A),
+              tx.tx_lines("tvv", "nvp", "nvn", p["victim"], p["t_start"]),
+              tx.tx_lines("tvb", "nbp", "nbn", p["b"], p["t_start"] + LAG_B),
+              "Xch nap nan nvp nvn nbp nbn fap fan fvp fvn fbp fbn channel",
+              "* aggressor far ends: 50 ohm a side with the same 150 fF of pad",
+              "Rfap fap 0 50", "Rfan fan 0 50", "Rfbp fbp 0 50", "Rfbn fbn 0 50",
+              "Cfap fap 0 150f", "Cfan fan 0 150f", "Cfbp fbp 0 150f", "Cfbn fbn 0 150f",
+              "* victim far end AC-coupled on the board, 100 nF a side",
+              "Cacp fvp rxp 100n", "Cacn fvn rxn 100n"]
+    ports = afe_ports()
+    words = ["Xafe"] + ports + ["rx_afe"]
+    cur, out = "", []
+    for w in words:
+        if len(cur) + len(w) > 100:
+            out.append(cur)
+            cur = "+"
+        cur += (" " if cur else "") + w
+    out.append(cur)
+    lines += out
+    lines += [".control", "set wr_singlescale", "save " + " ".join(VECTORS),
+              f"tran 1p {p['tstop']:.6g} 0 {maxstep:.6g}",
+              "wrdata lane.txt " + " ".join(VECTORS), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def crossings(t, v, level, rising):
+    """Times where v crosses level upwards (rising) or downwards, linearly interpolated."""
+    a, b = v[:-1] - level, v[1:] - level
+    idx = np.nonzero((a < 0) & (b >= 0) if rising else (a > 0) & (b <= 0))[0]
+    return t[idx] + (t[idx + 1] - t[idx]) * (-a[idx]) / (b[idx] - a[idx])
+
+
+def analyse(p, data, vdd):
+    """Decisions, checks and figures of one deck."""
+    t = data[:, 0]
+    col = {name: data[:, i + 1] for i, name in enumerate(VECTORS)}
+    mid = vdd / 2
+    events = []                                     # (time of CKRk fall, slice, code, bit)
+    changes = {}
+    for k in range(4):
+        for tf in crossings(t, col[f"v(ckr{k})"], mid, rising=False):
+            if tf < CK_FIRST + T_CK:
+                continue
+            d = [np.interp(tf, t, col[f"v(d{k}_{j})"]) > mid for j in range(1, 8)]
+            events.append((tf, k, int(sum(d)), int(d[3])))
+        for j in range(1, 8):
+            v = col[f"v(d{k}_{j})"]
+            changes[(k, j)] = np.sort(np.concatenate([crossings(t, v, mid, True), crossings(t, v, mid, False)]))
+    events.sort()
+    rx = [e[3] for e in events]
+    locked_at, chk_err, checked = prbs.check(rx)
+    if locked_at is None:
+        raise common.BenchError(f"deck {p['deck']}: the PRBS7 checker never locked (R2)")
+    # latency: rx[i] is victim[i - lat]; the bit sent at t_start + n*UI must precede its decision by less
+    # than one PRBS7 period, which makes the match unique
+    tx_bits = p["victim"]
+    best = None
+    for lat in range(locked_at - len(tx_bits) + 1, locked_at + 1):
+        idx = [i for i in range(locked_at, len(rx)) if 0 <= i - lat < len(tx_bits)]
+        if len(idx) < len(rx) - locked_at:
+            continue
+        delay = np.mean([events[i][0] - (p["t_start"] + (i - lat) * UI) for i in idx])
+        if not 0 < delay < 127 * UI:
+            continue
+        miss = sum(rx[i] != tx_bits[i - lat] for i in idx)
+        if best is None or miss < best[1]:
+            best = (lat, miss, delay)
+    if best is None:
+        raise common.BenchError(f"deck {p['deck']}: no latency puts the sent pattern under the decisions")
+    lat, pat_err, delay = best
+    chk = events[locked_at:]
+    t_a, t_b = chk[0][0], chk[-1][0]
+    # slice 0's held differential at the CKC rise that made each checked decision, with its sent bit
+    ckc_up = crossings(t, col["v(xafe.xs0.ckc)"], mid, rising=True)
+    held = col["v(xafe.xs0.hp)"] - col["v(xafe.xs0.hn)"]
+    s0 = []
+    for i in range(locked_at, len(events)):
+        tf, k = events[i][0], events[i][1]
+        if k != 0:
+            continue
+        tr = ckc_up[ckc_up < tf]
+        if not len(tr):
+            continue
+        s0.append((float(np.interp(tr[-1], t, held)), tx_bits[i - lat]))
+    # PH0 rise (at the pin) to slice 0's INT rise: the clock path through ckbuf A and phgen (R3)
+    ph_up = crossings(t, col["v(ph0)"], mid, rising=True)
+    int_up = crossings(t, col["v(xafe.xs0.int)"], mid, rising=True)
+    ph_int = [int_up[int_up > x][0] - x for x in ph_up if t_a - T_CK < x < t_b and np.any(int_up > x)]
+    # INT fall to the next CKC rise, slice 0 (R4)
+    int_dn = crossings(t, col["v(xafe.xs0.int)"], mid, rising=False)
+    gaps = [ckc_up[ckc_up > x][0] - x for x in int_dn if t_a - T_CK < x < t_b and np.any(ckc_up > x)]
+    # retiming margins about each checked CKR fall
+    margin = np.inf
+    for tf, k, _, _ in chk:
+        for j in range(1, 8):
+            ch = changes[(k, j)]
+            before, after = ch[ch < tf], ch[ch > tf]
+            if len(before):
+                margin = min(margin, tf - before[-1])
+            if len(after):
+                margin = min(margin, after[0] - tf)
+    # pads and energy over a whole number of PRBS7 periods ending at the last checked decision
+    n_per = max(1, int((t_b - t_a) // (127 * UI)))
+    w = (t >= t_b - n_per * 127 * UI) & (t <= t_b)
+    tw = t[w]
+    avg = lambda y: np.trapezoid(y[w], tw) / (tw[-1] - tw[0])  # noqa: E731
+    pad_diff = avg(col["v(rxp)"] - col["v(rxn)"])
+    pad_cm = avg(0.5 * (col["v(rxp)"] + col["v(rxn)"])) - avg(col["v(xafe.vcmt)"])
+    power = -avg(col["i(vvdda)"] + col["i(vvddck)"]) * vdd
+    lsb = avg(col["v(xafe.vrt)"] - col["v(xafe.vrb)"]) / 4
+    return {"deck": p["deck"], "locked_at": locked_at, "checked": len(chk), "chk_err": chk_err,
+            "pat_err": pat_err, "latency_ps": delay * 1e12, "codes": [e[2] for e in chk], "s0": s0,
+            "int_to_ckc": min(gaps) if gaps else np.nan, "ph_to_int": float(np.mean(ph_int)),
+            "margin": margin, "pad_diff": pad_diff,
+            "pad_cm": pad_cm, "power": power, "lsb": lsb}
+
+
+def eye(s0):
+    ones = [v for v, b in s0 if b]
+    zeros = [v for v, b in s0 if not b]
+    if not ones or not zeros:
+        raise common.BenchError("slice 0 saw only one bit value: no eye")
+    return min(ones) - max(zeros)
+
+
+def run_decks(c, decks, phase, behavioural, channel, maxstep, tag=""):
+    """Run the decks (at most four at once); return their analyses and the summed ngspice CPU seconds."""
+    top = common.rundir("lane", c)
+    cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    def one(d):
+        wd = common.rundir("lane", c, f"{tag}deck{d}")
+        hdr = common.header(wd, c)
+        cellnet = common.cells(wd, CELLS, behavioural)
+        p = plan(d, phase)
+        common.run(deck_text(p, c, hdr, cellnet, channel, maxstep), wd, "lane")
+        f = wd / "lane.txt"
+        if not f.is_file():
+            raise common.BenchError(f"{wd}: no lane.txt written")
+        data = np.loadtxt(f)
+        if data.ndim != 2 or data.shape[1] != len(VECTORS) + 1:
+            raise common.BenchError(f"{f}: expected {len(VECTORS) + 1} columns")
+        return analyse(p, data, c["vdd"])
+
+    with ThreadPoolExecutor(max_workers=min(4, len(decks))) as pool:
+        futs = [pool.submit(one, d) for d in decks]
+        res = [f.result() for f in futs]
+    cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (cpu1.ru_utime - cpu0.ru_utime) + (cpu1.ru_stime - cpu0.ru_stime)
+    del top
+    return res, cpu
+
+
+def figures(res, cpu, c):
+    """All figures of a set of decks; raises BenchError on a failed check (no figure printed then)."""
+    for r in res:
+        if r["checked"] < MIN_CHECKED:
+            raise common.BenchError(f"deck {r['deck']}: {r['checked']} checked bits < {MIN_CHECKED} (R5)")
+    worst = max(res, key=lambda r: (abs(r["pad_diff"]) / PAD_DIFF_MAX_MV / 1e-3,
+                                    abs(r["pad_cm"]) / PAD_CM_MAX_MV / 1e-3))
+    wd_mv = max(abs(r["pad_diff"]) for r in res) * 1e3
+    wc_mv = max(abs(r["pad_cm"]) for r in res) * 1e3
+    if wd_mv > PAD_DIFF_MAX_MV or wc_mv > PAD_CM_MAX_MV:
+        raise common.BenchError(f"pad levels off (R1): worst pad_mean_diff_mv {wd_mv:.2f} (max "
+                                f"{PAD_DIFF_MAX_MV}), pad_cm_err_mv {wc_mv:.2f} (max {PAD_CM_MAX_MV}), "
+                                f"deck {worst['deck']}")
+    pooled = [s for r in res for s in r["s0"]]
+    bits = sum(r["checked"] for r in res)
+    hist = np.bincount([x for r in res for x in r["codes"]], minlength=8)
+    energy = sum(r["power"] * r["checked"] for r in res) / bits / RATE
+    f = {"errors": sum(max(r["pat_err"], r["chk_err"]) for r in res),
+         "bits_checked": bits,
+         "eye_height_mv": eye(pooled) * 1e3,
+         "eye_height_deck_min_mv": min(eye(r["s0"]) for r in res) * 1e3,
+         "energy_pj_per_bit": energy * 1e12,
+         "cpu_s_per_bit": cpu / bits,
+         "pad_mean_diff_mv": wd_mv,
+         "pad_cm_err_mv": wc_mv,
+         "slice0_samples": len(pooled),
+         "int_to_ckc_ps": min(r["int_to_ckc"] for r in res) * 1e12,
+         "ph_to_int_ps": float(np.mean([r["ph_to_int"] for r in res])) * 1e12,
+         "retime_margin_ps": min(r["margin"] for r in res) * 1e12,
+         "checker_errors": sum(r["chk_err"] for r in res),
+         "pattern_errors": sum(r["pat_err"] for r in res),
+         "latency_ps": float(np.mean([r["latency_ps"] for r in res])),
+         "lsb_mv": float(np.mean([r["lsb"] for r in res])) * 1e3}
+    for i in range(8):
+        f[f"code_hist_{i}"] = int(hist[i])
+    return f, pooled
+
+
+def plot(pooled, lsb, path, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    x1 = [i for i, (v, b) in enumerate(pooled) if b]
+    x0 = [i for i, (v, b) in enumerate(pooled) if not b]
+    ax.plot(x1, [pooled[i][0] * 1e3 for i in x1], "o", ms=3, color="tab:blue", label="sent 1")
+    ax.plot(x0, [pooled[i][0] * 1e3 for i in x0], "o", ms=3, color="tab:red", label="sent 0")
+    for j in range(1, 8):
+        ax.axhline((j - 4) * lsb * 1e3, color="0.5", lw=0.8, ls="--" if j != 4 else "-",
+                   label=f"flash thresholds (j-4) x {lsb * 1e3:.0f} mV" if j == 1 else None)
+    ax.set_xlabel("slice 0 sample (four decks pooled)")
+    ax.set_ylabel("held v(OUTP)-v(OUTN) at CKC rise (mV)")
+    ax.set_title(title, fontsize=9)
+    ax.legend(loc="upper right", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path)
+
+
+CLOCK_MEAS = {"ck_ps": ("pa", "rise", "cka", "rise"), "a_to_int_ps": ("pa", "rise", "int", "rise"),
+              "b_to_int_fall_ps": ("pb", "rise", "int", "fall"), "b_to_ckc_ps": ("pb", "rise", "ckc", "rise"),
+              "bfall_to_ckc_fall_ps": ("pb", "fall", "ckc", "fall"), "b_to_ckr_ps": ("pb", "rise", "ckr", "rise")}
+
+
+def clock_path(c, behavioural, codes=(0, 32, 63)):
+    """Delays of one slice's clock path (ckbuf A and B, phgen) from the PH pins at the given trim codes,
+    in the lane's load: each PH through 100 ohm with 6 fF of wire, VBCK from 10 uA into the contract's
+    diode, phgen's outputs loaded as in a slice (INT 2.5 fF, RSTB 2 fF, CKC 6.1 fF, CKR 2.5 fF, wire
+    included). Delays are mid-swing to mid-swing after four clock cycles."""
+    out = {}
+    for code in codes:
+        wd = common.rundir("lane", c, f"clock_path_{code}")
+        hdr = common.header(wd, c)
+        cellnet = common.cells(wd, ["ckbuf", "phgen"], behavioural)
+        tr = " ".join("hi" if b else "lo" for b in bits_of(code, 6))
+        lines = [f"* lane clock path at code {code} (made by bench/lane.py --clock-path)",
+                 f".include {hdr}", f".include {cellnet}", ".options noopiter",
+                 "Vdd vdd 0 {vdd}", "Vhi hi 0 {vdd}", "Vlo lo 0 0",
+                 "Ick vdd vbck 10u", "Nd vbck vbck 0 0 nmos_lvt l=20n nfin=2"]
+        for n, k in (("a", 0), ("b", 1)):
+            td = CK_FIRST + k * UI - CK_EDGE / 2
+            lines += [f"V{n} p{n}s 0 PULSE(0 {{vdd}} {td:.6g} {CK_EDGE:.6g} {CK_EDGE:.6g} "
+                      f"{T_CK / 2 - CK_EDGE:.6g} {T_CK:.6g})", f"R{n} p{n}s p{n} 100", f"Cp{n} p{n} 0 {{wl*6f}}",
+                      f"X{n} p{n} ck{n} vbck {tr} vdd 0 ckbuf", f"Cck{n} ck{n} 0 {{wl*0.5f}}"]
+        lines += ["Xp cka ckb int rstb ckc ckr vdd 0 phgen", "Cint int 0 2.5f", "Crst rstb 0 2f",
+                  "Cckc ckc 0 6.1f", "Cckr ckr 0 2.5f", ".control", "tran 0.5p 1.6n 0 0.5p"]
+        for name, (a, ea, b, eb) in CLOCK_MEAS.items():
+            lines.append(f"meas tran {name} trig v(p{a[1]}) val={c['vdd'] / 2} {ea}=5 "
+                         f"targ v({b}) val={c['vdd'] / 2} {eb}=5")
+        lines += [".endc", ".end", ""]
+        log = common.run("\n".join(lines), wd, "clock")
+        for k, v in common.measures(log, list(CLOCK_MEAS)).items():
+            out[f"{k}_{code}"] = v * 1e12
+    return out
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--corner", default=None)
+    ap.add_argument("--wl", type=float, default=None)
+    ap.add_argument("--behavioural", default="", help="all, or a comma list of leaf cells")
+    ap.add_argument("--decks", default="0,1,2,3")
+    ap.add_argument("--phase-ps", type=float, default=PHASE_PS)
+    ap.add_argument("--sweep-phase", default="", help="START:STOP:STEP in ps: print errors and eye per phase")
+    ap.add_argument("--maxstep-ps", type=float, default=1.0)
+    ap.add_argument("--channel", default="bench/channel.sp")
+    ap.add_argument("--plot", action="store_true")
+    ap.add_argument("--clock-path", action="store_true", help="print the clock path's delays at codes 0, 32, 63")
+    a = ap.parse_args()
+    c = common.corner(a.corner, a.wl)
+    beh = tuple(CELLS) if a.behavioural == "all" else tuple(x for x in a.behavioural.split(",") if x)
+    for n in beh:
+        if n not in CELLS:
+            common.die(f"unknown cell '{n}' in --behavioural: known {', '.join(CELLS)}")
+    try:
+        decks = [int(x) for x in a.decks.split(",")]
+    except ValueError:
+        common.die(f"bad --decks '{a.decks}'")
+    if not decks or any(d not in range(4) for d in decks):
+        common.die(f"bad --decks '{a.decks}': decks are 0..3")
+    channel = common.include(a.channel)
+    maxstep = a.maxstep_ps * 1e-12
+    try:
+        if a.clock_path:
+            for k, v in clock_path(c, beh).items():
+                common.figure(k, v)
+            return
+        if a.sweep_phase:
+            lo, hi, st = (float(x) for x in a.sweep_phase.split(":"))
+            rows = []
+            for ph in np.arange(lo, hi + 1e-9, st):
+                try:
+                    res, cpu = run_decks(c, decks, ph * 1e-12, beh, channel, maxstep, tag=f"ph{ph:g}_")
+                except common.BenchError as e:
+                    print(f"phase_ps {ph:6.2f}  failed: {e}", flush=True)
+                    continue
+                pooled = [s for r in res for s in r["s0"]]
+                errs = sum(max(r["pat_err"], r["chk_err"]) for r in res)
+                rows.append((ph, errs, eye(pooled) * 1e3, sum(r["checked"] for r in res)))
+                print(f"phase_ps {ph:6.2f}  errors {errs:4d}  eye_height_mv {rows[-1][2]:8.2f}  "
+                      f"bits {rows[-1][3]}", flush=True)
+            return
+        res, cpu = run_decks(c, decks, a.phase_ps * 1e-12, beh, channel, maxstep)
+        f, pooled = figures(res, cpu, c)
+    except common.BenchError as e:
+        common.die(str(e), code=1)
+    for k, v in f.items():
+        common.figure(k, v)
+    if a.plot:
+        out = common.ROOT / "docs" / "plots" / f"lane_eye_{c['name']}.png"
+        which = "all cells behavioural" if len(beh) == len(CELLS) else (
+            "behavioural: " + ",".join(beh) if beh else "transistor cells")
+        plot(pooled, f["lsb_mv"] / 1e3, out,
+             f"badsinc lane, slice 0 held values, {c['name']}, {which}; eye {f['eye_height_mv']:.0f} mV")
+
+
+if __name__ == "__main__":
+    main()
