@@ -226,7 +226,6 @@ def eye(s0):
 
 def run_decks(c, decks, phase, behavioural, channel, maxstep, tag=""):
     """Run the decks (at most four at once); return their analyses and the summed ngspice CPU seconds."""
-    top = common.rundir("lane", c)
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     def one(d):
@@ -248,7 +247,6 @@ def run_decks(c, decks, phase, behavioural, channel, maxstep, tag=""):
         res = [f.result() for f in futs]
     cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (cpu1.ru_utime - cpu0.ru_utime) + (cpu1.ru_stime - cpu0.ru_stime)
-    del top
     return res, cpu
 
 

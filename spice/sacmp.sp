@@ -2,9 +2,10 @@
 * OUTP = vdd when v(INP)-v(INN) > v(REFP)-v(REFN), decided as CK rises (evaluate), kept by the SR latch
 * while CK is low (precharge). Node A carries the drains of the INP and REFN devices, node B those of INN
 * and REFP, so the reference pair subtracts. REFP/REFN drive their gates directly: any series switch there
-* turns the evaluation's gate current into a threshold error (a note gives the numbers). CAL high closes a
-* pair of transmission gates from REFP to REFN: zero reference (contract, section 3).
-* T5..T0: offset trim of unit current cells (see the trim section); code 32 adds no current.
+* turns the evaluation's gate current into a threshold error (note "reference path"). CAL high ties REFP
+* to REFN through two transmission gates in series: zero reference (contract, section 3).
+* T5..T0: offset trim of unit current cells (see the trim section); code 32 adds no current and a higher
+* code moves the trip point up (tt: code 0 -104 mV, code 63 +102 mV, steps 2.6..3.8 mV).
 .subckt sacmp INP INN REFP REFN CK CAL OUTP OUTN T5 T4 T3 T2 T1 T0 VDDA VSS
 .param tailf=8 cnode=2f rm=1meg rpu=6.6meg cmid=100f ct5=20f
 
@@ -22,8 +23,16 @@ Nppa A CK VDDA VDDA pmos_lvt l=20n nfin=4    $ precharge A: fully reset within t
 Nppb B CK VDDA VDDA pmos_lvt l=20n nfin=4    $ precharge B
 Npxa XA CK VDDA VDDA pmos_lvt l=20n nfin=1   $ precharge XA (about 1.5 fF)
 Npxb XB CK VDDA VDDA pmos_lvt l=20n nfin=1   $ precharge XB
-Cna A VSS {cnode*cscale}                     $ 2 fF on A and B: a longer first phase averages the input devices' noise (sigma ~1.6 mV)
+Cna A VSS {cnode*cscale}                     $ 2 fF on A and B: a longer first phase averages the input devices' noise (2.2 -> 1.8 mV)
 Cnb B VSS {cnode*cscale}
+
+* --- kick compensation: as CK rises the input devices take their channel charge from the held INP/INN, more
+* --- from the higher one, so the held difference shrank 7 % in the decision (comparator 1's threshold off by
+* --- 13 mV on a 10 fF hold). A MOS capacitor on each input with its channel on CK gives back a charge that
+* --- also grows with the input voltage: its channel vanishes as CK rises (note "kick compensation").
+Nkp CK INP CKD VSS nmos_lvt l=20n nfin=8         $ INP's compensating MOS capacitor (channel on CK): 8 fins cancel the 12-fin device's share in the decision
+Nkn CK INN CKD VSS nmos_lvt l=20n nfin=8         $ INN's, matched
+Rckd CK CKD 10                                   $ the capacitors' source side: a separate net so that no device has drain and source on one node
 
 * --- NAND SR latch: XA low sets OUTP, XB low sets OUTN, both high (precharge) hold ------------------------
 Npqp OUTP XA VDDA VDDA pmos_lvt l=20n nfin=3     $ NAND(XA, OUTN): the pull-up that flips the latch; nfin 3 for ~15 ps at ss
@@ -36,7 +45,7 @@ Nqn QN XB VSS VSS nmos_lvt l=20n nfin=2
 Nqn2 OUTN OUTP QN VSS nmos_lvt l=20n nfin=2
 
 * --- CAL: two transmission gates in series tie REFP to REFN (two, so that comparator 4, whose REFP and REFN
-* --- are one tap, has no device with drain and source on one node) -----------------------------------------
+* --- are one tap, has no device with drain and source on one net) -----------------------------------------
 Npcinv CALB CAL VDDA VDDA pmos_lvt l=20n nfin=1  $ CAL inverter (static control)
 Ncinv CALB CAL VSS VSS nmos_lvt l=20n nfin=1
 Nncp REFP CAL RM VSS nmos_lvt l=20n nfin=4       $ CAL tie, REFP half: NMOS passes the low taps (0.33-0.57 V)
@@ -54,7 +63,7 @@ Rlkm RM VSS 100meg                              $ DC path of the tie's middle ne
 * construction). Each unit has its own local net (0.15 fF of wire per unit).
 Rm1 REFP M {rm*rscale}                          $ M: the taps' midpoint (= VCMH for every comparator); 2 Mohm between the taps moves them < 0.3 mV
 Rm2 REFN M {rm*rscale}
-Rpu VDDA M {rpu*rscale}                         $ lifts M ~20 mV over the midpoint: a unit is then ~1.6/12 of an input device, ~3.3 mV a step
+Rpu VDDA M {rpu*rscale}                         $ lifts M ~18 mV over the midpoint: sets the unit, ~3.3 mV a step at tt (+-103 mV in all)
 Cm M VSS {cmid*cscale}                          $ holds M against the units' gate kick
 Rlk S VSS 100meg                                $ DC path for the floating tail node (the operating point converges); 3 nA
 Npt5 T5B T5 VDDA VDDA pmos_lvt l=20n nfin=4     $ T5 inverter (static)
@@ -91,6 +100,7 @@ Cw_XB XB 0 {wl*0.15f}
 Cw_QP QP 0 {wl*0.15f}
 Cw_QN QN 0 {wl*0.15f}
 Cw_CALB CALB 0 {wl*0.15f}
+Cw_CKD CKD 0 {wl*0.15f}
 Cw_RM RM 0 {wl*0.15f}
 Cw_M M 0 {wl*0.15f}
 Cw_T5B T5B 0 {wl*0.15f}

@@ -28,8 +28,27 @@ python3 bench/lane.py --corner tt --behavioural all --sweep-phase 36:60:4
 | 60 | 0 | 86.0 | 564 |
 
 The first sweep stopped at 24 ps because a deck whose checker never locked then ended the whole command;
-the sweep now reports such a phase as failed and goes on. The eye is widest near 60 ps (0 ps, the same
-point one UI on, gives 70 mV), so **PHASE_PS = 60**. The measured TX-to-decision latency there is 781 ps.
+the sweep now reports such a phase as failed and goes on. The eye was widest near 60 ps (0 ps, the same
+point one UI on, gave 70 mV), and PHASE_PS was first set to 60 (TX-to-decision latency 781 ps).
+
+**Second sweep, after the clock path was matched to the transistor cells.** The transistor ckbuf and phgen
+put the window ~39 ps later than the first behavioural views did (docs/notes/lane-swap-ckbuf.md). With the
+behavioural ckbuf and phgen fitted to them, the same sweep around the expected optimum (60 + 39 - 62.5 ps):
+
+```
+python3 bench/lane.py --corner tt --behavioural all --sweep-phase 28:44:4
+```
+
+| PHASE_PS | errors | eye_height_mv | bits checked |
+|---|---|---|---|
+| 28 | 0 | 62.1 | 565 |
+| 32 | 0 | 71.1 | 565 |
+| 36 | 0 | 73.8 | 570 |
+| 40 | 0 | 71.5 | 566 |
+| 44 | 0 | 62.5 | 564 |
+
+**PHASE_PS = 36.** The eye is lower than in the first sweep because the transistor window is 59.6 ps wide,
+not 62.5 ps (less integrated signal).
 
 The optimum follows the channel's delay: at PHASE_PS = 0, deck 0 alone
 (`python3 bench/lane.py --corner tt --behavioural all --decks 0`) measured a latency of 841 ps on the first
