@@ -6,15 +6,18 @@ the victim's far end AC-coupled (100 nF a side) into rx_afe (spice/rx_afe.sp, sp
 cells), four clock phases through 100 ohm with static skews, IREF from 25 uA behind 200 kohm || 50 fF.
 
     python3 bench/lane.py --corner tt [--wl 2] [--behavioural all|ctle,integ,...] [--decks 0,1,2,3]
-                          [--phase-ps X] [--plot] [--sweep-phase 0:62.5:4]
+                          [--phase-ps X] [--plot] [--maxstep-ps 1]
+    python3 bench/lane.py --corner tt --behavioural all --sweep-phase 28:44:4   # the offset sweep (R3)
+    python3 bench/lane.py --corner tt --clock-path [--behavioural ckbuf,phgen]   # PH-to-window delays
 
+`--behavioural` names the leaf cells taken from spice/behavioural/ (the fast views); `--plot` writes
+docs/plots/lane_eye_<corner>.png (slice 0's held values split by the sent bit, with the flash thresholds).
 Under signoff it takes the corner from the environment and every cell as transistors. It prints `name =
 number` figures (signoff adds `lane.`), or exits non-zero with one line on stderr when a run fails or aborts,
 a vector is missing, a checker never locks, a deck has fewer than 127 checked bits, or a deck's pad levels
 are off (R1, R2).
 """
 import argparse
-import os
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -182,7 +185,8 @@ def analyse(p, data, vdd):
         tr = ckc_up[ckc_up < tf]
         if not len(tr):
             continue
-        s0.append((float(np.interp(tr[-1], t, held)), tx_bits[i - lat]))
+        # with its PRBS7 position: the deck's pattern starts p["deck"] bits into the sequence
+        s0.append((float(np.interp(tr[-1], t, held)), tx_bits[i - lat], (i - lat + p["deck"]) % 127))
     # PH0 rise (at the pin) to slice 0's INT rise: the clock path through ckbuf A and phgen (R3)
     ph_up = crossings(t, col["v(ph0)"], mid, rising=True)
     int_up = crossings(t, col["v(xafe.xs0.int)"], mid, rising=True)
@@ -217,8 +221,8 @@ def analyse(p, data, vdd):
 
 
 def eye(s0):
-    ones = [v for v, b in s0 if b]
-    zeros = [v for v, b in s0 if not b]
+    ones = [v for v, b, _ in s0 if b]
+    zeros = [v for v, b, _ in s0 if not b]
     if not ones or not zeros:
         raise common.BenchError("slice 0 saw only one bit value: no eye")
     return min(ones) - max(zeros)
@@ -276,6 +280,7 @@ def figures(res, cpu, c):
          "pad_mean_diff_mv": wd_mv,
          "pad_cm_err_mv": wc_mv,
          "slice0_samples": len(pooled),
+         "eye_positions": len({pos for _, _, pos in pooled}),
          "int_to_ckc_ps": min(r["int_to_ckc"] for r in res) * 1e12,
          "ph_to_int_ps": float(np.mean([r["ph_to_int"] for r in res])) * 1e12,
          "retime_margin_ps": min(r["margin"] for r in res) * 1e12,
@@ -293,8 +298,8 @@ def plot(pooled, lsb, path, title):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    x1 = [i for i, (v, b) in enumerate(pooled) if b]
-    x0 = [i for i, (v, b) in enumerate(pooled) if not b]
+    x1 = [i for i, (v, b, _) in enumerate(pooled) if b]
+    x0 = [i for i, (v, b, _) in enumerate(pooled) if not b]
     ax.plot(x1, [pooled[i][0] * 1e3 for i in x1], "o", ms=3, color="tab:blue", label="sent 1")
     ax.plot(x0, [pooled[i][0] * 1e3 for i in x0], "o", ms=3, color="tab:red", label="sent 0")
     for j in range(1, 8):
@@ -354,6 +359,7 @@ def main():
     ap.add_argument("--phase-ps", type=float, default=PHASE_PS)
     ap.add_argument("--sweep-phase", default="", help="START:STOP:STEP in ps: print errors and eye per phase")
     ap.add_argument("--maxstep-ps", type=float, default=1.0)
+    ap.add_argument("--tag", default="", help="prefix of the run folders (side-by-side experiments)")
     ap.add_argument("--channel", default="bench/channel.sp")
     ap.add_argument("--plot", action="store_true")
     ap.add_argument("--clock-path", action="store_true", help="print the clock path's delays at codes 0, 32, 63")
@@ -391,7 +397,7 @@ def main():
                 print(f"phase_ps {ph:6.2f}  errors {errs:4d}  eye_height_mv {rows[-1][2]:8.2f}  "
                       f"bits {rows[-1][3]}", flush=True)
             return
-        res, cpu = run_decks(c, decks, a.phase_ps * 1e-12, beh, channel, maxstep)
+        res, cpu = run_decks(c, decks, a.phase_ps * 1e-12, beh, channel, maxstep, tag=a.tag)
         f, pooled = figures(res, cpu, c)
     except common.BenchError as e:
         common.die(str(e), code=1)
