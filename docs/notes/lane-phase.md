@@ -54,3 +54,10 @@ The optimum follows the channel's delay: at PHASE_PS = 0, deck 0 alone
 (`python3 bench/lane.py --corner tt --behavioural all --decks 0`) measured a latency of 841 ps on the first
 channel netlist (40 sections, 80 ps in the ladder) and 779 ps on the present one. Run the sweep again after any change of
 bench/channel.sp's delay, or of the clock path's delay (ckbuf + phgen) at code 32.
+
+**Check on the transistor lane.** At PHASE_PS = 36 the behavioural lane
+(`python3 bench/lane.py --corner tt --behavioural all`) prints `ph_to_int_ps = 83.3` and eye 73.8 mV; the
+all-transistor lane (`python3 bench/lane.py --corner tt --plot`) prints `ph_to_int_ps = 77.5`, errors 0,
+eye 124.3 mV. The transistor window sits 5.8 ps earlier than the behavioural one (the behavioural phgen
+was fitted with 2.5 fF on INT, and PH0's real loads differ); on the behavioural sweep a 4 ps move from the
+optimum costs 2-3 mV, so the offset was not swept again on transistors.
