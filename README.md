@@ -21,7 +21,37 @@ NumPy statistical model and the logic's OpenROAD flow are not built yet: see the
 
 ## Results
 
-RESULTS_TABLE
+Run **CI-549ca3e**: `bash .ci/run` on a clean clone of commit 549ca3e on 2026-12-19 (`signoff run
+signoff/lane.toml`; the lane bench's four decks at each corner, every cell in transistors). Block figures come
+from the block benches, run by hand at tt (command named). *schematic* = transistor netlists before layout
+(nothing analog is drawn on this kit); *bench model* = the channel and transmitter. The NumPy model is not
+built yet, so no figure here is tagged *model*.
+
+| figure | tt | ss | ff | limit (row) | tag | run |
+|---|---|---|---|---|---|---|
+| PRBS7 errors, both aggressors on | 0 | 0 | 0 | 0 (lane_errors) | schematic | CI-549ca3e |
+| bits checked (four decks) | 564 | 562 | 564 | >= 127 (lane_bits) | schematic | CI-549ca3e |
+| eye height at slice 0, pooled over four decks (mV) | 124.3 | **26.0 (unmet)** | 89.3 | >= 50 at ss (eye_height) | schematic | CI-549ca3e |
+| eye height, every wire load doubled (mV) | - | **no figure: deck 0 never locked** | - | >= 50 at ss (eye_height_2x) | schematic | CI-549ca3e |
+| analog energy (pJ/bit) | 0.184 | 0.156 | 0.217 | <= 0.8 at tt (energy); stretch 0.5 | schematic | CI-549ca3e |
+| distinct PRBS7 positions in the pooled eye | 127 | 127 | 127 | >= 127 (eye_positions, project's own) | schematic | CI-549ca3e |
+| INT fall to CKC rise, slice 0 (ps) | 38.8 | 51.4 | 32.1 | >= 15 (R4) | schematic | CI-549ca3e |
+| PH0 pin to slice 0's INT rise (ps) | 77.5 | 95.5 | 66.0 | - (R3) | schematic | CI-549ca3e |
+| lane CPU (s/bit, 16 decks sharing 8 cores) | 11.0 | 10.3 | 11.7 | - | - | CI-549ca3e |
+| Sdd21 loss at 8 GHz (dB) | 14.27 | | | 14.0..14.5 (channel_loss) | bench model | CI-549ca3e |
+| FEXT A / B at 8 GHz (dB) | -29.57 / -29.57 | | | -30..-29 (channel_fext_a, _b) | bench model | CI-549ca3e |
+| ladder pulse against FFT of S21 (% of peak) | 0.029 | | | <= 2 (channel_pulse) | bench model | CI-549ca3e |
+| TX launch into 100 ohm (mVppd) | 800 | | | 800..820 (tx_launch) | bench model | CI-549ca3e |
+| ckbuf trim range / largest step (ps) | 55.7 / 1.05 | 58.3 / 1.20 | 49.8 / 0.90 | range >= 30 at ff, step <= 3 at ss (rows pending: no trim bench yet) | schematic | `python3 bench/blocks/ckbuf.py --corner C` |
+| sacmp trim range (mV) / step (mV) | -104..+102 / 2.6-3.8 | | | offset row pending: no offset bench yet | schematic | `python3 bench/blocks/sacmp.py` |
+| CTLE peaking at 8 GHz, EQ 3 (dB) / power (mW) | 9.9 / 0.70 | 9.1 / - | 9.2 / - | >= 8 / <= 3.0 (budget) | schematic | `python3 bench/blocks/ctle.py --corner C` |
+
+Rows not met or not built yet stand in `signoff/pending` with their reasons. The last line of the sign-off
+in run CI-549ca3e was `SIGNOFF FAIL`: the two rows that run found unmet (eye_height at ss and
+eye_height_2x) were not yet in the pending list. They are listed now, and every other failing item of that
+run stands there too, so the same figures give `SIGNOFF OPEN`; the whole CI was not run again after that
+change (one run takes 54 minutes of wall time on 8 cores: 3235 s in CI-549ca3e). Nothing here is
+`SIGNOFF PASS`, the only verdict that is signed off.
 
 ## Set up and run on a fresh machine
 
