@@ -184,6 +184,17 @@ def rundir(bench, c, tag=""):
     return d
 
 
+def trim_codes(arg, n=64):
+    """Trim codes from a command-line word: 'all' or a comma list, each in 0..n-1; bad input stops the bench."""
+    try:
+        codes = list(range(n)) if arg == "all" else sorted({int(x) for x in arg.split(",")})
+    except ValueError:
+        die(f"codes must be 'all' or a comma list of integers: {arg}")
+    if not codes or min(codes) < 0 or max(codes) > n - 1:
+        die(f"codes must lie in 0..{n - 1}: {arg}")
+    return codes
+
+
 def figure(name, value, fmt="{:.6g}"):
     """Print one figure as signoff reads it: `name = number`."""
     print(f"{name} = {fmt.format(value)}", flush=True)

@@ -110,9 +110,7 @@ def main():
     ap.add_argument("--codes", default="all", help="'all' or a comma list, e.g. 0,32,63")
     args = ap.parse_args()
     c = common.corner(args.corner, wl=args.wl)
-    codes = list(range(64)) if args.codes == "all" else sorted({int(x) for x in args.codes.split(",")})
-    if not codes or min(codes) < 0 or max(codes) > 63:
-        common.die(f"codes must lie in 0..63: {args.codes}")
+    codes = common.trim_codes(args.codes)
     wd = common.rundir("ckbuf", c)
     try:
         log = common.run(deck(c, wd, codes), wd)

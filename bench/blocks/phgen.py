@@ -103,9 +103,7 @@ def main():
     ap.add_argument("--sacmp", action="store_true", help="load CKC with seven spice/sacmp.sp cells")
     args = ap.parse_args()
     c = common.corner(args.corner, wl=args.wl)
-    codes = list(range(64)) if args.codes == "all" else sorted({int(x) for x in args.codes.split(",")})
-    if not codes or min(codes) < 0 or max(codes) > 63:
-        common.die(f"codes must lie in 0..63: {args.codes}")
+    codes = common.trim_codes(args.codes)
     wd = common.rundir("phgen", c, "sacmp" if args.sacmp else "")
     try:
         log = common.run(deck(c, wd, codes, args.sacmp), wd)
