@@ -23,7 +23,7 @@ NumPy statistical model and the logic's OpenROAD flow are not built yet: see the
 
 Run **CI-549ca3e**: `bash .ci/run` on a clean clone of commit 549ca3e on 2026-12-19 (`signoff run
 signoff/lane.toml`; the lane bench's four decks at each corner, every cell in transistors). Block figures come
-from the block benches, run by hand at tt (command named). *schematic* = transistor netlists before layout
+from the block benches, run by hand at the corner of their column (command named; C is the corner). *schematic* = transistor netlists before layout
 (nothing analog is drawn on this kit); *bench model* = the channel and transmitter. The NumPy model is not
 built yet, so no figure here is tagged *model*.
 
