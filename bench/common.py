@@ -100,6 +100,8 @@ def cells(workdir, names, behavioural=()):
         if env and n not in behavioural:
             continue
         src = ROOT / "spice" / ("behavioural" if n in behavioural else "") / f"{n}.sp"
+        if n not in behavioural:
+            src = draft(src)
         if not src.is_file():
             die(f"missing netlist {src.relative_to(ROOT)}")
         parts.append(f"* {src.relative_to(ROOT)}\n" + src.read_text())
@@ -110,9 +112,21 @@ def cells(workdir, names, behavioural=()):
     return path
 
 
+def draft(path):
+    """A leaf or hierarchy netlist of spice/, or its draft: while a block is redesigned, BADSINC_DRAFTS may
+    name a folder whose NAME.sp stands in for spice/NAME.sp in hand-run benches (never under signoff,
+    which passes its own netlist), so that other runs in the same tree keep the committed circuit."""
+    drafts = os.environ.get("BADSINC_DRAFTS")
+    if drafts and not os.environ.get("SIGNOFF_NETLIST") and Path(path).parent == ROOT / "spice":
+        alt = Path(drafts) / Path(path).name
+        if alt.is_file():
+            return alt.resolve()
+    return path
+
+
 def include(name):
     """An absolute path of a hierarchy file (slice.sp, rx_afe.sp) or a bench file, checked to exist."""
-    p = ROOT / name
+    p = draft(ROOT / name)
     if not p.is_file():
         die(f"missing netlist {name}")
     return p
