@@ -37,7 +37,7 @@ VCAL cal 0 {{{cal}*vdd}}
 IIREF 0 iref 25u
 RIREF iref 0 200k
 CIREF iref 0 50f
-XB iref vdda 0 vcmt vbn vcmh vrt vrb vbck 0 0 rx_bias
+XB iref vdda 0 vcmt vbn vcmh vrt vrb vbck 0 0 0 rx_bias
 RLAD vrt vrb {{4k*rscale}}
 {stim}
 XC inp inn outp outn vbn eq1 eq0 cal vddc 0 ctle

@@ -1,19 +1,37 @@
 #!/usr/bin/env python3
 """Block bench of ladder, the flash's reference ladder (architecture, section 2; contract levels).
 
-VRT and VRB come from ideal sources at VCMH +- 2 LSB (VCMH 0.45 V); the level above's wire loads are added
-as the slice adds them (taps 0.5 fF, ladder ends 6 fF).
+Tap levels, power, tap resistance and kick: VRT and VRB come from ideal sources at VCMH +- 2 LSB (VCMH
+0.45 V); the level above's wire loads are added as the slice adds them (taps 0.5 fF, ladder ends 6 fF).
 
-    python3 bench/blocks/ladder.py [--corner tt]
+CAL (design review, V4 and P4): rx_bias itself (IREF 25 uA from 200 kohm || 50 fF, as in the lane) drives
+the four ladders, each with seven sacmp on its taps as a slice has them (OS code 32, CK held low: a static
+load; the clocked kick is the case above), with rx_afe's and slice's wire loads. At each LS code a transient
+from the operating point (CAL low) raises CAL at T_RISE, holds it WIN_CAL, lowers it and runs WIN_USE more;
+CAL's edges take 20 ps. Read from slice 0:
+  residual   v(Rj) - v(R8-j) that comparator j (1..7) sees at the end of the CAL window (CAL ties its pair);
+  shift      VCMH and each comparator's node M at the end of the CAL window against the operating point in
+             use (before the rising edge); peak: the largest distance from that point over the whole run;
+  settling   after each edge, the last time any of VCMH, the seven M and the seven references is more than
+             SETTLE_V (1 mV, the same at every LSB) from its final value: after the rise the CAL state at
+             the window's end, which must move < STILL_V over the window's last fifth; after the fall the
+             operating point in use, which every signal must be back within 1 mV of over the last fifth.
+A window too short for either check fails the bench.
+
+    python3 bench/blocks/ladder.py [--corner tt] [--cal-only]
 
 Figures: the largest tap error against VRB + j*(VRT-VRB)/8 over the four LSB codes, the ladder's power at
 LSB 60 mV (dissipated, and drawn from a vdd supply), the largest tap resistance, the kick on the taps from
-one comparator and from all seven comparators (sacmp cells on their taps, 4 GS/s), and the reference that
-CAL leaves on comparators 1..3 when all seven tie their taps: with the ladder biased at LSB 60 mV, and
-collapsed (VRT = VRB = VCMH).
+one comparator and from all seven comparators (sacmp cells on their taps, 4 GS/s); the CAL case per LS code
+(ls<k>.cal_lsb_mv in use, cal_residual_max_mv, cal_ends_off_vcmh_mv, cal_vcmh_shift_mv, cal_m_shift_max_mv,
+cal_vcmh_peak_mv, cal_m_peak_max_mv, cal_settle_rise_ns, cal_settle_fall_ns) and the worst over the codes
+(ladder.cal_residual_max_mv, cal_vcmh_shift_mv, cal_m_shift_max_mv, cal_vcmh_peak_mv, cal_m_peak_max_mv,
+cal_settle_ns); ladder.cpu_s, the bench's ngspice CPU seconds. --cal-only: the CAL case alone.
 """
 import argparse
+import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -92,36 +110,148 @@ def kick(c, firing, tag):
     return max(max(m[f"v0_{j}"] - m[f"lo_{j}"], m[f"hi_{j}"] - m[f"v0_{j}"]) for j in range(1, 8)) * 1e3
 
 
-def cal_residual(c, lsb=0.060):
-    """v(Rj) - v(R8-j) (mV) for j = 1..3 with CAL high on all seven comparators (operating point)."""
-    d = cm.rundir("ladder", c, f"cal{lsb*1e3:.0f}")
-    L = head(c, d, "CAL on seven comparators", ("ladder", "sacmp")) + ladder(lsb) + comparators([], cal=1)
-    L += [".op", ".control", "run"] + [f"let d{j} = v(r{j})-v(r{8-j})" for j in (1, 2, 3)]
-    L += [f"print d{j}" for j in (1, 2, 3)] + [".endc", ".end"]
-    m = cm.measures(cm.run("\n".join(L), d, "cal"), ["d1", "d2", "d3"])
-    return [m[f"d{j}"] * 1e3 for j in (1, 2, 3)]
+WIN_CAL = 100e-9      # CAL is held high this long (the collapse settles in it)
+WIN_USE = 300e-9      # and the run goes on this long after CAL falls (the ladders recharge from the string)
+T_RISE = 20e-9        # CAL rises here, after the operating point in use
+SETTLE_V = 1e-3       # settling criterion: within 1 mV of the final value
+STILL_V = 0.1e-3      # the window's last fifth moves less than this, else the window was too short
+K = range(4)          # slices: four ladders on rx_bias
+J = range(1, 8)       # comparators of a ladder
+
+
+def cal_deck(c, d, ls):
+    """rx_bias, four ladders and 28 sacmp; CAL rises at T_RISE and falls WIN_CAL later."""
+    L = head(c, d, f"CAL edges on rx_bias, four ladders, 28 comparators, LS {ls:02b}",
+             ("rx_bias", "ladder", "sacmp"))
+    t_f = T_RISE + WIN_CAL
+    L += [f"VLS1 ls1 0 {{{(ls >> 1) & 1}*vdd}}", f"VLS0 ls0 0 {{{ls & 1}*vdd}}",
+          f"VCAL cal 0 pwl(0 0 {T_RISE*1e9:g}n 0 {T_RISE*1e9 + 0.02:g}n {{vdd}} {t_f*1e9:g}n {{vdd}} "
+          f"{t_f*1e9 + 0.02:g}n 0)",
+          "IIREF 0 iref 25u", "RIREF iref 0 200k", "CIREF iref 0 50f",
+          "XB iref vdd 0 vcmt vbn vcmh vrt vrb vbck ls1 ls0 cal rx_bias",
+          # the lane's other loads on the bias nets: four integrators' VCMH gates, the spanning wires (6 fF)
+          "CGMH vcmh 0 4f",
+          # gear: with trapezoidal steps the run stopped at the string's taps (note "ladder: CAL timestep")
+          ".options method=gear"]
+    L += [f"Cw_{n} {n} 0 {{wl*6f}}" for n in ("vcmh", "vrt", "vrb", "vbn", "vcmt", "vbck", "cal")]
+    # comparators' held inputs at VCMH's level (0.45 V) +- 2.5 mV, CK low (precharge): a static load
+    L += [f"Vip ip 0 {VCMH + 2.5e-3:.6g}", f"Vin in 0 {VCMH - 2.5e-3:.6g}"]
+    code = "vdd 0 0 0 0 0"
+    for k in K:
+        L.append(f"XL{k} vrt vrb " + " ".join(f"r{k}_{j}" for j in J) + " 0 ladder")
+        L += [f"Cw_r{k}_{j} r{k}_{j} 0 {{wl*0.5f}}" for j in J]
+        for j in J:
+            L.append(f"XC{k}{j} ip in r{k}_{j} r{k}_{8-j} 0 cal op{k}{j} on{k}{j} {code} vdd 0 sacmp")
+    vec = ["vcmh", "vrt", "vrb"] + [f"m{j}" for j in J] + [f"d{j}" for j in J]
+    L += [f".tran 0.1n {(t_f + WIN_USE)*1e9:g}n 0 0.5n", ".control", "run",
+          "let vcmh = v(vcmh)", "let vrt = v(vrt)", "let vrb = v(vrb)"]
+    L += [f"let m{j} = v(xc0{j}.m)" for j in J] + [f"let d{j} = v(r0_{j})-v(r0_{8-j})" for j in J]
+    L += ["set wr_singlescale", "set wr_vecnames", "linearize " + " ".join(vec),
+          "wrdata cal.txt " + " ".join(vec), ".endc", ".end"]
+    return "\n".join(L), vec
+
+
+def cal_case(c, ls):
+    """One LS code's CAL transient: residual, shifts of VCMH and M, settling after each edge."""
+    d = cm.rundir("ladder", c, f"cal_ls{ls}")
+    text, vec = cal_deck(c, d, ls)
+    cm.run(text, d, "cal")
+    f = d / "cal.txt"
+    if not f.is_file():
+        raise cm.BenchError(f"{d}: no cal.txt written")
+    data = np.loadtxt(f, skiprows=1)
+    if data.ndim != 2 or data.shape[1] != len(vec) + 1:
+        raise cm.BenchError(f"{f}: expected {len(vec) + 1} columns")
+    t = data[:, 0]
+    w = {n: data[:, i + 1] for i, n in enumerate(vec)}
+    t_f = T_RISE + WIN_CAL
+    t_end = t[-1]
+    if t_end < t_f + WIN_USE - 1e-9:
+        raise cm.BenchError(f"{f}: run ended at {t_end*1e9:.1f} ns")
+    watched = [n for n in vec if n not in ("vrt", "vrb", "d4")]
+
+    def at(n, when):
+        return float(np.interp(when, t, w[n]))
+
+    def settle(t_edge, t_stop, final):
+        """Last time after t_edge that any watched signal is > SETTLE_V from its final value; the last fifth
+        of the window must lie within SETTLE_V of it (else the window is too short to call it settled)."""
+        sel = (t >= t_edge) & (t <= t_stop)
+        tail = t[sel] >= t_stop - (t_stop - t_edge) / 5
+        last = 0.0
+        for n in watched:
+            dev = np.abs(w[n][sel] - final[n])
+            if dev[tail].max() > SETTLE_V:
+                raise cm.BenchError(f"{f}: {n} is {dev[tail].max()*1e3:.3f} mV off its final value in the last "
+                                    f"fifth of the window after the edge at {t_edge*1e9:g} ns: lengthen it")
+            out = np.nonzero(dev > SETTLE_V)[0]
+            if len(out):
+                last = max(last, t[sel][out[-1]] - t_edge)
+        return last
+
+    before = {n: at(n, T_RISE - 1e-9) for n in vec}       # the operating point in use
+    in_cal = {n: at(n, t_f - 1e-9) for n in vec}          # the end of the CAL window
+    for n in watched:                                      # the CAL state must have come to rest
+        seg = w[n][(t >= t_f - WIN_CAL / 5) & (t <= t_f - 1e-9)]
+        if np.ptp(seg) > STILL_V:
+            raise cm.BenchError(f"{f}: {n} still moves {np.ptp(seg)*1e3:.3f} mV at the end of the CAL window")
+    peak = {n: float(np.max(np.abs(w[n] - before[n]))) for n in vec}
+    return {
+        "residual": max(abs(in_cal[f"d{j}"]) for j in J),
+        "vcmh_shift": abs(in_cal["vcmh"] - before["vcmh"]),
+        "m_shift": max(abs(in_cal[f"m{j}"] - before[f"m{j}"]) for j in J),
+        "vcmh_peak": peak["vcmh"],
+        "m_peak": max(peak[f"m{j}"] for j in J),
+        "settle_rise": settle(T_RISE, t_f - 1e-9, in_cal),   # to the CAL state at the window's end
+        "settle_fall": settle(t_f, t_end, before),           # back to the operating point in use
+        "lsb": (before["vrt"] - before["vrb"]) / 4,
+        "ends_in_cal": max(abs(in_cal["vrt"] - in_cal["vcmh"]), abs(in_cal["vrb"] - in_cal["vcmh"])),
+    }
+
+
+def cal_figures(c):
+    """The CAL case at the four LS codes, two decks at once (the brief's limit of ngspice runs)."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        res = list(pool.map(lambda ls: cal_case(c, ls), range(4)))
+    for ls, r in enumerate(res):
+        cm.figure(f"ls{ls}.cal_lsb_mv", r["lsb"] * 1e3, "{:.3f}")
+        cm.figure(f"ls{ls}.cal_residual_max_mv", r["residual"] * 1e3, "{:.4f}")
+        cm.figure(f"ls{ls}.cal_ends_off_vcmh_mv", r["ends_in_cal"] * 1e3, "{:.4f}")
+        cm.figure(f"ls{ls}.cal_vcmh_shift_mv", r["vcmh_shift"] * 1e3, "{:.4f}")
+        cm.figure(f"ls{ls}.cal_m_shift_max_mv", r["m_shift"] * 1e3, "{:.4f}")
+        cm.figure(f"ls{ls}.cal_vcmh_peak_mv", r["vcmh_peak"] * 1e3, "{:.3f}")
+        cm.figure(f"ls{ls}.cal_m_peak_max_mv", r["m_peak"] * 1e3, "{:.3f}")
+        cm.figure(f"ls{ls}.cal_settle_rise_ns", r["settle_rise"] * 1e9, "{:.2f}")
+        cm.figure(f"ls{ls}.cal_settle_fall_ns", r["settle_fall"] * 1e9, "{:.2f}")
+    cm.figure("ladder.cal_residual_max_mv", max(r["residual"] for r in res) * 1e3, "{:.4f}")
+    cm.figure("ladder.cal_vcmh_shift_mv", max(r["vcmh_shift"] for r in res) * 1e3, "{:.4f}")
+    cm.figure("ladder.cal_m_shift_max_mv", max(r["m_shift"] for r in res) * 1e3, "{:.4f}")
+    cm.figure("ladder.cal_vcmh_peak_mv", max(r["vcmh_peak"] for r in res) * 1e3, "{:.3f}")
+    cm.figure("ladder.cal_m_peak_max_mv", max(r["m_peak"] for r in res) * 1e3, "{:.3f}")
+    cm.figure("ladder.cal_settle_ns", max(max(r["settle_rise"], r["settle_fall"]) for r in res) * 1e9, "{:.2f}")
 
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner", default=None)
+    ap.add_argument("--cal-only", action="store_true", help="run the CAL case only")
     a = ap.parse_args()
     c = cm.corner(a.corner)
+    cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        err, p_diss, p_vdd, rt = dc(c)
-        cm.figure("ladder.tap_error_max_uv", err * 1e6, "{:.3f}")
-        cm.figure("ladder.power_mw", p_diss * 1e3, "{:.5f}")
-        cm.figure("ladder.power_from_vdd_mw", p_vdd * 1e3, "{:.5f}")
-        cm.figure("ladder.tap_resistance_max_kohm", rt / 1e3, "{:.3f}")
-        cm.figure("ladder.tap_kick_one_mv", kick(c, [1], "kick1"), "{:.3f}")
-        cm.figure("ladder.tap_kick_all_mv", kick(c, list(range(1, 8)), "kick7"), "{:.3f}")
-        res = cal_residual(c)
-        for j, r in zip((1, 2, 3), res):
-            cm.figure(f"ladder.cal_residual_j{j}_mv", r, "{:.2f}")
-        # the same with the ladder collapsed (VRT = VRB = VCMH), as rx_bias would have to hold it during CAL
-        cm.figure("ladder.cal_residual_collapsed_max_mv", max(abs(r) for r in cal_residual(c, 0.0)), "{:.3f}")
+        if not a.cal_only:
+            err, p_diss, p_vdd, rt = dc(c)
+            cm.figure("ladder.tap_error_max_uv", err * 1e6, "{:.3f}")
+            cm.figure("ladder.power_mw", p_diss * 1e3, "{:.5f}")
+            cm.figure("ladder.power_from_vdd_mw", p_vdd * 1e3, "{:.5f}")
+            cm.figure("ladder.tap_resistance_max_kohm", rt / 1e3, "{:.3f}")
+            cm.figure("ladder.tap_kick_one_mv", kick(c, [1], "kick1"), "{:.3f}")
+            cm.figure("ladder.tap_kick_all_mv", kick(c, list(range(1, 8)), "kick7"), "{:.3f}")
+        cal_figures(c)
     except cm.BenchError as e:
         cm.die(str(e), 1)
+    cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cm.figure("ladder.cpu_s", (cpu1.ru_utime - cpu0.ru_utime) + (cpu1.ru_stime - cpu0.ru_stime), "{:.1f}")
 
 
 if __name__ == "__main__":
