@@ -1,0 +1,351 @@
+"""Logic bench: lint, synthesis and the Verilator testbench of rtl/ (architecture, section 5).
+
+    python3 bench/logic.py [--table bench/logic/slice_tt.tsv] [--cases a,b] [--plot] [--jobs 2]
+    python3 bench/logic.py --standin      # write a stand-in slice table into build/logic/ and use it
+
+Counts as failures: every warning of `verilator --lint-only -Wall` over rtl/; a failed Yosys synthesis
+(read_slang, synth -top rx_logic), any latch in it or any warning of its SystemVerilog front end; a failed
+build; every failed check of the testbench; every case whose run crashes or ends without its END line.
+Prints `failures = N` and `checks = N` (signoff names them logic.failures and logic.checks), the case-6
+figures beside the model's (centre_code_s0..3, model_centre_code, h1_lsb, model_h1_lsb) and the CPU
+seconds; failing items go to stderr. Exits non-zero when the build or a run fails. `--plot` writes
+docs/plots/training_tt.png from case 6's trace.
+
+The slice model reads a table of the slice's cursors against its trim code, generated from the statistical
+model at tt (bench/logic/slice_tt.tsv); its format is in bench/logic/README.md.
+"""
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+TB = ROOT / "bench" / "logic" / "tb_logic.sv"
+TABLE = ROOT / "bench" / "logic" / "slice_tt.tsv"
+SKEW = (0, 1, 0, -1)            # slice skews in trim codes, as the testbench's model
+
+# The cases of the brief (numbered as there); each is one run of the testbench.
+CASES = [
+    ("r2_stuck", 1), ("s2_order", 1), ("s4_sweep", 1), ("p2_closed", 1), ("p2_start", 1), ("r10_vote", 1),
+    ("s1_v4", 1),
+    ("to_bias", 2), ("to_ocal", 2), ("to_eye", 2), ("to_dfe", 2), ("to_check", 2), ("to_clkstop", 2),
+    ("to_noclk", 2),
+    ("relock", 3), ("reset_mid", 4), ("apb", 5), ("train_tt", 6),
+]
+
+
+def fail(msg):
+    print(f"logic: {msg}", file=sys.stderr)
+
+
+def out_dir():
+    d = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "logic"
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+def write_standin(path):
+    """A plausible stand-in for the model's table: main cursor ~150 mV at code 31 falling to 0 over
+    +-30 codes, h1 ~25 % of h0, the neighbours growing as the window leaves the centre."""
+    cc = 31
+    lines = ["# stand-in written by bench/logic.py --standin (not the model's table): do not commit",
+             "# lsb_mv 60.0", "# noise_mv 2.5", f"# centre_code {cc}",
+             "# columns: code  h_m1  h_0  h_1  h_2  h_3"]
+    for c in range(64):
+        u = ((c - cc) / 30.0) ** 2
+        h0 = max(0.0, 150.0 * (1.0 - u))
+        hm1 = 10.0 + (140.0 * u if c > cc else 0.0)
+        h1 = 37.5 + (110.0 * u if c < cc else 0.0)
+        lines.append(f"{c:2d}  {hm1:7.2f}  {h0:7.2f}  {h1:7.2f}  {10.0:7.2f}  {5.0:7.2f}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def read_table(path):
+    """(centre_code, lsb_mv, rows): the table's rows by code, each [h_m1, h_0, h_1, h_2, h_3]."""
+    centre, lsb, rows = None, None, {}
+    for line in path.read_text().splitlines():
+        if line.lstrip().startswith("#"):
+            s = line.lstrip()[1:].split()
+            s = ["#"] + s
+        else:
+            s = line.split()
+        if not s:
+            continue
+        if s[0] == "#":
+            if len(s) >= 3 and s[1] == "centre_code":
+                centre = int(s[2])
+            if len(s) >= 3 and s[1] == "lsb_mv":
+                lsb = float(s[2])
+            continue
+        if len(s) != 6:
+            raise ValueError(f"{path}: bad row '{line}'")
+        rows[int(s[0])] = [float(x) for x in s[1:]]
+    if sorted(rows) != list(range(64)) or centre is None or lsb is None:
+        raise ValueError(f"{path}: want codes 0..63, a '# centre_code' and a '# lsb_mv' line")
+    return centre, lsb, rows
+
+
+def closed_shift(rows):
+    """The least table shift that closes code 32 on every slice (P2), plus two codes of margin."""
+    def inner(c):
+        if c < 0 or c > 63:
+            return -1.0         # beyond the table the testbench's slice sees no signal
+        h = rows[c]
+        return h[1] - sum(abs(x) for i, x in enumerate(h) if i != 1)
+    for s in range(0, 40):
+        if all(inner(32 + k + s) < 0 for k in SKEW):
+            return s + 2
+    raise ValueError("no shift closes code 32 on every slice")
+
+
+def pattern_eye_centres(rows, lsb, shift=0):
+    """For each slice, the middle of the widest span of trim codes whose noise-free pattern eye (every
+    PRBS7 position) is open in codes, as the eye scan judges it: some flash threshold (j-4) LSB lies
+    above every held 0 and below every held 1. The table's own answer to the eye scan's centre."""
+    sys.path.insert(0, str(ROOT / "bench"))
+    import prbs
+    bits = prbs.prbs(7, 127 + 5)
+    syms = [2 * b - 1 for b in bits]
+    out = []
+    for k in SKEW:
+        spans, run_start, best = [], None, (0, 0)
+        for c in range(65):
+            t = c + k + shift
+            is_open = False
+            if c < 64 and 0 <= t <= 63:
+                h = rows[t]
+                held = {0: [], 1: []}
+                for i in range(4, 127 + 4):
+                    v = sum(h[m + 1] * syms[i - m] for m in range(-1, 4))
+                    held[bits[i]].append(v)
+                lo1, hi0 = min(held[1]), max(held[0])
+                is_open = any(hi0 < (j - 4) * lsb < lo1 for j in range(1, 8))
+            if is_open and run_start is None:
+                run_start = c
+            if not is_open and run_start is not None:
+                if c - run_start > best[1]:
+                    best = (run_start, c - run_start)
+                run_start = None
+        out.append(best[0] + (best[1] - 1) // 2 if best[1] else None)
+    return out
+
+
+def run(cmd, log, cwd=ROOT):
+    with open(log, "w") as f:
+        p = subprocess.run(cmd, cwd=cwd, stdout=f, stderr=subprocess.STDOUT)
+    return p.returncode, Path(log).read_text()
+
+
+def lint(d):
+    rc, text = run(["verilator", "--lint-only", "-Wall", "--top-module", "rx_logic"] + [str(p) for p in RTL],
+                   d / "lint.log")
+    warns = [l for l in text.splitlines() if l.startswith("%Warning") or l.startswith("%Error")]
+    if rc != 0 and not warns:
+        warns = [f"verilator lint exited {rc}"]
+    return warns
+
+
+def synth(d, files=None, top="rx_logic"):
+    """Yosys (read_slang, synth): (cell count, problems). A failed run or any latch is a problem."""
+    files = files or RTL
+    script = d / f"synth_{top}.ys"
+    script.write_text("read_slang " + " ".join(str(p) for p in files) + f" --top {top}\n"
+                      f"synth -top {top}\nstat\n")
+    log = d / f"synth_{top}.log"
+    rc, _ = run(["yosys", "-q", "-l", str(log), "-s", str(script)], d / f"synth_{top}.out")
+    text = log.read_text() if log.is_file() else ""
+    if rc != 0 or "Printing statistics" not in text:
+        return None, [f"yosys exited {rc} (see {log})"]
+    stats = text[text.rindex("Printing statistics"):]
+    latches = sum(int(m.group(1)) for m in re.finditer(r"^\s+(\d+)\s+\$_?\w*latch\w*", stats, re.M | re.I))
+    m = re.search(r"^\s+(\d+)\s+cells$", stats, re.M)
+    ncells = int(m.group(1)) if m else None
+    problems = [f"{latches} latch cells after synthesis"] if latches else []
+    problems += [f"front end: {w}" for w in re.findall(r"^(\S+\.sv:\d+:\d+: warning: .*)$", text, re.M)]
+    if ncells is None:
+        problems.append(f"no cell count in {log}")
+    return ncells, problems
+
+
+def build(d):
+    obj = d / "obj"
+    cmd = ["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+           "-Wno-ZERODLY", "-Wno-INITIALDLY", "--top-module", "tb_logic", "-Mdir", str(obj), "-o", "tb_logic",
+           str(TB)] + [str(p) for p in RTL]
+    rc, _ = run(cmd, d / "build.log")
+    exe = obj / "tb_logic"
+    if rc != 0 or not exe.is_file():
+        return None
+    return exe
+
+
+def run_case(exe, d, name, table, shift, centres, trace):
+    args = [str(exe), f"+case={name}", f"+table={table}", "+seed=1", f"+shift={shift}"]
+    args += [f"+expc{k}={c}" for k, c in enumerate(centres)]
+    if trace:
+        args.append(f"+trace={trace}")
+    log = d / f"case_{name}.log"
+    t0 = time.time()
+    rc, text = run(args, log)
+    return name, rc, text, time.time() - t0
+
+
+def plot(trace, png, command):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    rows = [[float(x) for x in l.split()] for l in trace.read_text().splitlines() if l.strip()]
+    if not rows:
+        raise ValueError(f"{trace}: empty trace")
+    t = [r[0] for r in rows]
+    names = ["IDLE", "BIAS_WAIT", "OFFSET_CAL", "EYE_SCAN", "DFE_ADAPT", "CHECK", "READY", "ERROR"]
+    fig, (a0, a1, a2) = plt.subplots(3, 1, figsize=(6.4, 4.0), dpi=100, sharex=True,
+                                     gridspec_kw={"height_ratios": [1.2, 1, 1.6]})
+    a0.step(t, [r[1] for r in rows], where="post", color="k", lw=1)
+    a0.set_yticks(range(8))
+    a0.set_yticklabels(names, fontsize=5)
+    a0.set_ylim(-0.5, 7.5)
+    a0.set_title(f"rx_logic training at tt: {command}, case train_tt", fontsize=8)
+    a1.plot(t, [r[2] / 64.0 for r in rows], color="C3", lw=1)
+    a1.set_ylabel("h1 (LSB)", fontsize=7)
+    for k in range(4):
+        a2.plot(t, [r[3 + k] for r in rows], lw=0.8, label=f"TRIM{k}")
+    a2.set_ylabel("trim code", fontsize=7)
+    a2.set_xlabel("time (us)", fontsize=7)
+    a2.legend(fontsize=5, ncol=4, loc="lower right")
+    for a in (a0, a1, a2):
+        a.tick_params(labelsize=6)
+        a.grid(alpha=0.3)
+    fig.tight_layout()
+    png.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(png)
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--table", default=str(TABLE), help="the slice table (default bench/logic/slice_tt.tsv)")
+    ap.add_argument("--standin", action="store_true", help="write a stand-in table into build/logic/, use it")
+    ap.add_argument("--cases", default="all", help="comma list of case names, or all")
+    ap.add_argument("--jobs", type=int, default=2, help="testbench runs at once (at most 2)")
+    ap.add_argument("--plot", action="store_true", help="write docs/plots/training_tt.png from case train_tt")
+    a = ap.parse_args()
+    d = out_dir()
+    jobs = max(1, min(2, a.jobs))
+    t_start = time.time()
+
+    table = Path(a.table)
+    if a.standin:
+        table = d / "slice_standin.tsv"
+        write_standin(table)
+    if not table.is_file():
+        fail(f"missing slice table {table} (made by the model's generator; `--standin` writes a stand-in)")
+        sys.exit(2)
+    try:
+        centre, lsb, rows = read_table(table)
+        shift = closed_shift(rows)
+        eye_centres = {0: pattern_eye_centres(rows, lsb, 0)}
+        eye_centres[shift] = pattern_eye_centres(rows, lsb, shift)
+        if None in eye_centres[0] or None in eye_centres[shift]:
+            raise ValueError("the table's pattern eye is closed at every code of some slice")
+    except ValueError as e:
+        fail(str(e))
+        sys.exit(2)
+
+    names = [c for c, _ in CASES] if a.cases == "all" else a.cases.split(",")
+    unknown = [n for n in names if n not in dict(CASES)]
+    if unknown:
+        fail(f"unknown cases {unknown}; known {[c for c, _ in CASES]}")
+        sys.exit(2)
+
+    failures, checks, misses = 0, 0, []
+    broken = False
+
+    warns = lint(d)
+    checks += 1
+    failures += len(warns)
+    if warns:
+        misses += [f"lint: {w}" for w in warns]
+
+    ncells, synth_errs = synth(d)
+    checks += 1
+    if ncells is None or synth_errs:
+        failures += max(1, len(synth_errs))
+        misses += [f"synth: {e}" for e in synth_errs] or ["synth: no cell count"]
+
+    exe = build(d)
+    checks += 1
+    if exe is None:
+        failures += 1
+        misses.append(f"build: verilator failed (see {d / 'build.log'})")
+        broken = True
+    figs = {}
+    if exe is not None:
+        trace = d / "trace_train_tt.tsv"
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            futs = [pool.submit(run_case, exe, d, n, str(table), shift if n == "p2_closed" else 0,
+                                eye_centres[shift if n == "p2_closed" else 0],
+                                str(trace) if n == "train_tt" else None) for n in names]
+            for f in futs:
+                name, rc, text, wall = f.result()
+                case_checks = re.findall(r"^CHECK (PASS|FAIL) (\S+?)(?::|$)(.*)$", text, re.M)
+                checks += 1                              # the case itself
+                n_bad = sum(1 for r in case_checks if r[0] == "FAIL")
+                checks += len(case_checks)
+                failures += n_bad
+                for r in case_checks:
+                    if r[0] == "FAIL":
+                        misses.append(f"{name}: {r[1]}:{r[2]}")
+                ended = re.search(rf"^END {re.escape(name)}$", text, re.M) is not None
+                if rc != 0 or not ended:
+                    failures += 1
+                    broken = True
+                    misses.append(f"{name}: run exited {rc}{'' if ended else ' without END'} "
+                                  f"(see {d / ('case_' + name + '.log')})")
+                elif n_bad:
+                    failures += 1                       # the case as a whole failed
+                for m in re.finditer(r"^FIG (\S+) = (\S+)$", text, re.M):
+                    figs[m.group(1)] = float(m.group(2))
+                print(f"# case {name}: {len(case_checks)} checks, {n_bad} failed, {wall:.1f} s wall")
+        if a.plot:
+            if "train_tt" in names and trace.is_file():
+                cmd = "python3 bench/logic.py " + ("--standin " if a.standin else "") + "--plot"
+                if not a.standin and Path(a.table).resolve() != TABLE.resolve():
+                    cmd += f" --table {Path(a.table).name}"
+                plot(trace, ROOT / "docs" / "plots" / "training_tt.png", cmd)
+            else:
+                misses.append("plot: no trace from case train_tt")
+                failures += 1
+
+    for m in misses:
+        print(f"# FAIL {m}")
+        fail(m)
+    if ncells is not None:
+        print(f"synth_cells = {ncells}")
+    for k in ["centre_code_s0", "centre_code_s1", "centre_code_s2", "centre_code_s3", "model_centre_code",
+              "model_centre_code_s0", "model_centre_code_s1", "model_centre_code_s2", "model_centre_code_s3",
+              "h1_lsb", "model_h1_lsb", "level_lsb", "model_h0_lsb", "train_time_us", "cal_residue_worst_mv",
+              "cal_split_votes", "v4_rise_to_first_decision_ns", "v4_fall_to_first_word_ns",
+              "s4_words_collected", "relock_words_unlocked"]:
+        if k in figs:
+            print(f"{k} = {figs[k]:g}")
+    after = [v for k, v in figs.items() if k.startswith("s2_read_after_ps")]
+    before = [v for k, v in figs.items() if k.startswith("s2_read_before_ps")]
+    if after:
+        print(f"read_after_load_min_ps = {min(after):g}")
+        print(f"read_before_load_min_ps = {min(before):g}")
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {ru.ru_utime + ru.ru_stime:.1f}")
+    print(f"wall_s = {time.time() - t_start:.1f}")
+    print(f"checks = {checks}")
+    print(f"failures = {failures}")
+    sys.exit(1 if broken else 0)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,120 @@
+// offset_cal: the offset calibration with CAL high (architecture, section 3; design review R8, R10).
+//
+// With CAL high every comparator sees zero signal plus the offsets of the CTLE, its integrator and itself.
+// First each slice's integrator trim IOSk (5 bits) is searched, MSB first, on the majority of its seven
+// comparators (four or more high); then each comparator's OS code (6 bits), MSB first, on its own output.
+// All four slices (and all 28 comparators) are searched at once. A step sets the trial bit, discards the
+// words in flight (DISCARD words), then takes 16 decisions (two words, eight decisions a slice each) and
+// keeps the bit by their majority (R10): nine or more decisions high mean the trial code lifts the
+// comparator above zero, so the bit is cleared. Raising IOS or OS raises the comparator's input.
+// The sequencer starts the search only after the settling wait that follows CAL's rising edge (P4).
+`default_nettype none
+module offset_cal #(
+    parameter int DISCARD = 4               // words in flight after a trim step (trim -> decision -> word)
+) (
+    input  wire logic         clk,          // clk_w
+    input  wire logic         rst_n,
+    input  wire logic         start,        // one-cycle pulse: search from the top
+    input  wire logic [223:0] raw,          // slice k sample m comparator j at [56k + 7m + j-1]
+    output logic              busy,
+    output logic              done,         // one-cycle pulse at the end of the search
+    output logic              take,         // this cycle's word is one of the 16 decisions of a step
+    output logic [19:0]       ios,          // IOSk at [5k+4:5k]
+    output logic [167:0]      os            // OSkj at [42k + 6(j-1) +: 6]
+);
+    localparam int N_WORDS = 2;             // 2 words x 8 decisions = 16 decisions a step
+
+    typedef enum logic [1:0] {IDLE, IOS_STEP, OS_STEP} phase_t;
+    phase_t      phase;
+    logic [2:0]  bitn;                      // bit under trial
+    logic [3:0]  wait_cnt;                  // words left to discard, then to take
+    logic        taking;
+    logic [4:0]  ones_s [4];                // decisions high, slice majority
+    logic [4:0]  ones_c [28];               // decisions high, comparator
+    logic [4:0]  ones_s_n [4];
+    logic [4:0]  ones_c_n [28];
+
+    always_comb begin
+        for (int k = 0; k < 4; k++) begin
+            ones_s_n[k] = ones_s[k];
+            for (int m = 0; m < 8; m++) begin
+                logic [2:0] h;
+                h = 3'd0;
+                for (int j = 0; j < 7; j++) h = h + {2'd0, raw[56 * k + 7 * m + j]};
+                ones_s_n[k] = ones_s_n[k] + {4'd0, h >= 3'd4};
+            end
+            for (int j = 0; j < 7; j++) begin
+                ones_c_n[7 * k + j] = ones_c[7 * k + j];
+                for (int m = 0; m < 8; m++)
+                    ones_c_n[7 * k + j] = ones_c_n[7 * k + j] + {4'd0, raw[56 * k + 7 * m + j]};
+            end
+        end
+    end
+
+    assign busy = (phase != IDLE);
+    assign take = taking;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase    <= IDLE;
+            bitn     <= 3'd0;
+            wait_cnt <= 4'd0;
+            taking   <= 1'b0;
+            done     <= 1'b0;
+            ios      <= {4{5'd16}};
+            os       <= {28{6'd32}};
+            for (int k = 0; k < 4; k++) ones_s[k] <= 5'd0;
+            for (int c = 0; c < 28; c++) ones_c[c] <= 5'd0;
+        end else begin
+            done <= 1'b0;
+            case (phase)
+                IDLE: if (start) begin
+                    phase    <= IOS_STEP;
+                    bitn     <= 3'd4;
+                    ios      <= {4{5'b10000}};      // trial: MSB set, the rest clear
+                    os       <= {28{6'd32}};
+                    wait_cnt <= 4'(DISCARD);
+                    taking   <= 1'b0;
+                end
+                default: begin
+                    if (!taking) begin
+                        if (wait_cnt == 4'd1) begin
+                            taking   <= 1'b1;
+                            wait_cnt <= 4'(N_WORDS);
+                            for (int k = 0; k < 4; k++) ones_s[k] <= 5'd0;
+                            for (int c = 0; c < 28; c++) ones_c[c] <= 5'd0;
+                        end else wait_cnt <= wait_cnt - 4'd1;
+                    end else if (wait_cnt != 4'd1) begin
+                        wait_cnt <= wait_cnt - 4'd1;
+                        for (int k = 0; k < 4; k++) ones_s[k] <= ones_s_n[k];
+                        for (int c = 0; c < 28; c++) ones_c[c] <= ones_c_n[c];
+                    end else begin
+                        // last word of the step: keep or clear the trial bit, set the next trial bit
+                        taking   <= 1'b0;
+                        wait_cnt <= 4'(DISCARD);
+                        if (phase == IOS_STEP) begin
+                            for (int k = 0; k < 4; k++) begin
+                                if (ones_s_n[k] >= 5'd9) ios[5 * k + 32'(bitn)] <= 1'b0;
+                                if (bitn != 3'd0) ios[5 * k + 32'(bitn) - 1] <= 1'b1;
+                            end
+                            if (bitn == 3'd0) begin
+                                phase <= OS_STEP;
+                                bitn  <= 3'd5;
+                            end else bitn <= bitn - 3'd1;
+                        end else begin
+                            for (int c = 0; c < 28; c++) begin
+                                if (ones_c_n[c] >= 5'd9) os[6 * c + 32'(bitn)] <= 1'b0;
+                                if (bitn != 3'd0) os[6 * c + 32'(bitn) - 1] <= 1'b1;
+                            end
+                            if (bitn == 3'd0) begin
+                                phase <= IDLE;
+                                done  <= 1'b1;
+                            end else bitn <= bitn - 3'd1;
+                        end
+                    end
+                end
+            endcase
+        end
+    end
+endmodule
+`default_nettype wire

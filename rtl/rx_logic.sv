@@ -1,0 +1,178 @@
+// rx_logic: the top of the badsinc logic (architecture, section 5).
+//
+// Clocks: CKR0..3 (the slices' trimmed retiming clocks, 4 GHz), CKW (PH0 buffered, untrimmed, 4 GHz) and
+// PCLK (APB3). clk_w = CKW / 8 (500 MHz) is the word clock (R6). Each slice's holding register loads on its
+// own CKRk / 8 and clk_w reads it as a multicycle path, at least 0.75 ns after the last slice loads over the
+// whole trim span. The reset release enters on CKR0 only and is passed CKR0 -> CKR3 -> CKR2 -> CKR1 (S2);
+// the CKW divider takes it from the end of that chain (CKR1) on CKW's fall and is preset so that clk_w reads
+// the holding registers well inside their 2 ns (the logic bench checks the margins at trims 0 and 63).
+//
+// Word pipeline on clk_w: the 32 codes (cycle 0) -> DFE decisions (cycle 1) -> checker's reference and
+// errors (cycle 2). The eye scan sees the codes delayed to cycle 2, beside their reference.
+`default_nettype none
+module rx_logic (
+    input  wire logic           rst_n,      // asynchronous reset of the data path, asserted low
+    input  wire logic [3:0]     ckr,        // CKR0..3
+    input  wire logic           ckw,        // CKW
+    input  wire logic [27:0]    d,          // Dkj at [7k + j-1]: comparator j of slice k, latched
+    // analog controls
+    output logic [1:0]          eq,
+    output logic [1:0]          g,
+    output logic [1:0]          ls,
+    output logic                cal,
+    output logic [23:0]         trim,       // TRIMk at [6k+5:6k]
+    output logic [19:0]         ios,        // IOSk at [5k+4:5k]
+    output logic [167:0]        os,         // OSkj at [42k + 6(j-1) +: 6]
+    // data out, on clk_w
+    output logic                clk_w,
+    output logic [95:0]         word,       // 32 codes, position i (UI order) at [3i+2:3i]
+    output logic [31:0]         bits,       // the recovered bits, bit 0 first
+    output logic [31:0]         errs,       // the checker's errors of the word two cycles before
+    output logic                locked,
+    output logic                ready,
+    output logic                data_ok,    // the far end may send (S1)
+    // APB3
+    input  wire logic           pclk,
+    input  wire logic           presetn,
+    input  wire logic           psel,
+    input  wire logic           penable,
+    input  wire logic           pwrite,
+    input  wire logic [7:0]     paddr,
+    input  wire logic [31:0]    pwdata,
+    output logic [31:0]         prdata,
+    output logic                pready,
+    output logic                pslverr
+);
+    // ---------------- reset release chain and the slices ----------------
+    logic       rel_pre;                    // first flop of the release, on CKR0's fall
+    logic [3:0] rel;
+    logic [23:0] hcode [4];
+    logic [55:0] hraw  [4];
+
+    always_ff @(negedge ckr[0] or negedge rst_n) begin
+        if (!rst_n) rel_pre <= 1'b0;
+        else        rel_pre <= 1'b1;
+    end
+
+    rx_deser #(.PRESET(3'd0)) u_des0 (.ckr(ckr[0]), .rst_n, .rel_in(rel_pre), .d(d[6:0]),
+                                      .rel(rel[0]), .hold_code(hcode[0]), .hold_raw(hraw[0]));
+    rx_deser #(.PRESET(3'd0)) u_des3 (.ckr(ckr[3]), .rst_n, .rel_in(rel[0]),  .d(d[27:21]),
+                                      .rel(rel[3]), .hold_code(hcode[3]), .hold_raw(hraw[3]));
+    rx_deser #(.PRESET(3'd1)) u_des2 (.ckr(ckr[2]), .rst_n, .rel_in(rel[3]),  .d(d[20:14]),
+                                      .rel(rel[2]), .hold_code(hcode[2]), .hold_raw(hraw[2]));
+    rx_deser #(.PRESET(3'd2)) u_des1 (.ckr(ckr[1]), .rst_n, .rel_in(rel[2]),  .d(d[13:7]),
+                                      .rel(rel[1]), .hold_code(hcode[1]), .hold_raw(hraw[1]));
+
+    // ---------------- clk_w = CKW / 8 ----------------
+    localparam logic [2:0] CKW_PRESET = 3'd2;
+    logic       rel_ckw;                    // release taken on CKW's fall
+    logic [2:0] wdiv;
+    logic       rel_div;
+    always_ff @(negedge ckw or negedge rst_n) begin
+        if (!rst_n) rel_ckw <= 1'b0;
+        else        rel_ckw <= rel[1];      // the end of the chain: every slice released
+    end
+    always_ff @(posedge ckw or negedge rst_n) begin
+        if (!rst_n) begin
+            rel_div <= 1'b0;
+            wdiv    <= CKW_PRESET;
+        end else begin
+            rel_div <= rel_ckw;
+            wdiv    <= rel_div ? wdiv + 3'd1 : CKW_PRESET;
+        end
+    end
+    assign clk_w = wdiv[2];
+
+    // clk_w domain reset: asserted with rst_n, released on clk_w
+    logic [1:0] rstw;
+    logic       rst_w_n;
+    always_ff @(posedge clk_w or negedge rst_n) begin
+        if (!rst_n) rstw <= 2'b00;
+        else        rstw <= {rstw[0], 1'b1};
+    end
+    assign rst_w_n = rstw[1];
+
+    // ---------------- the word, on clk_w (multicycle read of the holding registers) ----------------
+    logic [95:0]  codes0, codes1, codes2;   // codes at pipeline cycles 0, 1, 2
+    logic [223:0] raw0;
+    always_ff @(posedge clk_w) begin
+        for (int m = 0; m < 8; m++)
+            for (int k = 0; k < 4; k++)
+                codes0[3 * (4 * m + k) +: 3] <= hcode[k][3 * m +: 3];
+        raw0   <= {hraw[3], hraw[2], hraw[1], hraw[0]};
+        codes1 <= codes0;
+        codes2 <= codes1;
+    end
+    assign word = codes0;
+
+    // ---------------- configuration from the registers (PCLK), two flops a bit ----------------
+    logic        start_p, fe_quiet_p;
+    logic [15:0] settle_p;
+    logic [119:0] timeout_p;
+    logic [1:0]  sel_slice_p, sel_slice_s1, sel_slice;
+    logic [2:0]  sel_comp_p,  sel_comp_s1,  sel_comp;
+    logic [5:0]  sel_code_p,  sel_code_s1,  sel_code;
+    always_ff @(posedge clk_w) begin
+        sel_slice_s1 <= sel_slice_p; sel_slice <= sel_slice_s1;
+        sel_comp_s1  <= sel_comp_p;  sel_comp  <= sel_comp_s1;
+        sel_code_s1  <= sel_code_p;  sel_code  <= sel_code_s1;
+    end
+
+    // ---------------- the blocks ----------------
+    logic        cal_go, cal_done, cal_busy, cal_take;
+    logic        eye_go, eye_done, eye_fail, eye_busy, eye_take, hold, chk_restart;
+    logic [1:0]  fail_slice, eye_slice;
+    logic [5:0]  eye_code;
+    logic [23:0] centre;
+    logic [7:0]  map_data;
+    logic        dfe_adapt, chk_clr, ref_valid;
+    logic [31:0] ref_bits, err_count;
+    logic [15:0] relocks;
+    logic signed [11:0] h1, level;
+    logic [2:0]  state;
+    logic [3:0]  cause, to_cause;
+    logic        to_err;
+
+    rx_dfe u_dfe (.clk(clk_w), .rst_n(rst_w_n), .codes(codes0), .adapt(dfe_adapt), .bits, .h1, .level);
+
+    prbs7_chk u_chk (.clk(clk_w), .rst_n(rst_w_n), .bits, .hold, .clr(chk_clr), .restart(chk_restart), .locked,
+                     .ref_bits,
+                     .ref_valid, .err_bits(errs), .err_count, .relocks);
+
+    offset_cal u_cal (.clk(clk_w), .rst_n(rst_w_n), .start(cal_go), .raw(raw0), .busy(cal_busy),
+                      .done(cal_done), .take(cal_take), .ios, .os);
+
+    eye_scan u_eye (.clk(clk_w), .rst_n(rst_w_n), .start(eye_go), .codes(codes2), .ref_bits, .ref_valid,
+                    .locked, .sel_slice, .sel_code, .map_data, .trim, .centre, .hold, .chk_restart,
+                    .busy(eye_busy),
+                    .done(eye_done), .fail(eye_fail), .fail_slice, .take(eye_take), .cur_slice(eye_slice),
+                    .cur_code(eye_code));
+
+    logic prst_n;
+    assign prst_n = presetn & rst_n;
+    rx_seq u_seq (.clk(clk_w), .rst_n(rst_w_n), .pclk, .prst_n, .start_p, .fe_quiet_p, .settle_p,
+                  .timeout_p, .cal, .cal_go, .cal_done, .eye_go, .eye_done, .eye_fail, .dfe_adapt, .chk_clr,
+                  .locked, .err_count, .state, .cause, .data_ok, .to_err, .to_cause);
+
+    assign ready = (state == 3'd6);
+
+    // ---------------- the status bundle to the registers ----------------
+    logic [5:0] os_sel;
+    always_comb begin
+        os_sel = 6'd0;
+        for (int k = 0; k < 4; k++)
+            for (int j = 1; j <= 7; j++)
+                if (sel_slice == 2'(k) && sel_comp == 3'(j)) os_sel = os[42 * k + 6 * (j - 1) +: 6];
+    end
+    logic [9:0] scan;
+    assign scan = {eye_code, eye_slice, eye_busy || eye_take, cal_busy || cal_take};
+    logic [175:0] st_w;
+    assign st_w = {scan, os_sel, map_data, centre, ios, trim, level, h1, relocks, err_count, fail_slice, locked,
+                   data_ok, cal, cause, state};
+
+    rx_regs #(.SW(176)) u_regs (.pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
+                                .pslverr, .clk_w, .rst_w_n, .st_w, .to_err, .to_cause, .start(start_p),
+                                .fe_quiet(fe_quiet_p), .eq, .g, .ls, .settle(settle_p), .timeout(timeout_p),
+                                .sel_slice(sel_slice_p), .sel_comp(sel_comp_p), .sel_code(sel_code_p));
+endmodule
+`default_nettype wire

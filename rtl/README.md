@@ -1,0 +1,121 @@
+# badsinc logic (rtl/)
+
+Synthesisable SystemVerilog, one module a file (architecture, section 5). The top is `rx_logic`.
+
+| module | does |
+|---|---|
+| `rx_deser` | one slice: captures D[6:0] on CKRk's fall, counts the comparators high (bubble-tolerant code 0..7), loads a holding register of eight codes (and the raw decisions) once every eight decisions on its own CKRk / 8 |
+| `rx_dfe` | one-tap DFE on the codes, 32 unrolled decisions a word; sign-sign LMS on h1 (with a small leak towards zero) and the data level |
+| `prbs7_chk` | PRBS7 checker, 32 bits a word: seeds only from a non-zero state, locks after 32 clean bits, then its generator runs free; more than 4 errors in any 32 consecutive bits (a window sliding over the words) drop the lock (not while the eye scan holds it); counts errors and relocks |
+| `offset_cal` | with CAL high: IOSk of the four slices on the majority of their seven comparators, then the 28 OS codes, MSB first; each bit kept by the majority of 16 decisions |
+| `eye_scan` | coarse common trim sweep until lock, a scoring pass that puts the trims in the middle of the longest run of locking coarse codes (so no slice decides its neighbour's bit), then each slice alone over codes 0..63: histogram of its codes split by the reference bit, eye map (lowest 1-code, highest 0-code), centre on the widest open span |
+| `rx_seq` | BIAS_WAIT -> OFFSET_CAL -> EYE_SCAN -> DFE_ADAPT -> CHECK -> READY, ERROR with a cause; time-outs on PCLK |
+| `rx_regs` | APB3 register block on PCLK; status from clk_w by a toggle handshake |
+| `rx_logic` | top: reset release chain, clk_w = CKW / 8, the word pipeline, the blocks |
+
+## Clocks and resets
+
+- **CKR0..3**: the slices' trimmed retiming clocks, 4 GHz. **CKW**: PH0 buffered, untrimmed, 4 GHz.
+  **clk_w** = CKW / 8 = 500 MHz, made in `rx_logic` and given out as a port. **PCLK**: APB3 and the
+  sequencer's time-outs (the bench runs it at 100 MHz; the configuration crossing wants PCLK <= 300 MHz).
+- Each holding register is read by clk_w as a multicycle path: the bench measures the read at least
+  1072 ps after the last slice loads and 684 ps before slice 0 loads again, over trims 0, 32 and 63 and a
+  reset released in each of the four UIs (`python3 bench/logic.py`, case s2_order). The flow must time
+  `u_desK/hold_*` -> clk_w as a multicycle path of one clk_w period and check it against these windows.
+- `rst_n` (asynchronous, low) resets the data path. Its release enters on CKR0's fall only and is passed
+  CKR0 -> CKR3 -> CKR2 -> CKR1 (three UI, 187.5 ps, a hop); the dividers are preset 0, 2, 1, 0 for slices
+  0, 1, 2, 3 so the word keeps its order whatever UI the reset is released in (second review, S2). The end
+  of the chain (CKR1) releases the CKW divider on CKW's fall; its preset (2) puts clk_w's rise in the
+  middle of the holding registers' common window. `PRESETn` resets the registers; the sequencer's PCLK
+  side is reset by either.
+
+## Ports of rx_logic
+
+| port | dir | width | meaning |
+|---|---|---|---|
+| rst_n | in | 1 | data-path reset, asynchronous, low |
+| ckr | in | 4 | CKR0..3 |
+| ckw | in | 1 | CKW |
+| d | in | 28 | Dkj at bit 7k + j - 1 (comparator j = 1..7 of slice k; comparator 4 is the bit) |
+| eq, g, ls | out | 2 each | EQ[1:0], G[1:0], LS[1:0] from CTRL |
+| cal | out | 1 | CAL |
+| trim | out | 24 | TRIMk at [6k+5:6k] |
+| ios | out | 20 | IOSk at [5k+4:5k] |
+| os | out | 168 | OSkj at [42k + 6(j-1) +: 6] |
+| clk_w | out | 1 | word clock, 500 MHz |
+| word | out | 96 | the 32 codes, UI order, code i at [3i+2:3i] |
+| bits | out | 32 | the recovered bits (DFE decisions), bit 0 first, one clk_w cycle after `word` |
+| errs | out | 32 | the checker's error bits, one cycle after `bits` |
+| locked, ready, data_ok | out | 1 each | checker locked; sequencer in READY; the far end may send |
+| pclk, presetn, psel, penable, pwrite, paddr[7:0], pwdata[31:0] | in | | APB3 |
+| prdata[31:0], pready, pslverr | out | | APB3 (no wait states) |
+
+Trim directions the logic assumes: raising IOSk or OSkj raises the comparator's input (its decision goes
+towards 1); raising TRIMk delays slice k's window.
+
+## Register map (APB3, byte addresses, 32-bit registers)
+
+An access to an address not in the table, or not a multiple of 4, answers PSLVERR and changes nothing.
+Bits not named read 0 and a write to them changes nothing; a write to a read-only (RO) register changes
+nothing. Status fields come from clk_w and are at most a few PCLK cycles old; while clk_w is stopped they
+keep their last values, except STATUS's state, error and cause, which show a time-out at once.
+
+| addr | name | access | fields (reset) |
+|---|---|---|---|
+| 0x00 | ID | RO | [31:0] 0xBAD50100 |
+| 0x04 | CTRL | RW | [0] START (0): run the training; low returns to IDLE. [1] FE_QUIET (0): the far end is at zero differential; set by software before the calibration, cleared by the logic once DATA_OK rises (one confirmation a calibration). [3:2] EQ (3), [5:4] G (2), [7:6] LS (2) |
+| 0x08 | STATUS | RO | [2:0] state: 0 IDLE, 1 BIAS_WAIT, 2 OFFSET_CAL, 3 EYE_SCAN, 4 DFE_ADAPT, 5 CHECK, 6 READY, 7 ERROR. [3] ERROR. [7:4] cause (below). [8] CAL. [9] DATA_OK: the far end may send. [10] LOCKED. [11] READY. [13:12] slice whose eye had no open code |
+| 0x0C | SETTLE | RW | [15:0] wait after each CAL edge before a decision is used, clk_w cycles (256 = 512 ns) |
+| 0x10 | TO_BIAS | RW | [23:0] time-out of BIAS_WAIT (and of IDLE with START high), PCLK cycles (0xFFFFFF) |
+| 0x14 | TO_OCAL | RW | [23:0] time-out of OFFSET_CAL, PCLK cycles (0xFFFFFF) |
+| 0x18 | TO_EYE | RW | [23:0] time-out of EYE_SCAN, PCLK cycles (0xFFFFFF) |
+| 0x1C | TO_DFE | RW | [23:0] time-out of DFE_ADAPT, PCLK cycles (0xFFFFFF) |
+| 0x20 | TO_CHECK | RW | [23:0] time-out of CHECK, PCLK cycles (0xFFFFFF) |
+| 0x24 | ERRCNT | RO | [31:0] PRBS7 errors counted while locked, saturating; cleared on entering CHECK |
+| 0x28 | RELOCKS | RO | [15:0] times the checker lost lock and seeded again |
+| 0x2C | DFE | RO | [11:0] h1, [27:16] data level; signed, LSB/64 |
+| 0x30 | TRIM | RO | TRIMk at [8k+5:8k] |
+| 0x34 | IOS | RO | IOSk at [8k+4:8k] |
+| 0x38 | SEL | RW | [1:0] slice (0), [6:4] comparator 1..7 (1), [13:8] trim code (0): the read-back select of EYE and OS |
+| 0x3C | EYE | RO | eye map at SEL's slice and trim code: [2:0] lowest 1-code, [6:4] highest 0-code, [8] open, [9] valid (16 words with a valid reference and both bits seen) |
+| 0x40 | OS | RO | [5:0] OS code of SEL's slice and comparator |
+| 0x44 | CENTRE | RO | the eye scan's centre code of slice k at [8k+5:8k] |
+| 0x48 | SCAN | RO | [0] offset calibration busy, [1] eye scan busy, [3:2] slice being scanned, [9:4] its trim code |
+
+Causes (STATUS[7:4]): 1-5 time-out in BIAS_WAIT, OFFSET_CAL, EYE_SCAN, DFE_ADAPT, CHECK; 6 a slice's eye
+had no open trim code; 7 errors or loss of lock in CHECK; 8 START high but the sequencer never left IDLE
+(no word clock) within TO_BIAS.
+
+## Bring-up (what software and the far end do)
+
+1. Write the time-outs and SETTLE if the defaults do not suit; set START (CTRL = 0xAD for the defaults).
+2. When STATUS shows BIAS_WAIT, put the far end at zero differential and set FE_QUIET (CTRL = 0xAF). The
+   offset calibration does not start before: the CAL switch leaves 62 % of a live signal across the CTLE
+   inputs (second review, S1).
+3. When STATUS[9] DATA_OK rises, the far end sends PRBS7. The eye scan sweeps until the checker locks.
+4. STATUS shows READY, or ERROR with its cause. START low returns to IDLE; a new START repeats from
+   BIAS_WAIT and asks for FE_QUIET again.
+
+## Training times (bench, tt)
+
+From the reset's release to READY in 19.6 us of simulated time at clk_w = 500 MHz, the far end answering
+within 0.5 us (`python3 bench/logic.py`, table from the model at tt, case train_tt, figure train_time_us):
+BIAS_WAIT 128 ns; OFFSET_CAL about 1.2 us (two 512 ns waits and 11 search steps of 6 words); EYE_SCAN about
+13 us (coarse search until lock, a scoring pass over 8 coarse codes, then 4 slices x 64 codes x 21 words);
+DFE_ADAPT 4.1 us (2048 words); CHECK 0.5 us (256 words).
+
+## What the flow must time (for flow/flow.tcl)
+
+- Clocks: `ckr[0..3]` and `ckw`, 250 ps each; `ckr[k]` rises (k+1) UI + about 50 ps after PH0 and moves
+  with TRIMk over about 57 ps; the logic uses the falling edge of `ckr[k]` and both edges of `ckw`. clk_w
+  is generated in rx_logic: flop `wdiv[2]` = CKW / 8 (2 ns). `pclk` is asynchronous to all of them.
+- Holding registers: `u_des*/hold_code*`, `u_des*/hold_raw*` (launched on `ckr[k]` falls) -> the clk_w
+  flops `codes0*`, `raw0*`: a multicycle path of one clk_w period (setup 1, hold 0 in clk_w cycles), timed
+  against the window the bench measures (read >= 1072 ps after the last load, >= 684 ps before the next).
+- Reset chain: `rel_pre` (CKR0 fall) -> `u_des0/rel` -> `u_des3/rel` -> `u_des2/rel` -> `u_des1/rel`, each a
+  three-UI hop (187.5 ps, falling to falling edge) that must close over the trim span; then `rel_ckw` on
+  CKW's fall, then `rel_div` on CKW's rise.
+- Two-flop synchronisers, false paths into their first flop: clk_w <- PCLK (`u_seq/start_s`, `quiet_s`,
+  `to_s`, `settle_s1`; `sel_*_s1`; `u_regs/req_s`), PCLK <- clk_w (`u_seq/st_s1`, `u_regs/ack_s`). The shadow
+  `u_regs/shadow` -> `u_regs/st_p` and `u_seq/to_cause` -> `u_seq/cause` are held stable by their handshakes
+  (false paths).
