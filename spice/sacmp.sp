@@ -6,6 +6,8 @@
 * to REFN through two transmission gates in series: zero reference (contract, section 3).
 * T5..T0: offset trim of unit current cells (see the trim section); code 32 adds no current and a higher
 * code moves the trip point up (tt: code 0 -104 mV, code 63 +102 mV, steps 2.6..3.8 mV).
+* CK pin (the contract with phgen, which sizes its CKC driver for seven of these pins and 0.5 fF of wire):
+* 1.16 fC drawn within 60 ps of a 0 -> 0.7 V edge at tt, i.e. 1.65 fF (bench/blocks/sacmp.py: ck_cap_ff).
 .subckt sacmp INP INN REFP REFN CK CAL OUTP OUTN T5 T4 T3 T2 T1 T0 VDDA VSS
 .param tailf=8 cnode=2f rm=1meg rpu=6.6meg cmid=100f ct5=20f
 
@@ -28,11 +30,15 @@ Cnb B VSS {cnode*cscale}
 
 * --- kick compensation: as CK rises the input devices take their channel charge from the held INP/INN, more
 * --- from the higher one, so the held difference shrank 7 % in the decision (comparator 1's threshold off by
-* --- 13 mV on a 10 fF hold). A MOS capacitor on each input with its channel on CK gives back a charge that
-* --- also grows with the input voltage: its channel vanishes as CK rises (note "kick compensation").
-Nkp CK INP CKD VSS nmos_lvt l=20n nfin=8         $ INP's compensating MOS capacitor (channel on CK): 8 fins cancel the 12-fin device's share in the decision
-Nkn CK INN CKD VSS nmos_lvt l=20n nfin=8         $ INN's, matched
-Rckd CK CKD 10                                   $ the capacitors' source side: a separate net so that no device has drain and source on one node
+* --- 13 mV on a 10 fF hold). A MOS capacitor on each input with its channel on a delayed copy of CK gives
+* --- back a charge that also grows with the input voltage: its channel vanishes as CKD rises (note "kick
+* --- compensation"). Straight on CK it gave its charge back ~15 ps before the input devices took theirs, so
+* --- the held CM rose ~20 mV in the decision and the flash's thresholds were compressed up to 36 mV in the
+* --- slice (note "flash: common-mode kick"); Rckd delays it into the input devices' own charge.
+Nkp CKD INP CKE VSS nmos_lvt l=20n nfin=8        $ INP's compensating MOS capacitor (channel on CKD): 8 fins give back what the 12-fin device takes in the decision
+Nkn CKD INN CKE VSS nmos_lvt l=20n nfin=8        $ INN's, matched
+Rckd CK CKD {30k*rscale}                         $ delays CKD into the input devices' charge: held CM flat in the decision (10 ohm: +20 mV at tt)
+Rcke CKD CKE 10                                  $ the capacitors' source side: a separate net so that no device has drain and source on one node
 
 * --- NAND SR latch: XA low sets OUTP, XB low sets OUTN, both high (precharge) hold ------------------------
 Npqp OUTP XA VDDA VDDA pmos_lvt l=20n nfin=3     $ NAND(XA, OUTN): the pull-up that flips the latch; nfin 3 for ~15 ps at ss
@@ -101,6 +107,7 @@ Cw_QP QP 0 {wl*0.15f}
 Cw_QN QN 0 {wl*0.15f}
 Cw_CALB CALB 0 {wl*0.15f}
 Cw_CKD CKD 0 {wl*0.15f}
+Cw_CKE CKE 0 {wl*0.15f}
 Cw_RM RM 0 {wl*0.15f}
 Cw_M M 0 {wl*0.15f}
 Cw_T5B T5B 0 {wl*0.15f}

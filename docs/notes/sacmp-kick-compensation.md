@@ -15,3 +15,10 @@ then gave `threshold_err_j1_mv = 0.19`, `j7 = 0.21` and a 13.7 mV dip (0.14 fC) 
 load rose from 0.95 to 1.60 fF and INP's capacitance with CK low (integration) from 0.26 to 0.74 fF. nfin 4
 left 6.7 mV. The 13.7 mV common-mode dip itself is still above the 5 mV kickback budget (the differential
 part is 0.39 mV).
+
+**Since.** In the slice the capacitors, channel straight on CK, gave their charge back ~15 ps before the
+input devices took theirs, so the held CM rose ~20 mV in the decision and the flash's outer thresholds were
+compressed (note "flash: common-mode kick"). Their channel is now on CKD, CK through 30 kohm x rscale.
+`python3 bench/blocks/sacmp.py` (tt): `kick_node_mv = 5.417` (0.054 fC), `kick_diff_mv = 0.607`,
+`threshold_err_j1_mv = -1.75`, `j7 = 1.93`; `--corner ss --quick` 4.927 mV, `--corner ff --quick`
+6.315 mV. The CM kick is still above its 5 mV budget at tt and ff.
