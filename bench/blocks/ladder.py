@@ -23,10 +23,11 @@ A window too short for either check fails the bench.
 Figures: the largest tap error against VRB + j*(VRT-VRB)/8 over the four LSB codes, the ladder's power at
 LSB 60 mV (dissipated, and drawn from a vdd supply), the largest tap resistance, the kick on the taps from
 one comparator and from all seven comparators (sacmp cells on their taps, 4 GS/s); the CAL case per LS code
-(ls<k>.cal_lsb_mv in use, cal_residual_max_mv, cal_ends_off_vcmh_mv, cal_vcmh_shift_mv, cal_m_shift_max_mv,
-cal_vcmh_peak_mv, cal_m_peak_max_mv, cal_settle_rise_ns, cal_settle_fall_ns) and the worst over the codes
-(ladder.cal_residual_max_mv, cal_vcmh_shift_mv, cal_m_shift_max_mv, cal_vcmh_peak_mv, cal_m_peak_max_mv,
-cal_settle_ns); ladder.cpu_s, the bench's ngspice CPU seconds. --cal-only: the CAL case alone.
+(cal_lsb_ls<k>_mv in use, cal_residual_max_ls<k>_mv, cal_ends_off_vcmh_ls<k>_mv, cal_vcmh_shift_ls<k>_mv,
+cal_m_shift_max_ls<k>_mv, cal_vcmh_peak_ls<k>_mv, cal_m_peak_max_ls<k>_mv, cal_settle_rise_ls<k>_ns,
+cal_settle_fall_ls<k>_ns) and the worst over the codes (cal_residual_max_mv, cal_vcmh_shift_mv,
+cal_m_shift_max_mv, cal_vcmh_peak_mv, cal_m_peak_max_mv, cal_settle_ns); cpu_s, the bench's ngspice CPU
+seconds. Names carry no bench prefix: the sign-off adds `ladder.`. --cal-only: the CAL case alone.
 """
 import argparse
 import resource
@@ -214,21 +215,21 @@ def cal_figures(c):
     with ThreadPoolExecutor(max_workers=2) as pool:
         res = list(pool.map(lambda ls: cal_case(c, ls), range(4)))
     for ls, r in enumerate(res):
-        cm.figure(f"ls{ls}.cal_lsb_mv", r["lsb"] * 1e3, "{:.3f}")
-        cm.figure(f"ls{ls}.cal_residual_max_mv", r["residual"] * 1e3, "{:.4f}")
-        cm.figure(f"ls{ls}.cal_ends_off_vcmh_mv", r["ends_in_cal"] * 1e3, "{:.4f}")
-        cm.figure(f"ls{ls}.cal_vcmh_shift_mv", r["vcmh_shift"] * 1e3, "{:.4f}")
-        cm.figure(f"ls{ls}.cal_m_shift_max_mv", r["m_shift"] * 1e3, "{:.4f}")
-        cm.figure(f"ls{ls}.cal_vcmh_peak_mv", r["vcmh_peak"] * 1e3, "{:.3f}")
-        cm.figure(f"ls{ls}.cal_m_peak_max_mv", r["m_peak"] * 1e3, "{:.3f}")
-        cm.figure(f"ls{ls}.cal_settle_rise_ns", r["settle_rise"] * 1e9, "{:.2f}")
-        cm.figure(f"ls{ls}.cal_settle_fall_ns", r["settle_fall"] * 1e9, "{:.2f}")
-    cm.figure("ladder.cal_residual_max_mv", max(r["residual"] for r in res) * 1e3, "{:.4f}")
-    cm.figure("ladder.cal_vcmh_shift_mv", max(r["vcmh_shift"] for r in res) * 1e3, "{:.4f}")
-    cm.figure("ladder.cal_m_shift_max_mv", max(r["m_shift"] for r in res) * 1e3, "{:.4f}")
-    cm.figure("ladder.cal_vcmh_peak_mv", max(r["vcmh_peak"] for r in res) * 1e3, "{:.3f}")
-    cm.figure("ladder.cal_m_peak_max_mv", max(r["m_peak"] for r in res) * 1e3, "{:.3f}")
-    cm.figure("ladder.cal_settle_ns", max(max(r["settle_rise"], r["settle_fall"]) for r in res) * 1e9, "{:.2f}")
+        cm.figure(f"cal_lsb_ls{ls}_mv", r["lsb"] * 1e3, "{:.3f}")
+        cm.figure(f"cal_residual_max_ls{ls}_mv", r["residual"] * 1e3, "{:.4f}")
+        cm.figure(f"cal_ends_off_vcmh_ls{ls}_mv", r["ends_in_cal"] * 1e3, "{:.4f}")
+        cm.figure(f"cal_vcmh_shift_ls{ls}_mv", r["vcmh_shift"] * 1e3, "{:.4f}")
+        cm.figure(f"cal_m_shift_max_ls{ls}_mv", r["m_shift"] * 1e3, "{:.4f}")
+        cm.figure(f"cal_vcmh_peak_ls{ls}_mv", r["vcmh_peak"] * 1e3, "{:.3f}")
+        cm.figure(f"cal_m_peak_max_ls{ls}_mv", r["m_peak"] * 1e3, "{:.3f}")
+        cm.figure(f"cal_settle_rise_ls{ls}_ns", r["settle_rise"] * 1e9, "{:.2f}")
+        cm.figure(f"cal_settle_fall_ls{ls}_ns", r["settle_fall"] * 1e9, "{:.2f}")
+    cm.figure("cal_residual_max_mv", max(r["residual"] for r in res) * 1e3, "{:.4f}")
+    cm.figure("cal_vcmh_shift_mv", max(r["vcmh_shift"] for r in res) * 1e3, "{:.4f}")
+    cm.figure("cal_m_shift_max_mv", max(r["m_shift"] for r in res) * 1e3, "{:.4f}")
+    cm.figure("cal_vcmh_peak_mv", max(r["vcmh_peak"] for r in res) * 1e3, "{:.3f}")
+    cm.figure("cal_m_peak_max_mv", max(r["m_peak"] for r in res) * 1e3, "{:.3f}")
+    cm.figure("cal_settle_ns", max(max(r["settle_rise"], r["settle_fall"]) for r in res) * 1e9, "{:.2f}")
 
 
 def main():
@@ -241,17 +242,17 @@ def main():
     try:
         if not a.cal_only:
             err, p_diss, p_vdd, rt = dc(c)
-            cm.figure("ladder.tap_error_max_uv", err * 1e6, "{:.3f}")
-            cm.figure("ladder.power_mw", p_diss * 1e3, "{:.5f}")
-            cm.figure("ladder.power_from_vdd_mw", p_vdd * 1e3, "{:.5f}")
-            cm.figure("ladder.tap_resistance_max_kohm", rt / 1e3, "{:.3f}")
-            cm.figure("ladder.tap_kick_one_mv", kick(c, [1], "kick1"), "{:.3f}")
-            cm.figure("ladder.tap_kick_all_mv", kick(c, list(range(1, 8)), "kick7"), "{:.3f}")
+            cm.figure("tap_error_max_uv", err * 1e6, "{:.3f}")
+            cm.figure("power_mw", p_diss * 1e3, "{:.5f}")
+            cm.figure("power_from_vdd_mw", p_vdd * 1e3, "{:.5f}")
+            cm.figure("tap_resistance_max_kohm", rt / 1e3, "{:.3f}")
+            cm.figure("tap_kick_one_mv", kick(c, [1], "kick1"), "{:.3f}")
+            cm.figure("tap_kick_all_mv", kick(c, list(range(1, 8)), "kick7"), "{:.3f}")
         cal_figures(c)
     except cm.BenchError as e:
         cm.die(str(e), 1)
     cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cm.figure("ladder.cpu_s", (cpu1.ru_utime - cpu0.ru_utime) + (cpu1.ru_stime - cpu0.ru_stime), "{:.1f}")
+    cm.figure("cpu_s", (cpu1.ru_utime - cpu0.ru_utime) + (cpu1.ru_stime - cpu0.ru_stime), "{:.1f}")
 
 
 if __name__ == "__main__":
