@@ -1,0 +1,355 @@
+"""badsinc's statistical model (architecture, section 6; specification, "Model").
+
+    import model
+    m = model.build(c, workdir)   # c: a bench/common.py corner dict; runs the block runs at that corner
+    m.centre_codes(phase_ps)      # [code_s0, code_s1, code_s2, code_s3]: what the eye scan's rule centres on
+    m.held_mv(victim, a, b, t_start, codes, k, n)   # slice k's noiseless held values (mV) for the victim
+                                  # bit indices n (list), given the three sent bit lists and t_start (s),
+                                  # with the lane's lags, clocks and skews, slice k at trim code codes[k]
+    m.figures()                   # name -> number: eye width and height at an estimated 1e-12, worst lags,
+                                  # noise terms, clock-path delays, gains
+
+Error rates are estimates: Gaussian noise terms, a linear channel and CTLE, the integrator's aperture
+from one small-signal run with its compression from long runs, and the stated offset and jitter.
+"""
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+import common  # noqa: E402
+import prbs  # noqa: E402
+
+from . import blocks, pulse, stateye  # noqa: E402
+
+UI = 62.5e-12
+T_CK = 4 * UI
+LEAD = 1.0e-9                   # bench/lane.py: TX lead-in
+LAG_A, LAG_B = 0.50 * UI, 0.25 * UI
+SKEW = (0.0, 1e-12, 0.0, -1e-12)
+CK_FIRST = blocks.CK_FIRST
+KT = 1.380649e-23               # J/K
+RJ = 1.0e-12                    # s rms on each window edge (specification, "Model")
+SACMP_NOISE = 1.82e-3           # V rms: the comparator's decision-based estimate (bench/blocks/sacmp.py, tt)
+SACMP_STEP_MAX = 3.8e-3         # V: the largest sacmp trim step (bench/blocks/sacmp.py, tt)
+OFFSET_RESIDUE = SACMP_STEP_MAX / 2   # V: offset left after trim, taken at its worst sign
+GAMMA = 1.0                     # channel-noise factor of the integrator's devices (as the sacmp estimate)
+N_T = 32000                     # samples of each pulse response (8 ns at 0.25 ps)
+N_LAGS = 8                      # aggressor lags swept over one UI
+MIN_BIT = 64                    # first decided bit of the eye-scan patterns (the cursor memory is full)
+SCAN_SAMPLES = 128              # eye-scan samples a trim code (16 words of 8)
+
+
+class Model:
+    """The model at one corner; see the module's docstring for the calls."""
+
+    def __init__(self, c, parts):
+        self.c = c
+        self.__dict__.update(parts)
+        self._hv = {}
+        self._fig = None
+
+    # --- held functions ------------------------------------------------------------------------------
+    def hv(self, code=32, dw=0.0, which="v"):
+        """H for the victim ('v') or an aggressor ('a', 'b') at a trim code, edges moved apart by dw."""
+        key = (code, round(dw * 1e15), which)
+        if key not in self._hv:
+            a = stateye.aperture_shift(self.tau, self.a, self.t_mid, self.d_rise[code] - dw / 2,
+                                       self.d_fall[code] + dw / 2)
+            self._hv[key] = stateye.HeldFn(self.h[which], self.tau, a, self.residue)
+        return self._hv[key]
+
+    def compress(self, y):
+        """The integrator's held value for a linear held sum y (V), offset included."""
+        return np.interp(y, self.comp_lin, self.comp_held, left=np.nan, right=np.nan) + self.off_int
+
+    def x_peak(self, code=32):
+        f = self.hv(code)
+        return f.x[np.argmax(f.v)]
+
+    # --- patterns ------------------------------------------------------------------------------------
+    def window(self, k, m):
+        """Slice k's m-th window: its PH source's mid-rise (s)."""
+        return CK_FIRST + k * UI + SKEW[k] + m * T_CK
+
+    def linear_held(self, victim, a, b, t_start, code, t_w):
+        """Noiseless linear held sums for windows t_w (array) at a trim code."""
+        t_w = np.asarray(t_w)[:, None]
+        out = 0.0
+        for bits, t0, which in ((victim, t_start, "v"), (a, t_start + LAG_A, "a"), (b, t_start + LAG_B, "b")):
+            s = 2 * np.asarray(bits, float) - 1
+            t_n = t0 + np.arange(len(s)) * UI
+            out = out + np.sum(s[None, :] * self.hv(code, 0.0, which)(t_w - t_n[None, :]), axis=1)
+        return out
+
+    def decided_window(self, t_start, k, n):
+        """Window index m of slice k whose main cursor is victim bit n (code 32's geometry)."""
+        xp = self.x_peak(32)
+        n = np.asarray(n)
+        m = np.round((t_start + n * UI + xp - CK_FIRST - k * UI - SKEW[k]) / T_CK).astype(int)
+        err = self.window(k, m) - (t_start + n * UI) - xp
+        bad = np.abs(err) > UI / 2
+        if np.any(bad):
+            raise ValueError(f"bits {list(n[bad])} are not decided by slice {k}")
+        return m
+
+    def held_mv(self, victim, a, b, t_start, codes, k, n):
+        """Slice k's noiseless held values (mV) for victim bit indices n (list), at trim code codes[k]."""
+        m = self.decided_window(t_start, k, n)
+        y = self.linear_held(victim, a, b, t_start, codes[k], self.window(k, m))
+        return list(self.compress(y) * 1e3)
+
+    def scan_patterns(self, t_start, k):
+        """The eye scan's samples of slice k: 128 consecutive windows, victim PRBS7, aggressors PRBS9 and
+        PRBS11 as in the lane (seeded all-ones from t_start), each with its decided victim bit."""
+        xp = self.x_peak(32)
+        m0 = int(np.ceil((t_start + MIN_BIT * UI + xp - self.window(k, 0)) / T_CK))
+        m = np.arange(m0, m0 + SCAN_SAMPLES)
+        n = np.round((self.window(k, m) - t_start - xp) / UI).astype(int)
+        nb = int(n.max()) + 8
+        v, a, b = prbs.prbs(7, nb), prbs.prbs(9, nb + 2), prbs.prbs(11, nb + 2)
+        return v, a, b, m, n
+
+    def scan_map(self, phase_ps, k, codes=range(64)):
+        """Per trim code: the lowest held 1 and highest held 0 (V) of the eye scan's samples."""
+        t_start = LEAD + phase_ps * 1e-12
+        v, a, b, m, n = self.scan_patterns(t_start, k)
+        bit = np.asarray(v)[n]
+        lo1, hi0 = [], []
+        for code in codes:
+            h = self.compress(self.linear_held(v, a, b, t_start, code, self.window(k, m)))
+            lo1.append(np.min(h[bit == 1]))
+            hi0.append(np.max(h[bit == 0]))
+        return np.array(lo1), np.array(hi0)
+
+    def centre_codes(self, phase_ps, margin_sigma=3.0):
+        """Slice by slice, the trim code the logic's eye scan centres on (architecture, section 5): a code
+        is open where a flash threshold (j - 4) LSB lies between the highest held 0 and the lowest held 1,
+        each moved towards the other by 3 sigma of the stated noise; the centre is the middle (rounded
+        down) of the widest run of open codes."""
+        out = []
+        thr = (np.arange(1, 8) - 4) * self.lsb
+        for k in range(4):
+            lo1, hi0 = self.scan_map(phase_ps, k)
+            g = margin_sigma * self.sigma
+            opened = [bool(np.any((thr > h0 + g) & (thr < l1 - g))) for l1, h0 in zip(lo1, hi0)]
+            r = stateye.open_span(np.arange(64), opened)
+            if r is None:
+                raise common.BenchError(f"slice {k}: no trim code is open at phase {phase_ps} ps")
+            out.append((r[0] + r[1]) // 2)
+        return out
+
+    # --- statistical eye -----------------------------------------------------------------------------
+    def eye(self, lag_a=LAG_A, lag_b=LAG_B, rj=RJ, n_width=11, span=1.25 * UI):
+        """(x0 grid, BER at the bit threshold's worse offset sign) around the main cursor's peak."""
+        xp = self.x_peak(32)
+        x0 = xp + np.arange(-span / 2, span / 2 + 1e-15, stateye.DX)
+        v = np.array([OFFSET_RESIDUE, -OFFSET_RESIDUE])
+        b = stateye.ber_jitter(lambda dw: self.hv(32, dw), self.hv(32, 0, "a"), self.hv(32, 0, "b"),
+                               x0, lag_a, lag_b, self.sigma, v, rj, n_width)
+        return x0, np.max(b, axis=1)
+
+    def eye_width(self, x0, b):
+        ok = b <= stateye.TARGET
+        r = stateye.open_span(x0, ok, centre=x0[np.argmin(b)])
+        if r is None:
+            return 0.0, x0[np.argmin(b)]
+        return (x0[r[1]] - x0[r[0]] + stateye.DX), 0.5 * (x0[r[0]] + x0[r[1]])
+
+    def eye_height(self, xc, lag_a, lag_b, rj=RJ, n_width=11):
+        """Height (V, held domain) of the thresholds whose BER <= 1e-12 at window position xc: BER on 121
+        thresholds across the main cursor, the 1e-12 crossings interpolated in log10(BER)."""
+        x0 = xc + np.arange(-12, 13) * stateye.DX
+        c0 = float(self.hv(32)(np.array([xc]))[0])
+        v = np.linspace(-c0, c0, 121)
+        b = stateye.ber_jitter(lambda dw: self.hv(32, dw), self.hv(32, 0, "a"), self.hv(32, 0, "b"),
+                               x0, lag_a, lag_b, self.sigma, v, rj, n_width)[12]
+        lg = np.log10(np.maximum(b, 1e-300)) - np.log10(stateye.TARGET)
+        i0 = int(np.argmin(lg))
+        if lg[i0] > 0:
+            return 0.0
+        hi = next((i for i in range(i0, len(v)) if lg[i] > 0), None)
+        lo = next((i for i in range(i0, -1, -1) if lg[i] > 0), None)
+        if hi is None or lo is None:
+            raise common.BenchError("eye height: the 1e-12 contour leaves the threshold grid")
+        v_hi = v[hi - 1] + (v[hi] - v[hi - 1]) * (-lg[hi - 1]) / (lg[hi] - lg[hi - 1])
+        v_lo = v[lo + 1] + (v[lo] - v[lo + 1]) * (-lg[lo + 1]) / (lg[lo] - lg[lo + 1])
+        return float(self.compress(v_hi) - self.compress(v_lo))
+
+    def worst_lags(self):
+        """Each aggressor's lag swept over one UI in N_LAGS steps, the other at the lane's lag (the two are
+        independent sources, so their worst lags are found apart); without the width jitter. Returns the
+        lags of least eye width, the lags of least eye height, and the sweep (lag, width s, height V)."""
+        lags = np.arange(N_LAGS) * UI / N_LAGS
+        sweep = {}
+        for name in ("a", "b"):
+            rows = []
+            for lag in lags:
+                la, lb = (lag, LAG_B) if name == "a" else (LAG_A, lag)
+                x0, b = self.eye(la, lb, n_width=1)
+                w, xc = self.eye_width(x0, b)
+                rows.append((lag, w, self.eye_height(xc, la, lb, n_width=1) if w > 0 else 0.0))
+            sweep[name] = rows
+        wa = min(sweep["a"], key=lambda r: (r[1], r[2]))[0]
+        wb = min(sweep["b"], key=lambda r: (r[1], r[2]))[0]
+        ha = min(sweep["a"], key=lambda r: (r[2], r[1]))[0]
+        hb = min(sweep["b"], key=lambda r: (r[2], r[1]))[0]
+        return (wa, wb), (ha, hb), sweep
+
+    def figures(self):
+        """The statistical eye's figures (worst lags found first), with the block runs' fixed figures."""
+        if self._fig is not None:
+            return self._fig
+        f = dict(self.fixed)
+        (wa, wb), (ha, hb), sweep = self.worst_lags()
+        x0, b = self.eye(wa, wb)
+        w, xc = self.eye_width(x0, b)
+        f["eye_width_ui"] = w / UI
+        x0h, bh = self.eye(ha, hb) if (ha, hb) != (wa, wb) else (x0, b)
+        wh, xch = self.eye_width(x0h, bh)
+        f["eye_height_mv"] = self.eye_height(xch, ha, hb) * 1e3 if wh > 0 else 0.0
+        x0l, bl = self.eye(LAG_A, LAG_B)
+        wl, xcl = self.eye_width(x0l, bl)
+        f["eye_width_lane_lags_ui"] = wl / UI
+        f["eye_height_lane_lags_mv"] = self.eye_height(xcl, LAG_A, LAG_B) * 1e3 if wl > 0 else 0.0
+        f["worst_lag_a_ui"] = wa / UI
+        f["worst_lag_b_ui"] = wb / UI
+        f["worst_lag_a_height_ui"] = ha / UI
+        f["worst_lag_b_height_ui"] = hb / UI
+        f["eye_centre_from_peak_ps"] = (xc - self.x_peak(32)) * 1e12
+        self.eye_data = {"x0": x0, "ber": b, "lags": (wa, wb), "xc": xc, "sweep": sweep}
+        self._fig = f
+        return f
+
+
+def _measure(c, wd, log=print):
+    """All block runs at corner c (at most three ngspice processes at once); returns the Model's parts."""
+    wd = Path(wd)
+    cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with ThreadPoolExecutor(3) as ex:             # three workers: at most three ngspice runs at once
+        j_op = ex.submit(blocks.ctle_ac, c, wd / "ctle_op")          # the CTLE's output CM for the aperture run
+        j_est = ex.submit(blocks.clock_codes, c, wd / "clock_est", (32,), True)
+        j_ch = ex.submit(pulse.channel_s, wd / "channel")
+        j_codes = ex.submit(blocks.clock_codes, c, wd / "clock_codes")
+        m_op = j_op.result()[3]
+        est = j_est.result()
+        rise = est["src_int_rise"][0] - 6e-12
+        read = est["src_int_fall"][0] + UI + SKEW[1] + est["int_ckc"][0]
+        j_ap = ex.submit(blocks.aperture, c, wd / "aperture", m_op["vocm"], rise, read)
+        f_ch, s = j_ch.result()
+        codes = j_codes.result()
+        cyc, held, fig = j_ap.result()
+        # the CTLE's load a side: one integrator in its window, three holding or resetting, as measured
+        c_load = fig["c_in_window"] + 3 * fig["c_in_hold"]
+        if not np.isfinite(c_load) or c_load <= 0:
+            raise common.BenchError("aperture run: no integrator input capacitance measured")
+        j_ac = ex.submit(blocks.ctle_ac, c, wd / "ctle_ac", c_load)
+        j_noise = ex.submit(blocks.ctle_noise, c, wd / "ctle_noise", c_load)
+        f_c, hc, y_pad, m_ac = j_ac.result()
+        f_n, s_n, n_total = j_noise.result()
+    cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if not np.allclose(f_ch, f_c, rtol=1e-6):
+        raise common.BenchError("the channel's and the CTLE's .ac grids differ")
+    return (f_ch, s, f_c, hc, y_pad, m_ac, codes, f_n, s_n, n_total, cyc, held, fig,
+            (cpu1.ru_utime - cpu0.ru_utime) + (cpu1.ru_stime - cpu0.ru_stime))
+
+
+def build(c, workdir, log=print):
+    """Run the block runs at corner c in workdir and return the Model."""
+    (f, s, f_c, hc, y_pad, m_ac, codes, f_n, s_n, n_total, cyc, held, fig, cpu) = _measure(c, workdir, log)
+    # --- pulses at the CTLE output ------------------------------------------------------------------
+    y_mm = pulse.mixed_mode_y(f, s)
+    pads = pulse.pad_transfer(f, y_mm, y_pad, c["rscale"], c["cscale"], c["wl"])
+    sym = 2 * pulse.AMP * pulse.symbol_spectrum(f)
+    h = {k: pulse.to_time(f, sym * pads[k] * hc, N_T) for k in ("v", "a", "b")}
+    h_pad = pulse.to_time(f, sym * pads["v"], N_T)
+    # --- aperture (code 32) from the tiled pulses, its baseline a line through the zero cycles -------
+    kinds = np.array([k for k, _ in cyc])
+    idx = np.arange(len(cyc))
+    n_settle = int(np.argmax(kinds != "zero"))
+    zero = [i for i in idx if kinds[i] == "zero" and i >= n_settle - 3]
+    base = np.polyval(np.polyfit(idx[zero], held[zero], 1), idx)
+    pi = idx[kinds == "pulse"]
+    pos = np.array([cyc[i][1] for i in pi]) + blocks.AP_STEP / 2
+    a_t = (held[pi] - base[pi]) / (blocks.AP_AMP * blocks.AP_STEP)
+    tau = np.arange(pos[0] - 4e-12, pos[-1] + 4e-12, stateye.DT)
+    a = np.interp(tau, pos, a_t, left=0.0, right=0.0)
+    gain_ap = np.sum(a) * stateye.DT
+    # --- compression: long runs against the aperture's linear gain ------------------------------------
+    li = idx[kinds == "level"]
+    lv = np.array([cyc[i][1] for i in li])
+    off_int = float(np.mean(held[zero[-2:]]))
+    # residue: the share of a held value left in the same slice's next held value (reset incomplete)
+    ia = int(idx[kinds == "after"][0])
+    residue = (held[ia] - off_int) / (held[ia - 1] - off_int)
+    y_lin = lv * gain_ap
+    y_held = held[li] - off_int
+    order = np.argsort(y_lin)
+    comp_lin = np.concatenate([[-10.0], y_lin[order], [10.0]])
+    comp_held = np.concatenate([[0.0], y_held[order], [0.0]])
+    # linear beyond the last long run, with the slope of the last two on each side
+    for end, (i1, i2) in ((0, (1, 2)), (-1, (-2, -3))):
+        slope = (comp_held[i1] - comp_held[i2]) / (comp_lin[i1] - comp_lin[i2])
+        comp_held[end] = comp_held[i1] + slope * (comp_lin[end] - comp_lin[i1])
+    ins = np.searchsorted(comp_lin, 0.0)
+    comp_lin = np.insert(comp_lin, ins, 0.0)
+    comp_held = np.insert(comp_held, ins, 0.0)
+    # --- clock-path table: each window edge's delay against code 32 ------------------------------------
+    ci = {int(k): i for i, k in enumerate(codes["code"])}
+    d_rise = {k: codes["src_int_rise"][i] - codes["src_int_rise"][ci[32]] for k, i in ci.items()}
+    # PH1's buffer is PH0's cell with the same load and code: INT's fall moves as its rise does
+    d_fall = dict(d_rise)
+    t_mid = 0.5 * (fig["src_int_rise"] + fig["src_int_fall"])
+    # --- noise terms at the held node (V rms) ---------------------------------------------------------
+    ff = f_n
+    a_f = np.array([np.sum(a * np.exp(-2j * np.pi * fr * tau)) * stateye.DT for fr in ff])
+    var_ctle = np.trapezoid(s_n * np.abs(a_f) ** 2, ff)
+    temp = c["temp"] + 273.15
+    c_node = fig["id_tail"] * fig["t_window"] / fig["cm_drop"]
+    var_reset = 2 * KT * temp / c_node
+    var_tail = 4 * KT * temp * GAMMA * fig["gm_tail"] * fig["t_window"] / c_node ** 2
+    var_pair = 4 * KT * temp * GAMMA / fig["gm_in"] * np.sum(a ** 2) * stateye.DT
+    var_int = var_reset + var_tail + var_pair
+    sigma = np.sqrt(var_ctle + var_int + SACMP_NOISE ** 2)
+    parts = dict(f=f, h=h, h_pad=h_pad, tau=tau, a=a, t_mid=t_mid, d_rise=d_rise, d_fall=d_fall,
+                 comp_lin=comp_lin, comp_held=comp_held, off_int=off_int, lsb=m_ac["lsb"], residue=residue,
+                 sigma=sigma, codes_table=codes, aperture_fig=fig, vcm=m_ac["vocm"])
+    i0, i32, i63 = ci[0], ci[32], ci[63]
+    fixed = {
+        "cpu_s_blocks": cpu,
+        "ph_to_int_code0_ps": (codes["pin_int_rise"][i0] - codes["pin_int_rise"][i32]
+                               + fig["src_int_rise"] - fig["pin_delay"]) * 1e12,
+        "ph_to_int_code32_ps": (fig["src_int_rise"] - fig["pin_delay"]) * 1e12,
+        "ph_to_int_code63_ps": (codes["pin_int_rise"][i63] - codes["pin_int_rise"][i32]
+                                + fig["src_int_rise"] - fig["pin_delay"]) * 1e12,
+        "window_ps": fig["t_window"] * 1e12,
+        "int_to_ckc_code32_ps": (fig["src_ckc"] - fig["src_int_fall"]) * 1e12,
+        "ctle_gain_dc_db": 20 * np.log10(abs(hc[0])),
+        "ctle_out_cm_v": m_ac["vocm"],
+        "integ_gain": gain_ap,
+        "integ_gain_long_run_0p25": float(np.interp(0.25, np.sort(lv), (held[li] - off_int)[np.argsort(lv)]) / 0.25),
+        "integ_offset_mv": off_int * 1e3,
+        "integ_residue_pct": residue * 100,
+        "lsb_mv": m_ac["lsb"] * 1e3,
+        "pad_pulse_peak_mv": float(np.max(h_pad)) * 1e3,
+        "noise_ctle_mv": np.sqrt(var_ctle) * 1e3,
+        "noise_integ_mv": np.sqrt(var_int) * 1e3,
+        "noise_integ_reset_mv": np.sqrt(var_reset) * 1e3,
+        "noise_integ_tail_mv": np.sqrt(var_tail) * 1e3,
+        "noise_integ_pair_mv": np.sqrt(var_pair) * 1e3,
+        "noise_sacmp_mv": SACMP_NOISE * 1e3,
+        "noise_total_mv": sigma * 1e3,
+        "offset_residue_mv": OFFSET_RESIDUE * 1e3,
+        "rj_ps": RJ * 1e12,
+        "integ_node_cap_ff": c_node * 1e15,
+        "integ_cin_window_ff": fig["c_in_window"] * 1e15,
+        "integ_cin_hold_ff": fig["c_in_hold"] * 1e15,
+    }
+    parts["fixed"] = fixed
+    m = Model(c, parts)
+    fixed["main_cursor_mv"] = float(np.max(m.hv(32).v)) * 1e3
+    return m
