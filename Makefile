@@ -28,10 +28,14 @@ test: venv
 sim: venv
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# The committed plots: channel loss and pulse check, the lane's eye at tt.
+# The committed plots: channel loss and pulse check, the lane's eye at tt, the statistical eye and bathtub
+# at tt, the flash's thresholds at tt, the training trace of the logic bench.
 plots: venv
 	$(PY) bench/channel.py --plot
 	$(PY) bench/lane.py --corner tt --plot
+	$(PY) bench/model.py --corner tt --plot
+	$(PY) bench/flash.py --corner tt --plot docs/plots/flash_tt.png
+	$(PY) bench/logic.py --plot
 
 clean:
 	rm -rf build

@@ -1,12 +1,16 @@
 """Lane bench: the whole badsinc receiver through the channel with both aggressors (architecture, section 4).
 
-Four decks side by side, the victim PRBS7 advanced 0, 1, 2, 3 UI (R5), each in its own run folder, one
-ngspice thread each. Each deck: three transmitters (bench/tx.py) into the coupled channel (bench/channel.sp),
+First the statistical model (model/, architecture section 6) is built at the corner on the same cells; it
+gives each slice's trim code, the code that the logic's eye scan centres on at the board's fixed
+data-to-clock offset PHASE_PS (design review V2), and, after the decks, its noiseless eye over the same bits
+(design review S3): `model_gap_pct` is its gap to the transistors' pooled eye height. Then four decks side by
+side, the victim PRBS7 advanced 0, 1, 2, 3 UI (R5), each in its own run folder, one ngspice thread each. Each deck: three transmitters (bench/tx.py) into the coupled channel (bench/channel.sp),
 the victim's far end AC-coupled (100 nF a side) into rx_afe (spice/rx_afe.sp, spice/slice.sp and the leaf
 cells), four clock phases through 100 ohm with static skews, IREF from 25 uA behind 200 kohm || 50 fF.
 
     python3 bench/lane.py --corner tt [--wl 2] [--behavioural all|ctle,integ,...] [--decks 0,1,2,3]
-                          [--phase-ps X] [--plot] [--maxstep-ps 1]
+                          [--phase-ps X] [--plot] [--maxstep-ps PS] [--options "..."]
+                          [--trims 32,32,32,32 | --no-model]
     python3 bench/lane.py --corner tt --behavioural all --sweep-phase 28:44:4   # the offset sweep (R3)
     python3 bench/lane.py --corner tt --clock-path [--behavioural ckbuf,phgen]   # PH-to-window delays
 
@@ -30,6 +34,9 @@ import common  # noqa: E402
 import prbs  # noqa: E402
 import tx  # noqa: E402
 
+sys.path.insert(0, str(common.ROOT))   # the repository's model/ package before bench/model.py
+import model  # noqa: E402
+
 CELLS = ["rx_term", "rx_bias", "ctle", "integ", "ladder", "sacmp", "ckbuf", "phgen"]
 UI = 62.5e-12
 T_CK = 4 * UI                   # slice period: 4 GHz clocks
@@ -48,8 +55,22 @@ N_SPARE = 6                     # bits of margin at the start of the data
 MIN_CHECKED = 127
 PAD_DIFF_MAX_MV = 5.0
 PAD_CM_MAX_MV = 10.0
-CONTROLS = {"EQ": (3, 2), "G": (2, 2), "LS": (2, 2), "CAL": (0, 1), "TRIM": (32, 6), "IOS": (16, 5),
+# Simulation settings (design review V1), each checked against the 1 ps run of the committed circuits by
+# bench/lane_compare.py (slice 0's held values within 2 mV, errors the same): docs/notes/lane-cost.md.
+MAXSTEP_PS = 3.0                # largest time step; the step also shrinks at every source corner
+# Operating point: the kit's OSDI devices leave the plain Newton step singular (their #t node), and under
+# KLU gmin stepping is singular too; source stepping converges cleanly with KLU (tt, ss, ff, wl 1 and 2).
+# A failed operating point still fails the deck (common.run reads the log). KLU: a fifth less CPU than
+# the default solver on the same steps. reltol 2e-3, vntol 10 uV and abstol 0.1 nA: fewer Newton steps.
+SPICE_OPTIONS = "noopiter gminsteps=0 klu reltol=2e-3 vntol=1e-5 abstol=1e-10"
+# Decks with behavioural cells keep the earlier settings: their operating point fails under source stepping
+# with KLU (all cells behavioural: 'source stepping failed'), and the settings above were checked on the
+# transistor lane only.
+MAXSTEP_PS_BEHAVIOURAL = 1.0
+SPICE_OPTIONS_BEHAVIOURAL = "noopiter"
+CONTROLS = {"EQ": (3, 2), "G": (2, 2), "LS": (2, 2), "CAL": (0, 1), "IOS": (16, 5),
             "OS": (32, 6)}      # code, width
+TRIM_BITS = 6                   # TRIMk, each slice's clock trim: the model's centre code (V2) or --trims
 
 
 def bits_of(code, width):
@@ -57,15 +78,16 @@ def bits_of(code, width):
     return [(code >> b) & 1 for b in range(width - 1, -1, -1)]
 
 
-def afe_ports():
-    """The rx_afe port nets of the deck, in the subckt's order, with the static controls on hi / lo."""
+def afe_ports(trims):
+    """The rx_afe port nets of the deck, in the subckt's order, with the static controls on hi / lo;
+    trims: slice k's clock-trim code TRIMk."""
     lv = lambda b: "hi" if b else "lo"  # noqa: E731
     p = ["rxp", "rxn", "ph0", "ph1", "ph2", "ph3", "iref", "vdda", "vddck", "0"]
     for name in ("EQ", "G", "LS"):
         p += [lv(b) for b in bits_of(*CONTROLS[name])]
     p += [lv(CONTROLS["CAL"][0])]
-    for name in ("TRIM", "IOS"):
-        p += [lv(b) for _ in range(4) for b in bits_of(*CONTROLS[name])]
+    p += [lv(b) for k in range(4) for b in bits_of(trims[k], TRIM_BITS)]
+    p += [lv(b) for _ in range(4) for b in bits_of(*CONTROLS["IOS"])]
     p += [lv(b) for _ in range(4) for _ in range(7) for b in bits_of(*CONTROLS["OS"])]
     p += [f"d{k}_{j}" for k in range(4) for j in range(1, 8)]
     p += [f"ckr{k}" for k in range(4)] + ["ckw"]
@@ -77,23 +99,23 @@ VECTORS = (["v(ph0)", "v(rxp)", "v(rxn)", "v(xafe.vcmt)", "v(xafe.vrt)", "v(xafe
            + [f"v(ckr{k})" for k in range(4)] + [f"v(d{k}_{j})" for k in range(4) for j in range(1, 8)])
 
 
-def plan(deck, phase):
-    """Timing and patterns of one deck."""
+def plan(deck, phase, trims):
+    """Timing, trim codes and patterns of one deck."""
     t_start = LEAD + phase
     n_bits = int(np.ceil(FLIGHT / UI)) + N_SPARE + N_LOCK + N_CHECK + 8
     tstop = t_start + FLIGHT + (N_SPARE + N_LOCK + N_CHECK) * UI + T_CK
-    return {"deck": deck, "t_start": t_start, "tstop": tstop,
+    return {"deck": deck, "t_start": t_start, "tstop": tstop, "trims": list(trims),
             "victim": prbs.prbs(7, n_bits, start=deck),
             "a": prbs.prbs(9, n_bits + 2), "b": prbs.prbs(11, n_bits + 2)}
 
 
-def deck_text(p, c, hdr, cellnet, channel, maxstep):
+def deck_text(p, c, hdr, cellnet, channel, maxstep, options=SPICE_OPTIONS):
     lines = [f"* lane deck {p['deck']}: victim PRBS7 advanced {p['deck']} UI (made by bench/lane.py)",
              f".include {hdr}", f".include {cellnet}", f".include {common.include('spice/slice.sp')}",
              f".include {common.include('spice/rx_afe.sp')}", f".include {channel}",
              "* the kit's OSDI devices leave the plain Newton operating point singular (their #t node): go",
-             "* straight to gmin stepping, which converges cleanly",
-             ".options noopiter",
+             "* straight to a stepping method (bench/lane.py, SPICE_OPTIONS)",
+             f".options {options}",
              "VVDDA vdda 0 {vdd}", "VVDDCK vddck 0 {vdd}", "Vhi hi 0 {vdd}", "Vlo lo 0 0",
              "* IREF: 25 uA from t = 0 behind 200 kohm || 50 fF (R1)",
              "Iiref 0 iref 25u", "Riref iref 0 200k", "Ciref iref 0 50f"]
@@ -111,7 +133,7 @@ def deck_text(p, c, hdr, cellnet, channel, maxstep):
               "Cfap fap 0 150f", "Cfan fan 0 150f", "Cfbp fbp 0 150f", "Cfbn fbn 0 150f",
               "* victim far end AC-coupled on the board, 100 nF a side",
               "Cacp fvp rxp 100n", "Cacn fvn rxn 100n"]
-    ports = afe_ports()
+    ports = afe_ports(p["trims"])
     words = ["Xafe"] + ports + ["rx_afe"]
     cur, out = "", []
     for w in words:
@@ -185,8 +207,10 @@ def analyse(p, data, vdd):
         tr = ckc_up[ckc_up < tf]
         if not len(tr):
             continue
-        # with its PRBS7 position: the deck's pattern starts p["deck"] bits into the sequence
-        s0.append((float(np.interp(tr[-1], t, held)), tx_bits[i - lat], (i - lat + p["deck"]) % 127))
+        # with its PRBS7 position (the deck's pattern starts p["deck"] bits into the sequence) and its
+        # index in the deck's sent pattern (for the model's held value of the same bit)
+        s0.append((float(np.interp(tr[-1], t, held)), tx_bits[i - lat], (i - lat + p["deck"]) % 127,
+                   i - lat))
     # PH0 rise (at the pin) to slice 0's INT rise: the clock path through ckbuf A and phgen (R3)
     ph_up = crossings(t, col["v(ph0)"], mid, rising=True)
     int_up = crossings(t, col["v(xafe.xs0.int)"], mid, rising=True)
@@ -213,7 +237,7 @@ def analyse(p, data, vdd):
     pad_cm = avg(0.5 * (col["v(rxp)"] + col["v(rxn)"])) - avg(col["v(xafe.vcmt)"])
     power = -avg(col["i(vvdda)"] + col["i(vvddck)"]) * vdd
     lsb = avg(col["v(xafe.vrt)"] - col["v(xafe.vrb)"]) / 4
-    return {"deck": p["deck"], "locked_at": locked_at, "checked": len(chk), "chk_err": chk_err,
+    return {"deck": p["deck"], "plan": p, "locked_at": locked_at, "checked": len(chk), "chk_err": chk_err,
             "pat_err": pat_err, "latency_ps": delay * 1e12, "codes": [e[2] for e in chk], "s0": s0,
             "int_to_ckc": min(gaps) if gaps else np.nan, "ph_to_int": float(np.mean(ph_int)),
             "margin": margin, "pad_diff": pad_diff,
@@ -221,14 +245,15 @@ def analyse(p, data, vdd):
 
 
 def eye(s0):
-    ones = [v for v, b, _ in s0 if b]
-    zeros = [v for v, b, _ in s0 if not b]
+    """Lowest held 1 minus highest held 0 of slice 0's samples (value, bit, ...)."""
+    ones = [s[0] for s in s0 if s[1]]
+    zeros = [s[0] for s in s0 if not s[1]]
     if not ones or not zeros:
         raise common.BenchError("slice 0 saw only one bit value: no eye")
     return min(ones) - max(zeros)
 
 
-def run_decks(c, decks, phase, behavioural, channel, maxstep, tag=""):
+def run_decks(c, decks, phase, trims, behavioural, channel, maxstep, tag="", options=SPICE_OPTIONS):
     """Run the decks (at most four at once); return their analyses and the summed ngspice CPU seconds."""
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
 
@@ -236,8 +261,8 @@ def run_decks(c, decks, phase, behavioural, channel, maxstep, tag=""):
         wd = common.rundir("lane", c, f"{tag}deck{d}")
         hdr = common.header(wd, c)
         cellnet = common.cells(wd, CELLS, behavioural)
-        p = plan(d, phase)
-        common.run(deck_text(p, c, hdr, cellnet, channel, maxstep), wd, "lane")
+        p = plan(d, phase, trims)
+        common.run(deck_text(p, c, hdr, cellnet, channel, maxstep, options), wd, "lane")
         f = wd / "lane.txt"
         if not f.is_file():
             raise common.BenchError(f"{wd}: no lane.txt written")
@@ -280,7 +305,7 @@ def figures(res, cpu, c):
          "pad_mean_diff_mv": wd_mv,
          "pad_cm_err_mv": wc_mv,
          "slice0_samples": len(pooled),
-         "eye_positions": len({pos for _, _, pos in pooled}),
+         "eye_positions": len({s[2] for s in pooled}),
          "int_to_ckc_ps": min(r["int_to_ckc"] for r in res) * 1e12,
          "ph_to_int_ps": float(np.mean([r["ph_to_int"] for r in res])) * 1e12,
          "retime_margin_ps": min(r["margin"] for r in res) * 1e12,
@@ -293,13 +318,25 @@ def figures(res, cpu, c):
     return f, pooled
 
 
+def model_eye(m, res):
+    """The model's noiseless eye over the same slice 0 samples as the decks' pooled eye (design review S3):
+    the model's held value of each sampled bit, with the deck's sent patterns, phase and trim codes."""
+    pooled = []
+    for r in res:
+        p = r["plan"]
+        n = [s[3] for s in r["s0"]]
+        mv = m.held_mv(p["victim"], p["a"], p["b"], p["t_start"], p["trims"], 0, n)
+        pooled += [(v * 1e-3, s[1]) for v, s in zip(mv, r["s0"])]
+    return eye(pooled)
+
+
 def plot(pooled, lsb, path, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    x1 = [i for i, (v, b, _) in enumerate(pooled) if b]
-    x0 = [i for i, (v, b, _) in enumerate(pooled) if not b]
+    x1 = [i for i, s in enumerate(pooled) if s[1]]
+    x0 = [i for i, s in enumerate(pooled) if not s[1]]
     ax.plot(x1, [pooled[i][0] * 1e3 for i in x1], "o", ms=3, color="tab:blue", label="sent 1")
     ax.plot(x0, [pooled[i][0] * 1e3 for i in x0], "o", ms=3, color="tab:red", label="sent 0")
     for j in range(1, 8):
@@ -321,7 +358,7 @@ CLOCK_MEAS = {"ck_ps": ("pa", "rise", "cka", "rise"), "a_to_int_ps": ("pa", "ris
 def clock_path(c, behavioural, codes=(0, 32, 63)):
     """Delays of one slice's clock path (ckbuf A and B, phgen) from the PH pins at the given trim codes,
     in the lane's load: each PH through 100 ohm with 6 fF of wire, VBCK from 10 uA into the contract's
-    diode, phgen's outputs loaded as in a slice (INT 2.5 fF, RSTB 2 fF, CKC 6.1 fF, CKR 2.5 fF, wire
+    diode, phgen's outputs loaded as in a slice (INT 2.5 fF, RSTB 2 fF, CKC 12.1 fF, CKR 2.5 fF, wire
     included). Delays are mid-swing to mid-swing after four clock cycles."""
     out = {}
     for code in codes:
@@ -339,7 +376,7 @@ def clock_path(c, behavioural, codes=(0, 32, 63)):
                       f"{T_CK / 2 - CK_EDGE:.6g} {T_CK:.6g})", f"R{n} p{n}s p{n} 100", f"Cp{n} p{n} 0 {{wl*6f}}",
                       f"X{n} p{n} ck{n} vbck {tr} vdd 0 ckbuf", f"Cck{n} ck{n} 0 {{wl*0.5f}}"]
         lines += ["Xp cka ckb int rstb ckc ckr vdd 0 phgen", "Cint int 0 2.5f", "Crst rstb 0 2f",
-                  "Cckc ckc 0 6.1f", "Cckr ckr 0 2.5f", ".control", "tran 0.5p 1.6n 0 0.5p"]
+                  "Cckc ckc 0 12.1f", "Cckr ckr 0 2.5f", ".control", "tran 0.5p 1.6n 0 0.5p"]
         for name, (a, ea, b, eb) in CLOCK_MEAS.items():
             lines.append(f"meas tran {name} trig v(p{a[1]}) val={c['vdd'] / 2} {ea}=5 "
                          f"targ v({b}) val={c['vdd'] / 2} {eb}=5")
@@ -358,11 +395,16 @@ def main():
     ap.add_argument("--decks", default="0,1,2,3")
     ap.add_argument("--phase-ps", type=float, default=PHASE_PS)
     ap.add_argument("--sweep-phase", default="", help="START:STOP:STEP in ps: print errors and eye per phase")
-    ap.add_argument("--maxstep-ps", type=float, default=1.0)
+    ap.add_argument("--maxstep-ps", type=float, default=None,
+                    help=f"largest time step; default {MAXSTEP_PS:g}, {MAXSTEP_PS_BEHAVIOURAL:g} with behavioural cells")
+    ap.add_argument("--options", default=None, help="the decks' .options line (cost experiments); default "
+                    "SPICE_OPTIONS, SPICE_OPTIONS_BEHAVIOURAL with behavioural cells")
     ap.add_argument("--tag", default="", help="prefix of the run folders (side-by-side experiments)")
     ap.add_argument("--channel", default="bench/channel.sp")
     ap.add_argument("--plot", action="store_true")
     ap.add_argument("--clock-path", action="store_true", help="print the clock path's delays at codes 0, 32, 63")
+    ap.add_argument("--trims", default="", help="TRIM0..3 as a comma list: no model, these codes instead")
+    ap.add_argument("--no-model", action="store_true", help="no model: every trim at 32 (the first cut's codes)")
     a = ap.parse_args()
     c = common.corner(a.corner, a.wl)
     beh = tuple(CELLS) if a.behavioural == "all" else tuple(x for x in a.behavioural.split(",") if x)
@@ -376,18 +418,41 @@ def main():
     if not decks or any(d not in range(4) for d in decks):
         common.die(f"bad --decks '{a.decks}': decks are 0..3")
     channel = common.include(a.channel)
+    if a.maxstep_ps is None:
+        a.maxstep_ps = MAXSTEP_PS_BEHAVIOURAL if beh else MAXSTEP_PS
+    if a.options is None:
+        a.options = SPICE_OPTIONS_BEHAVIOURAL if beh else SPICE_OPTIONS
     maxstep = a.maxstep_ps * 1e-12
+    trims = None
+    if a.trims:
+        try:
+            trims = [int(x) for x in a.trims.split(",")]
+        except ValueError:
+            common.die(f"bad --trims '{a.trims}'")
+        if len(trims) != 4 or any(x not in range(64) for x in trims):
+            common.die(f"bad --trims '{a.trims}': four codes in 0..63")
+    elif a.no_model or beh:
+        trims = [32] * 4        # the model is built on the transistor cells only
     try:
         if a.clock_path:
             for k, v in clock_path(c, beh).items():
                 common.figure(k, v)
             return
+        m, model_cpu = None, 0.0
+        if trims is None:
+            # the model at this corner, on the same cells (design review V2): its centre codes
+            cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+            m = model.build(c, common.rundir("lane", c, f"{a.tag}model"), log=lambda *x, **y: None)
+            trims = m.centre_codes(a.phase_ps)
+            cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+            model_cpu = (cpu1.ru_utime - cpu0.ru_utime) + (cpu1.ru_stime - cpu0.ru_stime)
         if a.sweep_phase:
             lo, hi, st = (float(x) for x in a.sweep_phase.split(":"))
             rows = []
             for ph in np.arange(lo, hi + 1e-9, st):
                 try:
-                    res, cpu = run_decks(c, decks, ph * 1e-12, beh, channel, maxstep, tag=f"ph{ph:g}_")
+                    res, cpu = run_decks(c, decks, ph * 1e-12, trims, beh, channel, maxstep, tag=f"ph{ph:g}_",
+                                         options=a.options)
                 except common.BenchError as e:
                     print(f"phase_ps {ph:6.2f}  failed: {e}", flush=True)
                     continue
@@ -397,8 +462,15 @@ def main():
                 print(f"phase_ps {ph:6.2f}  errors {errs:4d}  eye_height_mv {rows[-1][2]:8.2f}  "
                       f"bits {rows[-1][3]}", flush=True)
             return
-        res, cpu = run_decks(c, decks, a.phase_ps * 1e-12, beh, channel, maxstep, tag=a.tag)
+        res, cpu = run_decks(c, decks, a.phase_ps * 1e-12, trims, beh, channel, maxstep, tag=a.tag,
+                             options=a.options)
         f, pooled = figures(res, cpu, c)
+        for k in range(4):
+            f[f"trim_code_s{k}"] = trims[k]
+        if m is not None:
+            f["model_eye_height_mv"] = model_eye(m, res) * 1e3
+            f["model_gap_pct"] = 100 * abs(f["model_eye_height_mv"] - f["eye_height_mv"]) / abs(f["eye_height_mv"])
+            f["model_cpu_s"] = model_cpu
     except common.BenchError as e:
         common.die(str(e), code=1)
     for k, v in f.items():
