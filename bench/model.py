@@ -50,9 +50,9 @@ def lane_pattern_eye(m, phase_ps, codes):
     the checker's lock, within the checked span)."""
     ones, zeros = [], []
     for d in range(4):
-        p = lane.plan(d, phase_ps * 1e-12)
+        p = lane.plan(d, phase_ps * 1e-12, codes)
         n_all = np.arange(40, 176)
-        xp = m.x_peak(32)
+        xp = m.x_peak(codes[0])                 # slice 0's window at its code decides these bits
         k_of = np.round((p["t_start"] + n_all * UI + xp - model.CK_FIRST) / UI).astype(int) % 4
         n0 = n_all[k_of == 0]
         h = m.held_mv(p["victim"], p["a"], p["b"], p["t_start"], codes, 0, list(n0))

@@ -86,9 +86,10 @@ class Model:
             out = out + np.sum(s[None, :] * self.hv(code, 0.0, which)(t_w - t_n[None, :]), axis=1)
         return out
 
-    def decided_window(self, t_start, k, n):
-        """Window index m of slice k whose main cursor is victim bit n (code 32's geometry)."""
-        xp = self.x_peak(32)
+    def decided_window(self, t_start, k, n, code=32):
+        """Window index m of slice k whose main cursor is victim bit n, with the window at `code`: the
+        window whose held response to bit n peaks nearest it."""
+        xp = self.x_peak(code)
         n = np.asarray(n)
         m = np.round((t_start + n * UI + xp - CK_FIRST - k * UI - SKEW[k]) / T_CK).astype(int)
         err = self.window(k, m) - (t_start + n * UI) - xp
@@ -99,25 +100,29 @@ class Model:
 
     def held_mv(self, victim, a, b, t_start, codes, k, n):
         """Slice k's noiseless held values (mV) for victim bit indices n (list), at trim code codes[k]."""
-        m = self.decided_window(t_start, k, n)
+        m = self.decided_window(t_start, k, n, codes[k])
         y = self.linear_held(victim, a, b, t_start, codes[k], self.window(k, m))
         return list(self.compress(y) * 1e3)
 
-    def scan_patterns(self, t_start, k):
+    def scan_patterns(self, t_start, k, o=0):
         """The eye scan's samples of slice k: 128 consecutive windows, victim PRBS7, aggressors PRBS9 and
-        PRBS11 as in the lane (seeded all-ones from t_start), each with its decided victim bit."""
+        PRBS11 as in the lane (seeded all-ones from t_start), each with its reference bit. The reference is
+        the checker's after one common lock of the four slices, so it is the same assignment of bits to
+        windows for every slice and every code: window m of slice k refers to the bit whose main cursor
+        at code 32 lies last before the window's skew-free position, plus o (0 or 1: the two bits that the
+        trim span can reach)."""
         xp = self.x_peak(32)
         m0 = int(np.ceil((t_start + MIN_BIT * UI + xp - self.window(k, 0)) / T_CK))
         m = np.arange(m0, m0 + SCAN_SAMPLES)
-        n = np.round((self.window(k, m) - t_start - xp) / UI).astype(int)
+        n = np.floor((self.window(k, m) - SKEW[k] - t_start - xp) / UI).astype(int) + o
         nb = int(n.max()) + 8
         v, a, b = prbs.prbs(7, nb), prbs.prbs(9, nb + 2), prbs.prbs(11, nb + 2)
         return v, a, b, m, n
 
-    def scan_map(self, phase_ps, k, codes=range(64)):
+    def scan_map(self, phase_ps, k, codes=range(64), o=0):
         """Per trim code: the lowest held 1 and highest held 0 (V) of the eye scan's samples."""
         t_start = LEAD + phase_ps * 1e-12
-        v, a, b, m, n = self.scan_patterns(t_start, k)
+        v, a, b, m, n = self.scan_patterns(t_start, k, o)
         bit = np.asarray(v)[n]
         lo1, hi0 = [], []
         for code in codes:
@@ -130,18 +135,28 @@ class Model:
         """Slice by slice, the trim code the logic's eye scan centres on (architecture, section 5): a code
         is open where a flash threshold (j - 4) LSB lies between the highest held 0 and the lowest held 1,
         each moved towards the other by 3 sigma of the stated noise; the centre is the middle (rounded
-        down) of the widest run of open codes."""
-        out = []
+        down) of the widest run of open codes. The references are those of one common lock of the four
+        slices (the logic's coarse common sweep, design review P2): of the two bit assignments that the trim
+        span reaches, the one whose narrowest slice has the widest open run, so that no slice centres on
+        its neighbour's bit."""
         thr = (np.arange(1, 8) - 4) * self.lsb
-        for k in range(4):
-            lo1, hi0 = self.scan_map(phase_ps, k)
-            g = margin_sigma * self.sigma
-            opened = [bool(np.any((thr > h0 + g) & (thr < l1 - g))) for l1, h0 in zip(lo1, hi0)]
-            r = stateye.open_span(np.arange(64), opened)
-            if r is None:
-                raise common.BenchError(f"slice {k}: no trim code is open at phase {phase_ps} ps")
-            out.append((r[0] + r[1]) // 2)
-        return out
+        g = margin_sigma * self.sigma
+        best = None
+        for o in (0, 1):
+            runs = []
+            for k in range(4):
+                lo1, hi0 = self.scan_map(phase_ps, k, o=o)
+                opened = [bool(np.any((thr > h0 + g) & (thr < l1 - g))) for l1, h0 in zip(lo1, hi0)]
+                runs.append(stateye.open_span(np.arange(64), opened))
+            if any(r is None for r in runs):
+                continue
+            score = (min(r[1] - r[0] for r in runs), sum(r[1] - r[0] for r in runs))
+            if best is None or score > best[0]:
+                best = (score, [(r[0] + r[1]) // 2 for r in runs])
+        if best is None:
+            raise common.BenchError(f"no bit assignment leaves every slice an open trim code at phase "
+                                    f"{phase_ps} ps")
+        return best[1]
 
     # --- statistical eye -----------------------------------------------------------------------------
     def eye(self, lag_a=LAG_A, lag_b=LAG_B, rj=RJ, n_width=11, span=1.25 * UI):

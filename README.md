@@ -7,51 +7,56 @@ is a resettable integrator (a dynamic amplifier with common-mode restoration and
 a 3-bit flash of seven trimmed StrongARM comparators on a resistor ladder, and a trimmed clock buffer pair
 with a phase decoder. It follows the integrating front end of "A Jitter-Robust 40Gb/s ADC-Based Multicarrier
 Receiver Front End in 22nm FinFET" (the receiver front-end and timing sections). It is a pre-layout design
-on predictive models. The SystemVerilog logic (calibration, DFE, PRBS checker, eye scan, sequencer), the
-NumPy statistical model and the logic's OpenROAD flow are not built yet: see the pending list below.
+on predictive models. The SystemVerilog logic (rtl/: deserialiser, one-tap DFE, PRBS7 checker, offset
+calibration, eye scan, sequencer, APB registers) calibrates, centres and checks the lane; a NumPy
+statistical model (model/) predicts its eye. Not built yet: the logic's OpenROAD flow, the eye map against
+the model, the offset and trim benches and the datasheet (see the pending list, `signoff/pending`).
 
 ```
  bench TX - pad - coupled RLGC ladder - 100 nF -+            aggressors A, B ride the same ladder
  (800 mVppd, 50 ohm/side, 150 fF)               |
           RXP/RXN - rx_term - ctle -+- slice 0: integ - 7 x sacmp on ladder - D0_1..7, CKR0
    IREF - rx_bias (VCMT VBN VCMH VRT VRB VBCK)  +- slice 1 ...       PHk, PHk+1 - 2 x ckbuf - phgen
-                                    +- slice 2 ...                   PH0 - buffer - CKW (untrimmed)
-                                    +- slice 3 ...  --> logic (not built yet): retime, 1:8, DFE, PRBS7, eye scan
+          (CAL collapses the ladders on VCMH)   +- slice 2 ...       PH0 - buffer - CKW (untrimmed)
+                                                +- slice 3 ...
+   D, CKR0..3, CKW --> rx_logic: rx_deser x 4 (1:8 on CKRk / 8) - clk_w = CKW / 8 - rx_dfe - prbs7_chk
+                       eye_scan, offset_cal, rx_seq (time-outs on PCLK), rx_regs (APB3)
+                       --> EQ G LS CAL TRIMk IOSk OSkj to the front end; 32 codes and bits at 500 MHz
 ```
 
 ## Results
 
-Run **CI-549ca3e**: `bash .ci/run` on a clean clone of commit 549ca3e on 2026-12-19 (`signoff run
-signoff/lane.toml`; the lane bench's four decks at each corner, every cell in transistors). Block figures come
-from the block benches, run by hand at the corner of their column (command named; C is the corner). *schematic* = transistor netlists before layout
-(nothing analog is drawn on this kit); *bench model* = the channel and transmitter. The NumPy model is not
-built yet, so no figure here is tagged *model*.
+Figures of this tree, from hand runs on 2026-12-20 (each run named by its command; other runs shared the
+machine) until the sign-off's own run replaces them. *schematic* = transistor netlists before layout (nothing
+analog is drawn on this kit); *model* = the NumPy statistical model; *bench model* = the channel and
+transmitter; *logic* = the RTL in simulation. Lane runs: `python3 bench/lane.py --corner C [--wl 2] --tag
+lead_` (`lead2_` for ss with wl 2); model runs: `python3 bench/model.py --corner C --tag lead3`; flash runs:
+`python3 bench/flash.py --corner C`; ladder runs: `python3 bench/blocks/ladder.py --corner C`.
 
-| figure | tt | ss | ff | limit (row) | tag | run |
-|---|---|---|---|---|---|---|
-| PRBS7 errors, both aggressors on | 0 | 0 | 0 | 0 (lane_errors) | schematic | CI-549ca3e |
-| bits checked (four decks) | 564 | 562 | 564 | >= 127 (lane_bits) | schematic | CI-549ca3e |
-| eye height at slice 0, pooled over four decks (mV) | 124.3 | **26.0 (unmet)** | 89.3 | >= 50 at ss (eye_height) | schematic | CI-549ca3e |
-| eye height, every wire load doubled (mV) | - | **no figure: deck 0 never locked** | - | >= 50 at ss (eye_height_2x) | schematic | CI-549ca3e |
-| analog energy (pJ/bit) | 0.184 | 0.156 | 0.217 | <= 0.8 at tt (energy); stretch 0.5 | schematic | CI-549ca3e |
-| distinct PRBS7 positions in the pooled eye | 127 | 127 | 127 | >= 127 (eye_positions, project's own) | schematic | CI-549ca3e |
-| INT fall to CKC rise, slice 0 (ps) | 38.8 | 51.4 | 32.1 | >= 15 (R4) | schematic | CI-549ca3e |
-| PH0 pin to slice 0's INT rise (ps) | 77.5 | 95.5 | 66.0 | - (R3) | schematic | CI-549ca3e |
-| lane CPU (s/bit, 16 decks sharing 8 cores) | 11.0 | 10.3 | 11.7 | - | - | CI-549ca3e |
-| Sdd21 loss at 8 GHz (dB) | 14.27 | | | 14.0..14.5 (channel_loss) | bench model | CI-549ca3e |
-| FEXT A / B at 8 GHz (dB) | -29.57 / -29.57 | | | -30..-29 (channel_fext_a, _b) | bench model | CI-549ca3e |
-| ladder pulse against FFT of S21 (% of peak) | 0.029 | | | <= 2 (channel_pulse) | bench model | CI-549ca3e |
-| TX launch into 100 ohm (mVppd) | 800 | | | 800..820 (tx_launch) | bench model | CI-549ca3e |
-| ckbuf trim range / largest step (ps) | 55.7 / 1.05 | 58.3 / 1.20 | 49.8 / 0.90 | range >= 30 at ff, step <= 3 at ss (rows pending: no trim bench yet) | schematic | `python3 bench/blocks/ckbuf.py --corner C` |
-| sacmp trim range (mV) / step (mV) | -104..+102 / 2.6-3.8 | | | offset row pending: no offset bench yet | schematic | `python3 bench/blocks/sacmp.py` |
-| CTLE peaking at 8 GHz, EQ 3 (dB) / power (mW) | 9.9 / 0.70 | 9.1 / - | 9.2 / - | >= 8 / <= 3.0 (budget) | schematic | `python3 bench/blocks/ctle.py --corner C` |
+| figure | tt | ss | ff | ss, wl 2 | limit (row) | tag | run |
+|---|---|---|---|---|---|---|---|
+| PRBS7 errors, both aggressors on | 0 | 0 | 0 | 0 | 0 (lane_errors) | schematic | lane |
+| bits checked (four decks) | 564 | 564 | 564 | 560 | >= 127 (lane_bits) | schematic | lane |
+| each slice's trim code, from the model (s0..s3) | 23 22 21 22 | 16 15 14 16 | 25 25 24 25 | 53 55 54 54 | - (V2) | model | lane |
+| eye height at slice 0, pooled over four decks (mV) | 114.4 | 81.6 | 71.3 | **33.0 (unmet)** | >= 50 at ss (eye_height, eye_height_2x) | schematic | lane |
+| model's eye height over the same bits (mV) / gap | 112.3 / 1.8 % | 79.8 / 2.2 % | 73.6 / 3.2 % | 50.5 / 53 % | gap <= 20 % (model_match, tt ss ff) | model | lane |
+| eye width at an estimated 1e-12, both aggressors (UI) | 0.496 | 0.328 | 0.360 | - | >= 0.2 (model_eye_width); stretch 0.3 | model | model |
+| analog energy (pJ/bit) | 0.172 | 0.138 | 0.208 | 0.190 | <= 0.8 at tt (energy); stretch 0.5 | schematic | lane |
+| codes 0 and 7 in the lane's decisions (%) | 3 | 34 | 0 | 2 | - (R9) | schematic | lane |
+| worst flash threshold error, untrimmed (mV) | 8.7 | **32.9 (unmet)** | **25.0 (unmet)** | 6.5 | <= 15 (flash_thresholds, project's own) | schematic | flash |
+| CAL residual on the biased ladders, worst LS code (mV) | 0.0000 | 0.0017 | 0.0000 | - | <= 1 (cal_residual, project's own) | schematic | ladder |
+| VCMH / node M, CAL against use (mV) | 0.18 / 0.18 | 0.33 / 0.14 | 0.12 / 0.16 | - | <= 2 (cal_vcmh_shift, cal_m_shift) | schematic | ladder |
+| settling after a CAL edge (ns) | 145.4 | 186.2 | 109.1 | - | <= 512, rx_seq's default wait (cal_settle) | schematic | ladder |
+| INT fall to CKC rise, slice 0 (ps) | 34.9 | 45.2 | 29.0 | 53.1 | >= 15 (R4) | schematic | lane |
+| lane CPU (s/bit, two lanes side by side) | 4.82 | 4.68 | 5.07 | 4.44 | - (V1) | - | lane |
+| logic bench: failures / checks | 0 / 203 | | | | 0 (logic_failures); >= 200 (logic_checks) | logic | `python3 bench/logic.py` |
+| eye scan's centre codes s0..s3 / the table's | 26 25 26 27 / 26 25 26 27 | | | | - | logic | `python3 bench/logic.py` |
 
-Rows not met or not built yet stand in `signoff/pending` with their reasons. The last line of the sign-off
-in run CI-549ca3e was `SIGNOFF FAIL`: the two rows that run found unmet (eye_height at ss and
-eye_height_2x) were not yet in the pending list. They are listed now, and every other failing item of that
-run stands there too, so the same figures give `SIGNOFF OPEN`; the whole CI was not run again after that
-change (one run takes 54 minutes of wall time on 8 cores: 3235 s in CI-549ca3e). Nothing here is
-`SIGNOFF PASS`, the only verdict that is signed off.
+The lane's cost side by side with commit c4a6178 (design review V1): 2.81 against 6.54 CPU-s a bit at tt,
+four decks of each tree, 0.43 of the old cost, not the third asked (docs/notes/lane-cost.md; pending). The
+channel figures stand as in run CI-549ca3e (bench/channel.sp unchanged): Sdd21 loss 14.27 dB, FEXT A and B
+-29.57 dB, pulse gap 0.029 %, launch 800 mVppd. Nothing here is `SIGNOFF PASS`, the only verdict that is
+signed off; what is unmet or unbuilt stands in `signoff/pending`.
 
 ## Set up and run on a fresh machine
 
@@ -60,13 +65,16 @@ make lane     # set up (Python venv from requirements.txt) and run the whole lan
 make test     # set up and run the sign-off: signoff run signoff/lane.toml, then print signoff/pending
 ```
 
-`make sim BENCH=channel CORNER=tt` runs one bench at one corner; `make plots` remakes the committed plots;
-`make clean` removes build/. CI (`.ci/run`) runs `make test` on a fresh clone and prints its wall and CPU time.
+`make sim BENCH=model CORNER=ss` runs one bench at one corner; `make plots` remakes the committed plots;
+`make clean` removes build/. CI (`.ci/run`) runs `make test` on a fresh clone and prints its wall and CPU
+time. `make lane` runs the sign-off's lane bench at tt, which also runs its wl 2 variant (eight decks).
 
 The project needs these tools on PATH: **`signoff`**, the project's sign-off command (its last line is the
 verdict: only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item stands in
-`signoff/pending` with its reason), **ngspice** 45 with OSDI, GNU make and Python 3.11; and the ASAP7 kit
-under `$PDK_ROOT` (models in `$PDK_ROOT/asap7/models`).
+`signoff/pending` with its reason), **ngspice** 45 with OSDI, **Verilator** 5 and **Yosys** (with
+`read_slang` built in) with g++ for the logic bench, GNU make and Python 3.11; and the ASAP7 kit under
+`$PDK_ROOT` (models in `$PDK_ROOT/asap7/models`). `.ci/run` checks each and installs the Python packages
+(pinned in requirements.txt) into a venv.
 
 ## Layout of the repository
 
@@ -75,10 +83,15 @@ under `$PDK_ROOT` (models in `$PDK_ROOT/asap7/models`).
 | `spice/{rx_term,rx_bias,ctle,integ,ladder,sacmp,ckbuf,phgen}.sp` | the leaf blocks in transistors, one a file, sizes explained beside the devices |
 | `spice/slice.sp`, `spice/rx_afe.sp` (from `spice/rx_afe.py`) | hierarchy with the wire loads of the nets that join cells |
 | `spice/behavioural/` | the fast behavioural view of each leaf block, same ports; never signed off |
-| `bench/channel.py`, `bench/channel.sp` (from `model/channel.py`), `bench/tx.py` | channel and transmitter bench models and their bench |
-| `bench/lane.py`, `bench/prbs.py` | the lane bench: four decks, PRBS7 with both aggressors, checker, eye, energy |
-| `bench/blocks/` | block benches, run by hand: `python3 bench/blocks/NAME.py --corner tt` |
+| `rtl/` | the logic, one module a file; `rtl/README.md`: ports, clocks, resets, register map, bring-up |
+| `model/` | the statistical model: `pulse.py` (channel, transmitter, pads), `blocks.py` (its ngspice runs), `stateye.py` (the eye's equations), `__init__.py` (build, centre codes, held values, figures), `export_logic.py` (the logic bench's slice table); `channel.py` generates `bench/channel.sp` |
+| `bench/channel.py`, `bench/channel.sp`, `bench/tx.py` | channel and transmitter bench models and their bench |
+| `bench/lane.py`, `bench/prbs.py`, `bench/lane_compare.py` | the lane bench (model first, four decks, PRBS7 with both aggressors, checker, eye, energy, model gap); a pairing of two lane runs' held values and codes |
+| `bench/model.py` | the model bench: statistical eye, centre codes, noise terms |
+| `bench/flash.py` | the flash bench: each comparator's trip bisected in the slice's own load |
+| `bench/logic.py`, `bench/logic/` | the logic bench: lint, synthesis, Verilator testbench with a slice model from `slice_tt.tsv` (generated by `model/export_logic.py`) |
+| `bench/blocks/` | block benches: `python3 bench/blocks/NAME.py --corner tt`; `ladder.py --cal-only` is also the sign-off's bench `ladder` |
 | `signoff/lane.toml`, `signoff/lane.limits.toml` (locked), `signoff/pending` | sign-off configuration, the specification's check, what is open |
 | `docs/review.md` | the review table: each design-review finding, the run that covers it, its state |
 | `docs/notes/` | design failures met, each with its cause and fix |
-| `docs/plots/` | channel loss and pulse check; the lane's eye at tt |
+| `docs/plots/` | channel loss and pulse check; the lane's eye at tt; the statistical eye and bathtub at tt; the flash's thresholds at tt; the training trace of the logic bench |
