@@ -209,6 +209,18 @@ def trim_codes(arg, n=64):
     return codes
 
 
+def spice_words(words, width=100):
+    """One SPICE element line from its words, continued with '+' lines of at most about `width` characters."""
+    cur, out = "", []
+    for w in words:
+        if len(cur) + len(w) > width:
+            out.append(cur)
+            cur = "+"
+        cur += (" " if cur else "") + w
+    out.append(cur)
+    return out
+
+
 def figure(name, value, fmt="{:.6g}"):
     """Print one figure as signoff reads it: `name = number`."""
     print(f"{name} = {fmt.format(value)}", flush=True)

@@ -107,13 +107,6 @@ def deck(c, d, steps, order=ORDER, maxstep=1e-12, ladder_cm=VCMH):
              + ["hi", lo, lo, lo, lo, lo]                                             # TRIM = 32
              + ["hi", lo, lo, lo, lo, lo] * 7                                         # OS = 32
              + [lo] + [f"d{j}" for j in range(1, 8)] + ["ckr", "vdda", "vddck", "0"])
-    words, cur, out = ["Xs"] + ports + ["slice"], "", []
-    for w in words:
-        if len(cur) + len(w) > 100:
-            out.append(cur)
-            cur = "+"
-        cur += (" " if cur else "") + w
-    out.append(cur)
     gm_on = f"max(0, min(1, ({0.35 * vdd:.6g} - v(xs.rstb)) / {0.1 * vdd:.6g}))"
     gs_on = f"max(0, min(1, (v(xs.rstb) - {0.65 * vdd:.6g}) / {0.1 * vdd:.6g}))"
     dsel = "v(usel) < 1.5 ? v(d1) : " + " : ".join(
@@ -147,7 +140,7 @@ def deck(c, d, steps, order=ORDER, maxstep=1e-12, ladder_cm=VCMH):
           "* the integrator's inputs: ideal, about the CTLE output CM",
           f"Binp inp 0 V = {VCM_IN} + v(xm) / 2", f"Binn inn 0 V = {VCM_IN} - v(xm) / 2",
           "* D1..D7 leave the slice to the logic (its 0.5 fF of wire is in slice.sp)"]
-    L += out
+    L += cm.spice_words(["Xs"] + ports + ["slice"])
     vec = ["v(xs.hp)", "v(xs.hn)", "v(xs.ckc)", "v(xm)"] + [f"v(d{j})" for j in range(1, 8)]
     L += [".control", "set wr_singlescale", "save " + " ".join(vec) + " v(xs.t1) v(xs.t7) v(xs.t4)",
           f"tran 1p {tstop:.6g} 0 {maxstep:.6g}",

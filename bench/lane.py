@@ -133,16 +133,7 @@ def deck_text(p, c, hdr, cellnet, channel, maxstep, options=SPICE_OPTIONS):
               "Cfap fap 0 150f", "Cfan fan 0 150f", "Cfbp fbp 0 150f", "Cfbn fbn 0 150f",
               "* victim far end AC-coupled on the board, 100 nF a side",
               "Cacp fvp rxp 100n", "Cacn fvn rxn 100n"]
-    ports = afe_ports(p["trims"])
-    words = ["Xafe"] + ports + ["rx_afe"]
-    cur, out = "", []
-    for w in words:
-        if len(cur) + len(w) > 100:
-            out.append(cur)
-            cur = "+"
-        cur += (" " if cur else "") + w
-    out.append(cur)
-    lines += out
+    lines += common.spice_words(["Xafe"] + afe_ports(p["trims"]) + ["rx_afe"])
     lines += [".control", "set wr_singlescale", "save " + " ".join(VECTORS),
               f"tran 1p {p['tstop']:.6g} 0 {maxstep:.6g}",
               "wrdata lane.txt " + " ".join(VECTORS), ".endc", ".end", ""]
