@@ -149,6 +149,9 @@ ABORT = re.compile(r"(simulation\(s\) aborted|Timestep too small|timestep too sm
                    r"source stepping failed|Segmentation)", re.M)
 
 
+STEPPED = re.compile(r"(gmin|source) stepping completed", re.I)
+
+
 def run(deck_text, workdir, name="deck"):
     """Run one ngspice deck in its own folder, one thread; return the log text or raise BenchError."""
     workdir = Path(workdir)
@@ -163,8 +166,11 @@ def run(deck_text, workdir, name="deck"):
     text = (log.read_text(errors="replace") if log.is_file() else "") + "\n" + p.stdout
     if p.returncode != 0:
         raise BenchError(f"{deck}: ngspice exit {p.returncode}")
-    m = ABORT.search(text)
-    if m:
+    for m in ABORT.finditer(text):
+        # a singular matrix met inside gmin or source stepping is a step of the stepping, not a failure,
+        # when that stepping then completes (the operating point converged); any other abort still fails
+        if m.group(0) == "singular matrix" and STEPPED.search(text, m.end()):
+            continue
         raise BenchError(f"{deck}: run failed: '{m.group(0)}' in {log}")
     return text
 
