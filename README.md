@@ -26,37 +26,41 @@ the model, the offset and trim benches and the datasheet (see the pending list, 
 
 ## Results
 
-Figures of this tree, from hand runs on 2026-12-20 (each run named by its command; other runs shared the
-machine) until the sign-off's own run replaces them. *schematic* = transistor netlists before layout (nothing
-analog is drawn on this kit); *model* = the NumPy statistical model; *bench model* = the channel and
-transmitter; *logic* = the RTL in simulation. Lane runs: `python3 bench/lane.py --corner C [--wl 2] --tag
-lead_` (`lead2_` for ss with wl 2); model runs: `python3 bench/model.py --corner C --tag lead3`; flash runs:
-`python3 bench/flash.py --corner C`; ladder runs: `python3 bench/blocks/ladder.py --corner C`.
+Run **CI-daec494**: `bash .ci/run` on a clean clone of commit daec494 on 2026-12-20, with an empty HOME
+(`signoff run signoff/lane.toml`: every bench at tt, ss, ff and the lane at ss with every wire load doubled;
+every cell in transistors); it ended `SIGNOFF OPEN` in 1671 s of wall time on 8 cores. *schematic* =
+transistor netlists before layout (nothing analog is drawn on this kit); *model* = the NumPy statistical
+model; *bench model* = the channel and transmitter; *logic* = the RTL in simulation. The bench that printed
+each figure is named (`lane.`, `model.`, `flash.`, `ladder.`, `logic.`, `channel.`).
 
-| figure | tt | ss | ff | ss, wl 2 | limit (row) | tag | run |
+| figure | tt | ss | ff | ss, wl 2 | limit (row) | tag | bench |
 |---|---|---|---|---|---|---|---|
 | PRBS7 errors, both aggressors on | 0 | 0 | 0 | 0 | 0 (lane_errors) | schematic | lane |
 | bits checked (four decks) | 564 | 564 | 564 | 560 | >= 127 (lane_bits) | schematic | lane |
-| each slice's trim code, from the model (s0..s3) | 23 22 21 22 | 16 15 14 16 | 25 25 24 25 | 53 55 54 54 | - (V2) | model | lane |
+| each slice's trim code, from the model (s0..s3) | 23 22 21 22 | 16 15 14 16 | 25 25 24 25 | 53 55 54 54 | - (design review V2) | model | lane |
 | eye height at slice 0, pooled over four decks (mV) | 114.4 | 81.6 | 71.3 | **33.0 (unmet)** | >= 50 at ss (eye_height, eye_height_2x) | schematic | lane |
-| model's eye height over the same bits (mV) / gap | 112.3 / 1.8 % | 79.8 / 2.2 % | 73.6 / 3.2 % | 50.5 / 53 % | gap <= 20 % (model_match, tt ss ff) | model | lane |
-| eye width at an estimated 1e-12, both aggressors (UI) | 0.496 | 0.328 | 0.360 | - | >= 0.2 (model_eye_width); stretch 0.3 | model | model |
+| model's eye height over the same bits (mV) / gap | 112.3 / 1.8 % | 79.8 / 2.2 % | 73.6 / 3.2 % | 50.5 / 53 % | gap <= 20 % at tt, ss, ff (model_match) | model | lane |
+| eye width at an estimated 1e-12, both aggressors at their worst lags (UI) | 0.496 | 0.328 | 0.360 | - | >= 0.2 (model_eye_width); stretch 0.3 | model | model |
+| eye height at an estimated 1e-12 (mV) / total noise (mV rms) | 51.2 / 2.05 | 19.4 / 2.02 | 19.2 / 2.14 | - | - | model | model |
+| PH0 pin to INT rise at codes 0 / 32 / 63 (ps) | 52.4 / 77.4 / 108.6 | 68.4 / 95.3 / 126.7 | 42.5 / 65.9 / 92.8 | 131.8 at code 54 (lane) | - (R3) | schematic | model |
 | analog energy (pJ/bit) | 0.172 | 0.138 | 0.208 | 0.190 | <= 0.8 at tt (energy); stretch 0.5 | schematic | lane |
 | codes 0 and 7 in the lane's decisions (%) | 3 | 34 | 0 | 2 | - (R9) | schematic | lane |
-| worst flash threshold error, untrimmed (mV) | 8.7 | **32.9 (unmet)** | **25.0 (unmet)** | 6.5 | <= 15 (flash_thresholds, project's own) | schematic | flash |
+| worst flash threshold error, untrimmed (mV) | 8.7 | **32.9 (unmet)** | **25.0 (unmet)** | - | <= 15 (flash_thresholds, project's own) | schematic | flash |
 | CAL residual on the biased ladders, worst LS code (mV) | 0.0000 | 0.0017 | 0.0000 | - | <= 1 (cal_residual, project's own) | schematic | ladder |
 | VCMH / node M, CAL against use (mV) | 0.18 / 0.18 | 0.33 / 0.14 | 0.12 / 0.16 | - | <= 2 (cal_vcmh_shift, cal_m_shift) | schematic | ladder |
 | settling after a CAL edge (ns) | 145.4 | 186.2 | 109.1 | - | <= 512, rx_seq's default wait (cal_settle) | schematic | ladder |
 | INT fall to CKC rise, slice 0 (ps) | 34.9 | 45.2 | 29.0 | 53.1 | >= 15 (R4) | schematic | lane |
-| lane CPU (s/bit, two lanes side by side) | 4.82 | 4.68 | 5.07 | 4.44 | - (V1) | - | lane |
-| logic bench: failures / checks | 0 / 203 | | | | 0 (logic_failures); >= 200 (logic_checks) | logic | `python3 bench/logic.py` |
-| eye scan's centre codes s0..s3 / the table's | 26 25 26 27 / 26 25 26 27 | | | | - | logic | `python3 bench/logic.py` |
+| lane CPU (s/bit, every corner's lane at once with the other benches) | 4.38 | 4.20 | 4.42 | 4.08 | - (V1) | - | lane |
+| logic bench: failures / checks | 0 / 203 | | | | 0 (logic_failures); >= 200 (logic_checks) | logic | logic |
+| eye scan's centre codes s0..s3 / the model table's | 24 24 24 26 / 25 24 25 26 | | | | - | logic | logic |
+| Sdd21 loss at 8 GHz (dB); FEXT A / B (dB) | 14.27; -29.57 / -29.57 | | | | 14.0..14.5; -30..-29 | bench model | channel |
+| ladder pulse against FFT of S21 (% of peak); launch (mVppd) | 0.029; 800 | | | | <= 2; 800..820 | bench model | channel |
 
-The lane's cost side by side with commit c4a6178 (design review V1): 2.81 against 6.54 CPU-s a bit at tt,
-four decks of each tree, 0.43 of the old cost, not the third asked (docs/notes/lane-cost.md; pending). The
-channel figures stand as in run CI-549ca3e (bench/channel.sp unchanged): Sdd21 loss 14.27 dB, FEXT A and B
--29.57 dB, pulse gap 0.029 %, launch 800 mVppd. Nothing here is `SIGNOFF PASS`, the only verdict that is
-signed off; what is unmet or unbuilt stands in `signoff/pending`.
+The flash row at ss with wl 2 (not a sign-off variant) gave 6.5 mV by hand (`python3 bench/flash.py
+--corner ss --wl 2`). The lane's cost side by side with commit c4a6178 (design review V1): 2.81 against
+6.54 CPU-s a bit at tt, four decks of each tree at the same moment, 0.43 of the old cost, not the third asked
+(docs/notes/lane-cost.md; pending). Nothing here is `SIGNOFF PASS`, the only verdict that is signed off;
+what is unmet or unbuilt stands in `signoff/pending`, which CI prints after the verdict.
 
 ## Set up and run on a fresh machine
 

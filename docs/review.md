@@ -13,7 +13,11 @@ Runs are named by the command that made them. Run CI-549ca3e is `bash .ci/run` (
 signoff/lane.toml`) on a clean clone of commit 549ca3e, 2026-12-19. "Hand run" is the named command run on
 this tree on 2026-12-20 with other runs sharing the machine; the lane's hand runs are `python3 bench/lane.py
 --corner C --tag lead_` (the model at the corner, then four decks). The logic bench's cases are named as in
-`bench/logic.py` (`python3 bench/logic.py --cases NAME` runs one).
+`bench/logic.py` (`python3 bench/logic.py --cases NAME` runs one). Run CI-daec494 (`bash .ci/run` on a clean
+clone of commit daec494, 2026-12-20, `SIGNOFF OPEN`) gave the lane's, the model's, the flash bench's and the
+ladder bench's figures quoted here from hand runs again to the digit (the flash bench at ss with wl 2 and
+the block benches are not sign-off runs, so those stand as hand runs), and the logic bench 0 failures in
+203 checks.
 
 | id | failing case (short) | fix in this project | test or run that covers it | state |
 |---|---|---|---|---|
