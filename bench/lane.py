@@ -57,7 +57,7 @@ PAD_DIFF_MAX_MV = 5.0
 PAD_CM_MAX_MV = 10.0
 # Simulation settings (design review V1), each checked against the 1 ps run of the committed circuits by
 # bench/lane_compare.py (slice 0's held values within 2 mV, errors the same): docs/notes/lane-cost.md.
-MAXSTEP_PS = 3.0                # largest time step; the step also shrinks at every source corner
+MAXSTEP_PS = 2.5                # largest time step (with breakpoint-free sources the step sits at it)
 # Operating point: the kit's OSDI devices leave the plain Newton step singular (their #t node), and under
 # KLU gmin stepping is singular too; source stepping converges cleanly with KLU (tt, ss, ff, wl 1 and 2).
 # A failed operating point still fails the deck (common.run reads the log). KLU: a fifth less CPU than
@@ -68,6 +68,11 @@ SPICE_OPTIONS = "noopiter gminsteps=0 klu reltol=2e-3 vntol=1e-5 abstol=1e-10"
 # transistor lane only.
 MAXSTEP_PS_BEHAVIOURAL = 1.0
 SPICE_OPTIONS_BEHAVIOURAL = "noopiter"
+# Sources: the clocks' pulses and the transmitters' ramps as B sources through the same corners ("bsrc"),
+# without the breakpoint a PULSE or PWL source sets at each corner, after which ngspice restarts at a tenth
+# of the step (design review V1); "pwl": PULSE and PWL sources, kept for decks with behavioural cells.
+SOURCES = "bsrc"
+SOURCES_BEHAVIOURAL = "pwl"
 CONTROLS = {"EQ": (3, 2), "G": (2, 2), "LS": (2, 2), "CAL": (0, 1), "IOS": (16, 5),
             "OS": (32, 6)}      # code, width
 TRIM_BITS = 6                   # TRIMk, each slice's clock trim: the model's centre code (V2) or --trims
@@ -109,7 +114,17 @@ def plan(deck, phase, trims):
             "a": prbs.prbs(9, n_bits + 2), "b": prbs.prbs(11, n_bits + 2)}
 
 
-def deck_text(p, c, hdr, cellnet, channel, maxstep, options=SPICE_OPTIONS):
+def clock_points(td, pw, tstop):
+    """(time, level) corners of PULSE(0 1 td CK_EDGE CK_EDGE pw T_CK) up to tstop, level in [0, 1]."""
+    pts = [(0.0, 0.0)]
+    t = td
+    while t < tstop:
+        pts += [(t, 0.0), (t + CK_EDGE, 1.0), (t + CK_EDGE + pw, 1.0), (t + 2 * CK_EDGE + pw, 0.0)]
+        t += T_CK
+    return pts
+
+
+def deck_text(p, c, hdr, cellnet, channel, maxstep, options=SPICE_OPTIONS, sources=SOURCES):
     lines = [f"* lane deck {p['deck']}: victim PRBS7 advanced {p['deck']} UI (made by bench/lane.py)",
              f".include {hdr}", f".include {cellnet}", f".include {common.include('spice/slice.sp')}",
              f".include {common.include('spice/rx_afe.sp')}", f".include {channel}",
@@ -119,14 +134,20 @@ def deck_text(p, c, hdr, cellnet, channel, maxstep, options=SPICE_OPTIONS):
              "VVDDA vdda 0 {vdd}", "VVDDCK vddck 0 {vdd}", "Vhi hi 0 {vdd}", "Vlo lo 0 0",
              "* IREF: 25 uA from t = 0 behind 200 kohm || 50 fF (R1)",
              "Iiref 0 iref 25u", "Riref iref 0 200k", "Ciref iref 0 50f"]
+    form = sources
+    lines.append("* PH0..PH3: 4 GHz, 50 %, 15 ps 10-90 % edges behind 100 ohm, static skews SKEW_PS")
     for k in range(4):
         td = CK_FIRST + k * UI + SKEW_PS[k] * 1e-12 - CK_EDGE / 2
         pw = T_CK / 2 - CK_EDGE
-        lines += [f"Vph{k} ph{k}s 0 PULSE(0 {{vdd}} {td:.6g} {CK_EDGE:.6g} {CK_EDGE:.6g} {pw:.6g} {T_CK:.6g})",
-                  f"Rph{k} ph{k}s ph{k} 100"]
-    lines += [tx.tx_lines("tva", "nap", "nan", p["a"], p["t_start"] + LAG_A),
-              tx.tx_lines("tvv", "nvp", "nvn", p["victim"], p["t_start"]),
-              tx.tx_lines("tvb", "nbp", "nbn", p["b"], p["t_start"] + LAG_B),
+        if form == "pwl":
+            lines.append(f"Vph{k} ph{k}s 0 PULSE(0 {{vdd}} {td:.6g} {CK_EDGE:.6g} {CK_EDGE:.6g} {pw:.6g} "
+                         f"{T_CK:.6g})")
+        else:
+            lines.append(tx.bsrc_pwl(f"ph{k}", f"ph{k}s", clock_points(td, pw, p["tstop"]), "{vdd} * "))
+        lines.append(f"Rph{k} ph{k}s ph{k} 100")
+    lines += [tx.tx_lines("tva", "nap", "nan", p["a"], p["t_start"] + LAG_A, form=form),
+              tx.tx_lines("tvv", "nvp", "nvn", p["victim"], p["t_start"], form=form),
+              tx.tx_lines("tvb", "nbp", "nbn", p["b"], p["t_start"] + LAG_B, form=form),
               "Xch nap nan nvp nvn nbp nbn fap fan fvp fvn fbp fbn channel",
               "* aggressor far ends: 50 ohm a side with the same 150 fF of pad",
               "Rfap fap 0 50", "Rfan fan 0 50", "Rfbp fbp 0 50", "Rfbn fbn 0 50",
@@ -244,7 +265,8 @@ def eye(s0):
     return min(ones) - max(zeros)
 
 
-def run_decks(c, decks, phase, trims, behavioural, channel, maxstep, tag="", options=SPICE_OPTIONS):
+def run_decks(c, decks, phase, trims, behavioural, channel, maxstep, tag="", options=SPICE_OPTIONS,
+              sources=SOURCES):
     """Run the decks (at most four at once); return their analyses and the summed ngspice CPU seconds."""
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
 
@@ -253,7 +275,7 @@ def run_decks(c, decks, phase, trims, behavioural, channel, maxstep, tag="", opt
         hdr = common.header(wd, c)
         cellnet = common.cells(wd, CELLS, behavioural)
         p = plan(d, phase, trims)
-        common.run(deck_text(p, c, hdr, cellnet, channel, maxstep, options), wd, "lane")
+        common.run(deck_text(p, c, hdr, cellnet, channel, maxstep, options, sources), wd, "lane")
         f = wd / "lane.txt"
         if not f.is_file():
             raise common.BenchError(f"{wd}: no lane.txt written")
@@ -390,6 +412,8 @@ def main():
                     help=f"largest time step; default {MAXSTEP_PS:g}, {MAXSTEP_PS_BEHAVIOURAL:g} with behavioural cells")
     ap.add_argument("--options", default=None, help="the decks' .options line (cost experiments); default "
                     "SPICE_OPTIONS, SPICE_OPTIONS_BEHAVIOURAL with behavioural cells")
+    ap.add_argument("--sources", choices=("bsrc", "pwl"), default=None, help="clock and transmitter "
+                    "sources; default SOURCES, SOURCES_BEHAVIOURAL with behavioural cells")
     ap.add_argument("--tag", default="", help="prefix of the run folders (side-by-side experiments)")
     ap.add_argument("--channel", default="bench/channel.sp")
     ap.add_argument("--plot", action="store_true")
@@ -413,6 +437,8 @@ def main():
         a.maxstep_ps = MAXSTEP_PS_BEHAVIOURAL if beh else MAXSTEP_PS
     if a.options is None:
         a.options = SPICE_OPTIONS_BEHAVIOURAL if beh else SPICE_OPTIONS
+    if a.sources is None:
+        a.sources = SOURCES_BEHAVIOURAL if beh else SOURCES
     maxstep = a.maxstep_ps * 1e-12
     trims = None
     if a.trims:
@@ -443,7 +469,7 @@ def main():
             for ph in np.arange(lo, hi + 1e-9, st):
                 try:
                     res, cpu = run_decks(c, decks, ph * 1e-12, trims, beh, channel, maxstep, tag=f"ph{ph:g}_",
-                                         options=a.options)
+                                         options=a.options, sources=a.sources)
                 except common.BenchError as e:
                     print(f"phase_ps {ph:6.2f}  failed: {e}", flush=True)
                     continue
@@ -454,7 +480,7 @@ def main():
                       f"bits {rows[-1][3]}", flush=True)
             return
         res, cpu = run_decks(c, decks, a.phase_ps * 1e-12, trims, beh, channel, maxstep, tag=a.tag,
-                             options=a.options)
+                             options=a.options, sources=a.sources)
         f, pooled = figures(res, cpu, c)
         for k in range(4):
             f[f"trim_code_s{k}"] = trims[k]

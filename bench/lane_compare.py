@@ -44,7 +44,7 @@ def load(folder):
     if not (m and v and t):
         common.die(f"{folder}: cannot read the deck number, vdd or the victim's start")
     deck, vdd, t_start = int(m.group(1)), float(v.group(1)), float(t.group(1))
-    p = lane.plan(deck, t_start - lane.LEAD)
+    p = lane.plan(deck, t_start - lane.LEAD, [None] * 4)   # trims do not enter the analysis
     data = np.loadtxt(txt)
     if data.ndim != 2 or data.shape[1] != len(lane.VECTORS) + 1:
         raise common.BenchError(f"{txt}: expected {len(lane.VECTORS) + 1} columns")

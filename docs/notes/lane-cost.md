@@ -32,7 +32,7 @@ The integrator's block bench gives every figure identical to four digits with th
 held values, trim steps 2.629-2.658 mV, range -42.22 / +39.59 mV, monotonic, aperture, loads):
 `python3 bench/blocks/integ.py --corner tt` on c4a6178 and on the new netlist.
 
-**Result.** Side by side on this machine (8 cores shared with other runs of the day: load average 3.1 at the
+**Result (attempt 1).** Side by side on this machine (8 cores shared with other runs of the day: load average 3.1 at the
 start, 6-7 during), two decks of each tree at a time so that no more than four ngspice runs were ours:
 
 | run | decks | cpu_s_per_bit | bits_checked |
@@ -61,13 +61,47 @@ at ff within 1.74 mV, 4 of 140 decisions one code apart (the two on slice 0 with
 0.18 mV apart), errors 0 and 0, cpu_s_per_bit 4.49 against 11.42. The settings were not run at wl 2 beyond
 the operating point.
 
-What would reach the third: sources without breakpoints. The same deck 0 with the transmitters' PWL and the
-clocks' PULSE written as B sources `V = pwl(time, ...)` of the same corners (no breakpoints: the step is set
-by the truncation error alone) took, at the same settings and moment, 212.8 s against 333.7 s at 3 ps
-(slice 0 2.38 mV off: too far), and 279.3 s at 2.5 ps (20 039 iterations against 28 391 for the PULSE/PWL
-deck at 3 ps: -29 %) with held values 1.38 mV off and one code different; 2 ps: 346.9 s against 486.7 s,
-0.63 mV. With 2.5 ps that would give about 0.30 of the old cost. It changes bench/tx.py and the clock
-lines of bench/lane.py, so it is proposed to the lead, not made here.
+**Attempt 2: sources without breakpoints** (2026-12-20, second session of the day). The transmitters'
+ramps and the clocks' pulses are now written as B sources `V = pwl(time, ...)` through the same corners
+(bench/tx.py `form="bsrc"`, bench/lane.py `SOURCES`); ngspice sets no breakpoint on them, so the step is
+set by the largest step alone, now 2.5 ps. ngspice's pwl() extends its last segment in a straight line, so
+each B source ends on a flat segment to 1 s (without it the transmitter's last ramp ran on to -45 V in a
+check deck); in that check deck (0.1 ps step) the B-source clock and transmitter equal the PULSE and PWL
+sources to 2e-14 V. Decks with behavioural cells keep PULSE and PWL.
+
+Counts in a 5 ns piece of deck 0 at tt (ngspice `rusage all`; counts do not depend on the machine's load):
+
+| deck 0, first 5 ns | transient iterations | time points | iterations a point |
+|---|---|---|---|
+| c4a6178: 1 ps, PULSE/PWL, default solver | 21 010 | 6 170 | 3.4 |
+| this tree: 2.5 ps, B sources, SPICE_OPTIONS | 7 791 | 2 009 | 3.9 |
+| this tree: 3 ps, B sources | 6 798 | 1 677 | 4.1 |
+| this tree: 4 ps, B sources, trtol=1 | 7 852 | 1 956 (333 rejected) | 4.0 |
+| this tree: 5 ps, B sources, trtol=1 | 7 739 | 1 898 (377 rejected) | 4.1 |
+
+With trtol=1 the truncation error alone picks ~2.5 ps on average, so a larger largest step gains nothing;
+3 ps was 2.38 mV off on deck 0 in the first session's trial (too far), so 2.5 ps is the setting. 0.37 of
+c4a6178's iterations, on 8 % fewer devices (the grouped integrator) and with KLU (the old default solver's
+factor and solve were 23 % of the old piece's CPU, KLU's 10 % of the new): about 0.29 of the old CPU by
+counts.
+
+Accuracy against the 1 ps run of this tree's circuits (PULSE/PWL sources, `noopiter gminsteps=0 klu` at the
+default tolerances; the plain `noopiter` of c4a6178 no longer starts at 1 ps: "Timestep too small" at
+1e-14 s on vlo#branch), every trim at 32, decks 0 and 1 (bench/lane_compare.py): slice 0's held values
+within 1.19 and 1.23 mV (rms 0.71 and 0.60 mV), errors 0 and 0 in both, 140 and 142 checked bits in both,
+INT-to-CKC 0.19-0.20 ps, PH-to-INT 0.29 ps and latency 0.47 ps apart; deck 0's 140 checked decisions all the
+same code, deck 1's 4 of 142 one code apart, each a tie (the two on slice 0 had held values 124.22 against
+123.89 mV and 113.49 against 114.72 mV, each within 1.3 mV of the other run).
+
+**Result (attempt 2).** Four decks of each tree started together at 08:57 (`--trims 32,32,32,32` on this tree, which is
+the old bench's code): this tree 3.92 CPU-s a bit (564 bits, 9 min 39 s wall), c4a6178 13.49 CPU-s a bit
+(564 bits, 42 min 34 s wall): **0.29 of the old cost**. The machine was not quiet: the eight decks filled its
+8 cores, and from 09:20 other benches ran beside the old decks' last 20 minutes (load average 10-13), which
+inflates the old figure more than the new (the same old decks cost 6.54 CPU-s a bit in the first session's
+quieter run, and the 1 ps run of this tree 11.33 under load 10). By counts, which no load moves, the cost is
+about 0.29 of the old. The eye and figures of this tree's four decks: errors 0, 564 bits, eye 102.8 mV
+(every trim at 32), energy 0.1842 pJ a bit. The B sources were not run against a 1 ps run at ss or ff (the
+first attempt's settings were, on deck 0); the sign-off's lane runs at ss, ff and ss with wl 2 use them.
 
 Commands:
 
@@ -76,6 +110,14 @@ git archive c4a6178 | tar -x -C build/cost/old          # + a .venv link; the ne
 (cd build/cost/old && python3 bench/lane.py --corner tt --decks 0,1 --tag cost_final_)   # and --decks 2,3
 (cd build/cost/new && python3 bench/lane.py --corner tt --decks 0,1 --tag cost_final_)   # and --decks 2,3
 (cd build/cost/new && python3 bench/lane.py --corner tt --decks 0,1 --tag cost_final2p_ --maxstep-ps 2)
+# attempt 2 (2026-12-20): both trees at once, then the 1 ps reference of this tree
+(cd build/cost/old && python3 bench/lane.py --corner tt --tag side_)
+(cd build/cost/new && python3 bench/lane.py --corner tt --trims 32,32,32,32 --tag side_)
+(cd build/cost/new && python3 bench/lane.py --corner tt --trims 32,32,32,32 --sources pwl --maxstep-ps 1 \
+    --options "noopiter gminsteps=0 klu" --decks 0,1 --tag ref1p_)
+python3 bench/lane_compare.py build/bench/lane/tt/ref1p_deck0 build/bench/lane/tt/side_deck0 \
+    build/bench/lane/tt/ref1p_deck1 build/bench/lane/tt/side_deck1             # in build/cost/new
+# the 5 ns pieces: each tree's deck 0 (lane.sp) with tstop 5 ns and `rusage all` in place of wrdata
 (cd build/cost/old && python3 bench/lane.py --corner ss --decks 0 --tag cost_ss_)        # and ff; the same in new
 python3 bench/lane_compare.py build/cost/old/build/bench/lane/tt/cost_final_deck0 \
     build/cost/new/build/bench/lane/tt/cost_final_deck0 ...                     # the four pairs
