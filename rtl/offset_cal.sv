@@ -5,8 +5,10 @@
 // comparators (four or more high); then each comparator's OS code (6 bits), MSB first, on its own output.
 // All four slices (and all 28 comparators) are searched at once. A step sets the trial bit, discards the
 // words in flight (DISCARD words), then takes 16 decisions (two words, eight decisions a slice each) and
-// keeps the bit by their majority (R10): nine or more decisions high mean the trial code lifts the
-// comparator above zero, so the bit is cleared. Raising IOS or OS raises the comparator's input.
+// keeps the bit by their majority (R10): nine or more decisions high mean the comparator still reads
+// above zero at the trial code, so the bit is kept; otherwise it is cleared. Raising IOS or OS lowers the
+// comparator's input, as the cells are built (integ: each IOS step above 16 moves the held difference
+// down; sacmp: a higher OS code moves the trip point up).
 // The sequencer starts the search only after the settling wait that follows CAL's rising edge (P4).
 `default_nettype none
 module offset_cal #(
@@ -94,7 +96,7 @@ module offset_cal #(
                         wait_cnt <= 4'(DISCARD);
                         if (phase == IOS_STEP) begin
                             for (int k = 0; k < 4; k++) begin
-                                if (ones_s_n[k] >= 5'd9) ios[5 * k + 32'(bitn)] <= 1'b0;
+                                if (ones_s_n[k] < 5'd9) ios[5 * k + 32'(bitn)] <= 1'b0;
                                 if (bitn != 3'd0) ios[5 * k + 32'(bitn) - 1] <= 1'b1;
                             end
                             if (bitn == 3'd0) begin
@@ -103,7 +105,7 @@ module offset_cal #(
                             end else bitn <= bitn - 3'd1;
                         end else begin
                             for (int c = 0; c < 28; c++) begin
-                                if (ones_c_n[c] >= 5'd9) os[6 * c + 32'(bitn)] <= 1'b0;
+                                if (ones_c_n[c] < 5'd9) os[6 * c + 32'(bitn)] <= 1'b0;
                                 if (bitn != 3'd0) os[6 * c + 32'(bitn) - 1] <= 1'b1;
                             end
                             if (bitn == 3'd0) begin

@@ -4,7 +4,8 @@
 // code c is the table's cursors at code c + skew_k + shift (skew 0, +1, 0, -1; `shift` moves the eye for
 // the cases that need it) on the transmitted symbols, plus Gaussian noise of noise_mv, plus a fixed
 // integrator offset (cancelled by IOS, 2.7 mV a step) and per-comparator offsets (cancelled by OS,
-// 3.3 mV a step); comparator j outputs held > (j-4) LSB. With CAL high the CTLE inputs are shorted
+// 3.3 mV a step), a higher code lowering the comparator's input as the cells do; comparator j outputs
+// held > (j-4) LSB. With CAL high the CTLE inputs are shorted
 // behind the termination, which leaves 62 % of a live signal (S1), and the ladder collapses: every
 // threshold goes to zero and comes back after CAL falls, settling with tau = 44 ns (P4). CKRk rises at
 // (k+1) UI + 50 ps + 0.9 ps * (TRIMk - 32) in each 250 ps cycle and falls 125 ps later; D changes 40 ps
@@ -186,11 +187,11 @@ module tb_logic;
         end
         now = $realtime;
         f = cal ? $exp(-(now - t_cal_rise) / tau_ps) : 1.0 - $exp(-(now - t_cal_fall) / tau_ps);
-        v = held + oint[k] + ios_step * (real'(ios[5 * k +: 5]) - 16.0) + noise_mv * gauss(0);
+        v = held + oint[k] - ios_step * (real'(ios[5 * k +: 5]) - 16.0) + noise_mv * gauss(0);
         code = 0;
         for (int j = 1; j <= 7; j++) begin
             thr = real'(j - 4) * lsb_mv * f;
-            out[j - 1] = (v + ocmp[k][j - 1] + os_step * (real'(os[42 * k + 6 * (j - 1) +: 6]) - 32.0)) > thr;
+            out[j - 1] = (v + ocmp[k][j - 1] - os_step * (real'(os[42 * k + 6 * (j - 1) +: 6]) - 32.0)) > thr;
             code += out[j - 1];
         end
         d[7 * k +: 7] = out;
@@ -362,7 +363,7 @@ module tb_logic;
                 t = int'(ios_t[5 * k +: 5]);
                 b = 0; while (b < 5 && ((t >> b) & 1) == 0) b++;
                 now_c = int'(ios[5 * k +: 5]);
-                if (((now_c >> b) & 1) != ((ones_s[k] >= 9) ? 0 : 1)) vote_bad++;
+                if (((now_c >> b) & 1) != ((ones_s[k] >= 9) ? 1 : 0)) vote_bad++;
                 if (ones_s[k] > 0 && ones_s[k] < 16) vote_split++;
             end else begin
                 for (int j = 0; j < 7; j++) begin
@@ -370,7 +371,7 @@ module tb_logic;
                     t = int'(os_t[42 * k + 6 * j +: 6]);
                     b = 0; while (b < 6 && ((t >> b) & 1) == 0) b++;
                     now_c = int'(os[42 * k + 6 * j +: 6]);
-                    if (((now_c >> b) & 1) != ((ones_c[k][j] >= 9) ? 0 : 1)) vote_bad++;
+                    if (((now_c >> b) & 1) != ((ones_c[k][j] >= 9) ? 1 : 0)) vote_bad++;
                     if (ones_c[k][j] > 0 && ones_c[k][j] < 16) vote_split++;
                 end
             end
@@ -776,8 +777,8 @@ module tb_logic;
         worst = 0.0;
         for (int k = 0; k < 4; k++)
             for (int j = 0; j < 7; j++) begin
-                r = oint[k] + ios_step * (real'(ios[5 * k +: 5]) - 16.0) + ocmp[k][j]
-                    + os_step * (real'(os[42 * k + 6 * j +: 6]) - 32.0);
+                r = oint[k] - ios_step * (real'(ios[5 * k +: 5]) - 16.0) + ocmp[k][j]
+                    - os_step * (real'(os[42 * k + 6 * j +: 6]) - 32.0);
                 $display("# residue s%0d c%0d: %0.2f mV (IOS %0d OS %0d, offsets %0.1f %0.1f)", k, j + 1, r,
                          ios[5 * k +: 5], os[42 * k + 6 * j +: 6], oint[k], ocmp[k][j]);
                 if (r < 0) r = -r;

@@ -50,8 +50,9 @@ Synthesisable SystemVerilog, one module a file (architecture, section 5). The to
 | pclk, presetn, psel, penable, pwrite, paddr[7:0], pwdata[31:0] | in | | APB3 |
 | prdata[31:0], pready, pslverr | out | | APB3 (no wait states) |
 
-Trim directions the logic assumes: raising IOSk or OSkj raises the comparator's input (its decision goes
-towards 1); raising TRIMk delays slice k's window.
+Trim directions the logic assumes: raising IOSk or OSkj lowers the comparator's input (its decision goes
+towards 0), as the cells are built: each IOS step above 16 moves the integrator's held difference down, and a
+higher OS code moves the comparator's trip point up; raising TRIMk delays slice k's window.
 
 ## Register map (APB3, byte addresses, 32-bit registers)
 
