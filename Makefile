@@ -36,6 +36,7 @@ plots: venv
 	$(PY) bench/model.py --corner tt --plot
 	$(PY) bench/flash.py --corner tt --plot docs/plots/flash_tt.png
 	$(PY) bench/logic.py --plot
+	$(PY) bench/trim.py --plot --run-missing
 
 clean:
 	rm -rf build
