@@ -37,7 +37,9 @@ fall_step_max_ps and fall_step_min_ps (PH1's pin to INT's fall: the window's oth
 (largest |INT high time - 62.5 ps| over the codes; architecture, section 1: 62.5 +- 3 ps), width_min_ps,
 width_max_ps, delay_code0_ps, delay_code63_ps; from the slice: int_to_ckc_ps_c0, int_to_ckc_ps_c63 and
 int_to_ckc_ps (the smaller), int_done_to_ckc_ps (INT's fall reaching 10 % of vdd to CKC's rise leaving
-10 %, the smaller of the two codes: from the tail being off to the comparators starting),
+10 %, the smaller of the two codes), tail_off_to_ckc_ps (the integrator's tail line INTI, two inverters
+after INT, falling to CKC's rise, mid-swings, the smaller of the two codes: from the tail being off to the
+comparators starting, the guard design review R4 asks for),
 slice_delay_code0_ps and stand_in_err_ps (slice less sweep at code 0); cpu_s (ngspice CPU seconds of the
 bench), cpu_sweep_s, cpu_slice_s. With --compare-model: model_delay_code<k>_ps and delay_code32_ps at
 k = 0, 32, 63, model_range_ps, model_step_max_ps, model_step_min_ps, model_cpu_s.
@@ -83,12 +85,16 @@ C_CKR = 2e-15                   # F: the logic's input on CKR (phgen's header; t
 # path, docs/notes/ckbuf-op-singular.md), a 2 ps largest step, the clocks and codes as B sources (no
 # breakpoint at each corner), two periods a code (scheme 2).
 OPTIONS = "noopiter gminsteps=0 klu reltol=2e-3 vntol=1e-5 abstol=1e-10 rshunt=1e9"
+OPTIONS_OP_RETRY = "noopiter klu reltol=2e-3 vntol=1e-5 abstol=1e-10 rshunt=1e9"   # gmin stepping
 MAXSTEP_PS = 2.0
 SOURCES = "bsrc"
 SCHEME = 2
 PLOT = common.ROOT / "docs" / "plots" / "trim_ss.png"
 PLOT_RUNS = (("ss", 1.0), ("ff", 1.0), ("ss", 2.0), ("ff", 2.0))
 VEC = ["v(pa)", "v(pb)", "v(xs.cka)", "v(xs.int)", "v(xs.ckc)"]
+# the slice deck also saves the integrator's own tail-switch line INTI (two inverters after INT): the tail is
+# off when INTI has fallen, so the guard of design review R4 runs from INTI's fall to CKC's rise
+TAIL_VEC = ["v(xs.xint.inti)"]
 TABLE_COLS = ["code", "delay_ps", "step_ps", "fall_delay_ps", "fall_step_ps", "width_ps", "int_to_ckc_ps",
               "ckbuf_a_ps"]
 
@@ -244,7 +250,7 @@ def deck(c, wd, codes, vbck, maxstep, load, options, sources=SOURCES, scheme=SCH
     else:
         lines += path_lines(cn, *(("tr", "tr") if scheme == 2 else ("tra", "trb")))
         pre = ""
-    vec = [v.replace("xs.", pre) for v in VEC]
+    vec = [v.replace("xs.", pre) for v in VEC] + (TAIL_VEC if load == "slice" else [])
     lines += ["* CKR: the logic's input (the slice adds its 0.5 fF of wire)", f"Cl_ckr ckr 0 {C_CKR:.6g}",
               f".nodeset v(pa)=0 v(pb)=0 v({pre}cka)=0 v({pre}ckb)=0 v({pre}int)=0 v({pre}ckc)=0 v(ckr)=0"]
     lines += [".control", "set wr_singlescale", "save " + " ".join(vec),
@@ -268,16 +274,18 @@ def one(x, what, code):
 def analyse(c, path, codes, read):
     """Per code: the delays (s) of the read period."""
     d = np.loadtxt(path)
-    if d.ndim != 2 or d.shape[1] != len(VEC) + 1:
-        raise common.BenchError(f"{path}: expected {len(VEC) + 1} columns")
+    if d.ndim != 2 or d.shape[1] not in (len(VEC) + 1, len(VEC) + len(TAIL_VEC) + 1):
+        raise common.BenchError(f"{path}: expected {len(VEC) + 1} or {len(VEC) + len(TAIL_VEC) + 1} columns")
     t = d[:, 0]
     pa, pb, cka, it, ck = (d[:, i] for i in range(1, 6))
+    tail = d[:, 6] if d.shape[1] > len(VEC) + 1 else None
     vdd = c["vdd"]
     h = vdd / 2
     pa_up, pb_up, cka_up = crossings(t, pa, h, True), crossings(t, pb, h, True), crossings(t, cka, h, True)
     i_up, i_dn, c_up = crossings(t, it, h, True), crossings(t, it, h, False), crossings(t, ck, h, True)
     i_lo, c_lo = crossings(t, it, 0.1 * vdd, False), crossings(t, ck, 0.1 * vdd, True)
-    out = {k: [] for k in ("rise", "fall", "width", "i2c", "done2c", "cka")}
+    out = {k: [] for k in ("rise", "fall", "width", "i2c", "done2c", "cka", "tail2c")}
+    tail_dn = crossings(t, tail, h, False) if tail is not None else None
     for i, k in enumerate(codes):
         ts = CK_FIRST + read[i] * T_CK                     # PH0's source mid-rise of the read period
         a = one(pa_up[(pa_up > ts - 20e-12) & (pa_up < ts + 20e-12)], "PH0 pin rises", k)
@@ -302,6 +310,12 @@ def analyse(c, path, codes, read):
         out["i2c"].append(cu[0] - f)
         out["done2c"].append(cl[-1] - lo[0])
         out["cka"].append(ca[0] - a)
+        if tail_dn is not None:
+            tf = tail_dn[(tail_dn > f) & (tail_dn < cu[0])]
+            if len(tf) != 1:
+                raise common.BenchError(f"code {k}: {len(tf)} falls of the tail line INTI between INT's fall "
+                                        "and CKC's rise")
+            out["tail2c"].append(cu[0] - float(tf[0]))
     return {k: np.array(v) for k, v in out.items()}
 
 
@@ -348,7 +362,8 @@ def slice_figures(m):
     ps = 1e12
     return {"int_to_ckc_ps_c0": m["i2c"][0] * ps, "int_to_ckc_ps_c63": m["i2c"][1] * ps,
             "int_to_ckc_ps": m["i2c"].min() * ps, "int_done_to_ckc_ps": m["done2c"].min() * ps,
-            "slice_delay_code0_ps": m["rise"][0] * ps}
+            "slice_delay_code0_ps": m["rise"][0] * ps,
+            "tail_off_to_ckc_ps": m["tail2c"].min() * ps}
 
 
 def run_deck(c, wd, codes, vbck, maxstep, load, options, sources, scheme):
@@ -356,7 +371,17 @@ def run_deck(c, wd, codes, vbck, maxstep, load, options, sources, scheme):
     its own, so that RUSAGE_CHILDREN there counts its ngspice alone."""
     wd.mkdir(parents=True, exist_ok=True)
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    common.run(deck(c, wd, codes, vbck, maxstep, load, options, sources, scheme), wd, "trim")
+    try:
+        common.run(deck(c, wd, codes, vbck, maxstep, load, options, sources, scheme), wd, "trim")
+    except common.BenchError:
+        log = (wd / "trim.log").read_text(errors="replace") if (wd / "trim.log").is_file() else ""
+        if options != OPTIONS or "source stepping failed" not in log:
+            raise
+        # the operating point by source stepping under KLU failed (seen at ff with the integrator's local
+        # drivers: docs/notes/trim-bench-cost.md); the same deck once more with gmin stepping, which takes
+        # the same steps and tolerances: the operating point's method only
+        (wd / "trim_first_op.log").write_text(log)
+        common.run(deck(c, wd, codes, vbck, maxstep, load, OPTIONS_OP_RETRY, sources, scheme), wd, "trim")
     cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     f = wd / "trim.txt"
     if not f.is_file():

@@ -2,7 +2,10 @@
 * INT high (62.5 ps): an NMOS pair, each side on its own switched tail current source (~165 uA), discharges
 * the precharged outputs; the held OUTP - OUTN has the sign of INP - INN (OUTP is the drain of the INN
 * device). INT low and RSTB high (125 ps): hold. RSTB low (62.5 ps): both outputs precharged to VDDA and
-* shorted together.
+* shorted together. INT and RSTB each drive a few fins: the tail switches take INT through two local
+* inverters (INTI), and the reset devices take RSTI = NOT NOR(RSTB, INT) from a local driver, so the reset
+* is off before the window starts and the outputs reach VDDA at ss (docs/notes/integ-reset-drive.md). The
+* window follows INT by ~12 ps at tt (~18 ps at ss with wl 2).
 * Gain: resistors between the two sources (one fixed, two switched by G1 G0) degenerate the pair in parallel
 * with the tail sources' output resistance. The output CM falls by about VDDA - VCMH in the window, so the
 * held difference is about (gm_eff / I_side) * (VDDA - VCMH) * (INP - INN): 0.83 at G = 10 at tt
@@ -19,8 +22,8 @@
 * --- signal path --------------------------------------------------------------------------------------
 NIP OUTN INP SP VSS nmos_slvt l=20n nfin=16   $ input pair: slvt, Vgs ~0.33 V at ~165 uA, so the sources sit at ~0.17 V
 NIN OUTP INN SN VSS nmos_slvt l=20n nfin=16   $ input pair, matched; ~0.6 fF seen from each input in the window
-NTP SP INT XP VSS nmos_slvt l=20n nfin=12     $ tail switch above the source: in hold it cuts the source node off the tail source
-NTN SN INT XN VSS nmos_slvt l=20n nfin=12     $ (less charge for the pair to draw from the held nodes); ~75 mV drop
+NTP SP INTI XP VSS nmos_slvt l=20n nfin=12     $ tail switch above the source: in hold it cuts the source node off the tail source
+NTN SN INTI XN VSS nmos_slvt l=20n nfin=12     $ (less charge for the pair to draw from the held nodes); ~75 mV drop
 NCP XP VTB VSS VSS nmos_lvt l=20n nfin=16     $ tail current source, gate VTB from the CM loop; 16 fins keep VTB ~0.45 V, inside
 NCN XN VTB VSS VSS nmos_lvt l=20n nfin=16     $ the detector's output range at every corner; matched
 * degeneration between the sources: the switched branches are split in halves around their switch so both
@@ -36,20 +39,37 @@ RGBB GB2 SN {5k*rscale}
 CIP OUTP VSS {24f*cscale}                     $ 24 fF: the hold droop (pair drawing charge for its floating source) stays < 5 mV
 CIN OUTN VSS {24f*cscale}                     $ at tt; power ~63 uW at 4 GS/s
 
-* --- reset (RSTB low) ---------------------------------------------------------------------------------
-NRP OUTP RSTB VDDA VDDA pmos_lvt l=20n nfin=20   $ precharge: 20 fins so the CM is back within 2 mV of VDDA at tt and
-NRN OUTN RSTB VDDA VDDA pmos_lvt l=20n nfin=20   $ the residue stays < 0.5 % at ss (12 fins left 4.7 % there)
-NEQ OUTP RSTB OUTN VDDA pmos_lvt l=20n nfin=20   $ equaliser: the held difference decays ~7 ps a e-fold (200 mV -> 0.1 mV)
+* --- reset (RSTI low: RSTB and INT low) --------------------------------------------------------------
+NRP OUTP RSTI VDDA VDDA pmos_lvt l=20n nfin=20   $ precharge: 20 fins so the CM is back within 2 mV of VDDA at tt and
+NRN OUTN RSTI VDDA VDDA pmos_lvt l=20n nfin=20   $ the residue stays < 0.5 % at ss (12 fins left 4.7 % there)
+NEQ OUTP RSTI OUTN VDDA pmos_lvt l=20n nfin=20   $ equaliser: the held difference decays ~7 ps a e-fold (200 mV -> 0.1 mV)
+
+* --- local clock drivers: phgen's INT and RSTB see 20 and 11 fins of gate, not 26 and 62 ---------------
+* (phgen's weak RSTB and INT drivers on the 60 fins of the reset devices left the reset on through the
+* window's first half and the outputs at 0.53 V instead of VDDA at ss with wl 2: residue 11.8 %)
+* INT buffered by two inverters (INTB, then INTI on the tail switches): each edge passes one NMOS and one
+* PMOS transition, so the window keeps INT's width (63-64 ps at tt, ss wl 2, ff). The reset line
+* RSTI = NOT NOR(RSTB, INT): low (reset on) only while RSTB and INT are both low, so it rises as INT starts
+* to rise, ahead of INTI, whatever RSTB's edge.
+NB1P INTB INT VDDA VDDA pmos_lvt l=20n nfin=3   $ INT inverter; INTB also enables the CM detector in hold;
+NB1N INTB INT VSS VSS nmos_lvt l=20n nfin=3     $ 3 NMOS fins so INTI's rise keeps up with its fall on INT's slow rise
+NB2P INTI INTB VDDA VDDA pmos_lvt l=20n nfin=10 $ drives the two 12-fin tail switches: INTI 10-90 % in 5-10 ps
+NB2N INTI INTB VSS VSS nmos_lvt l=20n nfin=6
+NR1A RN1 RSTB VDDA VDDA pmos_lvt l=20n nfin=6   $ NOR(RSTB, INT): series PMOS, RST high while both are low
+NR1B RST INT RN1 VDDA pmos_lvt l=20n nfin=6
+NR2A RST RSTB VSS VSS nmos_lvt l=20n nfin=3     $ RSTB high ends the reset ...
+NR2B RST INT VSS VSS nmos_lvt l=20n nfin=8      $ ... and so does INT, first: 8 fins put RSTI's rise at INTI's 10 %
+NR3P RSTI RST VDDA VDDA pmos_lvt l=20n nfin=16  $ reset line driver: 60 fins of PMOS gate, RSTI 50-90 % in ~3 ps
+NR3N RSTI RST VSS VSS nmos_lvt l=20n nfin=8
 
 * --- CM loop: detector active in hold (INT low, RSTB high), integrates onto CTB ------------------------
-NBP INTB INT VDDA VDDA pmos_lvt l=20n nfin=1  $ INT inverter for the hold enable: 1 fin each, small INT load
-NBN INTB INT VSS VSS nmos_lvt l=20n nfin=1
 ND1 DL OUTP S1 VSS nmos_lvt l=20n nfin=2      $ CM sense on OUTP: degenerated by 20 kohm so the sum of the two sides
 RD1 S1 DS {20k*rscale}                        $ follows the CM, not the square of the held difference
 ND2 DL OUTN S2 VSS nmos_lvt l=20n nfin=2      $ CM sense on OUTN, matched
 RD2 S2 DS {20k*rscale}
-ND3 VTB VCMH S3 VSS nmos_lvt l=20n nfin=4     $ reference side: twice one sense device; its resistor (7.5k, not 10k) offsets
-RD3 S3 DS {7.5k*rscale}                       $ the mirror's leak and enable transient so the held CM lands near VCMH at tt
+ND3 VTB VCMH S3 VSS nmos_lvt l=20n nfin=4     $ reference side: twice one sense device; its resistor (6.8k, not 10k) offsets
+RD3 S3 DS {6.8k*rscale}                       $ the mirror's leak and enable transient so the held CM lands near VCMH at tt
+*                                               (7.5k before the local drivers, whose earlier INTB moved it ~8 mV down)
 NE1 DS INTB DE VSS nmos_lvt l=20n nfin=2      $ enable while INT is low ...
 NE2 DE RSTB VSS VSS nmos_lvt l=20n nfin=2     $ ... and RSTB is high (hold)
 NML DL DL VDDA VDDA pmos_lvt l=20n nfin=2     $ mirror: sense current copied onto VTB; a CM above balance charges CTB
@@ -120,6 +140,10 @@ Cw_GA2 GA2 0 {wl*0.15f}
 Cw_GB1 GB1 0 {wl*0.15f}
 Cw_GB2 GB2 0 {wl*0.15f}
 Cw_INTB INTB 0 {wl*0.15f}
+Cw_INTI INTI 0 {wl*0.15f}
+Cw_RN1 RN1 0 {wl*0.15f}
+Cw_RST RST 0 {wl*0.15f}
+Cw_RSTI RSTI 0 {wl*0.15f}
 Cw_DL DL 0 {wl*0.15f}
 Cw_DS DS 0 {wl*0.15f}
 Cw_DE DE 0 {wl*0.15f}

@@ -44,3 +44,12 @@ its 6 fF of wire, and the gap grows with the code. The bench keeps rx_bias, as t
     python3 bench/trim.py --corner tt --tag ref --sweep-load slice --maxstep-ps 1 \
         --options "noopiter rshunt=1e9" --sources pulse   # the reference (the check above: a 12-period lead-in)
     python3 bench/trim.py --corner ss --wl 2 --scheme 1 --tag s1   # the one-period sweep
+
+**The operating point at ff with the integrator's local drivers.** With the integrator's local INT and
+reset drivers (note "integ: the reset overlapped the window ...") the sweep deck's operating point at ff
+failed: KLU's source stepping stopped on a singular matrix at `n.xckb.nc1th6n#t` and the transient
+aborted at its first point (`python3 bench/trim.py --corner ff`, 2026-12-20). The same deck found its
+operating point by gmin stepping under KLU, and by source stepping with the default solver (a 0.3 ns run of
+each). Fix: a deck whose source stepping fails is run once more with gmin stepping (`OPTIONS_OP_RETRY`,
+the same steps and tolerances), its first log kept as `trim_first_op.log`; any other failure fails the
+bench.
