@@ -1,0 +1,500 @@
+#!/usr/bin/env python3
+"""Offset bench: the comparators' input-referred offset before and after trim over the mismatch run
+(specification B3, rows offset_trimmed and offset_trimmed_2x; architecture, sections 2, 3 and 7; design
+review R8, R10, P1, P4).
+
+Mismatch as the architecture states it (section 2, "Mismatch"): sigma(dVth) = 26 mV / sqrt(nfin) per
+transistor, drawn as the BSIM-CMG instance parameter `delvtrand` on every transistor of the comparator (a
+positive value lowers |Vth| of either flavour: a one-device run gives -10 mV for delvtrand = 0.01). A device
+line with m parallel copies takes 26 mV / sqrt(nfin * m), the spread of the mean of its m devices. Seed s
+(1..200) draws with numpy.random.default_rng(s), one standard normal per device line in the order of the
+lines in sacmp's subcircuit, and gets its own copy of the subcircuit (sacmp_sNNN) carrying the draws.
+
+Each comparator sits alone at the held common mode, VCMH = 0.45 V: INP and INN on 10 fF each (the
+integrator's held pair as the sacmp contract takes it) plus 0.5 fF x wl of wire, tracking an ideal source
+while CK is low and floating from the first ~3 ps of CK's rise, so the comparator's kick acts as in the
+lane. CK is a 4 GHz, 50 %, 10-90 % 15 ps clock through 100 ohm (the CK-pin contract) and 0.5 fF x wl of
+wire; OUTP carries 1 fF of logic input and 0.5 fF x wl of wire, OUTN a 0.15 fF x wl stub (as in the slice).
+Seed s takes the flash position j = 1 + (s - 1) mod 7, so the 200 comparators stand for the lane's seven
+positions: in use its REFP and REFN are comparator j's ladder taps at the default LSB (REFP - REFN =
+(j - 4) x 60 mV about VCMH) and its ideal threshold is (j - 4) x LSB; with CAL high both are at VCMH
+(rx_bias collapses the ladder: rows cal_residual and cal_vcmh_shift). The references are ideal sources.
+
+One transient a deck (the seeds split over a few decks), every comparator stepping at once, one decision a
+step. A step's decision is read from OUTP while CK is low (the SR latch holds it) into a hold of its own;
+behavioural sources of the deck compute the next input and trim code from the holds:
+  1. untrimmed: OS code 32 (no trim current), CAL low, the trip bisected on the input over the threshold
+     +- 128 mV in 5 decisions (8 mV bracket: enough for a spread of ~20 mV);
+  2. the search as rtl/offset_cal runs it: CAL high, zero input at the held CM, the OS code searched MSB
+     first from code 32; a step sets its trial bit, which is kept when the decision is high (a higher code
+     lowers the comparator's input: the trial code still leaves it above zero) and cleared when it is
+     low; one decision a step (design review R10: the logic's 16-decision majority is proven by the
+     logic bench); after bit 5's step one cycle is not used, while sacmp's T5 inverter charges its 20 fF
+     hold (the logic discards four words after each step);
+  3. trimmed: CAL released (design review P4), the code kept, the trip bisected over the threshold
+     +- 64 mV in 8 decisions (0.5 mV bracket).
+Offset = trip - (j - 4) x LSB. The controls are smooth steps of time and CK a smooth periodic source, so
+the run has no breakpoints and the largest step (4.5 ps) sets the cost; against a 1 ps run of seeds 1-7
+(12 and 14 decisions) trips moved by at most 0.35 mV at 4 and at 5 ps. A deck that stops on "Timestep too
+small" is run again at 0.8 times the step, down to 2.5 ps (figure reruns); see the note "offset bench:
+faults of the first decks and the run's cost".
+
+    python3 bench/offset.py --corner tt [--wl 2] [--seeds 1-200] [--decks 16] [--jobs 2] [--plot FILE.png]
+    python3 bench/offset.py --corner tt --position 4 --seeds 1-200    # by hand: every seed at one position
+
+Figures (signoff adds `offset.`): trimmed_worst_mv (the row: worst |offset| after trim), trimmed_sigma_mv,
+trimmed_mean_mv, untrimmed_worst_mv, untrimmed_sigma_mv, untrimmed_mean_mv, trimmed_worst_j<j>_mv (worst at
+each flash position), code_min and code_max (the trim codes nearest the ends: headroom), codes_at_end
+(seeds that ended at code 0 or 63), seeds, untrimmed_res_mv and trimmed_res_mv (widest bracket of each
+bisection), sigma_fin_mv (the rule applied), reruns (decks run again at a smaller step), cpu_s (ngspice
+CPU seconds of the bench, reruns included). The table of every seed (seed, position, untrimmed offset,
+code, trimmed offset) is written to offset_table.tsv in the run folder. Exits non-zero, one line on
+stderr, when a run fails, a measure is missing, a decision is not at a rail, a trip lies at the edge of its
+window (the table marks it), or the deck's code or input differs from the bench's own account of the
+search.
+"""
+import argparse
+import re
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import common as cm  # noqa: E402
+
+CELLS = ["sacmp"]
+VCMH = 0.45                 # held CM and ladder centre (contract levels)
+LSB = 0.060                 # default LS code
+T_CK = 250e-12              # 4 GS/s a slice
+T0 = 50e-12                 # first CK rise starts here
+CK_EDGE = 15e-12 / 0.8      # 0-100 % ramp of a 10-90 % 15 ps edge
+# tanh(k sin(w t)) near a crossing is tanh(k w t): 10-90 % in 2 atanh(0.8) / (k w) = 15 ps
+CK_K = 2 * np.arctanh(0.8) / (15e-12 * 2 * np.pi / T_CK)
+SIGMA_FIN = 26e-3           # V: sigma(dVth) of one fin (architecture, section 2)
+C_HOLD = 10e-15             # the held pair's capacitance per side (sacmp contract: kick on a 10 fF node)
+G_TRACK = 5e-3              # S: tracking conductance of the held inputs (tau ~2 ps)
+CHANGE = 170e-12            # after CK's rise starts: the next input and trim code are set (CK low)
+EDGE = 1e-12                # time constant of the bench's smooth control steps (tanh of time: no breakpoints)
+N_UNTRIM, H_UNTRIM = 5, 0.128   # untrimmed bisection: decisions, half window (V)
+N_TRIM, H_TRIM = 8, 0.064       # trimmed bisection: decisions, half window (V)
+BITS = (5, 4, 3, 2, 1, 0)
+MAX_STEP = 4.5e-12          # largest step: at 4 and 5 ps trips within 0.35 mV of 1 ps; 5 ps stopped at ff
+MIN_STEP = 2.5e-12          # a deck stopped on 'Timestep too small' is rerun at smaller steps down to this
+CLEAR_ON_HIGH = False       # rtl/offset_cal.sv: a low decision clears the trial bit (higher OS, lower input)
+POSITION = 0                # 0: seed s at flash position 1 + (s - 1) mod 7; else every seed at this position
+
+
+def position(seed):
+    """Flash position j (1..7) of a seed."""
+    return POSITION or 1 + (seed - 1) % 7
+
+
+def schedule():
+    """The cycles of the run: (phase, step). Phases: u untrimmed bisection, s search (step = bit), z
+    settling, t trimmed bisection."""
+    plan = [("u", k) for k in range(N_UNTRIM)]
+    # T5 drives its 32 units through sacmp's own inverter onto a 20 fF hold (~0.1 ns to settle): one cycle
+    # whose decision is not used follows the step of bit 5 (the logic discards four words after each step)
+    plan += [("s", 5), ("z", 0)] + [("s", b) for b in BITS[1:]]
+    plan += [("t", k) for k in range(N_TRIM)]
+    return plan
+
+
+def t_rise(n):
+    return T0 + n * T_CK
+
+
+def step(t):
+    """Smooth unit step at time t (s), as a B-source expression of time."""
+    return f"0.5*(1+tanh((time-{t:.6g})/{EDGE:g}))"
+
+
+def levels(values):
+    """B-source expression: values[0] until CHANGE of cycle 0, values[n] from CHANGE of cycle n-1 on."""
+    terms = [f"{values[0]:.6g}"]
+    for n in range(1, len(values)):
+        dv = values[n] - values[n - 1]
+        if dv:
+            terms.append(f"{dv:+.6g}*{step(t_rise(n - 1) + CHANGE)}")
+    return " ".join(terms)
+
+
+def seed_subckt(text, seed):
+    """sacmp's subcircuit as sacmp_sNNN with `delvtrand` on every device line; the draws (V) in line order."""
+    m = re.search(r"^\.subckt\s+sacmp\b.*?^\.ends\b[^\n]*", text, re.M | re.S | re.I)
+    if not m:
+        raise cm.BenchError("no .subckt sacmp ... .ends in the cell netlist")
+    lines = []
+    for ln in m.group(0).split("\n"):        # join '+' continuation lines
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:]
+        else:
+            lines.append(ln)
+    params = {}
+    for ln in lines:
+        if ln.lower().startswith(".param"):
+            for k, v in re.findall(r"(\w+)\s*=\s*([^\s]+)", ln.partition("$")[0]):
+                params[k.lower()] = v
+
+    def number(v):
+        """nfin or m: a number or {name} of a subcircuit parameter holding a plain number."""
+        v = v.strip()
+        if v.startswith("{") and v.endswith("}"):
+            v = params.get(v[1:-1].strip().lower(), "?")
+        return float(v)
+
+    devs = [i for i, ln in enumerate(lines) if ln[:1] in ("N", "n")]
+    if not devs:
+        raise cm.BenchError("sacmp holds no device line (N...)")
+    rng = np.random.default_rng(seed)
+    z = rng.standard_normal(len(devs))
+    out, draws = list(lines), []
+    for zi, i in zip(z, devs):
+        body, sep, comment = lines[i].partition("$")
+        words = body.split()
+        kv = dict(w.lower().split("=", 1) for w in words if "=" in w)
+        if "delvtrand" in kv:
+            raise cm.BenchError(f"sacmp line already carries delvtrand: {lines[i]}")
+        try:
+            nfin = number(kv.get("nfin", "1"))
+            mult = number(kv.get("m", "1"))
+        except ValueError:
+            raise cm.BenchError(f"unparsed nfin or m on sacmp line: {lines[i]}")
+        dv = zi * SIGMA_FIN / np.sqrt(nfin * mult)
+        draws.append(dv)
+        out[i] = " ".join(words) + f" delvtrand={dv:.6g}" + (f" $ {comment.strip()}" if sep else "")
+    out[0] = re.sub(r"^(\.subckt\s+)sacmp\b", rf"\g<1>sacmp_s{seed:03d}", out[0], flags=re.I)
+    return "\n".join(out), np.array(draws), len(devs)
+
+
+def controls(plan, vdd):
+    """The shared controls (name -> B-source expression), smooth steps of time that put no breakpoint in the
+    run. sel<n> opens hold n from CK's fall in cycle n to CK's rise in cycle n + 1 (with ckl, CK low), while
+    the SR latch holds decision n."""
+    n = len(plan)
+    ph = [p for p, _ in plan]
+    cyc = {(p, k): i for i, (p, k) in enumerate(plan)}
+    c = {"cal": levels([vdd if p in "sz" else 0.0 for p in ph]),
+         "pu": levels([1.0 if p == "u" else 0.0 for p in ph]),
+         "pt": levels([1.0 if p == "t" else 0.0 for p in ph]),
+         "ru": levels([0.0 if p in "sz" else 1.0 for p in ph])}
+    # bisection terms: term m (m >= 1) of a phase is on from step m of that phase
+    for p, nstep in (("u", N_UNTRIM), ("t", N_TRIM)):
+        for m in range(1, nstep):
+            c[f"bis{p}{m}"] = levels([1.0 if i >= cyc[(p, m)] else 0.0 for i in range(n)])
+    # trim bits: 'ton' while the bit is 1 whatever the decisions (bit 5 before the search: code 32; each bit
+    # in its trial step), 'taf' after the bit's step (then the bit follows its decision)
+    for b in BITS:
+        s = cyc[("s", b)]
+        c[f"ton{b}"] = levels([1.0 if (i == s or (b == 5 and i < s)) else 0.0 for i in range(n)])
+        c[f"taf{b}"] = levels([1.0 if i > s else 0.0 for i in range(n)])
+    for i in range(n):
+        c[f"sel{i}"] = f"{step(t_rise(i) + 100e-12)} - {step(t_rise(i) + T_CK + 100e-12)}"
+    return c, cyc
+
+
+def hold_of(cyc, p, k):
+    return cyc[(p, k)]
+
+
+def comparator_lines(i, seed, cyc):
+    """Sources, loads and holds of comparator i (seed `seed`)."""
+    j = position(seed)
+    thr = (j - 4) * LSB
+    L = [f"* comparator {i}: seed {seed}, flash position {j}, ideal threshold {thr * 1e3:g} mV"]
+
+    def dec(h):
+        """+1 for a high decision held in h, -1 for a low one: exact at the rails, smooth in between."""
+        return f"tanh((v(h{h}_{i})-0.5*v(vdd))/0.01)"
+
+    def bis(p, nstep, half):
+        terms = [f"{thr:.6g}"]
+        for m in range(1, nstep):
+            h = hold_of(cyc, p, m - 1)
+            terms += ["-", f"v(bis{p}{m})*{half / 2 ** m:.6g}*{dec(h)}"]
+        return terms
+
+    L += cm.spice_words([f"Bx{i}", f"x{i}", "0", "V", "=", "v(pu)*("] + bis("u", N_UNTRIM, H_UNTRIM)
+                        + [")", "+", "v(pt)*("] + bis("t", N_TRIM, H_TRIM) + [")"])
+    L += [f"Btp{i} 0 p{i} I = {G_TRACK:g}*v(ckl)*({VCMH}+v(x{i})/2-v(p{i}))",
+          f"Btn{i} 0 n{i} I = {G_TRACK:g}*v(ckl)*({VCMH}-v(x{i})/2-v(n{i}))",
+          f"Cp{i} p{i} 0 {C_HOLD:g}", f"Cn{i} n{i} 0 {C_HOLD:g}",
+          f"Cwp{i} p{i} 0 {{wl*0.5f}}", f"Cwn{i} n{i} 0 {{wl*0.5f}}",
+          f"Brp{i} rp{i} 0 V = {VCMH}+v(ru)*({thr / 2:.6g})",
+          f"Brn{i} rn{i} 0 V = {VCMH}-v(ru)*({thr / 2:.6g})",
+          f"Rck{i} ck ck{i} 100", f"Cwck{i} ck{i} 0 {{wl*0.5f}}",
+          f"Cop{i} op{i} 0 1f", f"Cwop{i} op{i} 0 {{wl*0.5f}}", f"Cwon{i} on{i} 0 {{wl*0.15f}}"]
+    for b in BITS:
+        h = hold_of(cyc, "s", b)
+        keep = f"0.5*(1{'-' if CLEAR_ON_HIGH else '+'}{dec(h)})"
+        L.append(f"Bt{b}_{i} t{b}_{i} 0 V = v(vdd)*(v(ton{b})+v(taf{b})*{keep})")
+    for n in range(len(cyc)):
+        L += [f"Bh{n}_{i} 0 h{n}_{i} I = 1m*v(sel{n})*v(ckl)*(v(op{i})-v(h{n}_{i}))",
+              f"Ch{n}_{i} h{n}_{i} 0 1f"]
+    L.append(f"X{i} p{i} n{i} rp{i} rn{i} ck{i} cal op{i} on{i} "
+             + " ".join(f"t{b}_{i}" for b in BITS) + f" vdd 0 sacmp_s{seed:03d}")
+    return L
+
+
+def deck(c, d, seeds, cell_text, maxstep):
+    plan = schedule()
+    ctl, cyc = controls(plan, c["vdd"])
+    ncyc = len(plan)
+    tstop = t_rise(ncyc - 1) + 200e-12       # the last decision is held from CK's fall (~140 ps)
+    hdr = cm.header(d, c)
+    subs = [seed_subckt(cell_text, s)[0] for s in seeds]
+    (d / "seeds.spice").write_text(
+        "* sacmp with its mismatch, one copy a seed (made by bench/offset.py)\n" + "\n\n".join(subs) + "\n")
+    L = [f"* offset bench: {len(seeds)} comparators, seeds {seeds[0]}..{seeds[-1]}; corner {c['name']}, "
+         f"wl {c['wl']:g} (made by bench/offset.py)",
+         f".include {hdr}", f".include {d / 'seeds.spice'}",
+         # noopiter and 1 Gohm shunts as the sacmp block bench (ASAP7 operating points); < 1 nA a node.
+         # gmin 1e-10: with the default the operating point of one tt deck of 80 tried failed its gmin and
+         # source stepping; with 1e-10 all 80 converged, and two decks' decisions are unchanged
+         ".options noopiter rshunt=1e9 gmin=1e-10",
+         "VDD vdd 0 {vdd}",
+         # CK: 4 GHz, 50 %, 10-90 % 15 ps, a smooth periodic source (no breakpoints: a PULSE's corners put
+         # ~14 extra time points in each cycle), mid-rise at T0 + CK_EDGE / 2 as the contract's trapezoid
+         f"BCK ck 0 V = 0.5*v(vdd)*(1+tanh({CK_K:.6g}*sin({2 * np.pi / T_CK:.8g}"
+         f"*(time-{T0 + CK_EDGE / 2:.6g}))))"]
+    # ckl: CK low (1) or high (0), read at the source: the held inputs track and the holds sample only while
+    # it is 1, so the inputs float from the first ~3 ps of CK's rise on, before the tail conducts
+    L.append("Bckl ckl 0 V = 0.5*(1-tanh((v(ck)-0.07*v(vdd))/(0.01*v(vdd))))")
+    for k, v in ctl.items():
+        L += cm.spice_words([f"B{k}", k, "0", "V", "="] + v.split(" "))
+    for i, s in enumerate(seeds):
+        L += comparator_lines(i, s, cyc)
+    names, save = [], []
+    t_end = tstop - 2e-12
+    for i in range(len(seeds)):
+        save += [f"v(h{n}_{i})" for n in range(ncyc)] + [f"v(t{b}_{i})" for b in BITS] + [f"v(x{i})"]
+    meas = []
+    for i in range(len(seeds)):
+        for n in range(ncyc):
+            meas.append(f"meas tran h{n}_{i} find v(h{n}_{i}) at={t_end:.6g}")
+            names.append(f"h{n}_{i}")
+        for b in BITS:
+            meas.append(f"meas tran c{b}_{i} find v(t{b}_{i}) at={t_end:.6g}")
+            names.append(f"c{b}_{i}")
+        # the input the deck applied at the last step of each bisection (checked against the bench's account)
+        for p, nstep in (("u", N_UNTRIM), ("t", N_TRIM)):
+            tx = t_rise(cyc[(p, nstep - 1)]) - 5e-12
+            meas.append(f"meas tran x{p}_{i} find v(x{i}) at={tx:.6g}")
+            names.append(f"x{p}_{i}")
+    L += [".control", "save " + " ".join(save), f"tran 1p {tstop:.6g} 0 {maxstep:.6g}"] + meas
+    L += ["rusage all", ".endc", ".end", ""]
+    return "\n".join(L), names, plan, cyc
+
+
+def bisect(decisions, centre, half):
+    """Trip (V) and bracket width from one decision a step: a high decision puts the trip below the input."""
+    lo, hi = centre - half, centre + half
+    xs = []
+    for dcs in decisions:
+        x = (lo + hi) / 2
+        xs.append(x)
+        if dcs:
+            hi = x
+        else:
+            lo = x
+    return (lo + hi) / 2, hi - lo, xs, (lo, hi)
+
+
+def analyse(m, seeds, plan, cyc, vdd):
+    rows = []
+    for i, s in enumerate(seeds):
+        h = {n: m[f"h{n}_{i}"] for n in range(len(plan))}
+        for n, v in h.items():
+            if 0.2 * vdd < v < 0.8 * vdd:
+                raise cm.BenchError(f"seed {s}: decision of cycle {n} not at a rail ({v:.3f} V)")
+        dec = {n: v > vdd / 2 for n, v in h.items()}
+        j = position(s)
+        thr = (j - 4) * LSB
+        du = [dec[cyc[("u", k)]] for k in range(N_UNTRIM)]
+        dt = [dec[cyc[("t", k)]] for k in range(N_TRIM)]
+        tu, wu, xu, bu = bisect(du, thr, H_UNTRIM)
+        tt, wt, xt, bt = bisect(dt, thr, H_TRIM)
+        errors = []
+        for name, b, half, trip in (("untrimmed", bu, H_UNTRIM, tu), ("trimmed", bt, H_TRIM, tt)):
+            if b[0] <= thr - half + 1e-9 or b[1] >= thr + half - 1e-9:
+                errors.append(f"seed {s}: {name} trip at the edge of its window "
+                              f"({(trip - thr) * 1e3:+.1f} mV from the threshold, window "
+                              f"+-{half * 1e3:g} mV)")
+        code = 0
+        for b in BITS:
+            bit = not dec[cyc[("s", b)]] if CLEAR_ON_HIGH else dec[cyc[("s", b)]]
+            code |= int(bit) << b
+        deck_code = sum(int(m[f"c{b}_{i}"] > vdd / 2) << b for b in BITS)
+        for b in BITS:
+            if 0.2 * vdd < m[f"c{b}_{i}"] < 0.8 * vdd:
+                raise cm.BenchError(f"seed {s}: trim bit {b} at the end not at a rail")
+        if deck_code != code:
+            raise cm.BenchError(f"seed {s}: the deck ended at code {deck_code}, the search gives {code}")
+        for p, xs in (("u", xu), ("t", xt)):
+            if abs(m[f"x{p}_{i}"] - xs[-1]) > 20e-6:
+                raise cm.BenchError(f"seed {s}: the deck's last {p} input {m[f'x{p}_{i}'] * 1e3:.3f} mV, "
+                                    f"the bisection's {xs[-1] * 1e3:.3f} mV")
+        rows.append({"seed": s, "j": j, "untrimmed": tu - thr, "code": code, "trimmed": tt - thr,
+                     "res_u": wu, "res_t": wt, "errors": errors})
+    return rows
+
+
+def run_deck(c, d, seeds, cell_text, maxstep):
+    """One deck's rows and the number of reruns. A run that stops on 'Timestep too small' (an ff deck at
+    5 ps stopped in a latch's regeneration, and ran at 4 and 4.5 ps) is run again at 0.8 times the step,
+    down to MIN_STEP; any other failure, or one at the smallest step, stops the bench."""
+    d.mkdir(parents=True, exist_ok=True)
+    reruns = 0
+    while True:
+        text, names, plan, cyc = deck(c, d, seeds, cell_text, maxstep)
+        try:
+            log = cm.run(text, d, "offset")
+            break
+        except cm.BenchError:
+            logf = d / "offset.log"
+            logtext = logf.read_text(errors="replace") if logf.is_file() else ""
+            stuck = "TRAN:  Timestep too small; time =" in logtext and "op failed" not in logtext
+            if not stuck or maxstep * 0.8 < MIN_STEP:
+                raise
+            maxstep *= 0.8
+            reruns += 1
+    m = cm.measures(log, names)
+    return analyse(m, seeds, plan, cyc, c["vdd"]), reruns
+
+
+def seed_list(arg):
+    try:
+        if "-" in arg:
+            a, b = (int(x) for x in arg.split("-"))
+            seeds = list(range(a, b + 1))
+        else:
+            seeds = sorted({int(x) for x in arg.split(",")})
+    except ValueError:
+        cm.die(f"--seeds must be A-B or a comma list: {arg}")
+    if not seeds or min(seeds) < 1:
+        cm.die(f"--seeds must be positive: {arg}")
+    return seeds
+
+
+def plot(rows, c, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    u = np.array([r["untrimmed"] for r in rows]) * 1e3
+    t = np.array([r["trimmed"] for r in rows]) * 1e3
+    fig, ax = plt.subplots(1, 2, figsize=(7.2, 2.8))
+    ax[0].hist(u, bins=30, color="C0")
+    ax[0].set_title(f"untrimmed (code 32): sigma {u.std(ddof=1):.1f} mV", fontsize=8)
+    ax[1].hist(t, bins=30, color="C2")
+    ax[1].axvline(12, color="k", lw=0.8)
+    ax[1].axvline(-12, color="k", lw=0.8)
+    ax[1].set_title(f"after trim: worst {np.abs(t).max():.2f} mV (row: 12 mV)", fontsize=8)
+    for a in ax:
+        a.set_xlabel("input-referred offset (mV)")
+        a.grid(alpha=0.3)
+    ax[0].set_ylabel("comparators")
+    fig.suptitle(f"sacmp offset, {len(rows)} seeds, {c['name']} wl {c['wl']:g}", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path, dpi=90)
+
+
+def main():
+    global CLEAR_ON_HIGH, N_UNTRIM, N_TRIM, POSITION, SIGMA_FIN
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--corner", default=None)
+    ap.add_argument("--wl", type=float, default=None)
+    ap.add_argument("--seeds", default="1-200", help="seeds, A-B or a comma list (the row needs 1-200)")
+    ap.add_argument("--decks", type=int, default=16, help="decks the seeds are split over")
+    ap.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
+    ap.add_argument("--maxstep-ps", type=float, default=MAX_STEP * 1e12, help="maximum time step (ps)")
+    ap.add_argument("--dir", default="",
+                    help="run folder (default: $SIGNOFF_DIR or build/bench/offset/CORNER)")
+    ap.add_argument("--plot", default="", help="write the offset histograms to this PNG")
+    ap.add_argument("--steps", default=f"{N_UNTRIM},{N_TRIM}",
+                    help="decisions of the untrimmed and trimmed bisections (by hand: finer brackets)")
+    ap.add_argument("--position", type=int, default=0,
+                    help="every seed at this flash position (1..7; by hand, while designing); "
+                         "0: seeds spread")
+    ap.add_argument("--sigma-mv", type=float, default=SIGMA_FIN * 1e3,
+                    help="sigma(dVth) of one fin (mV; by hand, e.g. 0 for no mismatch; the row needs 26)")
+    ap.add_argument("--clear-on", choices=("high", "low"), default="low",
+                    help="decision that clears a trial bit: low as rtl/offset_cal.sv runs it; high only to "
+                         "see the search with the opposite sense (by hand, never the row)")
+    a = ap.parse_args()
+    CLEAR_ON_HIGH = a.clear_on == "high"
+    if a.position not in range(8):
+        cm.die("--position must lie in 0..7")
+    POSITION = a.position
+    SIGMA_FIN = a.sigma_mv * 1e-3
+    try:
+        N_UNTRIM, N_TRIM = (int(x) for x in a.steps.split(","))
+    except ValueError:
+        cm.die(f"--steps must be two integers: {a.steps}")
+    if not (2 <= N_UNTRIM <= 16 and 2 <= N_TRIM <= 16):
+        cm.die("--steps must lie in 2..16")
+    if CLEAR_ON_HIGH:
+        print("# search rule: a HIGH decision clears the trial bit (not rtl/offset_cal.sv as committed)",
+              flush=True)
+    c = cm.corner(a.corner, a.wl)
+    seeds = seed_list(a.seeds)
+    d = Path(a.dir).resolve() if a.dir else cm.rundir("offset", c)
+    d.mkdir(parents=True, exist_ok=True)
+    cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# mismatch: sigma(dVth) = {SIGMA_FIN * 1e3:g} mV / sqrt(nfin * m) per device line, delvtrand, "
+          f"numpy default_rng(seed), seeds {seeds[0]}..{seeds[-1]}", flush=True)
+    try:
+        cell_text = Path(cm.cells(d, CELLS)).read_text()
+        _, _, ndev = seed_subckt(cell_text, seeds[0])
+        print(f"# {ndev} device lines in sacmp, each with its own draw", flush=True)
+        ndeck = max(1, min(a.decks, len(seeds)))
+        parts = [[int(s) for s in p] for p in np.array_split(np.array(seeds), ndeck) if len(p)]
+        with ThreadPoolExecutor(max(1, a.jobs)) as ex:
+            futs = [ex.submit(run_deck, c, d / f"deck{k}", p, cell_text, a.maxstep_ps * 1e-12)
+                    for k, p in enumerate(parts)]
+            res = [f.result() for f in futs]
+    except cm.BenchError as e:
+        cm.die(str(e), 1)
+    cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    rows = [r for rr, _ in res for r in rr]
+    u = np.array([r["untrimmed"] for r in rows])
+    t = np.array([r["trimmed"] for r in rows])
+    codes = np.array([r["code"] for r in rows])
+    (d / "offset_table.tsv").write_text(
+        "# made by bench/offset.py: seed, flash position j, untrimmed offset (mV), OS code, trimmed offset"
+        " (mV); a trip at the edge of its window is marked\n"
+        + "".join(f"{r['seed']}\t{r['j']}\t{r['untrimmed'] * 1e3:.3f}\t{r['code']}\t{r['trimmed'] * 1e3:.3f}"
+                  + ("\tEDGE" if r["errors"] else "") + "\n" for r in rows))
+    errors = [e for r in rows for e in r["errors"]]
+    if errors:
+        cpu = (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime)
+        cm.die(f"{len(errors)} trips at the edge of their window (table in {d / 'offset_table.tsv'}; "
+               f"{cpu:.0f} ngspice CPU-s); first: {errors[0]}", 1)
+    f = cm.figure
+    f("trimmed_worst_mv", np.abs(t).max() * 1e3, "{:.3f}")
+    f("trimmed_sigma_mv", t.std(ddof=1) * 1e3 if len(t) > 1 else 0.0, "{:.3f}")
+    f("trimmed_mean_mv", t.mean() * 1e3, "{:.3f}")
+    f("untrimmed_worst_mv", np.abs(u).max() * 1e3, "{:.2f}")
+    f("untrimmed_sigma_mv", u.std(ddof=1) * 1e3 if len(u) > 1 else 0.0, "{:.2f}")
+    f("untrimmed_mean_mv", u.mean() * 1e3, "{:.2f}")
+    for j in range(1, 8):
+        sel = [abs(r["trimmed"]) for r in rows if r["j"] == j]
+        if sel:
+            f(f"trimmed_worst_j{j}_mv", max(sel) * 1e3, "{:.3f}")
+    f("code_min", codes.min(), "{:.0f}")
+    f("code_max", codes.max(), "{:.0f}")
+    f("codes_at_end", int(((codes == 0) | (codes == 63)).sum()), "{:.0f}")
+    f("seeds", len(rows), "{:.0f}")
+    f("untrimmed_res_mv", max(r["res_u"] for r in rows) * 1e3, "{:.3f}")
+    f("trimmed_res_mv", max(r["res_t"] for r in rows) * 1e3, "{:.3f}")
+    f("sigma_fin_mv", SIGMA_FIN * 1e3, "{:g}")
+    f("reruns", sum(n for _, n in res), "{:.0f}")
+    f("cpu_s", (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime), "{:.1f}")
+    if a.plot:
+        plot(rows, c, a.plot)
+
+
+if __name__ == "__main__":
+    main()
