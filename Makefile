@@ -29,7 +29,7 @@ sim: venv
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # The committed plots: channel loss and pulse check, the lane's eye at tt, the statistical eye and bathtub
-# at tt, the flash's thresholds at tt, the training trace of the logic bench.
+# at tt, the flash's thresholds at tt, the training trace of the logic bench, the trim at ss and ff.
 plots: venv
 	$(PY) bench/channel.py --plot
 	$(PY) bench/lane.py --corner tt --plot

@@ -10,7 +10,7 @@ Receiver Front End in 22nm FinFET" (the receiver front-end and timing sections).
 on predictive models. The SystemVerilog logic (rtl/: deserialiser, one-tap DFE, PRBS7 checker, offset
 calibration, eye scan, sequencer, APB registers) calibrates, centres and checks the lane; a NumPy
 statistical model (model/) predicts its eye. Not built yet: the logic's OpenROAD flow, the eye map against
-the model, the offset and trim benches and the datasheet (see the pending list, `signoff/pending`).
+the model and the datasheet (see the pending list, `signoff/pending`).
 
 ```
  bench TX - pad - coupled RLGC ladder - 100 nF -+            aggressors A, B ride the same ladder
@@ -26,41 +26,54 @@ the model, the offset and trim benches and the datasheet (see the pending list, 
 
 ## Results
 
-Run **CI-daec494**: `bash .ci/run` on a clean clone of commit daec494 on 2026-12-20, with an empty HOME
-(`signoff run signoff/lane.toml`: every bench at tt, ss, ff and the lane at ss with every wire load doubled;
-every cell in transistors); it ended `SIGNOFF OPEN` in 1671 s of wall time on 8 cores. *schematic* =
-transistor netlists before layout (nothing analog is drawn on this kit); *model* = the NumPy statistical
-model; *bench model* = the channel and transmitter; *logic* = the RTL in simulation. The bench that printed
-each figure is named (`lane.`, `model.`, `flash.`, `ladder.`, `logic.`, `channel.`).
+Run **CI-1dbff4a**: `bash .ci/run` on a clean clone of commit 1dbff4a on 2026-12-20, with an empty HOME
+(`signoff run signoff/lane.toml`: every bench at tt, ss and ff, the lane, offset and trim benches also with
+every wire load doubled; every cell in transistors). Its spec group ended **FAIL**: the model's eye width
+at ff closed after this run's integrator change (row model_eye_width, now in the pending list); every other
+failing item was on the pending list. *schematic* = transistor netlists before layout (nothing analog is
+drawn on this kit); *model* = the NumPy statistical model; *bench model* = the channel and transmitter;
+*logic* = the RTL in simulation. The bench that printed each figure is named.
 
 | figure | tt | ss | ff | ss, wl 2 | limit (row) | tag | bench |
 |---|---|---|---|---|---|---|---|
 | PRBS7 errors, both aggressors on | 0 | 0 | 0 | 0 | 0 (lane_errors) | schematic | lane |
-| bits checked (four decks) | 564 | 564 | 564 | 560 | >= 127 (lane_bits) | schematic | lane |
-| each slice's trim code, from the model (s0..s3) | 23 22 21 22 | 16 15 14 16 | 25 25 24 25 | 53 55 54 54 | - (design review V2) | model | lane |
-| eye height at slice 0, pooled over four decks (mV) | 114.4 | 81.6 | 71.3 | **33.0 (unmet)** | >= 50 at ss (eye_height, eye_height_2x) | schematic | lane |
-| model's eye height over the same bits (mV) / gap | 112.3 / 1.8 % | 79.8 / 2.2 % | 73.6 / 3.2 % | 50.5 / 53 % | gap <= 20 % at tt, ss, ff (model_match) | model | lane |
-| eye width at an estimated 1e-12, both aggressors at their worst lags (UI) | 0.496 | 0.328 | 0.360 | - | >= 0.2 (model_eye_width); stretch 0.3 | model | model |
-| eye height at an estimated 1e-12 (mV) / total noise (mV rms) | 51.2 / 2.05 | 19.4 / 2.02 | 19.2 / 2.14 | - | - | model | model |
-| PH0 pin to INT rise at codes 0 / 32 / 63 (ps) | 52.4 / 77.4 / 108.6 | 68.4 / 95.3 / 126.7 | 42.5 / 65.9 / 92.8 | 131.8 at code 54 (lane) | - (R3) | schematic | model |
-| analog energy (pJ/bit) | 0.172 | 0.138 | 0.208 | 0.190 | <= 0.8 at tt (energy); stretch 0.5 | schematic | lane |
-| codes 0 and 7 in the lane's decisions (%) | 3 | 34 | 0 | 2 | - (R9) | schematic | lane |
-| worst flash threshold error, untrimmed (mV) | 8.7 | **32.9 (unmet)** | **25.0 (unmet)** | - | <= 15 (flash_thresholds, project's own) | schematic | flash |
+| bits checked (four decks) | 564 | 564 | 564 | 564 | >= 127 (lane_bits) | schematic | lane |
+| each slice's trim code, from the model (s0..s3) | 20 20 18 20 | 52 51 52 52 | 25 23 23 25 | 46 45 46 46 | - (design review V2) | model | lane |
+| eye height at slice 0, pooled over four decks (mV) | 98.0 | 72.9 | 52.2 | 80.6 | >= 50 at ss (eye_height, eye_height_2x) | schematic | lane |
+| model's eye height over the same bits (mV) / gap | 99.3 / 1.3 % | 76.7 / 5.2 % | 57.5 / 10.3 % | 91.0 / 12.9 % | gap <= 20 % at tt, ss, ff (model_match) | model | lane |
+| eye width at an estimated 1e-12, both aggressors at their worst lags (UI) | 0.44 | 0.376 | **0 (unmet)** | - | >= 0.2 (model_eye_width); stretch 0.3 | model | model |
+| eye height at an estimated 1e-12 (mV) / total noise (mV rms) | 36.3 / 2.15 | 25.8 / 2.07 | 0 / 2.30 | - | - | model | model |
+| integrator gain at G = 10 (model's block run) | 0.707 | 0.694 | 0.619 | - | - (R9) | schematic | model |
+| worst comparator offset after trim, 200 seeds (mV) | **45.25** | **43.75** | **42.75** | **53.25** (tt 48.75, ff 47.75) | <= 12 (offset_trimmed, offset_trimmed_2x) | schematic | offset |
+| offset before trim: sigma / worst (mV) | 20.8 / 68 | 22.0 / 68 | 20.5 / 68 | 22.7 / 76 | - | schematic | offset |
+| clock-trim range, PH0 pin to INT rise, code 63 less code 0 (ps) | 55.6 | 59.4 | 47.2 | 63.2 (ff wl 2: 53.6) | >= 30 at ff (trim_range, trim_range_2x) | schematic | trim |
+| largest / smallest trim step (ps) | 1.10 / 0.48 | 1.14 / 0.58 | 0.92 / 0.45 | 1.29 / 0.65 | <= 3 at ss (trim_step, trim_step_2x); >= 0 (trim_monotonic) | schematic | trim |
+| integration window's width error over the 64 codes (ps) | 0.78 | 0.72 | 0.64 | 0.66 | 62.5 +- 3 (architecture, section 1) | schematic | trim |
+| tail off (INTI's fall) to CKC rise, codes 0 and 63 (ps) | 23.6 | 30.5 | 19.8 | 36.2 | >= 15 (R4) | schematic | trim |
+| analog energy (pJ/bit) | 0.171 | 0.181 | 0.208 | 0.186 | <= 0.8 at tt (energy); stretch 0.5 | schematic | lane |
+| worst flash threshold error, untrimmed (mV) | 5.99 | **25.32 (unmet)** | **31.26 (unmet)** | - | <= 15 (flash_thresholds, project's own) | schematic | flash |
 | CAL residual on the biased ladders, worst LS code (mV) | 0.0000 | 0.0017 | 0.0000 | - | <= 1 (cal_residual, project's own) | schematic | ladder |
 | VCMH / node M, CAL against use (mV) | 0.18 / 0.18 | 0.33 / 0.14 | 0.12 / 0.16 | - | <= 2 (cal_vcmh_shift, cal_m_shift) | schematic | ladder |
 | settling after a CAL edge (ns) | 145.4 | 186.2 | 109.1 | - | <= 512, rx_seq's default wait (cal_settle) | schematic | ladder |
-| INT fall to CKC rise, slice 0 (ps) | 34.9 | 45.2 | 29.0 | 53.1 | >= 15 (R4) | schematic | lane |
-| lane CPU (s/bit, every corner's lane at once with the other benches) | 4.38 | 4.20 | 4.42 | 4.08 | - (V1) | - | lane |
+| lane CPU (s/bit, every corner's lane at once with the other benches) | 4.01 | 3.78 | 4.30 | 3.84 | - (V1) | - | lane |
 | logic bench: failures / checks | 0 / 203 | | | | 0 (logic_failures); >= 200 (logic_checks) | logic | logic |
-| eye scan's centre codes s0..s3 / the model table's | 24 24 24 26 / 25 24 25 26 | | | | - | logic | logic |
 | Sdd21 loss at 8 GHz (dB); FEXT A / B (dB) | 14.27; -29.57 / -29.57 | | | | 14.0..14.5; -30..-29 | bench model | channel |
 | ladder pulse against FFT of S21 (% of peak); launch (mVppd) | 0.029; 800 | | | | <= 2; 800..820 | bench model | channel |
 
-The flash row at ss with wl 2 (not a sign-off variant) gave 6.5 mV by hand (`python3 bench/flash.py
---corner ss --wl 2`). The lane's cost side by side with commit c4a6178 (design review V1): 2.81 against
-6.54 CPU-s a bit at tt, four decks of each tree at the same moment, 0.43 of the old cost, not the third asked
-(docs/notes/lane-cost.md; pending). Nothing here is `SIGNOFF PASS`, the only verdict that is signed off;
-what is unmet or unbuilt stands in `signoff/pending`, which CI prints after the verdict.
+**With every wire load doubled** (the stand-in for layout; runs CI-1dbff4a, and the attribution runs named
+in note "wl 2: what the parasitics move"):
+
+| figure | wl 1 | wl 2 | change | nets that carry it |
+|---|---|---|---|---|
+| worst offset after trim, tt / ss / ff (mV) | 45.25 / 43.75 / 42.75 | 48.75 / 53.25 / 47.75 | +3.5 / +9.5 / +5.0 | not separated: every sacmp wire load doubles at once |
+| largest trim step at ss (ps) | 1.14 | 1.29 | +0.14 | ckbuf's unit capacitors' bottom-plate wires (+0.13 alone) and its starved and inner nodes (+0.08 alone) |
+| trim range at ff (ps) | 47.2 | 53.6 | +6.3 | at ss: bottom plates alone +2.0, ckbuf's inner nodes alone +1.8 of +3.8 |
+| eye height at ss (mV) | 72.9 | 80.6 | +7.7 | the clock path: the model's centre codes move from 51-52 to 45-46 and PH0 to INT from 116.7 to 124.3 ps (the model over the same bits: 76.7 to 91.0 mV); the integrator's held nodes gain 0.5 fF of wire against ~31 fF (an estimate: ~2 % of gain) |
+
+The lane's cost (design review V1): 3.92 against 13.49 CPU-s a bit at tt, four decks of this tree and of
+commit c4a6178 started together, 0.29 of the old cost (docs/notes/lane-cost.md). Nothing here is `SIGNOFF
+PASS`, the only verdict that is signed off; what is unmet or unbuilt stands in `signoff/pending`, which CI
+prints after the verdict.
 
 ## Set up and run on a fresh machine
 
@@ -93,9 +106,13 @@ verdict: only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing i
 | `bench/lane.py`, `bench/prbs.py`, `bench/lane_compare.py` | the lane bench (model first, four decks, PRBS7 with both aggressors, checker, eye, energy, model gap); a pairing of two lane runs' held values and codes |
 | `bench/model.py` | the model bench: statistical eye, centre codes, noise terms |
 | `bench/flash.py` | the flash bench: each comparator's trip bisected in the slice's own load |
+| `bench/offset.py` | the offset bench: 200 comparators a corner with the stated mismatch, the logic's trim search one decision a step, trips before trim and after CAL is released |
+| `bench/trim.py` | the trim bench: slice 0's clock path over the 64 trim codes (range, steps, window width) and the whole slice at codes 0 and 63 (the R4 guard) |
+| `bench/faults/` | the planted faults of the sign-off (`[[fault]]`): patches applied to a copy, each opening with the words that it is a deliberate test bug |
+| `bench/crossed.py` | the crossed corners, run by hand outside CI: each leaf block's bench at the crossings of the specification's ranges beside ss and ff, and their table (note "crossed corners") |
 | `bench/logic.py`, `bench/logic/` | the logic bench: lint, synthesis, Verilator testbench with a slice model from `slice_tt.tsv` (generated by `model/export_logic.py`) |
 | `bench/blocks/` | block benches: `python3 bench/blocks/NAME.py --corner tt`; `ladder.py --cal-only` is also the sign-off's bench `ladder` |
 | `signoff/lane.toml`, `signoff/lane.limits.toml` (locked), `signoff/pending` | sign-off configuration, the specification's check, what is open |
 | `docs/review.md` | the review table: each design-review finding, the run that covers it, its state |
 | `docs/notes/` | design failures met, each with its cause and fix |
-| `docs/plots/` | channel loss and pulse check; the lane's eye at tt; the statistical eye and bathtub at tt; the flash's thresholds at tt; the training trace of the logic bench |
+| `docs/plots/` | channel loss and pulse check; the lane's eye at tt; the statistical eye and bathtub at tt; the flash's thresholds at tt; the training trace of the logic bench; the trim's delay and step against code at ss and ff, wl 1 and 2 |

@@ -19,3 +19,6 @@ cells trim"), and the bench's rule follows it (a low decision clears the bit). T
 T4..T0's units on node A and T5's on node B, was tried as a draft with the old rule: the search converged
 to the same spread of figures, so the cells stay as they are. The search now converges at every corner
 (codes 9-48 over tt, ss, ff and ss at wl 2, none at 0 or 63; note "offset after trim").
+
+The logic bench with the turned rule and slice model: 203 checks, 0 failures (`python3 bench/logic.py`,
+2026-12-20, commit 53872cb).
