@@ -28,9 +28,11 @@ the model and the datasheet (see the pending list, `signoff/pending`).
 
 Run **CI-1dbff4a**: `bash .ci/run` on a clean clone of commit 1dbff4a on 2026-12-20, with an empty HOME
 (`signoff run signoff/lane.toml`: every bench at tt, ss and ff, the lane, offset and trim benches also with
-every wire load doubled; every cell in transistors). Its spec group ended **FAIL**: the model's eye width
-at ff closed after this run's integrator change (row model_eye_width, now in the pending list); every other
-failing item was on the pending list. *schematic* = transistor netlists before layout (nothing analog is
+every wire load doubled; every cell in transistors). It ended **`SIGNOFF FAIL`** (exit 1) in 2925 s of wall
+time on 8 cores (364.6 CPU-minutes): the model's eye width at ff closed after this run's integrator change
+(row model_eye_width, listed in the pending list since); every other failing item was on the pending list.
+Of the two planted faults, the trim bench's (ckbuf th1 <-> T2) was caught; the offset bench's cannot be
+caught while its row fails without it (pending). *schematic* = transistor netlists before layout (nothing analog is
 drawn on this kit); *model* = the NumPy statistical model; *bench model* = the channel and transmitter;
 *logic* = the RTL in simulation. The bench that printed each figure is named.
 

@@ -13,7 +13,7 @@ Runs are named by the command that made them. Run CI-549ca3e is `bash .ci/run` (
 signoff/lane.toml`) on a clean clone of commit 549ca3e, 2026-12-19. "Hand run" is the named command run on
 this tree on 2026-12-20 with other runs sharing the machine; the lane's hand runs are `python3 bench/lane.py
 --corner C --tag lead_` (the model at the corner, then four decks). The logic bench's cases are named as in
-`bench/logic.py` (`python3 bench/logic.py --cases NAME` runs one). Run CI-1dbff4a (`bash .ci/run` on a clean clone of commit 1dbff4a, 2026-12-20) is the latest: its spec group failed on one item not in the pending list (model_eye_width at ff, after the integrator's local drivers), every other failing item was on it. Run CI-daec494 (`bash .ci/run` on a clean
+`bench/logic.py` (`python3 bench/logic.py --cases NAME` runs one). Run CI-1dbff4a (`bash .ci/run` on a clean clone of commit 1dbff4a, 2026-12-20) is the latest: its spec group failed on one item not in the pending list (model_eye_width at ff, after the integrator's local drivers; `SIGNOFF FAIL`, 2925 s), every other failing item was on it. Run CI-daec494 (`bash .ci/run` on a clean
 clone of commit daec494, 2026-12-20, `SIGNOFF OPEN`) gave the lane's, the model's, the flash bench's and the
 ladder bench's figures quoted here from hand runs again to the digit (the flash bench at ss with wl 2 and
 the block benches are not sign-off runs, so those stand as hand runs), and the logic bench 0 failures in
@@ -39,7 +39,7 @@ the block benches are not sign-off runs, so those stand as hand runs), and the l
 | P2 | training from a closed eye: the self-synchronising checker never locks | eye_scan: a coarse common sweep of all four trims until lock, a scoring pass that centres the trims on the longest run of locking coarse codes, then the checker's generator runs free while each slice is swept alone; a code without a valid reference counts as closed; no word collected before lock | logic bench cases `p2_closed` (code 32 closed on every slice) and `p2_start` | done in the logic (logic bench, 0 failures) |
 | P3 | eye map with each slice at its own code; ~12 CPU-h | one deck a scanned code at slice 0, reference from the transmitted bit; five codes a corner in CI | eyemap bench CPU | not built yet (pending: eyemap) |
 | P4 | collapsing the ladder by a short lifts VCMH; taps settle slowly after CAL | the collapse keeps VCMH (V4); rx_seq waits SETTLE clk_w cycles (register, default 256 = 512 ns) after each CAL edge; the offset bench reads trips after CAL is released | ladder bench: cal_vcmh_shift_mv, cal_m_shift_max_mv, cal_settle_ns; logic bench cases `s1_v4`, `v4_default_wait` | done in the bias, the logic and the offset bench: VCMH shift <= 0.33 mV, M <= 0.18 mV, settling 145.4 / 186.2 / 109.1 ns within the 512 ns wait (run CI-1dbff4a); the offset bench reads every trimmed trip after CAL is released |
-| P5 | planted ckbuf fault "swap two thermometer lines" changes nothing | exchange th1 with the binary group T2 | the fault fails trim_monotonic | built: `[[fault]]` ckbuf_swap_th1_t2 (bench/faults/ckbuf_swap_th1_t2.patch) on the trim bench's row trim_monotonic; by hand on a scratch copy step_min_ps -4.42 ps at tt, -5.09 at ss (code 8); its sign-off result in run CI-1dbff4a: see the closing note |
+| P5 | planted ckbuf fault "swap two thermometer lines" changes nothing | exchange th1 with the binary group T2 | the fault fails trim_monotonic | built: `[[fault]]` ckbuf_swap_th1_t2 (bench/faults/ckbuf_swap_th1_t2.patch) on the trim bench's row trim_monotonic; by hand on a scratch copy step_min_ps -4.42 ps at tt, -5.09 at ss (code 8); caught in run CI-1dbff4a (the sign-off's faults group: 1 of 2 caught; the other, the offset bench's, cannot be caught while offset_trimmed fails without it) |
 | S1 | offset calibration runs on live data: the CAL switch cannot short a terminated line | measured: `cal_leak_pct` = 61.9 at tt; rx_seq starts OFFSET_CAL only after the register bit FE_QUIET confirms the far end is at zero differential, clears it once DATA_OK rises (one confirmation a calibration), and raises DATA_OK when data may start | `python3 bench/blocks/ctle.py --corner tt` (the leak); logic bench case `s1_v4`, and `cal_never_live` checked in every case | done in the logic (logic bench, 0 failures); the datasheet's statement comes with the datasheet (rtl/README.md has the bring-up steps) |
 | S2 | one reset released into four CKR domains scrambles the word | rx_logic releases the reset on CKR0's fall and passes it CKR0 -> CKR3 -> CKR2 -> CKR1, the dividers preset 0, 2, 1, 0 | logic bench case `s2_order` (reset released in each of the four UIs, trims 0, 32, 63) | done in the logic (logic bench, 0 failures) |
 | S3 | least of four decks' eye heights overstates the eye | the lane pools slice 0's held values of all four decks; the model's comparison uses the same pooled samples | lane `eye_height_mv`, `eye_height_deck_min_mv`, row eye_positions; `model_gap_pct` over the same samples | done: hand run tt pooled 114.4 mV against least deck 126.6 mV; model over the same samples 112.3 mV |
