@@ -45,7 +45,7 @@ drawn on this kit); *model* = the NumPy statistical model; *bench model* = the c
 | model's eye height over the same bits (mV) / gap | 99.3 / 1.3 % | 76.7 / 5.2 % | 57.5 / 10.3 % | 91.0 / 12.9 % | gap <= 20 % at tt, ss, ff (model_match) | model | lane |
 | eye width at an estimated 1e-12, both aggressors at their worst lags (UI) | 0.44 | 0.376 | **0 (unmet)** | - | >= 0.2 (model_eye_width); stretch 0.3 | model | model |
 | eye height at an estimated 1e-12 (mV) / total noise (mV rms) | 36.3 / 2.15 | 25.8 / 2.07 | 0 / 2.30 | - | - | model | model |
-| integrator gain at G = 10 (model's block run) | 0.707 | 0.694 | 0.619 | - | - (R9) | schematic | model |
+| integrator gain at G = 10 (model's block run); main cursor (mV) | 0.707; 119.5 | 0.694; 131.6 | 0.619; 83.8 | - | - (R9) | schematic | model |
 | worst comparator offset after trim, 200 seeds (mV) | **45.25** | **43.75** | **42.75** | **53.25** (tt 48.75, ff 47.75) | <= 12 (offset_trimmed, offset_trimmed_2x) | schematic | offset |
 | offset before trim: sigma / worst (mV) | 20.8 / 68 | 22.0 / 68 | 20.5 / 68 | 22.7 / 76 | - | schematic | offset |
 | clock-trim range, PH0 pin to INT rise, code 63 less code 0 (ps) | 55.6 | 59.4 | 47.2 | 63.2 (ff wl 2: 53.6) | >= 30 at ff (trim_range, trim_range_2x) | schematic | trim |

@@ -93,9 +93,11 @@ tail, so its read time must follow INTI before its figures mean the same.
 note "flash: the held CM at the decision ..."): ss with wl 2: 80.6 mV pooled, errors 0 in 564 bits, codes
 46 45 46 46, model gap 12.9 % (row eye_height_2x met); ss 72.9 mV, tt 98.0 mV, ff 52.2 mV (114.4 / 81.6 /
 71.3 mV before). **What it broke:** the model's eye width at an estimated 1e-12 closed at ff (0 UI against
-0.360 UI before; row model_eye_width, pending): the model's integrator gain at G = 10 fell to 0.619 at ff
-and 0.707 at tt (0.83 at tt before) while it rose at ss (0.694, 0.568 before), and the main cursor at ff
-to 83.8 mV. Not separated in this session: the drivers' change of the held CM and of the window's start
+0.360 UI before; row model_eye_width, pending). Not the gain: the model's integrator gain at G = 10 is
+0.619 at ff (0.561 with the integrator before the drivers, main cursor 83.0 against 83.8 mV now: hand,
+`BADSINC_DRAFTS=<the integrator of commit b3309bf> python3 bench/model.py --corner ff`, which gives 0.36 UI),
+0.707 at tt (0.83 before) and 0.694 at ss (0.568 before); with the same main cursor at ff the lane's
+noiseless eye fell from 71.3 to 52.2 mV, so the other cursors grew. Not separated in this session: the drivers' change of the held CM and of the window's start
 at ff, or the CKC guard, now 19.8 ps from the tail line's fall at ff (trim bench). The integrator's block
 bench still reads its held values 15 ps after INT's fall, which is now inside the window's tail, so its
 figures were not used for this; it must read after the tail line's fall first.
