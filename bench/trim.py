@@ -60,9 +60,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common  # noqa: E402
+import tx  # noqa: E402
 
 sys.path.insert(0, str(common.ROOT))   # the repository's model/ package before bench/model.py
 from model import blocks  # noqa: E402
+import lane  # noqa: E402  (its clock source: the same PH0 and PH1 as the lane)
 
 CELLS = ["rx_bias", "integ", "ladder", "sacmp", "ckbuf", "phgen"]
 PATH_CELLS = ["rx_bias", "integ", "ckbuf", "phgen"]
@@ -99,15 +101,11 @@ TABLE_COLS = ["code", "delay_ps", "step_ps", "fall_delay_ps", "fall_step_ps", "w
               "ckbuf_a_ps"]
 
 
-def bsrc(name, node, points, tstop):
+def bsrc(name, node, points):
     """A B source on `node` through the corners `points` (time, value), flat from 0 and after the last
-    corner: no breakpoints at the corners (after each one ngspice restarts at a small step)."""
-    pts = [(0.0, points[0][1])] + [p for p in points if p[0] > 0] + [(tstop + 1e-9, points[-1][1])]
-    items = [f"{t:.9g}, {v:.6g}" for t, v in pts]
-    out = [f"B{name} {node} 0 V = pwl(time,"]
-    for i in range(0, len(items), 4):
-        out.append("+ " + ", ".join(items[i:i + 4]) + (")" if i + 4 >= len(items) else ","))
-    return out
+    corner (bench/tx.py's bsrc_pwl): no breakpoints at the corners (after each one ngspice restarts at a
+    small step)."""
+    return [tx.bsrc_pwl(name, node, [(0.0, points[0][1])] + [p for p in points if p[0] > 0])]
 
 
 def plan(codes, scheme):
@@ -138,7 +136,7 @@ def plan(codes, scheme):
     return t_a, t_b, read, tstop
 
 
-def code_sources(codes, vdd, sources, tstop, times, prefix):
+def code_sources(codes, vdd, sources, times, prefix):
     """Sources on the six code nets PREFIX5..PREFIX0: code i of the list from times[i] on (ramped in
     T_CODE); code 0 from the start."""
     lines = []
@@ -150,19 +148,10 @@ def code_sources(codes, vdd, sources, tstop, times, prefix):
             if v != pts[-1][1]:
                 pts += [(t, pts[-1][1]), (t + T_CODE, v)]
         if sources == "bsrc":
-            lines += bsrc(f"{prefix}{bit}", f"{prefix}{bit}", pts, tstop)
+            lines += bsrc(f"{prefix}{bit}", f"{prefix}{bit}", pts)
         else:
             lines.append(f"V{prefix}{bit} {prefix}{bit} 0 PWL(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in pts) + ")")
     return lines
-
-
-def clock_points(td, tstop, vdd):
-    """Corners of PULSE(0 vdd td CK_EDGE CK_EDGE T_CK/2-CK_EDGE T_CK) up to tstop."""
-    pts, t, pw = [(0.0, 0.0)], td, T_CK / 2 - CK_EDGE
-    while t < tstop:
-        pts += [(t, 0.0), (t + CK_EDGE, vdd), (t + CK_EDGE + pw, vdd), (t + 2 * CK_EDGE + pw, 0.0)]
-        t += T_CK
-    return pts
 
 
 def slice_line(cn):
@@ -231,7 +220,8 @@ def deck(c, wd, codes, vbck, maxstep, load, options, sources=SOURCES, scheme=SCH
     for n, k in (("a", 0), ("b", 1)):
         td = CK_FIRST + k * UI - CK_EDGE / 2
         if sources == "bsrc":
-            lines += bsrc(f"ph{n}", f"p{n}s", clock_points(td, tstop, c["vdd"]), tstop)
+            lines.append(tx.bsrc_pwl(f"ph{n}", f"p{n}s", lane.clock_points(td, T_CK / 2 - CK_EDGE, tstop),
+                                     "{vdd} * "))
         else:
             lines.append(f"Vph{n} p{n}s 0 PULSE(0 {{vdd}} {td:.6g} {CK_EDGE:.6g} {CK_EDGE:.6g} "
                          f"{T_CK / 2 - CK_EDGE:.6g} {T_CK:.6g})")
@@ -240,10 +230,10 @@ def deck(c, wd, codes, vbck, maxstep, load, options, sources=SOURCES, scheme=SCH
               f"Vinp inp 0 {VCM_IN + V_IN / 2:.6g}", f"Vinn inn 0 {VCM_IN - V_IN / 2:.6g}",
               "* the trim code TRIM5..TRIM0, stepped"]
     if scheme == 2:
-        lines += code_sources(codes, c["vdd"], sources, tstop, t_a, "tr")
+        lines += code_sources(codes, c["vdd"], sources, t_a, "tr")
     else:
-        lines += code_sources(codes, c["vdd"], sources, tstop, t_a, "tra")
-        lines += code_sources(codes, c["vdd"], sources, tstop, t_b, "trb")
+        lines += code_sources(codes, c["vdd"], sources, t_a, "tra")
+        lines += code_sources(codes, c["vdd"], sources, t_b, "trb")
     if load == "slice":
         lines += slice_line(cn)
         pre = "xs."

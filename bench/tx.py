@@ -61,9 +61,9 @@ def tx_points(bits, t_start, ui=62.5e-12, lead_in=1e-9):
 def bsrc_pwl(name, node, points, scale=""):
     """A B source holding `node` on the waveform through `points` (time, value), without breakpoints:
     ngspice's pwl() extends its first and last segments in a straight line beyond the corners, so a flat
-    segment to HOLD_S is added after the last corner (and the first corner must be flat to time 0).
-    scale: an optional factor written before pwl(), e.g. "{vdd} * "."""
-    if len(points) < 2 or points[0][1] != points[1][1]:
+    segment to HOLD_S is added after the last corner (and the first corner must be flat to time 0; a single
+    corner is a constant). scale: an optional factor written before pwl(), e.g. "{vdd} * "."""
+    if not points or (len(points) > 1 and points[0][1] != points[1][1]):
         raise ValueError(f"tx: B source {name}: the waveform must start flat")
     points = list(points) + [(points[-1][0] + HOLD_S, points[-1][1])]
     items = [f"{t:.9g}, {v:.6g}" for t, v in points]
