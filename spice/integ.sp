@@ -4,8 +4,11 @@
 * device). INT low and RSTB high (125 ps): hold. RSTB low (62.5 ps): both outputs precharged to VDDA and
 * shorted together. INT and RSTB each drive a few fins: the tail switches take INT through two local
 * inverters (INTI), and the reset devices take RSTI = NOT NOR(RSTB, INT) from a local driver, so the reset
-* is off before the window starts and the outputs reach VDDA at ss (docs/notes/integ-reset-drive.md). The
-* window follows INT by ~12 ps at tt (~18 ps at ss with wl 2).
+* is off before the window starts and the outputs reach VDDA at ss (docs/notes/integ-reset-drive.md).
+* Aperture: INTI rises ~8 ps later than it falls after INT (a 1-fin pull-down in INT's first inverter), and
+* the sources are lifted in hold, so the aperture's half-height width is ~53 ps at tt, ~49 at ss and ~56 at
+* ff against INT's 64 ps: with INTI as wide as INT it was 64-65 ps (the tail after INTI's fall added to it)
+* and the pre- and post-cursors closed the model's eye at ff (docs/notes/integ-aperture-width.md).
 * Gain: resistors between the two sources (one fixed, two switched by G1 G0) degenerate the pair in parallel
 * with the tail sources' output resistance. The output CM falls by about VDDA - VCMH in the window, so the
 * held difference is about (gm_eff / I_side) * (VDDA - VCMH) * (INP - INN): 0.83 at G = 10 at tt
@@ -26,6 +29,10 @@ NTP SP INTI XP VSS nmos_slvt l=20n nfin=12     $ tail switch above the source: i
 NTN SN INTI XN VSS nmos_slvt l=20n nfin=12     $ (less charge for the pair to draw from the held nodes); ~75 mV drop
 NCP XP VTB VSS VSS nmos_lvt l=20n nfin=16     $ tail current source, gate VTB from the CM loop; 16 fins keep VTB ~0.45 V, inside
 NCN XN VTB VSS VSS nmos_lvt l=20n nfin=16     $ the detector's output range at every corner; matched
+NSUP VDDA INTB SP VSS nmos_rvt l=20n nfin=4    $ source lift in hold (INTB high): the sources rise to ~VDDA - Vt, near the
+NSUN VDDA INTB SN VSS nmos_rvt l=20n nfin=4    $ held outputs, so the pair stops drawing on them once the window ends; rvt so
+*                                               the lift stays below the outputs (at ff the aperture's tail 15-25 ps after
+*                                               INTI's fall dropped from 0.21-0.06 to 0.14-0.01 of its peak)
 * degeneration between the sources: the switched branches are split in halves around their switch so both
 * sources see the same network
 RG0 SP SN {100k*rscale}                       $ always in: with the tail sources alone the lowest gain, 0.67 (G = 00)
@@ -48,11 +55,13 @@ NEQ OUTP RSTI OUTN VDDA pmos_lvt l=20n nfin=20   $ equaliser: the held differenc
 * (phgen's weak RSTB and INT drivers on the 60 fins of the reset devices left the reset on through the
 * window's first half and the outputs at 0.53 V instead of VDDA at ss with wl 2: residue 11.8 %)
 * INT buffered by two inverters (INTB, then INTI on the tail switches): each edge passes one NMOS and one
-* PMOS transition, so the window keeps INT's width (63-64 ps at tt, ss wl 2, ff). The reset line
+* PMOS transition; the first inverter's 1-fin pull-down delays INTI's rise (the window's start) by ~8 ps at ff
+* against its fall, which keeps INT's timing. The reset line
 * RSTI = NOT NOR(RSTB, INT): low (reset on) only while RSTB and INT are both low, so it rises as INT starts
 * to rise, ahead of INTI, whatever RSTB's edge.
 NB1P INTB INT VDDA VDDA pmos_lvt l=20n nfin=3   $ INT inverter; INTB also enables the CM detector in hold;
-NB1N INTB INT VSS VSS nmos_lvt l=20n nfin=3     $ 3 NMOS fins so INTI's rise keeps up with its fall on INT's slow rise
+NB1N INTB INT VSS VSS nmos_lvt l=20n nfin=1     $ 1 fin: INTB falls slowly, so INTI rises ~8 ps late at ff (INTI 55.6 ps wide
+*                                               against INT's 64.1): the aperture near one UI wide (3 fins: INTI as wide as INT)
 NB2P INTI INTB VDDA VDDA pmos_lvt l=20n nfin=10 $ drives the two 12-fin tail switches: INTI 10-90 % in 5-10 ps
 NB2N INTI INTB VSS VSS nmos_lvt l=20n nfin=6
 NR1A RN1 RSTB VDDA VDDA pmos_lvt l=20n nfin=6   $ NOR(RSTB, INT): series PMOS, RST high while both are low
