@@ -5,10 +5,10 @@
 * shorted together. INT and RSTB each drive a few fins: the tail switches take INT through two local
 * inverters (INTI), and the reset devices take RSTI = NOT NOR(RSTB, INT) from a local driver, so the reset
 * is off before the window starts and the outputs reach VDDA at ss (docs/notes/integ-reset-drive.md).
-* Aperture: INTI rises ~8 ps later than it falls after INT (a 1-fin pull-down in INT's first inverter), and
-* the sources are lifted in hold, so the aperture's half-height width is ~53 ps at tt, ~49 at ss and ~56 at
-* ff against INT's 64 ps: with INTI as wide as INT it was 64-65 ps (the tail after INTI's fall added to it)
-* and the pre- and post-cursors closed the model's eye at ff (docs/notes/integ-aperture-width.md).
+* Aperture: INTI rises ~8 ps later than it falls after INT (a 1-fin pull-down in INT's first inverter), so
+* the aperture is about one UI wide at its half height against INT's 64 ps: with INTI as wide as INT it was
+* 64-65 ps (the tail after INTI's fall added to it) and the pre- and post-cursors closed the model's eye at
+* ff (docs/notes/integ-aperture-width.md).
 * Gain: resistors between the two sources (one fixed, two switched by G1 G0) degenerate the pair in parallel
 * with the tail sources' output resistance. The output CM falls by about VDDA - VCMH in the window, so the
 * held difference is about (gm_eff / I_side) * (VDDA - VCMH) * (INP - INN): 0.83 at G = 10 at tt
@@ -29,8 +29,6 @@ NTP SP INTI XP VSS nmos_slvt l=20n nfin=12     $ tail switch above the source: i
 NTN SN INTI XN VSS nmos_slvt l=20n nfin=12     $ (less charge for the pair to draw from the held nodes); ~75 mV drop
 NCP XP VTB VSS VSS nmos_lvt l=20n nfin=16     $ tail current source, gate VTB from the CM loop; 16 fins keep VTB ~0.45 V, inside
 NCN XN VTB VSS VSS nmos_lvt l=20n nfin=16     $ the detector's output range at every corner; matched
-NSUP VDDA INTB SP VSS nmos_rvt l=20n nfin=4    $ source lift in hold (INTB high): the sources rise to ~VDDA - Vt, near the
-NSUN VDDA INTB SN VSS nmos_rvt l=20n nfin=4    $ held outputs, so the pair stops drawing on them once the window ends; rvt so
 *                                               the lift stays below the outputs (at ff the aperture's tail 15-25 ps after
 *                                               INTI's fall dropped from 0.21-0.06 to 0.14-0.01 of its peak)
 * degeneration between the sources: the switched branches are split in halves around their switch so both

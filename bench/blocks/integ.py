@@ -11,10 +11,19 @@ its hold value (15 ps edges), so the window sees a settled level and the hold ma
 
 Load per output: until the comparators are used, seven comparator inputs as 7 x 1.0 fF plus 0.5 fF of
 wire. With --sacmp the droop + kickback case runs once more on seven spice/sacmp.sp comparators, clocked
-as CKC (rising 15 ps after INT's completed fall, falling at the reset), on ideal ladder taps at LSB 60 mV.
+as CKC (its rise starting 15 ps after the completed fall of the integrator's tail line, read from the
+main run's waveform; falling at the reset), on ideal ladder taps at LSB 60 mV.
 
-The held value is read 15 ps after INT's completed fall (when CKC may rise, R4); droop + kickback is the
-largest change of the held difference from there to the start of the reset edge.
+The window ends when the integrator's own tail line (its node INTI, which follows INT through two local
+inverters) has fallen, not when INT has. The held value of each instance in each cycle is read 15 ps after
+that instance's INTI completes its fall in that cycle (when CKC may rise, R4), found from the waveform:
+the completed fall is where a straight line through INTI's 90 % and 10 % crossings reaches zero (for an
+ideal trapezoid, the end of its ramp). Droop + kickback is the largest change of the held difference from
+there to the start of the reset edge.
+
+Two figures describe the run itself: inti_done_ps, the tail line's completed fall after the window start
+(the latest over the main run's cycles after settling), which places CKC in the --sacmp case (that case
+fails if its own INTI completes its fall more than 0.5 ps later), and cpu_s, the ngspice runs' CPU seconds.
 
 The first run starts the CM loop from the operating point and reports how many cycles it takes to settle;
 the other runs start each loop's memory (node VTB) at the value settled there (.ic) and settle for fewer
@@ -23,6 +32,7 @@ cycles. Two ngspice runs go side by side.
     python3 bench/blocks/integ.py [--corner tt] [--sacmp]
 """
 import argparse
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -35,7 +45,7 @@ import common  # noqa: E402
 T = 250e-12                  # slice period (4 GS/s)
 W = 62.5e-12                 # window (one UI) = reset length
 TR = 15e-12 / 0.8            # full ramp of a 15 ps 10-90 % edge
-T_READ = W + TR / 2 + 15e-12  # held value read: 15 ps after INT's completed fall (R4 guard)
+GUARD = 15e-12               # held value read (CKC's rise started) this long after INTI's completed fall (R4)
 T_END = 3 * W - TR / 2       # end of hold: RSTB starts to fall
 SETTLE = 16                  # cycles at zero input while the CM loop settles from the operating point
 SETTLE_IC = 6                # the same when the loop starts at its settled VTB (.ic)
@@ -127,21 +137,44 @@ wrdata out.txt {" ".join(vectors)}
 """
 
 
-def simulate(c, tag, body, ncyc, vectors, cells=("integ",), ic=None):
+def simulate(c, tag, body, ncyc, vectors, insts, cells=("integ",), ic=None):
+    """Run one deck; the tail line INTI of every instance in insts is saved too, and d["tread<i>"] holds
+    instance i's read time in each cycle (from the window start)."""
+    vectors = vectors + [f"v(x{i}.inti)" for i in insts]
     wd = common.rundir("integ", c, tag)
     common.run(deck(c, wd, body, ncyc, vectors, cells, ic or {}), wd)
     a = np.array(common.read_wrdata(wd / "out.txt"))
     t = a[:, 0]
-    return t, {v: a[:, 2 * k + 1] for k, v in enumerate(vectors)}
+    d = {v: a[:, 2 * k + 1] for k, v in enumerate(vectors)}
+    for i in insts:
+        d[f"tread{i}"] = [tail_done(t, d[f"v(x{i}.inti)"], c["vdd"], n) + GUARD for n in range(ncyc)]
+    return t, d
+
+
+def tail_done(t, y, vdd, n):
+    """Completed fall of a tail line INTI in cycle n, from the window start: the line through its falling
+    90 % and 10 % crossings (the first after mid-window) taken to zero."""
+    t0 = (n + 1) * T
+    m = (t >= t0 + W / 2) & (t <= t0 + T)
+    tc, yc = t[m], y[m]
+    cross = []
+    for lev in (0.9 * vdd, 0.1 * vdd):
+        k = np.nonzero((yc[:-1] >= lev) & (yc[1:] < lev))[0]
+        if len(k) == 0 or yc[0] < 0.9 * vdd:
+            raise common.BenchError(f"tail line INTI: no full fall in cycle {n}")
+        k = k[0]
+        cross.append(tc[k] + (lev - yc[k]) * (tc[k + 1] - tc[k]) / (yc[k + 1] - yc[k]))
+    t90, t10 = cross
+    return t10 + (t10 - t90) / 8 - t0
 
 
 def at(t, y, tt):
     return float(np.interp(tt, t, y))
 
 
-def held(t, d, i, n, dt=T_READ):
-    """Held difference and CM of instance i in cycle n, read dt after the window start."""
-    ts = (n + 1) * T + dt
+def held(t, d, i, n):
+    """Held difference and CM of instance i in cycle n, read 15 ps after its INTI's completed fall."""
+    ts = (n + 1) * T + d[f"tread{i}"][n]
     vp, vn = at(t, d[f"v(outp{i})"], ts), at(t, d[f"v(outn{i})"], ts)
     return vp - vn, (vp + vn) / 2
 
@@ -151,7 +184,7 @@ def droop(t, d, i, cycles):
     worst = 0.0
     for n in cycles:
         a = held(t, d, i, n)[0]
-        tt = np.linspace((n + 1) * T + T_READ, (n + 1) * T + T_END, 200)
+        tt = np.linspace((n + 1) * T + d[f"tread{i}"][n], (n + 1) * T + T_END, 200)
         dd = np.interp(tt, t, d[f"v(outp{i})"] - d[f"v(outn{i})"])
         worst = max(worst, float(np.max(np.abs(dd - a))))
     return worst
@@ -175,7 +208,7 @@ def main_run(c):
             (NOMINAL, -NOMINAL), (0.0, NOMINAL)]
     body = inputs(cyc, 0.50) + instance("10", "10", 16)
     vec = ["v(outp10)", "v(outn10)", "i(VDD10)", "i(VINT)", "i(VRST)", "v(x10.vtb)"]
-    t, d = simulate(c, "main", body, len(cyc), vec)
+    t, d = simulate(c, "main", body, len(cyc), vec, ["10"])
     return t, d, cyc, SETTLE, res0
 
 
@@ -186,7 +219,8 @@ def gains_run(c, vtb):
     for g in ("00", "01", "11"):
         body += instance(g, g, 16)
     vec = [f"v(out{s}{g})" for g in ("00", "01", "11") for s in "pn"]
-    t, d = simulate(c, "gains", body, len(cyc), vec, ic={g: vtb for g in ("00", "01", "11")})
+    t, d = simulate(c, "gains", body, len(cyc), vec, ["00", "01", "11"],
+                    ic={g: vtb for g in ("00", "01", "11")})
     return t, d, SETTLE_IC
 
 
@@ -196,7 +230,7 @@ def drift_run(c, vtb):
     body = inputs(cyc, 0.47, "l") + inputs(cyc, 0.53, "h")
     body += instance("l", "10", 16, "l") + instance("h", "10", 16, "h")
     vec = [f"v(out{s}{i})" for i in "lh" for s in "pn"]
-    t, d = simulate(c, "drift", body, len(cyc), vec, ic={"l": vtb, "h": vtb})
+    t, d = simulate(c, "drift", body, len(cyc), vec, ["l", "h"], ic={"l": vtb, "h": vtb})
     return t, d, SETTLE
 
 
@@ -206,7 +240,8 @@ def trim_run(c, codes, vtb):
     for code in codes:
         body += instance(f"c{code}", "10", code)
     vec = [f"v(outpc{k})" for k in codes] + [f"v(outnc{k})" for k in codes]
-    return simulate(c, f"trim{codes[0]}", body, SETTLE_IC, vec, ic={f"c{k}": vtb for k in codes})
+    return simulate(c, f"trim{codes[0]}", body, SETTLE_IC, vec, [f"c{k}" for k in codes],
+                    ic={f"c{k}": vtb for k in codes})
 
 
 def aperture_run(c, vtb):
@@ -214,7 +249,7 @@ def aperture_run(c, vtb):
     offs = [p * 1e-12 for p in APERTURE_PS]
     ncyc = SETTLE_IC + len(offs) + 1
     body = pulse_inputs(SETTLE_IC, offs, NOMINAL, 0.50) + instance("ap", "10", 16)
-    t, d = simulate(c, "aperture", body, ncyc, ["v(outpap)", "v(outnap)"], ic={"ap": vtb})
+    t, d = simulate(c, "aperture", body, ncyc, ["v(outpap)", "v(outnap)"], ["ap"], ic={"ap": vtb})
     return [held(t, d, "ap", SETTLE_IC + j)[0] for j in range(len(offs))]
 
 
@@ -226,7 +261,7 @@ def cin_run(c, vtb):
     dv = 0.02
     p = [(0.0, 0.5), (tw - e, 0.5), (tw + e, 0.5 + dv), (th - e, 0.5 + dv), (th + e, 0.5 + 2 * dv)]
     body = f"VIP inp 0 {pwl(p)}\nVIN inn 0 0.5\n" + instance("q", "10", 16)
-    t, d = simulate(c, "cin", body, SETTLE_IC + 3, ["i(VIP)"], ic={"q": vtb})
+    t, d = simulate(c, "cin", body, SETTLE_IC + 3, ["i(VIP)"], ["q"], ic={"q": vtb})
     i = -d["i(VIP)"]
 
     def q(t0):
@@ -235,14 +270,15 @@ def cin_run(c, vtb):
     return q(tw) / dv, q(th) / dv
 
 
-def sacmp_run(c, vtb):
-    """Droop + kickback with seven spice/sacmp.sp comparators on the outputs (ideal taps, LSB 60 mV)."""
+def sacmp_run(c, vtb, tdone):
+    """Droop + kickback with seven spice/sacmp.sp comparators on the outputs (ideal taps, LSB 60 mV); CKC's
+    rise starts 15 ps after tdone, the tail line's completed fall (from the window start) in the main run."""
     cyc = [(0.0, 0.0)] * SETTLE_IC
     d0 = len(cyc)
     cyc += [(NOMINAL, -NOMINAL), (-NOMINAL, NOMINAL), (NOMINAL, NOMINAL), (-NOMINAL, -NOMINAL),
             (0.03, 0.03), (-0.03, -0.03), (0.0, 0.0)]
     lsb = 0.06
-    ck_rise = W + TR + 15e-12          # 50 % point 15 ps after INT's completed fall (R4)
+    ck_rise = tdone + GUARD + TR / 2   # 50 % point: the rise starts 15 ps after INTI's completed fall (R4)
     ck = f"PULSE(0 {{vdd}} {T + ck_rise - TR / 2:.5e} {TR:.5e} {TR:.5e} {3 * W - ck_rise - TR:.5e} {T:.5e})"
     body = inputs(cyc, 0.50) + instance("s", "10", 16, load=False)
     body += f"VCK ck 0 {ck}\nCw_outps outps 0 {{wl*0.5f}}\nCw_outns outns 0 {{wl*0.5f}}\n"
@@ -251,7 +287,13 @@ def sacmp_run(c, vtb):
     for j in range(1, 8):
         body += (f"XC{j} outps outns t{j} t{8 - j} ck 0 dp{j} dn{j} vdda 0 0 0 0 0 vdda 0 sacmp\n"
                  f"Cw_dp{j} dp{j} 0 {{wl*0.5f}}\nCw_dn{j} dn{j} 0 {{wl*0.15f}}\n")
-    t, d = simulate(c, "sacmp", body, len(cyc), ["v(outps)", "v(outns)"], ("integ", "sacmp"), ic={"s": vtb})
+    t, d = simulate(c, "sacmp", body, len(cyc), ["v(outps)", "v(outns)"], ["s"], ("integ", "sacmp"),
+                    ic={"s": vtb})
+    # this deck's own tail line must have completed its fall by CKC's rise start less the guard
+    late = max(d["treads"][n] for n in range(d0, len(cyc))) - (ck_rise - TR / 2)
+    if late > 0.5e-12:
+        raise common.BenchError(f"sacmp case: CKC rises {late * 1e12:.1f} ps inside the R4 guard")
+    d["treads"] = [ck_rise - TR / 2] * len(cyc)   # read at CKC's rise start, as the comparators see it
     return droop(t, d, "s", range(d0, len(cyc)))
 
 
@@ -271,8 +313,10 @@ def main():
                 "trim16": pool.submit(trim_run, c, list(range(16, 32)), vtb),
                 "gains": pool.submit(gains_run, c, vtb), "drift": pool.submit(drift_run, c, vtb),
                 "aperture": pool.submit(aperture_run, c, vtb), "cin": pool.submit(cin_run, c, vtb)}
+        tdone = max(d["tread10"][SETTLE:ncyc]) - GUARD
+        common.figure("inti_done_ps", tdone * 1e12, "{:.1f}")
         if args.sacmp:
-            jobs["sacmp"] = pool.submit(sacmp_run, c, vtb)
+            jobs["sacmp"] = pool.submit(sacmp_run, c, vtb, tdone)
         h = {"10": [held(t, d, "10", n) for n in range(ncyc)]}
 
         # CM loop settling from the operating point (G = 10, zero input)
@@ -348,7 +392,7 @@ def main():
         for job in (jobs["trim0"], jobs["trim16"]):
             t2, d2 = job.result()
             for name in sorted({v[6:-1] for v in d2 if v.startswith("v(outp")}, key=lambda x: int(x[1:])):
-                held_os.append(at(t2, d2[f"v(outp{name})"] - d2[f"v(outn{name})"], SETTLE_IC * T + T_READ))
+                held_os.append(held(t2, d2, name, SETTLE_IC - 1)[0])
         ref = held_os[16]
         os_in = [-(x - ref) / g0 for x in held_os]   # the input that zeroes the output moves by -held/gain
         steps = np.diff(os_in)
@@ -375,6 +419,7 @@ def main():
         if args.sacmp:
             common.figure("droop_kick_sacmp_mv", jobs["sacmp"].result() * 1e3, "{:.2f}")
         pool.shutdown()
+        common.figure("cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime, "{:.1f}")
     except common.BenchError as e:
         common.die(str(e), 1)
 

@@ -47,3 +47,25 @@ diode does not start from the rail. Drafted, not simulated.
 
 Commands: `BADSINC_DRAFTS=<draft folder> python3 bench/flash.py --corner C --dir <run folder>` (hand runs,
 2026-12-20, 239-288 CPU-s each with other work sharing the cores).
+
+**Attempt 3** (note "integ: a linear CM detector against an identical reference"): the CM taken linearly
+through two 150 kohm resistors, one sense device against an identical reference device on VCMH, the pair's
+drains switched in only in hold (from INTI's fall to RST's rise), keepers on the mirror diode and on VTB;
+drafted on the lead's window draft (source lift NSUP/NSUN, 1-fin INT inverter pull-down). Flash bench,
+worst threshold error / held CM (mV):
+
+| integrator | tt | ss | ff |
+|---|---|---|---|
+| the window draft as it is | 2.34 / 454.8 | 62.99 / 496.6 | 79.07 / 426.3 |
+| the window draft with the attempt-3 detector | 20.35 / 466.8 | 72.54 / 506.4 | 54.60 / 431.6 |
+
+Unmet at every corner. The window draft by itself moved the held CM +30 mV at ss and the ss and ff
+figures far out, before any change of the detector. With the attempt-3 detector the balance still moves
+~0.15 mV a mV of VTB (0.44 V at ff to 0.52 V at ss), and at ss the window draft's 16-fin tail sources
+cannot bring the held CM down to VCMH at any VTB (462-466 mV with VTB driven to 0.64 V); a scratch copy
+with 32-fin tail sources gives 38.86 mV at ss (held CM 476.4 mV). Next: the tail sources sized for ss,
+then a balance trimmed by a clocked comparator (drafted; it ran away in the flash bench's slice).
+
+Commands: `BADSINC_DRAFTS=/work/main/build/drafts_w2 python3 bench/flash.py --corner C --dir
+build/flash_w2/C` and `BADSINC_DRAFTS=/work/main/build/drafts_cm python3 bench/flash.py --corner C --dir
+build/flash_cm/C` (hand runs, 2026-12-20, 196-295 CPU-s each).

@@ -21,31 +21,28 @@ up. An aperture wider than one UI takes in the neighbouring bits: at ff the CTLE
 (8.9, 5.4, 5.3, 4.2 ... mV a UI after a 171 mV peak at its output), and the first pre- and post-cursors
 (14.9 and 16.9 mV) with that tail closed the eye. At tt the same aperture left 0.44 UI.
 
-**Fix.** Two devices in spice/integ.sp:
-- a source lift in hold (an rvt NMOS from VDDA to each source, gate INTB): as the window ends the
-  sources rise to about VDDA - Vt, near the held outputs, so the pair stops drawing on them. Alone it
-  shortened the tail (at +50, +55, +60 ps: 0.28, 0.21, 0.06 -> 0.25, 0.14, 0.01 of the peak) and raised the
-  gain at ff 0.619 -> 0.638; the eye at ff with the lane's lags and no width jitter 0 -> 0.128 UI.
-- the first INT inverter's pull-down 3 -> 1 fin: INTB falls slowly, so INTI rises 8.4 ps later than INT at
-  ff (18.4 ps after INT's rise against 10.0 before; INTI 55.6 ps wide, falls as before). The aperture's
-  half-height width: 53.0 ps at tt, 48.5 ps at ss, 55.8 ps at ff.
+**Fix.** The first INT inverter's pull-down 3 -> 1 fin (spice/integ.sp, NB1N): INTB falls slowly, so INTI
+rises 8.4 ps later than INT at ff (18.4 ps after INT's rise against 10.0 before; INTI 55.6 ps wide, falling
+as before), and the window starts later by that much while INT, the architecture's window (62.5 +- 3 ps,
+section 1), keeps its timing.
 
-With both (hand, 2026-12-20; tt and ff: the model's aperture run alone on the new integrator, set into the
-model built on the old one at that corner, noise terms and compression kept from it; ss: the whole model
-built on the new integrator):
+Hand runs, 2026-12-20 (tt and ff: the model's aperture run alone on the new integrator, set into the model
+built on the old one at that corner, its noise terms and compression kept; `python3 bench/model.py
+--corner ff` on the committed tree for the figure of record below):
 
-| corner | gain | main cursor | eye width | eye height (model) |
-|---|---|---|---|---|
-| tt | 0.842 (0.707) | 152.0 mV (119.5) | 0.512 UI (0.44) | 75.6 mV (36.3) |
-| ss | 0.589 (0.694) | 118.2 mV (131.6) | 0.448 UI (0.376) | 39.4 mV |
-| ff | 0.693 (0.619) | 99.8 mV (83.8) | 0.312 UI (0) | 20.0 mV (0) |
+| integrator | aperture half-height width at ff | gain at ff | eye width at ff (estimate) |
+|---|---|---|---|
+| run CI-1dbff4a's | 65.3 ps | 0.619 | 0 UI |
+| a source lift in hold alone (below) | 65.2 ps | 0.638 | 0.128 UI (lane's lags, no width jitter) |
+| the source lift and NB1N 1 fin | 55.8 ps | 0.693 | 0.312 UI (0.32 by the model bench) |
+| NB1N 1 fin alone (committed) | - | 0.666 | 0.256 UI |
 
-(in brackets: run CI-1dbff4a.) The window is now narrower than INT by a gate's delay, which grows at the slow
-corner: the gain at ss falls 15 %, but the eye at every corner widens. The architecture's window width
-(62.5 +- 3 ps, section 1) is INT's and does not move (INT 64.1 ps at ff before and after). The next CI run
-gives the figures of record; the lane's eye height at ss (row eye_height) is checked there.
-
-The lane at ss on the new integrator (hand, 2026-12-20: `python3 bench/lane.py --corner ss --tag w2`, its model
-at ss first, then the four transistor decks): errors 0 over 564 bits, eye height 95.2 mV (72.9 mV in run
-CI-1dbff4a), the model's noiseless eye over the same bits 96.6 mV (gap 1.45 %), trim codes 48 47 48 48,
-3.64 CPU-s a bit.
+**Tried and dropped: a source lift in hold.** An rvt NMOS from VDDA to each of the pair's sources, gate INTB,
+to stop the pair drawing on the outputs after the window. It shortened the aperture's tail (at +50, +55, +60
+ps from the window's middle: 0.28, 0.21, 0.06 -> 0.25, 0.14, 0.01 of the peak), but in hold it lifted the
+sources above the held outputs, so the pair conducted backwards into them, more from the side whose gate is
+higher: the integ block bench's droop + kickback rose to 120.9 mV at ff and 42.9 mV at tt (5.95 mV at ff
+without it; `python3 bench/blocks/integ.py --corner ff`, the read point 15 ps after INTI's fall), the held CM
+moved with the corner (the flash bench's held CM 426.3 mV at ff, 496.6 mV at ss; thresholds 79.1 and 63.0
+mV off), and the block bench's trim deck found no operating point at tt. With the sources left to the
+pair, the lift's gain in eye width (about 0.06 UI at ff) is not worth a held value that moves in hold.
