@@ -69,3 +69,14 @@ then a balance trimmed by a clocked comparator (drafted; it ran away in the flas
 Commands: `BADSINC_DRAFTS=/work/main/build/drafts_w2 python3 bench/flash.py --corner C --dir
 build/flash_w2/C` and `BADSINC_DRAFTS=/work/main/build/drafts_cm python3 bench/flash.py --corner C --dir
 build/flash_cm/C` (hand runs, 2026-12-20, 196-295 CPU-s each).
+
+**The integrator as committed** (no source lift, INTI's rise ~8 ps late: note "integ: the aperture ran wider
+than INT"), with the CM detector of attempt 2 (hand, 2026-12-20, `python3 bench/flash.py --corner C --dir
+build/flash_w3/C`, 236-296 CPU-s): **6.02 / 56.08 / 72.70 mV** at tt / ss / ff, held CM 451.5 / 489.9 / 431.2
+mV. The later start of the window leaves less of it to discharge the outputs, most at ss, where the 16-fin
+tail sources then run out of range; the held CM spreads 59 mV from ss to ff. The same with 32-fin tail
+sources (scratch draft, `BADSINC_DRAFTS=<draft> python3 bench/flash.py --corner C`): 16.93 mV at ss (held CM
+459.2 mV) and 113.28 mV at ff (416.6 mV): the range at ss returns, and the balance's slope with VTB takes
+ff further down. Not kept. The row stays unmet with three attempts recorded; the remedy left is a balance
+that does not move with VTB (a detector whose reference device sees the same drain voltage as its sense
+device, or a clocked comparator's trim of the balance), with tail sources sized for ss.
