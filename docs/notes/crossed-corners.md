@@ -118,24 +118,28 @@ CPU at tt (ref_tt, 2026-12-20 09:20:28 UTC): 13.2 ngspice CPU-s, 13.5 s wall.
 
 ### integ
 
+Rerun on the integrator of commit 0f58c28 (local drivers, INTI's rise ~8 ps late; integ block bench reading 15 ps
+after INTI's fall): `python3 bench/crossed.py --blocks integ`, 2026-12-20 17:01-17:14 UTC. The integrator works at every
+crossing; droop + kickback misses its 5 mV only at the locked ff, as before.
+
 | figure | budget | xss_cold | xss_fast_rc | xss_cold_fast_rc | ref_ss | xff_hot_lowv | xff_slow_rc | ref_ff |
 |---|---|---|---|---|---|---|---|---|
 | works | bench exits 0; function checks | yes | yes | yes | yes | yes | yes | yes |
-| gain_g10 | - | 0.653 | 0.704 | 0.796 | 0.568 | 0.628 | 0.941 | 0.982 |
-| long run at G 10 (LSB of 60 mV) | near 3.5 LSB | 2.719 | 2.933 | 3.316 | 2.368 | 2.616 | 3.921 | 4.092 |
-| compression_at_240mv_db | linear (1 dB) to +-240 mV held | 0.15 | -0.496 | -0.173 | -0.456 | 0.431 | -0.06 | 0.357 |
-| residue_pct | <= 2 % | 0.115 | 0.079 | 0.03 | 0.305 | 0.046 | 0.006 | 0.017 |
-| droop_kick_mv | <= 5 mV | 3.52 | 4.63 | 4.08 | 3.93 | 4.49 | 4.63 | **6.69 (miss)** |
-| held_cm_v | >= 0.40 V (at ss) | 0.485 | 0.46 | 0.46 | 0.485 | 0.444 | 0.459 | 0.44 |
-| held_cm_zero_v | - (VCMH 0.45 V) | 0.496 | 0.46 | 0.46 | 0.493 | 0.44 | 0.457 | 0.44 |
-| cm_settle_cycles | - | 14 | 12 | 12 | 14 | 6 | 13 | 6 |
-| trim_min_mv / trim_max_mv | - | -41.17 / 38.61 | -35.02 / 32.84 | -33.51 / 31.42 | -42.7 / 40.05 | -51.85 / 48.61 | -48.99 / 45.94 | -45.65 / 42.81 |
+| gain_g10 | - | 0.637 | 0.685 | 0.796 | 0.541 | 0.652 | 0.976 | 1.064 |
+| long run at G 10 (LSB of 60 mV) | near 3.5 LSB | 2.653 | 2.854 | 3.317 | 2.252 | 2.717 | 4.067 | 4.433 |
+| compression_at_240mv_db | linear (1 dB) to +-240 mV held | -0.098 | -0.653 | -0.278 | -0.825 | 0.365 | -0.128 | 0.073 |
+| residue_pct | <= 2 % | 0.22 | 0.223 | 0.05 | 0.772 | 0.035 | 0.003 | 0.008 |
+| droop_kick_mv | <= 5 mV | 3.87 | 3.63 | 4.15 | 3.61 | 3.72 | 4.94 | **5.95 (miss)** |
+| held_cm_v | >= 0.40 V (at ss) | 0.488 | 0.461 | 0.46 | 0.487 | 0.445 | 0.462 | 0.434 |
+| held_cm_zero_v | - (VCMH 0.45 V) | 0.498 | 0.462 | 0.461 | 0.494 | 0.441 | 0.462 | 0.435 |
+| cm_settle_cycles | - | 14 | 12 | 12 | 14 | 6 | 13 | 7 |
+| trim_min_mv / trim_max_mv | - | -37.94 / 35.58 | -32.3 / 30.29 | -31.3 / 29.35 | -38.46 / 36.07 | -48.24 / 45.23 | -45.14 / 42.33 | -40.43 / 37.91 |
 | trim_monotonic | - | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| power_mw | <= 0.2 mW at tt | 0.047 | 0.0445 | 0.0455 | 0.0458 | 0.0524 | 0.0838 | 0.0758 |
-| ngspice CPU (s) | - | 133.6 | 147.8 | 143.3 | 126.7 | 137.7 | 144.8 | 120.9 |
-| run (UTC) | - | 09:29 | 09:47 | 10:24 | 10:04 | 09:39 | 09:55 | 10:13 |
+| power_mw | <= 0.2 mW at tt | 0.0587 | 0.057 | 0.058 | 0.0575 | 0.0711 | 0.105 | 0.0998 |
+| ngspice CPU (s) | - | 146.2 | 160.1 | 174.2 | 259.5 | 180.6 | 175.1 | 196.5 |
+| run (UTC) | - | 17:01 | 17:04 | 17:07 | 17:09 | 17:03 | 17:06 | 17:11 |
 
-Netlists read (SHA-1, first run of the row): integ f4a56efd45. Command, corner xss_cold: `SIGNOFF_CORNER=xss_cold SIGNOFF_PROCESS=ss SIGNOFF_VDD=0.665 SIGNOFF_TEMP=0 SIGNOFF_RSCALE=1.15 SIGNOFF_CSCALE=1.15 SIGNOFF_WL=1 SIGNOFF_SEED=1 .venv/bin/python bench/blocks/integ.py`
+Netlists read (SHA-1, first run of the row): integ c1516e864e. Command, corner xss_cold: `SIGNOFF_CORNER=xss_cold SIGNOFF_PROCESS=ss SIGNOFF_VDD=0.665 SIGNOFF_TEMP=0 SIGNOFF_RSCALE=1.15 SIGNOFF_CSCALE=1.15 SIGNOFF_WL=1 SIGNOFF_SEED=1 .venv/bin/python bench/blocks/integ.py`
 
 CPU at tt (ref_tt, 2026-12-20 09:20:42 UTC): 143.2 ngspice CPU-s, 88.6 s wall.
 
