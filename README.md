@@ -26,51 +26,61 @@ the model and the datasheet (see the pending list, `signoff/pending`).
 
 ## Results
 
-Run **CI-1dbff4a**: `bash .ci/run` on a clean clone of commit 1dbff4a on 2026-12-20, with an empty HOME
+Run **CI-f2f324f**: `bash .ci/run` on a clean clone of commit f2f324f on 2026-12-20, with an empty HOME
 (`signoff run signoff/lane.toml`: every bench at tt, ss and ff, the lane, offset and trim benches also with
-every wire load doubled; every cell in transistors). It ended **`SIGNOFF FAIL`** (exit 1) in 2925 s of wall
-time on 8 cores (364.6 CPU-minutes): the model's eye width at ff closed after this run's integrator change
-(row model_eye_width, listed in the pending list since); every other failing item was on the pending list.
-Of the two planted faults, the trim bench's (ckbuf th1 <-> T2) was caught; the offset bench's cannot be
-caught while its row fails without it (pending). *schematic* = transistor netlists before layout (nothing analog is
-drawn on this kit); *model* = the NumPy statistical model; *bench model* = the channel and transmitter;
-*logic* = the RTL in simulation. The bench that printed each figure is named.
+every wire load doubled; every cell in transistors). It ended **`SIGNOFF OPEN`** (exit 0: every failing item
+stands in the pending list) in 2939 s of wall time on 8 cores (374.9 CPU-minutes). Failing and listed: the
+comparator offset after trim (offset_trimmed, offset_trimmed_2x; three attempts recorded), the flash's
+thresholds at ss and ff (flash_thresholds, the project's own row; three attempts), the flow's three rows
+(not built yet) and the offset bench's planted fault (it cannot be caught while its row fails without it);
+the trim bench's planted fault (ckbuf th1 <-> T2) was caught. The commits after f2f324f change the README,
+the review table, the pending list's rows that no check reads, notes, the plots and bench/residue.py (run by
+hand, outside CI). *schematic* = transistor netlists before layout (nothing analog is drawn on this kit);
+*model* = the NumPy statistical model; *bench model* = the channel and transmitter; *logic* = the RTL in
+simulation. The bench that printed each figure is named.
+
+Against run CI-1dbff4a (the previous sign-off run): the integrator's window now starts ~8 ps after INT rises
+(note "integ: the aperture ran wider than INT"), so its aperture is about one UI wide instead of 65 ps; the
+model's eye at ff opened from 0 to 0.256 UI, the lane's eye grew at every corner (98.0 / 72.9 / 52.2 mV to
+135.8 / 89.0 / 71.4 mV), and the held CM spread over the corners, which took the flash's outer thresholds
+further off at ss and ff (25.32 / 31.26 mV to 56.08 / 72.70 mV).
 
 | figure | tt | ss | ff | ss, wl 2 | limit (row) | tag | bench |
 |---|---|---|---|---|---|---|---|
 | PRBS7 errors, both aggressors on | 0 | 0 | 0 | 0 | 0 (lane_errors) | schematic | lane |
 | bits checked (four decks) | 564 | 564 | 564 | 564 | >= 127 (lane_bits) | schematic | lane |
-| each slice's trim code, from the model (s0..s3) | 20 20 18 20 | 52 51 52 52 | 25 23 23 25 | 46 45 46 46 | - (design review V2) | model | lane |
-| eye height at slice 0, pooled over four decks (mV) | 98.0 | 72.9 | 52.2 | 80.6 | >= 50 at ss (eye_height, eye_height_2x) | schematic | lane |
-| model's eye height over the same bits (mV) / gap | 99.3 / 1.3 % | 76.7 / 5.2 % | 57.5 / 10.3 % | 91.0 / 12.9 % | gap <= 20 % at tt, ss, ff (model_match) | model | lane |
-| eye width at an estimated 1e-12, both aggressors at their worst lags (UI) | 0.44 | 0.376 | **0 (unmet)** | - | >= 0.2 (model_eye_width); stretch 0.3 | model | model |
-| eye height at an estimated 1e-12 (mV) / total noise (mV rms) | 36.3 / 2.15 | 25.8 / 2.07 | 0 / 2.30 | - | - | model | model |
-| integrator gain at G = 10 (model's block run); main cursor (mV) | 0.707; 119.5 | 0.694; 131.6 | 0.619; 83.8 | - | - (R9) | schematic | model |
+| each slice's trim code, from the model (s0..s3) | 19 18 18 19 | 49 48 49 49 | 24 23 22 23 | 42 41 43 43 | - (design review V2) | model | lane |
+| eye height at slice 0, pooled over four decks (mV) | 135.8 | 89.0 | 71.4 | 91.0 | >= 50 at ss (eye_height, eye_height_2x) | schematic | lane |
+| model's eye height over the same bits (mV) / gap | 133.3 / 1.8 % | 90.2 / 1.3 % | 74.7 / 4.5 % | 99.2 / 9.0 % | gap <= 20 % at tt, ss, ff (model_match) | model | lane |
+| eye width at an estimated 1e-12, both aggressors at their worst lags (UI) | 0.512 | 0.448 | 0.256 | - | >= 0.2 (model_eye_width); stretch 0.3 (missed at ff) | model | model |
+| eye height at an estimated 1e-12 (mV) / total noise (mV rms) | 66.2 / 2.09 | 36.7 / 2.06 | 13.6 / 2.28 | - | - | model | model |
+| integrator gain at G = 10 (model's block run); main cursor (mV) | 0.817; 145.6 | 0.599; 119.0 | 0.666; 94.3 | - | - (R9) | schematic | model |
 | worst comparator offset after trim, 200 seeds (mV) | **45.25** | **43.75** | **42.75** | **53.25** (tt 48.75, ff 47.75) | <= 12 (offset_trimmed, offset_trimmed_2x) | schematic | offset |
 | offset before trim: sigma / worst (mV) | 20.8 / 68 | 22.0 / 68 | 20.5 / 68 | 22.7 / 76 | - | schematic | offset |
+| whole path's offset residue after calibration (CTLE, integrator with IOS, seven comparators), worst / at comparator 4, seeds 1-4 (mV) | 95.8 / 4.7 | not run | not run | not run | - (no row of its own; pending offset_residue) | schematic | residue, by hand (`python3 bench/residue.py --corner tt --seeds 1-4`, cells of commit 0f58c28) |
 | clock-trim range, PH0 pin to INT rise, code 63 less code 0 (ps) | 55.6 | 59.4 | 47.2 | 63.2 (ff wl 2: 53.6) | >= 30 at ff (trim_range, trim_range_2x) | schematic | trim |
-| largest / smallest trim step (ps) | 1.10 / 0.48 | 1.14 / 0.58 | 0.92 / 0.45 | 1.29 / 0.65 | <= 3 at ss (trim_step, trim_step_2x); >= 0 (trim_monotonic) | schematic | trim |
-| integration window's width error over the 64 codes (ps) | 0.78 | 0.72 | 0.64 | 0.66 | 62.5 +- 3 (architecture, section 1) | schematic | trim |
-| tail off (INTI's fall) to CKC rise, codes 0 and 63 (ps) | 23.6 | 30.5 | 19.8 | 36.2 | >= 15 (R4) | schematic | trim |
-| analog energy (pJ/bit) | 0.171 | 0.181 | 0.208 | 0.186 | <= 0.8 at tt (energy); stretch 0.5 | schematic | lane |
-| worst flash threshold error, untrimmed (mV) | 5.99 | **25.32 (unmet)** | **31.26 (unmet)** | - | <= 15 (flash_thresholds, project's own) | schematic | flash |
+| largest / smallest trim step (ps) | 1.08 / 0.47 | 1.18 / 0.60 | 0.95 / 0.39 | 1.30 / 0.67 | <= 3 at ss (trim_step, trim_step_2x); >= 0 (trim_monotonic) | schematic | trim |
+| integration window's (INT's) width error over the 64 codes (ps) | 0.88 | 0.89 | 0.70 | 0.83 | 62.5 +- 3 (architecture, section 1) | schematic | trim |
+| tail off (INTI's fall) to CKC rise, codes 0 and 63 (ps) | 23.8 | 30.9 | 19.9 | 36.7 | >= 15 (R4) | schematic | trim |
+| analog energy (pJ/bit) | 0.171 | 0.178 | 0.208 | 0.183 | <= 0.8 at tt (energy); stretch 0.5 | schematic | lane |
+| worst flash threshold error, untrimmed (mV) | 6.02 | **56.08 (unmet)** | **72.70 (unmet)** | - | <= 15 (flash_thresholds, project's own) | schematic | flash |
 | CAL residual on the biased ladders, worst LS code (mV) | 0.0000 | 0.0017 | 0.0000 | - | <= 1 (cal_residual, project's own) | schematic | ladder |
 | VCMH / node M, CAL against use (mV) | 0.18 / 0.18 | 0.33 / 0.14 | 0.12 / 0.16 | - | <= 2 (cal_vcmh_shift, cal_m_shift) | schematic | ladder |
 | settling after a CAL edge (ns) | 145.4 | 186.2 | 109.1 | - | <= 512, rx_seq's default wait (cal_settle) | schematic | ladder |
-| lane CPU (s/bit, every corner's lane at once with the other benches) | 4.01 | 3.78 | 4.30 | 3.84 | - (V1) | - | lane |
+| lane CPU (s/bit, every corner's lane at once with the other benches) | 4.33 | 4.25 | 4.64 | 4.04 | - (V1) | - | lane |
 | logic bench: failures / checks | 0 / 203 | | | | 0 (logic_failures); >= 200 (logic_checks) | logic | logic |
 | Sdd21 loss at 8 GHz (dB); FEXT A / B (dB) | 14.27; -29.57 / -29.57 | | | | 14.0..14.5; -30..-29 | bench model | channel |
 | ladder pulse against FFT of S21 (% of peak); launch (mVppd) | 0.029; 800 | | | | <= 2; 800..820 | bench model | channel |
 
-**With every wire load doubled** (the stand-in for layout; runs CI-1dbff4a, and the attribution runs named
+**With every wire load doubled** (the stand-in for layout; run CI-f2f324f, and the attribution runs named
 in note "wl 2: what the parasitics move"):
 
 | figure | wl 1 | wl 2 | change | nets that carry it |
 |---|---|---|---|---|
 | worst offset after trim, tt / ss / ff (mV) | 45.25 / 43.75 / 42.75 | 48.75 / 53.25 / 47.75 | +3.5 / +9.5 / +5.0 | not separated: every sacmp wire load doubles at once |
-| largest trim step at ss (ps) | 1.14 | 1.29 | +0.14 | ckbuf's unit capacitors' bottom-plate wires (+0.13 alone) and its starved and inner nodes (+0.08 alone) |
-| trim range at ff (ps) | 47.2 | 53.6 | +6.3 | at ss: bottom plates alone +2.0, ckbuf's inner nodes alone +1.8 of +3.8 |
-| eye height at ss (mV) | 72.9 | 80.6 | +7.7 | the clock path: the model's centre codes move from 51-52 to 45-46 and PH0 to INT from 116.7 to 124.3 ps (the model over the same bits: 76.7 to 91.0 mV); the integrator's held nodes gain 0.5 fF of wire against ~31 fF (an estimate: ~2 % of gain) |
+| largest trim step at ss (ps) | 1.18 | 1.30 | +0.12 | ckbuf's unit capacitors' bottom-plate wires (+0.13 alone) and its starved and inner nodes (+0.08 alone) |
+| trim range at ff (ps) | 47.2 | 53.6 | +6.4 | at ss: bottom plates alone +2.0, ckbuf's inner nodes alone +1.8 of +3.8 |
+| eye height at ss (mV) | 89.0 | 91.0 | +2.0 | the clock path: the model's centre codes move from 48-49 to 41-43 and PH0 to INT from 113.1 to 119.3 ps (the model over the same bits: 90.2 to 99.2 mV); the integrator's held nodes gain 0.5 fF of wire against ~31 fF (an estimate: ~2 % of gain) |
 
 The lane's cost (design review V1): 3.92 against 13.49 CPU-s a bit at tt, four decks of this tree and of
 commit c4a6178 started together, 0.29 of the old cost (docs/notes/lane-cost.md). Nothing here is `SIGNOFF
@@ -109,6 +119,7 @@ verdict: only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing i
 | `bench/model.py` | the model bench: statistical eye, centre codes, noise terms |
 | `bench/flash.py` | the flash bench: each comparator's trip bisected in the slice's own load |
 | `bench/offset.py` | the offset bench: 200 comparators a corner with the stated mismatch, the logic's trim search one decision a step, trips before trim and after CAL is released |
+| `bench/residue.py` | the residue bench, run by hand outside CI: slice 0 with its CTLE, mismatch on all three, the IOS and OS searches in CAL one decision a step, trips after CAL is released, one deck a seed |
 | `bench/trim.py` | the trim bench: slice 0's clock path over the 64 trim codes (range, steps, window width) and the whole slice at codes 0 and 63 (the R4 guard) |
 | `bench/faults/` | the planted faults of the sign-off (`[[fault]]`): patches applied to a copy, each opening with the words that it is a deliberate test bug |
 | `bench/crossed.py` | the crossed corners, run by hand outside CI: each leaf block's bench at the crossings of the specification's ranges beside ss and ff, and their table (note "crossed corners") |
