@@ -46,3 +46,10 @@ without it; `python3 bench/blocks/integ.py --corner ff`, the read point 15 ps af
 moved with the corner (the flash bench's held CM 426.3 mV at ff, 496.6 mV at ss; thresholds 79.1 and 63.0
 mV off), and the block bench's trim deck found no operating point at tt. With the sources left to the
 pair, the lift's gain in eye width (about 0.06 UI at ff) is not worth a held value that moves in hold.
+
+**Figures of record** (run CI-f2f324f, the integrator above): the model's eye width 0.512 / 0.448 / 0.256 UI
+at tt / ss / ff (row model_eye_width met at every corner; the stretch row's 0.3 UI missed at ff), gain at
+G = 10 0.817 / 0.599 / 0.666, main cursor 145.6 / 119.0 / 94.3 mV; the lane's eye 135.8 / 89.0 / 71.4 mV and
+91.0 mV at ss wl 2, errors 0 everywhere. The cost: the held CM spreads over the corners and the flash's outer
+thresholds with it (row flash_thresholds 6.02 / 56.08 / 72.70 mV; note "flash: the held CM at the decision
+still moves with the corner").
