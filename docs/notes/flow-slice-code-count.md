@@ -1,0 +1,17 @@
+# Flow: the slice's code count does not fit one CKR period at the slow corner
+
+**Seen.** First run of the logic's flow (`tclsh flow/flow.tcl`, ASAP7 platform, slow corner SS NLDM, ideal
+clocks at floorplan): every slice misses setup on the path `u_desK/dq[*]` (CKRk's fall) -> the count of
+comparators high -> `u_desK/sr_code`, `u_desK/hold_code` (the next CKRk fall). Slack -314 ps (slices 0, 2,
+3) and -296 ps (slice 1) against a 250 ps period: clock to output 112 ps, the seven-input count (full and
+half adders, about 360 ps), setup 20 ps; floorplan report, path groups ckr0..ckr3.
+
+**Cause.** `rx_deser` counts the seven decisions (bubble-tolerant code 0..7) in the same CKRk cycle as it
+captures them, at 4 GHz; a seven-input population count is some eight cells deep at SS and cannot close in
+one 250 ps cycle, whatever the repair does.
+
+**Fix (proposed, rtl/ is not the flow's to edit).** Hold only the raw decisions in the CKRk domain (they are
+already held, `hold_raw`) and count them on the clk_w side, where the read has the multicycle window of the
+holding registers (>= 1072 ps, logic README) or a pipeline cycle of its own at 500 MHz; or split the count
+into two CKRk stages (the same latency in every slice keeps the word's order). Until then the flow's setup
+slack at the slow corner stays negative for this reason.
