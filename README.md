@@ -9,8 +9,8 @@ with a phase decoder. It follows the integrating front end of "A Jitter-Robust 4
 Receiver Front End in 22nm FinFET" (the receiver front-end and timing sections). It is a pre-layout design
 on predictive models. The SystemVerilog logic (rtl/: deserialiser, one-tap DFE, PRBS7 checker, offset
 calibration, eye scan, sequencer, APB registers) calibrates, centres and checks the lane; a NumPy
-statistical model (model/) predicts its eye. Not built yet: the logic's OpenROAD flow, the eye map against
-the model and the datasheet (see the pending list, `signoff/pending`).
+statistical model (model/) predicts its eye. Not built yet: the eye map against the model and the datasheet;
+the logic's OpenROAD flow is a first cut, run by hand through CTS (see the pending list, `signoff/pending`).
 
 ```
  bench TX - pad - coupled RLGC ladder - 100 nF -+            aggressors A, B ride the same ladder
