@@ -29,8 +29,6 @@ NTP SP INTI XP VSS nmos_slvt l=20n nfin=12     $ tail switch above the source: i
 NTN SN INTI XN VSS nmos_slvt l=20n nfin=12     $ (less charge for the pair to draw from the held nodes); ~75 mV drop
 NCP XP VTB VSS VSS nmos_lvt l=20n nfin=16     $ tail current source, gate VTB from the CM loop; 16 fins keep VTB ~0.45 V, inside
 NCN XN VTB VSS VSS nmos_lvt l=20n nfin=16     $ the detector's output range at every corner; matched
-*                                               the lift stays below the outputs (at ff the aperture's tail 15-25 ps after
-*                                               INTI's fall dropped from 0.21-0.06 to 0.14-0.01 of its peak)
 * degeneration between the sources: the switched branches are split in halves around their switch so both
 * sources see the same network
 RG0 SP SN {100k*rscale}                       $ always in: with the tail sources alone the lowest gain, 0.67 (G = 00)
