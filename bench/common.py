@@ -246,3 +246,50 @@ def read_wrdata(path):
     if not rows:
         raise BenchError(f"{path}: no data")
     return rows
+
+
+def mismatch_subckt(text, cell, new, rng, sigma_fin, keep_comments=True):
+    """Subcircuit `cell` of a netlist text renamed `new`, with the BSIM-CMG instance parameter `delvtrand` on
+    every device line (N...): one standard normal from rng a line, in line order, times sigma_fin /
+    sqrt(nfin * m) (architecture, section 2). nfin and m may be numbers or {name} of a .param of the
+    subcircuit. Returns (text, draws in V, device count)."""
+    m = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends\b[^\n]*", text, re.M | re.S | re.I)
+    if not m:
+        raise BenchError(f"no .subckt {cell} ... .ends in the cell netlist")
+    lines = []
+    for ln in m.group(0).split("\n"):        # join '+' continuation lines
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:]
+        else:
+            lines.append(ln)
+    params = {}
+    for ln in lines:
+        if ln.lower().startswith(".param"):
+            for k, v in re.findall(r"(\w+)\s*=\s*([^\s]+)", ln.partition("$")[0]):
+                params[k.lower()] = v
+
+    def number(v):
+        v = v.strip()
+        if v.startswith("{") and v.endswith("}"):
+            v = params.get(v[1:-1].strip().lower(), "?")
+        return float(v)
+
+    devs = [i for i, ln in enumerate(lines) if ln[:1] in ("N", "n")]
+    if not devs:
+        raise BenchError(f"{cell} holds no device line (N...)")
+    z = rng.standard_normal(len(devs))
+    out, draws = list(lines), []
+    for zi, i in zip(z, devs):
+        body, sep, comment = lines[i].partition("$")
+        words = body.split()
+        kv = dict(w.lower().split("=", 1) for w in words if "=" in w)
+        if "delvtrand" in kv:
+            raise BenchError(f"{cell} line already carries delvtrand: {lines[i]}")
+        try:
+            dv = zi * sigma_fin / (number(kv.get("nfin", "1")) * number(kv.get("m", "1"))) ** 0.5
+        except ValueError:
+            raise BenchError(f"unparsed nfin or m on {cell} line: {lines[i]}")
+        draws.append(dv)
+        out[i] = " ".join(words) + f" delvtrand={dv:.6g}" + (f" $ {comment.strip()}" if sep and keep_comments else "")
+    out[0] = re.sub(rf"^(\.subckt\s+){cell}\b", rf"\g<1>{new}", out[0], flags=re.I)
+    return "\n".join(out), draws, len(devs)

@@ -54,7 +54,6 @@ window (the table marks it), or the deck's code or input differs from the bench'
 search.
 """
 import argparse
-import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -124,50 +123,8 @@ def levels(values):
 
 def seed_subckt(text, seed):
     """sacmp's subcircuit as sacmp_sNNN with `delvtrand` on every device line; the draws (V) in line order."""
-    m = re.search(r"^\.subckt\s+sacmp\b.*?^\.ends\b[^\n]*", text, re.M | re.S | re.I)
-    if not m:
-        raise cm.BenchError("no .subckt sacmp ... .ends in the cell netlist")
-    lines = []
-    for ln in m.group(0).split("\n"):        # join '+' continuation lines
-        if ln.startswith("+") and lines:
-            lines[-1] += " " + ln[1:]
-        else:
-            lines.append(ln)
-    params = {}
-    for ln in lines:
-        if ln.lower().startswith(".param"):
-            for k, v in re.findall(r"(\w+)\s*=\s*([^\s]+)", ln.partition("$")[0]):
-                params[k.lower()] = v
-
-    def number(v):
-        """nfin or m: a number or {name} of a subcircuit parameter holding a plain number."""
-        v = v.strip()
-        if v.startswith("{") and v.endswith("}"):
-            v = params.get(v[1:-1].strip().lower(), "?")
-        return float(v)
-
-    devs = [i for i, ln in enumerate(lines) if ln[:1] in ("N", "n")]
-    if not devs:
-        raise cm.BenchError("sacmp holds no device line (N...)")
-    rng = np.random.default_rng(seed)
-    z = rng.standard_normal(len(devs))
-    out, draws = list(lines), []
-    for zi, i in zip(z, devs):
-        body, sep, comment = lines[i].partition("$")
-        words = body.split()
-        kv = dict(w.lower().split("=", 1) for w in words if "=" in w)
-        if "delvtrand" in kv:
-            raise cm.BenchError(f"sacmp line already carries delvtrand: {lines[i]}")
-        try:
-            nfin = number(kv.get("nfin", "1"))
-            mult = number(kv.get("m", "1"))
-        except ValueError:
-            raise cm.BenchError(f"unparsed nfin or m on sacmp line: {lines[i]}")
-        dv = zi * SIGMA_FIN / np.sqrt(nfin * mult)
-        draws.append(dv)
-        out[i] = " ".join(words) + f" delvtrand={dv:.6g}" + (f" $ {comment.strip()}" if sep else "")
-    out[0] = re.sub(r"^(\.subckt\s+)sacmp\b", rf"\g<1>sacmp_s{seed:03d}", out[0], flags=re.I)
-    return "\n".join(out), np.array(draws), len(devs)
+    t, draws, n = cm.mismatch_subckt(text, "sacmp", f"sacmp_s{seed:03d}", np.random.default_rng(seed), SIGMA_FIN)
+    return t, np.array(draws), n
 
 
 def controls(plan, vdd):

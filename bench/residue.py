@@ -130,45 +130,8 @@ def levels(values):
 
 def with_draws(text, cell, new, rng):
     """The subcircuit `cell` of text renamed `new`, `delvtrand` on every device line (one draw a line)."""
-    m = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends\b[^\n]*", text, re.M | re.S | re.I)
-    if not m:
-        raise cm.BenchError(f"no .subckt {cell} ... .ends in the cell netlist")
-    lines = []
-    for ln in m.group(0).split("\n"):
-        if ln.startswith("+") and lines:
-            lines[-1] += " " + ln[1:]
-        else:
-            lines.append(ln)
-    params = {}
-    for ln in lines:
-        if ln.lower().startswith(".param"):
-            for k, v in re.findall(r"(\w+)\s*=\s*([^\s]+)", ln.partition("$")[0]):
-                params[k.lower()] = v
-
-    def number(v):
-        v = v.strip()
-        if v.startswith("{") and v.endswith("}"):
-            v = params.get(v[1:-1].strip().lower(), "?")
-        return float(v)
-
-    devs = [i for i, ln in enumerate(lines) if ln[:1] in ("N", "n")]
-    if not devs:
-        raise cm.BenchError(f"{cell} holds no device line (N...)")
-    z = rng.standard_normal(len(devs))
-    out = list(lines)
-    for zi, i in zip(z, devs):
-        body, sep, comment = lines[i].partition("$")
-        words = body.split()
-        kv = dict(w.lower().split("=", 1) for w in words if "=" in w)
-        if "delvtrand" in kv:
-            raise cm.BenchError(f"{cell} line already carries delvtrand: {lines[i]}")
-        try:
-            dv = zi * SIGMA_FIN / np.sqrt(number(kv.get("nfin", "1")) * number(kv.get("m", "1")))
-        except ValueError:
-            raise cm.BenchError(f"unparsed nfin or m on {cell} line: {lines[i]}")
-        out[i] = " ".join(words) + f" delvtrand={dv:.6g}"
-    out[0] = re.sub(rf"^(\.subckt\s+){cell}\b", rf"\g<1>{new}", out[0], flags=re.I)
-    return "\n".join(out), len(devs)
+    t, _, n = cm.mismatch_subckt(text, cell, new, rng, SIGMA_FIN, keep_comments=False)
+    return t, n
 
 
 def seed_cells(cell_text, slice_text, seed):
