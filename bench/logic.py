@@ -5,8 +5,12 @@
 
 Counts as failures: every warning of `verilator --lint-only -Wall` over rtl/; a failed Yosys synthesis
 (read_slang, synth -top rx_logic), any latch in it or any warning of its SystemVerilog front end; a failed
-build; every failed check of the testbench; every case whose run crashes or ends without its END line.
-Prints `failures = N` and `checks = N` (signoff names them logic.failures and logic.checks), the case-6
+build; every failed check of the testbench or of the netlist cases (ckr_cone, chk_tree: a flattened Yosys
+netlist of rx_logic, each register's input cone walked through logic); every case whose run crashes or
+ends without its END line; every output of rx_logic found unknown in the Icarus reset test (case `reset`,
+bench/logic_reset.py: one failure a run and port, each listed with its first time), and a reset run that
+cannot be compiled, crashes or checks nothing.
+Prints `failures = N`, `checks = N`, `reset_unknown = N` (signoff names them logic.failures and logic.checks), the case-6
 figures beside the model's (centre_code_s0..3, model_centre_code, h1_lsb, model_h1_lsb) and the CPU
 seconds; failing items go to stderr. Exits non-zero when the build or a run fails. `--plot` writes
 docs/plots/training_tt.png from case 6's trace.
@@ -15,6 +19,7 @@ The slice model reads a table of the slice's cursors against its trim code, gene
 model at tt (bench/logic/slice_tt.tsv); its format is in bench/logic/README.md.
 """
 import argparse
+import json
 import os
 import re
 import resource
@@ -37,7 +42,13 @@ CASES = [
     ("to_bias", 2), ("to_ocal", 2), ("to_eye", 2), ("to_dfe", 2), ("to_check", 2), ("to_clkstop", 2),
     ("to_noclk", 2),
     ("relock", 3), ("reset_mid", 4), ("apb", 5), ("train_tt", 6),
+    ("ckr_cone", "F1"), ("chk_tree", "F1"), ("pol_swap", "F3"), ("reset", "F2"),
 ]
+# Cases judged on the synthesised netlist (Yosys, flattened), not by the testbench.
+NETLIST_CASES = ("ckr_cone", "chk_tree")
+# The reset test runs in Icarus Verilog (bench/logic_reset.py, bench/logic/tb_reset.sv), not in Verilator.
+RESET_CASE = "reset"
+CHK_DEPTH_MAX = 40              # cells from the checker's error bits to any register (see bench/logic/README.md)
 
 
 def fail(msg):
@@ -185,6 +196,151 @@ def build(d):
     return exe
 
 
+def netlist(d):
+    """Flattened Yosys netlist of rx_logic as (module, driver of each bit, flops, names of each bit)."""
+    script = d / "flat_rx_logic.ys"
+    js = d / "flat_rx_logic.json"
+    script.write_text("read_slang " + " ".join(str(p) for p in RTL) + " --top rx_logic\n"
+                      f"synth -top rx_logic -flatten\nwrite_json {js}\n")
+    rc, _ = run(["yosys", "-q", "-s", str(script)], d / "flat_rx_logic.log")
+    if rc != 0 or not js.is_file():
+        return None
+    m = json.loads(js.read_text())["modules"]["rx_logic"]
+    drv, ffs, names = {}, {}, {}
+    for cn, c in m["cells"].items():
+        for p, bits in c["connections"].items():
+            if c.get("port_directions", {}).get(p) == "output":
+                for b in bits:
+                    drv[b] = cn
+        if "Q" in c["connections"] and "C" in c["connections"]:
+            ffs[cn] = c
+    for n, v in m["netnames"].items():
+        if not v.get("hide_name"):
+            for i, b in enumerate(v["bits"]):
+                if isinstance(b, int):
+                    names.setdefault(b, []).append(f"{n}[{i}]" if len(v["bits"]) > 1 else n)
+    return m, drv, ffs, names
+
+
+def cone_walker(m, drv, ffs):
+    """cone(bit) -> (sources, depth): the flops and input bits that reach `bit` through logic alone, and the
+    most cells on any such path."""
+    sys.setrecursionlimit(200000)
+    memo = {}
+
+    def cone(b):
+        if not isinstance(b, int):
+            return frozenset(), 0
+        if b in memo:
+            return memo[b]
+        cn = drv.get(b)
+        if cn is None:
+            r = (frozenset([("in", b)]), 0)
+        elif cn in ffs:
+            r = (frozenset([("ff", cn)]), 0)
+        else:
+            memo[b] = (frozenset(), 0)
+            c = m["cells"][cn]
+            src, dep = set(), 0
+            for p, bits in c["connections"].items():
+                if c["port_directions"].get(p) == "input":
+                    for x in bits:
+                        s_, d_ = cone(x)
+                        src |= s_
+                        dep = max(dep, d_)
+            r = (frozenset(src), dep + 1)
+        memo[b] = r
+        return r
+    return cone
+
+
+def netlist_cases(d, wanted):
+    """The F1 structure checks as (name, ok, why) rows, per case."""
+    nl = netlist(d)
+    if nl is None:
+        return {n: [(n, False, f"flattened synthesis failed (see {d / 'flat_rx_logic.log'})")] for n in wanted}
+    m, drv, ffs, names = nl
+    cone = cone_walker(m, drv, ffs)
+
+    def fan_in(cn):
+        src = set()
+        for p in ("D", "E"):
+            for b in ffs[cn]["connections"].get(p, []):
+                src |= cone(b)[0]
+        return src
+
+    def qname(cn, prefer=""):
+        q = names.get(ffs[cn]["connections"]["Q"][0], [cn])
+        return next((x for x in q if x.startswith(prefer)), q[0])
+    out = {}
+    if "ckr_cone" in wanted:
+        # F1: a register clocked by a CKRk depends through logic on at most one decision (an input bit d or a
+        # CKRk register that carries decisions), its own output aside: the count belongs to clk_w
+        ports = m["ports"]
+        ckr, dbits = set(ports["ckr"]["bits"]), set(ports["d"]["bits"])
+        ckr_ff = [cn for cn, c in ffs.items() if c["connections"]["C"][0] in ckr]
+        carriers = set()
+
+        def is_dec(src):
+            k, v = src
+            return (k == "in" and v in dbits) or (k == "ff" and v in carriers)
+        while True:
+            new = {cn for cn in ckr_ff if cn not in carriers and any(is_dec(x) for x in fan_in(cn))}
+            if not new:
+                break
+            carriers |= new
+        worst, wname = 0, "-"
+        for cn in ckr_ff:
+            n = sum(1 for x in fan_in(cn) if is_dec(x) and x[1] != cn)
+            if n > worst:
+                worst, wname = n, qname(cn, "u_des")
+        rows = [("ckr_registers_found", len(ckr_ff) > 0 and len(carriers) > 0,
+                 f"{len(ckr_ff)} CKR registers, {len(carriers)} carry decisions"),
+                ("ckr_one_decision_a_register", worst <= 1,
+                 f"{wname} depends through logic on {worst} decisions (want <= 1)")]
+        out["ckr_cone"] = rows
+        print(f"# ckr_cone: {len(ckr_ff)} CKR registers, worst decision fan-in {worst} ({wname})")
+    if "chk_tree" in wanted:
+        # F1: the checker acts on a registered window verdict, and the window is a shallow tree
+        err = {cn for cn in ffs if qname(cn, "u_chk.").startswith("u_chk.err_bits")}
+        lock = [cn for cn in ffs if qname(cn, "u_chk.") == "u_chk.locked"]
+        memo = {}
+
+        def depth_from(b):
+            if not isinstance(b, int):
+                return -1
+            if b in memo:
+                return memo[b]
+            cn = drv.get(b)
+            if cn is None or cn in ffs:
+                r = 0 if cn in err else -1
+            else:
+                memo[b] = -1
+                c = m["cells"][cn]
+                best = max([depth_from(x) for p, bits in c["connections"].items()
+                            if c["port_directions"].get(p) == "input" for x in bits] + [-1])
+                r = best + 1 if best >= 0 else -1
+            memo[b] = r
+            return r
+        deep, dname = 0, "-"
+        for cn, c in ffs.items():
+            for p in ("D", "E"):
+                for b in c["connections"].get(p, []):
+                    x = depth_from(b)
+                    if x > deep:
+                        deep, dname = x, qname(cn, "u_chk.")
+        fed = sorted(x[1] for cn in lock for x in fan_in(cn) if x[0] == "ff" and x[1] in err)
+        rows = [("chk_registers_found", len(err) == 32 and len(lock) == 1,
+                 f"{len(err)} error-bit registers, {len(lock)} lock register"),
+                ("chk_lock_after_registered_verdict", len(lock) == 1 and not fed,
+                 f"u_chk.locked depends through logic on {len(fed)} error-bit registers (want 0)"),
+                ("chk_window_depth", deep <= CHK_DEPTH_MAX,
+                 f"{deep} cells from the error bits to {dname} (want <= {CHK_DEPTH_MAX})")]
+        out["chk_tree"] = rows
+        print(f"# chk_tree: depth {deep} cells from u_chk/err_bits (to {dname})")
+    return out
+
+
 def run_case(exe, d, name, table, shift, centres, trace):
     args = [str(exe), f"+case={name}", f"+table={table}", "+seed=1", f"+shift={shift}"]
     args += [f"+expc{k}={c}" for k, c in enumerate(centres)]
@@ -278,6 +434,30 @@ def main():
         failures += max(1, len(synth_errs))
         misses += [f"synth: {e}" for e in synth_errs] or ["synth: no cell count"]
 
+    want_nl = [n for n in names if n in NETLIST_CASES]
+    want_reset = RESET_CASE in names
+    names = [n for n in names if n not in NETLIST_CASES and n != RESET_CASE]
+    reset_unknown = None
+    if want_reset:
+        sys.path.insert(0, str(ROOT / "bench"))
+        import logic_reset
+        res = logic_reset.run_full(d / "reset", ROOT / "rtl", jobs)
+        reset_unknown = logic_reset.count(res)
+        checks += 1 + len(res["runs"])             # the case and each of its runs (edge checks printed apart)
+        failures += reset_unknown
+        misses += res["unknown"] + res["broken"]
+        if res["broken"]:
+            broken = True
+        print(f"# case {RESET_CASE}: {res['checks']} edge checks in {len(res['runs'])} Icarus runs, "
+              f"{reset_unknown} unknown outputs or broken runs")
+    if want_nl:
+        for name, rows in netlist_cases(d, want_nl).items():
+            checks += 1 + len(rows)
+            bad = [r for r in rows if not r[1]]
+            failures += len(bad) + (1 if bad else 0)
+            misses += [f"{name}: {r[0]}: {r[2]}" for r in bad]
+            print(f"# case {name}: {len(rows)} checks, {len(bad)} failed")
+
     exe = build(d)
     checks += 1
     if exe is None:
@@ -327,18 +507,28 @@ def main():
         fail(m)
     if ncells is not None:
         print(f"synth_cells = {ncells}")
+    if reset_unknown is not None:
+        print(f"reset_unknown = {reset_unknown}")
+        print(f"reset_edge_checks = {res['checks']}")
     for k in ["centre_code_s0", "centre_code_s1", "centre_code_s2", "centre_code_s3", "model_centre_code",
               "model_centre_code_s0", "model_centre_code_s1", "model_centre_code_s2", "model_centre_code_s3",
               "h1_lsb", "model_h1_lsb", "level_lsb", "model_h0_lsb", "train_time_us", "cal_residue_worst_mv",
               "cal_split_votes", "v4_rise_to_first_decision_ns", "v4_fall_to_first_word_ns",
-              "s4_words_collected", "relock_words_unlocked"]:
+              "s4_words_collected", "relock_words_unlocked", "relock_drop_edges", "pol_off_cause", "pol_off_error_us"]:
         if k in figs:
             print(f"{k} = {figs[k]:g}")
+    for st in ["bias", "ocal", "eye", "dfe", "check"]:
+        for k in [f"train_{st}_pclk", f"to_{st}_default_pclk"]:
+            if k in figs:
+                print(f"{k} = {figs[k]:g}")
     after = [v for k, v in figs.items() if k.startswith("s2_read_after_ps")]
     before = [v for k, v in figs.items() if k.startswith("s2_read_before_ps")]
     if after:
         print(f"read_after_load_min_ps = {min(after):g}")
         print(f"read_before_load_min_ps = {min(before):g}")
+    hops = [v for k, v in figs.items() if k.startswith("s2_release_hop_ps")]
+    if hops:
+        print(f"release_hop_min_ps = {min(hops):g}")
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {ru.ru_utime + ru.ru_stime:.1f}")
     print(f"wall_s = {time.time() - t_start:.1f}")

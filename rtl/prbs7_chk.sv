@@ -1,18 +1,4 @@
-// prbs7_chk: PRBS7 (x^7 + x^6 + 1) checker, 32 bits a word (architecture, section 5; design review R2, P2).
-//
-// Unlocked, the checker is self-synchronising: it predicts each bit from the received bits six and seven
-// before it. A bit counts as clean only if its prediction holds and the seven bits it was predicted from
-// are not all zero, so an all-zero stream (which predicts zeros for ever) and an all-one stream (which
-// mispredicts every bit) never lock (R2). After 32 clean bits in a row it locks: the reference generator
-// is seeded from the last seven received bits and from then on runs free, so a wrong received bit counts
-// once and never spoils the reference (P2). Locked, more than 4 errors in any 32 consecutive bits drop the
-// lock and the checker seeds again (a relock, counted); the window slides bit by bit over the last two
-// checked words, one clk_w cycle after the errors are found. While `hold` is high (the eye scan sweeps one
-// slice through its closed region) the lock is kept whatever the errors.
-//
-// Bit 0 of a word is the earliest. `ref_bits` is the reference for the word checked in the same cycle
-// as `err_bits`; `ref_valid` says it came from the locked generator. `restart` (the eye scan, scoring
-// its coarse codes) drops the lock without counting a relock.
+// prbs7_chk: PRBS7 (x^7 + x^6 + 1) checker, 32 bits a word; seeds only from a non-zero state (R2, P2).
 `default_nettype none
 module prbs7_chk (
     input  wire logic        clk,           // clk_w
@@ -42,8 +28,8 @@ module prbs7_chk (
     logic [5:0]  nerr;
     logic [5:0]  tail;                      // clean bits at the end of the word
     logic [6:0]  run_next;
-    logic [31:0] err_prev;                  // errors of the word before err_bits
-    logic        too_many;                  // some 32-bit window over err_prev, err_bits has > 4 errors
+    logic [2:0]  suf_q [32];                // errors of the word before in bits i+1..31, saturating at 5
+    logic        too_many_q;                // registered verdict: a 32-bit window had more than 4 errors
 
     always_comb begin
         x = {bits, last};
@@ -55,26 +41,39 @@ module prbs7_chk (
         end
         nerr = 6'd0;
         for (int i = 0; i < 32; i++) nerr = nerr + {5'd0, gerr[i]};
-        tail = 6'd0;
-        for (int i = 0; i < 32; i++) tail = clean[i] ? tail + 6'd1 : 6'd0;
+        tail = 6'd32;                       // clean bits after the last unclean one
+        for (int i = 0; i < 32; i++) if (!clean[i]) tail = 6'(31 - i);
         run_next = (&clean) ? {1'b0, run} + 7'd32 : {1'b0, tail};
     end
 
-    // sliding window: the 32 bits ending at err_bits[i] are err_prev[31:i+1] and err_bits[i:0];
-    // counts saturate at 5, all that matters is "more than 4"
+    // Sliding window over the last two checked words: the 32 bits ending at err_bits[i] are the word before's
+    // bits i+1..31 (suf_q, registered from err_bits a word ago) and err_bits[i:0]. Prefix and suffix counts
+    // are trees of saturating adds (five levels), the verdict is registered and acted on a word later.
+    function automatic logic [2:0] sat5(input logic [2:0] a, input logic [2:0] b);
+        logic [3:0] t;
+        t = {1'b0, a} + {1'b0, b};
+        return (t > 4'd5) ? 3'd5 : t[2:0];
+    endfunction
+    logic [2:0] pre [32];                   // errors in err_bits[0..i]
+    logic [2:0] suf [32];                   // errors in err_bits[i+1..31]
+    logic       too_many;
     always_comb begin
-        logic [2:0] suf [32];
-        logic [2:0] pre;
-        logic [3:0] both;
-        suf[31] = 3'd0;
-        for (int i = 30; i >= 0; i--)
-            suf[i] = (suf[i + 1] == 3'd5) ? 3'd5 : suf[i + 1] + {2'd0, err_prev[i + 1]};
-        pre = 3'd0;
+        logic [2:0] p [32];
+        logic [2:0] q [32];
+        for (int i = 0; i < 32; i++) begin
+            p[i] = {2'd0, err_bits[i]};
+            q[i] = (i == 31) ? 3'd0 : {2'd0, err_bits[i + 1]};
+        end
+        for (int lv = 0; lv < 5; lv++)
+            for (int i = 0; i < 32; i++) begin
+                if (31 - i >= (1 << lv)) p[31 - i] = sat5(p[31 - i], p[31 - i - (1 << lv)]);
+                if (i + (1 << lv) < 32)  q[i] = sat5(q[i], q[i + (1 << lv)]);
+            end
         too_many = 1'b0;
         for (int i = 0; i < 32; i++) begin
-            pre = (pre == 3'd5) ? 3'd5 : pre + {2'd0, err_bits[i]};
-            both = {1'b0, suf[i]} + {1'b0, pre};
-            if (both > 4'(RELOCK_ERRORS)) too_many = 1'b1;
+            pre[i] = p[i];
+            suf[i] = q[i];
+            if ({1'b0, pre[i]} + {1'b0, suf_q[i]} > 4'(RELOCK_ERRORS)) too_many = 1'b1;
         end
     end
 
@@ -89,10 +88,16 @@ module prbs7_chk (
             err_bits  <= 32'd0;
             err_count <= 32'd0;
             relocks   <= 16'd0;
-            err_prev  <= 32'd0;
+            too_many_q <= 1'b0;
+            for (int i = 0; i < 32; i++) suf_q[i] <= 3'd0;
         end else begin
-            err_prev <= err_bits;
             last <= x[38:32];
+            too_many_q <= too_many;
+            for (int i = 0; i < 32; i++) suf_q[i] <= suf[i];
+            if (restart || !locked || (too_many_q && !hold)) begin
+                too_many_q <= 1'b0;         // a new lock starts with an empty window
+                for (int i = 0; i < 32; i++) suf_q[i] <= 3'd0;
+            end
             if (restart) begin
                 locked    <= 1'b0;
                 run       <= 6'd0;
@@ -116,7 +121,7 @@ module prbs7_chk (
                 err_bits  <= gerr;
                 if (!clr && err_count <= 32'hFFFF_FFFF - 32'(nerr)) err_count <= err_count + 32'(nerr);
                 else if (!clr) err_count <= 32'hFFFF_FFFF;
-                if (too_many && !hold) begin
+                if (too_many_q && !hold) begin
                     locked  <= 1'b0;
                     err_bits <= 32'd0;
                     relocks <= (relocks == 16'hFFFF) ? relocks : relocks + 16'd1;

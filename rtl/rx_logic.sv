@@ -1,14 +1,4 @@
-// rx_logic: the top of the badsinc logic (architecture, section 5).
-//
-// Clocks: CKR0..3 (the slices' trimmed retiming clocks, 4 GHz), CKW (PH0 buffered, untrimmed, 4 GHz) and
-// PCLK (APB3). clk_w = CKW / 8 (500 MHz) is the word clock (R6). Each slice's holding register loads on its
-// own CKRk / 8 and clk_w reads it as a multicycle path, at least 0.75 ns after the last slice loads over the
-// whole trim span. The reset release enters on CKR0 only and is passed CKR0 -> CKR3 -> CKR2 -> CKR1 (S2);
-// the CKW divider takes it from the end of that chain (CKR1) on CKW's fall and is preset so that clk_w reads
-// the holding registers well inside their 2 ns (the logic bench checks the margins at trims 0 and 63).
-//
-// Word pipeline on clk_w: the 32 codes (cycle 0) -> DFE decisions (cycle 1) -> checker's reference and
-// errors (cycle 2). The eye scan sees the codes delayed to cycle 2, beside their reference.
+// rx_logic: the top of the badsinc logic (architecture, section 5; rtl/README.md).
 `default_nettype none
 module rx_logic (
     input  wire logic           rst_n,      // asynchronous reset of the data path, asserted low
@@ -46,8 +36,7 @@ module rx_logic (
     // ---------------- reset release chain and the slices ----------------
     logic       rel_pre;                    // first flop of the release, on CKR0's fall
     logic [3:0] rel;
-    logic [23:0] hcode [4];
-    logic [55:0] hraw  [4];
+    logic [55:0] hraw [4];
 
     always_ff @(negedge ckr[0] or negedge rst_n) begin
         if (!rst_n) rel_pre <= 1'b0;
@@ -55,28 +44,35 @@ module rx_logic (
     end
 
     rx_deser #(.PRESET(3'd0)) u_des0 (.ckr(ckr[0]), .rst_n, .rel_in(rel_pre), .d(d[6:0]),
-                                      .rel(rel[0]), .hold_code(hcode[0]), .hold_raw(hraw[0]));
+                                      .rel(rel[0]), .hold_raw(hraw[0]));
     rx_deser #(.PRESET(3'd0)) u_des3 (.ckr(ckr[3]), .rst_n, .rel_in(rel[0]),  .d(d[27:21]),
-                                      .rel(rel[3]), .hold_code(hcode[3]), .hold_raw(hraw[3]));
+                                      .rel(rel[3]), .hold_raw(hraw[3]));
     rx_deser #(.PRESET(3'd1)) u_des2 (.ckr(ckr[2]), .rst_n, .rel_in(rel[3]),  .d(d[20:14]),
-                                      .rel(rel[2]), .hold_code(hcode[2]), .hold_raw(hraw[2]));
+                                      .rel(rel[2]), .hold_raw(hraw[2]));
     rx_deser #(.PRESET(3'd2)) u_des1 (.ckr(ckr[1]), .rst_n, .rel_in(rel[2]),  .d(d[13:7]),
-                                      .rel(rel[1]), .hold_code(hcode[1]), .hold_raw(hraw[1]));
+                                      .rel(rel[1]), .hold_raw(hraw[1]));
 
     // ---------------- clk_w = CKW / 8 ----------------
-    localparam logic [2:0] CKW_PRESET = 3'd2;
-    logic       rel_ckw;                    // release taken on CKW's fall
+    // The end of the chain (CKR1's fall) comes back to CKR0's fall, one more three-UI hop, and is taken on
+    // CKW's rise: in the lane's clocks at the trims' reset value that edge follows CKR0's fall by 194-230 ps
+    // over the corners, where CKR1's fall left only 131-167 ps (note "logic: the clock phases of the lane").
+    // The preset counts the hops, so clk_w rises in the middle of the holding registers' common window.
+    localparam logic [2:0] CKW_PRESET = 3'd4;
+    logic       rel_end;                    // every slice released, back on CKR0's fall
+    logic       rel_ckw;                    // release taken on CKW's rise
     logic [2:0] wdiv;
     logic       rel_div;
-    always_ff @(negedge ckw or negedge rst_n) begin
-        if (!rst_n) rel_ckw <= 1'b0;
-        else        rel_ckw <= rel[1];      // the end of the chain: every slice released
+    always_ff @(negedge ckr[0] or negedge rst_n) begin
+        if (!rst_n) rel_end <= 1'b0;
+        else        rel_end <= rel[1];
     end
     always_ff @(posedge ckw or negedge rst_n) begin
         if (!rst_n) begin
+            rel_ckw <= 1'b0;
             rel_div <= 1'b0;
             wdiv    <= CKW_PRESET;
         end else begin
+            rel_ckw <= rel_end;
             rel_div <= rel_ckw;
             wdiv    <= rel_div ? wdiv + 3'd1 : CKW_PRESET;
         end
@@ -92,30 +88,50 @@ module rx_logic (
     end
     assign rst_w_n = rstw[1];
 
-    // ---------------- the word, on clk_w (multicycle read of the holding registers) ----------------
+    // ---------------- the word, on clk_w ----------------
+    // The holding registers are read as a multicycle path; the count of comparators high (a bubble moves
+    // the code by one at most) is made on this read, with the receive polarity, so it has the read's window.
+    logic         rxpol;                    // CTRL's receive polarity, synchronised
     logic [95:0]  codes0, codes1, codes2;   // codes at pipeline cycles 0, 1, 2
     logic [223:0] raw0;
-    always_ff @(posedge clk_w) begin
-        for (int m = 0; m < 8; m++)
-            for (int k = 0; k < 4; k++)
-                codes0[3 * (4 * m + k) +: 3] <= hcode[k][3 * m +: 3];
-        raw0   <= {hraw[3], hraw[2], hraw[1], hraw[0]};
-        codes1 <= codes0;
-        codes2 <= codes1;
+    always_ff @(posedge clk_w or negedge rst_w_n) begin
+        if (!rst_w_n) begin
+            codes0 <= 96'd0; codes1 <= 96'd0; codes2 <= 96'd0; raw0 <= 224'd0;
+        end else begin
+            for (int m = 0; m < 8; m++)
+                for (int k = 0; k < 4; k++)
+                    codes0[3 * (4 * m + k) +: 3] <= ones7(hraw[k][7 * m +: 7] ^ {7{rxpol}});
+            raw0   <= {hraw[3], hraw[2], hraw[1], hraw[0]};
+            codes1 <= codes0;
+            codes2 <= codes1;
+        end
     end
     assign word = codes0;
 
+    function automatic logic [2:0] ones7(input logic [6:0] v);
+        return ({2'b00, v[0]} + {2'b00, v[1]} + {2'b00, v[2]}) + ({2'b00, v[3]} + {2'b00, v[4]})
+             + ({2'b00, v[5]} + {2'b00, v[6]});
+    endfunction
+
     // ---------------- configuration from the registers (PCLK), two flops a bit ----------------
-    logic        start_p, fe_quiet_p;
+    logic        start_p, fe_quiet_p, rxpol_p, rxpol_s1;
     logic [15:0] settle_p;
     logic [119:0] timeout_p;
     logic [1:0]  sel_slice_p, sel_slice_s1, sel_slice;
     logic [2:0]  sel_comp_p,  sel_comp_s1,  sel_comp;
     logic [5:0]  sel_code_p,  sel_code_s1,  sel_code;
-    always_ff @(posedge clk_w) begin
-        sel_slice_s1 <= sel_slice_p; sel_slice <= sel_slice_s1;
-        sel_comp_s1  <= sel_comp_p;  sel_comp  <= sel_comp_s1;
-        sel_code_s1  <= sel_code_p;  sel_code  <= sel_code_s1;
+    always_ff @(posedge clk_w or negedge rst_w_n) begin
+        if (!rst_w_n) begin
+            rxpol_s1 <= 1'b0;     rxpol <= 1'b0;
+            sel_slice_s1 <= 2'd0; sel_slice <= 2'd0;
+            sel_comp_s1  <= 3'd1; sel_comp  <= 3'd1;
+            sel_code_s1  <= 6'd0; sel_code  <= 6'd0;
+        end else begin
+            rxpol_s1 <= rxpol_p;         rxpol <= rxpol_s1;
+            sel_slice_s1 <= sel_slice_p; sel_slice <= sel_slice_s1;
+            sel_comp_s1  <= sel_comp_p;  sel_comp  <= sel_comp_s1;
+            sel_code_s1  <= sel_code_p;  sel_code  <= sel_code_s1;
+        end
     end
 
     // ---------------- the blocks ----------------
@@ -172,7 +188,7 @@ module rx_logic (
 
     rx_regs #(.SW(176)) u_regs (.pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
                                 .pslverr, .clk_w, .rst_w_n, .st_w, .to_err, .to_cause, .start(start_p),
-                                .fe_quiet(fe_quiet_p), .eq, .g, .ls, .settle(settle_p), .timeout(timeout_p),
+                                .fe_quiet(fe_quiet_p), .rxpol(rxpol_p), .eq, .g, .ls, .settle(settle_p), .timeout(timeout_p),
                                 .sel_slice(sel_slice_p), .sel_comp(sel_comp_p), .sel_code(sel_code_p));
 endmodule
 `default_nettype wire

@@ -1,13 +1,4 @@
-// rx_regs: the APB3 register block on PCLK (architecture, section 5; design review R6). The map is the
-// table in rtl/README.md.
-//
-// No wait states (PREADY high). An access to an unmapped or unaligned address answers PSLVERR and changes
-// nothing; a write to a read-only register or field changes nothing. The configuration stays in PCLK
-// registers; the logic on clk_w takes it through two flops a bit (it is quasi-static: written before a
-// START, or a select for a read-back). The clk_w status comes over as a whole by a toggle handshake: PCLK
-// asks, clk_w copies its status into a shadow register and answers, PCLK copies the shadow, which stands
-// still from the answer to the next ask; a stopped clk_w leaves the last copy, while the sequencer's
-// time-outs, counted on PCLK, still show in STATUS.
+// rx_regs: the APB3 register block on PCLK; the map is the table in rtl/README.md.
 `default_nettype none
 module rx_regs #(
     parameter int SW = 176                  // width of the clk_w status bundle
@@ -34,6 +25,7 @@ module rx_regs #(
     // configuration (PCLK domain)
     output logic               start,
     output logic               fe_quiet,
+    output logic               rxpol,       // receive polarity: invert the decisions before DFE and checker
     output logic [1:0]         eq,
     output logic [1:0]         g,
     output logic [1:0]         ls,
@@ -48,6 +40,9 @@ module rx_regs #(
                            A_DFE = 8'h2C, A_TRIM = 8'h30, A_IOS = 8'h34, A_SEL = 8'h38, A_EYE = 8'h3C,
                            A_OS = 8'h40, A_CENTRE = 8'h44, A_SCAN = 8'h48;
     localparam logic [31:0] ID_VALUE = 32'hBAD5_0100;
+    // time-out defaults, PCLK cycles: at most ten times each state's training time at 100 MHz (rtl/README.md)
+    localparam logic [23:0] TO_BIAS_DEF = 24'd400, TO_OCAL_DEF = 24'd1000, TO_EYE_DEF = 24'd12000,
+                            TO_DFE_DEF = 24'd4000, TO_CHECK_DEF = 24'd500;
 
     // ---- status handshake ----
     logic          req, ack;
@@ -97,7 +92,7 @@ module rx_regs #(
         rd = 32'd0;
         case (paddr)
             A_ID:     rd = ID_VALUE;
-            A_CTRL:   rd = {24'd0, ls, g, eq, fe_quiet, start};
+            A_CTRL:   rd = {23'd0, rxpol, ls, g, eq, fe_quiet, start};
             A_STATUS: rd = {18'd0, s_fail, (state_v == 3'd6), s_locked, s_data_ok, s_cal, cause_v,
                             (state_v == 3'd7), state_v};
             A_SETTLE: rd = {16'd0, settle};
@@ -128,14 +123,14 @@ module rx_regs #(
     // ---- writes ----
     always_ff @(posedge pclk or negedge presetn) begin
         if (!presetn) begin
-            start <= 1'b0; fe_quiet <= 1'b0; eq <= 2'd3; g <= 2'd2; ls <= 2'd2;
+            start <= 1'b0; fe_quiet <= 1'b0; eq <= 2'd3; g <= 2'd2; ls <= 2'd2; rxpol <= 1'b0;
             settle <= 16'd256;
-            timeout <= {5{24'hFF_FFFF}};
+            timeout <= {TO_CHECK_DEF, TO_DFE_DEF, TO_EYE_DEF, TO_OCAL_DEF, TO_BIAS_DEF};
             sel_slice <= 2'd0; sel_comp <= 3'd1; sel_code <= 6'd0;
         end else if (psel && penable && pwrite && mapped) begin
             // (FE_QUIET is cleared below once the calibration has released CAL)
             case (paddr)
-                A_CTRL:   {ls, g, eq, fe_quiet, start} <= pwdata[7:0];
+                A_CTRL:   {rxpol, ls, g, eq, fe_quiet, start} <= pwdata[8:0];
                 A_SETTLE: settle <= pwdata[15:0];
                 A_TO0:    timeout[23:0]   <= pwdata[23:0];
                 8'h14:    timeout[47:24]  <= pwdata[23:0];

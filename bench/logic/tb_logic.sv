@@ -7,15 +7,18 @@
 // 3.3 mV a step), a higher code lowering the comparator's input as the cells do; comparator j outputs
 // held > (j-4) LSB. With CAL high the CTLE inputs are shorted
 // behind the termination, which leaves 62 % of a live signal (S1), and the ladder collapses: every
-// threshold goes to zero and comes back after CAL falls, settling with tau = 44 ns (P4). CKRk rises at
-// (k+1) UI + 50 ps + 0.9 ps * (TRIMk - 32) in each 250 ps cycle and falls 125 ps later; D changes 40 ps
-// after the rise. CKW rises 25 ps into each cycle and is never trimmed.
+// threshold goes to zero and comes back after CAL falls, settling with tau = 44 ns (P4). The clocks are
+// the lane's at tt (note "logic: the clock phases of the lane"): CKRk rises (k+1) UI + 143.6 ps
+// + 0.88 ps * (TRIMk - 32) into each 250 ps cycle of PH0 and falls 105.5 ps later; D changes 40 ps after
+// the rise. CKW rises 27.9 ps into each cycle and is never trimmed.
 //
 // One case a run (+case=NAME). Each check prints `CHECK PASS name` or `CHECK FAIL name: why`; figures
 // print as `FIG name = value`; the run ends with `END name`. A run without END is a failure.
 `timescale 1ps / 1fs
 module tb_logic;
     // ------------------------------------------------------------------ table and model parameters
+    // the lane's clock path at tt (python3 bench/lane.py --clock-path --corner tt, and CKW's two inverters)
+    localparam real CKR_RISE_PS = 143.6, CKR_STEP_PS = 0.88, CKR_HIGH_PS = 105.5, CKW_RISE_PS = 27.9;
     real    hc [64][5];                     // cursors h_m1, h_0, h_1, h_2, h_3 (mV) at each trim code
     real    lsb_mv = 60.0, noise_mv = 2.5;
     int     centre_code = 31;
@@ -35,6 +38,7 @@ module tb_logic;
     longint sp_from = -1;                   // sp_n inverted symbols sp_step UIs apart from UI sp_from
     int     sp_step = 7, sp_n = 0;
     int     cal_live = 0;                   // decisions taken with CAL high while the far end sent
+    bit     tx_inv = 1'b0;                  // the far end's pair swapped: every symbol inverted
 
     // ------------------------------------------------------------------ DUT
     logic        rst_n = 1'b1, presetn = 1'b1, pclk = 1'b0, ckw = 1'b0, ckw_run = 1'b1;
@@ -148,6 +152,7 @@ module tb_logic;
             default: s = 0;
         endcase
         if (i == flip_ui || (i >= burst_from && i <= burst_to)) s = -s;
+        if (tx_inv) s = -s;
         if (sp_n > 0 && i >= sp_from && i <= sp_from + sp_step * (sp_n - 1) && (i - sp_from) % sp_step == 0) s = -s;
         return s;
     endfunction
@@ -207,12 +212,12 @@ module tb_logic;
             #1000;
             forever begin
                 tc = trim_of(k);
-                tr = 250.0 * nk[k] + (k + 1) * 62.5 + 50.0 + 0.9 * (tc - 32);
+                tr = 250.0 * nk[k] + (k + 1) * 62.5 + CKR_RISE_PS + CKR_STEP_PS * (tc - 32);
                 if (tr > $realtime) #(tr - $realtime);
                 ckr[k] = 1'b1;
                 #40;
                 decide(k, nk[k], tc);
-                #85;
+                #(CKR_HIGH_PS - 40.0);
                 fall_n[k] = nk[k];
                 ckr[k] = 1'b0;
                 nk[k]++;
@@ -222,7 +227,7 @@ module tb_logic;
 
     // CKW: PH0 buffered, 25 ps after each cycle starts, never trimmed; ckw_run = 0 stops it
     initial begin
-        #1025;
+        #(1000.0 + CKW_RISE_PS);
         forever begin
             if (ckw_run) ckw = 1'b1;
             #125;
@@ -240,6 +245,41 @@ module tb_logic;
         else w_unlocked++;
     end
     always @(posedge cal) if (watch) w_cal_rises++;
+
+    // time spent in each sequencer state (the last visit), for the time-out defaults
+    real t_state_in [8] = '{8{0.0}};
+    real dur_state [8] = '{8{-1.0}};
+    int  st_last = 0;
+    always @(dut.state) begin
+        if (t_state_in[st_last] > 0.0) dur_state[st_last] = $realtime - t_state_in[st_last];
+        st_last = int'(dut.state);
+        t_state_in[st_last] = $realtime;
+    end
+
+    // the release chain's last hop: CKR0's fall that takes the end of the chain (rel_end) to the CKW edge that takes it
+    real t_rel1 = -1.0, t_relw = -1.0;
+    always @(posedge dut.rel_end) t_rel1 = $realtime;
+    always @(posedge dut.rel_ckw) t_relw = $realtime;
+
+    // the checker's lock drop against its window: clk_w edges from the first word whose window holds more
+    // than 4 errors (the checker's own errs, as its window sees them) to the first edge with the lock down
+    bit  drop_watch = 1'b0;
+    int  edge_n = 0, v_edge = -1, drop_edges = -1;
+    logic [31:0] errs_prev = 32'd0;
+    always @(posedge clk_w) if (drop_watch) begin
+        bit tm;
+        edge_n++;
+        tm = 1'b0;
+        for (int i = 0; i < 32; i++) begin
+            int c;
+            c = 0;
+            for (int j = 0; j < 32; j++) c += (j <= i) ? int'(errs[j]) : int'(errs_prev[j]);
+            if (c > 4) tm = 1'b1;
+        end
+        if (tm && locked && v_edge < 0) v_edge = edge_n;
+        if (!locked && v_edge >= 0 && drop_edges < 0) drop_edges = edge_n - v_edge;
+        errs_prev = errs;
+    end
 
     real t_ready = -1.0;
     always @(posedge ready) if (t_ready < 0.0) t_ready = $realtime;
@@ -418,6 +458,7 @@ module tb_logic;
     bit agent_on = 1'b0, agent_send = 1'b1, agent_confirm = 1'b1;
     int send_mode = 1;
     int agent_delay_ns = 0;                 // the far end starts this long after it sees DATA_OK
+    bit ctrl_pol = 1'b0;                    // RXPOL kept by the agent's writes of CTRL
     real t_data_ok = -1.0, t_sent = -1.0;
     logic [31:0] last_status;
     task automatic agent();
@@ -432,7 +473,7 @@ module tb_logic;
                     tx_mode = 0;
                     repeat (20) @(posedge pclk);
                 end
-                wr(A_CTRL, CTRL_QUIET);
+                wr(A_CTRL, CTRL_QUIET | {23'd0, ctrl_pol, 8'd0});
             end
             if (s[9] && tx_mode == 0 && agent_send) begin
                 if (t_data_ok < 0.0) t_data_ok = $realtime;
@@ -586,6 +627,7 @@ module tb_logic;
             "p2_start":   case_p2_start();
             "reset_mid":  case_reset_mid();
             "train_tt":   case_train_tt();
+            "pol_swap":   case_pol_swap();
             default: check("case", 1'b0, {"unknown case ", case_name});
         endcase
         check("cal_never_live", cal_live == 0,
@@ -619,9 +661,12 @@ module tb_logic;
             check($sformatf("apb_ro_write_%02x", ro[i]), v1 == v0, $sformatf("read %s, then %s", hx(v0), hx(v1)));
         end
         // read-only fields inside writable registers
-        apb(1'b1, A_CTRL, 32'hFFFF_FF00, v1, e);
+        apb(1'b1, A_CTRL, 32'hFFFF_FE00, v1, e);
         apb(1'b0, A_CTRL, 32'd0, v0, e);
-        check("apb_ctrl_reserved", v0 == 32'd0, $sformatf("CTRL reads %s after writing ones to bits 31:8", hx(v0)));
+        check("apb_ctrl_reserved", v0 == 32'd0, $sformatf("CTRL reads %s after writing ones to bits 31:9", hx(v0)));
+        apb(1'b1, A_CTRL, 32'h0000_0100, v1, e);
+        apb(1'b0, A_CTRL, 32'd0, v0, e);
+        check("apb_ctrl_rxpol", v0 == 32'h0000_0100, $sformatf("CTRL reads %s after writing RXPOL", hx(v0)));
         apb(1'b1, A_SETTLE, 32'hABCD_0100, v1, e);
         apb(1'b0, A_SETTLE, 32'd0, v0, e);
         check("apb_settle_field", v0 == 32'h0000_0100, $sformatf("SETTLE reads %s", hx(v0)));
@@ -663,25 +708,39 @@ module tb_logic;
         end
     endtask
 
-    // ---- 1, S2 and R6: reset release in each UI, at trims 32, 0 and 63 ----
+    // ---- 1, S2 and R6: reset release in each UI; the read window at trims 32, 0 and 63 ----
+    // Every release comes at trim 32 (the trims' reset value); the trims then walk one code a clk_w cycle to
+    // the code under test, as the eye scan moves them, and the words and the read window are checked there.
+    // The release chain's last hop (rel_end on CKR0's fall -> rel_ckw) is measured at each release; it
+    // must leave the flow's slow-corner clock to output, inverter and setup (96 + 37 + 43 ps, the note on
+    // the release into CKW) and the 10 ps clock uncertainty: 186 ps.
     task automatic case_s2_order();
         int trims [3] = '{32, 0, 63};
         tx_mode = 1;
         for (int t = 0; t < 3; t++) begin
-            trim_force = trims[t];
-            shift = centre_code - trims[t];         // keep the model's eye open at the forced code
             for (int u = 0; u < 4; u++) begin
-                real t0;
-                int bad, lat;
+                real t0, hop;
+                int bad, lat, dir;
+                trim_force = 32;
+                shift = centre_code - 32;           // keep the model's eye open at the forced code
                 rst_n = 1'b0;
                 #3000;
                 // release one quarter cycle into UI u of the next few cycles
                 t0 = 250.0 * $ceil(($realtime + 2000.0) / 250.0) + 62.5 * u + 31.0;
                 #(t0 - $realtime);
+                t_rel1 = -1.0; t_relw = -1.0;
                 rst_n = 1'b1;
-                margin_after = 1.0e9; margin_before = 1.0e9;
                 for (int k = 0; k < 4; k++) begin load_t[k] = -1.0; end
                 #30000;
+                hop = (t_rel1 > 0.0 && t_relw > t_rel1) ? t_relw - t_rel1 : -1.0;
+                dir = trims[t] > 32 ? 1 : -1;
+                while (trim_force != trims[t]) begin
+                    @(posedge clk_w);
+                    trim_force += dir;
+                    shift -= dir;
+                end
+                repeat (4) @(posedge clk_w);
+                margin_after = 1.0e9; margin_before = 1.0e9;
                 word_order($sformatf("t%0d_u%0d", trims[t], u), 64, bad, lat);
                 check($sformatf("s2_word_order_trim%0d_ui%0d", trims[t], u), bad == 0,
                       $sformatf("%0d wrong bits in 64 words (latency %0d)", bad, lat));
@@ -689,8 +748,11 @@ module tb_logic;
                       margin_after >= 750.0 && margin_before >= 250.0,
                       $sformatf("clk_w reads %0.1f ps after the last load and %0.1f ps before the next",
                                 margin_after, margin_before));
+                check($sformatf("s2_release_hop_trim%0d_ui%0d", trims[t], u), hop >= 186.0,
+                      $sformatf("CKR0's fall (rel_end) to the CKW edge that takes the release: %0.1f ps (want >= 186)", hop));
                 fig($sformatf("s2_read_after_ps_trim%0d_ui%0d", trims[t], u), margin_after);
                 fig($sformatf("s2_read_before_ps_trim%0d_ui%0d", trims[t], u), margin_before);
+                fig($sformatf("s2_release_hop_ps_trim%0d_ui%0d", trims[t], u), hop);
             end
         end
         trim_force = -1;
@@ -801,6 +863,7 @@ module tb_logic;
         agent_on = 1'b0;
         settle = 100;
         wr(A_SETTLE, settle);
+        wr(A_TO_BIAS, 32'h00FF_FFFF);               // this case waits 20 us in BIAS_WAIT on purpose
         wr(A_CTRL, CTRL_RUN);
         w_cal_rises = 0; watch = 1'b1;
         #20000000;
@@ -899,7 +962,9 @@ module tb_logic;
             rd(A_ERRCNT, e0); rd(A_RELOCK, r0);
             sp_from = 4 * longint'(load_n[0] - 7) + 32 * 200 - 14;     // 14 UIs before a word boundary
             sp_n = n;
+            v_edge = -1; drop_edges = -1; errs_prev = 32'd0; drop_watch = (n == 5);
             #3000000;
+            drop_watch = 1'b0;
             rd(A_ERRCNT, e1); rd(A_RELOCK, r1);
             if (n == 4)
                 check("relock_four_in_32_keeps_lock", e1 - e0 == 4 && r1 == r0,
@@ -907,6 +972,13 @@ module tb_logic;
             else
                 check("relock_five_in_32_across_words", r1 == r0 + 1,
                       $sformatf("errors %0d -> %0d, relocks %0d -> %0d", e0, e1, r0, r1));
+            if (n == 5) begin
+                // the verdict is registered: the lock may drop one word after the word that fills the window
+                check("relock_drop_within_a_word", drop_edges >= 1 && drop_edges <= 2,
+                      $sformatf("lock seen down %0d clk_w edges after the window held 5 errors (want 1..2)",
+                                drop_edges));
+                fig("relock_drop_edges", drop_edges);
+            end
             sp_n = 0;
             #2000000;
         end
@@ -998,5 +1070,59 @@ module tb_logic;
         check("train_bits_error_free", bad == 0 && e1 == e0,
               $sformatf("%0d wrong bits against the sent pattern, checker errors %0d -> %0d", bad, e0, e1));
         fig("ready_bits_checked", 512 * 32);
+        // each working state's training time (PCLK cycles at 100 MHz) against its time-out default
+        begin
+            string nm [5] = '{"bias", "ocal", "eye", "dfe", "check"};
+            for (int q = 1; q <= 5; q++) begin
+                logic [31:0] v;
+                real meas;
+                meas = dur_state[q] / 10000.0;
+                rd(8'(A_TO_BIAS + 4 * (q - 1)), v);
+                fig({"train_", nm[q - 1], "_pclk"}, meas);
+                fig({"to_", nm[q - 1], "_default_pclk"}, real'(v));
+                check({"to_", nm[q - 1], "_default_le_10x"}, meas > 0.0 && real'(v) <= 10.0 * meas,
+                      $sformatf("default %0d PCLK cycles, training time %0.1f (want <= 10x)", v, meas));
+                check({"to_", nm[q - 1], "_default_ge_2x"}, meas > 0.0 && real'(v) >= 2.0 * meas,
+                      $sformatf("default %0d PCLK cycles, training time %0.1f (want >= 2x)", v, meas));
+            end
+        end
+    endtask
+
+    // ---- F3: the far end's pair swapped (inverted PRBS7), with the default time-outs ----
+    task automatic case_pol_swap();
+        logic [31:0] s, e0, e1;
+        real t0;
+        int n;
+        tx_inv = 1'b1;
+        agent_on = 1'b1;
+        t0 = $realtime;
+        wr(A_CTRL, CTRL_RUN);
+        n = 0;
+        forever begin
+            rd(A_STATUS, s);
+            if (s[2:0] == 3'd6 || s[2:0] == 3'd7 || n >= 2000) break;
+            #1000000;
+            n++;
+        end
+        check("pol_off_error", s[2:0] == 3'd7 && s[3] && s[7:4] != 4'd0,
+              $sformatf("STATUS %s without RXPOL (want ERROR with a cause)", hx(s)));
+        check("pol_off_within_1ms", s[2:0] == 3'd7 && $realtime - t0 <= 1.0e9,
+              $sformatf("ERROR shown %0.1f us after START (want <= 1000)", ($realtime - t0) / 1.0e6));
+        fig("pol_off_cause", real'(s[7:4]));
+        fig("pol_off_error_us", ($realtime - t0) / 1.0e6);
+        agent_on = 1'b0;
+        wr(A_CTRL, 32'h0000_00AC);                  // START low
+        tx_mode = 0;
+        #1000000;
+        ctrl_pol = 1'b1;
+        agent_on = 1'b1;
+        wr(A_CTRL, CTRL_RUN | 32'h0000_0100);
+        wait_state(6, 400, s);
+        check("pol_on_ready", s[2:0] == 3'd6, $sformatf("STATUS %s with RXPOL", hx(s)));
+        rd(A_ERRCNT, e0);
+        #4000000;
+        rd(A_ERRCNT, e1); rd(A_STATUS, s);
+        check("pol_on_error_free", e1 == e0 && locked && s[2:0] == 3'd6,
+              $sformatf("checker errors %0d -> %0d in 4 us, locked %0d, STATUS %s", e0, e1, locked, hx(s)));
     endtask
 endmodule

@@ -4,30 +4,41 @@ Synthesisable SystemVerilog, one module a file (architecture, section 5). The to
 
 | module | does |
 |---|---|
-| `rx_deser` | one slice: captures D[6:0] on CKRk's fall, counts the comparators high (bubble-tolerant code 0..7), loads a holding register of eight codes (and the raw decisions) once every eight decisions on its own CKRk / 8 |
+| `rx_deser` | one slice: captures D[6:0] on CKRk's fall and loads a holding register of eight raw decisions once every eight decisions on its own CKRk / 8; nothing is counted in the 4 GHz domain |
 | `rx_dfe` | one-tap DFE on the codes, 32 unrolled decisions a word; sign-sign LMS on h1 (with a small leak towards zero) and the data level |
-| `prbs7_chk` | PRBS7 checker, 32 bits a word: seeds only from a non-zero state, locks after 32 clean bits, then its generator runs free; more than 4 errors in any 32 consecutive bits (a window sliding over the words) drop the lock (not while the eye scan holds it); counts errors and relocks |
+| `prbs7_chk` | PRBS7 checker, 32 bits a word: unlocked, it predicts each bit from the received bits six and seven before it, and a bit is clean only if the prediction holds from a non-zero state (so all-zero and all-one streams never lock, R2); after 32 clean bits it seeds its generator, which then runs free (a wrong bit counts once, P2); more than 4 errors in any 32 consecutive bits (a window sliding over the last two words, counted as prefix and suffix trees) make a registered verdict that drops the lock a word later (not while the eye scan holds it); counts errors and relocks; `restart` drops the lock without counting a relock |
 | `offset_cal` | with CAL high: IOSk of the four slices on the majority of their seven comparators, then the 28 OS codes, MSB first; each bit kept by the majority of 16 decisions |
 | `eye_scan` | coarse common trim sweep until lock, a scoring pass that puts the trims in the middle of the longest run of locking coarse codes (so no slice decides its neighbour's bit), then each slice alone over codes 0..63: histogram of its codes split by the reference bit, eye map (lowest 1-code, highest 0-code), centre on the widest open span |
 | `rx_seq` | BIAS_WAIT -> OFFSET_CAL -> EYE_SCAN -> DFE_ADAPT -> CHECK -> READY, ERROR with a cause; time-outs on PCLK |
-| `rx_regs` | APB3 register block on PCLK; status from clk_w by a toggle handshake |
-| `rx_logic` | top: reset release chain, clk_w = CKW / 8, the word pipeline, the blocks |
+| `rx_regs` | APB3 register block on PCLK, no wait states; configuration kept on PCLK and taken into clk_w through two flops a bit; status from clk_w by a toggle handshake (PCLK asks, clk_w copies into a shadow and answers, PCLK copies the shadow) |
+| `rx_logic` | top: reset release chain, clk_w = CKW / 8, the count of comparators high and the receive polarity on the holding registers' read, the word pipeline, the blocks |
 
 ## Clocks and resets
 
 - **CKR0..3**: the slices' trimmed retiming clocks, 4 GHz. **CKW**: PH0 buffered, untrimmed, 4 GHz.
   **clk_w** = CKW / 8 = 500 MHz, made in `rx_logic` and given out as a port. **PCLK**: APB3 and the
   sequencer's time-outs (the bench runs it at 100 MHz; the configuration crossing wants PCLK <= 300 MHz).
-- Each holding register is read by clk_w as a multicycle path: the bench measures the read at least
-  1072 ps after the last slice loads and 684 ps before slice 0 loads again, over trims 0, 32 and 63 and a
-  reset released in each of the four UIs (`python3 bench/logic.py`, case s2_order). The flow must time
-  `u_desK/hold_*` -> clk_w as a multicycle path of one clk_w period and check it against these windows.
+- Each holding register (raw decisions only) is read by clk_w as a multicycle path, and the count of
+  comparators high (bubble-tolerant, code 0..7, after the receive polarity) is made on that read, into
+  `codes0`: the 4 GHz domain holds no count (the seven-input count did not fit 250 ps at the slow corner).
+  The bench measures the read at least 1001.5 ps after the last slice loads and 755.5 ps before slice 0
+  loads again (the lane's clock phases at tt), at trims 32, 0 and 63 and a reset released in each of the four UIs (`python3 bench/logic.py`,
+  case s2_order). The flow must time `u_desK/hold_raw` -> `codes0`, `raw0` as a multicycle path of one
+  clk_w period and check it against these windows.
 - `rst_n` (asynchronous, low) resets the data path. Its release enters on CKR0's fall only and is passed
   CKR0 -> CKR3 -> CKR2 -> CKR1 (three UI, 187.5 ps, a hop); the dividers are preset 0, 2, 1, 0 for slices
   0, 1, 2, 3 so the word keeps its order whatever UI the reset is released in (second review, S2). The end
-  of the chain (CKR1) releases the CKW divider on CKW's fall; its preset (2) puts clk_w's rise in the
-  middle of the holding registers' common window. `PRESETn` resets the registers; the sequencer's PCLK
-  side is reset by either.
+  of the chain (`u_des1/rel`, CKR1's fall) comes back to CKR0's fall (`rel_end`, one more three-UI hop) and
+  is taken on CKW's rise (`rel_ckw`): in the lane's clocks that rise follows CKR0's fall by 194-230 ps over
+  the corners, where it followed CKR1's fall by only 131-167 ps and CKW's fall by 1-42 ps (note "logic: the
+  clock phases of the lane"); then `rel_div` on the next rise releases the CKW divider; its preset (4)
+  puts clk_w's rise in the middle of the holding registers' common window. At every release the trims are
+  at their reset value, 32.
+  `PRESETn` resets the registers; the sequencer's PCLK side is reset by either.
+- Every output is known from reset on: every register behind an output has a reset value (the capture
+  and holding registers on `rst_n`, the word pipeline and the clk_w synchronisers on the clk_w reset,
+  which falls with `rst_n`); `word` and `bits` read 0 until the first word is through. The register
+  block's outputs (`eq`, `g`, `ls`, `prdata`) are reset by `PRESETn`.
 
 ## Ports of rx_logic
 
@@ -43,7 +54,7 @@ Synthesisable SystemVerilog, one module a file (architecture, section 5). The to
 | ios | out | 20 | IOSk at [5k+4:5k] |
 | os | out | 168 | OSkj at [42k + 6(j-1) +: 6] |
 | clk_w | out | 1 | word clock, 500 MHz |
-| word | out | 96 | the 32 codes, UI order, code i at [3i+2:3i] |
+| word | out | 96 | the 32 codes, UI order, code i at [3i+2:3i], after the receive polarity (7 - code with RXPOL set) |
 | bits | out | 32 | the recovered bits (DFE decisions), bit 0 first, one clk_w cycle after `word` |
 | errs | out | 32 | the checker's error bits, one cycle after `bits` |
 | locked, ready, data_ok | out | 1 each | checker locked; sequencer in READY; the far end may send |
@@ -64,14 +75,14 @@ keep their last values, except STATUS's state, error and cause, which show a tim
 | addr | name | access | fields (reset) |
 |---|---|---|---|
 | 0x00 | ID | RO | [31:0] 0xBAD50100 |
-| 0x04 | CTRL | RW | [0] START (0): run the training; low returns to IDLE. [1] FE_QUIET (0): the far end is at zero differential; set by software before the calibration, cleared by the logic once DATA_OK rises (one confirmation a calibration). [3:2] EQ (3), [5:4] G (2), [7:6] LS (2) |
+| 0x04 | CTRL | RW | [0] START (0): run the training; low returns to IDLE. [1] FE_QUIET (0): the far end is at zero differential; set by software before the calibration, cleared by the logic once DATA_OK rises (one confirmation a calibration). [3:2] EQ (3), [5:4] G (2), [7:6] LS (2). [8] RXPOL (0): receive polarity; set, every decision is inverted (code c read as 7 - c) before the DFE and the checker, and so before the eye scan's histograms and `word`; the offset calibration's raw decisions are never inverted. Set it when the far end's pair is swapped (training then ends in ERROR, cause 3) |
 | 0x08 | STATUS | RO | [2:0] state: 0 IDLE, 1 BIAS_WAIT, 2 OFFSET_CAL, 3 EYE_SCAN, 4 DFE_ADAPT, 5 CHECK, 6 READY, 7 ERROR. [3] ERROR. [7:4] cause (below). [8] CAL. [9] DATA_OK: the far end may send. [10] LOCKED. [11] READY. [13:12] slice whose eye had no open code |
 | 0x0C | SETTLE | RW | [15:0] wait after each CAL edge before a decision is used, clk_w cycles (256 = 512 ns) |
-| 0x10 | TO_BIAS | RW | [23:0] time-out of BIAS_WAIT (and of IDLE with START high), PCLK cycles (0xFFFFFF) |
-| 0x14 | TO_OCAL | RW | [23:0] time-out of OFFSET_CAL, PCLK cycles (0xFFFFFF) |
-| 0x18 | TO_EYE | RW | [23:0] time-out of EYE_SCAN, PCLK cycles (0xFFFFFF) |
-| 0x1C | TO_DFE | RW | [23:0] time-out of DFE_ADAPT, PCLK cycles (0xFFFFFF) |
-| 0x20 | TO_CHECK | RW | [23:0] time-out of CHECK, PCLK cycles (0xFFFFFF) |
+| 0x10 | TO_BIAS | RW | [23:0] time-out of BIAS_WAIT (and of IDLE with START high), PCLK cycles (400: 4 us at 100 MHz; the far end must confirm FE_QUIET within it) |
+| 0x14 | TO_OCAL | RW | [23:0] time-out of OFFSET_CAL, PCLK cycles (1000: 10 us; raise it with SETTLE, which the state waits twice) |
+| 0x18 | TO_EYE | RW | [23:0] time-out of EYE_SCAN, PCLK cycles (12000: 120 us) |
+| 0x1C | TO_DFE | RW | [23:0] time-out of DFE_ADAPT, PCLK cycles (4000: 40 us) |
+| 0x20 | TO_CHECK | RW | [23:0] time-out of CHECK, PCLK cycles (500: 5 us) |
 | 0x24 | ERRCNT | RO | [31:0] PRBS7 errors counted while locked, saturating; cleared on entering CHECK |
 | 0x28 | RELOCKS | RO | [15:0] times the checker lost lock and seeded again |
 | 0x2C | DFE | RO | [11:0] h1, [27:16] data level; signed, LSB/64 |
@@ -89,8 +100,11 @@ had no open trim code; 7 errors or loss of lock in CHECK; 8 START high but the s
 
 ## Bring-up (what software and the far end do)
 
-1. Write the time-outs and SETTLE if the defaults do not suit; set START (CTRL = 0xAD for the defaults).
-2. When STATUS shows BIAS_WAIT, put the far end at zero differential and set FE_QUIET (CTRL = 0xAF). The
+1. Write the time-outs and SETTLE if the defaults do not suit (the defaults report a failed bring-up
+   within 179 us at PCLK = 100 MHz; at a faster PCLK they shrink in proportion); set START (CTRL = 0xAD
+   for the defaults, 0x1AD with RXPOL).
+2. When STATUS shows BIAS_WAIT, put the far end at zero differential and set FE_QUIET (CTRL = 0xAF) within
+   TO_BIAS. The
    offset calibration does not start before: the CAL switch leaves 62 % of a live signal across the CTLE
    inputs (second review, S1).
 3. When STATUS[9] DATA_OK rises, the far end sends PRBS7. The eye scan sweeps until the checker locks.
@@ -103,20 +117,50 @@ From the reset's release to READY in 19.6 us of simulated time at clk_w = 500 MH
 within 0.5 us (`python3 bench/logic.py`, table from the model at tt, case train_tt, figure train_time_us):
 BIAS_WAIT 128 ns; OFFSET_CAL about 1.2 us (two 512 ns waits and 11 search steps of 6 words); EYE_SCAN about
 13 us (coarse search until lock, a scoring pass over 8 coarse codes, then 4 slices x 64 codes x 21 words);
-DFE_ADAPT 4.1 us (2048 words); CHECK 0.5 us (256 words).
+DFE_ADAPT 4.1 us (2048 words); CHECK 0.5 us (256 words). In PCLK cycles at 100 MHz (the same case,
+figures `train_bias_pclk` .. `train_check_pclk`), beside the time-out defaults, which are at most ten and
+at least two times these: BIAS_WAIT 50 (400), OFFSET_CAL 116.4 (1000), EYE_SCAN 1327.8 (12000), DFE_ADAPT
+409.8 (4000), CHECK 51.4 (500).
+
+## The DFE (rx_dfe)
+
+A code c (0..7) says the held value lies between thresholds (c-4) and (c-3) LSB; its estimate is
+y = (c - 3.5) LSB, kept as Y = (2c - 7) * 32 in units of LSB/64. With s = 2*bit - 1 the decision is
+d[i] = (Y[i] - h1 * s[i-1]) > 0, unrolled over the word: both outcomes of each position are compared at
+once and the chain only selects, so the 32 decisions are 32 multiplexers deep. Sign-sign LMS on the error
+e[i] = Y[i] - a*s[i] - h1*s[i-1]: h1 += mu * sum_i sign(e[i]) * s[i-1] and a += mu * sum_i sign(e[i]) * s[i],
+once a word, mu = 2^-MU_SHIFT LSB/64, while `adapt` is high; h1 and a are signed, in LSB/64. The codes are
+one LSB wide, so where the held values split evenly between two codes the sign of the error balances over
+a whole LSB and h1 would rest anywhere in it (note "Logic: the DFE's h1 rested anywhere in a one-LSB dead zone"); h1
+therefore leaks towards zero by LEAK accumulator units a word (half an LSB in 512 words, 1 us). The
+adaptation works on the registered word and decisions, one clk_w cycle after the decisions; the 32 signs
+are registered and their sums (a tree of adds) update the accumulators one more cycle later, so the
+decision chain, the signs and the sums are three separate clk_w paths (note "Flow: three setup misses left
+after the F1 repairs").
 
 ## What the flow must time (for flow/flow.tcl)
 
-- Clocks: `ckr[0..3]` and `ckw`, 250 ps each; `ckr[k]` rises (k+1) UI + about 50 ps after PH0 and moves
-  with TRIMk over about 57 ps; the logic uses the falling edge of `ckr[k]` and both edges of `ckw`. clk_w
-  is generated in rx_logic: flop `wdiv[2]` = CKW / 8 (2 ns). `pclk` is asynchronous to all of them.
-- Holding registers: `u_des*/hold_code*`, `u_des*/hold_raw*` (launched on `ckr[k]` falls) -> the clk_w
-  flops `codes0*`, `raw0*`: a multicycle path of one clk_w period (setup 1, hold 0 in clk_w cycles), timed
-  against the window the bench measures (read >= 1072 ps after the last load, >= 684 ps before the next).
+- Clocks: `ckr[0..3]` and `ckw`, 250 ps each, as the lane makes them at trim 32 (`python3 bench/lane.py
+  --clock-path`; note "logic: the clock phases of the lane"): `ckr[k]` rises (k+1) UI + 143.6 ps after
+  PH0's rise at tt (184.1 at ss, 119.2 at ff) and falls 105.5 ps later (98.3, 109.9), and moves with TRIMk
+  by 0.88 ps a code (56 ps over the codes at tt); `ckw` rises 27.9 ps after PH0 (38.7, 21.1); the logic uses the falling edge of `ckr[k]` and the rising edge of `ckw`.
+  clk_w is generated in rx_logic: flop `wdiv[2]` = CKW / 8 (2 ns). `pclk` is asynchronous to all of them.
+- CKRk domains: only `rel_pre`, `rel_end`, `u_desK/rel`, `u_desK/cnt`, `u_desK/dq`, `u_desK/sr_raw` and
+  `u_desK/hold_raw`; no count (case ckr_cone: no CKRk register depends through logic on more than one
+  decision).
+- Holding registers: `u_des*/hold_raw` (launched on `ckr[k]` falls) -> the clk_w flops `codes0*` (through
+  the count of comparators high and the RXPOL inversion) and `raw0*`: a multicycle path of one clk_w
+  period (setup 1, hold 0 in clk_w cycles), timed against the window the bench measures (read >= 1001.5 ps
+  after the last load, >= 755.5 ps before the next; `read_after_load_min_ps`, `read_before_load_min_ps` of
+  case s2_order). `u_des*/hold_code*` no longer exists.
 - Reset chain: `rel_pre` (CKR0 fall) -> `u_des0/rel` -> `u_des3/rel` -> `u_des2/rel` -> `u_des1/rel`, each a
-  three-UI hop (187.5 ps, falling to falling edge) that must close over the trim span; then `rel_ckw` on
-  CKW's fall, then `rel_div` on CKW's rise.
+  three-UI hop (187.5 ps, falling to falling edge); then `rel_end` on CKR0's fall (the same hop), then
+  `rel_ckw` on CKW's rise (216.3 ps after CKR0's fall in the bench's clocks, `release_hop_min_ps`; the trims
+  are 32 at every release, so the trim span does not bear on these hops), then `rel_div` and `wdiv` on
+  CKW's rise.
+- The checker's window: `u_chk/err_bits` -> `u_chk/suf_q`, `u_chk/too_many_q` in one clk_w period;
+  `u_chk/locked` and `u_chk/relocks` act on `u_chk/too_many_q` (`u_chk/err_prev` no longer exists).
 - Two-flop synchronisers, false paths into their first flop: clk_w <- PCLK (`u_seq/start_s`, `quiet_s`,
-  `to_s`, `settle_s1`; `sel_*_s1`; `u_regs/req_s`), PCLK <- clk_w (`u_seq/st_s1`, `u_regs/ack_s`). The shadow
-  `u_regs/shadow` -> `u_regs/st_p` and `u_seq/to_cause` -> `u_seq/cause` are held stable by their handshakes
-  (false paths).
+  `to_s`, `settle_s1`; `sel_*_s1`; `rxpol_s1`; `u_regs/req_s`), PCLK <- clk_w (`u_seq/st_s1`,
+  `u_regs/ack_s`). The shadow `u_regs/shadow` -> `u_regs/st_p` and `u_seq/to_cause` -> `u_seq/cause` are
+  held stable by their handshakes (false paths).

@@ -4,7 +4,9 @@
 `synth -top rx_logic`, latches counted), builds the testbench with Verilator (`--binary --timing`, two
 jobs) and runs its cases, two at a time, each one simulation with fixed seeds. It prints `failures`,
 `checks` and the figures as `name = number` (signoff names them `logic.NAME`), the failing items as
-`# FAIL` lines and on stderr, and exits non-zero when the build or a run fails.
+`# FAIL` lines and on stderr, and exits non-zero when the build or a run fails. Cases ckr_cone and
+chk_tree are judged on a flattened Yosys netlist of rx_logic (`synth -flatten`, `write_json`, then a walk
+of each register's input cone through logic), not by the testbench.
 
     python3 bench/logic.py                       # every case, table bench/logic/slice_tt.tsv
     python3 bench/logic.py --table PATH          # another slice table
@@ -30,28 +32,34 @@ Offsets: one per integrator and one per comparator, Gaussian, 15 mV, fixed seed;
 steps 3.3 mV, both raising the comparator's input. Comparator j decides held > (j-4) LSB. With CAL high:
 62 % of a live signal remains (the far end should be quiet), every threshold collapses to zero, and after
 each CAL edge the thresholds settle with tau = 44 ns (second review, P4). Clocks: CKRk rises at
-(k+1) UI + 50 ps + 0.9 ps * (TRIMk - 32) in each 250 ps cycle and falls 125 ps later; D changes 40 ps
-after the rise; CKW rises 25 ps into each cycle; PCLK 100 MHz. A far-end agent polls STATUS every 0.5 us:
-in BIAS_WAIT it goes quiet and sets FE_QUIET, on DATA_OK it sends PRBS7 (or all zeros or all ones).
+(k+1) UI + 143.6 ps + 0.88 ps * (TRIMk - 32) in each 250 ps cycle and falls 105.5 ps later; D changes 40 ps
+after the rise; CKW rises 27.9 ps into each cycle (the lane's clock path at tt, note "logic: the clock phases
+of the lane"); PCLK 100 MHz. A far-end agent polls STATUS every 0.5 us:
+in BIAS_WAIT it goes quiet and sets FE_QUIET (keeping RXPOL as the case set it), on DATA_OK it sends
+PRBS7 (or all zeros or all ones; case pol_swap inverts every symbol, the pair swapped).
 
 ## Cases
 
 | case | brief | what it checks |
 |---|---|---|
 | r2_stuck | 1, R2 | all-zero and all-one streams: the checker never locks; EYE_SCAN times out (cause 3) |
-| s2_order | 1, S2, R6 | reset released in each of the four UIs at trims 32, 0 and 63: 64 words in order against the sent pattern; clk_w reads >= 750 ps after the last load and >= 250 ps before the next |
+| s2_order | 1, S2, R6, F1 | reset released in each of the four UIs at trim 32 (the trims' reset value), then the clocks walked one code a clk_w cycle to trims 32, 0 and 63: 64 words in order against the sent pattern; clk_w reads >= 750 ps after the last load and >= 250 ps before the next; the release chain's last hop (CKR0's fall, `rel_end`, to the CKW edge that takes it) >= 186 ps, the flow's slow-corner clock to output, inverter and setup (96 + 37 + 43 ps) and 10 ps of uncertainty |
 | s4_sweep | 1, S4 | every decision of every collected word was taken at the trim code the eye scan files it under (the model's own record, the real word latency); >= 16 words at each code |
 | p2_closed | 1, P2 | code 32 closed on every slice (checked in the table); training reaches READY; centres within 4 codes of the expected centre; trims move one code a cycle |
 | r10_vote | 1, R10 | each kept IOS and OS bit is the majority of the 16 decisions counted from the model's record; split votes occur; residue after calibration <= one OS step + noise_mv / 2 |
-| s1_v4 | 1, S1, V4 | with the far end live and FE_QUIET clear the sequencer waits in BIAS_WAIT with CAL low; the far end sends only after CAL falls; the first decision used comes SETTLE cycles after CAL rises and the first word after CAL falls (SETTLE = 100) |
+| s1_v4 | 1, S1, V4 | with the far end live and FE_QUIET clear the sequencer waits in BIAS_WAIT with CAL low (20 us, TO_BIAS set to 0xFFFFFF for it); the far end sends only after CAL falls; the first decision used comes SETTLE cycles after CAL rises and the first word after CAL falls (SETTLE = 100) |
 | to_bias .. to_check | 2 | each working state's time-out ends in ERROR with its cause, and the clk_w state machine stops in ERROR with CAL low |
 | to_clkstop | 2, R6 | CKW stopped in EYE_SCAN: the PCLK time-out still fires and STATUS shows ERROR, cause 3; after CKW runs again the state machine goes to ERROR |
 | to_noclk | 2 | START with CKW dead: ERROR, cause 8, CAL never rises |
-| relock | 3 | one wrong bit counts once and keeps the lock; four errors in 22 bits keep it; five in 29 bits across a word boundary drop it (the window slides); a burst drops the lock, counts a relock, and the checker locks again |
+| relock | 3 | one wrong bit counts once and keeps the lock; four errors in 22 bits keep it; five in 29 bits across a word boundary drop it (the window slides) and the lock is seen down at most 2 clk_w edges after the word that filled the window (the verdict is registered: one word later than it was); a burst drops the lock, counts a relock, and the checker locks again |
 | reset_mid | 4 | rst_n in the middle of the eye scan: outputs back to reset values, the handshake asks again, READY |
-| apb | 5 | unmapped and unaligned addresses answer PSLVERR; writes to read-only registers and fields change nothing; the analog controls follow CTRL |
+| apb | 5 | unmapped and unaligned addresses answer PSLVERR; writes to read-only registers and fields change nothing; CTRL's RXPOL reads back; the analog controls follow CTRL |
 | p2_start | 1, P2 | the far end starts 0-1050 ns after DATA_OK in eight trainings: every one ends on the slices' own eye (centres within 4 codes of the expected centre, no UI of latency) |
-| train_tt | 6 | reset to READY; centres and h1 beside the table's (a centre more than 8 codes from the expected one fails); h1 picks the same flash threshold as the table's h1; default SETTLE wait; trims one code a cycle; each slice decides its own UI; 512 words error-free against the sent pattern |
+| train_tt | 6, F3 | reset to READY; centres and h1 beside the table's (a centre more than 8 codes from the expected one fails); h1 picks the same flash threshold as the table's h1; default SETTLE wait; trims one code a cycle; each slice decides its own UI; 512 words error-free against the sent pattern; each working state's time in PCLK cycles (`train_bias_pclk` .. `train_check_pclk`) against its time-out default (`to_bias_default_pclk` ..): default <= 10x and >= 2x the time |
+| ckr_cone | F1 | netlist: no register clocked by a CKRk depends through logic on more than one decision (an input bit of `d`, or a CKRk register that carries decisions; its own output aside): the count of comparators high is not in the 4 GHz domain |
+| chk_tree | F1 | netlist: `u_chk/locked` does not depend through logic on the checker's error bits (the window's verdict is registered), and no register is more than 40 cells of logic behind them (the first flow's failing window path was 3767 ps over the old cone's 84 cells, about 45 ps a cell at the slow corner; 40 cells leave the 2 ns clk_w period less clock to output and setup) |
+| pol_swap | F3 | the far end's pair swapped (every symbol inverted), default time-outs: without RXPOL the sequencer ends in ERROR with a cause within 1 ms of START; with RXPOL training reaches READY and the checker stays locked without errors for 4 us |
+| reset | F2 | Icarus Verilog (bench/logic_reset.py, bench/logic/tb_reset.sv): power-up reset with every clock running, released in each of the four UIs of a CKR0 period and with PRESETn released 200 ns before and after rst_n; every output of rx_logic checked for X or Z at both edges of clk_w and of PCLK from 100 ns after reset until 5 us after the release; each (run, output) ever unknown is one failure (`reset_unknown`) |
 
 The expected centre of slice k (`model_centre_code_sK`) is computed by bench/logic.py from the table: the
 middle of the widest span of trim codes whose noise-free pattern eye (all 127 PRBS7 positions) is open in
@@ -59,3 +67,22 @@ codes as the eye scan judges it (some flash threshold above every held 0 and bel
 through the skew and the case's shift. `model_centre_code` is the table header's centre (the model's).
 
 Every case also checks that no decision was taken with CAL high while the far end was sending.
+
+## The reset test (bench/logic_reset.py, bench/logic/tb_reset.sv)
+
+`python3 bench/logic_reset.py [--rtl DIR] [--jobs 2] [--out DIR]` (and case `reset` of the logic bench)
+compiles rx_logic with the testbench once in Icarus Verilog (`iverilog -g2012`) and runs six simulations
+(two at a time). Every clock runs as in the logic bench: CKRk rises (k+1) UI + 143.6 ps into each 250 ps
+cycle at trim 32 and falls 105.5 ps later, CKW rises 27.9 ps into each cycle, and PCLK runs at 100 MHz. D
+changes 40 ps after each CKRk rise to a PRBS7-driven thermometer code. rst_n and PRESETn go low at time zero
+by an assignment in an initial block. Runs ui0..ui3 release both a quarter UI into each UI of a cycle (as
+in case s2_order). Runs pre_before and pre_after release PRESETn 200 ns before and 200 ns after rst_n. APB
+is idle except for one write of CTRL = 0xAF 200 ns after the last release, so the sequencer leaves IDLE.
+Every output port is checked with `$isunknown` 1 ps after both edges of clk_w and of PCLK, from 100 ns after
+reset until 5 us after the last release. Each (run, port) ever unknown is a failure, printed as
+`UNKNOWN <run> <port> first <ns> edges <n>`. The script prints `reset_unknown` (their number),
+`reset_checks` (edge checks made) and `reset_cpu_s`. Counted as failures, and the script exits 1: a failed
+compile or any compile message other than the known "sorry: constant selects" and warnings; an output port
+the testbench does not check; a run that crashes, times out, has no END line, makes no checks, or prints a
+line the script cannot read. On the RTL before the F2 repair it found `word` unknown in all six runs, from
+reset through the first clk_w edges after the release (`reset_unknown = 6`; note "Logic: `word` was unknown in reset and after its release").

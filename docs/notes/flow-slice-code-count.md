@@ -15,3 +15,13 @@ already held, `hold_raw`) and count them on the clk_w side, where the read has t
 holding registers (>= 1072 ps, logic README) or a pipeline cycle of its own at 500 MHz; or split the count
 into two CKRk stages (the same latency in every slice keeps the word's order). Until then the flow's setup
 slack at the slow corner stays negative for this reason.
+
+**Fixed (rtl/rx_deser.sv, rtl/rx_logic.sv).** The CKRk side now captures and holds raw decisions only
+(`dq`, `sr_raw`, `hold_raw`); the count of comparators high is made on clk_w's read of the holding
+registers into `codes0`, inside the read's multicycle window (>= 1072 ps in the bench), alike for every
+slice, so the word's latency is unchanged. Case ckr_cone of the logic bench walks the flattened Yosys
+netlist and fails any register clocked by a CKRk that depends through logic on more than one decision.
+`python3 bench/logic.py` (every case) on a scratch copy of the repository with rtl/ from the last commit:
+ckr_cone fails, `u_des1/hold_code[21]` depending on 7 decisions (645 CKR registers); on the repaired RTL
+it passes, one decision at most over 465 CKR registers. The flow's slack for this path is the flow's to
+show.
