@@ -11,54 +11,58 @@ module rx_deser #(
     output logic [55:0]      hold_raw       // eight raw decisions, oldest in [6:0]
 );
     logic [6:0]  dq;                        // decisions captured on CKR's fall
-    logic [2:0]  cnt;                       // 1:8 divider
+    logic [3:0]  jc;                        // 1:8 divider, a Johnson counter: state k of 8
+    localparam logic [3:0] JPRE = PRESET == 3'd0 ? 4'b0000 : PRESET == 3'd1 ? 4'b0001 : PRESET == 3'd2 ? 4'b0011 :
+                                  PRESET == 3'd3 ? 4'b0111 : PRESET == 3'd4 ? 4'b1111 : PRESET == 3'd5 ? 4'b1110 :
+                                  PRESET == 3'd6 ? 4'b1100 : 4'b1000;
     logic [48:0] sr_raw;                    // the seven decisions before the current one
 
-    always_ff @(negedge ckr or negedge rst_n) begin
-        if (!rst_n) begin
-            rel <= 1'b0;
-            cnt <= PRESET;
-        end else begin
-            rel <= rel_in;
-            cnt <= rel ? cnt + 3'd1 : PRESET;
-        end
-    end
+    logic        run;                       // `rel` for this domain's own logic: a plain flop, no reset
 
-    // The load is decoded a cycle early into four registered copies, each enabling 14 of the 56 holding
-    // flops, so the enable's path is a flop and a mux (note "Flow: the holding registers' load enable").
-    // Two copies hold the complement and two have a reset, so synthesis keeps four distinct flops; every
-    // copy reads "no load" in reset.
-    logic load_next;
-    logic ld0, ld1_n, ld2, ld3_n;
-    assign load_next = rel_in && (rel ? cnt == 3'd6 : PRESET == 3'd7);
+    // The chain's flop keeps its asynchronous reset; the divider and the load's decode work from `run`, its
+    // copy without one (the platform's reset flop comes only at x1), and hold the preset on every edge
+    // while it is low, as the clocks run through the reset.
+    always_ff @(negedge ckr or negedge rst_n) begin
+        if (!rst_n) rel <= 1'b0;
+        else        rel <= rel_in;
+    end
     always_ff @(negedge ckr) begin
-        ld0   <= load_next;
-        ld1_n <= !load_next;
-    end
-    always_ff @(negedge ckr or negedge rst_n) begin
-        if (!rst_n) begin
-            ld2   <= 1'b0;
-            ld3_n <= 1'b1;
-        end else begin
-            ld2   <= load_next;
-            ld3_n <= !load_next;
-        end
+        run <= rel_in;
+        jc  <= run ? {jc[2:0], !jc[3]} : JPRE;  // 0000 0001 0011 0111 1111 1110 1100 1000
     end
 
-    // raw decisions only: no logic between two flops of this 4 GHz domain but the load's enable
-    always_ff @(negedge ckr or negedge rst_n) begin
-        if (!rst_n) begin
-            dq       <= 7'd0;
-            sr_raw   <= 49'd0;
-            hold_raw <= 56'd0;
-        end else begin
-            dq     <= d;
-            sr_raw <= {dq, sr_raw[48:7]};
-            if (ld0)    hold_raw[13:0]  <= sr_raw[13:0];
-            if (!ld1_n) hold_raw[27:14] <= sr_raw[27:14];
-            if (ld2)    hold_raw[41:28] <= sr_raw[41:28];
-            if (!ld3_n) hold_raw[55:42] <= {dq, sr_raw[48:42]};
-        end
+    // The load is decoded early into eight registered copies, one a decision's seven holding flops, so the
+    // enable's path is a flop and a mux (note "Flow: the holding registers' load enable"). Synthesis merges
+    // flops of equal input, so copies 2m and 2m+1 are the load and its complement decoded m cycles earlier
+    // and passed down m flops: the same load at every edge once released (the release only rises, the
+    // presets are 0 to 2), a different cell for each copy.
+    logic [7:0] ld;                         // copy g enables decision g: even g the load, odd g its complement
+    logic [1:0] p1;                         // m = 1: one flop
+    logic [3:0] p2;                         // m = 2: two flops
+    logic [5:0] p3;                         // m = 3: three flops
+    logic [3:0] early;                      // the load decoded m cycles before its edge
+    // states 3, 4, 5, 6 of the divider, each from two neighbouring bits of the Johnson counter
+    assign early = {run && jc[2] && !jc[3], run && jc[3] && jc[0], run && jc[1] && !jc[0], run && jc[2] && !jc[1]};
+    always_ff @(negedge ckr) begin
+        ld[1:0] <= {!early[0], early[0]};
+        p1      <= {!early[1], early[1]};
+        ld[3:2] <= p1;
+        p2      <= {p2[1:0], !early[2], early[2]};
+        ld[5:4] <= p2[3:2];
+        p3      <= {p3[3:0], !early[3], early[3]};
+        ld[7:6] <= p3[5:4];
+    end
+
+    // Raw decisions only: no logic between two flops of this 4 GHz domain but the load's enable. No reset:
+    // clk_w reads the holding flops only after every slice has loaded them (its own reset ends later), and
+    // a reset flop of the platform comes only at x1.
+    logic [55:0] raw8;                      // the eight decisions a load takes
+    assign raw8 = {dq, sr_raw};
+    always_ff @(negedge ckr) begin
+        dq     <= d;
+        sr_raw <= {dq, sr_raw[48:7]};
+        for (int g = 0; g < 8; g++)
+            if (ld[g] ^ (g % 2 == 1)) hold_raw[7 * g +: 7] <= raw8[7 * g +: 7];
     end
 endmodule
 `default_nettype wire

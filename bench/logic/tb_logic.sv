@@ -287,10 +287,10 @@ module tb_logic;
     always @(negedge cal) t_cal_fall = $realtime;
 
     // the holding-register loads, seen on each CKRk fall (before the DUT's flops update)
-    always @(negedge ckr[0]) if (dut.u_des0.rel && dut.u_des0.cnt == 3'd7) begin load_n[0] = fall_n[0] - 1; load_t[0] = $realtime; end
-    always @(negedge ckr[1]) if (dut.u_des1.rel && dut.u_des1.cnt == 3'd7) begin load_n[1] = fall_n[1] - 1; load_t[1] = $realtime; end
-    always @(negedge ckr[2]) if (dut.u_des2.rel && dut.u_des2.cnt == 3'd7) begin load_n[2] = fall_n[2] - 1; load_t[2] = $realtime; end
-    always @(negedge ckr[3]) if (dut.u_des3.rel && dut.u_des3.cnt == 3'd7) begin load_n[3] = fall_n[3] - 1; load_t[3] = $realtime; end
+    always @(negedge ckr[0]) if (dut.u_des0.ld[0]) begin load_n[0] = fall_n[0] - 1; load_t[0] = $realtime; end
+    always @(negedge ckr[1]) if (dut.u_des1.ld[0]) begin load_n[1] = fall_n[1] - 1; load_t[1] = $realtime; end
+    always @(negedge ckr[2]) if (dut.u_des2.ld[0]) begin load_n[2] = fall_n[2] - 1; load_t[2] = $realtime; end
+    always @(negedge ckr[3]) if (dut.u_des3.ld[0]) begin load_n[3] = fall_n[3] - 1; load_t[3] = $realtime; end
 
     // R6: a trim moves at most one code a clk_w cycle
     int trim_jumps = 0;

@@ -35,9 +35,11 @@ Synthesisable SystemVerilog, one module a file (architecture, section 5). The to
   puts clk_w's rise in the middle of the holding registers' common window. At every release the trims are
   at their reset value, 32.
   `PRESETn` resets the registers; the sequencer's PCLK side is reset by either.
-- Every output is known from reset on: every register behind an output has a reset value (the capture
-  and holding registers on `rst_n`, the word pipeline and the clk_w synchronisers on the clk_w reset,
-  which falls with `rst_n`); `word` and `bits` read 0 until the first word is through. The register
+- Every output is known from reset on: the word pipeline and the clk_w synchronisers are reset by the
+  clk_w reset, which falls with `rst_n` and ends only after every slice has loaded its holding register
+  (the capture, shift and holding flops of the 4 GHz domains have no reset and are known once the clocks
+  have run: their decisions are never unknown); `word` and `bits` read 0 until the first word is through
+  (case `reset`: every output at every clk_w and PCLK edge in Icarus). The register
   block's outputs (`eq`, `g`, `ls`, `prdata`) are reset by `PRESETn`.
 
 ## Ports of rx_logic
@@ -145,7 +147,7 @@ after the F1 repairs").
   PH0's rise at tt (184.1 at ss, 119.2 at ff) and falls 105.5 ps later (98.3, 109.9), and moves with TRIMk
   by 0.88 ps a code (56 ps over the codes at tt); `ckw` rises 27.9 ps after PH0 (38.7, 21.1); the logic uses the falling edge of `ckr[k]` and the rising edge of `ckw`.
   clk_w is generated in rx_logic: flop `wdiv[2]` = CKW / 8 (2 ns). `pclk` is asynchronous to all of them.
-- CKRk domains: only `rel_pre`, `rel_end`, `u_desK/rel`, `u_desK/cnt`, `u_desK/dq`, `u_desK/sr_raw` and
+- CKRk domains: only `rel_pre`, `rel_end`, `u_desK/rel`, `u_desK/ld`, `u_desK/p1..p3` (the load's eight copies), `u_desK/run`, `u_desK/jc` (the divider), `u_desK/dq`, `u_desK/sr_raw` and
   `u_desK/hold_raw`; no count (case ckr_cone: no CKRk register depends through logic on more than one
   decision).
 - Holding registers: `u_des*/hold_raw` (launched on `ckr[k]` falls) -> the clk_w flops `codes0*` (through
