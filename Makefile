@@ -5,7 +5,7 @@ CONFIG  := signoff/lane.toml
 BENCH   ?= lane
 CORNER  ?= tt
 
-.PHONY: venv lane test sim plots clean
+.PHONY: venv lane test sim flow plots clean
 
 venv: .venv/.stamp
 
@@ -27,6 +27,11 @@ test: venv
 # One bench at one corner while designing: make sim BENCH=channel CORNER=tt
 sim: venv
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# The logic through the OpenROAD flow (ASAP7 platform) to the routed layout, and its figures; then its picture.
+flow:
+	tclsh flow/flow.tcl
+	tclsh flow/flow.tcl plot
 
 # The committed plots: channel loss and pulse check, the lane's eye at tt, the statistical eye and bathtub
 # at tt, the flash's thresholds at tt, the training trace of the logic bench, the trim at ss and ff.

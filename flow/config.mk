@@ -1,4 +1,3 @@
-# rx_logic on the ASAP7 platform of OpenROAD-flow-scripts (read by flow/flow.tcl as DESIGN_CONFIG).
 # BADSINC is the repository's root, set by flow/flow.tcl.
 export PLATFORM            = asap7
 export DESIGN_NAME         = rx_logic
@@ -13,10 +12,16 @@ export CORNERS             = slow fast
 export SLOW_LIB_FILES      = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES      = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN   = 10
-# First cut: setup repair off (a margin below every slack). The setup misses are in the RTL (the slices'
-# code count, the release into CKW, the checker's window: the notes "Flow: ...") and no sizing closes them; the
-# figure flow.setup_slack_ps reports them as they are. Set 0 once the RTL is fixed.
-export SETUP_SLACK_MARGIN  = -3000
+export SETUP_SLACK_MARGIN  = 0
+# Setup repair works on the worst 5 % of the failing endpoints beyond the worst one (ORFS's default is all):
+# with a path that no sizing closes the full effort ran at about one move a second for hundreds of
+# endpoints (note "Flow: three setup misses left after the F1 repairs"), too long beside the other benches.
+export TNS_END_PERCENT     = 5
+
+# No full- or half-adder cells: the platform maps adders onto FAx1 and HAxp5 (ADDER_MAP_FILE), and hold
+# repair after the clock tree stopped on their second output (ODB-1200 on pin SN; note "Flow: CTS's hold repair crashes after
+# setup repair on the repaired RTL"). Adders are then built from gates by abc.
+export ADDER_MAP_FILE      =
 
 # Core: 50 % utilisation, square, 2 um margin; placement density a little above the utilisation.
 export CORE_UTILIZATION    = 50

@@ -1,100 +1,123 @@
 #!/usr/bin/env tclsh
-# flow/flow.tcl: rx_logic through the ASAP7 platform of OpenROAD-flow-scripts (synthesis to the routed,
-# filled layout), then the figures of the run as `name = number` lines.
-#   tclsh flow/flow.tcl ?TARGET?   TARGET: "finish" (default: the whole flow, then the figures), an earlier
-#                                  stage of the flow's make ("synth", "floorplan", "place", "cts", "route"),
-#                                  or "figures ?STAGE?" (the figures of a run already made, from the
-#                                  database STAGE, default 6_final; an earlier one, e.g. 4_cts, has no DRC
-#                                  count, so the command then exits 1)
-# Environment: FLOW_HOME (default /opt/orfs/flow), BADSINC_FLOW_DIR (run folder, default build/flow),
-# NUM_CORES (threads of Yosys and OpenROAD, default 2).
-# Exit status 1 when the flow fails or a figure cannot be read.
 set root [file dirname [file dirname [file normalize [info script]]]]
 set flow_home [expr {[info exists ::env(FLOW_HOME)] ? $::env(FLOW_HOME) : "/opt/orfs/flow"}]
-set work [expr {[info exists ::env(BADSINC_FLOW_DIR)] ? $::env(BADSINC_FLOW_DIR) : "$root/build/flow"}]
-set cores [expr {[info exists ::env(NUM_CORES)] ? $::env(NUM_CORES) : 2}]
+if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+    set work [file normalize $::env(SIGNOFF_DIR)/flow]      ;# a sign-off run keeps its flow in its own folder
+} elseif {[info exists ::env(BADSINC_FLOW_DIR)]} {
+    set work [file normalize $::env(BADSINC_FLOW_DIR)]
+} else {
+    set work $root/build/flow
+}
+set cores [expr {[info exists ::env(NUM_CORES)] ? $::env(NUM_CORES) : 4}]   ;# beside the other benches
 set target [expr {$argc > 0 ? [lindex $argv 0] : "finish"}]
 set stage [expr {$argc > 1 ? [lindex $argv 1] : "6_final"}]
+set ::env(TMPDIR) /tmp                      ;# Yosys's abc hangs under a long TMPDIR
 file mkdir $work
+set log $work/flow.log
+set rdir $work/results/asap7/rx_logic/base
+set repdir $work/reports/asap7/rx_logic/base
 
 set make [list make -C $flow_home DESIGN_CONFIG=$root/flow/config.mk BADSINC=$root WORK_HOME=$work \
               NUM_CORES=$cores]
 set cpu_s 0.0
 
-# Run a command under GNU time; add its CPU seconds (user + system, children included) to cpu_s.
+proc fail {msg} {
+    global log
+    puts stderr "flow: $msg (log: $log)"
+    exit 1
+}
+
+# Run a command under GNU time, its output appended to the log (the flow's own lines stay off stdout,
+# where the sign-off reads figures); add its CPU seconds (user + system, children included) to cpu_s.
 proc timed {args} {
-    global work cpu_s
+    global work cpu_s log
     set tf $work/time.txt
-    set rc [catch {exec /usr/bin/time -f "%U %S" -o $tf {*}$args 2>@ stderr} out]
-    if {[file exists $tf]} {
-        set f [open $tf]; set t [lindex [split [string trim [read $f]] \n] end]; close $f
-        if {[llength $t] == 2} { set cpu_s [expr {$cpu_s + [lindex $t 0] + [lindex $t 1]}] }
-    }
-    return [list $rc $out]
+    file delete $tf
+    set rc [catch {exec /usr/bin/time -f "%U %S" -o $tf {*}$args >>& $log} out]
+    if {![file exists $tf]} { fail "no CPU time for: $args" }
+    set f [open $tf]; set t [lindex [split [string trim [read $f]] \n] end]; close $f
+    if {[llength $t] != 2} { fail "unread CPU time '$t' for: $args" }
+    set cpu_s [expr {$cpu_s + [lindex $t 0] + [lindex $t 1]}]
+    return $rc
 }
 
+if {$target eq "plot"} {
+    # the routed block as a PNG, from the final GDS of the run in $work
+    set gds $rdir/6_final.gds
+    if {![file exists $gds]} { fail "no $gds: run the flow first" }
+    set png $root/docs/plots/logic_layout.png
+    if {[timed klayout -zz -rd gds=$gds -rd lyp=$flow_home/platforms/asap7/KLayout/asap7.lyp -rd png=$png \
+             -r $root/flow/layout_png.py]} { fail "klayout failed" }
+    if {![file exists $png]} { fail "no $png written" }
+    puts "wrote $png ([file size $png] bytes)"
+    exit 0
+}
+
+set t0 [clock milliseconds]
 if {$target ne "figures"} {
-    set t0 [clock milliseconds]
-    set rc [catch {exec /usr/bin/time -f "%U %S" -o $work/time.txt {*}$make $target >@ stdout 2>@ stderr} msg]
-    set f [open $work/time.txt]; set t [lindex [split [string trim [read $f]] \n] end]; close $f
-    if {[llength $t] == 2} { set cpu_s [expr {[lindex $t 0] + [lindex $t 1]}] }
-    puts "flow.wall_s = [expr {([clock milliseconds] - $t0) / 1000.0}]"
-    if {$rc} {
-        puts "flow.cpu_s = $cpu_s"
-        puts stderr "flow: make $target failed: $msg"
-        exit 1
+    if {[timed {*}$make $target]} { fail "make $target failed" }
+    if {$target ne "finish"} {
+        puts "cpu_s = [format %.1f $cpu_s]"
+        puts "wall_s = [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]"
+        exit 0
     }
-    if {$target ne "finish"} { puts "flow.cpu_s = $cpu_s"; exit 0 }
 }
 
-# The figures, from the routed database with the flow's parasitics and written SDC, each corner alone in
-# its session (a divided clock's latency mixes corners when both are loaded).
-set rep [open $work/figures.tcl w]
-puts $rep {
-set c [lindex $::env(CORNERS) 0]
-if {$c eq "slow"} {
-    puts "flow.setup_slack_ps = [format %.1f [sta::worst_slack -max]]"
-} else {
-    puts "flow.hold_slack_ps = [format %.1f [sta::worst_slack -min]]"
-    set n 0
-    set a 0.0
-    foreach inst [[ord::get_db_block] getInsts] {
-        set m [$inst getMaster]
-        if {[$m isFiller] || [string match "TAPCELL*" [$m getName]]} { continue }
-        incr n
-        set a [expr {$a + [ord::dbu_to_microns [$m getWidth]] * [ord::dbu_to_microns [$m getHeight]]}]
-    }
-    puts "flow.cells = $n"
-    puts "flow.cell_area_um2 = [format %.2f $a]"
-    set core [[ord::get_db_block] getCoreArea]
-    puts "flow.core_area_um2 = [format %.2f [expr {[ord::dbu_to_microns [$core dx]] * [ord::dbu_to_microns [$core dy]]}]]"
-}
-exit
-}
-close $rep
+# The figures, from the final database with its extracted parasitics and written SDC, each corner alone
+# in its session (a divided clock's latency mixes corners when both are loaded): flow/figures.tcl.
 set figs {}
 foreach corner {slow fast} {
-    lassign [timed {*}$make CORNERS=$corner open_$stage.odb GUI_TIMING=1 < $work/figures.tcl] rc out
-    foreach line [split $out \n] {
-        if {[regexp {^(flow\.[a-z0-9_]+) = (-?[0-9.eE+-]+)$} $line -> name value]} { dict set figs $name $value }
+    set out $work/figures_$corner.txt
+    file delete $out
+    set ::env(BADSINC_FIGURES) $out
+    set rc [timed {*}$make CORNERS=$corner open_$stage.odb GUI_TIMING=1 < $root/flow/figures.tcl]
+    if {$rc || ![file exists $out]} { fail "the figures at the $corner corner failed" }
+    set f [open $out]
+    foreach line [split [read $f] \n] {
+        if {$line eq ""} { continue }
+        if {![regexp {^([a-z0-9_]+) = (-?[0-9]+(\.[0-9]+)?)$} $line -> name value]} {
+            fail "unparsed line from the figures at $corner: '$line'"
+        }
+        dict set figs $name $value
     }
-    if {$rc} { puts stderr "flow: the figures at $corner failed: $out"; exit 1 }
-}
-# DRC: the violations the detailed router left (its report lists each under "violation type:")
-set drc $work/reports/asap7/rx_logic/base/5_route_drc.rpt
-if {$stage eq "6_final" && [file exists $drc]} {
-    set f [open $drc]; set n 0
-    while {[gets $f line] >= 0} { if {[string match "violation type:*" [string trim $line]]} { incr n } }
     close $f
-    dict set figs flow.drc_violations $n
-} elseif {$stage eq "6_final"} {
-    puts stderr "flow: no $drc"
 }
-set missing 0
-foreach name {flow.setup_slack_ps flow.hold_slack_ps flow.cells flow.cell_area_um2 flow.core_area_um2
-              flow.drc_violations} {
-    if {![dict exists $figs $name]} { puts stderr "flow: no figure $name"; set missing 1; continue }
+
+# DRC: the violations the detailed router left, one "violation type:" line each in its final report (an
+# empty report when there are none). The report must come from this run's routing: written after the
+# global route and before the routed database.
+set drc $repdir/5_route_drc.rpt
+if {$stage ne "6_final"} { fail "no DRC figure at stage $stage (the router's report comes with 6_final)" }
+if {![file exists $drc]} { fail "no detailed-route report $drc" }
+foreach f [list $rdir/5_1_grt.odb $rdir/5_2_route.odb] {
+    if {![file exists $f]} { fail "no $f" }
+}
+if {[file mtime $drc] < [file mtime $rdir/5_1_grt.odb] || [file mtime $drc] > [file mtime $rdir/5_2_route.odb]} {
+    fail "$drc is not from this run's detailed routing"
+}
+set f [open $drc]; set n 0
+while {[gets $f line] >= 0} {
+    if {[regexp {^\s*violation type:} $line]} { incr n }
+}
+close $f
+# the router's own count in its log must agree
+set drt_log $work/logs/asap7/rx_logic/base/5_2_route.log
+if {![file exists $drt_log]} { fail "no $drt_log" }
+set f [open $drt_log]; set last ""
+while {[gets $f line] >= 0} {
+    regexp {Number of violations = ([0-9]+)} $line -> last
+}
+close $f
+if {$last eq ""} { fail "no 'Number of violations' in $drt_log" }
+if {$last != $n} { fail "the router's log ends with $last violations, its report lists $n" }
+dict set figs drc_violations $n
+
+set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
+foreach name {setup_slack_ps hold_slack_slow_ps hold_slack_ps setup_slack_fast_ps drc_violations cells
+              cell_area_um2 core_area_um2} {
+    if {![dict exists $figs $name]} { fail "no figure $name" }
     puts "$name = [dict get $figs $name]"
 }
-puts "flow.cpu_s = [format %.1f $cpu_s]"
-exit $missing
+puts "cpu_s = [format %.1f $cpu_s]"
+puts "wall_s = [format %.1f $wall]"
+exit 0

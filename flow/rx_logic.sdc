@@ -6,15 +6,20 @@ current_design rx_logic
 set ui     62.5
 set t_ckr  250.0                        ;# CKR0..3 and CKW, 4 GHz
 set t_pclk 3333.0                       ;# PCLK: 300 MHz, the configuration crossing's ceiling (the bench runs 100 MHz)
-set trim_span 57.0                      ;# TRIMk moves CKRk over about 57 ps
 
 # ---------------- clocks ----------------
-# PH0 is the reference (time 0). CKW is PH0 buffered and untrimmed. CKRk rises (k+1) UI + about 50 ps after
-# PH0, at TRIMk's code 0; its falling edge half a period later is the one the logic uses.
-create_clock -name ckw -period $t_ckr -waveform [list 0 [expr {$t_ckr / 2}]] [get_ports ckw]
+# PH0's rise is time 0. The phases are the lane's at tt and trim 32, the trims' reset value (note "logic: the
+# clock phases of the lane": `python3 bench/lane.py --clock-path` and CKW's two inverters): CKRk rises
+# (k+1) UI + 143.6 ps after PH0 and is high 105.5 ps; its fall is the edge the logic uses. CKW is PH0
+# through two inverters, untrimmed: it rises 27.9 ps after PH0 and falls 123 ps later.
+set ckr_rise  143.6                     ;# PH(k+1) to CKRk's rise at trim 32, tt (ps)
+set ckr_high  105.5                     ;# CKRk's high time, tt (ps)
+set ckw_rise  27.9
+set ckw_high  123.0
+create_clock -name ckw -period $t_ckr -waveform [list $ckw_rise [expr {$ckw_rise + $ckw_high}]] [get_ports ckw]
 for {set k 0} {$k < 4} {incr k} {
-    set r [expr {fmod(($k + 1) * $ui + 50.0, $t_ckr)}]
-    create_clock -name ckr$k -period $t_ckr -waveform [list $r [expr {$r + $t_ckr / 2}]] [get_ports "ckr\[$k\]"]
+    set r [expr {fmod(($k + 1) * $ui + $ckr_rise, $t_ckr)}]
+    create_clock -name ckr$k -period $t_ckr -waveform [list $r [expr {$r + $ckr_high}]] [get_ports "ckr\[$k\]"]
 }
 create_clock -name pclk -period $t_pclk [get_ports pclk]
 
@@ -34,18 +39,37 @@ if {[llength $clkw_src] == 0} {
 }
 create_generated_clock -name clk_w -source [get_ports ckw] -divide_by 8 $clkw_src
 
-# The trim moves each CKRk against the others and against CKW: an uncertainty between the domains.
+# Uncertainty between the domains. The trim moves each CKRk against clk_w over its span (57.8 ps at ss);
+# the corners move CKRk against CKW by +22.5 / -13.2 ps (ss / ff against tt, the same note). The only paths
+# from one CKR domain into another, or into CKW, are the release chain's hops, taken at the trims' reset
+# value (32): the trim span does not bear on them. Between two CKR domains only the four clock paths'
+# mismatch does (alike circuits; 5 ps taken); into CKW the corners do. An inter-clock uncertainty replaces
+# a clock's own, so each carries the 10 ps of the clocks' own as well.
+set trim_span   58.0
+set corner_late 22.5                    ;# CKRk later against CKW (ss)
+set corner_early 13.2                   ;# CKRk earlier against CKW (ff)
+set own 10.0                            ;# the clocks' own uncertainty (below)
+set slices 5.0                          ;# mismatch of the four slices' clock paths at one code
 set ckrs {ckr0 ckr1 ckr2 ckr3}
 foreach a $ckrs {
-    foreach b [concat $ckrs ckw clk_w] {
+    foreach b $ckrs {
         if {$a ne $b} {
-            set_clock_uncertainty -setup $trim_span -from [get_clocks $a] -to [get_clocks $b]
-            set_clock_uncertainty -hold  $trim_span -from [get_clocks $a] -to [get_clocks $b]
+            set_clock_uncertainty -setup [expr {$slices + $own}] -from [get_clocks $a] -to [get_clocks $b]
+            set_clock_uncertainty -hold  [expr {$slices + $own}] -from [get_clocks $a] -to [get_clocks $b]
         }
     }
+    set_clock_uncertainty -setup [expr {$trim_span + $corner_late + $own}] -from [get_clocks $a] -to [get_clocks clk_w]
+    set_clock_uncertainty -hold  [expr {$trim_span + $corner_early + $own}] -from [get_clocks $a] -to [get_clocks clk_w]
+    set_clock_uncertainty -setup [expr {$corner_late + $own}] -from [get_clocks $a] -to [get_clocks ckw]
+    set_clock_uncertainty -hold  [expr {$corner_early + $own}] -from [get_clocks $a] -to [get_clocks ckw]
 }
 set_clock_uncertainty 10 [get_clocks [concat $ckrs ckw clk_w]]
 set_clock_uncertainty 50 [get_clocks pclk]
+
+# On-chip variation: 5 % on every cell and net delay, early paths faster and late ones slower, in the
+# flow's repair and in its figures alike (the flow writes it into each stage's SDC).
+set_timing_derate -early -cell_delay -net_delay 0.95
+set_timing_derate -late  -cell_delay -net_delay 1.05
 
 # Once the tree is built (post-CTS, from POST_CTS_TCL), the clocks are propagated.
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
@@ -53,11 +77,14 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 }
 
 # ---------------- ports ----------------
-# D[6:0] of slice k comes from its comparators, which decide on CKRk's rise; the logic captures on the fall.
+# D[6:0] of slice k comes from its comparators, which decide as CKRk rises; the logic captures on the fall,
+# 105.5 ps later. D changes 20-40 ps after the rise (the logic bench's 40 ps; the lane's latches change at
+# least 74 ps before CKR's fall, note "Lane: ..." retime_margin_ps).
 for {set k 0} {$k < 4} {incr k} {
     set dk {}
     for {set j 0} {$j < 7} {incr j} { lappend dk [get_ports "d\[[expr {7 * $k + $j}]\]"] }
-    set_input_delay 60 -clock ckr$k $dk
+    set_input_delay -max 40 -clock ckr$k $dk
+    set_input_delay -min 20 -clock ckr$k $dk
 }
 # APB3 on PCLK: 20 % of the period each side.
 set apb_in  [get_ports {psel penable pwrite paddr* pwdata*}]
@@ -75,18 +102,20 @@ set_load 4 [all_outputs]
 set_false_path -from [get_ports {rst_n presetn}]
 
 # ---------------- the holding registers -> clk_w: a multicycle read ----------------
-# Loaded once every eight CKRk falls, read by clk_w once a word. The bench holds the read >= 1072 ps after
-# the last load and >= 684 ps before the next one (ideal clocks). The STA cannot tell which CKRk fall loads,
-# so the read is timed against that window, rounded inwards to whole CKR periods: setup from a launch at
-# least 750 ps (3 periods plus the phase to the nearest earlier fall, 762.5-950 ps) before clk_w's rise,
-# hold against a launch 300-487.5 ps after it. The clock trees' latencies come on top, as they will.
-set hold_regs [get_cells -quiet -hierarchical {u_des*hold_code* u_des*hold_raw*}]
-set read_regs [get_cells -quiet -hierarchical {codes0* raw0* word*}]
-if {[llength $hold_regs] == 0 || [llength $read_regs] == 0} {
+# Loaded once every eight CKRk falls, read by clk_w once a word. The logic bench holds the read >= 1001.5 ps
+# after the last load and >= 755.5 ps before the next one (the lane's clocks at tt, ideal, trims 0 to 63;
+# case s2_order). The STA cannot tell which CKRk fall loads, so the read is timed against that window,
+# rounded inwards to whole CKR periods: setup from a launch 3 periods before the CKRk fall nearest before
+# clk_w's rise (778.8-966.3 ps before it over the four slices), hold against a launch 4 periods after that
+# fall (533.7-721.2 ps after clk_w's rise). The clock trees' latencies come on top, as they will.
+set hold_regs [get_cells -quiet -hierarchical {u_des*hold_raw*}]
+# codes0 drives the port word, and synthesis names its flops word[*]
+set read_regs [get_cells -quiet -hierarchical {codes0* word* raw0*}]
+if {[llength $hold_regs] < 4 * 56 || [llength $read_regs] < 96 + 224} {
     error "rx_logic.sdc: holding or reading registers not found"
 }
 set_multicycle_path -setup 4 -start -from $hold_regs -to $read_regs
-set_multicycle_path -hold  4 -start -from $hold_regs -to $read_regs
+set_multicycle_path -hold  5 -start -from $hold_regs -to $read_regs
 
 # ---------------- asynchronous crossings ----------------
 # PCLK is asynchronous to every data-path clock. Each crossing is a two-flop synchroniser (false path into
@@ -98,7 +127,7 @@ proc cells_of {patterns} {
 }
 # PCLK -> clk_w: first flops of the synchronisers
 set_false_path -from [get_clocks pclk] -to [cells_of {u_seq*start_s*0* u_seq*quiet_s*0* u_seq*to_s*0*
-                                                       u_seq*settle_s1* sel_*_s1* u_regs*req_s*0*}]
+                                                       u_seq*settle_s1* sel_*_s1* rxpol_s1* u_regs*req_s*0*}]
 # clk_w -> PCLK: first flops of the synchronisers
 set_false_path -from [get_clocks clk_w] -to [cells_of {u_seq*st_s1* u_regs*ack_s*0*}]
 # buses held by their handshakes

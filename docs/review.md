@@ -1,7 +1,8 @@
 # badsinc lane: review table
 
 Each finding of the design review of the lane architecture (first round: R1-R10 on the plan; second round:
-V1-V4 on the landed lane and P1-P5 on the plan for the rest), and each case of the second review of the plan
+V1-V4 on the landed lane and P1-P5 on the plan for the rest; third round: F1-F3 from running the landed logic
+and its flow, P6-P10 on the calibration, the held common mode, the model's offset and the cost), and each case of the second review of the plan
 filed as the issue "Cases from a second review of the plan" (S1-S4), with the test or run that covers it and
 its state. States: **done** (the fix is built and the named run shows it), **built, not met** (the fix is
 built and the named run shows it short of its target; the pending list, `signoff/pending`, says by how
@@ -26,7 +27,7 @@ the block benches are not sign-off runs, so those stand as hand runs), and the l
 | R3 | model aperture timed from INT, lane from the PH pins; skews | clock skews 0, +1, 0, -1 ps; the model measures PH0's source edge to INT through the slice's clock path at every trim code and refers its aperture to the PH pin | model bench (`ph_to_int_code0/32/63_ps`); lane `model_gap_pct` | done: the model's PH-to-INT at code 32, 77.4 ps at tt (hand run `python3 bench/model.py --corner tt`) against the lane's 77.5 (run CI-549ca3e); lane hand runs model_gap_pct 1.82 % tt, 2.18 % ss |
 | R4 | INT fall and CKC rise unordered: next bit integrated | phgen makes CKC from INT's completed fall plus a guard | trim bench (`tail_off_to_ckc_ps`: the integrator's tail line INTI falling to CKC rising, codes 0 and 63, the slice's own comparators); lane `int_to_ckc_ps` (slice 0) | done: run CI-f2f324f trim bench 23.8 ps tt, 30.9 ps ss, 19.9 ps ff, 36.7 ps ss wl 2, 22.6 ps ff wl 2 (>= 15); the lane's int_to_ckc_ps (INT's fall to CKC) 34.9 / 45.1 / 29.0 ps |
 | R5 | one 127-bit run shows slice 0 a quarter of the pattern | four decks, victim advanced 0..3 UI, >= 127 checked bits each | lane: `bits_checked` >= 508, `slice0_samples`, `eye_positions` | done: hand runs tt and ss, bits_checked 564, slice0_samples 141, eye_positions 127 |
-| R6 | hand-over of four CKR domains to one word clock | clk_w = CKW / 8 from the untrimmed CKW; each slice loads a holding register on its own CKRk / 8; clk_w reads it as a multicycle crossing; trims move one code a cycle; time-outs on PCLK | logic bench cases `s2_order` (trims 0, 32, 63; read >= 1072 ps after the last load, >= 684 ps before the next), `r6_trims_one_code_a_cycle`, `to_clkstop`, `to_noclk`; flow slack | done in the logic (logic bench, 0 failures); the flow's timing of the crossing is not built yet |
+| R6 | hand-over of four CKR domains to one word clock | clk_w = CKW / 8 from the untrimmed CKW; each slice loads a holding register on its own CKRk / 8; clk_w reads it as a multicycle crossing; trims move one code a cycle; time-outs on PCLK | logic bench cases `s2_order` (trims 0, 32, 63; read >= 1072 ps after the last load, >= 684 ps before the next), `r6_trims_one_code_a_cycle`, `to_clkstop`, `to_noclk`; flow slack | done in the logic (logic bench, 0 failures); the flow times the crossing (bench `flow`: the read as a multicycle path against the bench's window, note "Flow: hold repair ran out of buffers on the holding registers' read"), its rows not met yet (F1) |
 | R7 | starved ckbuf too slow at ss; steps fold | starving current mirrored from IREF (VBCK); two stages; unit cells >= 1 fF with own switches | trim bench at tt, ss and ff, wl 1 and 2 (rows trim_range, trim_step, trim_monotonic, trim_range_2x, trim_step_2x); ckbuf block bench | done: run CI-f2f324f step <= 1.30 ps at ss (wl 1 and 2), range 47.2 / 53.6 ps at ff (wl 1 / 2), every step >= 0.39 ps at every corner; the planted fault th1 <-> T2 (P5) caught in the sign-off |
 | R8 | comparator trim cannot cancel CTLE + integrator + own offset | CAL switch across the CTLE inputs; integrator 5-bit IOS trim; comparator pairs for sigma <= 20 mV; unit-cell comparator trim; rx_bias collapses the ladders in CAL (V4) | ctle, integ and sacmp block benches; the offset bench (200 seeds) | built, not met: run CI-f2f324f offset bench, worst after trim 42.75-45.25 mV at tt, ss, ff (53.25 at ss wl 2) against 12 mV, three attempts recorded (pending: offset_trimmed; notes "offset: what is left after the trim", "sacmp: a sign-and-magnitude trim", "offset: why the code found in CAL misses at the outer flash positions"); the slice residue (CTLE + integrator + comparators, bench/residue.py) built and run by hand at tt on seeds 1-4: worst 95.8 mV, 4.7 mV at comparator 4, the held CM moving with the CM detector's mismatch (pending: offset_residue) |
 | R9 | long runs saturate the integrator | gains set so a long run lands near +-3.5 LSB; integrator linear to +-240 mV | integ block bench; lane code histogram; model_gap_pct | built; run CI-f2f324f lane: codes 0 and 7 take 13 % of decisions at tt (76 of 564), 64 % at ss, 0 at ff; the integrator's gain at G = 10 0.817 / 0.599 / 0.666 (model's block run), so a long run of 250 mV lands near 2.5 LSB of 60 mV at ss (pending, budget_integ_long_run) |
@@ -44,3 +45,11 @@ the block benches are not sign-off runs, so those stand as hand runs), and the l
 | S2 | one reset released into four CKR domains scrambles the word | rx_logic releases the reset on CKR0's fall and passes it CKR0 -> CKR3 -> CKR2 -> CKR1, the dividers preset 0, 2, 1, 0 | logic bench case `s2_order` (reset released in each of the four UIs, trims 0, 32, 63) | done in the logic (logic bench, 0 failures) |
 | S3 | least of four decks' eye heights overstates the eye | the lane pools slice 0's held values of all four decks; the model's comparison uses the same pooled samples | lane `eye_height_mv`, `eye_height_deck_min_mv`, row eye_positions; `model_gap_pct` over the same samples | done: hand run tt pooled 114.4 mV against least deck 126.6 mV; model over the same samples 112.3 mV |
 | S4 | eye scan judges a trim code on 8 samples, some from another code | eye_scan discards the words in flight (4) after each trim step, then collects 16 words (128 samples) | logic bench case `s4_sweep` (every collected decision was taken at its trim code; 3 discarded words is the minimum) | done in the logic (logic bench, 0 failures) |
+| F1 | the flow's first cut misses setup by 1575 ps at the slow corner: the seven-input count in one CKR period, the release hop from CKR1 into CKW, the checker's 32-long window chain | the count on clk_w's read of the raw holding registers; the release's end back on CKR0's fall and taken on CKW's rise (the lane's measured clock phases, note "logic: the clock phases of the lane"), CKW's preset 4; the window verdict registered and counted as a tree; and the two paths the flow then found: the DFE's sign sums pipelined as a tree, the holding load decoded early into four enable copies | logic bench cases `ckr_cone`, `chk_tree`, `s2_order` (`release_hop_min_ps`, read window), `relock`; the flow's rows (bench `flow`) | built, not met: the logic bench's cases pass (`python3 bench/logic.py`, 0 failures in 247 checks, 2026-12-20; each new case failed on the RTL before its repair, notes "Flow: ..." and "logic: the clock phases of the lane"); the flow finishes synthesis, placement and the clock tree, but the slow corner's setup is -127.5 ps after global routing on 18 CKR paths (the CKR trees' latency and skew, note "Flow: the clock trees of the CKR domains after CTS"; pending lane:spec:flow_*) |
+| F2 | an Icarus reset test sees `word` unknown in reset and after its release | every register behind an output has a reset value | logic bench case `reset` (bench/logic_reset.py: six Icarus runs, every output at every clk_w and PCLK edge), row logic_reset_unknown | done in the logic: case `reset` 0 unknown outputs in 37,314 edge checks (`python3 bench/logic.py`, 2026-12-20); on the RTL before the repair it found `word` unknown in all six runs (`reset_unknown = 6`) |
+| F3 | a swapped pair or a stuck slice sits in EYE_SCAN for the default 167 ms | CTRL[8] RXPOL (receive polarity before the DFE and the checker); time-out defaults at most ten times each state's training time at 100 MHz (400 / 1000 / 12000 / 4000 / 500 PCLK cycles against 50 / 116.4 / 1327.8 / 409.8 / 51.4 measured) | logic bench cases `pol_swap` (ERROR, cause 3, 122.8 us after START without RXPOL; READY with it), `train_tt` (each default against its measured time), `apb` | done in the logic (logic bench, 0 failures in 247 checks) |
+| P6 | the benches of section 7 cannot fit a 60-minute CI | the flow bench with four threads beside the others; the eye map, the residue and the model-row fault are later issues' | `.ci/run` wall and CPU printed | built, not yet shown: the sign-off run with the flow is the first to measure it (the eye map, the residue and the model-row fault are not built) |
+| P7 | the model's 1e-12 eye at ff closes with the offset bench's honest offset at comparator 4 | the model takes comparator 4's worst at the corner; EQ and G for the corner | model bench; row model_eye_width at ff | not built yet (issue "The eye map against the model, and the lane trained by the real logic") |
+| P8 | the threshold's CM sensitivity times the held CM's move exceeds the residue row | the sensitivity cut, a linear CM sense, the residue row with data at tt, ss and ff | residue bench | not built yet (issue "The held common mode and the flash's thresholds") |
+| P9 | IOS searched before the held CM is restored | order: comparators at their own thresholds, then the held CM, then IOS | residue bench | not built yet (issue "Offset after trim: each comparator calibrated at its own threshold") |
+| P10 | the CM loop runs away while CALH holds the tail off | detector disabled and VTB held in CALH; SETTLE after CALH falls | residue bench | not built yet (issue "Offset after trim: each comparator calibrated at its own threshold") |

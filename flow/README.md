@@ -1,19 +1,74 @@
 # badsinc logic flow (flow/)
 
-`tclsh flow/flow.tcl [TARGET]` runs rx_logic (rtl/) through the ASAP7 platform of OpenROAD-flow-scripts
-(synthesis with read_slang at the slow corner, repair on slow and fast NLDM corners, floorplan at 50 %
-utilisation, place, CTS, route, finish) in build/flow/, two threads, and prints `flow.setup_slack_ps`
-(slow), `flow.hold_slack_ps` (fast), `flow.cells`, `flow.cell_area_um2`, `flow.core_area_um2` and
-`flow.drc_violations`. Files: `flow.tcl` (the driver), `config.mk` (the design configuration),
-`rx_logic.sdc` (clocks and crossings in ps and fF, after architecture, section 5 and the logic's README),
-`pre_cts.tcl` (before the clock tree: the clk_w port buffer removed, the clock inverters kept; note
-"Flow: the clock tree builder and clk_w"). PCLK is constrained at 300 MHz, the configuration crossing's ceiling (the bench runs 100 MHz).
-LVS is not run: the ASAP7 platform as installed sets no `KLAYOUT_LVS_FILE`, so the flow's `make lvs` only
-writes "LVS not supported on this platform" (the Makefile's rule, read, not run).
+`tclsh flow/flow.tcl` takes rx_logic (rtl/) through the ASAP7 platform of OpenROAD-flow-scripts, from
+synthesis (read_slang, slow corner) to the routed and filled layout, and prints the figures of the run as
+`name = number` lines. It is the sign-off's command bench `flow` (signoff/lane.toml), which reads them as
+`flow.NAME`; its rows sit at tt with `no_corners`, because the flow times its own library corners.
 
-State (2026-12-20): a first cut, run by hand through CTS only (the last run was stopped at global routing);
-not yet a sign-off bench (signoff/lane.toml has no `flow` bench). After CTS (`tclsh flow/flow.tcl figures
-4_cts`, no DRC count yet): setup slack -1575.2 ps at the slow corner, hold slack +10.0 ps at the fast
-corner, 35,537 cells, 4618 um2 of cells in 8147 um2 of core. Setup repair is off (SETUP_SLACK_MARGIN in
-config.mk) while three RTL paths fail by design of the RTL (the notes "Flow: ..."): the setup figure is
-reported as it is, not repaired.
+| file | what |
+|---|---|
+| `flow.tcl` | the driver: runs the flow's make, the figures and the DRC count; `plot` makes the layout picture |
+| `config.mk` | the design configuration: both library corners, setup and hold repair, the floorplan |
+| `rx_logic.sdc` | clocks, crossings and the 5 % derate, in ps and fF (architecture, section 5; rtl/README.md, "What the flow must time") |
+| `pre_cts.tcl` | before the clock tree: the clk_w port buffer removed, the clock inverters kept (note "Flow: the clock tree builder and clk_w") |
+| `figures.tcl` | the figures of one corner, in a session on the final database |
+| `layout_png.py` | the routed block as docs/plots/logic_layout.png (KLayout) |
+
+Commands, from the repository's root:
+
+- `tclsh flow/flow.tcl` the whole flow, then the figures. The run folder is `$SIGNOFF_DIR/flow` under the
+  sign-off, else `$BADSINC_FLOW_DIR`, else build/flow. NUM_CORES (default 4) sets the flow's threads.
+- `tclsh flow/flow.tcl figures` the figures of a run already made.
+- `tclsh flow/flow.tcl STAGE` one stage of the flow's make (synth, floorplan, place, cts, route).
+- `tclsh flow/flow.tcl plot` writes docs/plots/logic_layout.png from the run's 6_final.gds.
+
+The flow's own output goes to `flow.log` in the run folder; stdout has only the figures, and any failure
+(a stage, a missing report or figure, an unparsed line) prints one `flow: ...` line and exits 1.
+
+## What the flow does
+
+- Synthesis at the slow corner (SS NLDM); repair on both corners (CORNERS = slow fast, SS and FF NLDM).
+- Setup repair on (SETUP_SLACK_MARGIN 0) on the worst 5 % of the failing endpoints beyond the worst
+  (TNS_END_PERCENT 5, for run time); hold repair with a 10 ps margin (HOLD_SLACK_MARGIN).
+- A 5 % derate, early 0.95 and late 1.05 on cell and net delays, set in the SDC and so in every repair and
+  every stage's written SDC (note "Flow: the 5 % derate in the repair and in the figures").
+- Floorplan at 50 % utilisation, square, 2 um margin, placement density 0.60.
+
+## Figures
+
+Read from the final database (6_final.odb, its extracted 6_final.spef and 6_final.sdc), each library
+corner alone in its own OpenROAD session (`make open_6_final.odb CORNERS=C GUI_TIMING=1` fed
+flow/figures.tcl), the derate set again and checked in effect:
+
+| figure | row | from |
+|---|---|---|
+| `setup_slack_ps` | flow_setup_slack | worst setup slack, slow corner |
+| `hold_slack_slow_ps` | flow_hold_slack_slow | worst hold slack, slow corner |
+| `hold_slack_ps` | flow_hold_slack | worst hold slack, fast corner |
+| `setup_slack_fast_ps` | flow_setup_slack_fast | worst setup slack, fast corner |
+| `drc_violations` | flow_drc | "violation type:" lines of the detailed router's final report, 5_route_drc.rpt (empty when clean); it must be from this run's routing and agree with the router's last "Number of violations" |
+| `cells`, `cell_area_um2`, `core_area_um2` | | instances less fillers and taps, their area, the core |
+| `cpu_s`, `wall_s` | | the flow's CPU (user + system, every child) and wall time |
+
+The DRC count was checked against both forms of the report: on the flow's asap7 example (gcd, run here
+2026-12-20) the final 5_route_drc.rpt was empty (0 bytes) and the router's log ended with "Number of
+violations = 0" after 15, 9 and 8; with violations the router writes, for each, a line `violation type:
+NAME` followed by its `srcs:` and `bbox = ... on Layer ...` lines (OpenROAD's detailed router, its DRC
+report writer, read). A missing or stale report, or a count that disagrees with the log, fails the run.
+
+## The run of record
+
+Not yet: the sign-off run that follows commit c9bbe79's flow is the first to finish it (flow/README.md is
+updated with its figures). The hand runs of 2026-12-20 and 2026-12-21 and what each met are in the notes
+"Flow: three setup misses left after the F1 repairs", "Flow: CTS's hold repair crashes after setup repair on
+the repaired RTL", "Flow: the holding registers' load enable" and "Flow: the clock trees of the CKR domains
+after CTS", and in the pending list (lane:spec:flow_*).
+
+## LVS
+
+The flow's `make lvs` fails as installed on this platform. Run once on the flow's own asap7 example
+(gcd, `make DESIGN_CONFIG=designs/asap7/gcd/config.mk finish`, then `lvs`, 2026-12-20; no rx_logic run had
+finished): `Error: cdl.tcl, 5 can't read "::env(CDL_FILE)": no such variable`, then `make: ***
+[Makefile:715: .../6_final.cdl] Error 1`, exit 2. The asap7 platform sets neither CDL_FILE nor
+KLAYOUT_LVS_FILE; had the netlist been written, the rule would only have written "LVS not supported on
+this platform" into 6_lvs.lvsdb.
