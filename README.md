@@ -9,8 +9,10 @@ with a phase decoder. It follows the integrating front end of "A Jitter-Robust 4
 Receiver Front End in 22nm FinFET" (the receiver front-end and timing sections). It is a pre-layout design
 on predictive models. The SystemVerilog logic (rtl/: deserialiser, one-tap DFE, PRBS7 checker, offset
 calibration, eye scan, sequencer, APB registers) calibrates, centres and checks the lane; a NumPy
-statistical model (model/) predicts its eye. Not built yet: the eye map against the model and the datasheet;
-the logic's OpenROAD flow is a first cut, run by hand through CTS (see the pending list, `signoff/pending`).
+statistical model (model/) predicts its eye; the logic goes through the ASAP7 OpenROAD flow from one Tcl script
+(flow/flow.tcl, the sign-off's bench `flow`), whose timing at the slow corner is not met yet. Not built yet:
+the eye map against the model, the datasheet and the tests of the project's own measurements (see the
+pending list, `signoff/pending`).
 
 ```
  bench TX - pad - coupled RLGC ladder - 100 nF -+            aggressors A, B ride the same ladder
@@ -19,27 +21,32 @@ the logic's OpenROAD flow is a first cut, run by hand through CTS (see the pendi
    IREF - rx_bias (VCMT VBN VCMH VRT VRB VBCK)  +- slice 1 ...       PHk, PHk+1 - 2 x ckbuf - phgen
           (CAL collapses the ladders on VCMH)   +- slice 2 ...       PH0 - buffer - CKW (untrimmed)
                                                 +- slice 3 ...
-   D, CKR0..3, CKW --> rx_logic: rx_deser x 4 (1:8 on CKRk / 8) - clk_w = CKW / 8 - rx_dfe - prbs7_chk
+   D, CKR0..3, CKW --> rx_logic: rx_deser x 4 (raw decisions, 1:8 on CKRk / 8) - clk_w = CKW / 8 - count - rx_dfe - prbs7_chk
                        eye_scan, offset_cal, rx_seq (time-outs on PCLK), rx_regs (APB3)
                        --> EQ G LS CAL TRIMk IOSk OSkj to the front end; 32 codes and bits at 500 MHz
 ```
 
 ## Results
 
-Run **CI-f2f324f**: `bash .ci/run` on a clean clone of commit f2f324f on 2026-12-20, with an empty HOME
-(`signoff run signoff/lane.toml`: every bench at tt, ss and ff, the lane, offset and trim benches also with
-every wire load doubled; every cell in transistors). It ended **`SIGNOFF OPEN`** (exit 0: every failing item
-stands in the pending list) in 2939 s of wall time on 8 cores (374.9 CPU-minutes). Failing and listed: the
-comparator offset after trim (offset_trimmed, offset_trimmed_2x; three attempts recorded), the flash's
-thresholds at ss and ff (flash_thresholds, the project's own row; three attempts), the flow's three rows
-(not built yet) and the offset bench's planted fault (it cannot be caught while its row fails without it);
-the trim bench's planted fault (ckbuf th1 <-> T2) was caught. The commits after f2f324f change the README,
-the review table, the pending list's rows that no check reads, notes, the plots, bench/residue.py and a
-first cut of the logic's flow (flow/; both run by hand, outside CI). *schematic* = transistor netlists before layout (nothing analog is drawn on this kit);
-*model* = the NumPy statistical model; *bench model* = the channel and transmitter; *logic* = the RTL in
-simulation. The bench that printed each figure is named.
+Run **CI-a87bc4b**: `bash .ci/run` on a clean clone of commit a87bc4b, started 2026-12-21 00:34 with an empty
+HOME (`signoff run signoff/lane.toml`: every bench at tt, ss and ff, the lane, offset and trim benches also
+with every wire load doubled; every cell in transistors; the logic's bench with its Icarus reset test; the
+logic's flow). **Its verdict is not known here**: when this README was written (01:50) every bench but the
+flow had finished, the flow (started 35 minutes into the run, beside the other benches) was in global routing,
+and the planted faults, which the sign-off runs last, had not run. The figures below are read from the
+finished benches' own output in that run's folder; they equal those of run CI-f2f324f (`SIGNOFF OPEN`,
+2939 s, 374.9 CPU-minutes), the last run whose verdict is known, since no cell or analog bench has changed.
+The flow's figures are a hand run's on a scratch copy of the same logic and flow (`tclsh flow/flow.tcl`,
+2026-12-21), through global routing. Failing and listed in `signoff/pending`: the comparator offset after
+trim (offset_trimmed, offset_trimmed_2x; three attempts recorded), the flash's thresholds at ss and ff
+(flash_thresholds, the project's own row; three attempts), the flow's rows (lane:spec:flow_*; the slow
+corner's setup after the clock tree; two attempts) and the offset bench's planted fault (it cannot be caught
+while its row fails without it). *schematic* = transistor netlists before layout (nothing analog is drawn on
+this kit); *model* = the NumPy statistical model; *bench model* = the channel and transmitter; *logic* = the
+RTL in simulation; *layout* = the logic through the OpenROAD flow. The bench that printed each figure is
+named.
 
-Against run CI-1dbff4a (the previous sign-off run): the integrator's window now starts ~8 ps after INT rises
+Between runs CI-1dbff4a and CI-f2f324f: the integrator's window now starts ~8 ps after INT rises
 (note "integ: the aperture ran wider than INT"), so its aperture is about one UI wide instead of 65 ps; the
 model's eye at ff opened from 0 to 0.256 UI, the lane's eye grew at every corner (98.0 / 72.9 / 52.2 mV to
 135.8 / 89.0 / 71.4 mV), and the held CM spread over the corners, which took the flash's outer thresholds
@@ -67,8 +74,13 @@ further off at ss and ff (25.32 / 31.26 mV to 56.08 / 72.70 mV).
 | CAL residual on the biased ladders, worst LS code (mV) | 0.0000 | 0.0017 | 0.0000 | - | <= 1 (cal_residual, project's own) | schematic | ladder |
 | VCMH / node M, CAL against use (mV) | 0.18 / 0.18 | 0.33 / 0.14 | 0.12 / 0.16 | - | <= 2 (cal_vcmh_shift, cal_m_shift) | schematic | ladder |
 | settling after a CAL edge (ns) | 145.4 | 186.2 | 109.1 | - | <= 512, rx_seq's default wait (cal_settle) | schematic | ladder |
-| lane CPU (s/bit, every corner's lane at once with the other benches) | 4.33 | 4.25 | 4.64 | 4.04 | - (V1) | - | lane |
-| logic bench: failures / checks | 0 / 203 | | | | 0 (logic_failures); >= 200 (logic_checks) | logic | logic |
+| lane CPU (s/bit, every corner's lane at once with the other benches; run CI-a87bc4b) | 4.00 | 3.85 | 4.27 | 3.71 | - (V1) | - | lane |
+| logic bench: failures / checks (run CI-a87bc4b) | 0 / 247 | | | | 0 (logic_failures); >= 200 (logic_checks) | logic | logic |
+| unknown outputs in the Icarus reset test, six runs, every clk_w and PCLK edge (run CI-a87bc4b) | 0 (37,314 edge checks; 6 on the RTL before the repair) | | | | 0 (logic_reset_unknown) | logic | logic |
+| clk_w's read of the holding registers after the last load / before the next; the release's hop into CKW (ps, the lane's clocks at tt) | 1001.5 / 755.5; 216.3 | | | | read >= 750 / 250, hop >= 186 (the logic bench's own checks) | logic | logic |
+| the logic's flow: worst setup slack at the slow corner, 5 % derate (ps), after the clock tree / after global routing's repair | -119.9 / **-127.5 (unmet)** | | | | >= 0 (flow_setup_slack) | layout | flow, hand run |
+| the logic's flow: worst hold slack after global routing's repair (ps) | +10.0 | | | | >= 0 (flow_hold_slack, flow_hold_slack_slow) | layout | flow, hand run |
+| the logic's flow: cells after synthesis (Yosys, generic, the logic bench) | 29,327 | | | | - | logic | logic |
 | Sdd21 loss at 8 GHz (dB); FEXT A / B (dB) | 14.27; -29.57 / -29.57 | | | | 14.0..14.5; -30..-29 | bench model | channel |
 | ladder pulse against FFT of S21 (% of peak); launch (mVppd) | 0.029; 800 | | | | <= 2; 800..820 | bench model | channel |
 
@@ -101,9 +113,12 @@ time. `make lane` runs the sign-off's lane bench at tt, which also runs its wl 2
 The project needs these tools on PATH: **`signoff`**, the project's sign-off command (its last line is the
 verdict: only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item stands in
 `signoff/pending` with its reason), **ngspice** 45 with OSDI, **Verilator** 5 and **Yosys** (with
-`read_slang` built in) with g++ for the logic bench, GNU make and Python 3.11; and the ASAP7 kit under
-`$PDK_ROOT` (models in `$PDK_ROOT/asap7/models`). `.ci/run` checks each and installs the Python packages
-(pinned in requirements.txt) into a venv.
+`read_slang` built in) with g++ for the logic bench, **Icarus Verilog** 13 (`iverilog`, `vvp`) for its reset
+test, **OpenROAD** with OpenROAD-flow-scripts and its asap7 platform in `$FLOW_HOME` (default /opt/orfs/flow),
+`tclsh` and GNU `time` for the flow bench, GNU make and Python 3.11; and the ASAP7 kit under `$PDK_ROOT`
+(models in `$PDK_ROOT/asap7/models`). `.ci/run` checks each (it installs GNU `time` from Debian's packages
+where it is missing) and installs the Python packages (pinned in requirements.txt) into a venv. `make flow`
+runs the flow alone and draws docs/plots/logic_layout.png.
 
 ## Layout of the repository
 
@@ -121,10 +136,10 @@ verdict: only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing i
 | `bench/offset.py` | the offset bench: 200 comparators a corner with the stated mismatch, the logic's trim search one decision a step, trips before trim and after CAL is released |
 | `bench/residue.py` | the residue bench, run by hand outside CI: slice 0 with its CTLE, mismatch on all three, the IOS and OS searches in CAL one decision a step, trips after CAL is released, one deck a seed |
 | `bench/trim.py` | the trim bench: slice 0's clock path over the 64 trim codes (range, steps, window width) and the whole slice at codes 0 and 63 (the R4 guard) |
-| `flow/` | the logic's OpenROAD flow on the ASAP7 platform, a first cut run by hand (`tclsh flow/flow.tcl`; flow/README.md); not yet a bench of the sign-off |
+| `flow/` | the logic's OpenROAD flow on the ASAP7 platform (`tclsh flow/flow.tcl`, the sign-off's bench `flow`; flow/README.md): the driver, the design configuration, the SDC, the figures of each library corner, the layout picture |
 | `bench/faults/` | the planted faults of the sign-off (`[[fault]]`): patches applied to a copy, each opening with the words that it is a deliberate test bug |
 | `bench/crossed.py` | the crossed corners, run by hand outside CI: each leaf block's bench at the crossings of the specification's ranges beside ss and ff, and their table (note "crossed corners") |
-| `bench/logic.py`, `bench/logic/` | the logic bench: lint, synthesis, Verilator testbench with a slice model from `slice_tt.tsv` (generated by `model/export_logic.py`) |
+| `bench/logic.py`, `bench/logic/`, `bench/logic_reset.py` | the logic bench: lint, synthesis, netlist cases, the Verilator testbench with a slice model from `slice_tt.tsv` (generated by `model/export_logic.py`), and the Icarus reset test (`bench/logic/tb_reset.sv`) |
 | `bench/blocks/` | block benches: `python3 bench/blocks/NAME.py --corner tt`; `ladder.py --cal-only` is also the sign-off's bench `ladder` |
 | `signoff/lane.toml`, `signoff/lane.limits.toml` (locked), `signoff/pending` | sign-off configuration, the specification's check, what is open |
 | `docs/review.md` | the review table: each design-review finding, the run that covers it, its state |

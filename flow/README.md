@@ -58,11 +58,16 @@ report writer, read). A missing or stale report, or a count that disagrees with 
 
 ## The run of record
 
-Not yet: the sign-off run that follows commit c9bbe79's flow is the first to finish it (flow/README.md is
-updated with its figures). The hand runs of 2026-12-20 and 2026-12-21 and what each met are in the notes
-"Flow: three setup misses left after the F1 repairs", "Flow: CTS's hold repair crashes after setup repair on
-the repaired RTL", "Flow: the holding registers' load enable" and "Flow: the clock trees of the CKR domains
-after CTS", and in the pending list (lane:spec:flow_*).
+None has finished yet. The sign-off run CI-a87bc4b (2026-12-21) was in this bench at the stop of the
+session that wrote this, its verdict not known there. The hand run on a scratch copy of the same logic and
+flow (`tclsh flow/flow.tcl`, NUM_CORES 4, 2026-12-21, stopped in detailed routing to free the machine for
+the sign-off) met every path at the floorplan's and the placement's repair but one release hop (-6.5 ps);
+after the clock tree the slow corner's setup was -119.9 ps, and -127.5 ps after global routing's repair (18
+CKR endpoints), with hold repaired to +10 ps (316 buffers): note "Flow: the clock trees of the CKR domains
+after CTS". Earlier attempts: notes "Flow: three setup misses left after the F1 repairs", "Flow: CTS's hold
+repair crashes after setup repair on the repaired RTL", "Flow: the holding registers' load enable". The
+rows stand in the pending list (lane:spec:flow_*). docs/plots/logic_layout.png is not made yet
+(`tclsh flow/flow.tcl plot` makes it from a finished run).
 
 ## LVS
 
