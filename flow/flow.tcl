@@ -8,7 +8,10 @@ if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
 } else {
     set work $root/build/flow
 }
-set cores [expr {[info exists ::env(NUM_CORES)] ? $::env(NUM_CORES) : 4}]   ;# beside the other benches
+# The sign-off starts its benches without corners after those with corners, so the flow runs last, on a
+# machine the others have left: every core (in run CI-a87bc4b, at four threads, it started 35 minutes in,
+# after every bench with corners had started, and ran alone from about 50 minutes in).
+set cores [expr {[info exists ::env(NUM_CORES)] ? $::env(NUM_CORES) : [exec nproc]}]
 set target [expr {$argc > 0 ? [lindex $argv 0] : "finish"}]
 set stage [expr {$argc > 1 ? [lindex $argv 1] : "6_final"}]
 set ::env(TMPDIR) /tmp                      ;# Yosys's abc hangs under a long TMPDIR

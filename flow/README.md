@@ -17,7 +17,7 @@ synthesis (read_slang, slow corner) to the routed and filled layout, and prints 
 Commands, from the repository's root:
 
 - `tclsh flow/flow.tcl` the whole flow, then the figures. The run folder is `$SIGNOFF_DIR/flow` under the
-  sign-off, else `$BADSINC_FLOW_DIR`, else build/flow. NUM_CORES (default 4) sets the flow's threads.
+  sign-off, else `$BADSINC_FLOW_DIR`, else build/flow. NUM_CORES (default: every core, `nproc`) sets the flow's threads: the sign-off starts it after the benches with corners.
 - `tclsh flow/flow.tcl figures` the figures of a run already made.
 - `tclsh flow/flow.tcl STAGE` one stage of the flow's make (synth, floorplan, place, cts, route).
 - `tclsh flow/flow.tcl plot` writes docs/plots/logic_layout.png from the run's 6_final.gds.
