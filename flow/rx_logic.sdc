@@ -40,28 +40,22 @@ if {[llength $clkw_src] == 0} {
 create_generated_clock -name clk_w -source [get_ports ckw] -divide_by 8 $clkw_src
 
 # Uncertainty between the domains. The trim moves each CKRk against clk_w over its span (57.8 ps at ss);
-# the corners move CKRk against CKW by +22.5 / -13.2 ps (ss / ff against tt, the same note). The only paths
-# from one CKR domain into another, or into CKW, are the release chain's hops, taken at the trims' reset
-# value (32): the trim span does not bear on them. Between two CKR domains only the four clock paths'
-# mismatch does (alike circuits; 5 ps taken); into CKW the corners do. An inter-clock uncertainty replaces
-# a clock's own, so each carries the 10 ps of the clocks' own as well.
+# the corners move CKRk against CKW by +22.5 / -13.2 ps (ss / ff against tt, the same note). No path runs
+# from one CKR domain into another or into CKW; the only paths from CKW into a CKR domain are the reset
+# release's four hops (rel_w, rel_wf -> u_desK/rel), taken at the trims' reset value (32), so the trim span
+# does not bear on them, the corners do. An inter-clock uncertainty replaces a clock's own, so each carries
+# the 10 ps of the clocks' own as well.
 set trim_span   58.0
 set corner_late 22.5                    ;# CKRk later against CKW (ss)
 set corner_early 13.2                   ;# CKRk earlier against CKW (ff)
 set own 10.0                            ;# the clocks' own uncertainty (below)
-set slices 5.0                          ;# mismatch of the four slices' clock paths at one code
 set ckrs {ckr0 ckr1 ckr2 ckr3}
 foreach a $ckrs {
-    foreach b $ckrs {
-        if {$a ne $b} {
-            set_clock_uncertainty -setup [expr {$slices + $own}] -from [get_clocks $a] -to [get_clocks $b]
-            set_clock_uncertainty -hold  [expr {$slices + $own}] -from [get_clocks $a] -to [get_clocks $b]
-        }
-    }
     set_clock_uncertainty -setup [expr {$trim_span + $corner_late + $own}] -from [get_clocks $a] -to [get_clocks clk_w]
     set_clock_uncertainty -hold  [expr {$trim_span + $corner_early + $own}] -from [get_clocks $a] -to [get_clocks clk_w]
-    set_clock_uncertainty -setup [expr {$corner_late + $own}] -from [get_clocks $a] -to [get_clocks ckw]
-    set_clock_uncertainty -hold  [expr {$corner_early + $own}] -from [get_clocks $a] -to [get_clocks ckw]
+    # the release from CKW into CKRk: CKR earlier (ff) shortens the hop, later (ss) lengthens it
+    set_clock_uncertainty -setup [expr {$corner_early + $own}] -from [get_clocks ckw] -to [get_clocks $a]
+    set_clock_uncertainty -hold  [expr {$corner_late + $own}] -from [get_clocks ckw] -to [get_clocks $a]
 }
 set_clock_uncertainty 10 [get_clocks [concat $ckrs ckw clk_w]]
 set_clock_uncertainty 50 [get_clocks pclk]
@@ -97,8 +91,9 @@ set_output_delay 400 -clock clk_w $w_out
 set_load 4 [all_outputs]
 
 # ---------------- resets ----------------
-# rst_n and PRESETn are asynchronous: rst_n's release is taken on CKR0's fall (rel_pre) and passed down the
-# chain; PRESETn's and the clk_w reset's releases are synchronous inside the logic.
+# rst_n and PRESETn are asynchronous: rst_n clears rising-edge flops only; its release is synchronised on
+# CKW's rise (rst_ckw) and passed from CKW's rise and fall into each CKR domain (timed hops); PRESETn's and
+# the clk_w reset's releases are synchronous inside the logic.
 set_false_path -from [get_ports {rst_n presetn}]
 
 # ---------------- the holding registers -> clk_w: a multicycle read ----------------

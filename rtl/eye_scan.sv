@@ -32,7 +32,7 @@ module eye_scan #(
     input  wire logic        locked,
     input  wire logic [1:0]  sel_slice,     // eye map read port
     input  wire logic [5:0]  sel_code,
-    output logic [7:0]       map_data,      // {valid, open, lo1[2:0], hi0[2:0]} of sel_slice at sel_code
+    output logic [7:0]       map_data,      // {valid, open, hi0[2:0], lo1[2:0]} of sel_slice at sel_code
     output logic [23:0]      trim,          // TRIMk at [6k+5:6k]
     output logic [23:0]      centre,        // centre code found for each slice
     output logic             hold,          // keep the checker's lock while a slice is swept
@@ -57,7 +57,12 @@ module eye_scan #(
     logic [6:0]  cnt;                       // words left in this wait
     logic [7:0]  hist [2][8];               // hist[ref][code], saturating
     logic [4:0]  nvalid;                    // collected words with a valid reference
-    logic [7:0]  emap [4][64];
+    // The eye map: per slice and trim code a valid bit (with reset, cleared at each start) and the two codes
+    // (no reset: read only where valid). Flops without reset are the platform's small ones, and an entry is
+    // written once a scan, so 256 x 6 plain flops with an enable and a valid vector replace 2,048 reset flops
+    // cleared by the start (12,700 cells of eye_scan before; note "Flow: the logic's size").
+    logic [255:0] mval;
+    logic [5:0]  mcode [256];               // {hi0, lo1}
     logic [6:0]  cur_start, cur_len, best_start, best_len;
     logic        at_target;
     logic [5:0]  tr [4];
@@ -103,11 +108,16 @@ module eye_scan #(
         open  = valid && (lo1 > hi0);
     end
 
-    assign map_data = emap[sel_slice][sel_code];
+    logic [5:0]  mrd;
+    assign mrd      = mcode[{sel_slice, sel_code}];
+    assign map_data = mval[{sel_slice, sel_code}] ? {1'b1, mrd[2:0] > mrd[5:3], mrd} : 8'd0;
     assign busy     = (st != IDLE);
     assign take     = (st == S_COLL);
     assign chk_restart = (st == P_DISC || st == L_DISC) && cnt == 7'd1;
     assign cur_code = tr[cur_slice];
+
+    always_ff @(posedge clk)
+        if (st == S_EVAL) mcode[{cur_slice, tr[cur_slice]}] <= {hi0, lo1};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -127,7 +137,7 @@ module eye_scan #(
             nvalid <= 5'd0;
             cur_start <= 7'd0; cur_len <= 7'd0; best_start <= 7'd0; best_len <= 7'd0;
             for (int r = 0; r < 2; r++) for (int c = 0; c < 8; c++) hist[r][c] <= 8'd0;
-            for (int k = 0; k < 4; k++) for (int c = 0; c < 64; c++) emap[k][c] <= 8'd0;
+            mval <= '0;
         end else begin
             done <= 1'b0;
             // trims move one code a clk_w cycle towards their targets (R6)
@@ -142,7 +152,7 @@ module eye_scan #(
                     hold <= 1'b0;
                     cidx <= 3'd4;
                     for (int k = 0; k < 4; k++) target[k] <= 6'd32;
-                    for (int k = 0; k < 4; k++) for (int c = 0; c < 64; c++) emap[k][c] <= 8'd0;
+                    mval <= '0;
                 end
                 C_MOVE: if (at_target) begin
                     st <= C_DISC;
@@ -225,7 +235,7 @@ module eye_scan #(
                     else cnt <= cnt - 7'd1;
                 end
                 S_EVAL: begin
-                    emap[cur_slice][tr[cur_slice]] <= {valid, open, lo1, hi0};
+                    mval[{cur_slice, tr[cur_slice]}] <= valid;
                     if (open) begin
                         if (cur_len == 7'd0) cur_start <= {1'b0, tr[cur_slice]};
                         cur_len <= cur_len + 7'd1;

@@ -4,10 +4,8 @@ module rx_deser #(
     parameter logic [2:0] PRESET = 3'd0     // divider value held while this domain is in reset
 ) (
     input  wire logic        ckr,           // this slice's retiming clock (decisions captured on its fall)
-    input  wire logic        rst_n,         // asynchronous reset, asserted low
-    input  wire logic        rel_in,        // reset release from the previous domain of the chain
+    input  wire logic        rel_in,        // the reset's release from CKW (rx_logic)
     input  wire logic [6:0]  d,             // latched comparator outputs, comparator j on d[j-1]
-    output logic             rel,           // this domain's release, passed to the next domain
     output logic [55:0]      hold_raw       // eight raw decisions, oldest in [6:0]
 );
     logic [6:0]  dq;                        // decisions captured on CKR's fall
@@ -17,32 +15,31 @@ module rx_deser #(
                                   PRESET == 3'd6 ? 4'b1100 : 4'b1000;
     logic [48:0] sr_raw;                    // the seven decisions before the current one
 
-    logic        run;                       // `rel` for this domain's own logic: a plain flop, no reset
-
-    // The chain's flop keeps its asynchronous reset; the divider and the load's decode work from `run`, its
-    // copy without one (the platform's reset flop comes only at x1), and hold the preset on every edge
-    // while it is low, as the clocks run through the reset.
-    always_ff @(negedge ckr or negedge rst_n) begin
-        if (!rst_n) rel <= 1'b0;
-        else        rel <= rel_in;
-    end
+    // The release's flop has no reset: rx_logic's rel_w and rel_wf fall with rst_n and this flop follows on
+    // the next fall, as the clocks run through the reset. The platform's only reset flop takes the rising
+    // edge, and as a falling-edge flop it sat behind a clock inverter whose branch the tree builder balanced
+    // with delay buffers (note "Flow: the clock trees of the CKR domains after CTS"); so every flop of a CKR
+    // domain is a plain falling-edge flop. The divider and the load's decode hold the preset on every edge
+    // while `rel` is low.
+    logic        rel;                       // the release, taken from CKW on this clock's fall
     always_ff @(negedge ckr) begin
-        run <= rel_in;
-        jc  <= run ? {jc[2:0], !jc[3]} : JPRE;  // 0000 0001 0011 0111 1111 1110 1100 1000
+        rel <= rel_in;
+        jc  <= rel ? {jc[2:0], !jc[3]} : JPRE;  // 0000 0001 0011 0111 1111 1110 1100 1000
     end
 
     // The load is decoded early into eight registered copies, one a decision's seven holding flops, so the
     // enable's path is a flop and a mux (note "Flow: the holding registers' load enable"). Synthesis merges
     // flops of equal input, so copies 2m and 2m+1 are the load and its complement decoded m cycles earlier
     // and passed down m flops: the same load at every edge once released (the release only rises, the
-    // presets are 0 to 2), a different cell for each copy.
+    // presets are 0 and 1), a different cell for each copy.
     logic [7:0] ld;                         // copy g enables decision g: even g the load, odd g its complement
     logic [1:0] p1;                         // m = 1: one flop
     logic [3:0] p2;                         // m = 2: two flops
     logic [5:0] p3;                         // m = 3: three flops
     logic [3:0] early;                      // the load decoded m cycles before its edge
-    // states 3, 4, 5, 6 of the divider, each from two neighbouring bits of the Johnson counter
-    assign early = {run && jc[2] && !jc[3], run && jc[3] && jc[0], run && jc[1] && !jc[0], run && jc[2] && !jc[1]};
+    // states 3, 4, 5, 6 of the divider, each from two neighbouring bits of the Johnson counter; from the
+    // divider alone, as while `rel` is low it holds its preset (0 or 1), which none of them decodes
+    assign early = {jc[2] && !jc[3], jc[3] && jc[0], jc[1] && !jc[0], jc[2] && !jc[1]};
     always_ff @(negedge ckr) begin
         ld[1:0] <= {!early[0], early[0]};
         p1      <= {!early[1], early[1]};

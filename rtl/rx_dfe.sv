@@ -18,11 +18,10 @@ module rx_dfe #(
     logic              s_last_q;            // the same, for the registered word
     logic [95:0]       codes_q;             // the word whose decisions are in `bits`
     logic signed [W-1:0] h1_acc, lv_acc;
-    logic signed [9:0] y     [32];
+    logic signed [9:0] y     [8];         // the eight levels of a code
     logic [31:0]       d_hi, d_lo, d;       // decision if the bit before was 1 / 0; chosen decision
-    logic signed [9:0] yq    [32];
     logic [31:0]       pq;                  // decision before each position, registered word
-    logic signed [13:0] e    [32];
+    logic [31:0]       eq0;                 // e >= 0 at each position of the registered word
     logic [31:0]       ag_h, ag_a;          // sign(e) * s = +1, for h1 and for a
     logic [31:0]       ag_h_q, ag_a_q;      // registered: the sums and the accumulators come a word later
     logic              adapt_q;
@@ -31,25 +30,38 @@ module rx_dfe #(
     assign h1    = h1_acc[W-1:MU_SHIFT];
     assign level = lv_acc[W-1:MU_SHIFT];
 
+    // A code takes one of eight levels Y(v) = 32 (2v - 7), so each comparison is made once a word for the
+    // eight levels and each position picks its own by its code: the decisions' Y - h1 > 0 and Y + h1 > 0,
+    // and the LMS error's sign, e >= 0 with e = Y - s a - p h1 for the four signs s, p of the bit and the bit
+    // before.
+    logic [7:0]        gt_hi, gt_lo;        // Y(v) > h1, Y(v) > -h1
+    logic [7:0]        ge [2][2];           // e(v) >= 0 for bit s, bit before p
     always_comb begin
+        logic signed [13:0] e;              // the LMS error at one level, for one s, p
+        for (int v = 0; v < 8; v++) begin
+            y[v]     = 10'sd32 * (10'(v) * 10'sd2 - 10'sd7);
+            gt_hi[v] = 12'(y[v]) > h1;
+            gt_lo[v] = 12'(y[v]) > -h1;
+            for (int sb = 0; sb < 2; sb++)
+                for (int pb = 0; pb < 2; pb++) begin
+                    e = 14'(y[v]) - (sb == 1 ? 14'(level) : -14'(level)) - (pb == 1 ? 14'(h1) : -14'(h1));
+                    ge[sb][pb][v] = e >= 0;
+                end
+        end
         for (int i = 0; i < 32; i++) begin
-            y[i]    = 10'sd32 * ($signed({7'd0, codes[3*i +: 3]}) * 10'sd2 - 10'sd7);
-            d_hi[i] = 12'(y[i]) > h1;       // bit before was 1: Y - h1 > 0
-            d_lo[i] = 12'(y[i]) > -h1;      // bit before was 0: Y + h1 > 0
+            d_hi[i] = gt_hi[codes[3 * i +: 3]];     // bit before was 1: Y - h1 > 0
+            d_lo[i] = gt_lo[codes[3 * i +: 3]];     // bit before was 0: Y + h1 > 0
         end
         for (int i = 0; i < 32; i++) begin
             if (i == 0) d[i] = s_last ? d_hi[i] : d_lo[i];
             else        d[i] = d[i - 1] ? d_hi[i] : d_lo[i];
         end
-        sum_h = 7'sd0;
-        sum_a = 7'sd0;
         for (int i = 0; i < 32; i++) begin
-            yq[i] = 10'sd32 * ($signed({7'd0, codes_q[3 * i +: 3]}) * 10'sd2 - 10'sd7);
-            pq[i] = (i == 0) ? s_last_q : bits[i - 1];
-            e[i]  = 14'(yq[i]) - (bits[i] ? 14'(level) : -14'(level)) - (pq[i] ? 14'(h1) : -14'(h1));
+            pq[i]  = (i == 0) ? s_last_q : bits[i - 1];
+            eq0[i] = ge[bits[i]][pq[i]][codes_q[3 * i +: 3]];
             // sign(e) * s: +1 when e >= 0 and s = +1, or e < 0 and s = -1
-            ag_h[i] = (e[i] >= 0) == pq[i];
-            ag_a[i] = (e[i] >= 0) == bits[i];
+            ag_h[i] = eq0[i] == pq[i];
+            ag_a[i] = eq0[i] == bits[i];
         end
         sum_h = 7'(ones32(ag_h_q)) * 7'sd2 - 7'sd32;
         sum_a = 7'(ones32(ag_a_q)) * 7'sd2 - 7'sd32;

@@ -33,49 +33,40 @@ module rx_logic (
     output logic                pready,
     output logic                pslverr
 );
-    // ---------------- reset release chain and the slices ----------------
-    logic       rel_pre;                    // first flop of the release, on CKR0's fall
-    logic [3:0] rel;
+    // ---------------- the reset's release into the slices and clk_w ----------------
+    // rst_n clears rising-edge flops only (the platform's one reset flop): the flops of the CKR domains are
+    // plain falling-edge flops, so the clock tree builder finds no inverted branch to balance (note "Flow:
+    // the clock trees of the CKR domains after CTS"). Its release is synchronised on CKW's rise (rst_ckw, two
+    // flops: rel_w) and passed from CKW into each CKR domain by one hop, on the CKW edge that leaves it the
+    // most time at the trims' reset value (32, their value at every release): CKR2 and CKR3 take rel_w, CKW's
+    // rise, 158.7 and 221.2 ps later; CKR0 and CKR1 take rel_wf, CKW's fall, 160.7 and 223.2 ps later (the
+    // lane's clocks at tt, note "logic: the clock phases of the lane"; the CKR trees come later than CKW's,
+    // which lengthens these hops). The dividers' presets (1, 1, 0, 0 for slices 0..3) give slice k's state s
+    // at the same time after rel_w as the chain CKR0 -> CKR3 -> CKR2 -> CKR1 did, so the word keeps its order
+    // whatever UI the reset is released in (S2), and CKW's divider, released by rel_w, puts clk_w's rise
+    // where it was, in the middle of the holding registers' window (note "Flow: the release from CKW").
+    logic [1:0]  rst_ckw;                   // rst_n's release on CKW's rise
+    logic        rel_w, rel_wf;             // the release on CKW's rise and on its fall
     logic [55:0] hraw [4];
-
-    always_ff @(negedge ckr[0] or negedge rst_n) begin
-        if (!rst_n) rel_pre <= 1'b0;
-        else        rel_pre <= 1'b1;
+    always_ff @(posedge ckw or negedge rst_n) begin
+        if (!rst_n) rst_ckw <= 2'b00;
+        else        rst_ckw <= {rst_ckw[0], 1'b1};
     end
+    assign rel_w = rst_ckw[1];
+    always_ff @(negedge ckw) rel_wf <= rel_w;
 
-    rx_deser #(.PRESET(3'd0)) u_des0 (.ckr(ckr[0]), .rst_n, .rel_in(rel_pre), .d(d[6:0]),
-                                      .rel(rel[0]), .hold_raw(hraw[0]));
-    rx_deser #(.PRESET(3'd0)) u_des3 (.ckr(ckr[3]), .rst_n, .rel_in(rel[0]),  .d(d[27:21]),
-                                      .rel(rel[3]), .hold_raw(hraw[3]));
-    rx_deser #(.PRESET(3'd1)) u_des2 (.ckr(ckr[2]), .rst_n, .rel_in(rel[3]),  .d(d[20:14]),
-                                      .rel(rel[2]), .hold_raw(hraw[2]));
-    rx_deser #(.PRESET(3'd2)) u_des1 (.ckr(ckr[1]), .rst_n, .rel_in(rel[2]),  .d(d[13:7]),
-                                      .rel(rel[1]), .hold_raw(hraw[1]));
+    rx_deser #(.PRESET(3'd1)) u_des0 (.ckr(ckr[0]), .rel_in(rel_wf), .d(d[6:0]),   .hold_raw(hraw[0]));
+    rx_deser #(.PRESET(3'd1)) u_des1 (.ckr(ckr[1]), .rel_in(rel_wf), .d(d[13:7]),  .hold_raw(hraw[1]));
+    rx_deser #(.PRESET(3'd0)) u_des2 (.ckr(ckr[2]), .rel_in(rel_w),  .d(d[20:14]), .hold_raw(hraw[2]));
+    rx_deser #(.PRESET(3'd0)) u_des3 (.ckr(ckr[3]), .rel_in(rel_w),  .d(d[27:21]), .hold_raw(hraw[3]));
 
     // ---------------- clk_w = CKW / 8 ----------------
-    // The end of the chain (CKR1's fall) comes back to CKR0's fall, one more three-UI hop, and is taken on
-    // CKW's rise: in the lane's clocks at the trims' reset value that edge follows CKR0's fall by 194-230 ps
-    // over the corners, where CKR1's fall left only 131-167 ps (note "logic: the clock phases of the lane").
-    // The preset counts the hops, so clk_w rises in the middle of the holding registers' common window.
-    localparam logic [2:0] CKW_PRESET = 3'd4;
-    logic       rel_end;                    // every slice released, back on CKR0's fall
-    logic       rel_ckw;                    // release taken on CKW's rise
+    // Preset 7: clk_w falls on the first CKW rise after rel_w and rises four periods later.
+    localparam logic [2:0] CKW_PRESET = 3'd7;
     logic [2:0] wdiv;
-    logic       rel_div;
-    always_ff @(negedge ckr[0] or negedge rst_n) begin
-        if (!rst_n) rel_end <= 1'b0;
-        else        rel_end <= rel[1];
-    end
     always_ff @(posedge ckw or negedge rst_n) begin
-        if (!rst_n) begin
-            rel_ckw <= 1'b0;
-            rel_div <= 1'b0;
-            wdiv    <= CKW_PRESET;
-        end else begin
-            rel_ckw <= rel_end;
-            rel_div <= rel_ckw;
-            wdiv    <= rel_div ? wdiv + 3'd1 : CKW_PRESET;
-        end
+        if (!rst_n) wdiv <= CKW_PRESET;
+        else        wdiv <= rel_w ? wdiv + 3'd1 : CKW_PRESET;
     end
     assign clk_w = wdiv[2];
 

@@ -256,10 +256,16 @@ module tb_logic;
         t_state_in[st_last] = $realtime;
     end
 
-    // the release chain's last hop: CKR0's fall that takes the end of the chain (rel_end) to the CKW edge that takes it
-    real t_rel1 = -1.0, t_relw = -1.0;
-    always @(posedge dut.rel_end) t_rel1 = $realtime;
-    always @(posedge dut.rel_ckw) t_relw = $realtime;
+    // the release's hops from CKW into each CKR domain: the CKW edge that launches it (rel_w on the rise for
+    // slices 2 and 3, rel_wf on the fall for slices 0 and 1) to the CKRk fall that takes it (u_desK.rel)
+    real t_relw = -1.0, t_relwf = -1.0;
+    real t_relk [4] = '{-1.0, -1.0, -1.0, -1.0};
+    always @(posedge dut.rel_w) t_relw = $realtime;
+    always @(posedge dut.rel_wf) t_relwf = $realtime;
+    always @(posedge dut.u_des0.rel) t_relk[0] = $realtime;
+    always @(posedge dut.u_des1.rel) t_relk[1] = $realtime;
+    always @(posedge dut.u_des2.rel) t_relk[2] = $realtime;
+    always @(posedge dut.u_des3.rel) t_relk[3] = $realtime;
 
     // the checker's lock drop against its window: clk_w edges from the first word whose window holds more
     // than 4 errors (the checker's own errs, as its window sees them) to the first edge with the lock down
@@ -711,9 +717,9 @@ module tb_logic;
     // ---- 1, S2 and R6: reset release in each UI; the read window at trims 32, 0 and 63 ----
     // Every release comes at trim 32 (the trims' reset value); the trims then walk one code a clk_w cycle to
     // the code under test, as the eye scan moves them, and the words and the read window are checked there.
-    // The release chain's last hop (rel_end on CKR0's fall -> rel_ckw) is measured at each release; it
-    // must leave the flow's slow-corner clock to output, inverter and setup (96 + 37 + 43 ps, the note on
-    // the release into CKW) and the 10 ps clock uncertainty: 186 ps.
+    // The release's four hops from CKW into the CKR domains are measured at each release; the shortest must
+    // leave the platform's plain flop's clock to output and setup at the slow corner (about 110 + 15 ps) and
+    // the SDC's 23.2 ps of uncertainty from CKW into a CKR domain: 150 ps (the flow times them with the trees).
     task automatic case_s2_order();
         int trims [3] = '{32, 0, 63};
         tx_mode = 1;
@@ -728,11 +734,18 @@ module tb_logic;
                 // release one quarter cycle into UI u of the next few cycles
                 t0 = 250.0 * $ceil(($realtime + 2000.0) / 250.0) + 62.5 * u + 31.0;
                 #(t0 - $realtime);
-                t_rel1 = -1.0; t_relw = -1.0;
+                t_relw = -1.0; t_relwf = -1.0;
+                for (int k = 0; k < 4; k++) t_relk[k] = -1.0;
                 rst_n = 1'b1;
                 for (int k = 0; k < 4; k++) begin load_t[k] = -1.0; end
                 #30000;
-                hop = (t_rel1 > 0.0 && t_relw > t_rel1) ? t_relw - t_rel1 : -1.0;
+                hop = 1.0e9;
+                for (int k = 0; k < 4; k++) begin
+                    real tl;
+                    tl = (k < 2) ? t_relwf : t_relw;
+                    if (tl <= 0.0 || t_relk[k] <= tl) hop = -1.0;          // a release not seen: fails
+                    else if (hop >= 0.0 && t_relk[k] - tl < hop) hop = t_relk[k] - tl;
+                end
                 dir = trims[t] > 32 ? 1 : -1;
                 while (trim_force != trims[t]) begin
                     @(posedge clk_w);
@@ -748,8 +761,8 @@ module tb_logic;
                       margin_after >= 750.0 && margin_before >= 250.0,
                       $sformatf("clk_w reads %0.1f ps after the last load and %0.1f ps before the next",
                                 margin_after, margin_before));
-                check($sformatf("s2_release_hop_trim%0d_ui%0d", trims[t], u), hop >= 186.0,
-                      $sformatf("CKR0's fall (rel_end) to the CKW edge that takes the release: %0.1f ps (want >= 186)", hop));
+                check($sformatf("s2_release_hop_trim%0d_ui%0d", trims[t], u), hop >= 150.0,
+                      $sformatf("the shortest hop of the release from CKW into a CKR domain: %0.1f ps (want >= 150)", hop));
                 fig($sformatf("s2_read_after_ps_trim%0d_ui%0d", trims[t], u), margin_after);
                 fig($sformatf("s2_read_before_ps_trim%0d_ui%0d", trims[t], u), margin_before);
                 fig($sformatf("s2_release_hop_ps_trim%0d_ui%0d", trims[t], u), hop);
@@ -1085,6 +1098,17 @@ module tb_logic;
                 check({"to_", nm[q - 1], "_default_ge_2x"}, meas > 0.0 && real'(v) >= 2.0 * meas,
                       $sformatf("default %0d PCLK cycles, training time %0.1f (want >= 2x)", v, meas));
             end
+        end
+        // the eye map over APB at each slice's centre: valid and open, with the lowest 1-code (EYE[2:0]) above
+        // the highest 0-code (EYE[6:4]), the register map's order (note "logic: the eye map's store")
+        for (int k = 0; k < 4; k++) begin
+            logic [31:0] ev;
+            wr(A_SEL, {18'd0, c[8 * k +: 6], 1'b0, 3'd1, 2'd0, 2'(k)});
+            #300000;                                // SEL into clk_w, the status bundle back to PCLK
+            rd(A_EYE, ev);
+            check($sformatf("train_eye_map_s%0d", k), ev[9] && ev[8] && ev[2:0] > ev[6:4],
+                  $sformatf("EYE %s at slice %0d, code %0d (want valid, open, [2:0] above [6:4])", hx(ev), k,
+                            c[8 * k +: 6]));
         end
     endtask
 

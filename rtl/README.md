@@ -11,7 +11,7 @@ Synthesisable SystemVerilog, one module a file (architecture, section 5). The to
 | `eye_scan` | coarse common trim sweep until lock, a scoring pass that puts the trims in the middle of the longest run of locking coarse codes (so no slice decides its neighbour's bit), then each slice alone over codes 0..63: histogram of its codes split by the reference bit, eye map (lowest 1-code, highest 0-code), centre on the widest open span |
 | `rx_seq` | BIAS_WAIT -> OFFSET_CAL -> EYE_SCAN -> DFE_ADAPT -> CHECK -> READY, ERROR with a cause; time-outs on PCLK |
 | `rx_regs` | APB3 register block on PCLK, no wait states; configuration kept on PCLK and taken into clk_w through two flops a bit; status from clk_w by a toggle handshake (PCLK asks, clk_w copies into a shadow and answers, PCLK copies the shadow) |
-| `rx_logic` | top: reset release chain, clk_w = CKW / 8, the count of comparators high and the receive polarity on the holding registers' read, the word pipeline, the blocks |
+| `rx_logic` | top: the reset's release from CKW into each slice, clk_w = CKW / 8, the count of comparators high and the receive polarity on the holding registers' read, the word pipeline, the blocks |
 
 ## Clocks and resets
 
@@ -25,15 +25,17 @@ Synthesisable SystemVerilog, one module a file (architecture, section 5). The to
   loads again (the lane's clock phases at tt), at trims 32, 0 and 63 and a reset released in each of the four UIs (`python3 bench/logic.py`,
   case s2_order). The flow must time `u_desK/hold_raw` -> `codes0`, `raw0` as a multicycle path of one
   clk_w period and check it against these windows.
-- `rst_n` (asynchronous, low) resets the data path. Its release enters on CKR0's fall only and is passed
-  CKR0 -> CKR3 -> CKR2 -> CKR1 (three UI, 187.5 ps, a hop); the dividers are preset 0, 2, 1, 0 for slices
-  0, 1, 2, 3 so the word keeps its order whatever UI the reset is released in (second review, S2). The end
-  of the chain (`u_des1/rel`, CKR1's fall) comes back to CKR0's fall (`rel_end`, one more three-UI hop) and
-  is taken on CKW's rise (`rel_ckw`): in the lane's clocks that rise follows CKR0's fall by 194-230 ps over
-  the corners, where it followed CKR1's fall by only 131-167 ps and CKW's fall by 1-42 ps (note "logic: the
-  clock phases of the lane"); then `rel_div` on the next rise releases the CKW divider; its preset (4)
-  puts clk_w's rise in the middle of the holding registers' common window. At every release the trims are
-  at their reset value, 32.
+- `rst_n` (asynchronous, low) resets the data path. It clears rising-edge flops only (the platform's one
+  reset flop): the flops of the CKR domains are plain falling-edge flops, so the clock tree builder finds no
+  inverted branch to balance (note "Flow: the clock trees of the CKR domains after CTS"). Its release is
+  synchronised on CKW's rise (`rst_ckw`, two flops; `rel_w`) and passed from CKW into each CKR domain by one
+  hop (`u_desK/rel`), on the CKW edge that leaves it the most time: CKR2 and CKR3 take `rel_w` (CKW's rise)
+  158.7 and 221.2 ps later, CKR0 and CKR1 take `rel_wf` (CKW's fall) 160.7 and 223.2 ps later (the lane's
+  clocks at tt; note "logic: the clock phases of the lane"). The dividers are preset 1, 1, 0, 0 for slices
+  0..3, so slice k reaches each state (k x 62.5 ps) after slice 0 whatever UI the reset is released in
+  (second review, S2), and CKW's divider, released by `rel_w` from preset 7, puts clk_w's rise in the
+  middle of the holding registers' common window (note "Flow: the release from CKW into each CKR domain").
+  At every release the trims are at their reset value, 32.
   `PRESETn` resets the registers; the sequencer's PCLK side is reset by either.
 - Every output is known from reset on: the word pipeline and the clk_w synchronisers are reset by the
   clk_w reset, which falls with `rst_n` and ends only after every slice has loaded its holding register
@@ -91,7 +93,7 @@ keep their last values, except STATUS's state, error and cause, which show a tim
 | 0x30 | TRIM | RO | TRIMk at [8k+5:8k] |
 | 0x34 | IOS | RO | IOSk at [8k+4:8k] |
 | 0x38 | SEL | RW | [1:0] slice (0), [6:4] comparator 1..7 (1), [13:8] trim code (0): the read-back select of EYE and OS |
-| 0x3C | EYE | RO | eye map at SEL's slice and trim code: [2:0] lowest 1-code, [6:4] highest 0-code, [8] open, [9] valid (16 words with a valid reference and both bits seen) |
+| 0x3C | EYE | RO | eye map at SEL's slice and trim code: [2:0] lowest 1-code, [6:4] highest 0-code, [8] open, [9] valid (16 words with a valid reference and both bits seen); all 0 where not valid |
 | 0x40 | OS | RO | [5:0] OS code of SEL's slice and comparator |
 | 0x44 | CENTRE | RO | the eye scan's centre code of slice k at [8k+5:8k] |
 | 0x48 | SCAN | RO | [0] offset calibration busy, [1] eye scan busy, [3:2] slice being scanned, [9:4] its trim code |
@@ -147,7 +149,7 @@ after the F1 repairs").
   PH0's rise at tt (184.1 at ss, 119.2 at ff) and falls 105.5 ps later (98.3, 109.9), and moves with TRIMk
   by 0.88 ps a code (56 ps over the codes at tt); `ckw` rises 27.9 ps after PH0 (38.7, 21.1); the logic uses the falling edge of `ckr[k]` and the rising edge of `ckw`.
   clk_w is generated in rx_logic: flop `wdiv[2]` = CKW / 8 (2 ns). `pclk` is asynchronous to all of them.
-- CKRk domains: only `rel_pre`, `rel_end`, `u_desK/rel`, `u_desK/ld`, `u_desK/p1..p3` (the load's eight copies), `u_desK/run`, `u_desK/jc` (the divider), `u_desK/dq`, `u_desK/sr_raw` and
+- CKRk domains: only `u_desK/rel`, `u_desK/ld`, `u_desK/p1..p3` (the load's eight copies), `u_desK/jc` (the divider), `u_desK/dq`, `u_desK/sr_raw` and
   `u_desK/hold_raw`; no count (case ckr_cone: no CKRk register depends through logic on more than one
   decision).
 - Holding registers: `u_des*/hold_raw` (launched on `ckr[k]` falls) -> the clk_w flops `codes0*` (through
@@ -155,11 +157,11 @@ after the F1 repairs").
   period (setup 1, hold 0 in clk_w cycles), timed against the window the bench measures (read >= 1001.5 ps
   after the last load, >= 755.5 ps before the next; `read_after_load_min_ps`, `read_before_load_min_ps` of
   case s2_order). `u_des*/hold_code*` no longer exists.
-- Reset chain: `rel_pre` (CKR0 fall) -> `u_des0/rel` -> `u_des3/rel` -> `u_des2/rel` -> `u_des1/rel`, each a
-  three-UI hop (187.5 ps, falling to falling edge); then `rel_end` on CKR0's fall (the same hop), then
-  `rel_ckw` on CKW's rise (216.3 ps after CKR0's fall in the bench's clocks, `release_hop_min_ps`; the trims
-  are 32 at every release, so the trim span does not bear on these hops), then `rel_div` and `wdiv` on
-  CKW's rise.
+- The reset's release: `rst_ckw` (CKW rise, asynchronous reset from `rst_n`, a false path) -> `rel_wf`
+  (CKW's fall) and the four hops `rel_w` -> `u_des2/rel`, `u_des3/rel` (CKW's rise to CKR2's and CKR3's
+  fall, 158.7 and 221.2 ps in the bench's clocks) and `rel_wf` -> `u_des0/rel`, `u_des1/rel` (CKW's fall
+  to CKR0's and CKR1's fall, 160.7 and 223.2 ps; `release_hop_min_ps` is the shortest; the trims are 32 at
+  every release, so the trim span does not bear on these hops); `rel_w` -> `wdiv` inside CKW.
 - The checker's window: `u_chk/err_bits` -> `u_chk/suf_q`, `u_chk/too_many_q` in one clk_w period;
   `u_chk/locked` and `u_chk/relocks` act on `u_chk/too_many_q` (`u_chk/err_prev` no longer exists).
 - Two-flop synchronisers, false paths into their first flop: clk_w <- PCLK (`u_seq/start_s`, `quiet_s`,

@@ -43,7 +43,7 @@ PRBS7 (or all zeros or all ones; case pol_swap inverts every symbol, the pair sw
 | case | brief | what it checks |
 |---|---|---|
 | r2_stuck | 1, R2 | all-zero and all-one streams: the checker never locks; EYE_SCAN times out (cause 3) |
-| s2_order | 1, S2, R6, F1 | reset released in each of the four UIs at trim 32 (the trims' reset value), then the clocks walked one code a clk_w cycle to trims 32, 0 and 63: 64 words in order against the sent pattern; clk_w reads >= 750 ps after the last load and >= 250 ps before the next; the release chain's last hop (CKR0's fall, `rel_end`, to the CKW edge that takes it) >= 186 ps, the flow's slow-corner clock to output, inverter and setup (96 + 37 + 43 ps) and 10 ps of uncertainty |
+| s2_order | 1, S2, R6, F1 | reset released in each of the four UIs at trim 32 (the trims' reset value), then the clocks walked one code a clk_w cycle to trims 32, 0 and 63: 64 words in order against the sent pattern; clk_w reads >= 750 ps after the last load and >= 250 ps before the next; the shortest of the release's four hops from CKW into the CKR domains (`rel_w` or `rel_wf` to `u_desK/rel`) >= 150 ps, the platform's plain flop's clock to output and setup at the slow corner (about 110 + 15 ps) and the SDC's 23.2 ps of uncertainty from CKW into a CKR domain |
 | s4_sweep | 1, S4 | every decision of every collected word was taken at the trim code the eye scan files it under (the model's own record, the real word latency); >= 16 words at each code |
 | p2_closed | 1, P2 | code 32 closed on every slice (checked in the table); training reaches READY; centres within 4 codes of the expected centre; trims move one code a cycle |
 | r10_vote | 1, R10 | each kept IOS and OS bit is the majority of the 16 decisions counted from the model's record; split votes occur; residue after calibration <= one OS step + noise_mv / 2 |
@@ -55,7 +55,7 @@ PRBS7 (or all zeros or all ones; case pol_swap inverts every symbol, the pair sw
 | reset_mid | 4 | rst_n in the middle of the eye scan: outputs back to reset values, the handshake asks again, READY |
 | apb | 5 | unmapped and unaligned addresses answer PSLVERR; writes to read-only registers and fields change nothing; CTRL's RXPOL reads back; the analog controls follow CTRL |
 | p2_start | 1, P2 | the far end starts 0-1050 ns after DATA_OK in eight trainings: every one ends on the slices' own eye (centres within 4 codes of the expected centre, no UI of latency) |
-| train_tt | 6, F3 | reset to READY; centres and h1 beside the table's (a centre more than 8 codes from the expected one fails); h1 picks the same flash threshold as the table's h1; default SETTLE wait; trims one code a cycle; each slice decides its own UI; 512 words error-free against the sent pattern; each working state's time in PCLK cycles (`train_bias_pclk` .. `train_check_pclk`) against its time-out default (`to_bias_default_pclk` ..): default <= 10x and >= 2x the time |
+| train_tt | 6, F3 | reset to READY; centres and h1 beside the table's (a centre more than 8 codes from the expected one fails); h1 picks the same flash threshold as the table's h1; default SETTLE wait; trims one code a cycle; each slice decides its own UI; 512 words error-free against the sent pattern; each working state's time in PCLK cycles (`train_bias_pclk` .. `train_check_pclk`) against its time-out default (`to_bias_default_pclk` ..): default <= 10x and >= 2x the time; EYE read over APB at each slice's centre: valid and open, lowest 1-code above highest 0-code |
 | ckr_cone | F1 | netlist: no register clocked by a CKRk depends through logic on more than one decision (an input bit of `d`, or a CKRk register that carries decisions; its own output aside): the count of comparators high is not in the 4 GHz domain |
 | chk_tree | F1 | netlist: `u_chk/locked` does not depend through logic on the checker's error bits (the window's verdict is registered), and no register is more than 40 cells of logic behind them (the first flow's failing window path was 3767 ps over the old cone's 84 cells, about 45 ps a cell at the slow corner; 40 cells leave the 2 ns clk_w period less clock to output and setup) |
 | pol_swap | F3 | the far end's pair swapped (every symbol inverted), default time-outs: without RXPOL the sequencer ends in ERROR with a cause within 1 ms of START; with RXPOL training reaches READY and the checker stays locked without errors for 4 us |
