@@ -22,6 +22,17 @@ set repdir $work/reports/asap7/rx_logic/base
 
 set make [list make -C $flow_home DESIGN_CONFIG=$root/flow/config.mk BADSINC=$root WORK_HOME=$work \
               NUM_CORES=$cores]
+# The platform's plain flops with a true output come only at x4 (DFFHQx4, DFFLQx4), so synthesis mapped
+# every plain flop onto them: 104-131 ps from clock to output at the slow corner against 69-90 ps for the
+# x1 flops with an inverted output, which the release's hops from CKW and CKW's half period cannot spare
+# (note "Flow: the release from CKW into each CKR domain"). They join the platform's don't-use list; the
+# platform sets that list after the design's configuration, so it goes on make's command line.
+if {[catch {exec {*}$make -s print-DONT_USE_CELLS 2>@1} out] ||
+    ![regexp -line {^DONT_USE_CELLS: (.+)$} $out -> dont_use]} {
+    puts stderr "flow: the platform's DONT_USE_CELLS not read: $out"
+    exit 1
+}
+lappend make "DONT_USE_CELLS=[string trim $dont_use] DFFHQx4_ASAP7_75t_R DFFLQx4_ASAP7_75t_R"
 set cpu_s 0.0
 
 proc fail {msg} {

@@ -16,3 +16,16 @@ foreach drv [get_pins -quiet -of_objects $clkw_port_net -filter "direction == ou
         remove_buffers $inst
     }
 }
+
+# clk_w's root: synthesis left the inverter behind wdiv[2], the generated clock's pin, at x1, and it drove
+# the root of clk_w's tree: 152 ps at the slow corner, which put clk_w's sinks ~550 ps after the CKW port and
+# cost ~940 hold buffers on the holding registers' read (note "Flow: clk_w's root inverter"). Size it up; the
+# instance and its pins stay, and so does the clock on them.
+foreach drv [get_pins -quiet -of_objects [get_nets clk_w] -filter "direction == output"] {
+    set inst [get_cells -of_objects $drv]
+    set master [get_property [get_property $inst liberty_cell] name]
+    if {[string match "INVx*" $master]} {
+        puts "badsinc: clk_w's root [get_full_name $inst] $master -> INVx4_ASAP7_75t_R"
+        replace_cell $inst INVx4_ASAP7_75t_R
+    }
+}

@@ -20,25 +20,30 @@ module rx_deser #(
     // edge, and as a falling-edge flop it sat behind a clock inverter whose branch the tree builder balanced
     // with delay buffers (note "Flow: the clock trees of the CKR domains after CTS"); so every flop of a CKR
     // domain is a plain falling-edge flop. The divider and the load's decode hold the preset on every edge
-    // while `rel` is low.
+    // while `rel_q` is low.
+    // `rel` drives only `rel_q`, so the placement can put it beside CKW's flops and keep the hop from CKW
+    // (158.7-223.2 ps) short; the divider works from `rel_q`, a period later (note "Flow: the release from
+    // CKW into each CKR domain").
     logic        rel;                       // the release, taken from CKW on this clock's fall
+    logic        rel_q;                     // the same, a period later
     always_ff @(negedge ckr) begin
-        rel <= rel_in;
-        jc  <= rel ? {jc[2:0], !jc[3]} : JPRE;  // 0000 0001 0011 0111 1111 1110 1100 1000
+        rel   <= rel_in;
+        rel_q <= rel;
+        jc    <= rel_q ? {jc[2:0], !jc[3]} : JPRE;  // 0000 0001 0011 0111 1111 1110 1100 1000
     end
 
     // The load is decoded early into eight registered copies, one a decision's seven holding flops, so the
     // enable's path is a flop and a mux (note "Flow: the holding registers' load enable"). Synthesis merges
     // flops of equal input, so copies 2m and 2m+1 are the load and its complement decoded m cycles earlier
     // and passed down m flops: the same load at every edge once released (the release only rises, the
-    // presets are 0 and 1), a different cell for each copy.
+    // presets are 0 to 2), a different cell for each copy.
     logic [7:0] ld;                         // copy g enables decision g: even g the load, odd g its complement
     logic [1:0] p1;                         // m = 1: one flop
     logic [3:0] p2;                         // m = 2: two flops
     logic [5:0] p3;                         // m = 3: three flops
     logic [3:0] early;                      // the load decoded m cycles before its edge
     // states 3, 4, 5, 6 of the divider, each from two neighbouring bits of the Johnson counter; from the
-    // divider alone, as while `rel` is low it holds its preset (0 or 1), which none of them decodes
+    // divider alone, as while `rel_q` is low it holds its preset (0 to 2), which none of them decodes
     assign early = {jc[2] && !jc[3], jc[3] && jc[0], jc[1] && !jc[0], jc[2] && !jc[1]};
     always_ff @(negedge ckr) begin
         ld[1:0] <= {!early[0], early[0]};

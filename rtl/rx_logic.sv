@@ -37,11 +37,11 @@ module rx_logic (
     // rst_n clears rising-edge flops only (the platform's one reset flop): the flops of the CKR domains are
     // plain falling-edge flops, so the clock tree builder finds no inverted branch to balance (note "Flow:
     // the clock trees of the CKR domains after CTS"). Its release is synchronised on CKW's rise (rst_ckw, two
-    // flops: rel_w) and passed from CKW into each CKR domain by one hop, on the CKW edge that leaves it the
+    // flops, then rel_w) and passed from CKW into each CKR domain by one hop, on the CKW edge that leaves it the
     // most time at the trims' reset value (32, their value at every release): CKR2 and CKR3 take rel_w, CKW's
-    // rise, 158.7 and 221.2 ps later; CKR0 and CKR1 take rel_wf, CKW's fall, 160.7 and 223.2 ps later (the
+    // rise, 158.7 and 221.2 ps later; CKR0 and CKR1 take rel_wf and rel_wf2, CKW's fall, 160.7 and 223.2 ps later (the
     // lane's clocks at tt, note "logic: the clock phases of the lane"; the CKR trees come later than CKW's,
-    // which lengthens these hops). The dividers' presets (1, 1, 0, 0 for slices 0..3) give slice k's state s
+    // which lengthens these hops). The dividers' presets (1, 2, 0, 0 for slices 0..3) give slice k's state s
     // at the same time after rel_w as the chain CKR0 -> CKR3 -> CKR2 -> CKR1 did, so the word keeps its order
     // whatever UI the reset is released in (S2), and CKW's divider, released by rel_w, puts clk_w's rise
     // where it was, in the middle of the holding registers' window (note "Flow: the release from CKW").
@@ -52,17 +52,38 @@ module rx_logic (
         if (!rst_n) rst_ckw <= 2'b00;
         else        rst_ckw <= {rst_ckw[0], 1'b1};
     end
-    assign rel_w = rst_ckw[1];
-    always_ff @(negedge ckw) rel_wf <= rel_w;
+    // rel_w is a plain flop after the synchroniser (it clears one CKW period after rst_n falls): the reset
+    // flop's clock to output and its inverter left too little of CKW's 123 ps high time for rel_wf and of
+    // the 158.7 ps hop into CKR2 (note "Flow: the release from CKW into each CKR domain").
+    // rel_wf is held inverted: the platform's plain flops have only an inverted output, so the flop on
+    // CKW's fall takes rel_w's inverted output directly and gives rel_wf on its own, with no inverter in
+    // CKW's half period (-3.8 ps at the slow corner with one; the same note).
+    // Slice 1 takes rel_wf2, rel_wf one CKW period later, made from its own copy of rel_w a period later
+    // (rel_wd, then CKW's fall, held inverted like rel_wf), so that rel_wf drives only slice 0's flop: with
+    // slice 1 on it, or rel_wf2 taken from it, the placement put a 38-42 ps buffer in the 160.7 ps hop into
+    // CKR0 (-7.6 and -0.9 ps at the slow corner; the same note).
+    // Slice 2's hop (158.7 ps) has its own launching flop, rel_w2, so that the placement can put it beside
+    // slice 2's flop (after routing, rel_w with four loads missed that hop by 3.3 ps; the same note).
+    // rst_ckw[0] is high whenever rst_ckw[1] is, so rel_w2 is rel_w; the AND keeps synthesis from merging
+    // the two flops.
+    logic rel_wfn, rel_wf2, rel_wf2n, rel_w2, rel_wd;
+    always_ff @(posedge ckw) rel_w    <= rst_ckw[1];
+    always_ff @(posedge ckw) rel_w2   <= rst_ckw[1] && rst_ckw[0];
+    always_ff @(posedge ckw) rel_wd   <= rel_w;
+    always_ff @(negedge ckw) rel_wfn  <= !rel_w;
+    always_ff @(negedge ckw) rel_wf2n <= !rel_wd;
+    assign rel_wf  = !rel_wfn;
+    assign rel_wf2 = !rel_wf2n;
 
     rx_deser #(.PRESET(3'd1)) u_des0 (.ckr(ckr[0]), .rel_in(rel_wf), .d(d[6:0]),   .hold_raw(hraw[0]));
-    rx_deser #(.PRESET(3'd1)) u_des1 (.ckr(ckr[1]), .rel_in(rel_wf), .d(d[13:7]),  .hold_raw(hraw[1]));
-    rx_deser #(.PRESET(3'd0)) u_des2 (.ckr(ckr[2]), .rel_in(rel_w),  .d(d[20:14]), .hold_raw(hraw[2]));
+    rx_deser #(.PRESET(3'd2)) u_des1 (.ckr(ckr[1]), .rel_in(rel_wf2), .d(d[13:7]), .hold_raw(hraw[1]));
+    rx_deser #(.PRESET(3'd0)) u_des2 (.ckr(ckr[2]), .rel_in(rel_w2), .d(d[20:14]), .hold_raw(hraw[2]));
     rx_deser #(.PRESET(3'd0)) u_des3 (.ckr(ckr[3]), .rel_in(rel_w),  .d(d[27:21]), .hold_raw(hraw[3]));
 
     // ---------------- clk_w = CKW / 8 ----------------
-    // Preset 7: clk_w falls on the first CKW rise after rel_w and rises four periods later.
-    localparam logic [2:0] CKW_PRESET = 3'd7;
+    // Preset 6: clk_w falls on the second CKW rise after rel_w and rises four periods later, one CKW period
+    // after the slices' dividers start (each a period after its release flop, rx_deser's `rel_q`).
+    localparam logic [2:0] CKW_PRESET = 3'd6;
     logic [2:0] wdiv;
     always_ff @(posedge ckw or negedge rst_n) begin
         if (!rst_n) wdiv <= CKW_PRESET;

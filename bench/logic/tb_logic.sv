@@ -257,11 +257,15 @@ module tb_logic;
     end
 
     // the release's hops from CKW into each CKR domain: the CKW edge that launches it (rel_w on the rise for
-    // slices 2 and 3, rel_wf on the fall for slices 0 and 1) to the CKRk fall that takes it (u_desK.rel)
-    real t_relw = -1.0, t_relwf = -1.0;
+    // slices 2 and 3 (rel_w2 and rel_w), rel_wf and rel_wf2 on the fall for slices 0 and 1) to the CKRk fall
+    // that takes it (u_desK.rel)
+    real t_relw = -1.0, t_relwf = -1.0, t_relwf2 = -1.0;
     real t_relk [4] = '{-1.0, -1.0, -1.0, -1.0};
     always @(posedge dut.rel_w) t_relw = $realtime;
     always @(posedge dut.rel_wf) t_relwf = $realtime;
+    always @(posedge dut.rel_wf2) t_relwf2 = $realtime;
+    real t_relw2 = -1.0;
+    always @(posedge dut.rel_w2) t_relw2 = $realtime;
     always @(posedge dut.u_des0.rel) t_relk[0] = $realtime;
     always @(posedge dut.u_des1.rel) t_relk[1] = $realtime;
     always @(posedge dut.u_des2.rel) t_relk[2] = $realtime;
@@ -734,7 +738,7 @@ module tb_logic;
                 // release one quarter cycle into UI u of the next few cycles
                 t0 = 250.0 * $ceil(($realtime + 2000.0) / 250.0) + 62.5 * u + 31.0;
                 #(t0 - $realtime);
-                t_relw = -1.0; t_relwf = -1.0;
+                t_relw = -1.0; t_relwf = -1.0; t_relwf2 = -1.0; t_relw2 = -1.0;
                 for (int k = 0; k < 4; k++) t_relk[k] = -1.0;
                 rst_n = 1'b1;
                 for (int k = 0; k < 4; k++) begin load_t[k] = -1.0; end
@@ -742,7 +746,7 @@ module tb_logic;
                 hop = 1.0e9;
                 for (int k = 0; k < 4; k++) begin
                     real tl;
-                    tl = (k < 2) ? t_relwf : t_relw;
+                    tl = (k == 0) ? t_relwf : (k == 1) ? t_relwf2 : (k == 2) ? t_relw2 : t_relw;
                     if (tl <= 0.0 || t_relk[k] <= tl) hop = -1.0;          // a release not seen: fails
                     else if (hop >= 0.0 && t_relk[k] - tl < hop) hop = t_relk[k] - tl;
                 end

@@ -10,7 +10,8 @@ Receiver Front End in 22nm FinFET" (the receiver front-end and timing sections).
 on predictive models. The SystemVerilog logic (rtl/: deserialiser, one-tap DFE, PRBS7 checker, offset
 calibration, eye scan, sequencer, APB registers) calibrates, centres and checks the lane; a NumPy
 statistical model (model/) predicts its eye; the logic goes through the ASAP7 OpenROAD flow from one Tcl script
-(flow/flow.tcl, the sign-off's bench `flow`), whose timing at the slow corner is not met yet. Not built yet:
+(flow/flow.tcl, the sign-off's bench `flow`), routed with no violation and no negative slack at the slow and
+fast library corners with a 5 % derate. Not built yet:
 the eye map against the model, the datasheet and the tests of the project's own measurements (see the
 pending list, `signoff/pending`).
 
@@ -75,12 +76,13 @@ further off at ss and ff (25.32 / 31.26 mV to 56.08 / 72.70 mV).
 | VCMH / node M, CAL against use (mV) | 0.18 / 0.18 | 0.33 / 0.14 | 0.12 / 0.16 | - | <= 2 (cal_vcmh_shift, cal_m_shift) | schematic | ladder |
 | settling after a CAL edge (ns) | 145.4 | 186.2 | 109.1 | - | <= 512, rx_seq's default wait (cal_settle) | schematic | ladder |
 | lane CPU (s/bit, every corner's lane at once with the other benches; run CI-a87bc4b) | 4.00 | 3.85 | 4.27 | 3.71 | - (V1) | - | lane |
-| logic bench: failures / checks (run CI-a87bc4b) | 0 / 247 | | | | 0 (logic_failures); >= 200 (logic_checks) | logic | logic |
-| unknown outputs in the Icarus reset test, six runs, every clk_w and PCLK edge (run CI-a87bc4b) | 0 (37,314 edge checks; 6 on the RTL before the repair) | | | | 0 (logic_reset_unknown) | logic | logic |
-| clk_w's read of the holding registers after the last load / before the next; the release's hop into CKW (ps, the lane's clocks at tt) | 1001.5 / 755.5; 216.3 | | | | read >= 750 / 250, hop >= 186 (the logic bench's own checks) | logic | logic |
-| the logic's flow: worst setup slack at the slow corner, 5 % derate (ps), after the clock tree / after global routing's repair | -119.9 / **-127.5 (unmet)** | | | | >= 0 (flow_setup_slack) | layout | flow, hand run |
-| the logic's flow: worst hold slack after global routing's repair (ps) | +10.0 | | | | >= 0 (flow_hold_slack, flow_hold_slack_slow) | layout | flow, hand run |
-| the logic's flow: cells after synthesis (Yosys, generic, the logic bench) | 29,327 | | | | - | logic | logic |
+| logic bench: failures / checks (hand, 2026-12-21: `python3 bench/logic.py`) | 0 / 251 | | | | 0 (logic_failures); >= 200 (logic_checks) | logic | logic |
+| unknown outputs in the Icarus reset test, six runs, every clk_w and PCLK edge (hand, the same run) | 0 (37,320 edge checks; 6 on the RTL before the repair) | | | | 0 (logic_reset_unknown) | logic | logic |
+| clk_w's read of the holding registers after the last load / before the next; the shortest hop of the reset's release from CKW into a CKR domain (ps, the lane's clocks at tt) | 1001.5 / 755.5; 158.7 | | | | read >= 750 / 250, hop >= 150 (the logic bench's own checks) | logic | logic |
+| the logic's flow, from the final database with a 5 % derate: worst setup slack at the slow / fast library corner (ps) | +9.9 / +67.3 | | | | >= 0 (flow_setup_slack, flow_setup_slack_fast) | layout | flow, hand run (note "Flow: the release from CKW into each CKR domain") |
+| the logic's flow: worst hold slack at the fast / slow library corner (ps) | +7.2 / +42.3 | | | | >= 0 (flow_hold_slack, flow_hold_slack_slow) | layout | flow, hand run |
+| the logic's flow: the detailed router's violations; cells; cell / core area (um2); CPU-s and minutes | 0; 33,792; 4,334 / 8,142; 9,495 and 41 | | | | 0 (flow_drc) | layout | flow, hand run |
+| the logic's cells after synthesis (Yosys, generic, the logic bench) | 24,876 | | | | - | logic | logic |
 | Sdd21 loss at 8 GHz (dB); FEXT A / B (dB) | 14.27; -29.57 / -29.57 | | | | 14.0..14.5; -30..-29 | bench model | channel |
 | ladder pulse against FFT of S21 (% of peak); launch (mVppd) | 0.029; 800 | | | | <= 2; 800..820 | bench model | channel |
 

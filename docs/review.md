@@ -45,7 +45,7 @@ the block benches are not sign-off runs, so those stand as hand runs), and the l
 | S2 | one reset released into four CKR domains scrambles the word | rx_logic releases the reset on CKR0's fall and passes it CKR0 -> CKR3 -> CKR2 -> CKR1, the dividers preset 0, 2, 1, 0 | logic bench case `s2_order` (reset released in each of the four UIs, trims 0, 32, 63) | done in the logic (logic bench, 0 failures) |
 | S3 | least of four decks' eye heights overstates the eye | the lane pools slice 0's held values of all four decks; the model's comparison uses the same pooled samples | lane `eye_height_mv`, `eye_height_deck_min_mv`, row eye_positions; `model_gap_pct` over the same samples | done: hand run tt pooled 114.4 mV against least deck 126.6 mV; model over the same samples 112.3 mV |
 | S4 | eye scan judges a trim code on 8 samples, some from another code | eye_scan discards the words in flight (4) after each trim step, then collects 16 words (128 samples) | logic bench case `s4_sweep` (every collected decision was taken at its trim code; 3 discarded words is the minimum) | done in the logic (logic bench, 0 failures) |
-| F1 | the flow's first cut misses setup by 1575 ps at the slow corner: the seven-input count in one CKR period, the release hop from CKR1 into CKW, the checker's 32-long window chain | the count on clk_w's read of the raw holding registers; the release's end back on CKR0's fall and taken on CKW's rise (the lane's measured clock phases, note "logic: the clock phases of the lane"), CKW's preset 4; the window verdict registered and counted as a tree; and the two paths the flow then found: the DFE's sign sums pipelined as a tree, the holding load decoded early into four enable copies | logic bench cases `ckr_cone`, `chk_tree`, `s2_order` (`release_hop_min_ps`, read window), `relock`; the flow's rows (bench `flow`) | built, not met: the logic bench's cases pass (`python3 bench/logic.py`, 0 failures in 247 checks, 2026-12-20; each new case failed on the RTL before its repair, notes "Flow: ..." and "logic: the clock phases of the lane"); the flow finishes synthesis, placement and the clock tree, but the slow corner's setup is -127.5 ps after global routing on 18 CKR paths (the CKR trees' latency and skew, note "Flow: the clock trees of the CKR domains after CTS"; pending lane:spec:flow_*) |
+| F1 | the flow's first cut misses setup by 1575 ps at the slow corner: the seven-input count in one CKR period, the release hop from CKR1 into CKW, the checker's 32-long window chain | the count on clk_w's read of the raw holding registers; the window verdict registered and counted as a tree; the DFE's sign sums pipelined as a tree; the holding load decoded early into eight enable copies; then, for the clock trees the flow builds, every CKR flop a plain falling-edge flop and the reset's release taken from CKW into each CKR domain by one hop (no hop between two CKR domains; notes "Flow: the clock trees of the CKR domains after CTS", "Flow: the release from CKW into each CKR domain"), the platform's x4 plain flops kept out and clk_w's root inverter sized up (note "Flow: clk_w's root inverter") | logic bench cases `ckr_cone`, `chk_tree`, `s2_order` (`release_hop_min_ps`, read window), `relock`; the flow's rows (bench `flow`) | built: the logic bench's cases pass (`python3 bench/logic.py`, 0 failures in 251 checks, 2026-12-21; each new case failed on the RTL before its repair, notes "Flow: ..." and "logic: the clock phases of the lane"); the flow by hand on the same logic (2026-12-21, note "Flow: the release from CKW into each CKR domain"): setup +9.9 ps at the slow corner, hold +7.2 ps at the fast, 0 DRC violations; in the sign-off: the run named in the README |
 | F2 | an Icarus reset test sees `word` unknown in reset and after its release | every register behind an output has a reset value | logic bench case `reset` (bench/logic_reset.py: six Icarus runs, every output at every clk_w and PCLK edge), row logic_reset_unknown | done in the logic: case `reset` 0 unknown outputs in 37,314 edge checks (`python3 bench/logic.py`, 2026-12-20); on the RTL before the repair it found `word` unknown in all six runs (`reset_unknown = 6`) |
 | F3 | a swapped pair or a stuck slice sits in EYE_SCAN for the default 167 ms | CTRL[8] RXPOL (receive polarity before the DFE and the checker); time-out defaults at most ten times each state's training time at 100 MHz (400 / 1000 / 12000 / 4000 / 500 PCLK cycles against 50 / 116.4 / 1327.8 / 409.8 / 51.4 measured) | logic bench cases `pol_swap` (ERROR, cause 3, 122.8 us after START without RXPOL; READY with it), `train_tt` (each default against its measured time), `apb` | done in the logic (logic bench, 0 failures in 247 checks) |
 | P6 | the benches of section 7 cannot fit a 60-minute CI | the flow bench with four threads beside the others; the eye map, the residue and the model-row fault are later issues' | `.ci/run` wall and CPU printed | built, not yet shown: the sign-off run with the flow is the first to measure it (the eye map, the residue and the model-row fault are not built) |

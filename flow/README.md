@@ -10,7 +10,7 @@ synthesis (read_slang, slow corner) to the routed and filled layout, and prints 
 | `flow.tcl` | the driver: runs the flow's make, the figures and the DRC count; `plot` makes the layout picture |
 | `config.mk` | the design configuration: both library corners, setup and hold repair, the floorplan |
 | `rx_logic.sdc` | clocks, crossings and the 5 % derate, in ps and fF (architecture, section 5; rtl/README.md, "What the flow must time") |
-| `pre_cts.tcl` | before the clock tree: the clk_w port buffer removed, the clock inverters kept (note "Flow: the clock tree builder and clk_w") |
+| `pre_cts.tcl` | before the clock tree: the clk_w port buffer removed, the clock inverters kept (note "Flow: the clock tree builder and clk_w"), clk_w's root inverter sized up |
 | `figures.tcl` | the figures of one corner, in a session on the final database |
 | `layout_png.py` | the routed block as docs/plots/logic_layout.png (KLayout) |
 
@@ -33,6 +33,14 @@ The flow's own output goes to `flow.log` in the run folder; stdout has only the 
 - A 5 % derate, early 0.95 and late 1.05 on cell and net delays, set in the SDC and so in every repair and
   every stage's written SDC (note "Flow: the 5 % derate in the repair and in the figures").
 - Floorplan at 50 % utilisation, square, 2 um margin, placement density 0.60.
+- The platform's x4 plain flops (DFFHQx4, DFFLQx4, the only plain flops with a true output) join its
+  don't-use list, so synthesis maps plain flops onto the x1 flops with an inverted output, 35-40 ps faster
+  from clock to output at the slow corner (note "Flow: the release from CKW into each CKR domain"); the
+  platform sets that list after the design's configuration, so flow.tcl reads it (`make print-DONT_USE_CELLS`)
+  and passes it, with the two, on make's command line.
+- Before the clock tree (pre_cts.tcl): the port buffer on clk_w removed, the clock inverters kept, and
+  clk_w's root inverter (behind `wdiv[2]`, where the generated clock sits) sized from x1 to x4 (note "Flow:
+  clk_w's root inverter").
 
 ## Figures
 

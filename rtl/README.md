@@ -29,11 +29,13 @@ Synthesisable SystemVerilog, one module a file (architecture, section 5). The to
   reset flop): the flops of the CKR domains are plain falling-edge flops, so the clock tree builder finds no
   inverted branch to balance (note "Flow: the clock trees of the CKR domains after CTS"). Its release is
   synchronised on CKW's rise (`rst_ckw`, two flops; `rel_w`) and passed from CKW into each CKR domain by one
-  hop (`u_desK/rel`), on the CKW edge that leaves it the most time: CKR2 and CKR3 take `rel_w` (CKW's rise)
-  158.7 and 221.2 ps later, CKR0 and CKR1 take `rel_wf` (CKW's fall) 160.7 and 223.2 ps later (the lane's
-  clocks at tt; note "logic: the clock phases of the lane"). The dividers are preset 1, 1, 0, 0 for slices
+  hop (`u_desK/rel`), on the CKW edge that leaves it the most time: CKR2 and CKR3 take `rel_w2` and `rel_w`
+  (CKW's rise; two flops so that each hop has its own) 158.7 and 221.2 ps later, CKR0 takes `rel_wf` (CKW's fall) 160.7 ps later and CKR1 `rel_wf2` (the next
+  fall) 223.2 ps later (the lane's clocks at tt; note "logic: the clock phases of the lane"). `rel_w` is a
+  plain flop after the two reset flops, and `rel_wf` is held inverted so that no inverter sits in CKW's half
+  period. The dividers are preset 1, 2, 0, 0 for slices
   0..3, so slice k reaches each state (k x 62.5 ps) after slice 0 whatever UI the reset is released in
-  (second review, S2), and CKW's divider, released by `rel_w` from preset 7, puts clk_w's rise in the
+  (second review, S2), and CKW's divider, released by `rel_w` from preset 6, puts clk_w's rise in the
   middle of the holding registers' common window (note "Flow: the release from CKW into each CKR domain").
   At every release the trims are at their reset value, 32.
   `PRESETn` resets the registers; the sequencer's PCLK side is reset by either.
@@ -149,7 +151,7 @@ after the F1 repairs").
   PH0's rise at tt (184.1 at ss, 119.2 at ff) and falls 105.5 ps later (98.3, 109.9), and moves with TRIMk
   by 0.88 ps a code (56 ps over the codes at tt); `ckw` rises 27.9 ps after PH0 (38.7, 21.1); the logic uses the falling edge of `ckr[k]` and the rising edge of `ckw`.
   clk_w is generated in rx_logic: flop `wdiv[2]` = CKW / 8 (2 ns). `pclk` is asynchronous to all of them.
-- CKRk domains: only `u_desK/rel`, `u_desK/ld`, `u_desK/p1..p3` (the load's eight copies), `u_desK/jc` (the divider), `u_desK/dq`, `u_desK/sr_raw` and
+- CKRk domains: only `u_desK/rel` (its one load `u_desK/rel_q`, from which the divider works), `u_desK/rel_q`, `u_desK/ld`, `u_desK/p1..p3` (the load's eight copies), `u_desK/jc` (the divider), `u_desK/dq`, `u_desK/sr_raw` and
   `u_desK/hold_raw`; no count (case ckr_cone: no CKRk register depends through logic on more than one
   decision).
 - Holding registers: `u_des*/hold_raw` (launched on `ckr[k]` falls) -> the clk_w flops `codes0*` (through
@@ -157,11 +159,12 @@ after the F1 repairs").
   period (setup 1, hold 0 in clk_w cycles), timed against the window the bench measures (read >= 1001.5 ps
   after the last load, >= 755.5 ps before the next; `read_after_load_min_ps`, `read_before_load_min_ps` of
   case s2_order). `u_des*/hold_code*` no longer exists.
-- The reset's release: `rst_ckw` (CKW rise, asynchronous reset from `rst_n`, a false path) -> `rel_wf`
-  (CKW's fall) and the four hops `rel_w` -> `u_des2/rel`, `u_des3/rel` (CKW's rise to CKR2's and CKR3's
-  fall, 158.7 and 221.2 ps in the bench's clocks) and `rel_wf` -> `u_des0/rel`, `u_des1/rel` (CKW's fall
-  to CKR0's and CKR1's fall, 160.7 and 223.2 ps; `release_hop_min_ps` is the shortest; the trims are 32 at
-  every release, so the trim span does not bear on these hops); `rel_w` -> `wdiv` inside CKW.
+- The reset's release: `rst_ckw` (CKW rise, asynchronous reset from `rst_n`, a false path) -> `rel_w`
+  (CKW's rise; and `rel_w2`, the same) -> `rel_wfn` (CKW's fall, half a period), and `rel_w` -> `rel_wd`
+  (the next rise) -> `rel_wf2n` (its fall, half a period); the four hops `rel_w2` -> `u_des2/rel`, `rel_w` -> `u_des3/rel` (CKW's rise to CKR2's and
+  CKR3's fall, 158.7 and 221.2 ps in the bench's clocks), `rel_wf` -> `u_des0/rel` (CKW's fall to CKR0's fall,
+  160.7 ps) and `rel_wf2` -> `u_des1/rel` (223.2 ps); `release_hop_min_ps` is the shortest; the trims are 32 at
+  every release, so the trim span does not bear on these hops; `rel_w` -> `wdiv` inside CKW.
 - The checker's window: `u_chk/err_bits` -> `u_chk/suf_q`, `u_chk/too_many_q` in one clk_w period;
   `u_chk/locked` and `u_chk/relocks` act on `u_chk/too_many_q` (`u_chk/err_prev` no longer exists).
 - Two-flop synchronisers, false paths into their first flop: clk_w <- PCLK (`u_seq/start_s`, `quiet_s`,

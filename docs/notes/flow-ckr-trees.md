@@ -23,10 +23,6 @@ and clk_w"), the builder makes a tree for each inverter's net and balances its l
 the domain with delay buffers: about 250 ps of latency in CKR0's tree, a few tens of ps of skew inside
 each CKR tree, and CKR0 late against CKW by ~170 ps. The hops were placed with ideal clocks.
 
-**Fix.** Not made in this session. Options, each for one run: (1) no clock inverter in the CKR domains:
-the chain's flops without an asynchronous reset (each domain's `rel` cleared by its own two-flop reset
-synchroniser on CKR's fall, so every CKR flop is a native falling-edge flop), then the trees have no
-inverted branch to balance; (2) CKW's entry through a two-flop synchroniser (a false path into its first
-flop): clk_w's phase then moves by one CKW period between releases, which the holding registers' window
-(1001.5 / 755.5 ps) absorbs, and the read's multicycles are narrowed to cover both phases; (3) the tree
-builder told not to balance the inverted branches, or the CKR trees built with a skew target.
+**Fix.** Option (1), then the release's entry moved into CKW: every flop of the CKR domains is a plain
+falling-edge flop and no hop runs from one CKR domain into another (note "Flow: the release from CKW into
+each CKR domain", which has the runs). The CKR trees are then two levels deep with no delay buffers.

@@ -28,3 +28,25 @@ ps (`release_hop_min_ps`; case s2_order now wants >= 150: a plain flop's clock t
 slow corner and the SDC's 23.2 ps from CKW into a CKR domain), and the load's decode no longer takes `rel`
 (while it is low the divider holds its preset, 0 or 1, which no decoded state matches). `python3
 bench/logic.py` (every case): 0 failures in 251 checks, reset_unknown 0.
+
+**In the flow.** `tclsh flow/flow.tcl` on a scratch copy (2026-12-21, NUM_CORES 8), each run the one after
+the change named:
+
+| logic and flow | setup at the slow corner after the clock tree's repair | hold buffers |
+|---|---|---|
+| release from CKW (commit 3aeadbb) | -15.95 ps, 2 endpoints: `rst_ckw[1]` (reset flop, 94.6 ps to its inverted output, an inverter) -> `rel_wf` in CKW's 123 ps high time; `rst_ckw[1]` -> `u_des2/rel` -14.5 | 936 |
+| `rel_w` a plain flop after the synchroniser; the platform's x4 plain flops (DFFHQx4, DFFLQx4, 104-131 ps to their output) on the flow's don't-use list, so plain flops map onto the x1 flops with an inverted output (69-90 ps); clk_w's root inverter sized x1 -> x4 before the tree (note "Flow: clk_w's root inverter") | -3.80 ps, 1 endpoint: `rel_w` -> `rel_wf` (88.2 ps to the inverted output, an INVx2 21.2 ps, CKW's fall leaf 22 ps earlier than the rise's); next: `u_des3/ld[2]` -> `u_des3/hold_raw[18]` +0.89 | 553 |
+| (the same, run to the end: after routing, from the final database) | -4.1 ps: `rel_w` -> `u_des2/rel` (-3.25 in the flow's own final report; `rel_w` with four loads); hold +7.5 ps at the fast corner, setup +51.8 at the fast corner, hold +40.7 at the slow, 0 DRC violations, 34,042 cells, 44 minutes and 10,433 CPU-s beside other runs | 553 |
+| `rel_wf` held inverted, so the flop on CKW's fall takes `rel_w`'s inverted output with no inverter | -7.58 ps, 1 endpoint: `rel_wf` -> `u_des0/rel` (a 41.5 ps placement buffer on `rel_wf`, which drove slices 0 and 1); `rel_w` -> `rel_wf` +16.5, `rel_w` -> `u_des2/rel` +34.1 | 559 |
+| slice 1 takes `rel_wf2` (`rel_wf` a CKW period later, preset 2), slice 2 its own launching flop `rel_w2` | -4.89 ps, 1 endpoint: `rel_wf` -> `u_des0/rel`, no buffer now but a long wire: the flop (upsized to x2) 126 ps to its output with a 64 ps slew, the capturing flop's setup 23.9 ps; the CKW flops sit together (the half period between them) and `u_des0/rel` beside its divider | 540 |
+| each slice's release flop drives only a second flop (`rel_q`) of its domain, from which the divider works, so the placement can put it beside CKW's flops; CKW's preset 6 for the period this adds | -0.89 ps, 1 endpoint: `rel_wf` -> `u_des0/rel` through a 38.3 ps placement buffer (`rel_wf` also fed `rel_wf2`, placed towards slice 1) | 556 |
+| `rel_wf2` made from its own copy of `rel_w` a period later (`rel_wd`, then CKW's fall, held inverted), so `rel_wf` drives `u_des0/rel` alone | +1.49 ps (`rel_wf` -> `u_des0/rel`, still a long wire: 121 ps to the output, 25.5 ps setup); after global routing's repair no setup or hold violation | 575 |
+
+The last row's run went to the end (`tclsh flow/flow.tcl`, NUM_CORES 8, 2026-12-21 06:12-06:53, another
+flow beside it for its first 25 minutes): from the final database, setup +9.9 ps at the slow corner (22.8
+without the derate; `rel_wf` -> `u_des0/rel`), hold +7.2 ps at the fast corner, setup +67.3 at the fast,
+hold +42.3 at the slow, 0 DRC violations after the sixth iteration of the detailed router, 33,792 cells,
+4,334 um2 of cells in 8,142 um2 of core; 9,495 CPU-s, 41 minutes. The run before it (`rel_wf` feeding
+`rel_wf2`) had +1.68 ps after global routing's repair; it was stopped in detailed routing. The hop into
+CKR0 is the one path left near zero: the placement keeps CKW's flops together (CKW's half period ties
+`rel_w` to `rel_wfn`) and `u_des0/rel` apart, so its wire, not its logic, takes the margin.
