@@ -11,7 +11,10 @@ if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
 # The sign-off starts its benches without corners after those with corners, so the flow runs last, on a
 # machine the others have left: every core (in run CI-a87bc4b, at four threads, it started 35 minutes in,
 # after every bench with corners had started, and ran alone from about 50 minutes in).
-set cores [expr {[info exists ::env(NUM_CORES)] ? $::env(NUM_CORES) : [exec nproc]}]
+# `nproc` alone follows OMP_NUM_THREADS, which the sign-off sets to 1 for its runs (run CI-d61581e's flow ran
+# on one thread and was stopped): the count ignores it.
+set cores [expr {[info exists ::env(NUM_CORES)] ? $::env(NUM_CORES)
+                 : [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]}]
 set target [expr {$argc > 0 ? [lindex $argv 0] : "finish"}]
 set stage [expr {$argc > 1 ? [lindex $argv 1] : "6_final"}]
 set ::env(TMPDIR) /tmp                      ;# Yosys's abc hangs under a long TMPDIR

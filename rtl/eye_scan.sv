@@ -60,7 +60,8 @@ module eye_scan #(
     // The eye map: per slice and trim code a valid bit (with reset, cleared at each start) and the two codes
     // (no reset: read only where valid). Flops without reset are the platform's small ones, and an entry is
     // written once a scan, so 256 x 6 plain flops with an enable and a valid vector replace 2,048 reset flops
-    // cleared by the start (12,700 cells of eye_scan before; note "Flow: the logic's size").
+    // cleared by the start (12,687 cells of eye_scan before; note "logic: the eye map's store and the EYE
+    // register's field order").
     logic [255:0] mval;
     logic [5:0]  mcode [256];               // {hi0, lo1}
     logic [6:0]  cur_start, cur_len, best_start, best_len;

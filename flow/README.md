@@ -66,16 +66,16 @@ report writer, read). A missing or stale report, or a count that disagrees with 
 
 ## The run of record
 
-None has finished yet. The sign-off run CI-a87bc4b (2026-12-21) was in this bench at the stop of the
-session that wrote this, its verdict not known there. The hand run on a scratch copy of the same logic and
-flow (`tclsh flow/flow.tcl`, NUM_CORES 4, 2026-12-21, stopped in detailed routing to free the machine for
-the sign-off) met every path at the floorplan's and the placement's repair but one release hop (-6.5 ps);
-after the clock tree the slow corner's setup was -119.9 ps, and -127.5 ps after global routing's repair (18
-CKR endpoints), with hold repaired to +10 ps (316 buffers): note "Flow: the clock trees of the CKR domains
-after CTS". Earlier attempts: notes "Flow: three setup misses left after the F1 repairs", "Flow: CTS's hold
-repair crashes after setup repair on the repaired RTL", "Flow: the holding registers' load enable". The
-rows stand in the pending list (lane:spec:flow_*). docs/plots/logic_layout.png is not made yet
-(`tclsh flow/flow.tcl plot` makes it from a finished run).
+By hand on a scratch copy of commit d61581e's logic and flow (`tclsh flow/flow.tcl`, NUM_CORES 8,
+2026-12-21 06:12-06:53, another flow beside it for its first 25 minutes): setup +9.9 ps at the slow corner
+(`rel_wf` -> `u_des0/rel`, the release's hop into CKR0), hold +7.2 ps at the fast corner, setup +67.3 ps at
+the fast corner, hold +42.3 ps at the slow corner, 0 DRC violations (the detailed router's sixth
+iteration), 33,792 cells, 4,334 um2 of cells in 8,142 um2 of core, 575 hold buffers; 9,495 CPU-s, 41
+minutes. The sign-off's run is named in the README. How it got there: notes "Flow: three setup misses left
+after the F1 repairs", "Flow: CTS's hold repair crashes after setup repair on the repaired RTL", "Flow: the
+holding registers' load enable", "Flow: the clock trees of the CKR domains after CTS", "Flow: the release
+from CKW into each CKR domain" (its table has each run since) and "Flow: clk_w's root inverter".
+docs/plots/logic_layout.png is that run's routed block (`tclsh flow/flow.tcl plot`).
 
 ## LVS
 
