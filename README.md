@@ -29,20 +29,23 @@ pending list, `signoff/pending`).
 
 ## Results
 
-Run **CI-a87bc4b**: `bash .ci/run` on a clean clone of commit a87bc4b, started 2026-12-21 00:34 with an empty
+Run **CI-ecaccf1**: `bash .ci/run` on a clean clone of commit ecaccf1, started 2026-12-21 07:51 with an empty
 HOME (`signoff run signoff/lane.toml`: every bench at tt, ss and ff, the lane, offset and trim benches also
 with every wire load doubled; every cell in transistors; the logic's bench with its Icarus reset test; the
-logic's flow). **Its verdict is not known here**: when this README was written (01:50) every bench but the
-flow had finished, the flow (started 35 minutes into the run, beside the other benches) was in global routing,
-and the planted faults, which the sign-off runs last, had not run. The figures below are read from the
-finished benches' own output in that run's folder; they equal those of run CI-f2f324f (`SIGNOFF OPEN`,
-2939 s, 374.9 CPU-minutes), the last run whose verdict is known, since no cell or analog bench has changed.
-The flow's figures are a hand run's on a scratch copy of the same logic and flow (`tclsh flow/flow.tcl`,
-2026-12-21), through global routing. Failing and listed in `signoff/pending`: the comparator offset after
-trim (offset_trimmed, offset_trimmed_2x; three attempts recorded), the flash's thresholds at ss and ff
-(flash_thresholds, the project's own row; three attempts), the flow's rows (lane:spec:flow_*; the slow
-corner's setup after the clock tree; two attempts) and the offset bench's planted fault (it cannot be caught
-while its row fails without it). *schematic* = transistor netlists before layout (nothing analog is drawn on
+logic's flow; then the planted faults). **Its verdict is not known here**: when this README was written
+(08:40) every bench but the flow had finished and the flow, started 27 minutes in and on eight threads,
+was in detailed routing with no setup or hold violation after global routing; the planted faults run after
+it. Its flow's stages matched the hand run's stage by stage up to then (the same logic, flow and thread
+count: after the clock tree +1.492 ps and 575 hold buffers in both).
+The run before it on this logic, CI-d61581e (commit d61581e, 06:54), was stopped at 07:52: its flow ran on
+one thread (the sign-off sets OMP_NUM_THREADS=1, which `nproc` follows; note "Flow: one thread under the
+sign-off"); every other bench had finished by then, and their figures equal CI-ecaccf1's own (the lane,
+model, offset, trim, flash and ladder figures below also equal runs CI-a87bc4b and CI-f2f324f: no cell or
+analog bench has changed since). Failing and listed in `signoff/pending`: the comparator offset after trim
+(offset_trimmed, offset_trimmed_2x; three attempts recorded), the flash's thresholds at ss and ff
+(flash_thresholds, the project's own row; three attempts) and the offset bench's planted fault (it cannot be
+caught while its row fails without it). The flow's rows are met in the hand run named in the table.
+*schematic* = transistor netlists before layout (nothing analog is drawn on
 this kit); *model* = the NumPy statistical model; *bench model* = the channel and transmitter; *logic* = the
 RTL in simulation; *layout* = the logic through the OpenROAD flow. The bench that printed each figure is
 named.
@@ -75,14 +78,14 @@ further off at ss and ff (25.32 / 31.26 mV to 56.08 / 72.70 mV).
 | CAL residual on the biased ladders, worst LS code (mV) | 0.0000 | 0.0017 | 0.0000 | - | <= 1 (cal_residual, project's own) | schematic | ladder |
 | VCMH / node M, CAL against use (mV) | 0.18 / 0.18 | 0.33 / 0.14 | 0.12 / 0.16 | - | <= 2 (cal_vcmh_shift, cal_m_shift) | schematic | ladder |
 | settling after a CAL edge (ns) | 145.4 | 186.2 | 109.1 | - | <= 512, rx_seq's default wait (cal_settle) | schematic | ladder |
-| lane CPU (s/bit, every corner's lane at once with the other benches; run CI-a87bc4b) | 4.00 | 3.85 | 4.27 | 3.71 | - (V1) | - | lane |
-| logic bench: failures / checks (hand, 2026-12-21: `python3 bench/logic.py`) | 0 / 251 | | | | 0 (logic_failures); >= 200 (logic_checks) | logic | logic |
-| unknown outputs in the Icarus reset test, six runs, every clk_w and PCLK edge (hand, the same run) | 0 (37,320 edge checks; 6 on the RTL before the repair) | | | | 0 (logic_reset_unknown) | logic | logic |
+| lane CPU (s/bit, every corner's lane at once with the other benches; run CI-d61581e) | 3.36 | 3.28 | 3.64 | 3.12 | - (V1) | - | lane |
+| logic bench: failures / checks (run CI-d61581e) | 0 / 251 | | | | 0 (logic_failures); >= 200 (logic_checks) | logic | logic |
+| unknown outputs in the Icarus reset test, six runs, every clk_w and PCLK edge (run CI-d61581e; edge checks by hand, 2026-12-21, `python3 bench/logic.py`) | 0 (37,320 edge checks; 6 on the RTL before the repair) | | | | 0 (logic_reset_unknown) | logic | logic |
 | clk_w's read of the holding registers after the last load / before the next; the shortest hop of the reset's release from CKW into a CKR domain (ps, the lane's clocks at tt) | 1001.5 / 755.5; 158.7 | | | | read >= 750 / 250, hop >= 150 (the logic bench's own checks) | logic | logic |
 | the logic's flow, from the final database with a 5 % derate: worst setup slack at the slow / fast library corner (ps) | +9.9 / +67.3 | | | | >= 0 (flow_setup_slack, flow_setup_slack_fast) | layout | flow, hand run (note "Flow: the release from CKW into each CKR domain") |
 | the logic's flow: worst hold slack at the fast / slow library corner (ps) | +7.2 / +42.3 | | | | >= 0 (flow_hold_slack, flow_hold_slack_slow) | layout | flow, hand run |
 | the logic's flow: the detailed router's violations; cells; cell / core area (um2); CPU-s and minutes | 0; 33,792; 4,334 / 8,142; 9,495 and 41 | | | | 0 (flow_drc) | layout | flow, hand run |
-| the logic's cells after synthesis (Yosys, generic, the logic bench) | 24,876 | | | | - | logic | logic |
+| the logic's cells after synthesis (Yosys, generic, the logic bench; run CI-d61581e) | 24,890 | | | | - | logic | logic |
 | Sdd21 loss at 8 GHz (dB); FEXT A / B (dB) | 14.27; -29.57 / -29.57 | | | | 14.0..14.5; -30..-29 | bench model | channel |
 | ladder pulse against FFT of S21 (% of peak); launch (mVppd) | 0.029; 800 | | | | <= 2; 800..820 | bench model | channel |
 
