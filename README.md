@@ -33,10 +33,10 @@ Run **CI-ecaccf1**: `bash .ci/run` on a clean clone of commit ecaccf1, started 2
 HOME (`signoff run signoff/lane.toml`: every bench at tt, ss and ff, the lane, offset and trim benches also
 with every wire load doubled; every cell in transistors; the logic's bench with its Icarus reset test; the
 logic's flow; then the planted faults). **Its verdict is not known here**: when this README was written
-(08:40) every bench but the flow had finished and the flow, started 27 minutes in and on eight threads,
-was in detailed routing with no setup or hold violation after global routing; the planted faults run after
-it. Its flow's stages matched the hand run's stage by stage up to then (the same logic, flow and thread
-count: after the clock tree +1.492 ps and 575 hold buffers in both).
+(09:01) every bench had finished, the flow among them (started 27 minutes in, on eight threads, 2,397 s and
+10,091 CPU-s) with the figures of the hand run in the table to the digit (setup +9.9 / +67.3 ps, hold +7.2 /
++42.3 ps, 0 DRC violations, 33,792 cells), and the planted faults, which run after it, were running (68
+minutes in).
 The run before it on this logic, CI-d61581e (commit d61581e, 06:54), was stopped at 07:52: its flow ran on
 one thread (the sign-off sets OMP_NUM_THREADS=1, which `nproc` follows; note "Flow: one thread under the
 sign-off"); every other bench had finished by then, and their figures equal CI-ecaccf1's own (the lane,
@@ -82,7 +82,7 @@ further off at ss and ff (25.32 / 31.26 mV to 56.08 / 72.70 mV).
 | logic bench: failures / checks (run CI-d61581e) | 0 / 251 | | | | 0 (logic_failures); >= 200 (logic_checks) | logic | logic |
 | unknown outputs in the Icarus reset test, six runs, every clk_w and PCLK edge (run CI-d61581e; edge checks by hand, 2026-12-21, `python3 bench/logic.py`) | 0 (37,320 edge checks; 6 on the RTL before the repair) | | | | 0 (logic_reset_unknown) | logic | logic |
 | clk_w's read of the holding registers after the last load / before the next; the shortest hop of the reset's release from CKW into a CKR domain (ps, the lane's clocks at tt) | 1001.5 / 755.5; 158.7 | | | | read >= 750 / 250, hop >= 150 (the logic bench's own checks) | logic | logic |
-| the logic's flow, from the final database with a 5 % derate: worst setup slack at the slow / fast library corner (ps) | +9.9 / +67.3 | | | | >= 0 (flow_setup_slack, flow_setup_slack_fast) | layout | flow, hand run (note "Flow: the release from CKW into each CKR domain") |
+| the logic's flow, from the final database with a 5 % derate: worst setup slack at the slow / fast library corner (ps) | +9.9 / +67.3 | | | | >= 0 (flow_setup_slack, flow_setup_slack_fast) | layout | flow, hand run (note "Flow: the release from CKW into each CKR domain") and run CI-ecaccf1, equal |
 | the logic's flow: worst hold slack at the fast / slow library corner (ps) | +7.2 / +42.3 | | | | >= 0 (flow_hold_slack, flow_hold_slack_slow) | layout | flow, hand run |
 | the logic's flow: the detailed router's violations; cells; cell / core area (um2); CPU-s and minutes | 0; 33,792; 4,334 / 8,142; 9,495 and 41 | | | | 0 (flow_drc) | layout | flow, hand run |
 | the logic's cells after synthesis (Yosys, generic, the logic bench; run CI-d61581e) | 24,890 | | | | - | logic | logic |
