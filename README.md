@@ -32,11 +32,11 @@ pending list, `signoff/pending`).
 Run **CI-ecaccf1**: `bash .ci/run` on a clean clone of commit ecaccf1, started 2026-12-21 07:51 with an empty
 HOME (`signoff run signoff/lane.toml`: every bench at tt, ss and ff, the lane, offset and trim benches also
 with every wire load doubled; every cell in transistors; the logic's bench with its Icarus reset test; the
-logic's flow; then the planted faults). **Its verdict is not known here**: when this README was written
-(09:01) every bench had finished, the flow among them (started 27 minutes in, on eight threads, 2,397 s and
-10,091 CPU-s) with the figures of the hand run in the table to the digit (setup +9.9 / +67.3 ps, hold +7.2 /
-+42.3 ps, 0 DRC violations, 33,792 cells), and the planted faults, which run after it, were running (68
-minutes in).
+logic's flow; then the planted faults). **SIGNOFF OPEN**, wall 4491 s (74.9 minutes, the issue's
+target 75). Its flow started 27 minutes in, on eight threads, and took 2,397 s and 10,091 CPU-s, with the
+figures of the hand run in the table to the digit (setup +9.9 / +67.3 ps, hold +7.2 / +42.3 ps, 0 DRC
+violations, 33,792 cells); the planted faults ran after it: prbs7_seed_zero and the trim bench's caught, the
+offset bench's not catchable while its row fails (pending, as before).
 The run before it on this logic, CI-d61581e (commit d61581e, 06:54), was stopped at 07:52: its flow ran on
 one thread (the sign-off sets OMP_NUM_THREADS=1, which `nproc` follows; note "Flow: one thread under the
 sign-off"); every other bench had finished by then, and their figures equal CI-ecaccf1's own (the lane,

@@ -48,7 +48,7 @@ the block benches are not sign-off runs, so those stand as hand runs), and the l
 | F1 | the flow's first cut misses setup by 1575 ps at the slow corner: the seven-input count in one CKR period, the release hop from CKR1 into CKW, the checker's 32-long window chain | the count on clk_w's read of the raw holding registers; the window verdict registered and counted as a tree; the DFE's sign sums pipelined as a tree; the holding load decoded early into eight enable copies; then, for the clock trees the flow builds, every CKR flop a plain falling-edge flop and the reset's release taken from CKW into each CKR domain by one hop (no hop between two CKR domains; notes "Flow: the clock trees of the CKR domains after CTS", "Flow: the release from CKW into each CKR domain"), the platform's x4 plain flops kept out and clk_w's root inverter sized up (note "Flow: clk_w's root inverter") | logic bench cases `ckr_cone`, `chk_tree`, `s2_order` (`release_hop_min_ps`, read window), `relock`; the flow's rows (bench `flow`) | built: the logic bench's cases pass (`python3 bench/logic.py`, 0 failures in 251 checks, 2026-12-21; each new case failed on the RTL before its repair, notes "Flow: ..." and "logic: the clock phases of the lane"); the flow by hand on the same logic (2026-12-21, note "Flow: the release from CKW into each CKR domain"): setup +9.9 ps at the slow corner, hold +7.2 ps at the fast, 0 DRC violations; in the sign-off: the run named in the README |
 | F2 | an Icarus reset test sees `word` unknown in reset and after its release | every register behind an output has a reset value | logic bench case `reset` (bench/logic_reset.py: six Icarus runs, every output at every clk_w and PCLK edge), row logic_reset_unknown | done in the logic: case `reset` 0 unknown outputs in 37,314 edge checks (`python3 bench/logic.py`, 2026-12-20); on the RTL before the repair it found `word` unknown in all six runs (`reset_unknown = 6`) |
 | F3 | a swapped pair or a stuck slice sits in EYE_SCAN for the default 167 ms | CTRL[8] RXPOL (receive polarity before the DFE and the checker); time-out defaults at most ten times each state's training time at 100 MHz (400 / 1000 / 12000 / 4000 / 500 PCLK cycles against 50 / 116.4 / 1327.8 / 409.8 / 51.4 measured) | logic bench cases `pol_swap` (ERROR, cause 3, 122.8 us after START without RXPOL; READY with it), `train_tt` (each default against its measured time), `apb` | done in the logic (logic bench, 0 failures in 247 checks) |
-| P6 | the benches of section 7 cannot fit a 60-minute CI | the flow bench with every core after the benches with corners (the sign-off starts it about 26-34 minutes in), the logic cut to 24,890 cells and its flow to about 35 minutes at eight threads; the eye map, the residue and the model-row fault are later issues' | `.ci/run` wall and CPU printed | built, measured in part: run CI-d61581e had every bench but the flow done in 36 minutes, its flow ran on one thread (note "Flow: one thread under the sign-off") and was stopped; run CI-ecaccf1 (commit ecaccf1, the flow on eight threads) started its flow 27 minutes in; its end and wall time are not known here |
+| P6 | the benches of section 7 cannot fit a 60-minute CI | the flow bench with every core after the benches with corners (the sign-off starts it about 26-34 minutes in), the logic cut to 24,890 cells and its flow to about 35 minutes at eight threads; the eye map, the residue and the model-row fault are later issues' | `.ci/run` wall and CPU printed | built, measured in part: run CI-d61581e had every bench but the flow done in 36 minutes, its flow ran on one thread (note "Flow: one thread under the sign-off") and was stopped; run CI-ecaccf1 (commit ecaccf1, the flow on eight threads): SIGNOFF OPEN in 4491 s (74.9 minutes), the flow 2,397 s from 27 minutes in |
 | P7 | the model's 1e-12 eye at ff closes with the offset bench's honest offset at comparator 4 | the model takes comparator 4's worst at the corner; EQ and G for the corner | model bench; row model_eye_width at ff | not built yet (issue "The eye map against the model, and the lane trained by the real logic") |
 | P8 | the threshold's CM sensitivity times the held CM's move exceeds the residue row | the sensitivity cut, a linear CM sense, the residue row with data at tt, ss and ff | residue bench | not built yet (issue "The held common mode and the flash's thresholds") |
 | P9 | IOS searched before the held CM is restored | order: comparators at their own thresholds, then the held CM, then IOS | residue bench | not built yet (issue "Offset after trim: each comparator calibrated at its own threshold") |
