@@ -5,7 +5,7 @@ CONFIG  := signoff/lane.toml
 BENCH   ?= lane
 CORNER  ?= tt
 
-.PHONY: venv lane test sim flow plots clean
+.PHONY: venv lane test sim flow eyemap-full plots clean
 
 venv: .venv/.stamp
 
@@ -32,6 +32,11 @@ sim: venv
 flow:
 	tclsh flow/flow.tcl
 	tclsh flow/flow.tcl plot
+
+# The whole eye map at tt outside CI: slice 0 at all 64 trim codes, one transistor deck a code (about 64 x 6
+# CPU-minutes), replayed into rtl/eye_scan beside the model; docs/plots/eyemap_tt.png from it.
+eyemap-full: venv
+	$(PY) bench/eyemap.py --corner tt --codes all --jobs 8 --plot
 
 # The committed plots: channel loss and pulse check, the lane's eye at tt, the statistical eye and bathtub
 # at tt, the flash's thresholds at tt, the training trace of the logic bench, the trim at ss and ff.

@@ -1,21 +1,28 @@
 """Lane bench: the whole badsinc receiver through the channel with both aggressors (architecture, section 4).
 
-First the statistical model (model/, architecture section 6) is built at the corner on the same cells; it
-gives each slice's trim code, the code that the logic's eye scan centres on at the board's fixed
-data-to-clock offset PHASE_PS (design review V2), and, after the decks, its noiseless eye over the same bits
-(design review S3): `model_gap_pct` is its gap to the transistors' pooled eye height. Then four decks side by
-side, the victim PRBS7 advanced 0, 1, 2, 3 UI (R5), each in its own run folder, one ngspice thread each. Each deck: three transmitters (bench/tx.py) into the coupled channel (bench/channel.sp),
-the victim's far end AC-coupled (100 nF a side) into rx_afe (spice/rx_afe.sp, spice/slice.sp and the leaf
-cells), four clock phases through 100 ohm with static skews, IREF from 25 uA behind 200 kohm || 50 fF.
+First the statistical model (model/, architecture section 6) is built at the corner on the same cells and
+writes its slice table at the board's fixed data-to-clock offset PHASE_PS (model/export_logic.py) into the
+run folder's train/; the real logic trains on it (bench/train.py: rx_logic in Verilator, the logic bench's
+case train_tt) and the trims it reads over APB after READY are each slice's TRIMk in the decks (design
+review V2; architecture, section 6). The model's own rule for the same codes (Model.centre_codes) is printed
+beside them. After the decks the model gives its noiseless eye over the same bits (design review S3):
+`model_gap_pct` is its gap to the transistors' pooled eye height. Then four decks side by side, the victim
+PRBS7 advanced 0, 1, 2, 3 UI (R5), each in its own run folder, one ngspice thread each. Each deck: three
+transmitters (bench/tx.py) into the coupled channel (bench/channel.sp), the victim's far end AC-coupled
+(100 nF a side) into rx_afe (spice/rx_afe.sp, spice/slice.sp and the leaf cells), four clock phases through
+100 ohm with static skews, IREF from 25 uA behind 200 kohm || 50 fF. A training that does not reach READY
+fails the run.
 
     python3 bench/lane.py --corner tt [--wl 2] [--behavioural all|ctle,integ,...] [--decks 0,1,2,3]
                           [--phase-ps X] [--plot] [--maxstep-ps PS] [--options "..."]
-                          [--trims 32,32,32,32 | --no-model]
+                          [--trims 32,32,32,32 | --no-model | --train-only]
     python3 bench/lane.py --corner tt --behavioural all --sweep-phase 28:44:4   # the offset sweep (R3)
     python3 bench/lane.py --corner tt --clock-path [--behavioural ckbuf,phgen]   # PH-to-window delays
 
-`--behavioural` names the leaf cells taken from spice/behavioural/ (the fast views); `--plot` writes
-docs/plots/lane_eye_<corner>.png (slice 0's held values split by the sent bit, with the flash thresholds).
+`--trims` and `--no-model` skip the model and the training (hand runs); `--train-only` builds the model,
+trains and prints the codes, then stops before the decks. `--behavioural` names the leaf cells taken from
+spice/behavioural/ (the fast views); `--plot` writes docs/plots/lane_eye_<corner>.png (slice 0's held
+values split by the sent bit, with the flash thresholds).
 Under signoff it takes the corner from the environment and every cell as transistors. It prints `name =
 number` figures (signoff adds `lane.`), or exits non-zero with one line on stderr when a run fails or aborts,
 a vector is missing, a checker never locks, a deck has fewer than 127 checked bits, or a deck's pad levels
@@ -36,6 +43,8 @@ import tx  # noqa: E402
 
 sys.path.insert(0, str(common.ROOT))   # the repository's model/ package before bench/model.py
 import model  # noqa: E402
+from model import export_logic  # noqa: E402
+import train  # noqa: E402
 
 CELLS = ["rx_term", "rx_bias", "ctle", "integ", "ladder", "sacmp", "ckbuf", "phgen"]
 UI = 62.5e-12
@@ -75,7 +84,7 @@ SOURCES = "bsrc"
 SOURCES_BEHAVIOURAL = "pwl"
 CONTROLS = {"EQ": (3, 2), "G": (2, 2), "LS": (2, 2), "CAL": (0, 1), "IOS": (16, 5),
             "OS": (32, 6)}      # code, width
-TRIM_BITS = 6                   # TRIMk, each slice's clock trim: the model's centre code (V2) or --trims
+TRIM_BITS = 6                   # TRIMk, each slice's clock trim: the logic's, trained on the model (V2), or --trims
 
 
 def bits_of(code, width):
@@ -420,6 +429,8 @@ def main():
     ap.add_argument("--clock-path", action="store_true", help="print the clock path's delays at codes 0, 32, 63")
     ap.add_argument("--trims", default="", help="TRIM0..3 as a comma list: no model, these codes instead")
     ap.add_argument("--no-model", action="store_true", help="no model: every trim at 32 (the first cut's codes)")
+    ap.add_argument("--train-only", action="store_true", help="the model and the training only: print the codes "
+                    "and stop before the decks")
     a = ap.parse_args()
     c = common.corner(a.corner, a.wl)
     beh = tuple(CELLS) if a.behavioural == "all" else tuple(x for x in a.behavioural.split(",") if x)
@@ -450,19 +461,41 @@ def main():
             common.die(f"bad --trims '{a.trims}': four codes in 0..63")
     elif a.no_model or beh:
         trims = [32] * 4        # the model is built on the transistor cells only
+    if a.train_only and (trims is not None or a.clock_path or a.sweep_phase):
+        common.die("--train-only builds the model and trains: not with --trims, --no-model, --behavioural, "
+                   "--clock-path or --sweep-phase")
     try:
         if a.clock_path:
             for k, v in clock_path(c, beh).items():
                 common.figure(k, v)
             return
-        m, model_cpu = None, 0.0
+        m, model_cpu, tr, tf = None, 0.0, None, {}
         if trims is None:
-            # the model at this corner, on the same cells (design review V2): its centre codes
+            # the model at this corner, on the same cells (design review V2), writes its slice table; the
+            # logic trains on it and its trims, read over APB, go to the decks (architecture, section 6)
             cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
             m = model.build(c, common.rundir("lane", c, f"{a.tag}model"), log=lambda *x, **y: None)
-            trims = m.centre_codes(a.phase_ps)
             cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
             model_cpu = (cpu1.ru_utime - cpu0.ru_utime) + (cpu1.ru_stime - cpu0.ru_stime)
+            twd = common.rundir("lane", c, f"{a.tag}train")
+            table = twd / f"slice_{export_logic.corner_name(c)}.tsv"
+            model_codes = export_logic.write_table(m, a.phase_ps, table)
+            tr = train.train(table, twd)
+            trims = tr["trims"]
+            for k in range(4):
+                tf[f"trim_code_s{k}"] = trims[k]
+            for k in range(4):
+                tf[f"model_centre_code_s{k}"] = model_codes[k]
+            tf["train_ready"] = int(tr["ready"])
+            tf["train_failures"] = len(tr["failures"])
+            tf["train_cpu_s"] = tr["cpu_s"]
+            for x in tr["failures"]:
+                print(f"# train FAIL {x}", flush=True)
+            if a.train_only:
+                for k, v in tf.items():
+                    common.figure(k, v)
+                common.figure("model_cpu_s", model_cpu)
+                return
         if a.sweep_phase:
             lo, hi, st = (float(x) for x in a.sweep_phase.split(":"))
             rows = []
@@ -484,6 +517,7 @@ def main():
         f, pooled = figures(res, cpu, c)
         for k in range(4):
             f[f"trim_code_s{k}"] = trims[k]
+        f.update(tf)
         if m is not None:
             f["model_eye_height_mv"] = model_eye(m, res) * 1e3
             f["model_gap_pct"] = 100 * abs(f["model_eye_height_mv"] - f["eye_height_mv"]) / abs(f["eye_height_mv"])

@@ -15,8 +15,9 @@ figures beside the model's (centre_code_s0..3, model_centre_code, h1_lsb, model_
 seconds; failing items go to stderr. Exits non-zero when the build or a run fails. `--plot` writes
 docs/plots/training_tt.png from case 6's trace.
 
-The slice model reads a table of the slice's cursors against its trim code, generated from the statistical
-model at tt (bench/logic/slice_tt.tsv); its format is in bench/logic/README.md.
+The slice model reads a table of each slice's own cursors against its trim code, generated from the
+statistical model at tt (bench/logic/slice_tt.tsv, model/export_logic.py); its format is in
+bench/logic/README.md. bench/train.py and bench/eyescan.py build their testbenches with `build` here.
 """
 import argparse
 import json
@@ -33,7 +34,7 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 TB = ROOT / "bench" / "logic" / "tb_logic.sv"
 TABLE = ROOT / "bench" / "logic" / "slice_tt.tsv"
-SKEW = (0, 1, 0, -1)            # slice skews in trim codes, as the testbench's model
+STANDIN_SKEW = (0, 1, 0, -1)    # the stand-in table's slice skews in trim codes
 
 # The cases of the brief (numbered as there); each is one run of the testbench.
 CASES = [
@@ -63,22 +64,29 @@ def out_dir():
 
 def write_standin(path):
     """A plausible stand-in for the model's table: main cursor ~150 mV at code 31 falling to 0 over
-    +-30 codes, h1 ~25 % of h0, the neighbours growing as the window leaves the centre."""
+    +-30 codes, h1 ~25 % of h0, the neighbours growing as the window leaves the centre; slice k's columns
+    are slice 0's moved by STANDIN_SKEW[k] codes."""
     cc = 31
-    lines = ["# stand-in written by bench/logic.py --standin (not the model's table): do not commit",
-             "# lsb_mv 60.0", "# noise_mv 2.5", f"# centre_code {cc}",
-             "# columns: code  h_m1  h_0  h_1  h_2  h_3"]
-    for c in range(64):
+
+    def cur(c):
+        if not 0 <= c <= 63:
+            return [0.0] * 5    # beyond slice 0's codes: no signal, as the testbench has beyond a table
         u = ((c - cc) / 30.0) ** 2
         h0 = max(0.0, 150.0 * (1.0 - u))
         hm1 = 10.0 + (140.0 * u if c > cc else 0.0)
         h1 = 37.5 + (110.0 * u if c < cc else 0.0)
-        lines.append(f"{c:2d}  {hm1:7.2f}  {h0:7.2f}  {h1:7.2f}  {10.0:7.2f}  {5.0:7.2f}")
+        return [hm1, h0, h1, 10.0, 5.0]
+    lines = ["# stand-in written by bench/logic.py --standin (not the model's table): do not commit",
+             "# lsb_mv 60.0", "# noise_mv 2.5", "# centre_code " + " ".join(str(cc - k) for k in STANDIN_SKEW),
+             "# columns: code, then h_m1 h_0 h_1 h_2 h_3 of slice 0, 1, 2, 3"]
+    for c in range(64):
+        lines.append(f"{c:2d}  " + "  ".join(" ".join(f"{h:7.2f}" for h in cur(c + k)) for k in STANDIN_SKEW))
     path.write_text("\n".join(lines) + "\n")
 
 
 def read_table(path):
-    """(centre_code, lsb_mv, rows): the table's rows by code, each [h_m1, h_0, h_1, h_2, h_3]."""
+    """(centre codes, lsb_mv, rows): the table header's centre code of each slice, and its rows by code,
+    each [[h_m1, h_0, h_1, h_2, h_3] of slice 0, .. of slice 3]."""
     centre, lsb, rows = None, None, {}
     for line in path.read_text().splitlines():
         if line.lstrip().startswith("#"):
@@ -89,14 +97,17 @@ def read_table(path):
         if not s:
             continue
         if s[0] == "#":
-            if len(s) >= 3 and s[1] == "centre_code":
-                centre = int(s[2])
+            if len(s) >= 2 and s[1] == "centre_code":
+                if len(s) != 6:
+                    raise ValueError(f"{path}: want four codes in '{line}'")
+                centre = [int(x) for x in s[2:]]
             if len(s) >= 3 and s[1] == "lsb_mv":
                 lsb = float(s[2])
             continue
-        if len(s) != 6:
-            raise ValueError(f"{path}: bad row '{line}'")
-        rows[int(s[0])] = [float(x) for x in s[1:]]
+        if len(s) != 21:
+            raise ValueError(f"{path}: bad row '{line}' (want a code and 4 x 5 cursors)")
+        h = [float(x) for x in s[1:]]
+        rows[int(s[0])] = [h[5 * k:5 * k + 5] for k in range(4)]
     if sorted(rows) != list(range(64)) or centre is None or lsb is None:
         raise ValueError(f"{path}: want codes 0..63, a '# centre_code' and a '# lsb_mv' line")
     return centre, lsb, rows
@@ -104,33 +115,34 @@ def read_table(path):
 
 def closed_shift(rows):
     """The least table shift that closes code 32 on every slice (P2), plus two codes of margin."""
-    def inner(c):
+    def inner(k, c):
         if c < 0 or c > 63:
             return -1.0         # beyond the table the testbench's slice sees no signal
-        h = rows[c]
+        h = rows[c][k]
         return h[1] - sum(abs(x) for i, x in enumerate(h) if i != 1)
     for s in range(0, 40):
-        if all(inner(32 + k + s) < 0 for k in SKEW):
+        if all(inner(k, 32 + s) < 0 for k in range(4)):
             return s + 2
     raise ValueError("no shift closes code 32 on every slice")
 
 
 def pattern_eye_centres(rows, lsb, shift=0):
     """For each slice, the middle of the widest span of trim codes whose noise-free pattern eye (every
-    PRBS7 position) is open in codes, as the eye scan judges it: some flash threshold (j-4) LSB lies
-    above every held 0 and below every held 1. The table's own answer to the eye scan's centre."""
+    PRBS7 position) of the slice's own cursors is open in codes, as the eye scan judges it: some flash
+    threshold (j-4) LSB lies above every held 0 and below every held 1. The table's own answer to the eye
+    scan's centre."""
     sys.path.insert(0, str(ROOT / "bench"))
     import prbs
     bits = prbs.prbs(7, 127 + 5)
     syms = [2 * b - 1 for b in bits]
     out = []
-    for k in SKEW:
+    for k in range(4):
         spans, run_start, best = [], None, (0, 0)
         for c in range(65):
-            t = c + k + shift
+            t = c + shift
             is_open = False
             if c < 64 and 0 <= t <= 63:
-                h = rows[t]
+                h = rows[t][k]
                 held = {0: [], 1: []}
                 for i in range(4, 127 + 4):
                     v = sum(h[m + 1] * syms[i - m] for m in range(-1, 4))
@@ -184,13 +196,16 @@ def synth(d, files=None, top="rx_logic"):
     return ncells, problems
 
 
-def build(d):
-    obj = d / "obj"
+def build(d, tb=TB, top="tb_logic", sources=None):
+    """Verilator --binary of testbench tb (module top) with sources (default all of rtl/) in d/obj (d/obj_TOP
+    for another top); the executable's path, or None when the build fails (see d/build.log, d/build_TOP.log)."""
+    sources = RTL if sources is None else sources
+    obj = d / ("obj" if top == "tb_logic" else f"obj_{top}")
     cmd = ["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-           "-Wno-ZERODLY", "-Wno-INITIALDLY", "--top-module", "tb_logic", "-Mdir", str(obj), "-o", "tb_logic",
-           str(TB)] + [str(p) for p in RTL]
-    rc, _ = run(cmd, d / "build.log")
-    exe = obj / "tb_logic"
+           "-Wno-ZERODLY", "-Wno-INITIALDLY", "--top-module", top, "-Mdir", str(obj), "-o", top,
+           str(tb)] + [str(p) for p in sources]
+    rc, _ = run(cmd, d / ("build.log" if top == "tb_logic" else f"build_{top}.log"))
+    exe = obj / top
     if rc != 0 or not exe.is_file():
         return None
     return exe
@@ -341,8 +356,29 @@ def netlist_cases(d, wanted):
     return out
 
 
-def run_case(exe, d, name, table, shift, centres, trace):
-    args = [str(exe), f"+case={name}", f"+table={table}", "+seed=1", f"+shift={shift}"]
+def prepare(table):
+    """The table's header centres, LSB, rows, the P2 case's shift and the expected centres {shift: [..]}
+    (pattern_eye_centres at shift 0 and at the P2 shift); ValueError when the table is unusable."""
+    centre, lsb, rows = read_table(table)
+    shift = closed_shift(rows)
+    eye_centres = {0: pattern_eye_centres(rows, lsb, 0)}
+    eye_centres[shift] = pattern_eye_centres(rows, lsb, shift)
+    if None in eye_centres[0] or None in eye_centres[shift]:
+        raise ValueError("the table's pattern eye is closed at every code of some slice")
+    return centre, lsb, rows, shift, eye_centres
+
+
+def parse_case(name, text):
+    """(checks [(PASS|FAIL, name, why)], figures {name: value}, ended) of one testbench run's output."""
+    checks = [(r[0], r[1], r[2].strip()) for r in
+              re.findall(r"^CHECK (PASS|FAIL) (\S+?)(?::|$)(.*)$", text, re.M)]
+    figs = {m.group(1): float(m.group(2)) for m in re.finditer(r"^FIG (\S+) = (\S+)$", text, re.M)}
+    ended = re.search(rf"^END {re.escape(name)}$", text, re.M) is not None
+    return checks, figs, ended
+
+
+def run_case(exe, d, name, table, shift, centres, trace, seed=1):
+    args = [str(exe), f"+case={name}", f"+table={table}", f"+seed={seed}", f"+shift={shift}"]
     args += [f"+expc{k}={c}" for k, c in enumerate(centres)]
     if trace:
         args.append(f"+trace={trace}")
@@ -403,12 +439,7 @@ def main():
         fail(f"missing slice table {table} (made by the model's generator; `--standin` writes a stand-in)")
         sys.exit(2)
     try:
-        centre, lsb, rows = read_table(table)
-        shift = closed_shift(rows)
-        eye_centres = {0: pattern_eye_centres(rows, lsb, 0)}
-        eye_centres[shift] = pattern_eye_centres(rows, lsb, shift)
-        if None in eye_centres[0] or None in eye_centres[shift]:
-            raise ValueError("the table's pattern eye is closed at every code of some slice")
+        centre, lsb, rows, shift, eye_centres = prepare(table)
     except ValueError as e:
         fail(str(e))
         sys.exit(2)
@@ -473,15 +504,14 @@ def main():
                                 str(trace) if n == "train_tt" else None) for n in names]
             for f in futs:
                 name, rc, text, wall = f.result()
-                case_checks = re.findall(r"^CHECK (PASS|FAIL) (\S+?)(?::|$)(.*)$", text, re.M)
+                case_checks, case_figs, ended = parse_case(name, text)
                 checks += 1                              # the case itself
                 n_bad = sum(1 for r in case_checks if r[0] == "FAIL")
                 checks += len(case_checks)
                 failures += n_bad
                 for r in case_checks:
                     if r[0] == "FAIL":
-                        misses.append(f"{name}: {r[1]}:{r[2]}")
-                ended = re.search(rf"^END {re.escape(name)}$", text, re.M) is not None
+                        misses.append(f"{name}: {r[1]}: {r[2]}")
                 if rc != 0 or not ended:
                     failures += 1
                     broken = True
@@ -489,8 +519,7 @@ def main():
                                   f"(see {d / ('case_' + name + '.log')})")
                 elif n_bad:
                     failures += 1                       # the case as a whole failed
-                for m in re.finditer(r"^FIG (\S+) = (\S+)$", text, re.M):
-                    figs[m.group(1)] = float(m.group(2))
+                figs.update(case_figs)
                 print(f"# case {name}: {len(case_checks)} checks, {n_bad} failed, {wall:.1f} s wall")
         if a.plot:
             if "train_tt" in names and trace.is_file():
@@ -510,7 +539,9 @@ def main():
     if reset_unknown is not None:
         print(f"reset_unknown = {reset_unknown}")
         print(f"reset_edge_checks = {res['checks']}")
-    for k in ["centre_code_s0", "centre_code_s1", "centre_code_s2", "centre_code_s3", "model_centre_code",
+    for k in ["centre_code_s0", "centre_code_s1", "centre_code_s2", "centre_code_s3",
+              "trim_apb_s0", "trim_apb_s1", "trim_apb_s2", "trim_apb_s3", "model_centre_code",
+              "table_centre_code_s0", "table_centre_code_s1", "table_centre_code_s2", "table_centre_code_s3",
               "model_centre_code_s0", "model_centre_code_s1", "model_centre_code_s2", "model_centre_code_s3",
               "h1_lsb", "model_h1_lsb", "level_lsb", "model_h0_lsb", "train_time_us", "cal_residue_worst_mv",
               "cal_split_votes", "v4_rise_to_first_decision_ns", "v4_fall_to_first_word_ns",

@@ -7,9 +7,10 @@ slice's flash), then the statistical eye with both aggressors, their lags swept 
     python3 bench/model.py --corner tt [--wl 2] [--phase-ps 36] [--plot] [--tag NAME]
 
 Figures (`name = number`; signoff adds `model.`): eye_width_ui (estimated 1e-12, both aggressors at their
-worst lags, 1.0 ps rms on each window edge, offset residue at its worse sign), eye_height_mv (at the
-eye's centre, same conditions), worst_lag_a_ui, worst_lag_b_ui, centre_code_s0..s3 (the eye scan's rule
-at the lane's PHASE_PS), each noise term (mV rms at the held node) and the total, ph_to_int_code0/32/63_ps
+worst lags, 1.0 ps rms on each window edge, comparator 4's offset after trim at the corner at its worse
+sign), eye_height_mv (at the eye's centre, same conditions), worst_lag_a_ui, worst_lag_b_ui,
+centre_code_s0..s3 (the eye scan's rule at the lane's PHASE_PS), each noise term (mV rms at the held node)
+and the total, offset_residue_mv (the offset the eye assumes), ph_to_int_code0/32/63_ps
 (PH pin to INT rise), pattern_eye_code32_mv and pattern_eye_centre_mv (the lane's pooled slice 0 eye
 over its four decks, noiseless, at code 32 and at the centre codes), cpu_s (this bench: ngspice and
 Python). Error rates are estimates only. Exits non-zero, printing one line on stderr, when a run fails.
@@ -132,9 +133,9 @@ def main():
     print(f"# noise sources (mV rms at the held node): ctle = the CTLE's .noise (pads behind 50 ohm, default "
           f"solver) through the aperture; integ = reset kT/C on {f['integ_node_cap_ff']:.1f} fF (tail current x "
           f"window / CM drop) + tail and pair thermal noise over the window (gamma 1, gm from the aperture run); "
-          f"sacmp = the decision-based estimate of bench/blocks/sacmp.py at tt (a .noise at a static operating "
-          f"point cannot follow the clocked decision); offset residue = half the largest sacmp trim step, "
-          f"at its worse sign", flush=True)
+          f"sacmp = the comparator's decision-based estimate at {c['name']} (a .noise at a static operating point "
+          f"cannot follow the clocked decision), {m.noise_sacmp_source}; offset residue = comparator 4's worst "
+          f"offset after trim over 200 seeds, at its worse sign, {m.offset_source}", flush=True)
     if a.plot:
         out = ROOT / "docs" / "plots"
         plot(m, c, m.eye_data["lags"], out / f"stateye_{c['name']}.png", out / f"bathtub_{c['name']}.png")

@@ -10,7 +10,9 @@
                                   # noise terms, clock-path delays, gains
 
 Error rates are estimates: Gaussian noise terms, a linear channel and CTLE, the integrator's aperture
-from one small-signal run with its compression from long runs, and the stated offset and jitter.
+from one small-signal run with its compression from long runs, and the stated offset and jitter: comparator
+4's offset after trim and the comparator's noise are taken from the table OFFSET_NOISE by corner (an unknown
+corner is an error).
 """
 import resource
 import sys
@@ -34,14 +36,41 @@ SKEW = (0.0, 1e-12, 0.0, -1e-12)
 CK_FIRST = blocks.CK_FIRST
 KT = 1.380649e-23               # J/K
 RJ = 1.0e-12                    # s rms on each window edge (specification, "Model")
-SACMP_NOISE = 1.82e-3           # V rms: the comparator's decision-based estimate (bench/blocks/sacmp.py, tt)
-SACMP_STEP_MAX = 3.8e-3         # V: the largest sacmp trim step (bench/blocks/sacmp.py, tt)
-OFFSET_RESIDUE = SACMP_STEP_MAX / 2   # V: offset left after trim, taken at its worst sign
+# By corner and wire-load factor: comparator 4's offset after trim (V; the offset bench's worst |offset| over
+# all 200 seeds at position 4, taken at its worse sign) and the comparator's input-referred noise (V rms; the
+# decision-based estimate of bench/blocks/sacmp.py's noise(), 100 decisions a side, kT at the corner's
+# temperature), each with the run that made it (architecture, section 6; design review P7).
+NOISE_RUN = ("bench/blocks/sacmp.py's trips() and noise() with kT at {} K{} (note \"Model: comparator 4's offset "
+             "and the comparator's noise at the corner\"), 2026-12-21")
+OFFSET_NOISE = {
+    ("tt", 1): (22.75e-3, "python3 bench/offset.py --corner tt --position 4 --seeds 1-200 --jobs 3, 2026-12-21",
+                1.745e-3, NOISE_RUN.format(298.15, "")),
+    ("ss", 1): (22.75e-3, "python3 bench/offset.py --corner ss --position 4 --seeds 1-200 --jobs 3, 2026-12-21",
+                2.054e-3, NOISE_RUN.format(373.15, "")),
+    ("ff", 1): (23.75e-3, "python3 bench/offset.py --corner ff --position 4 --seeds 1-200 --jobs 3, 2026-12-21",
+                1.820e-3, NOISE_RUN.format(273.15, "")),
+    ("ss", 2): (21.75e-3, "python3 bench/offset.py --corner ss --wl 2 --position 4 --seeds 1-200 --jobs 3, "
+                "2026-12-21", 1.856e-3, NOISE_RUN.format(373.15, ", wl 2")),
+}
 GAMMA = 1.0                     # channel-noise factor of the integrator's devices (as the sacmp estimate)
 N_T = 32000                     # samples of each pulse response (8 ns at 0.25 ps)
 N_LAGS = 8                      # aggressor lags swept over one UI
 MIN_BIT = 64                    # first decided bit of the eye-scan patterns (the cursor memory is full)
 SCAN_SAMPLES = 128              # eye-scan samples a trim code (16 words of 8)
+
+
+def offset_noise(c):
+    """(offset after trim at comparator 4, V; its source; comparator noise, V rms; its source) at corner c. A
+    wire-load factor not in the table takes wl 1's and says so; a corner not in it is an error."""
+    name, wl = c["name"], float(c["wl"])
+    if (name, wl) in OFFSET_NOISE:
+        return OFFSET_NOISE[(name, wl)]
+    if (name, 1) not in OFFSET_NOISE:
+        raise common.BenchError(f"corner '{name}': no comparator offset and noise in the model's table "
+                                f"(model/__init__.py OFFSET_NOISE)")
+    off, off_src, noise, noise_src = OFFSET_NOISE[(name, 1)]
+    note = f" (wl 1's: not run at wl {wl:g})"
+    return off, off_src + note, noise, noise_src + note
 
 
 class Model:
@@ -163,7 +192,7 @@ class Model:
         """(x0 grid, BER at the bit threshold's worse offset sign) around the main cursor's peak."""
         xp = self.x_peak(32)
         x0 = xp + np.arange(-span / 2, span / 2 + 1e-15, stateye.DX)
-        v = np.array([OFFSET_RESIDUE, -OFFSET_RESIDUE])
+        v = np.array([self.offset, -self.offset])
         b = stateye.ber_jitter(lambda dw: self.hv(32, dw), self.hv(32, 0, "a"), self.hv(32, 0, "b"),
                                x0, lag_a, lag_b, self.sigma, v, rj, n_width)
         return x0, np.max(b, axis=1)
@@ -275,6 +304,7 @@ def _measure(c, wd, log=print):
 
 def build(c, workdir, log=print):
     """Run the block runs at corner c in workdir and return the Model."""
+    offset, offset_src, noise_sacmp, noise_src = offset_noise(c)     # before the block runs: a bad corner stops
     (f, s, f_c, hc, y_pad, m_ac, codes, f_n, s_n, n_total, cyc, held, fig, cpu) = _measure(c, workdir, log)
     # --- pulses at the CTLE output ------------------------------------------------------------------
     y_mm = pulse.mixed_mode_y(f, s)
@@ -329,10 +359,11 @@ def build(c, workdir, log=print):
     var_tail = 4 * KT * temp * GAMMA * fig["gm_tail"] * fig["t_window"] / c_node ** 2
     var_pair = 4 * KT * temp * GAMMA / fig["gm_in"] * np.sum(a ** 2) * stateye.DT
     var_int = var_reset + var_tail + var_pair
-    sigma = np.sqrt(var_ctle + var_int + SACMP_NOISE ** 2)
+    sigma = np.sqrt(var_ctle + var_int + noise_sacmp ** 2)
     parts = dict(f=f, h=h, h_pad=h_pad, tau=tau, a=a, t_mid=t_mid, d_rise=d_rise, d_fall=d_fall,
                  comp_lin=comp_lin, comp_held=comp_held, off_int=off_int, lsb=m_ac["lsb"], residue=residue,
-                 sigma=sigma, codes_table=codes, aperture_fig=fig, vcm=m_ac["vocm"])
+                 sigma=sigma, codes_table=codes, aperture_fig=fig, vcm=m_ac["vocm"], offset=offset,
+                 offset_source=offset_src, noise_sacmp=noise_sacmp, noise_sacmp_source=noise_src)
     i0, i32, i63 = ci[0], ci[32], ci[63]
     fixed = {
         "cpu_s_blocks": cpu,
@@ -356,9 +387,9 @@ def build(c, workdir, log=print):
         "noise_integ_reset_mv": np.sqrt(var_reset) * 1e3,
         "noise_integ_tail_mv": np.sqrt(var_tail) * 1e3,
         "noise_integ_pair_mv": np.sqrt(var_pair) * 1e3,
-        "noise_sacmp_mv": SACMP_NOISE * 1e3,
+        "noise_sacmp_mv": noise_sacmp * 1e3,
         "noise_total_mv": sigma * 1e3,
-        "offset_residue_mv": OFFSET_RESIDUE * 1e3,
+        "offset_residue_mv": offset * 1e3,
         "rj_ps": RJ * 1e12,
         "integ_node_cap_ff": c_node * 1e15,
         "integ_cin_window_ff": fig["c_in_window"] * 1e15,

@@ -1,9 +1,9 @@
 // tb_logic: the logic bench's testbench (bench/logic.py builds it with Verilator --timing).
 //
 // Slice model (not part of the IP): slice k integrates UI 4n+k in its cycle n. Its held value at trim
-// code c is the table's cursors at code c + skew_k + shift (skew 0, +1, 0, -1; `shift` moves the eye for
-// the cases that need it) on the transmitted symbols, plus Gaussian noise of noise_mv, plus a fixed
-// integrator offset (cancelled by IOS, 2.7 mV a step) and per-comparator offsets (cancelled by OS,
+// code c is slice k's own cursors in the table (its clock skew included) at code c + shift (`shift`
+// moves the eye for the cases that need it) on the transmitted symbols, plus Gaussian noise of noise_mv,
+// plus a fixed integrator offset (cancelled by IOS, 2.7 mV a step) and per-comparator offsets (cancelled by OS,
 // 3.3 mV a step), a higher code lowering the comparator's input as the cells do; comparator j outputs
 // held > (j-4) LSB. With CAL high the CTLE inputs are shorted
 // behind the termination, which leaves 62 % of a live signal (S1), and the ladder collapses: every
@@ -19,11 +19,10 @@ module tb_logic;
     // ------------------------------------------------------------------ table and model parameters
     // the lane's clock path at tt (python3 bench/lane.py --clock-path --corner tt, and CKW's two inverters)
     localparam real CKR_RISE_PS = 143.6, CKR_STEP_PS = 0.88, CKR_HIGH_PS = 105.5, CKW_RISE_PS = 27.9;
-    real    hc [64][5];                     // cursors h_m1, h_0, h_1, h_2, h_3 (mV) at each trim code
+    real    hc [4][64][5];                  // slice k's cursors h_m1, h_0, h_1, h_2, h_3 (mV) at each trim code
     real    lsb_mv = 60.0, noise_mv = 2.5;
-    int     centre_code = 31;
-    int     shift = 0;                      // table code = trim + skew + shift
-    int     skew [4] = '{0, 1, 0, -1};
+    int     centre_code [4] = '{31, 31, 31, 31};    // the table's (the model's) centre code of each slice
+    int     shift = 0;                      // table code = trim + shift
     real    oint [4];                       // integrator offsets, mV
     real    ocmp [4][7];                    // comparator offsets, mV
     real    ios_step = 2.7, os_step = 3.3, leak = 0.62, tau_ps = 44000.0;
@@ -100,10 +99,13 @@ module tb_logic;
 
     // ------------------------------------------------------------------ the table
     task automatic read_table(string path);
-        int fd, code, got;
+        int fd, code, got, c0, c1, c2, c3;
         string line, key;
-        real a, b0, b1, b2, b3, v;
+        real h [20];
+        real v;
         bit seen [64];
+        bit have_centre;
+        have_centre = 1'b0;
         fd = $fopen(path, "r");
         if (fd == 0) begin
             $display("CHECK FAIL table: cannot open %s", path);
@@ -112,20 +114,39 @@ module tb_logic;
         end
         for (int c = 0; c < 64; c++) seen[c] = 0;
         while ($fgets(line, fd) > 0) begin
-            if (line.len() == 0) continue;
+            bit blank;
+            blank = 1'b1;
+            for (int i = 0; i < line.len(); i++)
+                if (line[i] != " " && line[i] != "\t" && line[i] != "\n" && line[i] != "\r") blank = 1'b0;
+            if (blank) continue;
             if (line.substr(0, 0) == "#") begin
                 if ($sscanf(line, "# lsb_mv %f", v) == 1) lsb_mv = v;
                 else if ($sscanf(line, "# noise_mv %f", v) == 1) noise_mv = v;
-                else if ($sscanf(line, "# centre_code %d", got) == 1) centre_code = got;
+                else if ($sscanf(line, "# centre_code %d %d %d %d", c0, c1, c2, c3) == 4) begin
+                    centre_code = '{c0, c1, c2, c3};
+                    have_centre = 1'b1;
+                end
                 continue;
             end
-            got = $sscanf(line, "%d %f %f %f %f %f", code, a, b0, b1, b2, b3);
-            if (got != 6) continue;
-            if (code < 0 || code > 63) continue;
-            hc[code][0] = a; hc[code][1] = b0; hc[code][2] = b1; hc[code][3] = b2; hc[code][4] = b3;
+            // code, then h_m1 .. h_3 of slice 0, 1, 2, 3
+            got = $sscanf(line, "%d %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f", code,
+                          h[0], h[1], h[2], h[3], h[4], h[5], h[6], h[7], h[8], h[9], h[10], h[11], h[12],
+                          h[13], h[14], h[15], h[16], h[17], h[18], h[19]);
+            if (got != 21 || code < 0 || code > 63) begin
+                $display("CHECK FAIL table: unreadable row '%s' in %s (want a code 0..63 and 20 cursors)",
+                         line.substr(0, line.len() - 2), path);
+                $display("END %s", case_name);
+                $finish;
+            end
+            for (int k = 0; k < 4; k++) for (int m = 0; m < 5; m++) hc[k][code][m] = h[5 * k + m];
             seen[code] = 1;
         end
         $fclose(fd);
+        if (!have_centre) begin
+            $display("CHECK FAIL table: no '# centre_code' line with four codes in %s", path);
+            $display("END %s", case_name);
+            $finish;
+        end
         for (int c = 0; c < 64; c++)
             if (!seen[c]) begin
                 $display("CHECK FAIL table: code %0d missing in %s", c, path);
@@ -134,11 +155,11 @@ module tb_logic;
             end
     endtask
 
-    // inner eye of the table at a code (mV): h_0 minus every other cursor
-    function automatic real inner_eye(int c);
+    // inner eye of slice k's cursors at a code (mV): h_0 minus every other cursor
+    function automatic real inner_eye(int k, int c);
         real e;
-        e = hc[c][1];
-        for (int m = 0; m < 5; m++) if (m != 1) e -= (hc[c][m] < 0 ? -hc[c][m] : hc[c][m]);
+        e = hc[k][c][1];
+        for (int m = 0; m < 5; m++) if (m != 1) e -= (hc[k][c][m] < 0 ? -hc[k][c][m] : hc[k][c][m]);
         return e;
     endfunction
 
@@ -181,11 +202,11 @@ module tb_logic;
         longint i;
         bit  [6:0] out;
         i = 4 * longint'(n) + k;
-        c = tc + skew[k] + shift;
+        c = tc + shift;
         held = 0.0;
         // beyond the table nothing is known of the pulse: no signal there, a closed eye
         if (c >= 0 && c <= 63)
-            for (int m = -1; m <= 3; m++) held += hc[c][m + 1] * sym(i - m);
+            for (int m = -1; m <= 3; m++) held += hc[k][c][m + 1] * sym(i - m);
         if (cal) begin
             held = leak * held;
             if (tx_mode != 0) cal_live++;
@@ -532,11 +553,11 @@ module tb_logic;
     endfunction
 
     // expected eye centre of slice k: given by the bench script (+expcK: the middle of the widest span of
-    // codes whose noise-free pattern eye is open in codes, read through skew and shift), else the table's
-    // centre read through skew and shift
+    // codes whose noise-free pattern eye of slice k's cursors is open in codes, read through shift), else
+    // the table's centre of slice k read through shift
     int expc [4] = '{-99, -99, -99, -99};
     function automatic int model_centre(int k);
-        return expc[k] != -99 ? expc[k] : centre_code - skew[k] - shift;
+        return expc[k] != -99 ? expc[k] : centre_code[k] - shift;
     endfunction
 
     // training from reset to READY with the far end's handshake; returns 1 on READY
@@ -615,7 +636,8 @@ module tb_logic;
         for (int i = 7; i < 127; i++) prbs[i] = prbs[i - 6] ^ prbs[i - 7];
         if ($value$plusargs("trace=%s", tr_path)) trace_fd = $fopen(tr_path, "w");
         fork agent(); tracer(); join_none
-        $display("case %s table %s shift %0d centre_code %0d", case_name, path, shift, centre_code);
+        $display("case %s table %s shift %0d centre_code %0d %0d %0d %0d", case_name, path, shift, centre_code[0],
+                 centre_code[1], centre_code[2], centre_code[3]);
         reset_all();
         monitor_on = 1'b1;
         case (case_name)
@@ -732,7 +754,7 @@ module tb_logic;
                 real t0, hop;
                 int bad, lat, dir;
                 trim_force = 32;
-                shift = centre_code - 32;           // keep the model's eye open at the forced code
+                shift = centre_code[0] - 32;        // keep the model's eye open at the forced code
                 rst_n = 1'b0;
                 #3000;
                 // release one quarter cycle into UI u of the next few cycles
@@ -796,8 +818,8 @@ module tb_logic;
         closed = 0;
         for (int k = 0; k < 4; k++) begin
             int tc;
-            tc = 32 + skew[k] + shift;
-            if (tc < 0 || tc > 63 || inner_eye(tc) < 0.0) closed++;
+            tc = 32 + shift;
+            if (tc < 0 || tc > 63 || inner_eye(k, tc) < 0.0) closed++;
         end
         check("p2_code32_closed_in_model", closed == 4,
               $sformatf("code 32 closed on %0d of 4 slices (shift %0d)", closed, shift));
@@ -1038,15 +1060,20 @@ module tb_logic;
 
     // ---- 6: full training at tt ----
     task automatic case_train_tt();
-        logic [31:0] s, c, dfe, e0, e1;
+        logic [31:0] s, c, dfe, e0, e1, tv;
         int bad, lat, cmax;
         real h1m;
         train(400, s);
         check("train_ready", s[2:0] == 3'd6, $sformatf("STATUS %s", hx(s)));
         fig("train_time_us", (t_ready - 23000.0) / 1.0e6);     // from the reset's release
+        // the trims the analog gets (TRIM over APB, what bench/train.py hands to the lane's decks)
+        rd(A_TRIM, tv);
         rd(A_CENTRE, c);
         rd(A_DFE, dfe);
-        fig("model_centre_code", centre_code);
+        for (int k = 0; k < 4; k++) fig($sformatf("trim_apb_s%0d", k), tv[8 * k +: 6]);
+        check("train_trim_at_centre", tv == c, $sformatf("TRIM %s, CENTRE %s after READY", hx(tv), hx(c)));
+        fig("model_centre_code", centre_code[0]);
+        for (int k = 0; k < 4; k++) fig($sformatf("table_centre_code_s%0d", k), centre_code[k]);
         cmax = 0;
         for (int k = 0; k < 4; k++) begin
             int got, gap;
@@ -1059,11 +1086,21 @@ module tb_logic;
         end
         // a centre more than 8 codes (7 ps, a quarter of the open span) from the model's is a broken scan
         check("train_centres", cmax <= 8, $sformatf("a slice's centre is %0d codes from the model's", cmax));
-        h1m = hc[centre_code][2] / lsb_mv;
-        fig("h1_lsb", real'($signed(dfe[11:0])) / 64.0);
-        fig("model_h1_lsb", h1m);
-        fig("level_lsb", real'($signed(dfe[27:16])) / 64.0);
-        fig("model_h0_lsb", hc[centre_code][1] / lsb_mv);
+        // one h1 and one level serve the four slices: the model's are the mean of the slices' own cursors,
+        // each at its table centre
+        h1m = 0.0;
+        begin
+            real h0m;
+            h0m = 0.0;
+            for (int k = 0; k < 4; k++) begin
+                h1m += hc[k][centre_code[k]][2] / lsb_mv / 4.0;
+                h0m += hc[k][centre_code[k]][1] / lsb_mv / 4.0;
+            end
+            fig("h1_lsb", real'($signed(dfe[11:0])) / 64.0);
+            fig("model_h1_lsb", h1m);
+            fig("level_lsb", real'($signed(dfe[27:16])) / 64.0);
+            fig("model_h0_lsb", h0m);
+        end
         // The DFE decides on codes: after the bit before was 1 it needs (c - 3.5) > h1, so any h1 between
         // two half-integers picks the same flash threshold. The adapted h1 is broken if it picks another
         // threshold than the model's h1 would (either, when the model's h1 is within 0.05 LSB of the edge).
