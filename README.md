@@ -11,9 +11,11 @@ on predictive models. The SystemVerilog logic (rtl/: deserialiser, one-tap DFE, 
 calibration, eye scan, sequencer, APB registers) calibrates, centres and checks the lane; a NumPy
 statistical model (model/) predicts its eye; the logic goes through the ASAP7 OpenROAD flow from one Tcl script
 (flow/flow.tcl, the sign-off's bench `flow`), routed with no violation and no negative slack at the slow and
-fast library corners with a 5 % derate. Not built yet:
-the eye map against the model, the datasheet and the tests of the project's own measurements (see the
-pending list, `signoff/pending`).
+fast library corners with a 5 % derate. The lane's trim codes are the real logic's: rx_logic trained in
+Verilator on the model's slice table at the corner (bench/train.py); the eye map (bench `eyemap`) replays
+slice 0's transistor decisions at the model's centre and edge codes into rtl/eye_scan and sets its map
+beside the model's eye. Not built yet: the datasheet and the tests of the project's own measurements (see
+the pending list, `signoff/pending`).
 
 ```
  bench TX - pad - coupled RLGC ladder - 100 nF -+            aggressors A, B ride the same ladder
@@ -60,11 +62,13 @@ further off at ss and ff (25.32 / 31.26 mV to 56.08 / 72.70 mV).
 |---|---|---|---|---|---|---|---|
 | PRBS7 errors, both aggressors on | 0 | 0 | 0 | 0 | 0 (lane_errors) | schematic | lane |
 | bits checked (four decks) | 564 | 564 | 564 | 564 | >= 127 (lane_bits) | schematic | lane |
-| each slice's trim code, from the model (s0..s3) | 19 18 18 19 | 49 48 49 49 | 24 23 22 23 | 42 41 43 43 | - (design review V2) | model | lane |
+| each slice's trim code: the logic's TRIM over APB after training on the model's table at the corner (s0..s3); the model's own rule (hand, 2026-12-21: `python3 bench/lane.py --corner C --train-only`) | 21 21 21 22; 19 18 18 19 | 46 46 47 47; 49 48 49 49 | 26 25 26 27; 24 23 22 23 | 40 39 39 40; 42 41 43 43 | - (design review V2; architecture, section 6) | logic on model | lane |
 | eye height at slice 0, pooled over four decks (mV) | 135.8 | 89.0 | 71.4 | 91.0 | >= 50 at ss (eye_height, eye_height_2x) | schematic | lane |
 | model's eye height over the same bits (mV) / gap | 133.3 / 1.8 % | 90.2 / 1.3 % | 74.7 / 4.5 % | 99.2 / 9.0 % | gap <= 20 % at tt, ss, ff (model_match) | model | lane |
-| eye width at an estimated 1e-12, both aggressors at their worst lags (UI) | 0.512 | 0.448 | 0.256 | - | >= 0.2 (model_eye_width); stretch 0.3 (missed at ff) | model | model |
-| eye height at an estimated 1e-12 (mV) / total noise (mV rms) | 66.2 / 2.09 | 36.7 / 2.06 | 13.6 / 2.28 | - | - | model | model |
+| eye width at an estimated 1e-12, both aggressors at their worst lags, comparator 4's offset after trim at the corner (UI; hand, 2026-12-21, `.venv/bin/python bench/model.py --corner C`) | 0.312 | **0 (unmet)** | **0 (unmet)** | - | >= 0.2 (model_eye_width); stretch 0.3 | model | model |
+| eye height at an estimated 1e-12 (mV) / total noise (mV rms), the same runs | 66.7 / 2.02 | 0 (width 0) / 2.27 | 0 (width 0) / 2.28 | - | - | model | model |
+| comparator 4's worst offset after trim, all 200 seeds at position 4 (mV; the model's offset; hand, 2026-12-21, `python3 bench/offset.py --corner C --position 4 --seeds 1-200`) | 22.75 | 22.75 | 23.75 | 21.75 | - (architecture, section 6; design review P7) | schematic | offset, by hand |
+| eye map: misses (run codes where the logic's map differs from the model's); codes run; rtl/eye_scan's centre / the model's (hand, 2026-12-21, `.venv/bin/python bench/eyemap.py --corner C`) | 1 (code 40); 0 19 40 41; 19 / 19 | 3 (codes 33, 49, 63); 32 33 49 63; 48 / 49 | 1 (code 51); 0 24 51 52; 25 / 24 | - | 0 (eyemap_misses, stretch) | schematic and logic against model | eyemap |
 | integrator gain at G = 10 (model's block run); main cursor (mV) | 0.817; 145.6 | 0.599; 119.0 | 0.666; 94.3 | - | - (R9) | schematic | model |
 | worst comparator offset after trim, 200 seeds (mV) | **45.25** | **43.75** | **42.75** | **53.25** (tt 48.75, ff 47.75) | <= 12 (offset_trimmed, offset_trimmed_2x) | schematic | offset |
 | offset before trim: sigma / worst (mV) | 20.8 / 68 | 22.0 / 68 | 20.5 / 68 | 22.7 / 76 | - | schematic | offset |
@@ -79,7 +83,7 @@ further off at ss and ff (25.32 / 31.26 mV to 56.08 / 72.70 mV).
 | VCMH / node M, CAL against use (mV) | 0.18 / 0.18 | 0.33 / 0.14 | 0.12 / 0.16 | - | <= 2 (cal_vcmh_shift, cal_m_shift) | schematic | ladder |
 | settling after a CAL edge (ns) | 145.4 | 186.2 | 109.1 | - | <= 512, rx_seq's default wait (cal_settle) | schematic | ladder |
 | lane CPU (s/bit, every corner's lane at once with the other benches; run CI-d61581e) | 3.36 | 3.28 | 3.64 | 3.12 | - (V1) | - | lane |
-| logic bench: failures / checks (run CI-d61581e) | 0 / 251 | | | | 0 (logic_failures); >= 200 (logic_checks) | logic | logic |
+| logic bench: failures / checks (hand, 2026-12-21, `python3 bench/logic.py`, the four slices' table) | 0 / 252 | | | | 0 (logic_failures); >= 200 (logic_checks) | logic | logic |
 | unknown outputs in the Icarus reset test, six runs, every clk_w and PCLK edge (run CI-d61581e; edge checks by hand, 2026-12-21, `python3 bench/logic.py`) | 0 (37,320 edge checks; 6 on the RTL before the repair) | | | | 0 (logic_reset_unknown) | logic | logic |
 | clk_w's read of the holding registers after the last load / before the next; the shortest hop of the reset's release from CKW into a CKR domain (ps, the lane's clocks at tt) | 1001.5 / 755.5; 158.7 | | | | read >= 750 / 250, hop >= 150 (the logic bench's own checks) | logic | logic |
 | the logic's flow, from the final database with a 5 % derate: worst setup slack at the slow / fast library corner (ps) | +9.9 / +67.3 | | | | >= 0 (flow_setup_slack, flow_setup_slack_fast) | layout | flow, hand run (note "Flow: the release from CKW into each CKR domain") and run CI-ecaccf1, equal |
@@ -133,7 +137,7 @@ runs the flow alone and draws docs/plots/logic_layout.png.
 | `spice/slice.sp`, `spice/rx_afe.sp` (from `spice/rx_afe.py`) | hierarchy with the wire loads of the nets that join cells |
 | `spice/behavioural/` | the fast behavioural view of each leaf block, same ports; never signed off |
 | `rtl/` | the logic, one module a file; `rtl/README.md`: ports, clocks, resets, register map, bring-up |
-| `model/` | the statistical model: `pulse.py` (channel, transmitter, pads), `blocks.py` (its ngspice runs), `stateye.py` (the eye's equations), `__init__.py` (build, centre codes, held values, figures), `export_logic.py` (the logic bench's slice table); `channel.py` generates `bench/channel.sp` |
+| `model/` | the statistical model: `pulse.py` (channel, transmitter, pads), `blocks.py` (its ngspice runs), `stateye.py` (the eye's equations), `__init__.py` (build, centre codes, held values, figures), `export_logic.py` (the four slices' table at any corner: the logic bench's at tt, the lane's training at its corner); `channel.py` generates `bench/channel.sp` |
 | `bench/channel.py`, `bench/channel.sp`, `bench/tx.py` | channel and transmitter bench models and their bench |
 | `bench/lane.py`, `bench/prbs.py`, `bench/lane_compare.py` | the lane bench (model first, four decks, PRBS7 with both aggressors, checker, eye, energy, model gap); a pairing of two lane runs' held values and codes |
 | `bench/model.py` | the model bench: statistical eye, centre codes, noise terms |
@@ -144,9 +148,10 @@ runs the flow alone and draws docs/plots/logic_layout.png.
 | `flow/` | the logic's OpenROAD flow on the ASAP7 platform (`tclsh flow/flow.tcl`, the sign-off's bench `flow`; flow/README.md): the driver, the design configuration, the SDC, the figures of each library corner, the layout picture |
 | `bench/faults/` | the planted faults of the sign-off (`[[fault]]`): patches applied to a copy, each opening with the words that it is a deliberate test bug |
 | `bench/crossed.py` | the crossed corners, run by hand outside CI: each leaf block's bench at the crossings of the specification's ranges beside ss and ff, and their table (note "crossed corners") |
-| `bench/logic.py`, `bench/logic/`, `bench/logic_reset.py` | the logic bench: lint, synthesis, netlist cases, the Verilator testbench with a slice model from `slice_tt.tsv` (generated by `model/export_logic.py`), and the Icarus reset test (`bench/logic/tb_reset.sv`) |
+| `bench/logic.py`, `bench/logic/`, `bench/logic_reset.py` | the logic bench: lint, synthesis, netlist cases, the Verilator testbench with a slice model from `slice_tt.tsv` (generated by `model/export_logic.py`), and the Icarus reset test (`bench/logic/tb_reset.sv`); `bench/train.py` (the logic's training on a slice table: the lane's trims); `bench/eyescan.py` with `bench/logic/tb_eye_scan.sv` (rtl/eye_scan replayed on slice 0's recorded decisions) |
+| `bench/eyemap.py` | the eye-map bench: slice 0 at the model's centre and edge codes, one transistor deck a code with slices 1-3 as their loads, replayed into rtl/eye_scan beside the model's eye; `make eyemap-full` runs all 64 codes at tt |
 | `bench/blocks/` | block benches: `python3 bench/blocks/NAME.py --corner tt`; `ladder.py --cal-only` is also the sign-off's bench `ladder` |
 | `signoff/lane.toml`, `signoff/lane.limits.toml` (locked), `signoff/pending` | sign-off configuration, the specification's check, what is open |
 | `docs/review.md` | the review table: each design-review finding, the run that covers it, its state |
 | `docs/notes/` | design failures met, each with its cause and fix |
-| `docs/plots/` | channel loss and pulse check; the lane's eye at tt; the statistical eye and bathtub at tt; the flash's thresholds at tt; the training trace of the logic bench; the trim's delay and step against code at ss and ff, wl 1 and 2 |
+| `docs/plots/` | channel loss and pulse check; the lane's eye at tt; the statistical eye and bathtub at tt; the flash's thresholds at tt; the eye map at tt (the logic's beside the model's); the training trace of the logic bench; the trim's delay and step against code at ss and ff, wl 1 and 2 |
