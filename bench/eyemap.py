@@ -23,8 +23,9 @@ noise, offset and jitter) is printed beside: the least estimated error rate over
 
 Prints `name = number` (signoff adds `eyemap.`): misses, codes_run, per run code c the logic's map
 (map_open_c, map_lo1_c, map_hi0_c), the model's (model_open_c, model_lo1_c, model_hi0_c) and its statistical
-eye (model_log10_ber_c), scan_centre_code (rtl/eye_scan's centre on the replay), model_centre_code,
-latency_bits, centre_deck_errors, positions, deck_cpu_s, cpu_s; every miss as a `# MISS` line. Exits
+eye (model_log10_ber_c), scan_centre_code and scan_fail (rtl/eye_scan on the replay), model_centre_code,
+latency_offset_bits and latency_offset_model_bits (the bit under slice 0's window w is 4 w + offset, measured
+and by the model), reference_deck_errors, positions, deck_cpu_s, cpu_s; every miss as a `# MISS` line. Exits
 non-zero with one line on stderr when a run fails, a deck has too few samples or positions, or the replay
 fails.
 """

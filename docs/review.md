@@ -38,7 +38,7 @@ the block benches are not sign-off runs, so those stand as hand runs), and the l
 | V4 | CAL ties short symmetric taps of a biased ladder: -72/-21/-6 mV | rx_bias's CAL input: use switches open the string from the ladders, a matching resistor with VCMH at its middle carries the string current, collapse switches hang VRT and VRB on VCMH | bench ladder (bench/blocks/ladder.py --cal-only), rows cal_residual, cal_vcmh_shift, cal_m_shift, cal_settle | done: residual <= 0.0017 mV at every LS code at tt, ss, ff (hand runs `python3 bench/blocks/ladder.py --corner C`) |
 | P1 | offset bench as first written ~27 CPU-h | the row's figure on a lean bench: one comparator a seed, many seeds a deck, one decision a step | offset bench CPU (`offset.cpu_s`); CI wall time | built: run CI-f2f324f offset bench 547-595 CPU-s a run (200 seeds in 16 decks), at the 10 CPU-minutes rather than under (pending: budget_offset_cpu); the slice residue built (bench/residue.py, ~490 CPU-s a seed at tt, outside CI), run on 4 of its 20 seeds at tt only (pending: offset_residue) |
 | P2 | training from a closed eye: the self-synchronising checker never locks | eye_scan: a coarse common sweep of all four trims until lock, a scoring pass that centres the trims on the longest run of locking coarse codes, then the checker's generator runs free while each slice is swept alone; a code without a valid reference counts as closed; no word collected before lock | logic bench cases `p2_closed` (code 32 closed on every slice) and `p2_start` | done in the logic (logic bench, 0 failures) |
-| P3 | eye map with each slice at its own code; ~12 CPU-h | one deck a scanned code at slice 0, reference from the transmitted bit; five codes a corner in CI | eyemap bench CPU | built: bench `eyemap` (bench/eyemap.py) at tt, ss and ff: the model's centre and its edge codes (four where the open span reaches an end of the trim span), one deck a code, 132 slice-0 cycles over all 127 positions, the reference the transmitted bit at the latency measured on the centre code's deck (equal to the model's at every corner), slices 1-3 as their loads (within 1.33 mV of the whole lane at tt, note "eyemap: slices 1-3 as loads"), replayed into rtl/eye_scan; hand runs 2026-12-21: misses 1 / 3 / 1 at tt / ss / ff, 2052-2137 CPU-s a corner against 15 CPU-minutes (pending: budget_eyemap_cpu); the whole 64-code map not run (pending: eyemap_full_map) |
+| P3 | eye map with each slice at its own code; ~12 CPU-h | one deck a scanned code at slice 0, reference from the transmitted bit; five codes a corner in CI | eyemap bench CPU | built: bench `eyemap` (bench/eyemap.py) at tt, ss and ff: the model's centre and its edge codes (four where the open span reaches an end of the trim span), one deck a code, 132 slice-0 cycles over all 127 positions, the reference the transmitted bit at the latency measured on the centre code's deck (equal to the model's at every corner), slices 1-3 as their loads (within 1.33 mV of the whole lane at tt, note "eyemap: slices 1-3 as loads"), replayed into rtl/eye_scan; run CI-0239df1: misses 1 / 3 / 1 at tt / ss / ff (as the hand runs), 1746-1850 CPU-s a corner against 15 CPU-minutes (pending: budget_eyemap_cpu); the whole 64-code map not run (pending: eyemap_full_map) |
 | P4 | collapsing the ladder by a short lifts VCMH; taps settle slowly after CAL | the collapse keeps VCMH (V4); rx_seq waits SETTLE clk_w cycles (register, default 256 = 512 ns) after each CAL edge; the offset bench reads trips after CAL is released | ladder bench: cal_vcmh_shift_mv, cal_m_shift_max_mv, cal_settle_ns; logic bench cases `s1_v4`, `v4_default_wait` | done in the bias, the logic and the offset bench: VCMH shift <= 0.33 mV, M <= 0.18 mV, settling 145.4 / 186.2 / 109.1 ns within the 512 ns wait (run CI-f2f324f); the offset bench reads every trimmed trip after CAL is released |
 | P5 | planted ckbuf fault "swap two thermometer lines" changes nothing | exchange th1 with the binary group T2 | the fault fails trim_monotonic | built: `[[fault]]` ckbuf_swap_th1_t2 (bench/faults/ckbuf_swap_th1_t2.patch) on the trim bench's row trim_monotonic; by hand on a scratch copy step_min_ps -4.42 ps at tt, -5.09 at ss (code 8); caught in run CI-f2f324f (the sign-off's faults group: 1 of 2 caught; the other, the offset bench's, cannot be caught while offset_trimmed fails without it) |
 | S1 | offset calibration runs on live data: the CAL switch cannot short a terminated line | measured: `cal_leak_pct` = 61.9 at tt; rx_seq starts OFFSET_CAL only after the register bit FE_QUIET confirms the far end is at zero differential, clears it once DATA_OK rises (one confirmation a calibration), and raises DATA_OK when data may start | `python3 bench/blocks/ctle.py --corner tt` (the leak); logic bench case `s1_v4`, and `cal_never_live` checked in every case | done in the logic (logic bench, 0 failures); the datasheet's statement comes with the datasheet (rtl/README.md has the bring-up steps) |
@@ -48,8 +48,8 @@ the block benches are not sign-off runs, so those stand as hand runs), and the l
 | F1 | the flow's first cut misses setup by 1575 ps at the slow corner: the seven-input count in one CKR period, the release hop from CKR1 into CKW, the checker's 32-long window chain | the count on clk_w's read of the raw holding registers; the window verdict registered and counted as a tree; the DFE's sign sums pipelined as a tree; the holding load decoded early into eight enable copies; then, for the clock trees the flow builds, every CKR flop a plain falling-edge flop and the reset's release taken from CKW into each CKR domain by one hop (no hop between two CKR domains; notes "Flow: the clock trees of the CKR domains after CTS", "Flow: the release from CKW into each CKR domain"), the platform's x4 plain flops kept out and clk_w's root inverter sized up (note "Flow: clk_w's root inverter") | logic bench cases `ckr_cone`, `chk_tree`, `s2_order` (`release_hop_min_ps`, read window), `relock`; the flow's rows (bench `flow`) | built: the logic bench's cases pass (`python3 bench/logic.py`, 0 failures in 251 checks, 2026-12-21; each new case failed on the RTL before its repair, notes "Flow: ..." and "logic: the clock phases of the lane"); the flow by hand on the same logic (2026-12-21, note "Flow: the release from CKW into each CKR domain"): setup +9.9 ps at the slow corner, hold +7.2 ps at the fast, 0 DRC violations; in the sign-off: the run named in the README |
 | F2 | an Icarus reset test sees `word` unknown in reset and after its release | every register behind an output has a reset value | logic bench case `reset` (bench/logic_reset.py: six Icarus runs, every output at every clk_w and PCLK edge), row logic_reset_unknown | done in the logic: case `reset` 0 unknown outputs in 37,314 edge checks (`python3 bench/logic.py`, 2026-12-20); on the RTL before the repair it found `word` unknown in all six runs (`reset_unknown = 6`) |
 | F3 | a swapped pair or a stuck slice sits in EYE_SCAN for the default 167 ms | CTRL[8] RXPOL (receive polarity before the DFE and the checker); time-out defaults at most ten times each state's training time at 100 MHz (400 / 1000 / 12000 / 4000 / 500 PCLK cycles against 50 / 116.4 / 1327.8 / 409.8 / 51.4 measured) | logic bench cases `pol_swap` (ERROR, cause 3, 122.8 us after START without RXPOL; READY with it), `train_tt` (each default against its measured time), `apb` | done in the logic (logic bench, 0 failures in 247 checks) |
-| P6 | the benches of section 7 cannot fit a 60-minute CI | the flow bench with every core after the benches with corners (the sign-off starts it about 26-34 minutes in), the logic cut to 24,890 cells and its flow to about 35 minutes at eight threads; the eye map, the residue and the model-row fault are later issues' | `.ci/run` wall and CPU printed | built, measured in part: run CI-d61581e had every bench but the flow done in 36 minutes, its flow ran on one thread (note "Flow: one thread under the sign-off") and was stopped; run CI-ecaccf1 (commit ecaccf1, the flow on eight threads): SIGNOFF OPEN in 4491 s (74.9 minutes), the flow 2,397 s from 27 minutes in |
-| P7 | the model's 1e-12 eye at ff closes with the offset bench's honest offset at comparator 4 | the model takes comparator 4's worst at the corner; EQ and G for the corner | model bench; row model_eye_width at ff | built, not met: the model takes comparator 4's worst after trim over 200 seeds at position 4 at its corner (22.75 / 22.75 / 23.75 mV) and the comparator's noise at the corner's temperature (note "Model: comparator 4's offset and the comparator's noise at the corner"); model_eye_width 0.312 / 0 / 0 UI at tt / ss / ff by hand, 2026-12-21 (pending: lane:spec:model_eye_width, attempt 1); EQ and G for the corner not built |
+| P6 | the benches of section 7 cannot fit a 60-minute CI | the flow bench with every core after the benches with corners (the sign-off starts it about 26-34 minutes in), the logic cut to 24,890 cells and its flow to about 35 minutes at eight threads; the eye map, the residue and the model-row fault are later issues' | `.ci/run` wall and CPU printed | built, not met: run CI-0239df1 with the eye map, the lane trained by the logic and the model-row fault: 5186 s (86.4 minutes) against 75, 564 CPU-minutes; the flow 3,043 s from 26 minutes in beside the eye map's decks; before them run CI-ecaccf1 4491 s |
+| P7 | the model's 1e-12 eye at ff closes with the offset bench's honest offset at comparator 4 | the model takes comparator 4's worst at the corner; EQ and G for the corner | model bench; row model_eye_width at ff | built, not met: the model takes comparator 4's worst after trim over 200 seeds at position 4 at its corner (22.75 / 22.75 / 23.75 mV) and the comparator's noise at the corner's temperature (note "Model: comparator 4's offset and the comparator's noise at the corner"); model_eye_width 0.312 / 0 / 0 UI at tt / ss / ff in run CI-0239df1 (pending: lane:spec:model_eye_width, attempt 1); EQ and G for the corner not built |
 | P8 | the threshold's CM sensitivity times the held CM's move exceeds the residue row | the sensitivity cut, a linear CM sense, the residue row with data at tt, ss and ff | residue bench | not built yet (issue "The held common mode and the flash's thresholds") |
 | P9 | IOS searched before the held CM is restored | order: comparators at their own thresholds, then the held CM, then IOS | residue bench | not built yet (issue "Offset after trim: each comparator calibrated at its own threshold") |
 | P10 | the CM loop runs away while CALH holds the tail off | detector disabled and VTB held in CALH; SETTLE after CALH falls | residue bench | not built yet (issue "Offset after trim: each comparator calibrated at its own threshold") |
