@@ -40,7 +40,8 @@ CI's limit is 120), 564 CPU-minutes. Its spec group was OPEN (every failing row 
 FAIL** on one item: the new model-row fault integ_nb1n_3fin "fails without the fault too", since the sign-off
 judges row model_eye_width over every corner and the row now fails at ss and ff with the model's honest
 offset. Commit 32073ff lists that fault as pending (as the offset bench's fault already was); its own run,
-**CI-32073ff**, is named below when it has ended. The flow started 26 minutes in beside the eye map's decks and
+**CI-32073ff** (clean clone, started 14:01): **SIGNOFF OPEN**, wall 5055 s (84.3 minutes), spec and faults
+groups open only on the pending rows. The flow started 26 minutes in beside the eye map's decks and
 took 3,043 s and 10,747 CPU-s, with the same figures as the hand run (setup +9.9 / +67.3 ps, hold +7.2 /
 +42.3 ps, 0 DRC violations, 33,792 cells). The faults: prbs7_seed_zero and the trim bench's caught; the
 offset bench's and the model bench's not catchable while their rows fail.
