@@ -335,10 +335,8 @@ def main():
         windows, off_model = scan_windows(m, p, centre)
         bits_model = [p["victim"][4 * w + off_model] for w in windows]
         span = None
-        if a.codes == "all":
-            codes = list(range(64))
-        elif a.codes:
-            codes = sorted({int(x) for x in a.codes.split(",")})
+        if a.codes:
+            codes = common.trim_codes(a.codes)
         else:
             codes, span = pick_codes(m, p, windows, bits_model, centre)
         ref = centre if centre in codes else codes[0]      # the deck whose decisions give the latency
