@@ -8,7 +8,7 @@
    pulse_err_pct is the largest gap as a share of the pulse peak.
 3. bench/tx.py into a matched 100 ohm: launch_mvppd, the differential peak-to-peak of a long-run pattern.
 
-Writes docs/plots/channel.png. Prints `name = number` lines; exits non-zero, printing no figure, when a run
+Writes doc/plots/channel.png. Prints `name = number` lines; exits non-zero, printing no figure, when a run
 fails. Usage: python bench/channel.py
 """
 import sys
@@ -28,7 +28,7 @@ UI = 62.5e-12
 EDGE = tx.EDGE          # the transmitter's 25 ps linear edge, 0-100 %
 T_PULSE = 0.2e-9        # s: centre of the pulse's rising edge
 T_STOP = 6e-9           # s: the transient's span (the pulse arrives at ~0.6 ns; its tail is < 0.1 % by 6 ns)
-PLOT = common.ROOT / "docs" / "plots" / "channel.png"
+PLOT = common.ROOT / "doc" / "plots" / "channel.png"
 
 
 def ac_deck(chan):
@@ -48,13 +48,25 @@ def ac_deck(chan):
 
 
 def read_s(workdir):
-    """12-port S (50 ohm) from the runs: column j is the run driving end j; S_ij = 2 V_i - delta_ij."""
-    cols = []
-    f = None
+    """12-port S (50 ohm) from the runs: column j is the run driving end j; S_ij = 2 V_i - delta_ij. Each
+    run's table must be there, with 25 finite columns on every line and the grid k * DF up to F_MAX."""
+    cols, f = [], None
+    grid = DF * np.arange(1, int(round(F_MAX / DF)) + 1)
     for p in PORTS:
-        d = np.array(common.read_wrdata(Path(workdir) / f"ac_{p.lower()}.txt"))
-        if d.shape[1] != 1 + 2 * len(PORTS):
-            raise common.BenchError(f"ac_{p.lower()}.txt: {d.shape[1]} columns, expected {1 + 2 * len(PORTS)}")
+        path = Path(workdir) / f"ac_{p.lower()}.txt"
+        if not path.is_file():
+            raise common.BenchError(f"{path}: missing")
+        rows = common.read_wrdata(path)
+        bad = [r for r in rows if len(r) != 1 + 2 * len(PORTS)]
+        if bad:
+            raise common.BenchError(f"{path.name}: a line of {len(bad[0])} columns, expected {1 + 2 * len(PORTS)}")
+        d = np.array(rows)
+        if not np.all(np.isfinite(d)):
+            raise common.BenchError(f"{path.name}: a value that is not a number")
+        if len(d) != len(grid) or not np.allclose(d[:, 0], grid, rtol=1e-6):
+            raise common.BenchError(f"{path.name}: {len(d)} frequencies, not the grid k * {DF:g} Hz up to {F_MAX:g}")
+        if f is not None and not np.array_equal(d[:, 0], f):
+            raise common.BenchError(f"{path.name}: its frequencies differ from ac_{PORTS[0].lower()}.txt's")
         f = d[:, 0]
         cols.append(2 * (d[:, 1::2] + 1j * d[:, 2::2]))
     s = np.stack(cols, axis=2)          # [freq, i (measured), j (driven)]
@@ -67,6 +79,21 @@ def mixed_mode(f, s):
     nw = skrf.Network(frequency=skrf.Frequency.from_f(f, unit="hz"), s=s, z0=50)
     nw.se2gmm(p=6)                      # d0..d5 = A, V, B near; A, V, B far; then the common modes
     return nw.s
+
+
+def loss_fext(f, s):
+    """The victim's Sdd21 and the differential FEXT of aggressors A and B at the victim's far end (mixed mode
+    of s), and their figures at 8 GHz: il_8g_db (the loss, positive dB), fext_a_8g_db, fext_b_8g_db."""
+    mm = mixed_mode(f, s)
+    sdd21, fa, fb = mm[:, 4, 1], mm[:, 4, 0], mm[:, 4, 2]
+    i8 = int(np.argmin(np.abs(f - 8e9)))
+    if abs(f[i8] - 8e9) > 1e6:
+        raise common.BenchError("8 GHz is not on the .ac grid")
+    db = lambda x: 20 * np.log10(abs(x))
+    fig = {"il_8g_db": -db(sdd21[i8]), "fext_a_8g_db": db(fa[i8]), "fext_b_8g_db": db(fb[i8])}
+    if not all(np.isfinite(v) for v in fig.values()):
+        raise common.BenchError(f"a figure at 8 GHz is not a number: {fig}")
+    return sdd21, fa, fb, fig
 
 
 def pulse_source(t):
@@ -102,15 +129,45 @@ def tran_deck(chan):
 
 def predicted_pulse(f, sdd21, t):
     """Far-end differential voltage from Sdd21 and the source: V = Sdd21 * Vs / 2 (matched 100 ohm)."""
-    if not np.allclose(f, DF * np.arange(1, len(f) + 1), rtol=1e-6):
+    if len(f) < 2 or not np.allclose(f, DF * np.arange(1, len(f) + 1), rtol=1e-6):
         raise common.BenchError("the .ac grid is not k * DF")
+    if len(sdd21) != len(f) or not np.all(np.isfinite(sdd21)):
+        raise common.BenchError("Sdd21 is not a finite number at every frequency of the grid")
     dt = 0.25e-12                                           # fine grid: zero padding above F_MAX
     n = int(round(1 / (DF * dt)))
     spec = np.zeros(n // 2 + 1, complex)
     spec[1:len(f) + 1] = sdd21 * pulse_spectrum(f) / 2
-    spec[0] = abs(sdd21[0]) * UI / 2                        # DC: |Sdd21| at DF stands for Sdd21(0)
+    # DC: |Sdd21| at DF stands for Sdd21(0), with the sign of its phase taken linearly back to 0 Hz
+    ph = np.unwrap(np.angle(sdd21[:2]))
+    spec[0] = np.sign(np.cos(2 * ph[0] - ph[1])) * abs(sdd21[0]) * UI / 2
     v = np.fft.irfft(spec, n=n) / dt                        # x(t) = sum X(f) df e^(jwt); n * df = 1 / dt
     return np.interp(t, np.arange(n) * dt, v)
+
+
+def pulse_error(f, sdd21, rows):
+    """The transient's far-end pulse (the rows `t vd` of pulse.txt, 0 to T_STOP) against the one predicted
+    from Sdd21: (t, v_tran, v_pred, pulse_err_pct), the largest gap as a share of the predicted peak."""
+    if len(rows) < 2 or any(len(r) != 2 for r in rows):
+        raise common.BenchError("pulse.txt: expected two columns (t, vd) on two lines or more")
+    d = np.array(rows)
+    t, v_tran = d[:, 0], d[:, 1]
+    if not np.all(np.isfinite(d)):
+        raise common.BenchError("pulse.txt: a value that is not a number")
+    if t[0] != 0 or abs(t[-1] - T_STOP) > 1e-9 * T_STOP or np.any(np.diff(t) <= 0):
+        raise common.BenchError(f"pulse.txt: time runs {t[0]:g}..{t[-1]:g} s, not rising from 0 to {T_STOP:g}")
+    v_pred = predicted_pulse(f, sdd21, t)
+    peak = np.max(np.abs(v_pred))
+    if not peak > 0:
+        raise common.BenchError("the predicted pulse has no peak")
+    return t, v_tran, v_pred, 100 * np.max(np.abs(v_tran - v_pred)) / peak
+
+
+def launch_mvppd(log):
+    """The launch's differential peak-to-peak (mV) from the log's measures vhi (max) and vlo (min)."""
+    m = common.measures(log, ["vhi", "vlo"])
+    if not m["vhi"] > m["vlo"]:
+        raise common.BenchError(f"launch: vhi {m['vhi']:g} is not above vlo {m['vlo']:g}")
+    return 1e3 * (m["vhi"] - m["vlo"])
 
 
 def launch_deck():
@@ -173,31 +230,20 @@ def main():
         wd = common.rundir("channel", c, "ac")
         common.run(ac_deck(chan), wd, "ac")
         f, s = read_s(wd)
-        mm = mixed_mode(f, s)
-        sdd21, fa, fb = mm[:, 4, 1], mm[:, 4, 0], mm[:, 4, 2]
-        i8 = int(np.argmin(np.abs(f - 8e9)))
-        if abs(f[i8] - 8e9) > 1e6:
-            raise common.BenchError("8 GHz is not on the .ac grid")
+        sdd21, fa, fb, fig = loss_fext(f, s)
 
         wd = common.rundir("channel", c, "pulse")
         common.measures(common.run(tran_deck(chan), wd, "pulse"), ["vpk"])
-        d = np.array(common.read_wrdata(wd / "pulse.txt"))
-        t, v_tran = d[:, 0], d[:, 1]
-        v_pred = predicted_pulse(f, sdd21, t)
-        peak = np.max(np.abs(v_pred))
-        err = 100 * np.max(np.abs(v_tran - v_pred)) / peak
+        t, v_tran, v_pred, err = pulse_error(f, sdd21, common.read_wrdata(wd / "pulse.txt"))
 
         wd = common.rundir("channel", c, "launch")
-        m = common.measures(common.run(launch_deck(), wd, "launch"), ["vhi", "vlo"])
-        launch = 1e3 * (m["vhi"] - m["vlo"])
+        launch = launch_mvppd(common.run(launch_deck(), wd, "launch"))
     except common.BenchError as e:
         common.die(str(e), 1)
 
     plot(f, sdd21, fa, fb, t, v_tran, v_pred)
-    db = lambda x: 20 * np.log10(abs(x))
-    common.figure("il_8g_db", -db(sdd21[i8]))
-    common.figure("fext_a_8g_db", db(fa[i8]))
-    common.figure("fext_b_8g_db", db(fb[i8]))
+    for k, v in fig.items():
+        common.figure(k, v)
     common.figure("pulse_err_pct", err)
     common.figure("launch_mvppd", launch)
 

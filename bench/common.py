@@ -152,15 +152,21 @@ ABORT = re.compile(r"(simulation\(s\) aborted|Timestep too small|timestep too sm
 STEPPED = re.compile(r"(gmin|source) stepping completed", re.I)
 
 
-def run(deck_text, workdir, name="deck"):
-    """Run one ngspice deck in its own folder, one thread; return the log text or raise BenchError."""
+def run(deck_text, workdir, name="deck", nice=0):
+    """Run one ngspice deck in its own folder, one thread; return the log text or raise BenchError.
+    nice > 0 runs it at that lower scheduling priority (the long transistor decks of the lane and the eye
+    map, so that the sign-off's short benches, the flow and the model builds get the cores first); the
+    deck and its results are the same."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     spiceinit(workdir)
     deck = workdir / f"{name}.sp"
     deck.write_text(deck_text)
     log = workdir / f"{name}.log"
-    p = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=workdir,
+    cmd = ["ngspice", "-b", deck.name, "-o", log.name]
+    if nice:
+        cmd = ["nice", "-n", str(int(nice))] + cmd
+    p = subprocess.run(cmd, cwd=workdir,
                        stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                        text=True)
     text = (log.read_text(errors="replace") if log.is_file() else "") + "\n" + p.stdout

@@ -165,20 +165,10 @@ def plan(phase, trims):
 
 def deck_text(p, c, hdr, cellnet, channel, afe_file):
     """bench/lane.py's deck with rx_afe_em in place of rx_afe and slice 0's vectors only."""
-    text = lane.deck_text(p, c, hdr, cellnet, channel, lane.MAXSTEP_PS * 1e-12)
-    swaps = [(f".include {common.include('spice/rx_afe.sp')}", f".include {afe_file}"),
-             (" ".join(lane.VECTORS), " ".join(VECTORS)),
-             ("* lane deck 0:", "* eye-map deck (made by bench/eyemap.py from bench/lane.py's deck 0):"),
-             ("wrdata lane.txt", "wrdata eyemap.txt")]
-    for a, b in swaps:
-        if text.count(a) != (2 if a.startswith("v(") else 1):
-            raise common.BenchError(f"bench/lane.py's deck changed: '{a[:40]}...' not found as expected")
-        text = text.replace(a, b)
-    # the AFE instance: its last word, the subckt name, ends the instance's lines before .control
-    head, tail = text.split("\n.control", 1)
-    if not head.rstrip().endswith(" rx_afe"):
-        raise common.BenchError("bench/lane.py's deck changed: the rx_afe instance does not end its netlist")
-    return head.rstrip()[:-len("rx_afe")] + "rx_afe_em\n.control" + tail
+    return lane.deck_text(p, c, hdr, cellnet, channel, lane.MAXSTEP_PS * 1e-12,
+                          title="* eye-map deck (made by bench/eyemap.py from bench/lane.py's deck 0): victim "
+                                "PRBS7 advanced 0 UI (made by bench/lane.py)",
+                          afe=(str(afe_file), "rx_afe_em"), vectors=VECTORS, data="eyemap.txt")
 
 
 def decisions(p, data, vdd, m):
@@ -217,7 +207,7 @@ def run_deck(c, m, code, loads, channel, phase, tag="", reuse=False):
     if not (reuse and f.is_file() and old.is_file() and old.read_text() == text
             and (wd / "eyemap.log").is_file()):
         f.unlink(missing_ok=True)
-        common.run(text, wd, "eyemap")
+        common.run(text, wd, "eyemap", nice=lane.DECK_NICE)
     if not f.is_file():
         raise common.BenchError(f"{wd}: no eyemap.txt written")
     data = np.loadtxt(f)
@@ -236,11 +226,50 @@ def model_codes(m, p, code, windows, bits):
 
 
 def map_of(samples):
-    """The eye scan's rule on (ref, code) samples: (open, lowest 1-code, highest 0-code)."""
+    """The eye scan's rule on its SCAN (ref, code) samples: (open, lowest 1-code, highest 0-code). Another
+    count of samples, a reference not 0 or 1 or a code not in 0..7 fails."""
+    if len(samples) != SCAN:
+        raise common.BenchError(f"eye map: {len(samples)} samples at a code, not the eye scan's {SCAN}")
+    if any(len(s) != 2 or s[0] not in (0, 1) or s[1] not in range(8) for s in samples):
+        raise common.BenchError("eye map: a sample that is not (reference 0 or 1, code 0..7)")
     ones = [k for r, k in samples if r]
     zeros = [k for r, k in samples if not r]
     lo1, hi0 = (min(ones) if ones else 7), (max(zeros) if zeros else 0)
     return bool(ones and zeros and lo1 > hi0), lo1, hi0
+
+
+def compare_maps(codes, logic, model_maps):
+    """The misses: each run code (in the order of codes) where the logic's eye map (the replay's entry:
+    valid, open, lo1, hi0) differs from the model's (open, lo1, hi0) for the same bits and code, as (code,
+    what differs, the logic's entry, the model's map). No run code, a code given twice, a run code missing
+    from the logic's map, or the model's maps not at exactly the run codes, fails."""
+    if not len(codes) or len(set(codes)) != len(codes):
+        raise common.BenchError(f"eye map: run codes {list(codes)}: none, or one given twice")
+    if set(model_maps) != set(codes) or any(k not in logic for k in codes):
+        raise common.BenchError(f"eye map: the run codes {sorted(codes)}, the model's maps at {sorted(model_maps)}, "
+                                f"the logic's at {sorted(logic)}")
+    misses = []
+    for k in codes:
+        e, (mo, ml, mh) = logic[k], model_maps[k]
+        diff = [n for n, x, y in (("open", bool(e["open"]), mo), ("lo1", e["lo1"], ml), ("hi0", e["hi0"], mh))
+                if x != y]
+        if not e["valid"]:
+            diff.insert(0, "not valid")
+        if diff:
+            misses.append((k, diff, e, (mo, ml, mh)))
+    return misses
+
+
+def least_worse_log10(by_sign):
+    """log10 of the least over the thresholds of the worse offset sign's error rate: by_sign holds one row of
+    error rates (one a threshold) for each sign; floored at 1e-300. No threshold, rows of unequal length or a
+    rate that is not a number fails."""
+    if not len(by_sign) or len({len(r) for r in by_sign}) != 1:
+        raise common.BenchError(f"eye map: error-rate rows of lengths {[len(r) for r in by_sign]}")
+    b = np.asarray(by_sign, float)
+    if b.ndim != 2 or b.shape[1] == 0 or not np.all(np.isfinite(b)):
+        raise common.BenchError(f"eye map: error rates of shape {b.shape} or not numbers")
+    return float(np.log10(max(np.min(np.max(b, axis=0)), 1e-300)))
 
 
 def model_ber(m, code, x0):
@@ -256,7 +285,7 @@ def model_ber(m, code, x0):
         b = stateye.ber_jitter(lambda dw: m.hv(code, dw), m.hv(code, 0, "a"), m.hv(code, 0, "b"), grid,
                                model.LAG_A, model.LAG_B, m.sigma, v, model.RJ)[12]
         out.append(b)
-    return float(np.log10(max(np.min(np.max(out, axis=0)), 1e-300)))
+    return least_worse_log10(out)
 
 
 def scan_windows(m, p, code):
@@ -355,7 +384,7 @@ def main():
         positions = len({(4 * w + off) % 127 for w in windows})
         if positions < MIN_POSITIONS:
             raise common.BenchError(f"slice 0 saw {positions} PRBS7 positions < {MIN_POSITIONS}")
-        samples, fig, misses = {}, {}, []
+        samples, fig = {}, {}
         for k in range(64):
             if k in runs:
                 dk = {d[0]: d for d in runs[k]}
@@ -368,19 +397,15 @@ def main():
         import eyescan  # noqa: E402  (bench/eyescan.py: rtl/eye_scan in Verilator)
         rep = eyescan.replay(samples, common.rundir("eyemap", c, "replay"))
         x0 = float(m.window(0, windows[0]) - p["t_start"] - (4 * windows[0] + off) * UI)
+        model_maps = {}
         for k in codes:
             _, mk = model_codes(m, p, k, windows, bits)
-            mo, ml, mh = map_of(list(zip(bits, mk))[:SCAN])
+            mo, ml, mh = model_maps[k] = map_of(list(zip(bits, mk))[:SCAN])
             e = rep["map"][k]
             fig[f"map_open_c{k}"], fig[f"map_lo1_c{k}"], fig[f"map_hi0_c{k}"] = int(e["open"]), e["lo1"], e["hi0"]
             fig[f"model_open_c{k}"], fig[f"model_lo1_c{k}"], fig[f"model_hi0_c{k}"] = int(mo), ml, mh
             fig[f"model_log10_ber_c{k}"] = model_ber(m, k, x0)
-            diff = [n for n, x, y in (("open", bool(e["open"]), mo), ("lo1", e["lo1"], ml), ("hi0", e["hi0"], mh))
-                    if x != y]
-            if not e["valid"]:
-                diff.insert(0, "not valid")
-            if diff:
-                misses.append((k, diff, e, (mo, ml, mh)))
+        misses = compare_maps(codes, rep["map"], model_maps)
         cpu_end = resource.getrusage(resource.RUSAGE_CHILDREN)
     except common.BenchError as e:
         common.die(str(e), code=1)
@@ -484,7 +509,7 @@ def plot(m, c, p, windows, bits, rep, codes, x0):
                  f"scan centre {rep['centre']}, model centre {m.centre_codes(lane.PHASE_PS)[0]}", fontsize=8)
     fig.text(0.01, 0.01, f"made by python3 bench/eyemap.py --corner {c['name']} --plot", fontsize=6, color="grey")
     fig.tight_layout()
-    fig.savefig(common.ROOT / "docs" / "plots" / f"eyemap_{c['name']}.png")
+    fig.savefig(common.ROOT / "doc" / "plots" / f"eyemap_{c['name']}.png")
 
 
 if __name__ == "__main__":

@@ -71,6 +71,8 @@ def write_samples(samples, path):
 
 
 def parse(text):
+    """The harness's printout: slice 0's map at codes 0..63, the centres and the end; any other line, a code
+    out of range or given twice, a second CENTRE line or a CENTRE that is not slice 0's of CENTRES fails."""
     out = {"map": {}}
     ended, param = False, None
     for line in text.splitlines():
@@ -79,12 +81,16 @@ def parse(text):
         m = MAP.match(line)
         if m:
             c = int(m.group(1))
+            if c > 63 or c in out["map"]:
+                raise common.BenchError(f"eyescan: MAP line for code {c} out of 0..63 or given twice: '{line}'")
             out["map"][c] = {"valid": m.group(2) == "1", "open": m.group(3) == "1", "hi0": int(m.group(4)),
                              "lo1": int(m.group(5))}
             out.setdefault("words", {})[c] = int(m.group(6))
             continue
         m = END.match(line)
         if m:
+            if "centre" in out:
+                raise common.BenchError(f"eyescan: a second CENTRE line: '{line}'")
             out["centre"] = int(m.group(1))
             out["fail"] = m.group(2) == "1"
             out["fail_slice"] = int(m.group(3))
@@ -107,6 +113,8 @@ def parse(text):
         raise common.BenchError("eyescan: the harness ended without its END line")
     if "centre" not in out:
         raise common.BenchError("eyescan: no CENTRE line")
+    if out["centre"] != out["centres"][0]:
+        raise common.BenchError(f"eyescan: CENTRE {out['centre']} is not slice 0's of CENTRES {out['centres']}")
     missing = [c for c in range(64) if c not in out["map"]]
     if missing:
         raise common.BenchError(f"eyescan: no MAP line for codes {missing}")

@@ -156,7 +156,29 @@ def crossings(t, v, level, rising):
     return t[idx] + (t[idx + 1] - t[idx]) * (-a[idx]) / (b[idx] - a[idx])
 
 
+def load(path):
+    """flash.txt as an array: one column a vector after time, every value a number."""
+    if not Path(path).is_file():
+        raise cm.BenchError(f"{path}: missing")
+    try:
+        return np.loadtxt(path)
+    except ValueError as e:
+        raise cm.BenchError(f"{path}: unparsed ({e})")
+
+
+def tap_lsb(m):
+    """The ladder's LSB from its outer taps: comparator j reads Rj - R(8-j) = (j - 4) LSB, so t7 - t1 = 3 LSB."""
+    lsb = (m["tap7"] - m["tap1"]) / 3
+    if not np.isfinite(lsb) or lsb <= 0:
+        raise cm.BenchError(f"taps t1 {m['tap1']:.4g} V and t7 {m['tap7']:.4g} V give no LSB")
+    return lsb
+
+
 def analyse(data, vec, plan, vdd, lsb):
+    if data.ndim != 2 or data.shape[1] != len(vec) + 1:
+        raise cm.BenchError(f"flash data: expected {len(vec) + 1} columns")
+    if not np.isfinite(data).all():
+        raise cm.BenchError("flash data: a value that is not a number")
     t = data[:, 0]
     col = {n: data[:, i + 1] for i, n in enumerate(vec)}
     hp, hn, ckc = col["v(xs.hp)"], col["v(xs.hn)"], col["v(xs.ckc)"]
@@ -206,6 +228,21 @@ def analyse(data, vec, plan, vdd, lsb):
     return trips, brackets, res, obs
 
 
+def figures(trips, brackets, res, lsb):
+    """The printed figures, (name, value, format) each, from analyse's results and the taps' LSB."""
+    err = {j: trips[j] - (j - 4) * lsb for j in trips}
+    out = [(f"threshold_err_j{j}_mv", err[j] * 1e3, "{:.2f}") for j in sorted(err)]
+    if len(err) == 7:
+        out.append(("threshold_err_mv", max(abs(e) for e in err.values()) * 1e3, "{:.2f}"))
+    return out + [("lsb_mv", lsb * 1e3, "{:.3f}"),
+                  ("res_mv", max(abs(b) for b in brackets.values()) * 1e3, "{:.3f}"),
+                  ("inverted", sum(b < 0 for b in brackets.values()), "{:.0f}"),
+                  ("held_cm_mv", float(np.mean(res["cm"])) * 1e3, "{:.1f}"),
+                  ("ckc_rise_ps", max(res["rise"]) * 1e12, "{:.2f}"),
+                  ("kick_cm_mv", max(res["kick_cm"], key=abs) * 1e3, "{:.2f}"),
+                  ("kick_diff_pct", max(res["kick_diff"], key=abs) * 100, "{:.2f}")]
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner", default=None)
@@ -231,30 +268,13 @@ def main():
             cm.die(f"bad --comparators '{a.comparators}'")
         text, plan, vec = deck(c, d, a.steps, order, a.maxstep_ps * 1e-12, a.ladder_cm)
         log = cm.run(text, d, "flash")
-        m = cm.measures(log, ["tap1", "tap7"])
-        lsb = (m["tap7"] - m["tap1"]) / 3
-        f = d / "flash.txt"
-        if not f.is_file():
-            raise cm.BenchError(f"{d}: no flash.txt written")
-        data = np.loadtxt(f)
-        if data.ndim != 2 or data.shape[1] != len(vec) + 1:
-            raise cm.BenchError(f"{f}: expected {len(vec) + 1} columns")
-        trips, br, res, obs = analyse(data, vec, plan, c["vdd"], lsb)
+        lsb = tap_lsb(cm.measures(log, ["tap1", "tap7"]))
+        trips, br, res, obs = analyse(load(d / "flash.txt"), vec, plan, c["vdd"], lsb)
     except cm.BenchError as e:
         cm.die(str(e), 1)
     cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    err = {j: trips[j] - (j - 4) * lsb for j in trips}
-    for j in sorted(err):
-        cm.figure(f"threshold_err_j{j}_mv", err[j] * 1e3, "{:.2f}")
-    if len(err) == 7:
-        cm.figure("threshold_err_mv", max(abs(e) for e in err.values()) * 1e3, "{:.2f}")
-    cm.figure("lsb_mv", lsb * 1e3, "{:.3f}")
-    cm.figure("res_mv", max(abs(b) for b in br.values()) * 1e3, "{:.3f}")
-    cm.figure("inverted", sum(b < 0 for b in br.values()), "{:.0f}")
-    cm.figure("held_cm_mv", float(np.mean(res["cm"])) * 1e3, "{:.1f}")
-    cm.figure("ckc_rise_ps", max(res["rise"]) * 1e12, "{:.2f}")
-    cm.figure("kick_cm_mv", max(res["kick_cm"], key=abs) * 1e3, "{:.2f}")
-    cm.figure("kick_diff_pct", max(res["kick_diff"], key=abs) * 100, "{:.2f}")
+    for name, v, fmt in figures(trips, br, res, lsb):
+        cm.figure(name, v, fmt)
     cm.figure("cpu_s", (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime), "{:.1f}")
     if a.plot:
         import matplotlib

@@ -21,7 +21,7 @@ fails the run.
 
 `--trims` and `--no-model` skip the model and the training (hand runs); `--train-only` builds the model,
 trains and prints the codes, then stops before the decks. `--behavioural` names the leaf cells taken from
-spice/behavioural/ (the fast views); `--plot` writes docs/plots/lane_eye_<corner>.png (slice 0's held
+spice/behavioural/ (the fast views); `--plot` writes doc/plots/lane_eye_<corner>.png (slice 0's held
 values split by the sent bit, with the flash thresholds).
 Under signoff it takes the corner from the environment and every cell as transistors. It prints `name =
 number` figures (signoff adds `lane.`), or exits non-zero with one line on stderr when a run fails or aborts,
@@ -31,6 +31,7 @@ are off (R1, R2).
 import argparse
 import resource
 import sys
+import warnings
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -51,7 +52,7 @@ UI = 62.5e-12
 T_CK = 4 * UI                   # slice period: 4 GHz clocks
 RATE = 16e9                     # bit/s
 LEAD = 1.0e-9                   # s of zero differential at every TX after the operating point (R1)
-PHASE_PS = 36.0                 # victim data-to-clock offset: TX start = LEAD + PHASE (docs/notes/lane-phase.md)
+PHASE_PS = 36.0                 # victim data-to-clock offset: TX start = LEAD + PHASE (doc/notes/lane-phase.md)
 LAG_A = 0.50 * UI               # aggressor A lags the victim (architecture, section 4)
 LAG_B = 0.25 * UI               # aggressor B lags the victim
 SKEW_PS = (0.0, 1.0, 0.0, -1.0) # static clock skews of PH0..PH3 (R3)
@@ -65,7 +66,12 @@ MIN_CHECKED = 127
 PAD_DIFF_MAX_MV = 5.0
 PAD_CM_MAX_MV = 10.0
 # Simulation settings (design review V1), each checked against the 1 ps run of the committed circuits by
-# bench/lane_compare.py (slice 0's held values within 2 mV, errors the same): docs/notes/lane-cost.md.
+# bench/lane_compare.py (slice 0's held values within 2 mV, errors the same): doc/notes/lane-cost.md.
+# The transistor decks run at nice 10: the sign-off starts benches in the order of the specification's rows, and
+# the lane's three corners fill three of its eight places from the start, four decks each, while the short
+# benches ahead of the flow (offset, trim, model, logic) wait for cores; the flow ran from 22.6 to 71.4 minutes
+# into run CI-32073ff. At a lower priority the decks take what the others leave; their results are unchanged.
+DECK_NICE = 10
 MAXSTEP_PS = 2.5                # largest time step (with breakpoint-free sources the step sits at it)
 # Operating point: the kit's OSDI devices leave the plain Newton step singular (their #t node), and under
 # KLU gmin stepping is singular too; source stepping converges cleanly with KLU (tt, ss, ff, wl 1 and 2).
@@ -133,10 +139,15 @@ def clock_points(td, pw, tstop):
     return pts
 
 
-def deck_text(p, c, hdr, cellnet, channel, maxstep, options=SPICE_OPTIONS, sources=SOURCES):
-    lines = [f"* lane deck {p['deck']}: victim PRBS7 advanced {p['deck']} UI (made by bench/lane.py)",
+def deck_text(p, c, hdr, cellnet, channel, maxstep, options=SPICE_OPTIONS, sources=SOURCES, title=None,
+              afe=("spice/rx_afe.sp", "rx_afe"), vectors=VECTORS, data="lane.txt"):
+    """The lane deck; the eye map's deck (bench/eyemap.py) is this one with its own title, its AFE (file and
+    subcircuit name), the vectors it saves and the data file's name."""
+    afe_file = common.include(afe[0]) if afe[0].startswith("spice/") else afe[0]
+    title = title or f"* lane deck {p['deck']}: victim PRBS7 advanced {p['deck']} UI (made by bench/lane.py)"
+    lines = [title,
              f".include {hdr}", f".include {cellnet}", f".include {common.include('spice/slice.sp')}",
-             f".include {common.include('spice/rx_afe.sp')}", f".include {channel}",
+             f".include {afe_file}", f".include {channel}",
              "* the kit's OSDI devices leave the plain Newton operating point singular (their #t node): go",
              "* straight to a stepping method (bench/lane.py, SPICE_OPTIONS)",
              f".options {options}",
@@ -163,22 +174,160 @@ def deck_text(p, c, hdr, cellnet, channel, maxstep, options=SPICE_OPTIONS, sourc
               "Cfap fap 0 150f", "Cfan fan 0 150f", "Cfbp fbp 0 150f", "Cfbn fbn 0 150f",
               "* victim far end AC-coupled on the board, 100 nF a side",
               "Cacp fvp rxp 100n", "Cacn fvn rxn 100n"]
-    lines += common.spice_words(["Xafe"] + afe_ports(p["trims"]) + ["rx_afe"])
-    lines += [".control", "set wr_singlescale", "save " + " ".join(VECTORS),
+    lines += common.spice_words(["Xafe"] + afe_ports(p["trims"]) + [afe[1]])
+    lines += [".control", "set wr_singlescale", "save " + " ".join(vectors),
               f"tran 1p {p['tstop']:.6g} 0 {maxstep:.6g}",
-              "wrdata lane.txt " + " ".join(VECTORS), ".endc", ".end", ""]
+              f"wrdata {data} " + " ".join(vectors), ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def crossings(t, v, level, rising):
     """Times where v crosses level upwards (rising) or downwards, linearly interpolated."""
+    if not np.all(np.isfinite(v)):
+        raise common.BenchError("a waveform holds a value that is not finite: no crossings")
     a, b = v[:-1] - level, v[1:] - level
     idx = np.nonzero((a < 0) & (b >= 0) if rising else (a > 0) & (b <= 0))[0]
     return t[idx] + (t[idx + 1] - t[idx]) * (-a[idx]) / (b[idx] - a[idx])
 
 
+def latency(events, locked_at, tx_bits, t_start, deck=0):
+    """(lat, pat_err, delay): the latency that puts the sent pattern under the decisions counted after the
+    checker's lock (decision i, in events' order, is sent bit i - lat), the decisions there that differ from
+    it, and the mean delay from a bit's start at t_start + n UI to its decision. The delay must lie within
+    one PRBS7 period, which makes the match unique (R2)."""
+    if locked_at is None:
+        raise common.BenchError(f"deck {deck}: the PRBS7 checker never locked, or lost its lock and never "
+                                "locked again (R2)")
+    rx = [e[3] for e in events]
+    best = None
+    for lat in range(locked_at - len(tx_bits) + 1, locked_at + 1):
+        idx = [i for i in range(locked_at, len(rx)) if 0 <= i - lat < len(tx_bits)]
+        if not idx or len(idx) < len(rx) - locked_at:
+            continue
+        delay = np.mean([events[i][0] - (t_start + (i - lat) * UI) for i in idx])
+        if not 0 < delay < 127 * UI:
+            continue
+        miss = sum(rx[i] != tx_bits[i - lat] for i in idx)
+        if best is None or miss < best[1]:
+            best = (lat, miss, delay)
+    if best is None:
+        raise common.BenchError(f"deck {deck}: no latency puts the sent pattern under the decisions")
+    return best
+
+
+def prbs7_position(n, deck):
+    """Position in the PRBS7 period of bit n of deck `deck`'s victim pattern (advanced `deck` bits)."""
+    return (n + deck) % 127
+
+
+def held_samples(t, col, mid, events, locked_at, lat, tx_bits, deck):
+    """Slice 0's checked samples (held value, sent bit, PRBS7 position, index in the sent pattern): the
+    held differential v(hp) - v(hn) at the last CKC rise before each of slice 0's checked CKR falls."""
+    ckc_up = crossings(t, col["v(xafe.xs0.ckc)"], mid, rising=True)
+    held = col["v(xafe.xs0.hp)"] - col["v(xafe.xs0.hn)"]
+    s0 = []
+    for i in range(locked_at, len(events)):
+        tf, k = events[i][0], events[i][1]
+        if k != 0:
+            continue
+        tr = ckc_up[ckc_up < tf]
+        if not len(tr):
+            continue
+        n = i - lat
+        if not 0 <= n < len(tx_bits):
+            raise common.BenchError(f"deck {deck}: decision {i} has no sent bit at latency {lat}")
+        s0.append((float(np.interp(tr[-1], t, held)), tx_bits[n], prbs7_position(n, deck), n))
+    return s0
+
+
+def window(t_a, t_b):
+    """(t0, t1): a whole number (at least one) of PRBS7 periods ending at t_b, as many as fit after t_a."""
+    n_per = max(1, int((t_b - t_a) // (127 * UI)))
+    return t_b - n_per * 127 * UI, t_b
+
+
+def window_mean(t, y, t0, t1):
+    """Mean of y(t) over exactly [t0, t1]: trapezoids on the samples inside, the ends interpolated."""
+    if not (len(t) == len(y) and len(t) > 1):
+        raise common.BenchError(f"window mean: {len(t)} times against {len(y)} values")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
+        raise common.BenchError("window mean: a value is not finite")
+    if np.any(np.diff(t) < 0):
+        raise common.BenchError("window mean: the time column runs backwards")
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise common.BenchError(f"window mean: [{t0:.6g}, {t1:.6g}] s outside the run [{t[0]:.6g}, {t[-1]:.6g}] s")
+    inside = (t > t0) & (t < t1)
+    tw = np.concatenate([[t0], t[inside], [t1]])
+    yw = np.concatenate([[np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]])
+    return float(np.trapezoid(yw, tw) / (t1 - t0))
+
+
+def pads(t, col, t0, t1):
+    """(pad_diff, pad_cm) in V over [t0, t1]: the pads' mean differential v(rxp) - v(rxn), and their mean
+    common mode less VCMT's mean (R1)."""
+    return (window_mean(t, col["v(rxp)"] - col["v(rxn)"], t0, t1),
+            window_mean(t, 0.5 * (col["v(rxp)"] + col["v(rxn)"]) - col["v(xafe.vcmt)"], t0, t1))
+
+
+def supply_power(t, col, t0, t1, vdd):
+    """(total, VDDA, VDDCK) mean power in W drawn from the two supplies over [t0, t1]; a source's current
+    flows from + to - through it, so a supply that delivers power reads negative."""
+    return (-window_mean(t, col["i(vvdda)"] + col["i(vvddck)"], t0, t1) * vdd,
+            -window_mean(t, col["i(vvdda)"], t0, t1) * vdd,
+            -window_mean(t, col["i(vvddck)"], t0, t1) * vdd)
+
+
+def read_table(f):
+    """A deck's wrdata table (time, then VECTORS); a missing file, an unparsed line or a wrong width fails."""
+    if not Path(f).is_file():
+        raise common.BenchError(f"{f}: no table written")
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("error")          # numpy only warns of a table without data
+            data = np.loadtxt(f, ndmin=2)
+    except (ValueError, UserWarning) as e:
+        raise common.BenchError(f"{f}: unparsed line or no data: {e}")
+    if data.shape[1] != len(VECTORS) + 1 or len(data) < 2:
+        raise common.BenchError(f"{f}: {data.shape[0]} rows of {data.shape[1]} columns, expected rows of "
+                                f"{len(VECTORS) + 1}")
+    return data
+
+
+def edge_delays(starts, ends, lo, hi, what):
+    """Delay from each start edge inside (lo, hi) to the first end edge after it; none is a failed deck."""
+    starts, ends = np.asarray(starts, float), np.asarray(ends, float)
+    if np.isnan(starts).any() or np.isnan(ends).any():
+        raise common.BenchError(f"{what}: NaN edge time")
+    d = np.array([ends[ends > x][0] - x for x in starts if lo < x < hi and np.any(ends > x)])
+    if not len(d):
+        raise common.BenchError(f"{what}: no pair of edges in the checked span")
+    return d
+
+
+def retime_margin(chk, changes):
+    """Least time between a checked CKRk fall and a change of any of slice k's seven decisions, before or
+    after it; a slice whose decisions never change gives no margin and fails the deck."""
+    margin = np.inf
+    for tf, k, _, _ in chk:
+        for j in range(1, 8):
+            ch = np.asarray(changes[(k, j)], float)
+            before, after = ch[ch < tf], ch[ch > tf]
+            if len(before):
+                margin = min(margin, tf - before[-1])
+            if len(after):
+                margin = min(margin, after[0] - tf)
+    if not np.isfinite(margin):
+        raise common.BenchError("retiming margin: no decision changes about the checked CKR falls")
+    return float(margin)
+
+
 def analyse(p, data, vdd):
     """Decisions, checks and figures of one deck."""
+    if data.ndim != 2 or data.shape[1] != len(VECTORS) + 1 or len(data) < 2:
+        raise common.BenchError(f"deck {p['deck']}: the table is {data.shape}, expected rows of "
+                                f"{len(VECTORS) + 1} columns")
+    if not np.all(np.isfinite(data)):
+        raise common.BenchError(f"deck {p['deck']}: the table holds values that are not finite")
     t = data[:, 0]
     col = {name: data[:, i + 1] for i, name in enumerate(VECTORS)}
     mid = vdd / 2
@@ -194,84 +343,85 @@ def analyse(p, data, vdd):
             v = col[f"v(d{k}_{j})"]
             changes[(k, j)] = np.sort(np.concatenate([crossings(t, v, mid, True), crossings(t, v, mid, False)]))
     events.sort()
-    rx = [e[3] for e in events]
-    locked_at, chk_err, checked = prbs.check(rx)
-    if locked_at is None:
-        raise common.BenchError(f"deck {p['deck']}: the PRBS7 checker never locked (R2)")
-    # latency: rx[i] is victim[i - lat]; the bit sent at t_start + n*UI must precede its decision by less
-    # than one PRBS7 period, which makes the match unique
-    tx_bits = p["victim"]
-    best = None
-    for lat in range(locked_at - len(tx_bits) + 1, locked_at + 1):
-        idx = [i for i in range(locked_at, len(rx)) if 0 <= i - lat < len(tx_bits)]
-        if len(idx) < len(rx) - locked_at:
-            continue
-        delay = np.mean([events[i][0] - (p["t_start"] + (i - lat) * UI) for i in idx])
-        if not 0 < delay < 127 * UI:
-            continue
-        miss = sum(rx[i] != tx_bits[i - lat] for i in idx)
-        if best is None or miss < best[1]:
-            best = (lat, miss, delay)
-    if best is None:
-        raise common.BenchError(f"deck {p['deck']}: no latency puts the sent pattern under the decisions")
-    lat, pat_err, delay = best
+    locked_at, chk_err, checked = prbs.check([e[3] for e in events])
+    lat, pat_err, delay = latency(events, locked_at, p["victim"], p["t_start"], p["deck"])
     chk = events[locked_at:]
     t_a, t_b = chk[0][0], chk[-1][0]
     # slice 0's held differential at the CKC rise that made each checked decision, with its sent bit
+    s0 = held_samples(t, col, mid, events, locked_at, lat, p["victim"], p["deck"])
     ckc_up = crossings(t, col["v(xafe.xs0.ckc)"], mid, rising=True)
-    held = col["v(xafe.xs0.hp)"] - col["v(xafe.xs0.hn)"]
-    s0 = []
-    for i in range(locked_at, len(events)):
-        tf, k = events[i][0], events[i][1]
-        if k != 0:
-            continue
-        tr = ckc_up[ckc_up < tf]
-        if not len(tr):
-            continue
-        # with its PRBS7 position (the deck's pattern starts p["deck"] bits into the sequence) and its
-        # index in the deck's sent pattern (for the model's held value of the same bit)
-        s0.append((float(np.interp(tr[-1], t, held)), tx_bits[i - lat], (i - lat + p["deck"]) % 127,
-                   i - lat))
     # PH0 rise (at the pin) to slice 0's INT rise: the clock path through ckbuf A and phgen (R3)
     ph_up = crossings(t, col["v(ph0)"], mid, rising=True)
     int_up = crossings(t, col["v(xafe.xs0.int)"], mid, rising=True)
-    ph_int = [int_up[int_up > x][0] - x for x in ph_up if t_a - T_CK < x < t_b and np.any(int_up > x)]
+    ph_int = edge_delays(ph_up, int_up, t_a - T_CK, t_b, "PH0's rise to slice 0's INT rise")
     # INT fall to the next CKC rise, slice 0 (R4)
     int_dn = crossings(t, col["v(xafe.xs0.int)"], mid, rising=False)
-    gaps = [ckc_up[ckc_up > x][0] - x for x in int_dn if t_a - T_CK < x < t_b and np.any(ckc_up > x)]
+    gaps = edge_delays(int_dn, ckc_up, t_a - T_CK, t_b, "slice 0's INT fall to its CKC rise")
     # retiming margins about each checked CKR fall
-    margin = np.inf
-    for tf, k, _, _ in chk:
-        for j in range(1, 8):
-            ch = changes[(k, j)]
-            before, after = ch[ch < tf], ch[ch > tf]
-            if len(before):
-                margin = min(margin, tf - before[-1])
-            if len(after):
-                margin = min(margin, after[0] - tf)
+    margin = retime_margin(chk, changes)
     # pads and energy over a whole number of PRBS7 periods ending at the last checked decision
-    n_per = max(1, int((t_b - t_a) // (127 * UI)))
-    w = (t >= t_b - n_per * 127 * UI) & (t <= t_b)
-    tw = t[w]
-    avg = lambda y: np.trapezoid(y[w], tw) / (tw[-1] - tw[0])  # noqa: E731
-    pad_diff = avg(col["v(rxp)"] - col["v(rxn)"])
-    pad_cm = avg(0.5 * (col["v(rxp)"] + col["v(rxn)"])) - avg(col["v(xafe.vcmt)"])
-    power = -avg(col["i(vvdda)"] + col["i(vvddck)"]) * vdd
-    lsb = avg(col["v(xafe.vrt)"] - col["v(xafe.vrb)"]) / 4
+    t0, t1 = window(t_a, t_b)
+    pad_diff, pad_cm = pads(t, col, t0, t1)
+    power, power_vdda, power_vddck = supply_power(t, col, t0, t1, vdd)
+    lsb = window_mean(t, col["v(xafe.vrt)"] - col["v(xafe.vrb)"], t0, t1) / 4
     return {"deck": p["deck"], "plan": p, "locked_at": locked_at, "checked": len(chk), "chk_err": chk_err,
             "pat_err": pat_err, "latency_ps": delay * 1e12, "codes": [e[2] for e in chk], "s0": s0,
-            "int_to_ckc": min(gaps) if gaps else np.nan, "ph_to_int": float(np.mean(ph_int)),
-            "margin": margin, "pad_diff": pad_diff,
-            "pad_cm": pad_cm, "power": power, "lsb": lsb}
+            "int_to_ckc": float(np.min(gaps)), "ph_to_int": float(np.mean(ph_int)),
+            "margin": margin, "pad_diff": pad_diff, "pad_cm": pad_cm,
+            "power": power, "power_vdda": power_vdda, "power_vddck": power_vddck, "lsb": lsb}
 
 
 def eye(s0):
     """Lowest held 1 minus highest held 0 of slice 0's samples (value, bit, ...)."""
+    if any(not np.isfinite(s[0]) or s[1] not in (0, 1) for s in s0):
+        raise common.BenchError("slice 0 sample with a held value that is not finite or a bit not 0 or 1")
     ones = [s[0] for s in s0 if s[1]]
     zeros = [s[0] for s in s0 if not s[1]]
     if not ones or not zeros:
         raise common.BenchError("slice 0 saw only one bit value: no eye")
     return min(ones) - max(zeros)
+
+
+def pad_check(res):
+    """(worst |pad_diff|, worst |pad_cm|) over the decks in mV; a deck beyond PAD_DIFF_MAX_MV or
+    PAD_CM_MAX_MV fails the run (R1), and the message names the deck furthest beyond its limit."""
+    if not res:
+        raise common.BenchError("pad check: no decks")
+    if any(not (np.isfinite(r["pad_diff"]) and np.isfinite(r["pad_cm"])) for r in res):
+        raise common.BenchError("pad levels (R1): a deck's pad level is not finite")
+    wd_mv = max(abs(r["pad_diff"]) for r in res) * 1e3
+    wc_mv = max(abs(r["pad_cm"]) for r in res) * 1e3
+    worst = max(res, key=lambda r: max(abs(r["pad_diff"]) * 1e3 / PAD_DIFF_MAX_MV,
+                                       abs(r["pad_cm"]) * 1e3 / PAD_CM_MAX_MV))
+    if wd_mv > PAD_DIFF_MAX_MV or wc_mv > PAD_CM_MAX_MV:
+        raise common.BenchError(f"pad levels off (R1): worst pad_mean_diff_mv {wd_mv:.2f} (max "
+                                f"{PAD_DIFF_MAX_MV}), pad_cm_err_mv {wc_mv:.2f} (max {PAD_CM_MAX_MV}), "
+                                f"deck {worst['deck']}")
+    return wd_mv, wc_mv
+
+
+def energy(res):
+    """Energy a bit in pJ, in all and by supply: each deck's mean power weighted by its checked bits, at RATE.
+    VDDA feeds rx_bias (the termination's VCMT, the CTLE's bias, the reference string through the ladders,
+    VBCK's 10 uA), the CTLE, the integrators and the comparators; VDDCK the eight ckbufs, phgen and CKW."""
+    bits = sum(r["checked"] for r in res)
+    if not res or bits <= 0:
+        raise common.BenchError("energy: no checked bits")
+    out = {}
+    for name, key in (("energy_pj_per_bit", "power"), ("energy_vdda_pj_per_bit", "power_vdda"),
+                      ("energy_vddck_pj_per_bit", "power_vddck")):
+        e = sum(r[key] * r["checked"] for r in res) / bits / RATE * 1e12
+        if not np.isfinite(e):
+            raise common.BenchError(f"energy: {name} is not finite")
+        out[name] = e
+    return out
+
+
+def model_gap_pct(model_mv, eye_mv):
+    """The model's eye height against the transistors' pooled eye, in % of the transistors' (row model_match)."""
+    if not (np.isfinite(model_mv) and np.isfinite(eye_mv)) or eye_mv == 0:
+        raise common.BenchError(f"model gap: model eye {model_mv} mV against the transistors' {eye_mv} mV")
+    return 100 * abs(model_mv - eye_mv) / abs(eye_mv)
 
 
 def run_decks(c, decks, phase, trims, behavioural, channel, maxstep, tag="", options=SPICE_OPTIONS,
@@ -284,14 +434,9 @@ def run_decks(c, decks, phase, trims, behavioural, channel, maxstep, tag="", opt
         hdr = common.header(wd, c)
         cellnet = common.cells(wd, CELLS, behavioural)
         p = plan(d, phase, trims)
-        common.run(deck_text(p, c, hdr, cellnet, channel, maxstep, options, sources), wd, "lane")
-        f = wd / "lane.txt"
-        if not f.is_file():
-            raise common.BenchError(f"{wd}: no lane.txt written")
-        data = np.loadtxt(f)
-        if data.ndim != 2 or data.shape[1] != len(VECTORS) + 1:
-            raise common.BenchError(f"{f}: expected {len(VECTORS) + 1} columns")
-        return analyse(p, data, c["vdd"])
+        common.run(deck_text(p, c, hdr, cellnet, channel, maxstep, options, sources), wd, "lane",
+                   nice=DECK_NICE)
+        return analyse(p, read_table(wd / "lane.txt"), c["vdd"])
 
     with ThreadPoolExecutor(max_workers=min(4, len(decks))) as pool:
         futs = [pool.submit(one, d) for d in decks]
@@ -306,23 +451,15 @@ def figures(res, cpu, c):
     for r in res:
         if r["checked"] < MIN_CHECKED:
             raise common.BenchError(f"deck {r['deck']}: {r['checked']} checked bits < {MIN_CHECKED} (R5)")
-    worst = max(res, key=lambda r: (abs(r["pad_diff"]) / PAD_DIFF_MAX_MV / 1e-3,
-                                    abs(r["pad_cm"]) / PAD_CM_MAX_MV / 1e-3))
-    wd_mv = max(abs(r["pad_diff"]) for r in res) * 1e3
-    wc_mv = max(abs(r["pad_cm"]) for r in res) * 1e3
-    if wd_mv > PAD_DIFF_MAX_MV or wc_mv > PAD_CM_MAX_MV:
-        raise common.BenchError(f"pad levels off (R1): worst pad_mean_diff_mv {wd_mv:.2f} (max "
-                                f"{PAD_DIFF_MAX_MV}), pad_cm_err_mv {wc_mv:.2f} (max {PAD_CM_MAX_MV}), "
-                                f"deck {worst['deck']}")
+    wd_mv, wc_mv = pad_check(res)
     pooled = [s for r in res for s in r["s0"]]
     bits = sum(r["checked"] for r in res)
     hist = np.bincount([x for r in res for x in r["codes"]], minlength=8)
-    energy = sum(r["power"] * r["checked"] for r in res) / bits / RATE
     f = {"errors": sum(max(r["pat_err"], r["chk_err"]) for r in res),
          "bits_checked": bits,
          "eye_height_mv": eye(pooled) * 1e3,
          "eye_height_deck_min_mv": min(eye(r["s0"]) for r in res) * 1e3,
-         "energy_pj_per_bit": energy * 1e12,
+         **energy(res),
          "cpu_s_per_bit": cpu / bits,
          "pad_mean_diff_mv": wd_mv,
          "pad_cm_err_mv": wc_mv,
@@ -348,6 +485,8 @@ def model_eye(m, res):
         p = r["plan"]
         n = [s[3] for s in r["s0"]]
         mv = m.held_mv(p["victim"], p["a"], p["b"], p["t_start"], p["trims"], 0, n)
+        if len(mv) != len(n):
+            raise common.BenchError(f"deck {r['deck']}: the model gave {len(mv)} held values for {len(n)} samples")
         pooled += [(v * 1e-3, s[1]) for v, s in zip(mv, r["s0"])]
     return eye(pooled)
 
@@ -520,14 +659,14 @@ def main():
         f.update(tf)
         if m is not None:
             f["model_eye_height_mv"] = model_eye(m, res) * 1e3
-            f["model_gap_pct"] = 100 * abs(f["model_eye_height_mv"] - f["eye_height_mv"]) / abs(f["eye_height_mv"])
+            f["model_gap_pct"] = model_gap_pct(f["model_eye_height_mv"], f["eye_height_mv"])
             f["model_cpu_s"] = model_cpu
     except common.BenchError as e:
         common.die(str(e), code=1)
     for k, v in f.items():
         common.figure(k, v)
     if a.plot:
-        out = common.ROOT / "docs" / "plots" / f"lane_eye_{c['name']}.png"
+        out = common.ROOT / "doc" / "plots" / f"lane_eye_{c['name']}.png"
         which = "all cells behavioural" if len(beh) == len(CELLS) else (
             "behavioural: " + ",".join(beh) if beh else "transistor cells")
         plot(pooled, f["lsb_mv"] / 1e3, out,

@@ -13,7 +13,7 @@ cannot be compiled, crashes or checks nothing.
 Prints `failures = N`, `checks = N`, `reset_unknown = N` (signoff names them logic.failures and logic.checks), the case-6
 figures beside the model's (centre_code_s0..3, model_centre_code, h1_lsb, model_h1_lsb) and the CPU
 seconds; failing items go to stderr. Exits non-zero when the build or a run fails. `--plot` writes
-docs/plots/training_tt.png from case 6's trace.
+doc/plots/training_tt.png from case 6's trace.
 
 The slice model reads a table of each slice's own cursors against its trim code, generated from the
 statistical model at tt (bench/logic/slice_tt.tsv, model/export_logic.py); its format is in
@@ -425,7 +425,7 @@ def main():
     ap.add_argument("--standin", action="store_true", help="write a stand-in table into build/logic/, use it")
     ap.add_argument("--cases", default="all", help="comma list of case names, or all")
     ap.add_argument("--jobs", type=int, default=2, help="testbench runs at once (at most 2)")
-    ap.add_argument("--plot", action="store_true", help="write docs/plots/training_tt.png from case train_tt")
+    ap.add_argument("--plot", action="store_true", help="write doc/plots/training_tt.png from case train_tt")
     a = ap.parse_args()
     d = out_dir()
     jobs = max(1, min(2, a.jobs))
@@ -526,7 +526,7 @@ def main():
                 cmd = "python3 bench/logic.py " + ("--standin " if a.standin else "") + "--plot"
                 if not a.standin and Path(a.table).resolve() != TABLE.resolve():
                     cmd += f" --table {Path(a.table).name}"
-                plot(trace, ROOT / "docs" / "plots" / "training_tt.png", cmd)
+                plot(trace, ROOT / "doc" / "plots" / "training_tt.png", cmd)
             else:
                 misses.append("plot: no trace from case train_tt")
                 failures += 1

@@ -14,7 +14,7 @@ and the total, offset_residue_mv (the offset the eye assumes), ph_to_int_code0/3
 (PH pin to INT rise), pattern_eye_code32_mv and pattern_eye_centre_mv (the lane's pooled slice 0 eye
 over its four decks, noiseless, at code 32 and at the centre codes), cpu_s (this bench: ngspice and
 Python). Error rates are estimates only. Exits non-zero, printing one line on stderr, when a run fails.
-`--plot` writes docs/plots/stateye_<corner>.png and docs/plots/bathtub_<corner>.png.
+`--plot` writes doc/plots/stateye_<corner>.png and doc/plots/bathtub_<corner>.png.
 """
 import argparse
 import os
@@ -137,7 +137,7 @@ def main():
           f"cannot follow the clocked decision), {m.noise_sacmp_source}; offset residue = comparator 4's worst "
           f"offset after trim over 200 seeds, at its worse sign, {m.offset_source}", flush=True)
     if a.plot:
-        out = ROOT / "docs" / "plots"
+        out = ROOT / "doc" / "plots"
         plot(m, c, m.eye_data["lags"], out / f"stateye_{c['name']}.png", out / f"bathtub_{c['name']}.png")
     r0, r1 = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     f["cpu_s"] = r0.ru_utime + r0.ru_stime + r1.ru_utime + r1.ru_stime

@@ -250,6 +250,8 @@ def bisect(decisions, centre, half):
     """Trip (V) and bracket width from one decision a step: a high decision puts the trip below the input."""
     lo, hi = centre - half, centre + half
     xs = []
+    if any(dcs not in (0, 1) for dcs in decisions):
+        raise cm.BenchError(f"bisection: decisions {list(decisions)} not all 0 or 1")
     for dcs in decisions:
         x = (lo + hi) / 2
         xs.append(x)
@@ -260,12 +262,21 @@ def bisect(decisions, centre, half):
     return (lo + hi) / 2, hi - lo, xs, (lo, hi)
 
 
+def at_rail(v, vdd):
+    """A decision or a trim bit: within 0.2 vdd of a rail (a NaN is at neither)."""
+    return abs(v) <= 0.2 * vdd or abs(v - vdd) <= 0.2 * vdd
+
+
 def analyse(m, seeds, plan, cyc, vdd):
     rows = []
     for i, s in enumerate(seeds):
+        need = [f"h{n}_{i}" for n in range(len(plan))] + [f"c{b}_{i}" for b in BITS] + [f"xu_{i}", f"xt_{i}"]
+        lost = [k for k in need if k not in m or not np.isfinite(m[k])]
+        if lost:
+            raise cm.BenchError(f"seed {s}: measure(s) {', '.join(lost[:4])} missing or not a number")
         h = {n: m[f"h{n}_{i}"] for n in range(len(plan))}
         for n, v in h.items():
-            if 0.2 * vdd < v < 0.8 * vdd:
+            if not at_rail(v, vdd):
                 raise cm.BenchError(f"seed {s}: decision of cycle {n} not at a rail ({v:.3f} V)")
         dec = {n: v > vdd / 2 for n, v in h.items()}
         j = position(s)
@@ -286,7 +297,7 @@ def analyse(m, seeds, plan, cyc, vdd):
             code |= int(bit) << b
         deck_code = sum(int(m[f"c{b}_{i}"] > vdd / 2) << b for b in BITS)
         for b in BITS:
-            if 0.2 * vdd < m[f"c{b}_{i}"] < 0.8 * vdd:
+            if not at_rail(m[f"c{b}_{i}"], vdd):
                 raise cm.BenchError(f"seed {s}: trim bit {b} at the end not at a rail")
         if deck_code != code:
             raise cm.BenchError(f"seed {s}: the deck ended at code {deck_code}, the search gives {code}")
@@ -297,6 +308,31 @@ def analyse(m, seeds, plan, cyc, vdd):
         rows.append({"seed": s, "j": j, "untrimmed": tu - thr, "code": code, "trimmed": tt - thr,
                      "res_u": wu, "res_t": wt, "errors": errors})
     return rows
+
+
+def figures(rows):
+    """The printed figures of the seeds' rows, (name, value, format) each: worst, sigma and mean before and
+    after trim, the worst after trim at each flash position, the codes' ends and the brackets."""
+    if not rows:
+        raise cm.BenchError("no seed's row to take figures from")
+    u = np.array([r["untrimmed"] for r in rows])
+    t = np.array([r["trimmed"] for r in rows])
+    codes = np.array([r["code"] for r in rows])
+    out = [("trimmed_worst_mv", np.abs(t).max() * 1e3, "{:.3f}"),
+           ("trimmed_sigma_mv", t.std(ddof=1) * 1e3 if len(t) > 1 else 0.0, "{:.3f}"),
+           ("trimmed_mean_mv", t.mean() * 1e3, "{:.3f}"),
+           ("untrimmed_worst_mv", np.abs(u).max() * 1e3, "{:.2f}"),
+           ("untrimmed_sigma_mv", u.std(ddof=1) * 1e3 if len(u) > 1 else 0.0, "{:.2f}"),
+           ("untrimmed_mean_mv", u.mean() * 1e3, "{:.2f}")]
+    for j in range(1, 8):
+        sel = [abs(r["trimmed"]) for r in rows if r["j"] == j]
+        if sel:
+            out.append((f"trimmed_worst_j{j}_mv", max(sel) * 1e3, "{:.3f}"))
+    return out + [("code_min", codes.min(), "{:.0f}"), ("code_max", codes.max(), "{:.0f}"),
+                  ("codes_at_end", int(((codes == 0) | (codes == 63)).sum()), "{:.0f}"),
+                  ("seeds", len(rows), "{:.0f}"),
+                  ("untrimmed_res_mv", max(r["res_u"] for r in rows) * 1e3, "{:.3f}"),
+                  ("trimmed_res_mv", max(r["res_t"] for r in rows) * 1e3, "{:.3f}")]
 
 
 def run_deck(c, d, seeds, cell_text, maxstep):
@@ -416,9 +452,6 @@ def main():
         cm.die(str(e), 1)
     cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     rows = [r for rr, _ in res for r in rr]
-    u = np.array([r["untrimmed"] for r in rows])
-    t = np.array([r["trimmed"] for r in rows])
-    codes = np.array([r["code"] for r in rows])
     (d / "offset_table.tsv").write_text(
         "# made by bench/offset.py: seed, flash position j, untrimmed offset (mV), OS code, trimmed offset"
         " (mV); a trip at the edge of its window is marked\n"
@@ -429,23 +462,13 @@ def main():
         cpu = (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime)
         cm.die(f"{len(errors)} trips at the edge of their window (table in {d / 'offset_table.tsv'}; "
                f"{cpu:.0f} ngspice CPU-s); first: {errors[0]}", 1)
+    try:
+        figs = figures(rows)
+    except cm.BenchError as e:
+        cm.die(str(e), 1)
     f = cm.figure
-    f("trimmed_worst_mv", np.abs(t).max() * 1e3, "{:.3f}")
-    f("trimmed_sigma_mv", t.std(ddof=1) * 1e3 if len(t) > 1 else 0.0, "{:.3f}")
-    f("trimmed_mean_mv", t.mean() * 1e3, "{:.3f}")
-    f("untrimmed_worst_mv", np.abs(u).max() * 1e3, "{:.2f}")
-    f("untrimmed_sigma_mv", u.std(ddof=1) * 1e3 if len(u) > 1 else 0.0, "{:.2f}")
-    f("untrimmed_mean_mv", u.mean() * 1e3, "{:.2f}")
-    for j in range(1, 8):
-        sel = [abs(r["trimmed"]) for r in rows if r["j"] == j]
-        if sel:
-            f(f"trimmed_worst_j{j}_mv", max(sel) * 1e3, "{:.3f}")
-    f("code_min", codes.min(), "{:.0f}")
-    f("code_max", codes.max(), "{:.0f}")
-    f("codes_at_end", int(((codes == 0) | (codes == 63)).sum()), "{:.0f}")
-    f("seeds", len(rows), "{:.0f}")
-    f("untrimmed_res_mv", max(r["res_u"] for r in rows) * 1e3, "{:.3f}")
-    f("trimmed_res_mv", max(r["res_t"] for r in rows) * 1e3, "{:.3f}")
+    for name, v, fmt in figs:
+        f(name, v, fmt)
     f("sigma_fin_mv", SIGMA_FIN * 1e3, "{:g}")
     f("reruns", sum(n for _, n in res), "{:.0f}")
     f("cpu_s", (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime), "{:.1f}")

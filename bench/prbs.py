@@ -1,12 +1,14 @@
-"""PRBS patterns of the lane bench and the self-synchronising PRBS7 check (architecture, section 4; R2).
+"""PRBS patterns of the lane bench and its PRBS7 check (architecture, section 4; R2).
 
 A pattern x^N + x^M + 1 is the Fibonacci sequence b[n] = b[n-M] xor b[n-N], seeded all-ones: b[0..N-1] = 1.
 Victim PRBS7 x^7+x^6+1, aggressor A PRBS9 x^9+x^5+1, aggressor B PRBS11 x^11+x^9+1.
 
-The checker (`check`) predicts each received bit from the seven before it. It seeds only from a non-zero
-state, locks after 32 clean bits, and relocks (seeds again) after more than 4 errors in 32 bits, like
-rtl/prbs7_chk. The lane bench also compares the received bits against the transmitted pattern at the
-latency that `align` measures, so a lane stuck at one level can never pass.
+The checker (`check`) works as rtl/prbs7_chk does, bit by bit: unlocked, it predicts each received bit from
+the seven before it, never from an all-zero state, and locks after 32 clean predictions in a row; locked, a
+generator seeded from the last seven received bits runs free and each received bit that differs from it is
+one error; more than 4 errors in the last 32 counted bits drop the lock and it seeds again. The lane bench
+also compares the received bits against the transmitted pattern at the latency it measures (lane.latency),
+so a lane stuck at one level can never pass (R2).
 """
 
 POLY = {7: 6, 9: 5, 11: 9}      # N: M of x^N + x^M + 1
@@ -27,19 +29,22 @@ def prbs(order, length, start=0):
 
 
 def check(bits, order=7):
-    """Self-synchronising check of a received stream.
+    """Check of a received stream of 0s and 1s.
 
-    Returns (locked_at, errors, checked): the index of the first bit counted after lock (None if the
-    checker never locked), the errors counted after lock, and the number of bits counted after lock."""
+    Returns (locked_at, errors, checked): the index of the first bit counted after the last lock (None if
+    the checker is not locked at the end), and the errors and bits counted while locked."""
+    if any(b not in (0, 1) for b in bits):
+        raise ValueError("prbs.check: a received bit is not 0 or 1")
     m = POLY[order]
     locked_at = None
     clean = 0
     errors = 0
     checked = 0
     window = []                 # error flags of the last RELOCK_WINDOW counted bits
+    gen = []                    # locked: the generator's last `order` bits
     for n in range(order, len(bits)):
-        state = bits[n - order:n]
         if locked_at is None:
+            state = bits[n - order:n]
             if not any(state):
                 clean = 0       # a zero state predicts zeros for ever: never seed from it (R2)
                 continue
@@ -47,9 +52,11 @@ def check(bits, order=7):
             clean = clean + 1 if pred == bits[n] else 0
             if clean >= LOCK_BITS:
                 locked_at = n + 1
+                gen = list(bits[n + 1 - order:n + 1])
                 window = []
             continue
-        pred = bits[n - m] ^ bits[n - order]
+        pred = gen[-m] ^ gen[0]
+        gen = gen[1:] + [pred]
         err = int(pred != bits[n])
         errors += err
         checked += 1
@@ -57,20 +64,6 @@ def check(bits, order=7):
         if sum(window) > RELOCK_ERRORS:
             locked_at, clean = None, 0
     return locked_at, errors, checked
-
-
-def align(rx, tx, lo, hi, span=64):
-    """The latency c (rx[i] is tx[i - c]) in [lo, hi] that best matches the first `span` bits of rx that
-    have a partner; returns (c, mismatches over those bits)."""
-    best = None
-    for c in range(lo, hi + 1):
-        pairs = [(rx[i], tx[i - c]) for i in range(len(rx)) if 0 <= i - c < len(tx)][:span]
-        if len(pairs) < span:
-            continue
-        miss = sum(a != b for a, b in pairs)
-        if best is None or miss < best[1]:
-            best = (c, miss)
-    return best
 
 
 if __name__ == "__main__":

@@ -23,11 +23,11 @@ slice  spice/slice.sp whole (its integrator, ladder and seven sacmp at OS code 3
 A lead-in of LEAD periods at code 0 lets the ckbufs' bias nodes reach their periodic state. Delays run
 between mid-swings: PH0's pin (after the 100 ohm) rising to INT rising, PH1's pin rising to INT falling,
 INT falling to CKC rising (the lane bench's int_to_ckc_ps and phgen's block bench use the same points).
-How the settings were checked, and what the bench costs: docs/notes/trim-bench-cost.md.
+How the settings were checked, and what the bench costs: doc/notes/trim-bench-cost.md.
 
     python3 bench/trim.py --corner ss [--wl 2]          # the sign-off's run (SIGNOFF_* under signoff)
     python3 bench/trim.py --corner tt --compare-model   # also the model's clock sweep over the 64 codes
-    python3 bench/trim.py --plot [--run-missing]        # docs/plots/trim_ss.png from the run folders
+    python3 bench/trim.py --plot [--run-missing]        # doc/plots/trim_ss.png from the run folders
     python3 bench/trim.py --corner tt --tag ref --sweep-load slice --maxstep-ps 1 --options "noopiter
         rshunt=1e9" --sources pulse      # by hand: the reference the settings were checked against
 
@@ -80,18 +80,18 @@ VCMH, LSB = 0.45, 0.060         # the held-CM target and the default LSB (contra
 VCM_IN = 0.50                   # the CTLE output CM (integrator inputs)
 V_IN = 0.030                    # V differential: held ~25 mV at tt, off every threshold (0, +-60 mV, ...)
 C_CKR = 2e-15                   # F: the logic's input on CKR (phgen's header; the model's 2.5 fF with wire)
-# Simulation settings (docs/notes/trim-bench-cost.md), checked against the whole slice at a 1 ps step with
+# Simulation settings (doc/notes/trim-bench-cost.md), checked against the whole slice at a 1 ps step with
 # the default solver and PULSE sources (tt: steps within 0.07 ps) and against a 2 ps run with the default
 # tolerances (ss, wl 2: within 0.05 ps): bench/lane.py's solver settings (KLU with a source-stepped operating
 # point, reltol 2e-3, vntol 10 uV, abstol 0.1 nA), 1 Gohm from every node (switched-off trim cells need a DC
-# path, docs/notes/ckbuf-op-singular.md), a 2 ps largest step, the clocks and codes as B sources (no
+# path, doc/notes/ckbuf-op-singular.md), a 2 ps largest step, the clocks and codes as B sources (no
 # breakpoint at each corner), two periods a code (scheme 2).
 OPTIONS = "noopiter gminsteps=0 klu reltol=2e-3 vntol=1e-5 abstol=1e-10 rshunt=1e9"
 OPTIONS_OP_RETRY = "noopiter klu reltol=2e-3 vntol=1e-5 abstol=1e-10 rshunt=1e9"   # gmin stepping
 MAXSTEP_PS = 2.0
 SOURCES = "bsrc"
 SCHEME = 2
-PLOT = common.ROOT / "docs" / "plots" / "trim_ss.png"
+PLOT = common.ROOT / "doc" / "plots" / "trim_ss.png"
 PLOT_RUNS = (("ss", 1.0), ("ff", 1.0), ("ss", 2.0), ("ff", 2.0))
 VEC = ["v(pa)", "v(pb)", "v(xs.cka)", "v(xs.int)", "v(xs.ckc)"]
 # the slice deck also saves the integrator's own tail-switch line INTI (two inverters after INT): the tail is
@@ -114,7 +114,7 @@ def plan(codes, scheme):
     scheme 2 (one code net, as the slice wires it): code i is set T_SET before PH0's source mid-rise of
     period LEAD + 2i, runs one period to settle and is read in period LEAD + 2i + 1.
     scheme 1 (each buffer its own code nets, the clock path's deck only; by hand: it reads steps up to
-    0.21 ps off scheme 2 at ss with wl 2, docs/notes/trim-bench-cost.md): code i reaches each buffer at its
+    0.21 ps off scheme 2 at ss with wl 2, doc/notes/trim-bench-cost.md): code i reaches each buffer at its
     own PH's mid-fall, A in the period before its read and B one UI later, and is read in the next period:
     the fall it meets in flight drives no edge that is read (INT is already low while A falls; B's fall
     ends RSTB and CKC), and both buffers hold the same code from B's change to the next A change, which
@@ -201,7 +201,7 @@ def deck(c, wd, codes, vbck, maxstep, load, options, sources=SOURCES, scheme=SCH
              f".include {hdr}", f".include {cn}"]
     if load == "slice":
         lines.append(f".include {common.include('spice/slice.sp')}")
-    lines += ["* 1 Gohm from every node: switched-off trim cells need a DC path (docs/notes/ckbuf-op-singular.md)",
+    lines += ["* 1 Gohm from every node: switched-off trim cells need a DC path (doc/notes/ckbuf-op-singular.md)",
               f".options {options}"]
     if vbck == "rx_bias":
         bias = ["* rx_bias as in the lane: IREF, LS = 10, the other three ladders as one resistor, spanning wires"]
@@ -263,9 +263,16 @@ def one(x, what, code):
 
 def analyse(c, path, codes, read):
     """Per code: the delays (s) of the read period."""
-    d = np.loadtxt(path)
+    if not Path(path).is_file():
+        raise common.BenchError(f"{path}: missing")
+    try:
+        d = np.loadtxt(path)
+    except ValueError as e:
+        raise common.BenchError(f"{path}: unparsed ({e})")
     if d.ndim != 2 or d.shape[1] not in (len(VEC) + 1, len(VEC) + len(TAIL_VEC) + 1):
         raise common.BenchError(f"{path}: expected {len(VEC) + 1} or {len(VEC) + len(TAIL_VEC) + 1} columns")
+    if not np.isfinite(d).all():
+        raise common.BenchError(f"{path}: a value that is not a number")
     t = d[:, 0]
     pa, pb, cka, it, ck = (d[:, i] for i in range(1, 6))
     tail = d[:, 6] if d.shape[1] > len(VEC) + 1 else None
@@ -322,14 +329,29 @@ def table(codes, m, path):
 
 
 def read_table(path):
+    """table()'s file back as columns; only the first row's two steps may be nan (no code below it)."""
+    if not Path(path).is_file():
+        raise common.BenchError(f"{path}: missing")
     rows = [r.split("\t") for r in Path(path).read_text().strip().split("\n")]
     if rows[0] != TABLE_COLS:
         raise common.BenchError(f"{path}: not a trim table")
-    return {name: np.array([float(r[j]) for r in rows[1:]]) for j, name in enumerate(TABLE_COLS)}
+    if len(rows) < 2 or any(len(r) != len(TABLE_COLS) for r in rows[1:]):
+        raise common.BenchError(f"{path}: no rows, or a row without {len(TABLE_COLS)} columns")
+    try:
+        t = {name: np.array([float(r[j]) for r in rows[1:]]) for j, name in enumerate(TABLE_COLS)}
+    except ValueError as e:
+        raise common.BenchError(f"{path}: unparsed ({e})")
+    for name, x in t.items():
+        if not np.isfinite(x[1:] if name in ("step_ps", "fall_step_ps") else x).all():
+            raise common.BenchError(f"{path}: {name} holds a value that is not a number")
+    return t
 
 
 def sweep_figures(codes, m):
     ps = 1e12
+    for k in ("rise", "fall", "width"):
+        if len(m[k]) != len(codes) or not len(codes) or not np.isfinite(m[k]).all():
+            raise common.BenchError(f"trim: {len(m[k])} {k} values for {len(codes)} codes, or one not a number")
     f = {}
     ci = {k: i for i, k in enumerate(codes)}
     if 0 in ci and 63 in ci:
@@ -350,6 +372,9 @@ def sweep_figures(codes, m):
 def slice_figures(m):
     """Codes 0 and 63 of the whole slice: the guard after INT's fall (R4) with the comparators' CK pins."""
     ps = 1e12
+    for k in ("rise", "i2c", "done2c", "tail2c"):
+        if len(m[k]) != 2 or not np.isfinite(m[k]).all():
+            raise common.BenchError(f"trim slice: {len(m[k])} {k} values where codes 0 and 63 give two")
     return {"int_to_ckc_ps_c0": m["i2c"][0] * ps, "int_to_ckc_ps_c63": m["i2c"][1] * ps,
             "int_to_ckc_ps": m["i2c"].min() * ps, "int_done_to_ckc_ps": m["done2c"].min() * ps,
             "slice_delay_code0_ps": m["rise"][0] * ps,
@@ -368,7 +393,7 @@ def run_deck(c, wd, codes, vbck, maxstep, load, options, sources, scheme):
         if options != OPTIONS or "source stepping failed" not in log:
             raise
         # the operating point by source stepping under KLU failed (seen at ff with the integrator's local
-        # drivers: docs/notes/trim-bench-cost.md); the same deck once more with gmin stepping, which takes
+        # drivers: doc/notes/trim-bench-cost.md); the same deck once more with gmin stepping, which takes
         # the same steps and tolerances: the operating point's method only
         (wd / "trim_first_op.log").write_text(log)
         common.run(deck(c, wd, codes, vbck, maxstep, load, OPTIONS_OP_RETRY, sources, scheme), wd, "trim")

@@ -11,7 +11,7 @@ It is a bench model, not part of the IP: its resistors and capacitors do not fol
 Two forms of the same waveform: a PWL source (`form="pwl"`), or a B source `V = pwl(time, ...)` through
 the same corners (`form="bsrc"`). ngspice sets a breakpoint at every corner of a PWL source and restarts
 the step at a tenth after each; the B source has none, so the step follows the truncation error alone.
-The long decks of the lane use the B source (design review V1, docs/notes/lane-cost.md).
+The long decks of the lane use the B source (design review V1, doc/notes/lane-cost.md).
 """
 
 R_SRC = 50.0        # ohm per side: matched to the channel's 50 ohm single-ended

@@ -62,7 +62,7 @@ if {$target eq "plot"} {
     # the routed block as a PNG, from the final GDS of the run in $work
     set gds $rdir/6_final.gds
     if {![file exists $gds]} { fail "no $gds: run the flow first" }
-    set png $root/docs/plots/logic_layout.png
+    set png $root/doc/plots/logic_layout.png
     if {[timed klayout -zz -rd gds=$gds -rd lyp=$flow_home/platforms/asap7/KLayout/asap7.lyp -rd png=$png \
              -r $root/flow/layout_png.py]} { fail "klayout failed" }
     if {![file exists $png]} { fail "no $png written" }

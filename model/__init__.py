@@ -73,6 +73,109 @@ def offset_noise(c):
     return off, off_src + note, noise, noise_src + note
 
 
+def open_codes(lo1, hi0, thr, g):
+    """Per trim code: open where a threshold of thr lies above the highest held 0 (hi0) plus g and below the
+    lowest held 1 (lo1) less g. A held value that is not a number, or lists of unequal or no length, fail."""
+    lo1, hi0 = np.asarray(lo1, float), np.asarray(hi0, float)
+    if lo1.ndim != 1 or lo1.shape != hi0.shape or not len(lo1):
+        raise common.BenchError(f"eye-scan map: {lo1.shape} lowest 1s against {hi0.shape} highest 0s")
+    if not (np.all(np.isfinite(lo1)) and np.all(np.isfinite(hi0))):
+        raise common.BenchError("eye-scan map: a held value that is not a number")
+    return [bool(np.any((thr > h0 + g) & (thr < l1 - g))) for l1, h0 in zip(lo1, hi0)]
+
+
+def centre_code(opened):
+    """The eye scan's centre of one slice (rtl/eye_scan): the widest run of open trim codes (the first of
+    equally wide runs) and its middle rounded down, as ((first, last), centre); None when no code is open."""
+    r = stateye.open_span(np.arange(len(opened)), opened)
+    return None if r is None else (r, (r[0] + r[1]) // 2)
+
+
+def centre_pick(maps, thr, g, where=""):
+    """The four slices' centre codes from maps[o][k] = (lo1, hi0) over the 64 trim codes of slice k under bit
+    assignment o: the assignment whose narrowest slice has the widest open run (then the widest sum; the
+    first of equal scores), among those that leave every slice an open code; none such fails."""
+    best = None
+    for o in sorted(maps):
+        runs = []
+        for lo1, hi0 in maps[o]:
+            if len(lo1) != 64:
+                raise common.BenchError(f"eye-scan map of {len(lo1)} trim codes, not 64")
+            runs.append(centre_code(open_codes(lo1, hi0, thr, g)))
+        if len(runs) != 4:
+            raise common.BenchError(f"eye-scan maps of {len(runs)} slices, not 4")
+        if any(r is None for r in runs):
+            continue
+        score = (min(r[0][1] - r[0][0] for r in runs), sum(r[0][1] - r[0][0] for r in runs))
+        if best is None or score > best[0]:
+            best = (score, [r[1] for r in runs])
+    if best is None:
+        raise common.BenchError(f"no bit assignment leaves every slice an open trim code{where}")
+    return best[1]
+
+
+def eye_width(x0, b):
+    """(width, centre) in s of the statistical eye on window positions x0 (step stateye.DX) with BER b: the
+    run of positions at or below stateye.TARGET that holds the least BER, each position counting DX wide.
+    A closed eye has width 0 (its centre at the least BER); an eye open at an end of the grid (its contour
+    leaves the grid), an empty grid, unequal lengths, a step other than DX or a value that is not a
+    number fail."""
+    x0, b = np.asarray(x0, float), np.asarray(b, float)
+    if x0.ndim != 1 or x0.shape != b.shape or not len(x0):
+        raise common.BenchError(f"eye width: {x0.shape} positions against {b.shape} error rates")
+    if not (np.all(np.isfinite(x0)) and np.all(np.isfinite(b))):
+        raise common.BenchError("eye width: a position or an error rate that is not a number")
+    if len(x0) > 1 and not np.allclose(np.diff(x0), stateye.DX, rtol=1e-6, atol=0):
+        raise common.BenchError("eye width: the positions are not a grid of step DX")
+    ok = b <= stateye.TARGET
+    r = stateye.open_span(x0, ok, centre=x0[np.argmin(b)])
+    if r is None:
+        return 0.0, x0[np.argmin(b)]
+    if r[0] == 0 or r[1] == len(x0) - 1:
+        raise common.BenchError("eye width: the 1e-12 contour leaves the position grid")
+    return (x0[r[1]] - x0[r[0]] + stateye.DX), 0.5 * (x0[r[0]] + x0[r[1]])
+
+
+def height_crossings(v, b):
+    """(v_lo, v_hi): the thresholds either side of the least BER where b(v) crosses stateye.TARGET,
+    interpolated in log10(BER); None when even the least BER is above it. A contour that leaves the grid,
+    an empty or unequal grid, thresholds not rising or a value that is not a number fail."""
+    v, b = np.asarray(v, float), np.asarray(b, float)
+    if v.ndim != 1 or v.shape != b.shape or len(v) < 2:
+        raise common.BenchError(f"eye height: {v.shape} thresholds against {b.shape} error rates")
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(b))):
+        raise common.BenchError("eye height: a threshold or an error rate that is not a number")
+    if np.any(np.diff(v) <= 0):
+        raise common.BenchError("eye height: the thresholds do not rise")
+    lg = np.log10(np.maximum(b, 1e-300)) - np.log10(stateye.TARGET)
+    i0 = int(np.argmin(lg))
+    if lg[i0] > 0:
+        return None
+    hi = next((i for i in range(i0, len(v)) if lg[i] > 0), None)
+    lo = next((i for i in range(i0, -1, -1) if lg[i] > 0), None)
+    if hi is None or lo is None:
+        raise common.BenchError("eye height: the 1e-12 contour leaves the threshold grid")
+    v_hi = v[hi - 1] + (v[hi] - v[hi - 1]) * (-lg[hi - 1]) / (lg[hi] - lg[hi - 1])
+    v_lo = v[lo + 1] + (v[lo] - v[lo + 1]) * (-lg[lo + 1]) / (lg[lo] - lg[lo + 1])
+    return v_lo, v_hi
+
+
+def worst_lags_of(sweep):
+    """From a lag sweep {'a': [(lag, width, height), ...], 'b': [...]}: each aggressor's lag of least eye
+    width (then least height) and of least height (then least width), the first of equal rows; an empty
+    sweep fails."""
+    if any(not sweep.get(k) for k in ("a", "b")):
+        raise common.BenchError("worst lags: an aggressor's lag sweep is empty")
+    rows = [r for k in ("a", "b") for r in sweep[k]]
+    if not all(len(r) == 3 and np.all(np.isfinite(r)) for r in rows):
+        raise common.BenchError("worst lags: a row is not (lag, width, height) in numbers")
+    wa = min(sweep["a"], key=lambda r: (r[1], r[2]))[0]
+    wb = min(sweep["b"], key=lambda r: (r[1], r[2]))[0]
+    ha = min(sweep["a"], key=lambda r: (r[2], r[1]))[0]
+    hb = min(sweep["b"], key=lambda r: (r[2], r[1]))[0]
+    return (wa, wb), (ha, hb)
+
+
 class Model:
     """The model at one corner; see the module's docstring for the calls."""
 
@@ -169,23 +272,8 @@ class Model:
         span reaches, the one whose narrowest slice has the widest open run, so that no slice centres on
         its neighbour's bit."""
         thr = (np.arange(1, 8) - 4) * self.lsb
-        g = margin_sigma * self.sigma
-        best = None
-        for o in (0, 1):
-            runs = []
-            for k in range(4):
-                lo1, hi0 = self.scan_map(phase_ps, k, o=o)
-                opened = [bool(np.any((thr > h0 + g) & (thr < l1 - g))) for l1, h0 in zip(lo1, hi0)]
-                runs.append(stateye.open_span(np.arange(64), opened))
-            if any(r is None for r in runs):
-                continue
-            score = (min(r[1] - r[0] for r in runs), sum(r[1] - r[0] for r in runs))
-            if best is None or score > best[0]:
-                best = (score, [(r[0] + r[1]) // 2 for r in runs])
-        if best is None:
-            raise common.BenchError(f"no bit assignment leaves every slice an open trim code at phase "
-                                    f"{phase_ps} ps")
-        return best[1]
+        maps = {o: [self.scan_map(phase_ps, k, o=o) for k in range(4)] for o in (0, 1)}
+        return centre_pick(maps, thr, margin_sigma * self.sigma, f" at phase {phase_ps} ps")
 
     # --- statistical eye -----------------------------------------------------------------------------
     def eye(self, lag_a=LAG_A, lag_b=LAG_B, rj=RJ, n_width=11, span=1.25 * UI):
@@ -198,11 +286,7 @@ class Model:
         return x0, np.max(b, axis=1)
 
     def eye_width(self, x0, b):
-        ok = b <= stateye.TARGET
-        r = stateye.open_span(x0, ok, centre=x0[np.argmin(b)])
-        if r is None:
-            return 0.0, x0[np.argmin(b)]
-        return (x0[r[1]] - x0[r[0]] + stateye.DX), 0.5 * (x0[r[0]] + x0[r[1]])
+        return eye_width(x0, b)
 
     def eye_height(self, xc, lag_a, lag_b, rj=RJ, n_width=11):
         """Height (V, held domain) of the thresholds whose BER <= 1e-12 at window position xc: BER on 121
@@ -212,17 +296,10 @@ class Model:
         v = np.linspace(-c0, c0, 121)
         b = stateye.ber_jitter(lambda dw: self.hv(32, dw), self.hv(32, 0, "a"), self.hv(32, 0, "b"),
                                x0, lag_a, lag_b, self.sigma, v, rj, n_width)[12]
-        lg = np.log10(np.maximum(b, 1e-300)) - np.log10(stateye.TARGET)
-        i0 = int(np.argmin(lg))
-        if lg[i0] > 0:
+        r = height_crossings(v, b)
+        if r is None:
             return 0.0
-        hi = next((i for i in range(i0, len(v)) if lg[i] > 0), None)
-        lo = next((i for i in range(i0, -1, -1) if lg[i] > 0), None)
-        if hi is None or lo is None:
-            raise common.BenchError("eye height: the 1e-12 contour leaves the threshold grid")
-        v_hi = v[hi - 1] + (v[hi] - v[hi - 1]) * (-lg[hi - 1]) / (lg[hi] - lg[hi - 1])
-        v_lo = v[lo + 1] + (v[lo] - v[lo + 1]) * (-lg[lo + 1]) / (lg[lo] - lg[lo + 1])
-        return float(self.compress(v_hi) - self.compress(v_lo))
+        return float(self.compress(r[1]) - self.compress(r[0]))
 
     def worst_lags(self):
         """Each aggressor's lag swept over one UI in N_LAGS steps, the other at the lane's lag (the two are
@@ -238,11 +315,7 @@ class Model:
                 w, xc = self.eye_width(x0, b)
                 rows.append((lag, w, self.eye_height(xc, la, lb, n_width=1) if w > 0 else 0.0))
             sweep[name] = rows
-        wa = min(sweep["a"], key=lambda r: (r[1], r[2]))[0]
-        wb = min(sweep["b"], key=lambda r: (r[1], r[2]))[0]
-        ha = min(sweep["a"], key=lambda r: (r[2], r[1]))[0]
-        hb = min(sweep["b"], key=lambda r: (r[2], r[1]))[0]
-        return (wa, wb), (ha, hb), sweep
+        return (*worst_lags_of(sweep), sweep)
 
     def figures(self):
         """The statistical eye's figures (worst lags found first), with the block runs' fixed figures."""

@@ -42,7 +42,7 @@ G_CODE = "10"                   # the lane's gain code (bench/lane.py CONTROLS)
 IOS = 16                        # the lane's integrator offset code
 N_SETTLE = 24                   # cycles for the integrator's CM loop from the operating point: with the
                                 # flash it closes ~0.1 of its error a cycle (held CM at tt 0.444 V after 2
-                                # cycles, 0.483 V after 24, 0.488 V settled; docs/notes/model-cm-settling.md);
+                                # cycles, 0.483 V after 24, 0.488 V settled; doc/notes/model-cm-settling.md);
                                 # a line through the zero cycles before and after the pulses takes off the
                                 # held offset's remaining drift
 AP_BEFORE, AP_AFTER = 24e-12, 12e-12    # pulses from INT's estimated rise - 24 ps to CKC's rise + 12 ps
@@ -181,7 +181,7 @@ def clock_lines(cn, code, sacmp_ck, both=True):
             "Cckr ckr 0 2.5f"]
     # the clock nets' values at t = 0 (every PH source low) as a first guess for the operating point:
     # without it gmin stepping met a singular matrix at cka (tt, phgen of 05:13), and bench/common.py fails
-    # a run on that warning even when the stepping completes (docs/notes/model-op-singular.md)
+    # a run on that warning even when the stepping completes (doc/notes/model-op-singular.md)
     out.append(".nodeset v(pa)=0 v(cka)=0 v(int)=0 v(rstb)=0 v(ckc)=0 v(ckr)=0")
     if sacmp_ck:
         out += ["Cw_int int 0 {wl*0.5f}", "Cw_rstb rstb 0 {wl*0.5f}", "Cw_ckc ckc 0 {wl*0.5f}"]
@@ -225,7 +225,7 @@ def clock_codes_deck(c, wd, codes, both):
              f".include {common.header(wd, c)}",
              f".include {(cn := common.cells(wd, ['ckbuf', 'phgen']))}",
              "* gmin stepping, and 1 Gohm from every node (switched-off trim cells need a DC path,",
-             "* docs/notes/ckbuf-op-singular.md)", ".options noopiter rshunt=1e9",
+             "* doc/notes/ckbuf-op-singular.md)", ".options noopiter rshunt=1e9",
              "Vhi hi 0 {vdd}", "Vlo lo 0 0", "Ick vddck vbck 10u", "Nd vbck vbck 0 0 nmos_lvt l=20n nfin=2",
              "Cw_vbck vbck 0 {wl*6f}"]
     for bit, net in zip(range(5, -1, -1), ("t5", "t4", "t3", "t2", "t1", "t0")):

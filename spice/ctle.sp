@@ -15,7 +15,7 @@ RLN VDDA OUTN {400*rscale}    $ matched to RLP
 * device nears triode (~0.07 V across it, as with any flavour) and compresses; the weak side's tail, at
 * ~0.07 V, leaves saturation and sinks less, which adds to the differential current and offsets it:
 * +-254 mV out, within ~5 mV of the small-signal line over +-380 mV in. slvt input devices (sources at
-* 0.235 V, tails kept in saturation) compressed the long run by 0.85 dB: docs/notes/ctle-linearity.md
+* 0.235 V, tails kept in saturation) compressed the long run by 0.85 dB: doc/notes/ctle-linearity.md
 N1 OUTN INP SP VSS nmos_lvt l=20n nfin=180   $ ~2.8 uA/fin: gm ~9.4 mS (gm/Id ~19), gm*RL ~3.8 = 11.5 dB, the high-frequency gain
 N2 OUTP INN SN VSS nmos_lvt l=20n nfin=180   $ matched to N1
 * split tails, 0.5 mA each: 60 x the replica tail in rx_bias

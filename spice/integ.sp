@@ -4,11 +4,11 @@
 * device). INT low and RSTB high (125 ps): hold. RSTB low (62.5 ps): both outputs precharged to VDDA and
 * shorted together. INT and RSTB each drive a few fins: the tail switches take INT through two local
 * inverters (INTI), and the reset devices take RSTI = NOT NOR(RSTB, INT) from a local driver, so the reset
-* is off before the window starts and the outputs reach VDDA at ss (docs/notes/integ-reset-drive.md).
+* is off before the window starts and the outputs reach VDDA at ss (doc/notes/integ-reset-drive.md).
 * Aperture: INTI rises ~8 ps later than it falls after INT (a 1-fin pull-down in INT's first inverter), so
 * the aperture is about one UI wide at its half height against INT's 64 ps: with INTI as wide as INT it was
 * 64-65 ps (the tail after INTI's fall added to it) and the pre- and post-cursors closed the model's eye at
-* ff (docs/notes/integ-aperture-width.md).
+* ff (doc/notes/integ-aperture-width.md).
 * Gain: resistors between the two sources (one fixed, two switched by G1 G0) degenerate the pair in parallel
 * with the tail sources' output resistance. The output CM falls by about VDDA - VCMH in the window, so the
 * held difference is about (gm_eff / I_side) * (VDDA - VCMH) * (INP - INN): 0.83 at G = 10 at tt

@@ -8,7 +8,7 @@ One transient steps the code, after a lead-in of 12 periods at the first code: e
 before a rising clock edge (the cell is quiet then), runs one period to settle and is read on the next.
 Delays run from the CKI pin (after the 100 ohm) at mid-swing to CKO at mid-swing, a stage's time from its
 input's mid-swing to its starved node's; power is averaged over one period that holds no code change. One
-operating point in all (docs/notes/ckbuf-op-singular.md).
+operating point in all (doc/notes/ckbuf-op-singular.md).
 
     python3 bench/blocks/ckbuf.py [--corner tt] [--wl 2] [--codes 0,32,63]
 
@@ -30,11 +30,11 @@ TR = 15e-12 / 0.8          # 0-100 % time of a 15 ps 10-90 % edge
 T_SET = 35e-12             # a new code is set this long before a rising clock edge
 T_CODE = 5e-12             # and ramps in this long
 LEAD = 12                  # periods of the first code before the sweep: the cell's bias nodes reach
-#                            their periodic state within 3 ns (docs/notes/ckbuf-bias-settling.md)
+#                            their periodic state within 3 ns (doc/notes/ckbuf-bias-settling.md)
 QUANT = ["dr", "df", "s1f", "s1r", "s2r", "s2f", "tr", "tf", "ia"]
 
 OPTIONS = """* the operating point starts in gmin stepping, and 1 Gohm from every node to ground (at most
-* 0.7 nA) gives the capacitor nodes of switched-off trim cells a DC path (docs/notes/ckbuf-op-singular.md)
+* 0.7 nA) gives the capacitor nodes of switched-off trim cells a DC path (doc/notes/ckbuf-op-singular.md)
 .options noopiter rshunt=1e9"""
 
 

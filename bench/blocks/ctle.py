@@ -27,7 +27,7 @@ def deck(c, wd, eq, cal, stim, analysis, options=""):
 .include {common.header(wd, c)}
 .include {common.cells(wd, ['rx_bias', 'rx_term', 'ctle'])}
 {options}
-* the operating point starts in gmin stepping: its plain first Newton step can meet a zero pivot (docs/notes/ctle-op-singular.md)
+* the operating point starts in gmin stepping: its plain first Newton step can meet a zero pivot (doc/notes/ctle-op-singular.md)
 .options noopiter
 VDDA vdda 0 {{vdd}}
 VDDC vddc 0 {{vdd}}

@@ -123,7 +123,7 @@ def deck(c, wd, body, ncyc, vectors, cells, ic):
 .include {common.cells(wd, list(cells))}
 VDDA vdda 0 {{vdd}}
 VCMH vcmh 0 0.45
-* the operating point starts in gmin stepping (docs/notes/ctle-op-singular.md: a zero pivot at an OSDI
+* the operating point starts in gmin stepping (doc/notes/ctle-op-singular.md: a zero pivot at an OSDI
 * instance's inner node otherwise stops the run, here with VTB set by .ic)
 .options noopiter
 {clocks()}{body}{ics}

@@ -152,50 +152,64 @@ def cal_deck(c, d, ls):
     return "\n".join(L), vec
 
 
-def cal_case(c, ls):
-    """One LS code's CAL transient: residual, shifts of VCMH and M, settling after each edge."""
-    d = cm.rundir("ladder", c, f"cal_ls{ls}")
-    text, vec = cal_deck(c, d, ls)
-    cm.run(text, d, "cal")
-    f = d / "cal.txt"
-    if not f.is_file():
-        raise cm.BenchError(f"{d}: no cal.txt written")
-    data = np.loadtxt(f, skiprows=1)
+def cal_read(f, vec):
+    """cal.txt's time and its columns by name, checked: the file there, its header naming vec, one column a
+    vector, every value a number."""
+    if not Path(f).is_file():
+        raise cm.BenchError(f"{f}: missing")
+    head = Path(f).read_text().split("\n", 1)[0].split()
+    if head != ["time"] + list(vec):
+        raise cm.BenchError(f"{f}: header {' '.join(head[:4])}... is not time {' '.join(vec)}")
+    try:
+        data = np.loadtxt(f, skiprows=1)
+    except ValueError as e:
+        raise cm.BenchError(f"{f}: unparsed ({e})")
     if data.ndim != 2 or data.shape[1] != len(vec) + 1:
         raise cm.BenchError(f"{f}: expected {len(vec) + 1} columns")
-    t = data[:, 0]
-    w = {n: data[:, i + 1] for i, n in enumerate(vec)}
+    if not np.isfinite(data).all():
+        raise cm.BenchError(f"{f}: a value that is not a number")
+    return data[:, 0], {n: data[:, i + 1] for i, n in enumerate(vec)}
+
+
+def at(t, y, when):
+    """y at time `when` (linear between samples)."""
+    return float(np.interp(when, t, y))
+
+
+def settle(t, w, watched, t_edge, t_stop, final, where=""):
+    """Last time after t_edge that any watched signal is > SETTLE_V from its final value; the last fifth
+    of the window must lie within SETTLE_V of it (else the window is too short to call it settled)."""
+    sel = (t >= t_edge) & (t <= t_stop)
+    tail = t[sel] >= t_stop - (t_stop - t_edge) / 5
+    last = 0.0
+    for n in watched:
+        dev = np.abs(w[n][sel] - final[n])
+        if not np.isfinite(dev).all():
+            raise cm.BenchError(f"{where}: {n} holds a value that is not a number after the edge at {t_edge*1e9:g} ns")
+        if dev[tail].max() > SETTLE_V:
+            raise cm.BenchError(f"{where}: {n} is {dev[tail].max()*1e3:.3f} mV off its final value in the last "
+                                f"fifth of the window after the edge at {t_edge*1e9:g} ns: lengthen it")
+        out = np.nonzero(dev > SETTLE_V)[0]
+        if len(out):
+            last = max(last, t[sel][out[-1]] - t_edge)
+    return last
+
+
+def cal_measure(t, w, where=""):
+    """One LS code's CAL transient (cal_deck's vectors by name): residual, shifts of VCMH and M, settling
+    after each edge."""
+    vec = list(w)
     t_f = T_RISE + WIN_CAL
     t_end = t[-1]
     if t_end < t_f + WIN_USE - 1e-9:
-        raise cm.BenchError(f"{f}: run ended at {t_end*1e9:.1f} ns")
+        raise cm.BenchError(f"{where}: run ended at {t_end*1e9:.1f} ns")
     watched = [n for n in vec if n not in ("vrt", "vrb", "d4")]
-
-    def at(n, when):
-        return float(np.interp(when, t, w[n]))
-
-    def settle(t_edge, t_stop, final):
-        """Last time after t_edge that any watched signal is > SETTLE_V from its final value; the last fifth
-        of the window must lie within SETTLE_V of it (else the window is too short to call it settled)."""
-        sel = (t >= t_edge) & (t <= t_stop)
-        tail = t[sel] >= t_stop - (t_stop - t_edge) / 5
-        last = 0.0
-        for n in watched:
-            dev = np.abs(w[n][sel] - final[n])
-            if dev[tail].max() > SETTLE_V:
-                raise cm.BenchError(f"{f}: {n} is {dev[tail].max()*1e3:.3f} mV off its final value in the last "
-                                    f"fifth of the window after the edge at {t_edge*1e9:g} ns: lengthen it")
-            out = np.nonzero(dev > SETTLE_V)[0]
-            if len(out):
-                last = max(last, t[sel][out[-1]] - t_edge)
-        return last
-
-    before = {n: at(n, T_RISE - 1e-9) for n in vec}       # the operating point in use
-    in_cal = {n: at(n, t_f - 1e-9) for n in vec}          # the end of the CAL window
+    before = {n: at(t, w[n], T_RISE - 1e-9) for n in vec}       # the operating point in use
+    in_cal = {n: at(t, w[n], t_f - 1e-9) for n in vec}          # the end of the CAL window
     for n in watched:                                      # the CAL state must have come to rest
         seg = w[n][(t >= t_f - WIN_CAL / 5) & (t <= t_f - 1e-9)]
         if np.ptp(seg) > STILL_V:
-            raise cm.BenchError(f"{f}: {n} still moves {np.ptp(seg)*1e3:.3f} mV at the end of the CAL window")
+            raise cm.BenchError(f"{where}: {n} still moves {np.ptp(seg)*1e3:.3f} mV at the end of the CAL window")
     peak = {n: float(np.max(np.abs(w[n] - before[n]))) for n in vec}
     return {
         "residual": max(abs(in_cal[f"d{j}"]) for j in J),
@@ -203,11 +217,32 @@ def cal_case(c, ls):
         "m_shift": max(abs(in_cal[f"m{j}"] - before[f"m{j}"]) for j in J),
         "vcmh_peak": peak["vcmh"],
         "m_peak": max(peak[f"m{j}"] for j in J),
-        "settle_rise": settle(T_RISE, t_f - 1e-9, in_cal),   # to the CAL state at the window's end
-        "settle_fall": settle(t_f, t_end, before),           # back to the operating point in use
+        "settle_rise": settle(t, w, watched, T_RISE, t_f - 1e-9, in_cal, where),   # to the CAL state at the end
+        "settle_fall": settle(t, w, watched, t_f, t_end, before, where),           # back to the point in use
         "lsb": (before["vrt"] - before["vrb"]) / 4,
         "ends_in_cal": max(abs(in_cal["vrt"] - in_cal["vcmh"]), abs(in_cal["vrb"] - in_cal["vcmh"])),
     }
+
+
+def cal_case(c, ls):
+    """One LS code's CAL transient: residual, shifts of VCMH and M, settling after each edge."""
+    d = cm.rundir("ladder", c, f"cal_ls{ls}")
+    text, vec = cal_deck(c, d, ls)
+    cm.run(text, d, "cal")
+    f = d / "cal.txt"
+    return cal_measure(*cal_read(f, vec), f)
+
+
+def cal_worst(res):
+    """The worst over the LS codes' cal_measure results, (name, value, format) each."""
+    if len(res) != 4:
+        raise cm.BenchError(f"CAL case: {len(res)} LS codes where there are four")
+    return [("cal_residual_max_mv", max(r["residual"] for r in res) * 1e3, "{:.4f}"),
+            ("cal_vcmh_shift_mv", max(r["vcmh_shift"] for r in res) * 1e3, "{:.4f}"),
+            ("cal_m_shift_max_mv", max(r["m_shift"] for r in res) * 1e3, "{:.4f}"),
+            ("cal_vcmh_peak_mv", max(r["vcmh_peak"] for r in res) * 1e3, "{:.3f}"),
+            ("cal_m_peak_max_mv", max(r["m_peak"] for r in res) * 1e3, "{:.3f}"),
+            ("cal_settle_ns", max(max(r["settle_rise"], r["settle_fall"]) for r in res) * 1e9, "{:.2f}")]
 
 
 def cal_figures(c):
@@ -224,12 +259,8 @@ def cal_figures(c):
         cm.figure(f"cal_m_peak_max_ls{ls}_mv", r["m_peak"] * 1e3, "{:.3f}")
         cm.figure(f"cal_settle_rise_ls{ls}_ns", r["settle_rise"] * 1e9, "{:.2f}")
         cm.figure(f"cal_settle_fall_ls{ls}_ns", r["settle_fall"] * 1e9, "{:.2f}")
-    cm.figure("cal_residual_max_mv", max(r["residual"] for r in res) * 1e3, "{:.4f}")
-    cm.figure("cal_vcmh_shift_mv", max(r["vcmh_shift"] for r in res) * 1e3, "{:.4f}")
-    cm.figure("cal_m_shift_max_mv", max(r["m_shift"] for r in res) * 1e3, "{:.4f}")
-    cm.figure("cal_vcmh_peak_mv", max(r["vcmh_peak"] for r in res) * 1e3, "{:.3f}")
-    cm.figure("cal_m_peak_max_mv", max(r["m_peak"] for r in res) * 1e3, "{:.3f}")
-    cm.figure("cal_settle_ns", max(max(r["settle_rise"], r["settle_fall"]) for r in res) * 1e9, "{:.2f}")
+    for name, v, fmt in cal_worst(res):
+        cm.figure(name, v, fmt)
 
 
 def main():

@@ -2,7 +2,7 @@
 * CKO follows CKI (same polarity) after a delay set by the code (T5..T0, binary, 0 fastest, 63 slowest),
 * equal for rise and fall, with 15 ps 10-90 % edges. The delay is the transistor cell's at tt in the lane's
 * load, fitted as 35.2 ps + 0.671 ps x code + 0.00334 ps x code^2 (35.2 / 60.1 / 90.8 ps at codes
-* 0 / 32 / 63; docs/notes/lane-swap-ckbuf.md), so that the lane's data-to-clock offset chosen on the
+* 0 / 32 / 63; doc/notes/lane-swap-ckbuf.md), so that the lane's data-to-clock offset chosen on the
 * behavioural lane holds for the transistor lane. The contract's 15 ps + 0.6 ps x code was the first cut.
 * (The ramp below sets 36.1 ps at code 0: this model's own output comes 0.9 ps early in the lane's load.)
 * Made exactly: on each input mid-crossing a ramp r runs from one rail to the other in 100 ps; the output

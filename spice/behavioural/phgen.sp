@@ -4,7 +4,7 @@
 * while B is high, and falls when B falls; CKR = CKC buffered. Each output slews rail to rail in 18.75 ps
 * (15 ps 10-90 %, 9.4 ps to mid-swing). A and B first pass fixed delays of 13.6 ps and 10.7 ps, so that
 * A -> INT rise (23.0 ps), B -> INT fall (20.1 ps) and B -> CKC rise (about 52 ps) are the transistor
-* cell's at tt in the lane's load (docs/notes/lane-swap-ckbuf.md): the window sits where the transistor
+* cell's at tt in the lane's load (doc/notes/lane-swap-ckbuf.md): the window sits where the transistor
 * cell puts it, so the lane's data-to-clock offset chosen on the behavioural lane holds for transistors.
 * The capacitors and sources below are modelling elements, not parts of the IP: not scaled.
 .subckt phgen A B INT RSTB CKC CKR VDDA VSS

@@ -1,0 +1,162 @@
+# Tests of the offset bench's trip search (bench/offset.py: bisect, analyse, figures): ideal comparators with
+# known offsets, run through the deck's schedule as its behavioural sources run them, read as its measures.
+import numpy as np
+import pytest
+
+import common
+import offset
+
+VDD = 0.7
+MV = 1e-3
+
+
+def deck_measures(offsets, unit=1 * MV):
+    """The measures a deck would print for comparators with input-referred offset offsets[s] (V) at OS code
+    32, whose trip moves up by `unit` a code (a higher code lowers the comparator's input). Per seed: the
+    untrimmed bisection about its threshold (input thr - sum over steps m of half / 2^m, + for a low decision
+    and - for a high one, the deck's Bx), the OS search with CAL high at zero input (a step sets its trial
+    bit, kept on a high decision), then the trimmed bisection; holds at the rails, the end code, the inputs."""
+    plan = offset.schedule()
+    _, cyc = offset.controls(plan, VDD)
+    m = {}
+    for i, (s, off) in enumerate(offsets.items()):
+        thr = (offset.position(s) - 4) * offset.LSB
+        dec = {}
+
+        def bis(p, nstep, half, trip):
+            x = thr
+            for k in range(nstep):
+                if k:
+                    x -= half / 2 ** k * (1 if dec[cyc[(p, k - 1)]] else -1)
+                dec[cyc[(p, k)]] = x > trip
+            return x
+
+        xu = bis("u", offset.N_UNTRIM, offset.H_UNTRIM, thr + off)
+        code = 0
+        for b in offset.BITS:
+            trial = code | 1 << b
+            dec[cyc[("s", b)]] = 0.0 > off + (trial - 32) * unit
+            code |= int(dec[cyc[("s", b)]]) << b
+        dec[cyc[("z", 0)]] = dec[cyc[("s", 5)]]
+        xt = bis("t", offset.N_TRIM, offset.H_TRIM, thr + off + (code - 32) * unit)
+        for n in range(len(plan)):
+            m[f"h{n}_{i}"] = VDD * 0.998 if dec[n] else 3e-5
+        for b in offset.BITS:
+            m[f"c{b}_{i}"] = VDD if code >> b & 1 else 0.0
+        m[f"xu_{i}"], m[f"xt_{i}"] = xu, xt
+    return m, plan, cyc
+
+
+def rows_of(offsets, unit=1 * MV):
+    m, plan, cyc = deck_measures(offsets, unit)
+    return offset.analyse(m, list(offsets), plan, cyc, VDD)
+
+
+def test_bisect_known_trip():
+    # a trip at +7.3 mV about 0, +-128 mV in 5 decisions: low at 0, high at 64, 32, 16 and 8 mV
+    trip, width, xs, (lo, hi) = offset.bisect([False, True, True, True, True], 0.0, 0.128)
+    assert xs == pytest.approx([0.0, 0.064, 0.032, 0.016, 0.008])
+    assert (lo, hi) == pytest.approx((0.0, 0.008)) and width == pytest.approx(0.008)
+    assert trip == pytest.approx(0.004)
+    trip, _, xs, _ = offset.bisect([True, False, False, False, False], 0.0, 0.128)     # at -7.3 mV
+    assert xs == pytest.approx([0.0, -0.064, -0.032, -0.016, -0.008]) and trip == pytest.approx(-0.004)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_known_offset_found_searched_and_trimmed(sign):
+    (r,) = rows_of({4: sign * 7.3 * MV})                # seed 4: flash position 4, threshold 0
+    assert r["j"] == 4
+    assert r["untrimmed"] == pytest.approx(sign * 4.0 * MV)     # the 8 mV bracket [0, 8] or [-8, 0]
+    assert r["res_u"] == pytest.approx(8 * MV) and r["res_t"] == pytest.approx(0.5 * MV)
+    if sign > 0:
+        assert r["code"] == 24                          # the largest code whose trip is still below zero
+        assert r["trimmed"] == pytest.approx(-0.75 * MV)   # -0.7 mV, in the bracket [-1, -0.5]
+    else:
+        assert r["code"] == 39
+        assert r["trimmed"] == pytest.approx(-0.25 * MV)   # -0.3 mV, in the bracket [-0.5, 0]
+    assert not r["errors"]
+
+
+def test_offset_at_an_outer_position():
+    (r,) = rows_of({1: -21.2 * MV}, unit=2 * MV)        # seed 1: position 1, threshold -180 mV
+    assert r["j"] == 1
+    assert r["untrimmed"] == pytest.approx(-20.0 * MV)  # bracket [-24, -16]
+    assert r["code"] == 42                              # -21.2 + 2 (c - 32) < 0: c < 42.6
+    assert r["trimmed"] == pytest.approx(-1.25 * MV)    # -1.2 mV, in the bracket [-1.5, -1.0]
+    assert not r["errors"]
+
+
+@pytest.mark.parametrize("worst_first", [True, False])
+def test_worst_seed_in_both_orders(worst_first):
+    # unit 5 mV: +12.2 mV ends at code 29 (-2.8 mV -> -2.75), -3.1 mV at code 32 (-3.1 -> -3.25)
+    offs = {1: -3.1 * MV, 7: 12.2 * MV} if worst_first else {1: 12.2 * MV, 7: -3.1 * MV}
+    rows = rows_of(offs, unit=5 * MV)
+    f = {n: v for n, v, _ in offset.figures(rows)}
+    assert f["trimmed_worst_mv"] == pytest.approx(3.25)
+    assert f["trimmed_worst_j1_mv"] == pytest.approx(3.25 if worst_first else 2.75)
+    assert f["trimmed_worst_j7_mv"] == pytest.approx(2.75 if worst_first else 3.25)
+    assert f["untrimmed_worst_mv"] == pytest.approx(12.0)
+    assert f["code_min"] == 29 and f["code_max"] == 32 and f["codes_at_end"] == 0
+    assert f["trimmed_mean_mv"] == pytest.approx(-3.0)
+    assert f["seeds"] == 2
+
+
+@pytest.mark.parametrize("rev", [False, True])
+def test_statistics_of_hand_rows_in_both_orders(rev):
+    vals = [(-0.010, -0.0020, 0), (0.020, 0.0005, 63), (0.004, 0.0010, 30), (-0.030, 0.0001, 40)]
+    rows = [{"seed": k + 1, "j": 4, "untrimmed": u, "trimmed": t, "code": c, "res_u": 0.008, "res_t": 0.0005}
+            for k, (u, t, c) in enumerate(vals)]
+    f = {n: v for n, v, _ in offset.figures(rows[::-1] if rev else rows)}
+    assert f["untrimmed_worst_mv"] == pytest.approx(30.0)
+    assert f["untrimmed_mean_mv"] == pytest.approx(-4.0)
+    assert f["untrimmed_sigma_mv"] == pytest.approx(np.std([-10, 20, 4, -30], ddof=1))
+    assert f["trimmed_worst_mv"] == pytest.approx(2.0)
+    assert f["trimmed_worst_j4_mv"] == pytest.approx(2.0)
+    assert f["codes_at_end"] == 2 and f["code_min"] == 0 and f["code_max"] == 63
+
+
+# A missing or garbled input fails.
+
+def test_a_seed_whose_decisions_are_missing_fails():
+    m, plan, cyc = deck_measures({1: 5 * MV, 2: -5 * MV})
+    del m["h7_1"]
+    with pytest.raises(common.BenchError, match="seed 2"):
+        offset.analyse(m, [1, 2], plan, cyc, VDD)
+    log = "\n".join(f"{k} = {v:.6e}" for k, v in m.items())
+    with pytest.raises(common.BenchError, match="h7_1"):
+        common.measures(log, list(deck_measures({1: 5 * MV, 2: -5 * MV})[0]))
+
+
+@pytest.mark.parametrize("value", [0.5 * VDD, 1.5 * VDD, -0.3 * VDD, np.nan])
+def test_a_decision_outside_0_and_1_fails(value):
+    m, plan, cyc = deck_measures({4: 5 * MV})
+    m["h3_0"] = value
+    with pytest.raises(common.BenchError, match="not at a rail|not a number"):
+        offset.analyse(m, [4], plan, cyc, VDD)
+
+
+def test_a_trim_bit_or_input_off_or_nan_fails():
+    for key, value in (("c2_0", 0.5 * VDD), ("c2_0", np.nan), ("xt_0", np.nan)):
+        m, plan, cyc = deck_measures({4: 5 * MV})
+        m[key] = value
+        with pytest.raises(common.BenchError):
+            offset.analyse(m, [4], plan, cyc, VDD)
+
+
+def test_a_deck_that_searched_the_other_way_fails():
+    m, plan, cyc = deck_measures({4: 7.3 * MV})
+    for b in offset.BITS:
+        m[f"c{b}_0"] = VDD - m[f"c{b}_0"]                 # code 39 where the decisions give 24
+    with pytest.raises(common.BenchError, match="code"):
+        offset.analyse(m, [4], plan, cyc, VDD)
+
+
+def test_bisect_rejects_a_decision_outside_0_and_1():
+    for bad in ([1, 0, 2, 1, 0], [1, 0, np.nan, 1, 0]):
+        with pytest.raises(common.BenchError):
+            offset.bisect(bad, 0.0, 0.128)
+
+
+def test_figures_of_no_rows_fail():
+    with pytest.raises(common.BenchError):
+        offset.figures([])

@@ -12,7 +12,7 @@ synthesis (read_slang, slow corner) to the routed and filled layout, and prints 
 | `rx_logic.sdc` | clocks, crossings and the 5 % derate, in ps and fF (architecture, section 5; rtl/README.md, "What the flow must time") |
 | `pre_cts.tcl` | before the clock tree: the clk_w port buffer removed, the clock inverters kept (note "Flow: the clock tree builder and clk_w"), clk_w's root inverter sized up |
 | `figures.tcl` | the figures of one corner, in a session on the final database |
-| `layout_png.py` | the routed block as docs/plots/logic_layout.png (KLayout) |
+| `layout_png.py` | the routed block as doc/plots/logic_layout.png (KLayout) |
 
 Commands, from the repository's root:
 
@@ -20,7 +20,7 @@ Commands, from the repository's root:
   sign-off, else `$BADSINC_FLOW_DIR`, else build/flow. NUM_CORES (default: every core, `nproc`) sets the flow's threads: the sign-off starts it after the benches with corners.
 - `tclsh flow/flow.tcl figures` the figures of a run already made.
 - `tclsh flow/flow.tcl STAGE` one stage of the flow's make (synth, floorplan, place, cts, route).
-- `tclsh flow/flow.tcl plot` writes docs/plots/logic_layout.png from the run's 6_final.gds.
+- `tclsh flow/flow.tcl plot` writes doc/plots/logic_layout.png from the run's 6_final.gds.
 
 The flow's own output goes to `flow.log` in the run folder; stdout has only the figures, and any failure
 (a stage, a missing report or figure, an unparsed line) prints one `flow: ...` line and exits 1.
@@ -75,7 +75,7 @@ minutes. The sign-off's run is named in the README. How it got there: notes "Flo
 after the F1 repairs", "Flow: CTS's hold repair crashes after setup repair on the repaired RTL", "Flow: the
 holding registers' load enable", "Flow: the clock trees of the CKR domains after CTS", "Flow: the release
 from CKW into each CKR domain" (its table has each run since) and "Flow: clk_w's root inverter".
-docs/plots/logic_layout.png is that run's routed block (`tclsh flow/flow.tcl plot`).
+doc/plots/logic_layout.png is that run's routed block (`tclsh flow/flow.tcl plot`).
 
 ## LVS
 

@@ -12,7 +12,7 @@ of each register's input cone through logic), not by the testbench.
     python3 bench/logic.py --table PATH          # another slice table
     python3 bench/logic.py --standin             # a stand-in table written to build/logic/
     python3 bench/logic.py --cases apb,train_tt  # some cases
-    python3 bench/logic.py --plot                # also docs/plots/training_tt.png from case train_tt
+    python3 bench/logic.py --plot                # also doc/plots/training_tt.png from case train_tt
 
 ## The slice table
 

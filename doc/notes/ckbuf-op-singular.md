@@ -9,7 +9,7 @@ time = 1.76e-09 ... vt0#branch` at its stop time and, with 64 codes, at 4.02 ns 
 with a 0.5 ps maximum step; without a closing `quit` ngspice -b also exited 1 ("no simulations run").
 
 **Cause.** Switched-off trim cells leave capacitor nodes with no DC path, and switches with source and
-drain at one voltage give the first Newton step a zero pivot (docs/notes/ctle-op-singular.md). The time
+drain at one voltage give the first Newton step a zero pivot (doc/notes/ctle-op-singular.md). The time
 steps: the end and the breakpoints fell on the 0.5 ps step grid, and the last step shrank to 1e-24 s.
 
 **Fix.** Both benches set `.options noopiter rshunt=1e9` (1 Gohm to ground on every node, at most 0.7 nA)

@@ -19,7 +19,7 @@ held values paired sample by sample, checked decisions compared code by code, er
 |---|---|---|
 | integ: 31 trim units a side grouped by control line into 5 groups (1, 2, 4, 8, 16 units: one n-unit capacitor on an n-fin switch, n x 0.15 fF of bottom-plate wire), as ckbuf writes its groups | -20 % (3 ns piece, 1 ps: 463.6 -> 373.0 s; 2 707 -> 2 499 devices, 9 100 -> 8 476 equations) | identical: 0.000 mV, every code the same (c4a6178 at 1 ps against the grouped integ at 1 ps, whole deck) |
 | largest step 3 ps (was 1 ps) | iterations 55 714 -> 30 120 (-46 %); 2 ps: 35 797 (-36 %) | 3 ps: 1.85 mV, 1 code of 140 differs; 2 ps: 0.65 mV, 1 code differs |
-| KLU, operating point by source stepping (`noopiter gminsteps=0 klu`, docs/notes/lane-cost-klu-op.md) | 553 -> 447 s (-19 %) at 3 ps | unchanged (within 0.004 mV of the default solver) |
+| KLU, operating point by source stepping (`noopiter gminsteps=0 klu`, doc/notes/lane-cost-klu-op.md) | 553 -> 447 s (-19 %) at 3 ps | unchanged (within 0.004 mV of the default solver) |
 | vntol 10 uV, abstol 0.1 nA, then reltol 2e-3 | 447 -> 431 -> 413 s (-4 %, -4 %) | 1.85 -> 1.85 -> 1.32 mV |
 
 Tried and not taken: `method=gear` at 2 ps (iterations 7 724 against 7 846 in a 3 ns piece: no gain);

@@ -5,7 +5,7 @@
 width_err_ps 1.86 / 1.56 / 1.97 / 1.27 / 1.90. That is inside the window's budget (62.5 +- 3 ps,
 architecture section 1), but the two edges (A to INT's rise, B to INT's fall) differ by as much, against
 phgen's own 1 ps (architecture section 2). phgen's block bench gives width_err_ps 0.37 (tt) to 0.70 (ff)
-(docs/notes/phgen-window-tracking.md).
+(doc/notes/phgen-window-tracking.md).
 
 **Cause.** phgen's block bench loads INT with 1.0 fF and RSTB with 1.5 fF (+ 0.5 fF of wire each); the
 trim bench loads them with the slice's integrator. The same deck at tt, code 0, with those capacitors in

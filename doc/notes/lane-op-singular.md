@@ -9,7 +9,7 @@ had passed before an unrelated edit of the behavioural sacmp; `.options rshunt=1
 
 **Cause.** The plain first Newton step of the operating point meets a zero pivot at an internal node of an
 OSDI BSIM-CMG instance; ngspice recovers by gmin stepping, but bench/common.py treats the text as a failed
-run (the same as docs/notes/ctle-op-singular.md found for the ctle and rx_bias benches).
+run (the same as doc/notes/ctle-op-singular.md found for the ctle and rx_bias benches).
 
 **Fix.** The lane deck sets `.options noopiter`, so the operating point starts in gmin stepping; no lane run
 has shown the warning since (all-behavioural, every swap, and the transistor lane at tt).

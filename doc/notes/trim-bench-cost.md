@@ -9,7 +9,7 @@ cost 129 CPU-s.
 **Cause.** Every kit device is an OSDI BSIM-CMG instance: about 13 ms a time point for the ~350 devices of
 the clock path with the integrator and rx_bias, and the slice holds 665 (the seven comparators are 315 of
 them, the two ckbufs 228). Two periods a code are needed: a code set while an edge is in flight spoils
-that edge (docs/notes/model-clock-sweep.md).
+that edge (doc/notes/model-clock-sweep.md).
 
 **Fix.** Two decks side by side (bench/trim.py):
 

@@ -7,7 +7,7 @@ next line is `Dynamic gmin stepping completed`: the operating point was found, b
 `run` fails any log that holds the words.
 
 **Cause.** `.options noopiter` sends the operating point straight to gmin stepping, whose first steps can
-meet a zero pivot at the buffers' inner nodes (docs/notes/ckbuf-op-singular.md).
+meet a zero pivot at the buffers' inner nodes (doc/notes/ckbuf-op-singular.md).
 
 **Fix.** Every model deck with the clock path sets `.nodeset` on the clock nets at their values at t = 0
 (PH sources low: pa, cka, int, rstb, ckc, ckr all 0 V); the same deck's operating point then passes

@@ -17,13 +17,13 @@ python3 bench/lane.py --corner tt --clock-path --behavioural ckbuf,phgen # behav
 ```
 
 The window centre sat ~39 ps later than on the behavioural lane, past the offset range where the lane locks
-(the first phase sweep failed at 36-40 ps, the same point; docs/notes/lane-phase.md).
+(the first phase sweep failed at 36-40 ps, the same point; doc/notes/lane-phase.md).
 
 **Fix.** The behavioural ckbuf now has the transistor cell's delay at tt (35.2 ps + 0.671 ps x code +
 0.00334 ps x code^2) and the behavioural phgen adds fixed delays of 13.6 ps on A and 10.7 ps on B and a 15 ps
 guard, so the two `--clock-path` runs above agree within 0.5 ps on the window edges and CKC's rise at codes
 0, 32 and 63 (CKC's fall and CKR stay ~13-15 ps early in the behavioural view; they do not move the window).
-The offset was then swept again on the behavioural lane (docs/notes/lane-phase.md), and the lane bench prints
+The offset was then swept again on the behavioural lane (doc/notes/lane-phase.md), and the lane bench prints
 `ph_to_int_ps` (PH0 pin to slice 0's INT rise) so a later change of the clock path shows in every run.
 
 Measured in the same runs: the transistor window (INT high) is 59.6 ps wide at every code, 2.9 ps short

@@ -32,7 +32,7 @@ the sweep now reports such a phase as failed and goes on. The eye was widest nea
 point one UI on, gave 70 mV), and PHASE_PS was first set to 60 (TX-to-decision latency 781 ps).
 
 **Second sweep, after the clock path was matched to the transistor cells.** The transistor ckbuf and phgen
-put the window ~39 ps later than the first behavioural views did (docs/notes/lane-swap-ckbuf.md). With the
+put the window ~39 ps later than the first behavioural views did (doc/notes/lane-swap-ckbuf.md). With the
 behavioural ckbuf and phgen fitted to them, the same sweep around the expected optimum (60 + 39 - 62.5 ps):
 
 ```
