@@ -566,18 +566,18 @@ Faults group: open, 747.9 s.
 
 ## 12. Plots
 
-Each plot names the command that drew it. None is drawn from the run of the tables above; where the design
-has changed since a plot was drawn, it says so.
+Each plot names the command that drew it. None is drawn from the run of the tables above (the sign-off draws
+no plot); where the design has changed since a plot was drawn, it says so.
 
 | plot | what | drawn |
 |---|---|---|
-| [channel](plots/channel.png) | the channel's loss and FEXT, and the ladder's pulse against the FFT of its S21 (bench model) | `bench/channel.py --plot`, committed with commit 12a08b8 (2026-12-19); the channel's ladder has not changed since; its rows in the run are in section 8 |
-| [lane eye, tt](plots/lane_eye_tt.png) | slice 0's held values split by the sent bit, with the flash thresholds (schematic) | `bench/lane.py --corner tt --plot`, commit ab6d9d9 (2026-12-20), on the cells of run CI-f2f324f, before the lane's trims came from the trained logic; not drawn again since |
-| [statistical eye, tt](plots/stateye_tt.png) | the model's error-rate contours over window position and threshold (model) | `bench/model.py --corner tt --plot`, commit ab6d9d9 (2026-12-20): **stale**, drawn before the model took comparator 4's offset after trim and the comparator's noise at the corner; it shows a 0.51 UI eye at tt where the run above gives the width in section 8 |
-| [bathtub, tt](plots/bathtub_tt.png) | the model's error rate against window position (model) | as the statistical eye: **stale** for the same reason |
+| [channel](plots/channel.png) | the channel's loss and FEXT, and the ladder's pulse against the FFT of its S21 (bench model) | `bench/channel.py` (the bench draws it on every run), committed with commit 12a08b8 (2026-12-19); drawn again by hand on 2026-12-21 (`signoff sim signoff/lane.toml channel --corner tt`): byte-identical; its rows in the run are in section 8 |
+| [lane eye, tt](plots/lane_eye_tt.png) | slice 0's held values split by the sent bit, with the flash thresholds (schematic) | `.venv/bin/python bench/lane.py --corner tt --plot --tag smoke_`, hand run on 2026-12-21 on the tree of commit 7bfdb49 (the lane's trims from the logic trained on the model's table: 21 21 21 22; eye 133.2 mV) |
+| [statistical eye, tt](plots/stateye_tt.png) | the model's error-rate contours over window position and threshold (model) | `.venv/bin/python bench/model.py --corner tt --plot --tag plot_`, hand run on 2026-12-21 on the tree of commit 7bfdb49 (comparator 4's offset after trim and the comparator's noise at the corner; width 0.312 UI, height 66.7 mV at its worst lags) |
+| [bathtub, tt](plots/bathtub_tt.png) | the model's error rate against window position (model) | the same hand run as the statistical eye |
 | [eye map, tt](plots/eyemap_tt.png) | the logic's eye map on slice 0's transistor decisions against the model's eye (schematic vs model) | `bench/eyemap.py --corner tt --plot`, hand run committed with commit 0239df1 (2026-12-21) |
 | [flash thresholds, tt](plots/flash_tt.png) | the seven trips of a slice's flash in its own load (schematic) | `bench/flash.py --corner tt --plot`, commit ab6d9d9 (2026-12-20); no cell has changed since (commit 969ce86 changed comments only) |
-| [trim curve, ss](plots/trim_ss.png) | slice 0's clock delay and step over the 64 trim codes (schematic) | `bench/trim.py --plot`, commit cd35e25 (2026-12-20), before the integrator's local drivers and window changes (commits 805a3fa, 3fc6ec5, 0f58c28), which load the clock path; not drawn again since |
+| [trim curve, ss](plots/trim_ss.png) | slice 0's clock delay and step over the 64 trim codes (schematic) | `.venv/bin/python bench/trim.py --plot --run-missing`, hand run on 2026-12-21 on the tree of commit 7bfdb49 (ss and ff, wl 1 and 2: ranges 59.4 / 47.2 / 63.2 / 53.6 ps) |
 | [training trace, tt](plots/training_tt.png) | rx_logic's states, h1 and the four trims through a training on the model's table at tt (RTL on model) | `bench/logic.py --plot`, case train_tt, commit 2b9194b (2026-12-21); rtl/ has not changed since |
 | [the logic's layout](plots/logic_layout.png) | rx_logic routed by the OpenROAD flow (layout) | `tclsh flow/flow.tcl plot`, hand run committed with commit d61581e (2026-12-21); flow.tcl changed since only in its thread count |
 
