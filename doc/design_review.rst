@@ -37,9 +37,12 @@ clone of that commit. Runs named here: CI-549ca3e (2026-12-19); CI-daec494 (2026
 CI-1dbff4a (2026-12-20, SIGNOFF FAIL on model_eye_width at ff, not then in the pending list, 2925 s);
 CI-f2f324f (2026-12-20, SIGNOFF OPEN, 2939 s); CI-d61581e (stopped: its flow ran on one thread);
 CI-ecaccf1 (SIGNOFF OPEN, 4491 s); CI-0239df1 (2026-12-21, SIGNOFF FAIL on the model-row fault
-integ_nb1n_3fin alone, listed as pending since, 5186 s). The latest complete run is **CI-32073ff**
-(2026-12-21, SIGNOFF OPEN, 5055 s, every open item on the pending list); the README's results name any later
-run. A "hand run" is the named command run on the working tree on the date given, with other runs sharing the
+integ_nb1n_3fin alone, listed as pending since, 5186 s); CI-32073ff (2026-12-21, SIGNOFF OPEN, 5055 s). The
+latest complete run is **CI-ba0c749** (2026-12-21, SIGNOFF OPEN, 4808 s, every open item on the pending list,
+the tests of the project's own measurements 346 passed); the figures of the rows below are those of the runs
+they name, and CI-ba0c749 printed the same for every row whose bench did not change (the lane's energy and
+pad figures moved by the window's mending: note "Lane: the pads' and supplies' window fell short of whole
+PRBS7 periods"). A "hand run" is the named command run on the working tree on the date given, with other runs sharing the
 machine; the lane's hand runs are ``python3 bench/lane.py --corner C --tag lead_`` (the model at the corner,
 then four decks). The logic bench's cases are named as in ``bench/logic.py`` (``python3 bench/logic.py
 --cases NAME`` runs one). Notes are cited by their titles. Only ``SIGNOFF PASS`` is signed off; no run here
@@ -287,8 +290,11 @@ reached it.
      - ``.ci/run`` wall and CPU printed.
      - built, not met: run CI-0239df1 with the eye map, the lane trained by the logic and the model-row
        fault: 5186 s (86.4 minutes) against 75, 564 CPU-minutes; the flow 3,043 s from 26 minutes in beside
-       the eye map's decks; before them run CI-ecaccf1 4491 s. The README adds run CI-32073ff: 5055 s (84.3
-       minutes), still above 75. The pending list holds no item for CI's wall time.
+       the eye map's decks; before them run CI-ecaccf1 4491 s; run CI-32073ff 5055 s (84.3 minutes). Attempt
+       1 on the time (the lane's and the eye map's decks at a lower priority, so that the flow starts 14.2
+       minutes in against 22.6): run CI-ba0c749 4808 s (80.1 minutes), 578.6 CPU-minutes, still above 75: the
+       run is bound by its CPU (note "CI: the sign-off is bound by its CPU, not by the flow's start"; pending:
+       budget_ci_time).
    * - P7
      - The model's 1e-12 eye at ff closes with the offset bench's honest offset at comparator 4.
      - critical: B6 (model_eye_width) fails at ss and ff

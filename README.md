@@ -34,29 +34,27 @@ stands in the pending list, `signoff/pending`.
 
 ## Results
 
-Run **CI-0239df1**: `bash .ci/run` on a clean clone of commit 0239df1, started 2026-12-21 12:32 with an empty
-HOME (`signoff run signoff/lane.toml`: every bench at tt, ss and ff, the lane, offset and trim benches also
-with every wire load doubled; every cell in transistors; the lane's trims from the logic trained on the
-model at each corner; the eye map at tt, ss and ff; the logic's bench with its Icarus reset test; the
-logic's flow; then the planted faults). Wall **5186 s (86.4 minutes**, against the eye-map issue's target of 75;
-CI's limit is 120), 564 CPU-minutes. Its spec group was OPEN (every failing row listed); it ended **SIGNOFF
-FAIL** on one item: the new model-row fault integ_nb1n_3fin "fails without the fault too", since the sign-off
-judges row model_eye_width over every corner and the row now fails at ss and ff with the model's honest
-offset. Commit 32073ff lists that fault as pending (as the offset bench's fault already was); its own run,
-**CI-32073ff** (clean clone, started 14:01): **SIGNOFF OPEN**, wall 5055 s (84.3 minutes), spec and faults
-groups open only on the pending rows. The flow started 26 minutes in beside the eye map's decks and
-took 3,043 s and 10,747 CPU-s, with the same figures as the hand run (setup +9.9 / +67.3 ps, hold +7.2 /
-+42.3 ps, 0 DRC violations, 33,792 cells). The faults: prbs7_seed_zero and the trim bench's caught; the
-offset bench's and the model bench's not catchable while their rows fail.
+Run **CI-ba0c749**: `bash .ci/run` on a clean clone of commit ba0c749, started 2026-12-21 17:50 with an empty
+HOME: the tests of the project's own measurements (tests/, 346 passed), then `signoff run signoff/lane.toml`
+(every bench at tt, ss and ff, the lane, offset and trim benches also with every wire load doubled; every
+cell in transistors; the lane's trims from the logic trained on the model at each corner; the eye map at tt,
+ss and ff; the logic's bench with its Icarus reset test; the logic's flow; then the planted faults). Verdict
+**SIGNOFF OPEN** (every failing item stands in the pending list with its reason; only SIGNOFF PASS is signed
+off); wall **4808 s (80.1 minutes**, against the eye-map issue's target of 75; CI's limit is 120), 578.6
+CPU-minutes; spec group 4112 s, faults 654 s. Every figure of the table below is this run's unless the row
+names another; every bench other than the lane printed the figures of the run before, CI-32073ff (SIGNOFF
+OPEN, 5055 s), and the lane its errors, eyes, codes and model gaps, its energy and pad figures moving by the
+mended averaging window (note "Lane: the pads' and supplies' window fell short of whole PRBS7 periods"). The
+lane's and the eye map's decks now run at a lower priority, so that the flow starts 14.2 minutes in (against
+22.6); the run is bound by its CPU (note "CI: the sign-off is bound by its CPU, not by the flow's start";
+pending: budget_ci_time). The flow took 2,924 s and 9,680 CPU-s with the figures of the hand run (setup
++9.9 / +67.3 ps, hold +7.2 / +42.3 ps, 0 DRC violations, 33,792 cells). The faults: prbs7_seed_zero and the
+trim bench's caught; the offset bench's and the model bench's not catchable while their rows fail.
 Failing and listed in `signoff/pending`: the comparator offset after trim (offset_trimmed,
 offset_trimmed_2x; three attempts recorded), the model's eye width at ss and ff with comparator 4's offset at
 the corner (model_eye_width, attempt 1), the flash's thresholds at ss and ff (flash_thresholds, the project's
-own row; three attempts) and the two planted faults whose rows fail without them.
-The run before, CI-ecaccf1 (commit ecaccf1, the logic's flow with every row met): SIGNOFF OPEN in 4491 s.
-Rows below that name no run: the offset, flash and flow figures and the trim range and steps at ss and ff
-were read from run CI-0239df1 and equal run CI-ecaccf1's; the ladder rows, the trim rows at tt and the
-window and tail rows are CI-ecaccf1's (no cell or bench behind them changed; their logs of CI-0239df1 were
-not read before its run folder was reused).
+own row; three attempts) and the two planted faults whose rows fail without them. The datasheet
+(doc/datasheet.md) carries every figure of this run at each corner, generated from its report.
 *schematic* = transistor netlists before layout (nothing analog is drawn on
 this kit); *model* = the NumPy statistical model; *bench model* = the channel and transmitter; *logic* = the
 RTL in simulation; *layout* = the logic through the OpenROAD flow. The bench that printed each figure is
@@ -72,13 +70,13 @@ further off at ss and ff (25.32 / 31.26 mV to 56.08 / 72.70 mV).
 |---|---|---|---|---|---|---|---|
 | PRBS7 errors, both aggressors on | 0 | 0 | 0 | 0 | 0 (lane_errors) | schematic | lane |
 | bits checked (four decks) | 564 | 564 | 564 | 564 | >= 127 (lane_bits) | schematic | lane |
-| each slice's trim code: the logic's TRIM over APB after training on the model's table at the corner (s0..s3); the model's own rule (run CI-0239df1) | 21 21 21 22; 19 18 18 19 | 46 46 47 47; 49 49 49 49 | 26 25 26 27; 24 23 22 23 | 40 39 39 40; 42 41 43 43 | - (design review V2; architecture, section 6) | logic on model | lane |
-| eye height at slice 0, pooled over four decks, on the logic's codes (mV; run CI-0239df1) | 133.2 | 77.0 | 71.6 | 88.8 | >= 50 at ss (eye_height, eye_height_2x) | schematic | lane |
-| model's eye height over the same bits (mV) / gap (run CI-0239df1) | 130.2 / 2.3 % | 78.7 / 2.2 % | 74.3 / 3.7 % | 97.2 / 9.4 % | gap <= 20 % at tt, ss, ff (model_match) | model | lane |
-| eye width at an estimated 1e-12, both aggressors at their worst lags, comparator 4's offset after trim at the corner (UI; run CI-0239df1) | 0.312 | **0 (unmet)** | **0 (unmet)** | - | >= 0.2 (model_eye_width); stretch 0.3 | model | model |
-| eye height at an estimated 1e-12 (mV) / total noise (mV rms), run CI-0239df1 | 66.7 / 2.02 | 0 (width 0) / 2.27 | 0 (width 0) / 2.28 | - | - | model | model |
+| each slice's trim code: the logic's TRIM over APB after training on the model's table at the corner (s0..s3); the model's own rule | 21 21 21 22; 19 18 18 19 | 46 46 47 47; 49 49 49 49 | 26 25 26 27; 24 23 22 23 | 40 39 39 40; 42 41 43 43 | - (design review V2; architecture, section 6) | logic on model | lane |
+| eye height at slice 0, pooled over four decks, on the logic's codes (mV) | 133.2 | 77.0 | 71.6 | 88.8 | >= 50 at ss (eye_height, eye_height_2x) | schematic | lane |
+| model's eye height over the same bits (mV) / gap | 130.2 / 2.3 % | 78.7 / 2.2 % | 74.3 / 3.7 % | 97.2 / 9.4 % | gap <= 20 % at tt, ss, ff (model_match) | model | lane |
+| eye width at an estimated 1e-12, both aggressors at their worst lags, comparator 4's offset after trim at the corner (UI) | 0.312 | **0 (unmet)** | **0 (unmet)** | - | >= 0.2 (model_eye_width); stretch 0.3 | model | model |
+| eye height at an estimated 1e-12 (mV) / total noise (mV rms) | 66.7 / 2.02 | 0 (width 0) / 2.27 | 0 (width 0) / 2.28 | - | - | model | model |
 | comparator 4's worst offset after trim, all 200 seeds at position 4 (mV; the model's offset; hand, 2026-12-21, `python3 bench/offset.py --corner C --position 4 --seeds 1-200`) | 22.75 | 22.75 | 23.75 | 21.75 | - (architecture, section 6; design review P7) | schematic | offset, by hand |
-| eye map: misses (run codes where the logic's map differs from the model's); codes run; rtl/eye_scan's centre / the model's; CPU-s (run CI-0239df1; note "eyemap: where the logic's eye map and the model's disagree") | 1 (code 40); 0 19 40 41; 19 / 19; 1810 | 3 (codes 33, 49, 63); 32 33 49 63; 48 / 49; 1746 | 1 (code 51); 0 24 51 52; 25 / 24; 1850 | - | 0 (eyemap_misses, stretch) | schematic and logic against model | eyemap |
+| eye map: misses (run codes where the logic's map differs from the model's); codes run; rtl/eye_scan's centre / the model's; CPU-s (note "eyemap: where the logic's eye map and the model's disagree") | 1 (code 40); 0 19 40 41; 19 / 19; 2306 | 3 (codes 33, 49, 63); 32 33 49 63; 48 / 49; 2246 | 1 (code 51); 0 24 51 52; 25 / 24; 2306 | - | 0 (eyemap_misses, stretch) | schematic and logic against model | eyemap |
 | integrator gain at G = 10 (model's block run); main cursor (mV) | 0.817; 145.6 | 0.599; 119.0 | 0.666; 94.3 | - | - (R9) | schematic | model |
 | worst comparator offset after trim, 200 seeds (mV) | **45.25** | **43.75** | **42.75** | **53.25** (tt 48.75, ff 47.75) | <= 12 (offset_trimmed, offset_trimmed_2x) | schematic | offset |
 | offset before trim: sigma / worst (mV) | 20.8 / 68 | 22.0 / 68 | 20.5 / 68 | 22.7 / 76 | - | schematic | offset |
@@ -87,13 +85,14 @@ further off at ss and ff (25.32 / 31.26 mV to 56.08 / 72.70 mV).
 | largest / smallest trim step (ps) | 1.08 / 0.47 | 1.18 / 0.60 | 0.95 / 0.39 | 1.30 / 0.67 | <= 3 at ss (trim_step, trim_step_2x); >= 0 (trim_monotonic) | schematic | trim |
 | integration window's (INT's) width error over the 64 codes (ps) | 0.88 | 0.89 | 0.70 | 0.83 | 62.5 +- 3 (architecture, section 1) | schematic | trim |
 | tail off (INTI's fall) to CKC rise, codes 0 and 63 (ps) | 23.8 | 30.9 | 19.9 | 36.7 | >= 15 (R4) | schematic | trim |
-| analog energy (pJ/bit; run CI-0239df1) | 0.174 | 0.176 | 0.211 | 0.180 | <= 0.8 at tt (energy); stretch 0.5 | schematic | lane |
+| analog energy (pJ/bit) | 0.174 | 0.176 | 0.211 | 0.180 | <= 0.8 at tt (energy); stretch 0.5 | schematic | lane |
+| of it on VDDA (rx_bias, CTLE, integrators, ladders, comparators) / on VDDCK (ckbufs, phgens, CKW) (pJ/bit) | 0.113 / 0.061 | 0.092 / 0.083 | 0.136 / 0.075 | 0.096 / 0.084 | - (pending: energy_split_by_block) | schematic | lane |
 | worst flash threshold error, untrimmed (mV) | 6.02 | **56.08 (unmet)** | **72.70 (unmet)** | - | <= 15 (flash_thresholds, project's own) | schematic | flash |
 | CAL residual on the biased ladders, worst LS code (mV) | 0.0000 | 0.0017 | 0.0000 | - | <= 1 (cal_residual, project's own) | schematic | ladder |
 | VCMH / node M, CAL against use (mV) | 0.18 / 0.18 | 0.33 / 0.14 | 0.12 / 0.16 | - | <= 2 (cal_vcmh_shift, cal_m_shift) | schematic | ladder |
 | settling after a CAL edge (ns) | 145.4 | 186.2 | 109.1 | - | <= 512, rx_seq's default wait (cal_settle) | schematic | ladder |
-| lane CPU (s/bit, every corner's lane at once with the other benches; run CI-0239df1) | 3.49 | 3.48 | 3.74 | 3.49 | - (V1) | - | lane |
-| logic bench: failures / checks (run CI-0239df1, the four slices' table) | 0 / 252 | | | | 0 (logic_failures); >= 200 (logic_checks) | logic | logic |
+| lane CPU (s/bit, every corner's lane at once with the other benches, decks at a lower priority) | 3.62 | 3.47 | 3.80 | 3.37 | - (V1) | - | lane |
+| logic bench: failures / checks (the four slices' table) | 0 / 252 | | | | 0 (logic_failures); >= 200 (logic_checks) | logic | logic |
 | unknown outputs in the Icarus reset test, six runs, every clk_w and PCLK edge (run CI-d61581e; edge checks by hand, 2026-12-21, `python3 bench/logic.py`) | 0 (37,320 edge checks; 6 on the RTL before the repair) | | | | 0 (logic_reset_unknown) | logic | logic |
 | clk_w's read of the holding registers after the last load / before the next; the shortest hop of the reset's release from CKW into a CKR domain (ps, the lane's clocks at tt) | 1001.5 / 755.5; 158.7 | | | | read >= 750 / 250, hop >= 150 (the logic bench's own checks) | logic | logic |
 | the logic's flow, from the final database with a 5 % derate: worst setup slack at the slow / fast library corner (ps) | +9.9 / +67.3 | | | | >= 0 (flow_setup_slack, flow_setup_slack_fast) | layout | flow, hand run (note "Flow: the release from CKW into each CKR domain") and run CI-ecaccf1, equal |
