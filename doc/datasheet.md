@@ -608,7 +608,7 @@ The sign-off's failing items and the pending list, item by item:
 | eyemap_full_map | not a sign-off item | built and not run: the whole 64-code eye map at tt (make eyemap-full: 64 transistor decks, about 64 x 400 CPU-s) outside CI |
 | faults | not a sign-off item | the specification wants two planted circuit faults, one of which moves a model row: the trim bench's (ckbuf th1 <-> T2, design review P5) is built and caught in run CI-ecaccf1 |
 | crossed_corners | not a sign-off item | run by hand, outside CI (python3 bench/crossed.py, 2026-12-20, 09:20-10:38, on the netlists of commit b3309bf, and the integrator again on commit 0f58c28 at 17:01-17:14 (python3 bench/crossed.py --blocks integ): it works at every crossing; table and commands in note "crossed corners"): every leaf block's bench at xss_cold, xff_hot_lowv, xss_fast_rc, xff_slow_rc and the added xss_cold_fast_rc beside ss and ff |
-| energy_split_by_block | not a sign-off item | the lane measures its two supplies (energy_vdda_pj_per_bit: rx_bias, CTLE, integrators, ladders and comparators; energy_vddck_pj_per_bit: the eight ckbufs, four phgens and CKW), printed beside energy_pj_per_bit and in the datasheet |
+| energy_split_by_block | not a sign-off item | the lane measures its two supplies (energy_vdda_pj_per_bit: rx_bias, CTLE, integrators, ladders and comparators; energy_vddck_pj_per_bit: the eight ckbufs, four phgens and CKW; run CI-ba0c749: 0.113 + 0.061 pJ/bit at tt), printed beside energy_pj_per_bit and in the datasheet |
 | budget_sacmp_noise | not a sign-off item | sacmp input-referred noise estimate 1.745 mV at tt, 2.054 at ss and 1.820 at ff with kT at the corner's temperature, against 1.5 mV (hand, 2026-12-21: bench/blocks/sacmp.py's trip and noise steps, note "Model: comparator 4's offset and the comparator's noise at the corner"; input devices only; the estimate is good to about +-15 %) |
 | budget_sacmp_kickback | not a sign-off item | sacmp kick on a 10 fF held node 5.42 mV at tt and 6.32 mV at ff against 5 mV (differential 0.61 mV), down from 13.7 mV (hand, 2026-12-20: python3 bench/blocks/sacmp.py; --corner ff --quick) |
 | budget_ctle_peaking_crossed | not a sign-off item | ctle peaking at 8 GHz, EQ 3, 6.05 dB at xss_fast_rc (ss, 100 C, 0.665 V, rscale = cscale = 0.85) and 6.18 dB at xss_cold_fast_rc against 8 dB (ss 9.13 dB): the resistors' spread with slow transistors (hand, 2026-12-20: python3 bench/crossed.py --blocks ctle; note "ctle: 8 GHz peaking 6.0 dB with slow transistors and fast passives") |
