@@ -241,6 +241,8 @@ def figure(name, value, fmt="{:.6g}"):
 def read_wrdata(path):
     """Columns of an ngspice `wrdata` file (time, value pairs per vector) as a list of float lists."""
     rows = []
+    if not Path(path).is_file():
+        raise BenchError(f"{path}: no file written")
     for line in Path(path).read_text().split("\n"):
         s = line.split()
         if not s:

@@ -210,9 +210,7 @@ def run_deck(c, m, code, loads, channel, phase, tag="", reuse=False):
         common.run(text, wd, "eyemap", nice=lane.DECK_NICE)
     if not f.is_file():
         raise common.BenchError(f"{wd}: no eyemap.txt written")
-    data = np.loadtxt(f)
-    if data.ndim != 2 or data.shape[1] != len(VECTORS) + 1:
-        raise common.BenchError(f"{f}: expected {len(VECTORS) + 1} columns")
+    data = lane.read_table(f, VECTORS)
     return p, decisions(p, data, c["vdd"], m)
 
 
@@ -445,7 +443,7 @@ def compare_lane(d, dec, p, c):
     f = d / "lane.txt"
     if not f.is_file():
         raise common.BenchError(f"{f}: no lane run to compare with")
-    data = np.loadtxt(f)
+    data = lane.read_table(f)
     t = data[:, 0]
     col = {name: data[:, i + 1] for i, name in enumerate(lane.VECTORS)}
     ckc_up = lane.crossings(t, col["v(xafe.xs0.ckc)"], c["vdd"] / 2, rising=True)

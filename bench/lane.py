@@ -31,7 +31,6 @@ are off (R1, R2).
 import argparse
 import resource
 import sys
-import warnings
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -277,19 +276,23 @@ def supply_power(t, col, t0, t1, vdd):
             -window_mean(t, col["i(vvddck)"], t0, t1) * vdd)
 
 
-def read_table(f):
-    """A deck's wrdata table (time, then VECTORS); a missing file, an unparsed line or a wrong width fails."""
+def read_table(f, vectors=VECTORS):
+    """A deck's wrdata table (time, then `vectors`); a missing or empty file, an unparsed line, a wrong width or
+    a value that is not finite fails. (The decks' tables are read side by side in threads: no warnings filter.)"""
     if not Path(f).is_file():
         raise common.BenchError(f"{f}: no table written")
+    with open(f) as fh:
+        if not any(line.strip() for line in fh):
+            raise common.BenchError(f"{f}: no data")
     try:
-        with warnings.catch_warnings():
-            warnings.simplefilter("error")          # numpy only warns of a table without data
-            data = np.loadtxt(f, ndmin=2)
-    except (ValueError, UserWarning) as e:
-        raise common.BenchError(f"{f}: unparsed line or no data: {e}")
-    if data.shape[1] != len(VECTORS) + 1 or len(data) < 2:
+        data = np.loadtxt(f, ndmin=2)
+    except ValueError as e:
+        raise common.BenchError(f"{f}: unparsed line: {e}")
+    if data.shape[1] != len(vectors) + 1 or len(data) < 2:
         raise common.BenchError(f"{f}: {data.shape[0]} rows of {data.shape[1]} columns, expected rows of "
-                                f"{len(VECTORS) + 1}")
+                                f"{len(vectors) + 1}")
+    if not np.all(np.isfinite(data)):
+        raise common.BenchError(f"{f}: values that are not finite")
     return data
 
 

@@ -10,6 +10,7 @@ one error; more than 4 errors in the last 32 counted bits drop the lock and it s
 also compares the received bits against the transmitted pattern at the latency it measures (lane.latency),
 so a lane stuck at one level can never pass (R2).
 """
+import common
 
 POLY = {7: 6, 9: 5, 11: 9}      # N: M of x^N + x^M + 1
 LOCK_BITS = 32                  # clean predictions before the checker counts
@@ -34,7 +35,7 @@ def check(bits, order=7):
     Returns (locked_at, errors, checked): the index of the first bit counted after the last lock (None if
     the checker is not locked at the end), and the errors and bits counted while locked."""
     if any(b not in (0, 1) for b in bits):
-        raise ValueError("prbs.check: a received bit is not 0 or 1")
+        raise common.BenchError("prbs.check: a received bit is not 0 or 1")
     m = POLY[order]
     locked_at = None
     clean = 0

@@ -6,10 +6,10 @@ second round, "the landed lane and the plan for the rest": V1-V4 and P1-P5; thir
 calibration, the held common mode, the model's offset and the cost": F1-F3 and P6-P10) and for each of the
 project's own cases S1-S4 (the issue "Cases from a second review of the plan"). Each row gives the failing
 case, its severity, the fix in this project, the test or run that covers it and its state now. The fixes,
-tests, runs, figures and states are those of the project's previous review table (Markdown, last changed in
-commit fcb56b3, 2026-12-21), checked on 2026-12-21 against the pending list (``signoff/pending``, last
-changed in commit 32073ff) and the README's results (commit 82a31d0); where they differ, the row says what
-the pending list or the README says and the run it names. No figure here comes from a new run. The reviewers'
+tests, runs, figures and states were first taken from the project's previous review table (Markdown, last
+changed in commit fcb56b3, 2026-12-21) and checked against the pending list and the README's results of that
+day; rows R1, R2, R3, R9, R10, V2, S1, F2 and P6 were then brought to run CI-ba0c749. Each figure is that of
+the run the row names; a row that names an older run gives that run's figure, not this one's. The reviewers'
 letters in the design review (O, L, B) name the kind of failure each reviewer hunted, not a severity.
 
 **Severity** (what happens without the fix):
@@ -39,10 +39,8 @@ CI-f2f324f (2026-12-20, SIGNOFF OPEN, 2939 s); CI-d61581e (stopped: its flow ran
 CI-ecaccf1 (SIGNOFF OPEN, 4491 s); CI-0239df1 (2026-12-21, SIGNOFF FAIL on the model-row fault
 integ_nb1n_3fin alone, listed as pending since, 5186 s); CI-32073ff (2026-12-21, SIGNOFF OPEN, 5055 s). The
 latest complete run is **CI-ba0c749** (2026-12-21, SIGNOFF OPEN, 4808 s, every open item on the pending list,
-the tests of the project's own measurements 346 passed); the figures of the rows below are those of the runs
-they name, and CI-ba0c749 printed the same for every row whose bench did not change (the lane's energy and
-pad figures moved by the window's mending: note "Lane: the pads' and supplies' window fell short of whole
-PRBS7 periods"). A "hand run" is the named command run on the working tree on the date given, with other runs sharing the
+the tests of the project's own measurements 346 passed); the README's results name any later run. A "hand
+run" is the named command run on the working tree on the date given, with other runs sharing the
 machine; the lane's hand runs are ``python3 bench/lane.py --corner C --tag lead_`` (the model at the corner,
 then four decks). The logic bench's cases are named as in ``bench/logic.py`` (``python3 bench/logic.py
 --cases NAME`` runs one). Notes are cited by their titles. Only ``SIGNOFF PASS`` is signed off; no run here
@@ -64,7 +62,9 @@ reached it.
      - TX at zero differential through the operating point and a lead-in >= 1 ns; IREF 25 uA from t = 0
        (``bench/tx.py``, ``bench/lane.py``).
      - Lane bench: ``pad_mean_diff_mv`` <= 5 and ``pad_cm_err_mv`` <= 10 on every deck, else the deck fails.
-     - done: hand run tt, pad_mean_diff_mv 2.91, pad_cm_err_mv 0.065; ss 3.20 / 0.052.
+     - done: run CI-ba0c749, pad_mean_diff_mv 2.86 / 3.07 / 2.61 / 3.09 mV and pad_cm_err_mv 0.063 /
+       0.080 / 0.060 / 0.065 mV at tt / ss / ff / ss wl 2, over whole PRBS7 periods (note "Lane: the pads'
+       and supplies' window fell short of whole PRBS7 periods"); ``tests/test_lane_pads.py``.
    * - R2
      - A stuck-at-zero lane passes a self-synchronising checker.
      - critical: a dead lane passes B1 and reports no errors in the field
@@ -72,17 +72,20 @@ reached it.
        the measured latency and fails a deck that never locks; rtl/prbs7_chk seeds only from a non-zero
        state, locks after 32 clean bits, relocks after > 4 errors in a sliding 32.
      - Lane bench (every deck); logic bench cases ``r2_stuck`` (all-zero and all-one streams never lock) and
-       ``relock``.
-     - done: lane hand runs tt and ss, every deck locked, pattern errors counted; logic bench
-       (``python3 bench/logic.py``) 0 failures in 203 checks.
+       ``relock``; ``tests/test_prbs_check.py`` and ``tests/test_lane_latency.py``.
+     - done: run CI-ba0c749, every deck locked at every corner, checker and pattern errors 0; the lane's
+       checker now runs a free generator after lock as rtl/prbs7_chk does, one count a wrong bit (note
+       "Lane: the bench's PRBS7 checker counted each wrong bit three times"); logic bench 0 failures in 252
+       checks (run CI-ba0c749).
    * - R3
      - The model's aperture timed from INT, the lane's from the PH pins; bench skews.
      - major: the model's figures (B6, B7) refer to the wrong instant
      - Clock skews 0, +1, 0, -1 ps; the model measures PH0's source edge to INT through the slice's clock
        path at every trim code and refers its aperture to the PH pin.
      - Model bench (``ph_to_int_code0/32/63_ps``); lane ``model_gap_pct``.
-     - done: the model's PH-to-INT at code 32, 77.4 ps at tt (hand run ``python3 bench/model.py --corner
-       tt``) against the lane's 77.5 (run CI-549ca3e); lane hand runs model_gap_pct 1.82 % tt, 2.18 % ss.
+     - done: the model's PH-to-INT at code 32, 77.2 ps at tt (run CI-ba0c749, bench model) against the
+       lane's 77.5 at code 32 (run CI-549ca3e); run CI-ba0c749 model_gap_pct 2.28 / 2.23 / 3.72 % at tt / ss
+       / ff and 9.43 % at ss wl 2, the lane on the logic's codes (PH0 to INT 67.4 ps at tt, code 21).
    * - R4
      - INT's fall and CKC's rise unordered: the next bit is integrated (~38 mV against a 40 mV half eye).
      - critical: closes the eye (B1, B2)
@@ -135,8 +138,8 @@ reached it.
      - critical: codes 0 and 7 dominate the DFE's adaptation and the model stops matching (B7)
      - Gains set so a long run lands near +-3.5 LSB; integrator linear to +-240 mV.
      - integ block bench; lane code histogram; ``model_gap_pct``.
-     - built: run CI-f2f324f lane: codes 0 and 7 take 13 % of decisions at tt (76 of 564), 64 % at ss, 0 at
-       ff; the integrator's gain at G = 10 0.817 / 0.599 / 0.666 (the model's block run), so a long run of
+     - built: run CI-ba0c749 lane (the logic's codes): codes 0 and 7 take 14 % of decisions at tt (80 of
+       564), 58 % at ss (326), 0 at ff; the integrator's gain at G = 10 0.817 / 0.599 / 0.666 (the model's block run), so a long run of
        250 mV lands near 2.5 LSB of 60 mV at ss (pending: budget_integ_long_run).
    * - R10
      - A 16-decision majority search too slow for CI.
@@ -144,8 +147,8 @@ reached it.
      - One decision a step in the offset bench; rtl/offset_cal keeps each bit by the majority of 16.
      - Logic bench case ``r10_vote`` (every kept bit equals the majority of its 16 decisions); offset bench;
        CI wall time.
-     - done in the logic (logic bench, 0 failures in 203 checks) and in the offset bench (one decision a
-       step, 547-595 CPU-s a run in run CI-f2f324f).
+     - done in the logic (logic bench, 0 failures in 252 checks, run CI-ba0c749) and in the offset bench
+       (one decision a step, 370-416 CPU-s a run in run CI-ba0c749, 547-595 in run CI-f2f324f).
    * - V1
      - The lane too costly for CI.
      - minor: cost
@@ -165,8 +168,11 @@ reached it.
        corner, by the eye scan's rule (middle of the widest span of codes open in flash codes); the lane
        prints the codes.
      - Lane ``trim_code_s0..3``, rows eye_height and eye_height_2x.
-     - done: run CI-f2f324f codes 19 18 18 19 (tt), 49 48 49 49 (ss), 24 23 22 23 (ff), 42 41 43 43 (ss wl
-       2); eye 135.8 / 89.0 / 71.4 mV, and 91.0 mV at ss wl 2 (rows eye_height and eye_height_2x met).
+     - done: the trims are now the logic's, trained on the model's table at the corner, with the model's
+       rule beside them; run CI-ba0c749 codes 21 21 21 22 (tt), 46 46 47 47 (ss), 26 25 26 27 (ff), 40 39 39
+       40 (ss wl 2) against the model's 19 18 18 19 / 49 49 49 49 / 24 23 22 23 / 42 41 43 43; eye 133.2 /
+       77.0 / 71.6 mV and 88.8 mV at ss wl 2 (rows eye_height and eye_height_2x met); on the model's codes
+       in run CI-f2f324f 135.8 / 89.0 / 71.4 and 91.0 mV.
    * - V3
      - The flash's outer thresholds 35 mV inside their places.
      - major: the project's own row flash_thresholds; codes 0 and 7 over-used
@@ -269,8 +275,8 @@ reached it.
      - Every register behind an output has a reset value.
      - Logic bench case ``reset`` (``bench/logic_reset.py``: six Icarus runs, every output at every clk_w
        and PCLK edge), row logic_reset_unknown.
-     - done in the logic: case ``reset`` 0 unknown outputs in 37,314 edge checks (``python3
-       bench/logic.py``, 2026-12-20); on the RTL before the repair it found ``word`` unknown in all six runs
+     - done in the logic: case ``reset`` 0 unknown outputs in 37,320 edge checks (run
+       CI-ba0c749); on the RTL before the repair it found ``word`` unknown in all six runs
        (``reset_unknown = 6``).
    * - F3
      - A swapped pair or a stuck slice sits in EYE_SCAN for the default 167 ms.
@@ -339,8 +345,8 @@ reached it.
        confirmation a calibration), and raises DATA_OK when data may start.
      - ``python3 bench/blocks/ctle.py --corner tt`` (the leak); logic bench case ``s1_v4``, and
        ``cal_never_live`` checked in every case.
-     - done in the logic (logic bench, 0 failures); the datasheet's statement comes with the datasheet
-       (rtl/README.md has the bring-up steps; pending: datasheet, not built yet).
+     - done in the logic (logic bench, 0 failures in 252 checks, run CI-ba0c749); the datasheet states when
+       the far end must be quiet and when data may start (its section 6, bring-up).
    * - S2
      - One reset released into four CKR domains scrambles the word.
      - critical: scrambled words in the field

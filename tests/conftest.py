@@ -11,4 +11,6 @@ for p in (ROOT / "bench" / "blocks", ROOT / "bench", ROOT):
         sys.path.remove(str(p))
     sys.path.insert(0, str(p))
 
+import model  # noqa: E402,F401  the package, cached before any test module puts bench/ ahead of the root
+
 CASES = Path(__file__).resolve().parent / "cases"

@@ -238,3 +238,9 @@ def test_launch_swapped_measures_fail():
 def test_launch_missing_measure_fails(log):
     with pytest.raises(common.BenchError, match="missing or failed"):
         ch.launch_mvppd(log)
+
+
+def test_a_missing_transient_table_fails_with_the_benchs_error(tmp_path):
+    # the pulse's wrdata table is read by common.read_wrdata: a file never written fails as the bench's error
+    with pytest.raises(common.BenchError, match="no file written"):
+        common.read_wrdata(tmp_path / "pulse.txt")

@@ -157,3 +157,29 @@ def test_least_worse_garbled_fails(garble):
         rows = [np.full(7, 1e-3), np.full(6, 1e-3)]
     with pytest.raises(common.BenchError):
         eyemap.least_worse_log10(rows)
+
+
+def test_the_eye_maps_deck_table_is_read_as_the_lanes(tmp_path):
+    # bench/eyemap.py reads its deck's table through lane.read_table with its own vectors: a good table reads,
+    # an unparsed line, a NaN, a wrong width or an empty file fails with the bench's error
+    import lane
+    n = len(eyemap.VECTORS) + 1
+    good = np.tile(np.linspace(0.0, 1.0, n), (5, 1))
+    good[:, 0] = np.arange(5) * 1e-12
+    f = tmp_path / "eyemap.txt"
+    np.savetxt(f, good)
+    assert lane.read_table(f, eyemap.VECTORS).shape == (5, n)
+    bad = good.copy()
+    bad[3, 4] = np.nan
+    np.savetxt(f, bad)
+    with pytest.raises(common.BenchError, match="not finite"):
+        lane.read_table(f, eyemap.VECTORS)
+    np.savetxt(f, good[:, :-1])
+    with pytest.raises(common.BenchError, match="expected rows"):
+        lane.read_table(f, eyemap.VECTORS)
+    f.write_text(f.read_text() + "1e-12 x\n")
+    with pytest.raises(common.BenchError, match="unparsed"):
+        lane.read_table(f, eyemap.VECTORS)
+    f.write_text("\n\n")
+    with pytest.raises(common.BenchError, match="no data"):
+        lane.read_table(f, eyemap.VECTORS)

@@ -76,9 +76,19 @@ def trips_of(err_mv):
 ERR = {1: 9.0, 2: -1.0, 3: 2.0, 4: -0.5, 5: 1.5, 6: -2.5, 7: 3.0}     # mV, held: trip - (j - 4) LSB
 
 
-def resolution(j, steps=7):
-    lo, hi = flash.window(j)
-    return GAIN * (hi - lo) / 2 ** steps
+# By hand from flash.py's definition: comparator j's input window holds (j - 4) LSB +- MARGIN (60 mV) of held
+# difference at every gain in 0.5..1.0, so it runs from the smaller to the larger of those ends divided by 0.5
+# and by 1.0 (width 240 mV for j = 3, 4, 5; 300 mV for 2, 6; 360 mV for 1, 7); the search starts at its
+# centre and step k moves the input a quarter of the window halved k times, so its seventh decision leaves a
+# bracket of window / 2^7 of input, GAIN (0.8) x window / 128 of held difference.
+WINDOW = {1: (-0.48, -0.12), 2: (-0.36, -0.06), 3: (-0.24, 0.0), 4: (-0.12, 0.12), 5: (0.0, 0.24),
+          6: (0.06, 0.36), 7: (0.12, 0.48)}
+BRACKET_MV = {1: 2.25, 2: 1.875, 3: 1.5, 4: 1.5, 5: 1.5, 6: 1.875, 7: 2.25}
+# the trips of ERR bisected by hand: the middle of the closest held differences decided 0 and 1, less (j-4) LSB
+# (comparator 4: input 0, -60, -30, -15, -7.5, -3.75, -1.875 mV decided 1, 0, 0, 0, 0, 0, 0: held bracket
+# [-1.5, 0] mV, -0.75; comparator 7: 300, 210, 255, 232.5, 221.25, 226.875, 229.6875 mV decided 1, 0, 1, 1,
+# 0, 0, 1 against a trip at 183 / 0.8 = 228.75 mV: held [181.5, 183.75] mV, +2.625 from 180)
+THRESHOLD_ERR_MV = {1: 8.625, 2: -0.1875, 3: 2.25, 4: -0.75, 5: 2.25, 6: -1.6875, 7: 2.625}
 
 
 def test_windows_cover_each_threshold_at_every_gain():
@@ -86,6 +96,7 @@ def test_windows_cover_each_threshold_at_every_gain():
     assert flash.window(7) == pytest.approx((0.12, 0.48))
     assert flash.window(1) == pytest.approx((-0.48, -0.12))
     for j in range(1, 8):
+        assert flash.window(j) == pytest.approx(WINDOW[j], abs=1e-12)
         lo, hi = flash.window(j)
         for g in flash.GAIN_RANGE:
             assert g * lo <= (j - 4) * LSB - flash.MARGIN + 1e-12
@@ -99,19 +110,43 @@ def test_schedule_counts_and_first_step():
     assert seg[n + 1]["stp"] == pytest.approx(0.36 / 4) and seg[n + 1]["keep"] == 1.0
 
 
+def test_schedule_drives_the_search_by_hand():
+    # the input of each cycle, by hand from the schedule's definition: 8 settling cycles and comparator 4's
+    # centre cycle at its centre (0 V), its seven decisions at 0 and then 60, 30, 15, 7.5, 3.75, 1.875 mV
+    # down for a 1 and up for a 0 (the trip at -0.5 / 0.8 mV: 1, then six 0s), then comparator 3's centre
+    plan, xs, decs = search(trips_of(ERR))
+    assert plan[:17] == [(4, -1)] * 9 + [(4, k) for k in range(7)] + [(3, -1)]
+    assert np.array(xs[:17]) * 1e3 == pytest.approx(
+        [0.0] * 9 + [0.0, -60.0, -30.0, -15.0, -7.5, -3.75, -1.875] + [-120.0], abs=1e-9)
+    assert [int(d[4]) for d in decs[9:16]] == [1, 0, 0, 0, 0, 0, 0]
+    # comparator 7, searched last: its centre cycle 56, its steps 57..63 (90, 45, 22.5, ... mV)
+    assert plan[56:] == [(7, -1)] + [(7, k) for k in range(7)] and len(plan) == 64
+    assert np.array(xs[56:]) * 1e3 == pytest.approx(
+        [300.0, 300.0, 210.0, 255.0, 232.5, 221.25, 226.875, 229.6875], abs=1e-9)
+    assert [int(d[7]) for d in decs[57:]] == [1, 0, 1, 1, 0, 0, 1]
+    _, seg = flash.schedule(7)
+    assert [s["stp"] * 1e3 for s in seg[10:16]] == pytest.approx([60.0, 30.0, 15.0, 7.5, 3.75, 1.875])
+    assert [s["keep"] for s in seg[10:17]] == [1.0] * 6 + [0.0]
+    assert seg[16]["cnew"] == pytest.approx(-0.12)      # after comparator 4's last step: comparator 3's centre
+
+
 def test_trips_of_ideal_comparators():
     trip = trips_of(ERR)
     data, plan = waveforms(trip)
     trips, br, res, obs = flash.analyse(data, VEC, plan, VDD, LSB)
     for j in range(1, 8):
-        assert br[j] == pytest.approx(resolution(j), rel=1e-6)          # 7 halvings of the window
+        assert br[j] * 1e3 == pytest.approx(BRACKET_MV[j], rel=1e-6)     # 7 halvings of the window
         assert abs(trips[j] - trip[j]) <= br[j] / 2 + 1e-9
         assert len(obs[j]) == 7
+    assert [(round(h * 1e3, 6), d) for h, d in obs[4]] == [
+        (0.0, True), (-48.0, False), (-24.0, False), (-12.0, False), (-6.0, False), (-3.0, False), (-1.5, False)]
     f = {n: v for n, v, _ in flash.figures(trips, br, res, LSB)}
     for j in range(1, 8):
-        assert f[f"threshold_err_j{j}_mv"] == pytest.approx(ERR[j], abs=resolution(j) / 2 * 1e3 + 1e-6)
+        assert f[f"threshold_err_j{j}_mv"] == pytest.approx(ERR[j], abs=BRACKET_MV[j] / 2 + 1e-6)
+        assert f[f"threshold_err_j{j}_mv"] == pytest.approx(THRESHOLD_ERR_MV[j], abs=1e-6)
     assert f["threshold_err_j1_mv"] > 0 and f["threshold_err_j6_mv"] < 0
-    assert f["res_mv"] == pytest.approx(max(resolution(j) for j in range(1, 8)) * 1e3, rel=1e-6)
+    assert f["threshold_err_mv"] == pytest.approx(8.625, abs=1e-6)
+    assert f["res_mv"] == pytest.approx(2.25, rel=1e-6)
     assert f["inverted"] == 0
     assert f["lsb_mv"] == pytest.approx(60.0)
     assert f["held_cm_mv"] == pytest.approx(450.0, abs=1e-6)
@@ -126,7 +161,7 @@ def test_worst_comparator_in_both_orders(worst):
     data, plan = waveforms(trips_of(err))
     trips, br, res, _ = flash.analyse(data, VEC, plan, VDD, LSB)
     f = {n: v for n, v, _ in flash.figures(trips, br, res, LSB)}
-    res_mv = resolution(worst) / 2 * 1e3
+    res_mv = BRACKET_MV[worst] / 2                    # 1.125 mV: comparators 1 and 7 alike
     assert f["threshold_err_mv"] == pytest.approx(9.0, abs=res_mv + 1e-6)
     assert f["threshold_err_mv"] == pytest.approx(abs(f[f"threshold_err_j{worst}_mv"]))
     assert np.sign(f[f"threshold_err_j{worst}_mv"]) == (1 if worst == 1 else -1)

@@ -8,6 +8,15 @@ import offset
 
 VDD = 0.7
 MV = 1e-3
+# The run's cycles by hand from offset.py's docstring (steps 1-3) and schedule(): five untrimmed decisions
+# (cycles 0-4), the search's bit 5 (5), the cycle not used while T5 charges its hold (6), bits 4..0 (7-11),
+# eight trimmed decisions (12-19). The same for every seed: the controls are shared.
+PLAN = ([("u", k) for k in range(5)] + [("s", 5), ("z", 0), ("s", 4), ("s", 3), ("s", 2), ("s", 1), ("s", 0)]
+        + [("t", k) for k in range(8)])
+CYCLES = {("u", 0): 0, ("u", 1): 1, ("u", 2): 2, ("u", 3): 3, ("u", 4): 4,
+          ("s", 5): 5, ("z", 0): 6, ("s", 4): 7, ("s", 3): 8, ("s", 2): 9, ("s", 1): 10, ("s", 0): 11,
+          ("t", 0): 12, ("t", 1): 13, ("t", 2): 14, ("t", 3): 15, ("t", 4): 16, ("t", 5): 17, ("t", 6): 18,
+          ("t", 7): 19}
 
 
 def deck_measures(offsets, unit=1 * MV):
@@ -15,9 +24,10 @@ def deck_measures(offsets, unit=1 * MV):
     32, whose trip moves up by `unit` a code (a higher code lowers the comparator's input). Per seed: the
     untrimmed bisection about its threshold (input thr - sum over steps m of half / 2^m, + for a low decision
     and - for a high one, the deck's Bx), the OS search with CAL high at zero input (a step sets its trial
-    bit, kept on a high decision), then the trimmed bisection; holds at the rails, the end code, the inputs."""
-    plan = offset.schedule()
-    _, cyc = offset.controls(plan, VDD)
+    bit, kept on a high decision), then the trimmed bisection; holds at the rails, the end code, the inputs.
+    Decisions go to the holds of the hand-made CYCLES; the plan and cycle map returned are the bench's own
+    (schedule, controls), which analyse reads them through, as run_deck does."""
+    cyc = CYCLES
     m = {}
     for i, (s, off) in enumerate(offsets.items()):
         thr = (offset.position(s) - 4) * offset.LSB
@@ -39,12 +49,13 @@ def deck_measures(offsets, unit=1 * MV):
             code |= int(dec[cyc[("s", b)]]) << b
         dec[cyc[("z", 0)]] = dec[cyc[("s", 5)]]
         xt = bis("t", offset.N_TRIM, offset.H_TRIM, thr + off + (code - 32) * unit)
-        for n in range(len(plan)):
+        for n in range(len(PLAN)):
             m[f"h{n}_{i}"] = VDD * 0.998 if dec[n] else 3e-5
         for b in offset.BITS:
             m[f"c{b}_{i}"] = VDD if code >> b & 1 else 0.0
         m[f"xu_{i}"], m[f"xt_{i}"] = xu, xt
-    return m, plan, cyc
+    plan = offset.schedule()
+    return m, plan, offset.controls(plan, VDD)[1]
 
 
 def rows_of(offsets, unit=1 * MV):
@@ -60,6 +71,40 @@ def test_bisect_known_trip():
     assert trip == pytest.approx(0.004)
     trip, _, xs, _ = offset.bisect([True, False, False, False, False], 0.0, 0.128)     # at -7.3 mV
     assert xs == pytest.approx([0.0, -0.064, -0.032, -0.016, -0.008]) and trip == pytest.approx(-0.004)
+
+
+def test_cycle_map_by_hand():
+    plan = offset.schedule()
+    assert plan == PLAN
+    _, cyc = offset.controls(plan, VDD)
+    assert cyc == CYCLES
+
+
+# Seed 4 (position 4, threshold 0) at +7.3 mV, 1 mV a code, decided by hand cycle by cycle: untrimmed at 0,
+# 64, 32, 16, 8 mV: 0 1 1 1 1 (bracket [0, 8]); the search's trial codes 32 (7.3 > 0: bit 5 cleared), the
+# unused cycle (its hold copies bit 5's), 16 (-8.7 mV: kept), 24 (-0.7: kept), 28 (+3.3), 26 (+1.3),
+# 25 (+0.3): 0 0 1 1 0 0 0, code 24, trip -0.7 mV; trimmed at 0, -32, -16, -8, -4, -2, -1, -0.5 mV:
+# 1 0 0 0 0 0 0 1 (bracket [-1, -0.5]).
+SEED4_DECISIONS = [0, 1, 1, 1, 1] + [0, 0, 1, 1, 0, 0, 0] + [1, 0, 0, 0, 0, 0, 0, 1]
+
+
+def test_a_hand_written_deck_read_through_the_bench_map():
+    m = {f"h{n}_0": VDD * 0.998 if d else 3e-5 for n, d in enumerate(SEED4_DECISIONS)}
+    m.update({f"c{b}_0": VDD if b in (4, 3) else 0.0 for b in range(6)})
+    m.update({"xu_0": 8 * MV, "xt_0": -0.5 * MV})
+    assert deck_measures({4: 7.3 * MV})[0] == pytest.approx(m)   # the fake deck puts each decision where CYCLES says
+    plan = offset.schedule()
+    _, cyc = offset.controls(plan, VDD)
+    (r,) = offset.analyse(m, [4], plan, cyc, VDD)
+    assert r["untrimmed"] == pytest.approx(4.0 * MV)
+    assert r["code"] == 24
+    assert r["trimmed"] == pytest.approx(-0.75 * MV)
+    assert not r["errors"]
+    # a map with bit 4's decision and the unused cycle's swapped reads another code than the deck's: fails
+    wrong = dict(cyc)
+    wrong[("s", 4)], wrong[("z", 0)] = cyc[("z", 0)], cyc[("s", 4)]
+    with pytest.raises(common.BenchError, match="code"):
+        offset.analyse(m, [4], plan, wrong, VDD)
 
 
 @pytest.mark.parametrize("sign", [1, -1])

@@ -2,6 +2,7 @@
 # must never lock (design review R2).
 import pytest
 
+import common
 import prbs
 
 N = 200
@@ -99,5 +100,5 @@ def test_a_lane_stuck_at_one_after_lock_loses_the_lock_for_good():
 @pytest.mark.parametrize("bits", [prbs.prbs(7, 60) + [2] + prbs.prbs(7, 60), [None] * 50,
                                   [0.5] + prbs.prbs(7, 60)], ids=["two", "none", "half"])
 def test_a_garbled_stream_fails(bits):
-    with pytest.raises(ValueError):
+    with pytest.raises(common.BenchError):
         prbs.check(bits)

@@ -19,36 +19,51 @@ def pulses(pairs, edge=EDGE):
     return pts
 
 
+def read_periods(n_codes):
+    """The periods the deck reads, by hand from plan()'s docstring (scheme 2): LEAD = 6 periods of lead-in at
+    code 0, then code i set 35 ps before PH0's rise of period 6 + 2i, settled over that period and read in
+    period 6 + 2i + 1. Not taken from trim.plan, whose answer the tests check against it."""
+    return [6 + 2 * i + 1 for i in range(n_codes)]
+
+
 def waveforms(codes, rise, fall, i2c, cka, tail=None, drop=None, end=None):
-    """Columns time, pa, pb, cka, int, ckc (and INTI) as the trim deck writes them, over the plan of `codes`
-    (scheme 2): in each period INT rises rise[i] after PH0's pin, falls fall[i] after PH1's pin, CKC rises
-    i2c[i] after INT's fall, ckbuf A rises cka[i] after PH0, INTI is INT delayed by tail[i]. drop: the index
-    of a code whose read period has no INT pulse; end: cut the run there."""
-    _, _, read, tstop = trim.plan(codes, 2)
+    """Columns time, pa, pb, cka, int, ckc (and INTI) as the trim deck writes them, and the read periods the
+    bench hands analyse (trim.plan's). In each read period (read_periods: hand-made) INT rises rise[i] after
+    PH0's pin, falls fall[i] after PH1's pin, CKC rises i2c[i] after INT's fall, ckbuf A rises cka[i] after
+    PH0, INTI is INT delayed by tail[i]; every other period (lead-in, settle, the period after the last
+    read) carries the settle edges of its code, the same delays moved by SETTLE_SHIFT, so a bench that
+    reads any period but the read one gives a clearly different answer. drop: the index of a
+    code whose read period has no INT pulse; end: cut the run there."""
+    known = {"rise": rise, "fall": fall, "i2c": i2c, "cka": cka, "tail": tail}
+    settle = {k: None if v is None else np.asarray(v) + SETTLE_SHIFT[k] for k, v in known.items()}
+    read = read_periods(len(codes))
     n_per = read[-1] + 2
-    code_of = [min(max(0, (n - trim.LEAD) // 2), len(codes) - 1) for n in range(n_per)]
+    code_of = [min(max(0, (n - 6) // 2), len(codes) - 1) for n in range(n_per)]
+
+    def at(key, n):
+        return (known if n in read else settle)[key][code_of[n]]
+
     a = [trim.CK_FIRST + n * trim.T_CK for n in range(n_per)]
     cols = {"pa": pulses([(x, x + trim.T_CK / 2) for x in a]),
             "pb": pulses([(x + trim.UI, x + trim.UI + trim.T_CK / 2) for x in a]),
-            "cka": pulses([(x + cka[code_of[n]], x + trim.T_CK / 2 + cka[code_of[n]]) for n, x in enumerate(a)])}
+            "cka": pulses([(x + at("cka", n), x + trim.T_CK / 2 + at("cka", n)) for n, x in enumerate(a)])}
     ints, ckcs, tails = [], [], []
     for n, x in enumerate(a):
-        i = code_of[n]
         if drop is not None and n == read[drop]:
             continue
-        r, f = x + rise[i], x + trim.UI + fall[i]
+        r, f = x + at("rise", n), x + trim.UI + at("fall", n)
         ints.append((r, f))
-        ckcs.append((f + i2c[i], x + trim.T_CK + 20 * PS))
+        ckcs.append((f + at("i2c", n), x + trim.T_CK + 20 * PS))
         if tail is not None:
-            tails.append((r + tail[i], f + tail[i]))
+            tails.append((r + at("tail", n), f + at("tail", n)))
     cols["int"], cols["ckc"] = pulses(ints), pulses(ckcs)
     if tail is not None:
         cols["inti"] = pulses(tails)
-    t = np.unique(np.concatenate([[p[0] for p in v] for v in cols.values()] + [[tstop]]))
+    t = np.unique(np.concatenate([[p[0] for p in v] for v in cols.values()]))
     if end is not None:
         t = t[t < end]
     data = [t] + [np.interp(t, [p[0] for p in v], [p[1] for p in v]) for v in cols.values()]
-    return np.column_stack(data), read
+    return np.column_stack(data), trim.plan(codes, 2)[2]
 
 
 CODES = [0, 1, 2, 63]
@@ -57,6 +72,9 @@ FALL = np.array([68.0, 68.7, 69.4, 125.5]) * PS       # width - UI = fall - rise
 I2C = np.array([45.0, 45.5, 46.0, 44.0]) * PS
 CKA = np.array([44.0, 45.0, 46.0, 100.0]) * PS
 TAIL = np.array([14.0, 15.0, 13.0, 16.0]) * PS
+# the settle period's edges: each delay moved by more than any step between the codes read (rise +11, fall
+# +7: the window 4 ps narrower, CKC 6 ps sooner after INT's fall, ckbuf A 9 ps later, INTI 4 ps later)
+SETTLE_SHIFT = {"rise": 11.0 * PS, "fall": 7.0 * PS, "i2c": -6.0 * PS, "cka": 9.0 * PS, "tail": 4.0 * PS}
 
 
 def write(tmp_path, data, name="trim.txt"):
@@ -102,6 +120,38 @@ def test_delays_of_known_edges(tmp_path):
     assert f["width_err_ps"] == pytest.approx(1.5, abs=1e-3)   # the narrowest window, 1.5 ps under a UI
     assert f["width_min_ps"] == pytest.approx(61.0, abs=1e-3)
     assert f["width_max_ps"] == pytest.approx(63.5, abs=1e-3)
+
+
+def test_plan_reads_the_period_after_settling():
+    # by hand (plan's docstring, scheme 2, LEAD 6): code i set 35 ps before PH0's mid-rise of period 6 + 2i
+    # (0.1 ns + n 250 ps), read in the next period
+    t_a, t_b, read, tstop = trim.plan(CODES, 2)
+    assert read == [7, 9, 11, 13]
+    assert t_a == pytest.approx(np.array([1600.0, 2100.0, 2600.0, 3100.0]) * PS - 35 * PS, abs=1e-3 * PS)
+    assert t_b == pytest.approx(t_a)
+    assert tstop >= trim.CK_FIRST + 13 * trim.T_CK + trim.UI + FALL[3] + I2C[3]    # the last CKC rise is run
+    assert trim.plan([0, 63], 2)[2] == [7, 9]
+
+
+def test_the_settle_period_is_not_read(tmp_path):
+    data, read = waveforms(CODES, RISE, FALL, I2C, CKA, TAIL)
+    p = write(tmp_path, data)
+    tol = 1e-3 * PS
+    m = trim.analyse({"vdd": VDD}, p, CODES, read)
+    for k, known in (("rise", RISE), ("fall", FALL), ("i2c", I2C), ("cka", CKA)):
+        assert m[k] == pytest.approx(known, abs=tol)
+        assert np.all(np.abs(m[k] - (known + SETTLE_SHIFT[k])) > 3 * PS), k
+    # the same file read in each code's settle period (one earlier) or in the next code's settle period (one
+    # later) gives the settle edges, not the known delays: a bench reading there fails the test above
+    s = trim.analyse({"vdd": VDD}, p, CODES, [r - 1 for r in read])
+    assert s["rise"] == pytest.approx(RISE + SETTLE_SHIFT["rise"], abs=tol)
+    assert s["fall"] == pytest.approx(FALL + SETTLE_SHIFT["fall"], abs=tol)
+    assert s["i2c"] == pytest.approx(I2C + SETTLE_SHIFT["i2c"], abs=tol)
+    assert s["cka"] == pytest.approx(CKA + SETTLE_SHIFT["cka"], abs=tol)
+    assert s["tail2c"] == pytest.approx(I2C - TAIL - 10 * PS, abs=tol)
+    later = trim.analyse({"vdd": VDD}, p, CODES, [r + 1 for r in read])
+    assert later["rise"] == pytest.approx(np.append(RISE[1:], RISE[3]) + SETTLE_SHIFT["rise"], abs=tol)
+    assert not np.allclose(s["rise"], RISE, atol=3 * PS) and not np.allclose(later["rise"], RISE, atol=3 * PS)
 
 
 def test_slice_codes_of_known_edges(tmp_path):

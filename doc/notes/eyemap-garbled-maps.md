@@ -13,7 +13,8 @@ the arithmetic of `model_ber`'s last line (now `least_worse_log10`) gave NaN, a 
 0..7; `compare_maps` holds main's miss rule and fails on no run code, a code twice, or a run code missing
 from the logic's map or the model's; `least_worse_log10` holds the model's rate beside the map and fails on
 a NaN or unequal rows; `parse` fails on a code out of 0..63 or given twice, a second CENTRE line, or a
-CENTRE that is not slice 0's of CENTRES. No printed figure moves: on run CI-32073ff's saved replays
+CENTRE that is not slice 0's of CENTRES (a check that cannot fail on today's harness, which prints both
+from the same register, bench/logic/tb_eye_scan.sv; it guards a later change of the harness). No printed figure moves: on run CI-32073ff's saved replays
 (replay/eyescan.log) and the model's maps printed in its command.log at tt, ss and ff, the old loop and
 `compare_maps` give the same misses (1, 3, 1) and the same `# MISS` lines as command.log, and `parse`
 the same maps and scan centres (19, 48, 25); `map_of` on each replay's samples.txt equals rtl/eye_scan's

@@ -19,8 +19,13 @@ only on a tie.
 that is not finite; `eye` refuses a held value that is not finite or a bit that is not 0 or 1; `pad_check`
 refuses a pad level that is not finite and names the deck furthest beyond either limit (each deck's larger
 ratio of level to limit); `model_eye` refuses a model that returns a different number of held values;
-`model_gap_pct` refuses a zero or NaN eye. Each raises common.BenchError, so the bench prints no figure and
+`model_gap_pct` refuses a zero or NaN eye; the clock figures (`edge_delays`, `retime_margin`: PH0 to INT,
+INT's fall to CKC, the retiming margin) refuse a deck with no pair of edges or no decision change in the
+checked span, where they printed nan or inf before, and `read_table` (also the eye map's reader) refuses a
+value that is not finite. Each raises common.BenchError, so the bench prints no figure and
 exits non-zero. No printed figure of run CI-32073ff's decks moves (note "Lane: the pads' and supplies' window
 fell short of whole PRBS7 periods" names the re-analysis).
 
-**Command.** `.venv/bin/python -m pytest -q tests/test_lane_eye.py tests/test_lane_pads.py tests/test_lane_model_gap.py`
+**Command.** `.venv/bin/python -m pytest -q tests/test_lane_eye.py tests/test_lane_pads.py tests/test_lane_model_gap.py
+tests/test_lane_clock_figures.py`; the lane's figures at every corner in run CI-ba0c749 (clean clone of commit
+ba0c749) are those of run CI-32073ff apart from the energy and pads (the window)

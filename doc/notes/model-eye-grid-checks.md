@@ -17,6 +17,8 @@ to the longest run; the width has no check that its contour closes inside the gr
 that is not a number, and the width on a grid of another step than DX or an eye open at an end of its grid.
 A closed eye still gives width 0. The moved lines are the same arithmetic, by reading (the model was not
 rebuilt); the figures of run CI-32073ff (eye widths 0.312 UI at tt and 0 at ss and ff, its centre 0.94 ps
-from the peak in a grid of 1.25 UI) lie far from the new checks.
+from the peak in a grid of 1.25 UI) lie far from the new checks. Run CI-ba0c749 (clean clone of commit ba0c749, the moved code) printed the
+model bench's figures of run CI-32073ff at tt, ss and ff to the digit (eye width 0.312 / 0 / 0 UI, height
+66.7262 mV at tt, the centre codes).
 
 **Command.** `.venv/bin/python -m pytest -q tests/test_model_eye.py tests/test_eyescan_centre.py`.
