@@ -38,8 +38,9 @@ CI-1dbff4a (2026-12-20, SIGNOFF FAIL on model_eye_width at ff, not then in the p
 CI-f2f324f (2026-12-20, SIGNOFF OPEN, 2939 s); CI-d61581e (stopped: its flow ran on one thread);
 CI-ecaccf1 (SIGNOFF OPEN, 4491 s); CI-0239df1 (2026-12-21, SIGNOFF FAIL on the model-row fault
 integ_nb1n_3fin alone, listed as pending since, 5186 s); CI-32073ff (2026-12-21, SIGNOFF OPEN, 5055 s). The
-latest complete run is **CI-ba0c749** (2026-12-21, SIGNOFF OPEN, 4808 s, every open item on the pending list,
-the tests of the project's own measurements 346 passed); the README's results name any later run. A "hand
+latest complete runs are **CI-ba0c749** (2026-12-21, SIGNOFF OPEN, 4808 s, the tests of the project's own
+measurements 346 passed) and **CI-fa1d85c** (2026-12-21, SIGNOFF OPEN, 4333 s, 357 tests passed; every figure
+equal to CI-ba0c749's), every open item on the pending list; the README's results name any later run. A "hand
 run" is the named command run on the working tree on the date given, with other runs sharing the
 machine; the lane's hand runs are ``python3 bench/lane.py --corner C --tag lead_`` (the model at the corner,
 then four decks). The logic bench's cases are named as in ``bench/logic.py`` (``python3 bench/logic.py
@@ -300,7 +301,8 @@ reached it.
        1 on the time (the lane's and the eye map's decks at a lower priority, so that the flow starts 14.2
        minutes in against 22.6): run CI-ba0c749 4808 s (80.1 minutes), 578.6 CPU-minutes, still above 75: the
        run is bound by its CPU (note "CI: the sign-off is bound by its CPU, not by the flow's start"; pending:
-       budget_ci_time).
+       budget_ci_time). Run CI-fa1d85c, the same benches in the same order: 4333 s (72.2 minutes), 539.9
+       CPU-minutes: within 75 in one run of two.
    * - P7
      - The model's 1e-12 eye at ff closes with the offset bench's honest offset at comparator 4.
      - critical: B6 (model_eye_width) fails at ss and ff

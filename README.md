@@ -34,20 +34,23 @@ stands in the pending list, `signoff/pending`.
 
 ## Results
 
-Run **CI-ba0c749**: `bash .ci/run` on a clean clone of commit ba0c749, started 2026-12-21 17:50 with an empty
-HOME: the tests of the project's own measurements (tests/, 346 passed), then `signoff run signoff/lane.toml`
+Run **CI-fa1d85c**: `bash .ci/run` on a clean clone of commit fa1d85c, started 2026-12-21 19:45 with an empty
+HOME: the tests of the project's own measurements (tests/, 357 passed), then `signoff run signoff/lane.toml`
 (every bench at tt, ss and ff, the lane, offset and trim benches also with every wire load doubled; every
 cell in transistors; the lane's trims from the logic trained on the model at each corner; the eye map at tt,
 ss and ff; the logic's bench with its Icarus reset test; the logic's flow; then the planted faults). Verdict
 **SIGNOFF OPEN** (every failing item stands in the pending list with its reason; only SIGNOFF PASS is signed
-off); wall **4808 s (80.1 minutes**, against the eye-map issue's target of 75; CI's limit is 120), 578.6
-CPU-minutes; spec group 4112 s, faults 654 s. Every figure of the table below is this run's unless the row
-names another; every bench other than the lane printed the figures of the run before, CI-32073ff (SIGNOFF
-OPEN, 5055 s), and the lane its errors, eyes, codes and model gaps, its energy and pad figures moving by the
-mended averaging window (note "Lane: the pads' and supplies' window fell short of whole PRBS7 periods"). The
-lane's and the eye map's decks now run at a lower priority, so that the flow starts 14.2 minutes in (against
-22.6); the run is bound by its CPU (note "CI: the sign-off is bound by its CPU, not by the flow's start";
-pending: budget_ci_time). The flow took 2,924 s and 9,680 CPU-s with the figures of the hand run (setup
+off); wall **4333 s (72.2 minutes**, within the eye-map issue's target of 75; CI's limit is 120), 539.9
+CPU-minutes; spec group 3830 s, faults 454 s. The run before, CI-ba0c749 (commit ba0c749, the same benches in
+the same order, 17:50 the same day), took 4808 s (80.1 minutes) and 578.6 CPU-minutes: the target is met in one
+run of two, within their spread. Both printed the same figures for every row and every bench (values.csv and
+each bench's printed figures equal, CPU aside); every figure of the table below is theirs unless the row
+names another run, the CPU figures CI-fa1d85c's. Against run CI-32073ff every bench other than the lane
+printed the same figures, and the lane its errors, eyes, codes and model gaps, its energy and pad figures
+moving by the mended averaging window (note "Lane: the pads' and supplies' window fell short of whole PRBS7
+periods"). The lane's and the eye map's decks now run at a lower priority, so that the flow starts about 15
+minutes in (against 22.6); the run is bound by its CPU (note "CI: the sign-off is bound by its CPU, not by the
+flow's start"; pending: budget_ci_time). The flow took 2,691 s and 9,631 CPU-s with the figures of the hand run (setup
 +9.9 / +67.3 ps, hold +7.2 / +42.3 ps, 0 DRC violations, 33,792 cells). The faults: prbs7_seed_zero and the
 trim bench's caught; the offset bench's and the model bench's not catchable while their rows fail.
 Failing and listed in `signoff/pending`: the comparator offset after trim (offset_trimmed,
@@ -76,7 +79,7 @@ further off at ss and ff (25.32 / 31.26 mV to 56.08 / 72.70 mV).
 | eye width at an estimated 1e-12, both aggressors at their worst lags, comparator 4's offset after trim at the corner (UI) | 0.312 | **0 (unmet)** | **0 (unmet)** | - | >= 0.2 (model_eye_width); stretch 0.3 | model | model |
 | eye height at an estimated 1e-12 (mV) / total noise (mV rms) | 66.7 / 2.02 | 0 (width 0) / 2.27 | 0 (width 0) / 2.28 | - | - | model | model |
 | comparator 4's worst offset after trim, all 200 seeds at position 4 (mV; the model's offset; hand, 2026-12-21, `python3 bench/offset.py --corner C --position 4 --seeds 1-200`) | 22.75 | 22.75 | 23.75 | 21.75 | - (architecture, section 6; design review P7) | schematic | offset, by hand |
-| eye map: misses (run codes where the logic's map differs from the model's); codes run; rtl/eye_scan's centre / the model's; CPU-s (note "eyemap: where the logic's eye map and the model's disagree") | 1 (code 40); 0 19 40 41; 19 / 19; 2306 | 3 (codes 33, 49, 63); 32 33 49 63; 48 / 49; 2246 | 1 (code 51); 0 24 51 52; 25 / 24; 2306 | - | 0 (eyemap_misses, stretch) | schematic and logic against model | eyemap |
+| eye map: misses (run codes where the logic's map differs from the model's); codes run; rtl/eye_scan's centre / the model's; CPU-s (note "eyemap: where the logic's eye map and the model's disagree") | 1 (code 40); 0 19 40 41; 19 / 19; 2017 | 3 (codes 33, 49, 63); 32 33 49 63; 48 / 49; 1967 | 1 (code 51); 0 24 51 52; 25 / 24; 1954 | - | 0 (eyemap_misses, stretch) | schematic and logic against model | eyemap |
 | integrator gain at G = 10 (model's block run); main cursor (mV) | 0.817; 145.6 | 0.599; 119.0 | 0.666; 94.3 | - | - (R9) | schematic | model |
 | worst comparator offset after trim, 200 seeds (mV) | **45.25** | **43.75** | **42.75** | **53.25** (tt 48.75, ff 47.75) | <= 12 (offset_trimmed, offset_trimmed_2x) | schematic | offset |
 | offset before trim: sigma / worst (mV) | 20.8 / 68 | 22.0 / 68 | 20.5 / 68 | 22.7 / 76 | - | schematic | offset |
@@ -91,7 +94,7 @@ further off at ss and ff (25.32 / 31.26 mV to 56.08 / 72.70 mV).
 | CAL residual on the biased ladders, worst LS code (mV) | 0.0000 | 0.0017 | 0.0000 | - | <= 1 (cal_residual, project's own) | schematic | ladder |
 | VCMH / node M, CAL against use (mV) | 0.18 / 0.18 | 0.33 / 0.14 | 0.12 / 0.16 | - | <= 2 (cal_vcmh_shift, cal_m_shift) | schematic | ladder |
 | settling after a CAL edge (ns) | 145.4 | 186.2 | 109.1 | - | <= 512, rx_seq's default wait (cal_settle) | schematic | ladder |
-| lane CPU (s/bit, every corner's lane at once with the other benches, decks at a lower priority) | 3.62 | 3.47 | 3.80 | 3.37 | - (V1) | - | lane |
+| lane CPU (s/bit, every corner's lane at once with the other benches, decks at a lower priority) | 3.22 | 3.16 | 3.40 | 3.03 | - (V1) | - | lane |
 | logic bench: failures / checks (the four slices' table) | 0 / 252 | | | | 0 (logic_failures); >= 200 (logic_checks) | logic | logic |
 | unknown outputs in the Icarus reset test, six runs, every clk_w and PCLK edge (run CI-d61581e; edge checks by hand, 2026-12-21, `python3 bench/logic.py`) | 0 (37,320 edge checks; 6 on the RTL before the repair) | | | | 0 (logic_reset_unknown) | logic | logic |
 | clk_w's read of the holding registers after the last load / before the next; the shortest hop of the reset's release from CKW into a CKR domain (ps, the lane's clocks at tt) | 1001.5 / 755.5; 158.7 | | | | read >= 750 / 250, hop >= 150 (the logic bench's own checks) | logic | logic |
@@ -110,7 +113,7 @@ in note "wl 2: what the parasitics move"):
 | worst offset after trim, tt / ss / ff (mV) | 45.25 / 43.75 / 42.75 | 48.75 / 53.25 / 47.75 | +3.5 / +9.5 / +5.0 | not separated: every sacmp wire load doubles at once |
 | largest trim step at ss (ps) | 1.18 | 1.30 | +0.12 | ckbuf's unit capacitors' bottom-plate wires (+0.13 alone) and its starved and inner nodes (+0.08 alone) |
 | trim range at ff (ps) | 47.2 | 53.6 | +6.4 | at ss: bottom plates alone +2.0, ckbuf's inner nodes alone +1.8 of +3.8 |
-| eye height at ss (mV; run CI-ba0c749, the logic's trims) | 77.0 | 88.8 | +11.9 | the clock path and the training: the logic's trims 46 46 47 47 to 40 39 39 40, PH0 to INT 110.1 to 117.1 ps (the model over the same bits: 78.7 to 97.2 mV); with the model's codes in run CI-f2f324f 89.0 to 91.0 (centre codes 48-49 to 41-43, PH0 to INT 113.1 to 119.3 ps); the integrator's held nodes gain 0.5 fF of wire against ~31 fF (an estimate: ~2 % of gain) |
+| eye height at ss (mV; runs CI-ba0c749 and CI-fa1d85c, the logic's trims) | 77.0 | 88.8 | +11.9 | the clock path and the training: the logic's trims 46 46 47 47 to 40 39 39 40, PH0 to INT 110.1 to 117.1 ps (the model over the same bits: 78.7 to 97.2 mV); with the model's codes in run CI-f2f324f 89.0 to 91.0 (centre codes 48-49 to 41-43, PH0 to INT 113.1 to 119.3 ps); the integrator's held nodes gain 0.5 fF of wire against ~31 fF (an estimate: ~2 % of gain) |
 
 The lane's cost (design review V1): 3.92 against 13.49 CPU-s a bit at tt, four decks of this tree and of
 commit c4a6178 started together, 0.29 of the old cost (note "Lane: the transistor lane's CPU cost (design review V1)"). Nothing here is `SIGNOFF

@@ -25,7 +25,11 @@ flow started 14.2 minutes in and ended at 63.0 (48.8 minutes again: its synthesi
 2.0 against 5.2 minutes of synthesis, but its detailed route took 20.4 minutes at 5.3 threads against 16.8 at
 7.0, beside 28 lowered decks), the lane ended at 63.6-66.3 and the eye map at 67.5-68.5 minutes; spec 4112 s
 against 4282, faults 654 s against 748; wall **4808 s (80.1 minutes)**, 578.6 CPU-minutes (the eye map's decks
-cost 1763-1847 CPU-s a corner against 1437-1630, 28 decks sharing the cores). Not met: 80.1 against 75.
+cost 1763-1847 CPU-s a corner against 1437-1630, 28 decks sharing the cores). Not met: 80.1 against 75. The next run, CI-fa1d85c
+(clean clone of commit fa1d85c, 19:45 the same day; the same benches in the same order, every figure equal),
+took **4333 s (72.2 minutes)** and 539.9 CPU-minutes: flow 14.9-59.8 minutes, the lane to 62.4, the eye map to
+63.8, spec 3830 s, faults 454 s. The target is met in one run of two, and the spread between two runs of the
+same tree on this machine (8 minutes, 39 CPU-minutes) is larger than the margin.
 
 **What is left.** The run is CPU-bound: 568-579 CPU-minutes against the architecture's 400, i.e. 72 minutes
 of 8 cores before any idle core. Where the CPU goes (run CI-ba0c749): the flow 161 CPU-minutes (its
