@@ -25,9 +25,10 @@ Prints `name = number` (signoff adds `eyemap.`): misses, codes_run, per run code
 (map_open_c, map_lo1_c, map_hi0_c), the model's (model_open_c, model_lo1_c, model_hi0_c) and its statistical
 eye (model_log10_ber_c), scan_centre_code and scan_fail (rtl/eye_scan on the replay), model_centre_code,
 latency_offset_bits and latency_offset_model_bits (the bit under slice 0's window w is 4 w + offset, measured
-and by the model), reference_deck_errors, positions, deck_cpu_s, cpu_s; every miss as a `# MISS` line. Exits
-non-zero with one line on stderr when a run fails, a deck has too few samples or positions, or the replay
-fails.
+and by the model), reference_deck_errors, positions, deck_cpu_s, the decks' summed Newton iterations and
+accepted and rejected time points (deck_iterations, deck_timepoints, deck_rejected), cpu_s; every miss as a
+`# MISS` line. Exits non-zero with one line on stderr when a run fails, a deck has too few samples or
+positions, or the replay fails.
 """
 import argparse
 import os
@@ -192,7 +193,8 @@ def decisions(p, data, vdd, m):
 
 
 def run_deck(c, m, code, loads, channel, phase, tag="", reuse=False):
-    """One deck with slice 0 at `code` and slices 1-3's loads at `loads`: (plan, decisions). reuse (by hand
+    """One deck with slice 0 at `code` and slices 1-3's loads at `loads`: (plan, decisions, the run's counts
+    from its log, bench/lane.py run_counts). reuse (by hand
     only): a run folder that already holds this very deck and its data is read, not run again."""
     wd = common.rundir("eyemap", c, f"{tag}code{code}")
     hdr = common.header(wd, c)
@@ -211,7 +213,8 @@ def run_deck(c, m, code, loads, channel, phase, tag="", reuse=False):
     if not f.is_file():
         raise common.BenchError(f"{wd}: no eyemap.txt written")
     data = lane.read_table(f, VECTORS)
-    return p, decisions(p, data, c["vdd"], m)
+    counts = lane.run_counts((wd / "eyemap.log").read_text(errors="replace"), f"code {code}'s deck")
+    return p, decisions(p, data, c["vdd"], m), counts
 
 
 def model_codes(m, p, code, windows, bits):
@@ -370,7 +373,9 @@ def main():
         cpu_model = resource.getrusage(resource.RUSAGE_CHILDREN)
         with ThreadPoolExecutor(max_workers=max(1, a.jobs)) as pool:
             futs = {k: pool.submit(run_deck, c, m, k, loads, channel, phase, reuse=a.reuse) for k in codes}
-            runs = {k: f.result()[1] for k, f in futs.items()}
+            done = {k: f.result() for k, f in futs.items()}
+            runs = {k: r[1] for k, r in done.items()}
+            counts = {n: sum(r[2][n] for r in done.values()) for n in lane.RUSAGE}
         cpu_decks = resource.getrusage(resource.RUSAGE_CHILDREN)
         deck_cpu = (cpu_decks.ru_utime + cpu_decks.ru_stime) - (cpu_model.ru_utime + cpu_model.ru_stime)
         if a.compare_lane:
@@ -429,6 +434,8 @@ def main():
     f("reference_deck_errors", errs, "{:.0f}")
     f("positions", positions, "{:.0f}")
     f("deck_cpu_s", deck_cpu, "{:.1f}")
+    for n, v in counts.items():
+        f(f"deck_{n}", v, "{:.0f}")             # summed over the decks, load-independent
     self_cpu = resource.getrusage(resource.RUSAGE_SELF)
     f("cpu_s", (cpu_end.ru_utime + cpu_end.ru_stime) - (cpu_start.ru_utime + cpu_start.ru_stime)
       + self_cpu.ru_utime + self_cpu.ru_stime, "{:.1f}")

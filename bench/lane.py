@@ -29,6 +29,7 @@ a vector is missing, a checker never locks, a deck has fewer than 127 checked bi
 are off (R1, R2).
 """
 import argparse
+import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -176,7 +177,9 @@ def deck_text(p, c, hdr, cellnet, channel, maxstep, options=SPICE_OPTIONS, sourc
     lines += common.spice_words(["Xafe"] + afe_ports(p["trims"]) + [afe[1]])
     lines += [".control", "set wr_singlescale", "save " + " ".join(vectors),
               f"tran 1p {p['tstop']:.6g} 0 {maxstep:.6g}",
-              f"wrdata {data} " + " ".join(vectors), ".endc", ".end", ""]
+              f"wrdata {data} " + " ".join(vectors),
+              "* the run's counts (iterations, time points, load time) in its log, for cost comparisons",
+              "rusage all", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -427,6 +430,23 @@ def model_gap_pct(model_mv, eye_mv):
     return 100 * abs(model_mv - eye_mv) / abs(eye_mv)
 
 
+RUSAGE = {"iterations": "Transient iterations", "timepoints": "Transient timepoints",
+          "rejected": "Rejected timepoints"}
+
+
+def run_counts(log, what):
+    """A deck's transient counts from its log's `rusage all`: Newton iterations, accepted and rejected time
+    points. No machine load moves them, so runs made beside other work compare by them (doc/notes/lane-cpu.md);
+    a count missing from the log fails the deck."""
+    out = {}
+    for k, label in RUSAGE.items():
+        m = re.search(rf"^{label}\s*=\s*(\d+)\s*$", log, re.M)
+        if not m:
+            raise common.BenchError(f"{what}: no '{label} = N' in the log (rusage all)")
+        out[k] = int(m.group(1))
+    return out
+
+
 def run_decks(c, decks, phase, trims, behavioural, channel, maxstep, tag="", options=SPICE_OPTIONS,
               sources=SOURCES):
     """Run the decks (at most four at once); return their analyses and the summed ngspice CPU seconds."""
@@ -437,9 +457,11 @@ def run_decks(c, decks, phase, trims, behavioural, channel, maxstep, tag="", opt
         hdr = common.header(wd, c)
         cellnet = common.cells(wd, CELLS, behavioural)
         p = plan(d, phase, trims)
-        common.run(deck_text(p, c, hdr, cellnet, channel, maxstep, options, sources), wd, "lane",
-                   nice=DECK_NICE)
-        return analyse(p, read_table(wd / "lane.txt"), c["vdd"])
+        log = common.run(deck_text(p, c, hdr, cellnet, channel, maxstep, options, sources), wd, "lane",
+                         nice=DECK_NICE)
+        r = analyse(p, read_table(wd / "lane.txt"), c["vdd"])
+        r["counts"] = run_counts(log, f"deck {d}")
+        return r
 
     with ThreadPoolExecutor(max_workers=min(4, len(decks))) as pool:
         futs = [pool.submit(one, d) for d in decks]
@@ -659,6 +681,8 @@ def main():
         f, pooled = figures(res, cpu, c)
         for k in range(4):
             f[f"trim_code_s{k}"] = trims[k]
+        for k in RUSAGE:
+            f[f"deck_{k}"] = sum(r["counts"][k] for r in res)     # summed over the decks, load-independent
         f.update(tf)
         if m is not None:
             f["model_eye_height_mv"] = model_eye(m, res) * 1e3

@@ -29,7 +29,8 @@ def deck(d, samples):
     s0 = [(v, bit, (n + d) % 127, n) for v, bit, n in samples]
     return {"deck": d, "plan": p, "checked": 141, "pad_diff": 0.0, "pad_cm": 0.0, "s0": s0, "codes": [5, 2],
             "power": 1e-3, "power_vdda": 6e-4, "power_vddck": 4e-4, "pat_err": 0, "chk_err": 0,
-            "int_to_ckc": 30e-12, "ph_to_int": 60e-12, "margin": 50e-12, "latency_ps": 790.0, "lsb": 0.06}
+            "int_to_ckc": 30e-12, "ph_to_int": 60e-12, "margin": 50e-12, "latency_ps": 790.0, "lsb": 0.06,
+            "counts": {"iterations": 20000, "timepoints": 5200, "rejected": 0}}
 
 
 # transistors: deck 0 worst one 0.13 V, deck 1 worst zero -0.01 V: pooled eye 140 mV;
@@ -95,3 +96,25 @@ def test_main_prints_the_models_eye_and_its_gap(monkeypatch, tmp_path, capsys):
     assert float(out["eye_height_mv"]) == pytest.approx(140.0)
     assert float(out["model_eye_height_mv"]) == pytest.approx(115.0)
     assert float(out["model_gap_pct"]) == pytest.approx(100 * 25 / 140, rel=1e-5)
+
+
+def test_main_prints_the_decks_counts(tmp_path, monkeypatch, capsys):
+    # the decks' Newton iterations and time points from their logs' `rusage all`, summed over the decks
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setattr(common, "rundir", lambda bench, c, tag="": tmp_path)
+    monkeypatch.setattr(lane, "run_decks", lambda *a, **k: (RES, 10.0))
+    monkeypatch.setattr("sys.argv", ["lane.py", "--corner", "tt", "--trims", "21,21,21,22"])
+    lane.main()
+    out = dict(re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.M))
+    assert int(out["deck_iterations"]) == 20000 * len(RES)
+    assert int(out["deck_timepoints"]) == 5200 * len(RES)
+    assert int(out["deck_rejected"]) == 0
+
+
+def test_a_log_without_its_counts_fails_the_deck():
+    log = "Transient iterations = 18567\nTransient timepoints = 4335\nRejected timepoints = 0\n"
+    assert lane.run_counts(log, "deck 0") == {"iterations": 18567, "timepoints": 4335, "rejected": 0}
+    with pytest.raises(common.BenchError, match="Rejected timepoints"):
+        lane.run_counts(log.replace("Rejected timepoints = 0\n", ""), "deck 0")
+    with pytest.raises(common.BenchError, match="Transient iterations"):
+        lane.run_counts("Transient iterations for the last time point = 0\n", "deck 0")
