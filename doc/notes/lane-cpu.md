@@ -105,14 +105,15 @@ map's decks 1,775-1,919 CPU-s a corner (30-32 CPU-minutes) against about 11, ove
 57-63 a sign-off (three corners). In this session's old-tree runs, beside the other helpers' work (load
 average 6-9): the lane at tt 5.17 CPU-s a bit (four decks, 02:03-02:16), the eye map's four decks at tt
 2,274.7 CPU-s (02:55-03:13). Reaching the budgets takes a change of what is simulated, each a design decision
-with its own check: (1) the eye map's criterion at its edge codes, whose maps rest on ties that any numerical
-change flips (above), before any cheaper setting can be shown for it; (2) fewer devices in the shared cells,
-e.g. each clock buffer's 54-device thermometer decoder (17 % of the lane's devices) shared by the slice's two
-buffers or made smaller, which changes signed-off cells and their block, trim and lane figures; (3) the eye
-map's load slices 1-3 as lighter loads than a transistor integrator (at most 17 % of its devices); (4) decks
-that need fewer time points (a larger step, kept within 2 mV of the 1 ps run, needs the inner-node conductance
-that the 4 ps attempt lacked). The concurrency cost (1.4-1.7 times alone) is memory: 50 MB a lane deck against
-8 MB of shared cache.
+with its own check: (1) the eye map's check at its edge codes, whose maps rest on ties that any numerical
+change flips (its miss at tt code 40 is the 2.5 ps step's, above): the tolerances, or decks held to a 1 ps run
+rather than to the old tree, are a design decision; (2) fewer devices in the shared cells, e.g. each clock
+buffer's 54-device thermometer decoder (17 % of the lane's devices) shared by the slice's two buffers or made
+smaller, which changes signed-off cells and their block, trim and lane figures; (3) the eye map's load slices
+1-3 as lighter loads than a transistor integrator (at most 17 % of its devices); (4) decks that need fewer
+time points (a larger step, kept within 2 mV of the 1 ps run, needs the inner-node conductance that the 4 ps
+attempt lacked). The concurrency cost (1.4-1.7 times alone) is memory: 50 MB a lane deck against 8 MB of
+shared cache.
 
 Commands (new tree: branch cpu-lane from commit 9896193; old tree: a worktree of 9896193):
 
@@ -139,3 +140,4 @@ T="noopiter gminsteps=0 klu reltol=1e-2 vntol=1e-4 abstol=1e-9"
 # the 3 ns pieces: deck 0 as bench/lane.py writes it (--trims 21,21,21,22), its tran line cut to 3 ns and
 # rusage all in place of wrdata, run with ngspice -b; the same with the receiver replaced by 50 ohm a pad
 ```
+
