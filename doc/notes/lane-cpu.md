@@ -137,6 +137,10 @@ T="noopiter gminsteps=0 klu reltol=1e-2 vntol=1e-4 abstol=1e-9"
 # rusage all), run with ngspice -b in a folder of its own, its slice 0 decisions and held values paired
 # with the old run's by time, and its map at each code taken from the first 128 decisions after t_first
 # with the reference bits of code 19's deck (the bench's rule; the old tree's maps are reproduced exactly)
+# the 1 ps reference of code 40: the old folder's eyemap.sp with its tran line's largest step 1e-12 (03:24-03:40)
+# the counts change nothing: this tree's decks write the old tree's tables (lane deck 0 at tt, base_ above;
+# the eye map at code 19, 03:30-03:44, deck_iterations = 60691, deck_timepoints = 15149):
+.venv/bin/python bench/eyemap.py --corner tt --codes 19 --jobs 1
 # the 3 ns pieces: deck 0 as bench/lane.py writes it (--trims 21,21,21,22), its tran line cut to 3 ns and
 # rusage all in place of wrdata, run with ngspice -b; the same with the receiver replaced by 50 ohm a pad
 ```
