@@ -4,12 +4,12 @@
     python3 bench/logic.py --standin      # write a stand-in slice table into build/logic/ and use it
 
 Counts as failures: every warning of `verilator --lint-only -Wall` over rtl/; a failed Yosys synthesis
-(read_slang, synth -top rx_logic), any latch in it or any warning of its SystemVerilog front end; a failed
-build; every failed check of the testbench or of the netlist cases (ckr_cone, chk_tree: a flattened Yosys
-netlist of rx_logic, each register's input cone walked through logic); every case whose run crashes or
-ends without its END line; every output of rx_logic found unknown in the Icarus reset test (case `reset`,
-bench/logic_reset.py: one failure a run and port, each listed with its first time), and a reset run that
-cannot be compiled, crashes or checks nothing.
+(read_slang, synth -top rx_logic -flatten), any latch in it or any warning of its SystemVerilog front end; a
+failed build; every failed check of the testbench or of the netlist cases (ckr_cone, chk_tree: the flattened
+Yosys netlist of rx_logic from the same synthesis, each register's input cone walked through logic); every
+case whose run crashes or ends without its END line; every output of rx_logic found unknown in the Icarus
+reset test (case `reset`, bench/logic_reset.py: one failure a run and port, each listed with its first time),
+and a reset run that cannot be compiled, crashes or checks nothing.
 Prints `failures = N`, `checks = N`, `reset_unknown = N` (signoff names them logic.failures and logic.checks), the case-6
 figures beside the model's (centre_code_s0..3, model_centre_code, h1_lsb, model_h1_lsb) and the CPU
 seconds; failing items go to stderr. Exits non-zero when the build or a run fails. `--plot` writes
@@ -174,12 +174,16 @@ def lint(d):
     return warns
 
 
-def synth(d, files=None, top="rx_logic"):
-    """Yosys (read_slang, synth): (cell count, problems). A failed run or any latch is a problem."""
+def synth(d, files=None, top="rx_logic", json=None):
+    """Yosys (read_slang, synth): (cell count, problems). A failed run or any latch is a problem. With json,
+    the same run writes the flattened netlist there for the netlist cases: read_slang hands synth a design
+    without hierarchy, so `synth -flatten` gives the netlist that synth alone gives (the same JSON, byte for
+    byte, doc/notes/bench-cpu-short.md), and one synthesis serves both."""
     files = files or RTL
     script = d / f"synth_{top}.ys"
     script.write_text("read_slang " + " ".join(str(p) for p in files) + f" --top {top}\n"
-                      f"synth -top {top}\nstat\n")
+                      f"synth -top {top}" + (" -flatten" if json else "") + "\nstat\n"
+                      + (f"write_json {json}\n" if json else ""))
     log = d / f"synth_{top}.log"
     rc, _ = run(["yosys", "-q", "-l", str(log), "-s", str(script)], d / f"synth_{top}.out")
     text = log.read_text() if log.is_file() else ""
@@ -196,14 +200,23 @@ def synth(d, files=None, top="rx_logic"):
     return ncells, problems
 
 
-def build(d, tb=TB, top="tb_logic", sources=None):
+# The C++ of a Verilator build at -O1 (its default -Os): the testbench's cases are inlined into one coroutine of
+# about 40,000 lines, which g++ takes longest over at -Os; -O1 builds it in 0.7 of the CPU and the cases run
+# faster, their logs the same byte for byte (doc/notes/bench-cpu-short.md). The run-once initialisation
+# code (OPT_SLOW) at -O0.
+OPT_MAKEFLAGS = ("OPT_FAST=-O1", "OPT_SLOW=-O0", "OPT_GLOBAL=-O1")
+
+
+def build(d, tb=TB, top="tb_logic", sources=None, defines=()):
     """Verilator --binary of testbench tb (module top) with sources (default all of rtl/) in d/obj (d/obj_TOP
-    for another top); the executable's path, or None when the build fails (see d/build.log, d/build_TOP.log)."""
+    for another top), each of defines given as +define+NAME; the executable's path, or None when the build
+    fails (see d/build.log, d/build_TOP.log)."""
     sources = RTL if sources is None else sources
     obj = d / ("obj" if top == "tb_logic" else f"obj_{top}")
     cmd = ["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-           "-Wno-ZERODLY", "-Wno-INITIALDLY", "--top-module", top, "-Mdir", str(obj), "-o", top,
-           str(tb)] + [str(p) for p in sources]
+           "-Wno-ZERODLY", "-Wno-INITIALDLY", "--top-module", top, "-Mdir", str(obj), "-o", top]
+    cmd += [w for f in OPT_MAKEFLAGS for w in ("-MAKEFLAGS", f)] + [f"+define+{n}" for n in defines]
+    cmd += [str(tb)] + [str(p) for p in sources]
     rc, _ = run(cmd, d / ("build.log" if top == "tb_logic" else f"build_{top}.log"))
     exe = obj / top
     if rc != 0 or not exe.is_file():
@@ -212,13 +225,10 @@ def build(d, tb=TB, top="tb_logic", sources=None):
 
 
 def netlist(d):
-    """Flattened Yosys netlist of rx_logic as (module, driver of each bit, flops, names of each bit)."""
-    script = d / "flat_rx_logic.ys"
+    """Flattened Yosys netlist of rx_logic as (module, driver of each bit, flops, names of each bit), from the
+    JSON that synth(d, json=...) wrote in main (None when it is missing)."""
     js = d / "flat_rx_logic.json"
-    script.write_text("read_slang " + " ".join(str(p) for p in RTL) + " --top rx_logic\n"
-                      f"synth -top rx_logic -flatten\nwrite_json {js}\n")
-    rc, _ = run(["yosys", "-q", "-s", str(script)], d / "flat_rx_logic.log")
-    if rc != 0 or not js.is_file():
+    if not js.is_file():
         return None
     m = json.loads(js.read_text())["modules"]["rx_logic"]
     drv, ffs, names = {}, {}, {}
@@ -273,7 +283,7 @@ def netlist_cases(d, wanted):
     """The F1 structure checks as (name, ok, why) rows, per case."""
     nl = netlist(d)
     if nl is None:
-        return {n: [(n, False, f"flattened synthesis failed (see {d / 'flat_rx_logic.log'})")] for n in wanted}
+        return {n: [(n, False, f"flattened synthesis failed (see {d / 'synth_rx_logic.log'})")] for n in wanted}
     m, drv, ffs, names = nl
     cone = cone_walker(m, drv, ffs)
 
@@ -459,13 +469,15 @@ def main():
     if warns:
         misses += [f"lint: {w}" for w in warns]
 
-    ncells, synth_errs = synth(d)
+    want_nl = [n for n in names if n in NETLIST_CASES]
+    flat = d / "flat_rx_logic.json"
+    flat.unlink(missing_ok=True)                # nothing of an earlier run is read as this one's
+    ncells, synth_errs = synth(d, json=flat if want_nl else None)
     checks += 1
     if ncells is None or synth_errs:
         failures += max(1, len(synth_errs))
         misses += [f"synth: {e}" for e in synth_errs] or ["synth: no cell count"]
 
-    want_nl = [n for n in names if n in NETLIST_CASES]
     want_reset = RESET_CASE in names
     names = [n for n in names if n not in NETLIST_CASES and n != RESET_CASE]
     reset_unknown = None

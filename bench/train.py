@@ -8,12 +8,13 @@
 
     python3 bench/train.py --table PATH [--workdir DIR] [--seed 1]   # prints the figures
 
-The testbench is built with Verilator in workdir by bench/logic.py's build and run once with +table and the
-fixed seed; its slice model reads the table's own cursors of each slice (bench/logic/README.md). Its clock
-edges are the lane's at tt whatever the table's corner (note "Logic: the clock phases of the lane, and the
-release's hop into CKW"): they time the logic's capture, not the held values, which the table gives. The
-case's failed checks are returned, not raised; a training that does not reach READY, a failed build, a run
-that exits non-zero or ends without END, and a missing TRIM or CENTRE figure raise common.BenchError.
+The testbench is built with Verilator in workdir by bench/logic.py's build, with case train_tt alone
+(TB_TRAIN_ONLY), and run once with +table and the fixed seed; its slice model reads the table's own cursors of
+each slice (bench/logic/README.md). Its clock edges are the lane's at tt whatever the table's corner (note
+"Logic: the clock phases of the lane, and the release's hop into CKW"): they time the logic's capture, not the
+held values, which the table gives. The case's failed checks are returned, not raised; a training that does
+not reach READY, a failed build, a run that exits non-zero or ends without END, and a missing TRIM or CENTRE
+figure raise common.BenchError.
 """
 import argparse
 import resource
@@ -25,6 +26,9 @@ import common  # noqa: E402
 import logic  # noqa: E402
 
 CASE = "train_tt"
+# the testbench built with case train_tt alone (bench/logic/tb_logic.sv): the other cases' tasks, inlined into
+# its one case coroutine, are half of the C++ that g++ compiles (doc/notes/bench-cpu-short.md)
+TRAIN_ONLY = ("TB_TRAIN_ONLY",)
 
 
 def _cpu():
@@ -42,7 +46,7 @@ def train(table_path, workdir, seed=1):
     except (OSError, ValueError) as e:
         raise common.BenchError(f"train: slice table {table}: {e}")
     cpu0 = _cpu()
-    exe = logic.build(wd)
+    exe = logic.build(wd, defines=TRAIN_ONLY)
     cpu1 = _cpu()
     if exe is None:
         raise common.BenchError(f"train: the Verilator build failed (see {wd / 'build.log'})")

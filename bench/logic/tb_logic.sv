@@ -640,7 +640,9 @@ module tb_logic;
                  centre_code[1], centre_code[2], centre_code[3]);
         reset_all();
         monitor_on = 1'b1;
+        // TB_TRAIN_ONLY (bench/train.py): case train_tt alone is compiled; any other case is then unknown and fails
         case (case_name)
+`ifndef TB_TRAIN_ONLY
             "apb":        case_apb();
             "r2_stuck":   case_r2_stuck();
             "s2_order":   case_s2_order();
@@ -658,8 +660,11 @@ module tb_logic;
             "relock":     case_relock();
             "p2_start":   case_p2_start();
             "reset_mid":  case_reset_mid();
+`endif
             "train_tt":   case_train_tt();
+`ifndef TB_TRAIN_ONLY
             "pol_swap":   case_pol_swap();
+`endif
             default: check("case", 1'b0, {"unknown case ", case_name});
         endcase
         check("cal_never_live", cal_live == 0,

@@ -1,12 +1,12 @@
 # The logic bench (bench/logic.py, bench/logic/tb_logic.sv)
 
 `python3 bench/logic.py` lints rtl/ (`verilator --lint-only -Wall`), synthesises it (Yosys, `read_slang`,
-`synth -top rx_logic`, latches counted), builds the testbench with Verilator (`--binary --timing`, two
-jobs) and runs its cases, two at a time, each one simulation with fixed seeds. It prints `failures`,
-`checks` and the figures as `name = number` (signoff names them `logic.NAME`), the failing items as
-`# FAIL` lines and on stderr, and exits non-zero when the build or a run fails. Cases ckr_cone and
-chk_tree are judged on a flattened Yosys netlist of rx_logic (`synth -flatten`, `write_json`, then a walk
-of each register's input cone through logic), not by the testbench.
+`synth -top rx_logic -flatten`, latches counted), builds the testbench with Verilator (`--binary --timing`,
+two jobs, the C++ at -O1) and runs its cases, two at a time, each one simulation with fixed seeds. It prints
+`failures`, `checks` and the figures as `name = number` (signoff names them `logic.NAME`), the failing items
+as `# FAIL` lines and on stderr, and exits non-zero when the build or a run fails. Cases ckr_cone and
+chk_tree are judged on the flattened Yosys netlist of rx_logic that the same synthesis writes (`write_json`,
+then a walk of each register's input cone through logic), not by the testbench.
 
     python3 bench/logic.py                       # every case, table bench/logic/slice_tt.tsv
     python3 bench/logic.py --table PATH          # another slice table
@@ -99,12 +99,13 @@ reset through the first clk_w edges after the release (`reset_unknown = 6`; note
 ## The training alone (bench/train.py)
 
 `train.train(table_path, workdir, seed=1)` builds this testbench with Verilator in workdir (bench/logic.py's
-`build`) and runs case train_tt once on the table with the fixed seed; `python3 bench/train.py --table PATH
-[--workdir DIR]` prints its figures. It returns the trims read over APB after READY (TRIM, 0x30), the
-centres (CENTRE, 0x44), `ready`, the case's failed checks (returned, not raised), its figures and the CPU
-seconds; a training that does not reach READY, a failed build or a run without END raises BenchError. The
-lane bench calls it on the table of its own corner and gives the trims to its decks. The testbench's clock
-edges stay the lane's at tt at every corner: they time the logic's capture, not the held values.
+`build`) with case train_tt alone (`+define+TB_TRAIN_ONLY`: the other cases are not compiled) and runs case
+train_tt once on the table with the fixed seed; `python3 bench/train.py --table PATH [--workdir DIR]` prints
+its figures. It returns the trims read over APB after READY (TRIM, 0x30), the centres (CENTRE, 0x44),
+`ready`, the case's failed checks (returned, not raised), its figures and the CPU seconds; a training that
+does not reach READY, a failed build or a run without END raises BenchError. The lane bench calls it on the
+table of its own corner and gives the trims to its decks. The testbench's clock edges stay the lane's at tt
+at every corner: they time the logic's capture, not the held values.
 
 ## The eye scan's replay harness (bench/eyescan.py, bench/logic/tb_eye_scan.sv)
 
