@@ -200,11 +200,11 @@ def synth(d, files=None, top="rx_logic", json=None):
     return ncells, problems
 
 
-# The C++ of a Verilator build at -O1 (its default -Os): the testbench's cases are inlined into one coroutine of
-# about 40,000 lines, which g++ takes longest over at -Os; -O1 builds it in 0.7 of the CPU and the cases run
-# faster, their logs the same byte for byte (doc/notes/bench-cpu-short.md). The run-once initialisation
-# code (OPT_SLOW) at -O0.
-OPT_MAKEFLAGS = ("OPT_FAST=-O1", "OPT_SLOW=-O0", "OPT_GLOBAL=-O1")
+# The C++ of a Verilator build at -O1 (its default -Os) and in one translation unit (VM_PARALLEL_BUILDS=0:
+# no precompiled headers, each header read once): the testbench's cases are inlined into one coroutine of
+# about 40,000 lines, which g++ takes longest over at -Os; so built the testbench costs about half the CPU
+# and the cases run faster, their logs the same byte for byte (doc/notes/bench-cpu-short.md)
+OPT_MAKEFLAGS = ("OPT_FAST=-O1", "OPT_GLOBAL=-O1", "VM_PARALLEL_BUILDS=0")
 
 
 def build(d, tb=TB, top="tb_logic", sources=None, defines=()):

@@ -2,11 +2,12 @@
 
 `python3 bench/logic.py` lints rtl/ (`verilator --lint-only -Wall`), synthesises it (Yosys, `read_slang`,
 `synth -top rx_logic -flatten`, latches counted), builds the testbench with Verilator (`--binary --timing`,
-two jobs, the C++ at -O1) and runs its cases, two at a time, each one simulation with fixed seeds. It prints
-`failures`, `checks` and the figures as `name = number` (signoff names them `logic.NAME`), the failing items
-as `# FAIL` lines and on stderr, and exits non-zero when the build or a run fails. Cases ckr_cone and
-chk_tree are judged on the flattened Yosys netlist of rx_logic that the same synthesis writes (`write_json`,
-then a walk of each register's input cone through logic), not by the testbench.
+two jobs, the C++ at -O1 in one translation unit) and runs its cases, two at a time, each one simulation
+with fixed seeds. It prints `failures`, `checks` and the figures as `name = number` (signoff names them
+`logic.NAME`), the failing items as `# FAIL` lines and on stderr, and exits non-zero when the build or a run
+fails. Cases ckr_cone and chk_tree are judged on the flattened Yosys netlist of rx_logic that the same
+synthesis writes (`write_json`, then a walk of each register's input cone through logic), not by the
+testbench.
 
     python3 bench/logic.py                       # every case, table bench/logic/slice_tt.tsv
     python3 bench/logic.py --table PATH          # another slice table

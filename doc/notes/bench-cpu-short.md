@@ -24,17 +24,19 @@ against new.
    `synth -top rx_logic` and `synth -top rx_logic -flatten` write the same netlist: their JSON files are
    equal byte for byte (24 890 cells, 4 486 flip-flops). The bench's second synthesis is gone: one run
    prints the cell count and writes the flattened netlist for cases ckr_cone and chk_tree (about 50 CPU-s).
-2. *Logic and training: the Verilator build's C++ at -O1* (bench/logic.py OPT_MAKEFLAGS: OPT_FAST and
-   OPT_GLOBAL -O1, the run-once OPT_SLOW -O0) in place of Verilator's -Os. The whole testbench's make cost
-   92 CPU-s at -O1 against 131 at -Os (by hand, load 7-8), and its 18 cases 49 CPU-s against 58 (the same
-   moment, in turn): every case log equal byte for byte but Verilator's own speed lines, the training trace
-   equal. At -O0 the build cost 58 CPU-s but case train_tt ran 19.6 s against 2.2: not taken. The eye
-   map's replay (bench/eyescan.py) builds with the same function and flags: its self-test printed the same
-   figures (28.9 against 31.0 CPU-s).
+2. *Logic and training: the Verilator build's C++ at -O1, in one translation unit* (bench/logic.py
+   OPT_MAKEFLAGS: OPT_FAST and OPT_GLOBAL -O1, VM_PARALLEL_BUILDS=0) in place of Verilator's -Os in a dozen
+   files, each with two precompiled headers. The whole testbench's make cost 92 CPU-s at -O1 in separate
+   files (96 with the initialisation code at -O1 too) against 131 at -Os (by hand, load 7-8), and 62.7 in
+   one unit (load 4); its 18 cases 49 CPU-s against 58 (the same moment, in turn): every case log equal
+   byte for byte but Verilator's own speed lines, the training trace equal. At -O0 the build cost 58 CPU-s
+   but case train_tt ran 19.6 s against 2.2: not taken. The eye map's replay (bench/eyescan.py) builds with
+   the same function and flags: its self-test printed the same figures (its cpu_s 16.6 against 31.0, one run each, load 3-5).
 3. *Training: the testbench with case train_tt alone.* bench/train.py builds tb_logic with
    `+define+TB_TRAIN_ONLY`, which leaves the other cases out of the case statement, so their tasks are not
-   inlined into the case coroutine: the largest C++ file 0.96 MB against 3.7, about half the C++ in all.
-   Any other case in that build is unknown and fails.
+   inlined into the case coroutine: the largest C++ file 0.96 MB against 3.7, about half the C++ in all
+   (make 62 CPU-s in separate files at -O1, 33.9 in one unit, by hand). Any other case in that build is
+   unknown and fails.
 4. *Ladder: 250 ns of the run after CAL falls, in place of 300.* The time points up to the run's end do not
    depend on where it ends (the first step and the largest, 0.5 ns, are the same), so every figure is the
    same while the settling ends in the window's first four fifths, which settle() demands or it fails the
@@ -46,8 +48,8 @@ Old against new (each figure as printed):
 
 | bench | compared | figures | CPU-s old -> new | run |
 |---|---|---|---|---|
-| training | bench/train.py on bench/logic/slice_tt.tsv | trims 21,21,21,22, centres 21,21,21,22, 23 checks, none failed: equal; case log equal but its path | 129.3 -> 60.8 (0.485), wall 80.2 -> 32.8 s | three paired whole-process runs, 2026-12-22 02:28-02:33, load 4.5-7.6 |
-| logic | python3 bench/logic.py | every figure, checks = 252, failures = 0, reset_unknown = 0, reset_edge_checks = 37 320: equal | 203.1 -> 159.1 (0.783), wall 140.9 -> 104.5 s | two paired whole-process runs, 03:18-03:27, load 3.7-6.5; also 487.3 -> 340.2 (the bench's cpu_s, one run each, 02:02 and 02:24, load 5-8) |
+| training | bench/train.py on bench/logic/slice_tt.tsv | trims 21,21,21,22, centres 21,21,21,22, 23 checks, none failed: equal; case log equal but its path | 102.8 -> 38.8 (0.383), wall 66.9 -> 31.3 s (with cuts 2 and 3 in separate files: 129.3 -> 60.8, 0.485, 02:28-02:33, load 4.5-7.6) | three paired whole-process runs, 2026-12-22 03:31-03:35, load 4.5-5.2 |
+| logic | python3 bench/logic.py | every figure, checks = 252, failures = 0, reset_unknown = 0, reset_edge_checks = 37 320: equal | 228.4 -> 172.9 (0.757), wall 158.6 -> 111.5 s | two paired whole-process runs, 03:38-03:47, load 2.7-4.9; with cut 2 in separate files 203.1 -> 159.1 (0.783, 03:18-03:27), and 487.3 -> 340.2 (the bench's cpu_s, one run each, 02:02 and 02:24, load 5-8) |
 | ladder, tt | python3 bench/blocks/ladder.py --cal-only --corner tt | all 42 figures equal | 177.8 -> 162.9 (0.886), wall 91.8 -> 88.6 s | three paired whole-process runs, 02:44-02:53, load 6-8 |
 | ladder, ss | the same at ss | all 42 figures equal (cal_settle_ns 186.20) | 191.5 -> 180.1 (the bench's cpu_s, one run each in turn) | 02:40-02:44, load 8 |
 
@@ -82,8 +84,8 @@ cores; the CI figures are the clean-clone run of commit 9896193, the others this
 
 | bench | budget (CPU-s) | before: CI run / by hand | after, by hand | left |
 |---|---|---|---|---|
-| training | as low as it goes | 92-96 / 129.3 (load 5-8) | 60.8 (0.485) | a lane run's training about 45 CPU-s by the ratio; the rest is the build of rx_logic and the Verilator runtime (about 16 CPU-s of the library and 10 of precompiled headers a build) |
-| logic | 240 | 293 / 203.1 (load 4-6) | 159.1 (0.783) | about 229 in CI by the ratio: within, but not at two thirds (160); what is left is the Icarus reset test (six runs of the same 6 us, 134 of 487 CPU-s in the loaded run), the one synthesis and the Verilator build and cases |
+| training | as low as it goes | 92-96 / 102.8 (load 5) | 38.8 (0.383) | a lane run's training about 35-37 CPU-s by the ratio; what is left is the one unit of rx_logic and the testbench (about 18 CPU-s by hand), Verilator's runtime library, compiled in every build (about 16), and the case (1-2) |
+| logic | 240 | 293 / 228.4 (load 3-5) | 172.9 (0.757) | about 222 in CI by the ratio: within, but not at two thirds (160); what is left is the Icarus reset test (six runs of the same 6 us, 134 of 487 CPU-s in the loaded run), the one synthesis and the Verilator build and cases |
 | ladder | 90 | 122-140 / 177.8 (load 6-8) | 162.9 (0.886) | about 108-124 in CI by the ratio: over by 18-34 CPU-s; the four decks' 28 comparators and rx_bias are the bench (V4, P4), and the CAL window and lead-in set the figures |
 | trim | 180 | 192-228 / 173.5 (load 3-5) | unchanged | over by up to 48 CPU-s with the cores shared, within alone but not at two thirds (120); 92 % of the sweep is the devices' evaluation at 16 872 time points, every step the largest step, and the printed delays (0.1 fs) move with any change of step, tolerance, lead-in or code timing |
 | flash | 120 | 183-217 / 302.5 (load 6-7), 197.5 at ss and 200.4 at ff (load 5-6) | unchanged | over by 63-97 CPU-s in CI; one deck of the whole slice, 91 % the devices' evaluation, its trips printed to 10 uV, which even the solver's rounding moved (KLU above) |
