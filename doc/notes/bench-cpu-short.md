@@ -55,7 +55,7 @@ Old against new (each figure as printed):
 
 The planted faults: prbs7_seed_zero applied to a copy of this tree, the logic bench printed failures = 4
 (r2_stuck: the checker locked on the all-zero and the all-one stream, no time-out in EYE_SCAN), checks =
-252 (02:33-02:38; the old tree's count was not rerun). ckbuf_swap_th1_t2 and the trim bench are
+252 (02:33-02:38, and again on the final tree 03:49-03:52; the old tree's count was not rerun). ckbuf_swap_th1_t2 and the trim bench are
 unchanged (both patches still apply to this tree).
 
 **Not taken.**
