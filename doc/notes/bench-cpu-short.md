@@ -4,9 +4,8 @@
 the sign-off's benches sharing the 8 cores: trim 192-228 CPU-s, flash 183-217, ladder 122-140, logic 293,
 and the lane's training (bench/train.py) 92-96, against architecture section 7's 180, 120, 90 and 240 CPU-s
 and "as low as it goes". The machine was loaded while these runs were made (other runs beside them, load 5-8
-on the 8 cores for most of them), so every CPU figure below names its run and its load;
-the figures of each bench were compared printed digit for printed digit, old (commit 9896193's tree)
-against new.
+on the 8 cores for most of them), so every CPU figure below names its run and its load; the figures of each
+bench were compared printed digit for printed digit, old (commit 9896193's tree) against new.
 
 **Cause.** Where the CPU goes, bench by bench:
 
@@ -26,12 +25,12 @@ against new.
    prints the cell count and writes the flattened netlist for cases ckr_cone and chk_tree (about 50 CPU-s).
 2. *Logic and training: the Verilator build's C++ at -O1, in one translation unit* (bench/logic.py
    OPT_MAKEFLAGS: OPT_FAST and OPT_GLOBAL -O1, VM_PARALLEL_BUILDS=0) in place of Verilator's -Os in a dozen
-   files, each with two precompiled headers. The whole testbench's make cost 92 CPU-s at -O1 in separate
-   files (96 with the initialisation code at -O1 too) against 131 at -Os (by hand, load 7-8), and 62.7 in
-   one unit (load 4); its 18 cases 49 CPU-s against 58 (the same moment, in turn): every case log equal
-   byte for byte but Verilator's own speed lines, the training trace equal. At -O0 the build cost 58 CPU-s
-   but case train_tt ran 19.6 s against 2.2: not taken. The eye map's replay (bench/eyescan.py) builds with
-   the same function and flags: its self-test printed the same figures (its cpu_s 16.6 against 31.0, one run each, load 3-5).
+   files, each with two precompiled headers. The whole testbench's make cost 96.6 CPU-s at -O1 in separate
+   files against 131 at -Os (by hand, load 7-8), and 62.7 at -O1 in one unit (load 4); its 18 cases 49 CPU-s
+   against 58 (the same moment, in turn): every case log equal byte for byte but Verilator's own speed
+   lines, the training trace equal. At -O0 the build cost 58 CPU-s but case train_tt ran 19.6 s against 2.2:
+   not taken. The eye map's replay (bench/eyescan.py) builds with the same function and flags: its self-test
+   printed the same figures (its cpu_s 16.6 against 31.0, one run each, load 3-5).
 3. *Training: the testbench with case train_tt alone.* bench/train.py builds tb_logic with
    `+define+TB_TRAIN_ONLY`, which leaves the other cases out of the case statement, so their tasks are not
    inlined into the case coroutine: the largest C++ file 0.96 MB against 3.7, about half the C++ in all
