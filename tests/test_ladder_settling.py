@@ -101,14 +101,14 @@ def test_worst_comparator_node_in_both_orders(worst):
 @pytest.mark.parametrize("slowest", [0, 3])
 def test_worst_over_ls_codes_in_both_orders(slowest):
     taus = [12 * NS, 20 * NS, 16 * NS, 14 * NS]
-    taus[slowest] = 35 * NS        # settles in 182 ns: within the first four fifths of the 250 ns window
+    taus[slowest] = 40 * NS
     res = []
     for k, tau in enumerate(taus):
         shift = {j: (0.3 if k == slowest else 0.1) * MV for j in ladder.J}
         res.append(ladder.cal_measure(*transient(tau_fall=tau, m_shift=shift,
                                                  vcmh_cal=(0.5 if k == 3 - slowest else 0.2) * MV)))
     f = {n: v for n, v, _ in ladder.cal_worst(res)}
-    assert f["cal_settle_ns"] == pytest.approx(crossing_time(3 * LSB, 35 * NS) / NS, abs=DT / NS)
+    assert f["cal_settle_ns"] == pytest.approx(crossing_time(3 * LSB, 40 * NS) / NS, abs=DT / NS)
     assert f["cal_m_shift_max_mv"] == pytest.approx(0.3, abs=1e-6)
     assert f["cal_vcmh_shift_mv"] == pytest.approx(0.5, abs=1e-6)
 

@@ -112,10 +112,7 @@ def kick(c, firing, tag):
 
 
 WIN_CAL = 100e-9      # CAL is held high this long (the collapse settles in it)
-# and the run goes on this long after CAL falls (the ladders recharge from the string): the settling must end
-# in its first four fifths (settle()), 186.2 ns at ss in run CI-fa1d85c; each figure is the same as with the
-# 300 ns it had, the transient's time points being the same up to its end (doc/notes/bench-cpu-short.md)
-WIN_USE = 250e-9
+WIN_USE = 300e-9      # and the run goes on this long after CAL falls (the ladders recharge from the string)
 T_RISE = 20e-9        # CAL rises here, after the operating point in use
 SETTLE_V = 1e-3       # settling criterion: within 1 mV of the final value
 STILL_V = 0.1e-3      # the window's last fifth moves less than this, else the window was too short
