@@ -436,8 +436,8 @@ RUSAGE = {"iterations": "Transient iterations", "timepoints": "Transient timepoi
 
 def run_counts(log, what):
     """A deck's transient counts from its log's `rusage all`: Newton iterations, accepted and rejected time
-    points. No machine load moves them, so runs made beside other work compare by them (doc/notes/lane-cpu.md);
-    a count missing from the log fails the deck."""
+    points. No machine load moves them, so runs made beside other work compare by them (note "Lane and eye
+    map: where the decks' CPU goes"); a count missing from the log fails the deck."""
     out = {}
     for k, label in RUSAGE.items():
         m = re.search(rf"^{label}\s*=\s*(\d+)\s*$", log, re.M)

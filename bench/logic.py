@@ -178,7 +178,7 @@ def synth(d, files=None, top="rx_logic", json=None):
     """Yosys (read_slang, synth): (cell count, problems). A failed run or any latch is a problem. With json,
     the same run writes the flattened netlist there for the netlist cases: read_slang hands synth a design
     without hierarchy, so `synth -flatten` gives the netlist that synth alone gives (the same JSON, byte for
-    byte, doc/notes/bench-cpu-short.md), and one synthesis serves both."""
+    byte, note "The short benches' CPU"), and one synthesis serves both."""
     files = files or RTL
     script = d / f"synth_{top}.ys"
     script.write_text("read_slang " + " ".join(str(p) for p in files) + f" --top {top}\n"
@@ -203,7 +203,7 @@ def synth(d, files=None, top="rx_logic", json=None):
 # The C++ of a Verilator build at -O1 (its default -Os) and in one translation unit (VM_PARALLEL_BUILDS=0:
 # no precompiled headers, each header read once): the testbench's cases are inlined into one coroutine of
 # about 40,000 lines, which g++ takes longest over at -Os; so built the testbench costs about half the CPU
-# and the cases run faster, their logs the same byte for byte (doc/notes/bench-cpu-short.md)
+# and the cases run faster, their logs the same byte for byte (note "The short benches' CPU")
 OPT_MAKEFLAGS = ("OPT_FAST=-O1", "OPT_GLOBAL=-O1", "VM_PARALLEL_BUILDS=0")
 
 

@@ -27,7 +27,7 @@ import logic  # noqa: E402
 
 CASE = "train_tt"
 # the testbench built with case train_tt alone (bench/logic/tb_logic.sv): the other cases' tasks, inlined into
-# its one case coroutine, are half of the C++ that g++ compiles (doc/notes/bench-cpu-short.md)
+# its one case coroutine, are half of the C++ that g++ compiles (note "The short benches' CPU")
 TRAIN_ONLY = ("TB_TRAIN_ONLY",)
 
 

@@ -36,12 +36,13 @@ bench were compared printed digit for printed digit, old (commit 9896193's tree)
    inlined into the case coroutine: the largest C++ file 0.96 MB against 3.7, about half the C++ in all
    (make 62 CPU-s in separate files at -O1, 33.9 in one unit, by hand). Any other case in that build is
    unknown and fails.
-4. *Ladder: 250 ns of the run after CAL falls, in place of 300.* The time points up to the run's end do not
-   depend on where it ends (the first step and the largest, 0.5 ns, are the same), so every figure is the
-   same while the settling ends in the window's first four fifths, which settle() demands or it fails the
-   bench (186.2 ns at ss, the slowest corner; the slowest crossed corner's 193.2 ns, note "Crossed
-   corners: each leaf block's bench at the crossings of the specification's ranges", also ends before the
-   200 ns).
+4. *Ladder: 250 ns of the run after CAL falls, in place of 300* (made, then reverted). The time points up
+   to the run's end do not depend on where it ends, so every figure was the same (rows below); but settle()
+   demands that the settling end in the window's first four fifths or it fails the bench, and 250 ns left
+   it 200 ns against 186.2 ns at ss, the slowest corner, 193.2 ns at the slowest crossed corner (note
+   "Crossed corners: each leaf block's bench at the crossings of the specification's ranges") and the
+   row's 512 ns: a bench that fails at 201 ns on a design within its row, for 11 % of its CPU. The bench
+   keeps its 300 ns.
 
 Old against new (each figure as printed):
 
@@ -85,7 +86,7 @@ cores; the CI figures are the clean-clone run of commit 9896193, the others this
 |---|---|---|---|---|
 | training | as low as it goes | 92-96 / 102.8 (load 5) | 38.8 (0.383) | a lane run's training about 35-37 CPU-s by the ratio; what is left is the one unit of rx_logic and the testbench (about 18 CPU-s by hand), Verilator's runtime library, compiled in every build (about 16), and the case (1-2) |
 | logic | 240 | 293 / 228.4 (load 3-5) | 172.9 (0.757) | about 222 in CI by the ratio: within, but not at two thirds (160); what is left is the Icarus reset test (six runs of the same 6 us, 134 of 487 CPU-s in the loaded run), the one synthesis and the Verilator build and cases |
-| ladder | 90 | 122-140 / 177.8 (load 6-8) | 162.9 (0.886) | about 108-124 in CI by the ratio: over by 18-34 CPU-s; the four decks' 28 comparators and rx_bias are the bench (V4, P4), and the CAL window and lead-in set the figures |
+| ladder | 90 | 122-140 / 177.8 (load 6-8) | unchanged (the 250 ns run, 162.9 (0.886), not kept) | over by 32-50 CPU-s in CI; the four decks' 28 comparators and rx_bias are the bench (V4, P4), and the CAL window and lead-in set the figures |
 | trim | 180 | 192-228 / 173.5 (load 3-5) | unchanged | over by up to 48 CPU-s with the cores shared, within alone but not at two thirds (120); 92 % of the sweep is the devices' evaluation at 16 872 time points, every step the largest step, and the printed delays (0.1 fs) move with any change of step, tolerance, lead-in or code timing |
 | flash | 120 | 183-217 / 302.5 (load 6-7), 197.5 at ss and 200.4 at ff (load 5-6) | unchanged | over by 63-97 CPU-s in CI; one deck of the whole slice, 91 % the devices' evaluation, its trips printed to 10 uV, which even the solver's rounding moved (KLU above) |
 
