@@ -95,6 +95,7 @@ def pdf_sum(cursors, dy):
     var_small = np.sum(np.where(small, cursors, 0.0) ** 2, axis=1)
     j = np.arange(BINS)
     rows = np.arange(p_count)[:, None]
+    half = np.zeros(p_count, int)
     for n in range(cursors.shape[1]):
         c = np.where(small[:, n], 0.0, np.abs(cursors[:, n])) / dy
         if not np.any(c):
@@ -102,20 +103,33 @@ def pdf_sum(cursors, dy):
         k = np.floor(c).astype(int)
         var_small -= (c - k) * (1 - (c - k)) * dy ** 2
         fr = (c - k)[:, None]
-        k = k[:, None]
+        pad = int(k.max()) + 1
+        if np.max(half) + pad < BINS // 2 - 1:
+            # no bin wraps round the grid: each row's four shifted copies are contiguous slices of the
+            # zero-padded PDF, the same numbers as the modular gather below
+            w = np.lib.stride_tricks.sliding_window_view(np.pad(pdf, ((0, 0), (pad, pad))), BINS, axis=1)
+            r = rows[:, 0]
+            up = (1 - fr) * w[r, pad - k] + fr * w[r, pad - k - 1]
+            dn = (1 - fr) * w[r, pad + k] + fr * w[r, pad + k + 1]
+        else:
+            kk = k[:, None]
+            up = (1 - fr) * pdf[rows, (j - kk) % BINS] + fr * pdf[rows, (j - kk - 1) % BINS]
+            dn = (1 - fr) * pdf[rows, (j + kk) % BINS] + fr * pdf[rows, (j + kk + 1) % BINS]
         # shift by +c and -c, each split linearly between the two neighbouring bins
-        up = (1 - fr) * pdf[rows, (j - k) % BINS] + fr * pdf[rows, (j - k - 1) % BINS]
-        dn = (1 - fr) * pdf[rows, (j + k) % BINS] + fr * pdf[rows, (j + k + 1) % BINS]
         pdf = 0.5 * (up + dn)
+        half = np.minimum(half + k + 1, BINS // 2)
     return pdf, var_small
 
 
 def f1(main, pdf, var, dy, sigma, v):
     """P(main + Y + N < v) per row, for each threshold of v (array): shape (positions, len(v))."""
-    y = (np.arange(BINS) - BINS // 2) * dy
+    # only the bins where some row's PDF is not 0 (the others add nothing)
+    nz = np.flatnonzero(np.any(pdf != 0, axis=0))
+    sl = slice(nz[0], nz[-1] + 1) if len(nz) else slice(0, BINS)
+    y = (np.arange(BINS)[sl] - BINS // 2) * dy
     s = np.sqrt(np.maximum(sigma ** 2 + var, 0.25 * sigma ** 2))[:, None, None]
     arg = (np.asarray(v)[None, :, None] - main[:, None, None] - y[None, None, :]) / s
-    return np.einsum("pj,pvj->pv", pdf, ndtr(arg))
+    return np.einsum("pj,pvj->pv", pdf[:, sl], ndtr(arg))
 
 
 def grid_step(cursors, main, sigma):
