@@ -358,6 +358,40 @@ def run_deck(c, d, seeds, cell_text, maxstep):
     return analyse(m, seeds, plan, cyc, c["vdd"]), reruns
 
 
+def run_seeds(c, d, seeds, jobs=2, decks=None, maxstep=MAX_STEP):
+    """The rows of `seeds` (each with its flash position, position()) and the reruns, the seeds split over
+    `decks` decks (default: 12-13 seeds a deck, as the bench's 16 for 200) run `jobs` at a time."""
+    cell_text = Path(cm.cells(d, CELLS)).read_text()
+    ndeck = max(1, min(decks or -(-len(seeds) // 13), len(seeds)))
+    parts = [[int(s) for s in p] for p in np.array_split(np.array(seeds), ndeck) if len(p)]
+    with ThreadPoolExecutor(max(1, jobs)) as ex:
+        futs = [ex.submit(run_deck, c, d / f"deck{k}", p, cell_text, maxstep) for k, p in enumerate(parts)]
+        res = [f.result() for f in futs]
+    return [r for rr, _ in res for r in rr], sum(n for _, n in res)
+
+
+def worst_of(rows, n=200, confidence=0.95):
+    """An estimate of the worst |trimmed offset| of n seeds from a shorter set's rows: the level that a
+    normal of the rows' own mean and of the upper `confidence` bound of their sigma (chi-square, len(rows)
+    - 1 degrees of freedom) passes, at either sign, once in n seeds; never below the rows' own worst.
+    Returns (estimate V, its basis in words)."""
+    from scipy.stats import chi2, norm
+    t = np.array([r["trimmed"] for r in rows])
+    if len(t) < 3:
+        raise cm.BenchError(f"{len(t)} seeds: too few for an estimate of the worst of {n}")
+    s = t.std(ddof=1)
+    s_up = s * np.sqrt((len(t) - 1) / chi2.ppf(1 - confidence, len(t) - 1))
+    z = norm.ppf(1 - 0.5 / n)
+    est = abs(t.mean()) + z * s_up
+    worst = np.abs(t).max()
+    basis = (f"normal fit of {len(t)} seeds ({rows[0]['seed']}..{rows[-1]['seed']}): |mean| {abs(t.mean()) * 1e3:.2f} mV "
+             f"+ {z:.3f} x sigma {s_up * 1e3:.2f} mV (the {confidence * 100:g} % upper bound of the sample's "
+             f"{s * 1e3:.2f} mV), the level passed once in {n} seeds; the sample's own worst {worst * 1e3:.2f} mV")
+    if worst > est:
+        basis += " (taken: above the fit)"
+    return max(est, worst), basis
+
+
 def seed_list(arg):
     try:
         if "-" in arg:
@@ -442,16 +476,10 @@ def main():
         cell_text = Path(cm.cells(d, CELLS)).read_text()
         _, _, ndev = seed_subckt(cell_text, seeds[0])
         print(f"# {ndev} device lines in sacmp, each with its own draw", flush=True)
-        ndeck = max(1, min(a.decks, len(seeds)))
-        parts = [[int(s) for s in p] for p in np.array_split(np.array(seeds), ndeck) if len(p)]
-        with ThreadPoolExecutor(max(1, a.jobs)) as ex:
-            futs = [ex.submit(run_deck, c, d / f"deck{k}", p, cell_text, a.maxstep_ps * 1e-12)
-                    for k, p in enumerate(parts)]
-            res = [f.result() for f in futs]
+        rows, reruns = run_seeds(c, d, seeds, a.jobs, a.decks, a.maxstep_ps * 1e-12)
     except cm.BenchError as e:
         cm.die(str(e), 1)
     cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    rows = [r for rr, _ in res for r in rr]
     (d / "offset_table.tsv").write_text(
         "# made by bench/offset.py: seed, flash position j, untrimmed offset (mV), OS code, trimmed offset"
         " (mV); a trip at the edge of its window is marked\n"
@@ -470,7 +498,7 @@ def main():
     for name, v, fmt in figs:
         f(name, v, fmt)
     f("sigma_fin_mv", SIGMA_FIN * 1e3, "{:g}")
-    f("reruns", sum(n for _, n in res), "{:.0f}")
+    f("reruns", reruns, "{:.0f}")
     f("cpu_s", (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime), "{:.1f}")
     if a.plot:
         plot(rows, c, a.plot)
