@@ -87,16 +87,20 @@ def decide(c, d, cases, dvs):
     return np.array([m[f"o{i}"] for i in range(len(cases))]) > c["vdd"] / 2
 
 
-def trips(c, tag, cases, lo, hi, res=0.05e-3, jobs=2):
-    """Trip points (V of v(INP)-v(INN)) of the cases by a bisection inside [lo, hi], run as `jobs` decks."""
+def trips(c, tag, cases, lo, hi, res=0.05e-3, jobs=2, wd=None):
+    """Trip points (V of v(INP)-v(INN)) of the cases by a bisection inside [lo, hi], run as `jobs` decks
+    (in the bench's run folder, or under wd)."""
     lo = np.broadcast_to(np.asarray(lo, float), (len(cases),)).copy()
     hi = np.broadcast_to(np.asarray(hi, float), (len(cases),)).copy()
     lo0, hi0 = lo.copy(), hi.copy()
     parts = [p for p in np.array_split(np.arange(len(cases)), min(jobs, len(cases))) if len(p)]
+    dirs = [cm.rundir("sacmp", c, f"{tag}{j}") if not wd else Path(wd) / f"{tag}{j}" for j in range(len(parts))]
+    for d in dirs:
+        d.mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(len(parts)) as ex:
         while (hi - lo).max() > res:
             mid = (lo + hi) / 2
-            futs = [ex.submit(decide, c, cm.rundir("sacmp", c, f"{tag}{j}"), [cases[i] for i in p], mid[p])
+            futs = [ex.submit(decide, c, dirs[j], [cases[i] for i in p], mid[p])
                     for j, p in enumerate(parts)]
             up = np.concatenate([f.result() for f in futs])
             hi = np.where(up, mid, hi)
@@ -172,20 +176,21 @@ def input_cap(c, d, ck):
     return cm.measures(cm.run("\n".join(L), d, f"cin{ck}"), ["cin"])["cin"] * 1e15
 
 
-def noise(c, d, trip, ncomp=8, ncyc=26, od=1.5e-3, ts=1e-12):
+def noise(c, d, trip, ncomp=8, ncyc=26, od=1.5e-3, ts=1e-12, kt=KT):
     """Input-referred noise sigma (mV) from decisions with seeded thermal-noise sources.
 
     Gate-referred white sources (trrandom, seeded by the header's .option seed) sit in series with INP,
     INN, REFP and REFN: 4kT/gm for each input device (gamma = 1, gm its peak during evaluation, read from
     a noiseless run). Half the comparators sit at trip + od, half at trip - od; sigma follows from the two
-    fractions of ones. The latch and the trim units are left out: an estimate.
+    fractions of ones. The latch and the trim units are left out: an estimate. kt: kT (J) of the sources
+    (this bench's 25 C by default; the model passes its corner's temperature).
     """
     L = head(c, d, "gm of the input device")
     L += [f"Vp p cm {(trip + od)/2:.6g}", f"Vn n cm {-(trip + od)/2:.6g}", comparator(0, 32, "p", "n"),
           ".control", "save @n.x0.nip[gm]", f"tran 0.5p {(T0 + 2*T_CK)*1e12:.1f}p",
           f"meas tran gmpk max @n.x0.nip[gm] from={(T0 + T_CK)*1e12:.1f}p", ".endc", ".end"]
     gm = cm.measures(cm.run("\n".join(L), d, "gm"), ["gmpk"])["gmpk"]
-    sig = np.sqrt(4 * KT / gm / (2 * ts))
+    sig = np.sqrt(4 * kt / gm / (2 * ts))
     L = head(c, d, "noise")
     for i in range(ncomp):
         v = trip + (od if i % 2 == 0 else -od)
@@ -206,6 +211,20 @@ def noise(c, d, trip, ncomp=8, ncyc=26, od=1.5e-3, ts=1e-12):
     pp, pn = ones[0::2].mean(), ones[1::2].mean()
     z = norm.ppf(np.clip(pp, lim, 1 - lim)) - norm.ppf(np.clip(pn, lim, 1 - lim))
     return 2 * od / z * 1e3, gm, pp, pn, n
+
+
+def noise_at_corner(c, wd):
+    """The noise estimate with kT at corner c's temperature, as the model takes it: the trip at code 32 from
+    the first of main()'s two trip decks (code 32 after a 1, after a 0, held, and comparator 1's taps held:
+    the same deck, so the same trip), then noise(). Returns (sigma mV, gm S, P(1) above, P(1) below,
+    decisions a side, trip V); the decks under wd."""
+    r3 = 1.5e3 * LSB
+    base = [(32, -50, 0, 0, 0, 0), (32, 50, 0, 0, 0, 0), (32, -50, 0, 0, 0, 1), (32, -50, -r3, r3, 0, 1)]
+    t32 = trips(c, "trip", base, -0.3, 0.3, jobs=1, wd=wd)[0]
+    kt = 1.380649e-23 * (c["temp"] + 273.15)
+    d = Path(wd) / "noise"
+    d.mkdir(parents=True, exist_ok=True)
+    return (*noise(c, d, t32, kt=kt), t32)
 
 
 def main():
