@@ -2,7 +2,11 @@
 
 Runs the model's block runs at the corner (model/blocks.py: the channel's .ac, the CTLE's .ac and .noise,
 slice 0's clock path over the 64 trim codes, the aperture run of the clock path and integrator with the
-slice's flash), then the statistical eye with both aggressors, their lags swept over one UI.
+slice's flash) with the comparator's own runs at the corner (comparator 4's offset after trim on seeds
+1-24, 41 and 136 through the calibration as bench/offset.py runs it at position 4, with an estimate of the
+worst of 200 seeds: the larger of a normal fit of seeds 1-24 and the worst of 41 and 136, the worst seeds
+of the hand runs of all 200; the comparator's noise at the corner's temperature, bench/blocks/sacmp.py), then the
+statistical eye with both aggressors, their lags swept over one UI.
 
     python3 bench/model.py --corner tt [--wl 2] [--phase-ps 36] [--plot] [--tag NAME]
 
@@ -10,7 +14,10 @@ Figures (`name = number`; signoff adds `model.`): eye_width_ui (estimated 1e-12,
 worst lags, 1.0 ps rms on each window edge, comparator 4's offset after trim at the corner at its worse
 sign), eye_height_mv (at the eye's centre, same conditions), worst_lag_a_ui, worst_lag_b_ui,
 centre_code_s0..s3 (the eye scan's rule at the lane's PHASE_PS), each noise term (mV rms at the held node)
-and the total, offset_residue_mv (the offset the eye assumes), ph_to_int_code0/32/63_ps
+and the total, offset_residue_mv (the offset the eye assumes: the estimate, its basis on the "# noise
+sources" line), offset_c4_fit_seeds, offset_c4_fit_worst/sigma/mean_mv and offset_c4_worst_seeds_mv
+(the short set's own figures),
+ph_to_int_code0/32/63_ps
 (PH pin to INT rise), pattern_eye_code32_mv and pattern_eye_centre_mv (the lane's pooled slice 0 eye
 over its four decks, noiseless, at code 32 and at the centre codes), cpu_s (this bench: ngspice and
 Python). Error rates are estimates only. Exits non-zero, printing one line on stderr, when a run fails.
@@ -119,7 +126,7 @@ def main():
     c = common.corner(a.corner, a.wl)
     wd = workdir(c, a.tag)
     try:
-        m = model.build(c, wd)
+        m = model.build(c, wd, own=True)
         f = m.figures()
         codes = m.centre_codes(a.phase_ps)
         f.update({f"centre_code_s{k}": v for k, v in enumerate(codes)})
@@ -134,8 +141,9 @@ def main():
           f"solver) through the aperture; integ = reset kT/C on {f['integ_node_cap_ff']:.1f} fF (tail current x "
           f"window / CM drop) + tail and pair thermal noise over the window (gamma 1, gm from the aperture run); "
           f"sacmp = the comparator's decision-based estimate at {c['name']} (a .noise at a static operating point "
-          f"cannot follow the clocked decision), {m.noise_sacmp_source}; offset residue = comparator 4's worst "
-          f"offset after trim over 200 seeds, at its worse sign, {m.offset_source}", flush=True)
+          f"cannot follow the clocked decision) at the corner's temperature, {m.noise_sacmp_source}; offset residue = "
+          f"comparator 4's worst offset after trim of 200 seeds, estimated (at its worse sign) from this bench's "
+          f"run through the calibration as bench/offset.py runs it at position 4: {m.offset_source}", flush=True)
     if a.plot:
         out = ROOT / "doc" / "plots"
         plot(m, c, m.eye_data["lags"], out / f"stateye_{c['name']}.png", out / f"bathtub_{c['name']}.png")

@@ -2,6 +2,7 @@
 
     import model
     m = model.build(c, workdir)   # c: a bench/common.py corner dict; runs the block runs at that corner
+    m = model.build(c, workdir, own=True)   # and comparator 4's offset after trim and the comparator's noise
     m.centre_codes(phase_ps)      # [code_s0, code_s1, code_s2, code_s3]: what the eye scan's rule centres on
     m.held_mv(victim, a, b, t_start, codes, k, n)   # slice k's noiseless held values (mV) for the victim
                                   # bit indices n (list), given the three sent bit lists and t_start (s),
@@ -10,9 +11,10 @@
                                   # noise terms, clock-path delays, gains
 
 Error rates are estimates: Gaussian noise terms, a linear channel and CTLE, the integrator's aperture
-from one small-signal run with its compression from long runs, and the stated offset and jitter: comparator
-4's offset after trim and the comparator's noise are taken from the table OFFSET_NOISE by corner (an unknown
-corner is an error).
+from one small-signal run with its compression from long runs, and the stated offset and jitter. With own,
+comparator 4's offset after trim (the worst of 200 seeds estimated from OWN_FIT and OWN_WORST) and the comparator's
+noise come from this build's own runs at the corner; without, from the table OFFSET_NOISE of hand runs by
+corner (an unknown corner is an error), for the benches that take only held values and centre codes.
 """
 import resource
 import sys
@@ -53,6 +55,13 @@ OFFSET_NOISE = {
                 "2026-12-21", 1.856e-3, NOISE_RUN.format(373.15, ", wl 2")),
 }
 GAMMA = 1.0                     # channel-noise factor of the integrator's devices (as the sacmp estimate)
+# Comparator 4's offset after trim in bench model: two decks of 13 (as the offset bench's), seeds 1-24 for a normal
+# fit of the worst of 200 (offset.worst_of) and seeds 41 and 136, the worst at position 4 of every hand run of all
+# 200 (22.75 / 22.75 / 23.75 mV at tt / ss / ff, 21.75 at ss wl 2; both end at OS code 31, the trim's middle
+# carry, a tail that a normal fit of 24 seeds does not see: doc/notes/model-cpu.md). The estimate is the larger.
+OWN_FIT = tuple(range(1, 25))
+OWN_WORST = (41, 136)
+OWN_DECKS = 2
 N_T = 32000                     # samples of each pulse response (8 ns at 0.25 ps)
 N_LAGS = 8                      # aggressor lags swept over one UI
 MIN_BIT = 64                    # first decided bit of the eye-scan patterns (the cursor memory is full)
@@ -343,20 +352,23 @@ class Model:
         return f
 
 
-def _measure(c, wd, log=print):
-    """All block runs at corner c (at most three ngspice processes at once); returns the Model's parts."""
+def _measure(c, wd, log=print, own=False):
+    """All block runs at corner c (at most three ngspice processes at once); returns the Model's parts. own:
+    also comparator 4's offset after trim on a short seed set and the comparator's noise at the corner."""
     wd = Path(wd)
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     with ThreadPoolExecutor(3) as ex:             # three workers: at most three ngspice runs at once
         j_op = ex.submit(blocks.ctle_ac, c, wd / "ctle_op")          # the CTLE's output CM for the aperture run
         j_est = ex.submit(blocks.clock_codes, c, wd / "clock_est", (32,), True)
         j_ch = ex.submit(pulse.channel_s, wd / "channel")
-        j_codes = ex.submit(blocks.clock_codes, c, wd / "clock_codes")
         m_op = j_op.result()[3]
         est = j_est.result()
         rise = est["src_int_rise"][0] - 6e-12
         read = est["src_int_fall"][0] + UI + SKEW[1] + est["int_ckc"][0]
+        # the aperture run first (the longest), the others beside it
         j_ap = ex.submit(blocks.aperture, c, wd / "aperture", m_op["vocm"], rise, read)
+        j_codes = ex.submit(blocks.clock_codes, c, wd / "clock_codes")
+        j_own = comparator_runs(ex, c, wd) if own else None
         f_ch, s = j_ch.result()
         codes = j_codes.result()
         cyc, held, fig = j_ap.result()
@@ -368,17 +380,83 @@ def _measure(c, wd, log=print):
         j_noise = ex.submit(blocks.ctle_noise, c, wd / "ctle_noise", c_load)
         f_c, hc, y_pad, m_ac = j_ac.result()
         f_n, s_n, n_total = j_noise.result()
+        own_res = comparator_results(c, j_own) if own else None
     cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     if not np.allclose(f_ch, f_c, rtol=1e-6):
         raise common.BenchError("the channel's and the CTLE's .ac grids differ")
     return (f_ch, s, f_c, hc, y_pad, m_ac, codes, f_n, s_n, n_total, cyc, held, fig,
-            (cpu1.ru_utime - cpu0.ru_utime) + (cpu1.ru_stime - cpu0.ru_stime))
+            (cpu1.ru_utime - cpu0.ru_utime) + (cpu1.ru_stime - cpu0.ru_stime), own_res)
 
 
-def build(c, workdir, log=print):
-    """Run the block runs at corner c in workdir and return the Model."""
-    offset, offset_src, noise_sacmp, noise_src = offset_noise(c)     # before the block runs: a bad corner stops
-    (f, s, f_c, hc, y_pad, m_ac, codes, f_n, s_n, n_total, cyc, held, fig, cpu) = _measure(c, workdir, log)
+def comparator_runs(ex, c, wd):
+    """Submit comparator 4's offset after trim (seeds OWN_FIT and OWN_WORST at flash position 4 through the calibration as
+    bench/offset.py runs it, OWN_DECKS decks) and the comparator's noise at the corner's temperature
+    (bench/blocks/sacmp.py noise_at_corner) to the pool ex; returns their futures."""
+    if str(ROOT / "bench" / "blocks") not in sys.path:
+        sys.path.append(str(ROOT / "bench" / "blocks"))     # last: its block benches' names stay behind
+    import offset as ob
+    import sacmp as sb
+    ob.POSITION = 4
+    d = wd / "offset_c4"
+    d.mkdir(parents=True, exist_ok=True)
+    cell_text = Path(common.cells(d, ob.CELLS)).read_text()
+    parts = [[int(x) for x in p] for p in np.array_split(np.array(OWN_FIT + OWN_WORST), OWN_DECKS)]
+    j_off = [ex.submit(ob.run_deck, c, d / f"deck{k}", p, cell_text, ob.MAX_STEP) for k, p in enumerate(parts)]
+    j_nz = ex.submit(sb.noise_at_corner, c, wd / "sacmp_noise")
+    return j_off, j_nz
+
+
+def comparator_results(c, jobs):
+    """(offset estimate V, its basis, the rows, reruns, noise V rms, its basis) from comparator_runs' jobs."""
+    import offset as ob
+    j_off, j_nz = jobs
+    res = [j.result() for j in j_off]
+    rows = [r for rr, _ in res for r in rr]
+    errors = [e for r in rows for e in r["errors"]]
+    if errors:
+        raise common.BenchError(f"comparator 4's offset: {errors[0]}")
+    est, basis = ob.worst_of([r for r in rows if r["seed"] in OWN_FIT], 200)
+    worst = max((r for r in rows if r["seed"] in OWN_WORST), key=lambda r: abs(r["trimmed"]))
+    basis += (f"; seeds {', '.join(str(x) for x in OWN_WORST)} (the worst of the hand runs of all 200 at position 4): "
+              f"worst {abs(worst['trimmed']) * 1e3:.2f} mV (seed {worst['seed']}, code {worst['code']})")
+    if abs(worst["trimmed"]) > est:
+        est = abs(worst["trimmed"])
+        basis += " (taken: above the fit)"
+    sg, gm, pp, pn, n, t32 = j_nz.result()
+    nbasis = (f"bench/blocks/sacmp.py noise_at_corner: trip at code 32 {t32 * 1e3:.3f} mV, input device peak gm "
+              f"{gm * 1e6:.0f} uS, kT at {c['temp'] + 273.15:.2f} K, P(1) {pp:.3f} at +1.5 mV and {pn:.3f} at -1.5 mV, "
+              f"{n} decisions a side")
+    return est, basis, rows, sum(k for _, k in res), sg * 1e-3, nbasis
+
+
+def own_figures(rows, reruns):
+    """The figures of comparator 4's own run: the fit's seeds (count, worst, sigma, mean) and the worst seeds'."""
+    fit = [r["trimmed"] for r in rows if r["seed"] in OWN_FIT]
+    return {"offset_c4_fit_seeds": len(fit),
+            "offset_c4_fit_worst_mv": max(abs(x) for x in fit) * 1e3,
+            "offset_c4_fit_sigma_mv": np.std(fit, ddof=1) * 1e3,
+            "offset_c4_fit_mean_mv": np.mean(fit) * 1e3,
+            "offset_c4_worst_seeds_mv": max(abs(r["trimmed"]) for r in rows if r["seed"] in OWN_WORST) * 1e3,
+            "offset_c4_reruns": reruns}
+
+
+def build(c, workdir, log=print, own=False):
+    """Run the block runs at corner c in workdir and return the Model. own: also run comparator 4's offset
+    after trim and the comparator's noise at the corner (bench model); without, the model is built for its
+    held values and centre codes (the lane, the eye map) and takes the stated values of OFFSET_NOISE for the
+    centre rule's margin, the slice table's noise and the eye, and prints so."""
+    if own:
+        offset = offset_src = noise_sacmp = noise_src = None
+    else:
+        offset, offset_src, noise_sacmp, noise_src = offset_noise(c)     # before the block runs: a bad corner stops
+        print(f"# model at {c['name']} wl {c['wl']:g}: comparator 4's offset after trim and the comparator's noise "
+              f"not run in this bench (held values and centre codes): the stated {offset * 1e3:.2f} mV "
+              f"({offset_src}) and {noise_sacmp * 1e3:.3f} mV rms ({noise_src})", flush=True)
+    (f, s, f_c, hc, y_pad, m_ac, codes, f_n, s_n, n_total, cyc, held, fig, cpu, own_res) = _measure(
+        c, workdir, log, own)
+    own_rows = None
+    if own:
+        offset, offset_src, own_rows, own_reruns, noise_sacmp, noise_src = own_res
     # --- pulses at the CTLE output ------------------------------------------------------------------
     y_mm = pulse.mixed_mode_y(f, s)
     pads = pulse.pad_transfer(f, y_mm, y_pad, c["rscale"], c["cscale"], c["wl"])
@@ -394,7 +472,10 @@ def build(c, workdir, log=print):
     pi = idx[kinds == "pulse"]
     pos = np.array([cyc[i][1] for i in pi]) + blocks.AP_STEP / 2
     a_t = (held[pi] - base[pi]) / (blocks.AP_AMP * blocks.AP_STEP)
-    tau = np.arange(pos[0] - 4e-12, pos[-1] + 4e-12, stateye.DT)
+    # the aperture's grid: 4 ps beyond the first and last pulse of AP_SPAN's plan (zeros beyond the pulses run),
+    # which trim codes far from 32 shift it across (stateye.aperture_shift keeps what stays on the grid)
+    tau = np.arange(min(pos[0], fig["span_first"] + blocks.AP_STEP / 2) - 4e-12,
+                    max(pos[-1], fig["span_last"] + blocks.AP_STEP / 2) + 4e-12, stateye.DT)
     a = np.interp(tau, pos, a_t, left=0.0, right=0.0)
     gain_ap = np.sum(a) * stateye.DT
     # --- compression: long runs against the aperture's linear gain ------------------------------------
@@ -436,7 +517,8 @@ def build(c, workdir, log=print):
     parts = dict(f=f, h=h, h_pad=h_pad, tau=tau, a=a, t_mid=t_mid, d_rise=d_rise, d_fall=d_fall,
                  comp_lin=comp_lin, comp_held=comp_held, off_int=off_int, lsb=m_ac["lsb"], residue=residue,
                  sigma=sigma, codes_table=codes, aperture_fig=fig, vcm=m_ac["vocm"], offset=offset,
-                 offset_source=offset_src, noise_sacmp=noise_sacmp, noise_sacmp_source=noise_src)
+                 offset_source=offset_src, noise_sacmp=noise_sacmp, noise_sacmp_source=noise_src,
+                 offset_rows=own_rows)
     i0, i32, i63 = ci[0], ci[32], ci[63]
     fixed = {
         "cpu_s_blocks": cpu,
@@ -463,6 +545,7 @@ def build(c, workdir, log=print):
         "noise_sacmp_mv": noise_sacmp * 1e3,
         "noise_total_mv": sigma * 1e3,
         "offset_residue_mv": offset * 1e3,
+        **(own_figures(own_rows, own_reruns) if own else {}),
         "rj_ps": RJ * 1e12,
         "integ_node_cap_ff": c_node * 1e15,
         "integ_cin_window_ff": fig["c_in_window"] * 1e15,

@@ -30,6 +30,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 import common  # noqa: E402
+import tx  # noqa: E402  (bench/tx.py: bsrc_pwl, a B source through a waveform's corners)
 
 UI = 62.5e-12
 T_CK = 4 * UI
@@ -45,12 +46,26 @@ N_SETTLE = 24                   # cycles for the integrator's CM loop from the o
                                 # cycles, 0.483 V after 24, 0.488 V settled; doc/notes/model-cm-settling.md);
                                 # a line through the zero cycles before and after the pulses takes off the
                                 # held offset's remaining drift
-AP_BEFORE, AP_AFTER = 24e-12, 12e-12    # pulses from INT's estimated rise - 24 ps to CKC's rise + 12 ps
+AP_BEFORE, AP_AFTER = 9e-12, -2e-12    # pulses from INT's estimated rise - 9 ps to CKC's estimated rise - 2 ps:
+                                # at tt the pulses before and after these (rise - 24 ps on, to read + 12 ps)
+                                # held 0.00-0.01 % of the aperture's sum each (the estimated read is 7 ps
+                                # after the real one; doc/notes/model-cpu.md)
+AP_SPAN = (24e-12, 12e-12)      # s: the aperture's grid in the model, from INT's estimated rise - 24 ps to CKC's
+                                # estimated rise + 12 ps (the pulses' span before the cut; model/__init__.py)
 AP_STEP = 5e-12                 # s: pulse width and step (the 4 ps tiles of a first run, averaged over 6 ps
                                 # tiles, moved the pooled eye by -0.8 % at tt: 5 ps resolves the shape)
+AP_OPTIONS = "noopiter gminsteps=0 klu rshunt=1e9"  # KLU, its operating point by source stepping (note "Lane:
+                                # the operating point under KLU"); 1 Gohm shunts as the code sweep
+AP_BSRC = True                  # PH0 and PH1 as B sources in the aperture run (no breakpoints)
+AP_MAXSTEP = 2e-12              # s: with B-source clocks and time-averaged figures, 2 ps holds every held value
+                                # within 0.76 mV of 1 ps and the gain within 0.03 % at tt (PULSE clocks at 2 ps:
+                                # +5 %, note "Model: a 2 ps time step raised the integrator's gain by 5 %");
+                                # doc/notes/model-cpu.md
 AP_AMP = 0.30                   # V differential: small signal (held ~20 mV for a 5 ps pulse)
 AP_EDGE = 1e-12                 # s: the pulses' linear edges (adjacent pulses overlap on them)
 CLOCK_MAXSTEP = 2e-12           # s: the code sweep's largest time step
+CLOCK_OPTIONS = "noopiter gminsteps=0 klu rshunt=1e9"  # the code sweep's options (as the aperture run)
+CLOCK_BSRC = True               # the code sweep's PH source and trim-code lines as B sources (no breakpoints)
 LEVELS = [0.25, 0.5]            # V differential: long runs for the compression curve (held ~200, ~330 mV)
 
 
@@ -163,15 +178,28 @@ def code_nets(code):
     return {f"T{5 - i}": n for i, n in enumerate(nets)}
 
 
-def clock_lines(cn, code, sacmp_ck, both=True):
+def clock_points(td, tstop):
+    """(time, level) corners of PULSE(0 1 td CK_EDGE CK_EDGE T_CK/2 - CK_EDGE T_CK) up to tstop."""
+    pts, t, pw = [(0.0, 0.0)], td, T_CK / 2 - CK_EDGE
+    while t < tstop:
+        pts += [(t, 0.0), (t + CK_EDGE, 1.0), (t + CK_EDGE + pw, 1.0), (t + 2 * CK_EDGE + pw, 0.0)]
+        t += T_CK
+    return pts
+
+
+def clock_lines(cn, code, sacmp_ck, both=True, tstop=None):
     """PH0 and PH1 as in the lane (skew 0 and +1 ps, bench/lane.py), ckbufs on `code` (six net names or a
     code), phgen, and its loads except INT and RSTB, which the caller's integrator takes. both=False: PH0's
-    buffer only, phgen's B input low (INT then follows A)."""
+    buffer only, phgen's B input low (INT then follows A). With tstop, the PH sources are B sources through
+    the PULSE's corners up to tstop (no breakpoints: ngspice restarts at a tenth of the step after each
+    one, ~4 extra time points an edge), as the lane's clocks (bench/lane.py SOURCES)."""
     out = [] if both else ["Vckb ckb 0 0"]
     for n, k, skew in (("a", 0, 0.0), ("b", 1, 1e-12))[:2 if both else 1]:
         td = CK_FIRST + k * UI + skew - CK_EDGE / 2
-        out += [f"V{n} p{n}s 0 PULSE(0 {{vdd}} {td:.6g} {CK_EDGE:.6g} {CK_EDGE:.6g} "
-                f"{T_CK / 2 - CK_EDGE:.6g} {T_CK:.6g})", f"R{n} p{n}s p{n} 100", f"Cp{n} p{n} 0 {{wl*6f}}",
+        src = (tx.bsrc_pwl(n, f"p{n}s", clock_points(td, tstop), "{vdd} * ") if tstop else
+               f"V{n} p{n}s 0 PULSE(0 {{vdd}} {td:.6g} {CK_EDGE:.6g} {CK_EDGE:.6g} "
+               f"{T_CK / 2 - CK_EDGE:.6g} {T_CK:.6g})")
+        out += [src, f"R{n} p{n}s p{n} 100", f"Cp{n} p{n} 0 {{wl*6f}}",
                 instance(cn, "ckbuf", f"Xck{n}", {"CKI": f"p{n}", "CKO": f"ck{n}", "VBCK": "vbck",
                                                   "VDDA": "vddck", "VSS": "0", **code_nets(code)}),
                 f"Cck{n} ck{n} 0 {{wl*0.5f}}"]
@@ -225,9 +253,10 @@ def clock_codes_deck(c, wd, codes, both):
              f".include {common.header(wd, c)}",
              f".include {(cn := common.cells(wd, ['ckbuf', 'phgen']))}",
              "* gmin stepping, and 1 Gohm from every node (switched-off trim cells need a DC path,",
-             "* doc/notes/ckbuf-op-singular.md)", ".options noopiter rshunt=1e9",
+             "* doc/notes/ckbuf-op-singular.md)", f".options {CLOCK_OPTIONS}",
              "Vhi hi 0 {vdd}", "Vlo lo 0 0", "Ick vddck vbck 10u", "Nd vbck vbck 0 0 nmos_lvt l=20n nfin=2",
              "Cw_vbck vbck 0 {wl*6f}"]
+    tstop = CK_FIRST + (lead + 2 * len(codes)) * T_CK
     for bit, net in zip(range(5, -1, -1), ("t5", "t4", "t3", "t2", "t1", "t0")):
         pts = [(0.0, vdd * ((codes[0] >> bit) & 1))]
         for i, k in enumerate(codes[1:], start=1):
@@ -235,13 +264,13 @@ def clock_codes_deck(c, wd, codes, both):
             v = vdd * ((k >> bit) & 1)
             if v != pts[-1][1]:
                 pts += [(t, pts[-1][1]), (t + 5e-12, v)]
-        lines.append(f"V{net} {net} 0 PWL(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in pts) + ")")
-    lines += clock_lines(cn, "t5 t4 t3 t2 t1 t0", False, both)
+        lines.append(tx.bsrc_pwl(net, net, pts) if CLOCK_BSRC else
+                     f"V{net} {net} 0 PWL(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in pts) + ")")
+    lines += clock_lines(cn, "t5 t4 t3 t2 t1 t0", False, both, tstop if CLOCK_BSRC else None)
     lines += ["Cint int 0 2.5f", "Crst rstb 0 2f"]
-    tstop = CK_FIRST + (lead + 2 * len(codes)) * T_CK
     v = "pa pb int ckc" if both else "pa int"
     lines += [".control", "set wr_singlescale", f"save {v}",
-              f"tran 1p {tstop:.6e} 0 {CLOCK_MAXSTEP:g}", f"wrdata clk.txt {v}", ".endc", ".end", ""]
+              f"tran 1p {tstop:.6e} 0 {CLOCK_MAXSTEP:g}", "rusage all", f"wrdata clk.txt {v}", ".endc", ".end", ""]
     return "\n".join(lines), lead
 
 
@@ -313,13 +342,21 @@ def pwl(points):
     return "PWL(" + " ".join(f"{t:.12e} {v:.6g}" for t, v in points) + ")"
 
 
+def pulse_positions(rise, read, before=None, after=None):
+    """The pulses' positions (s after PH0's source mid-rise) from INT's estimated rise - before to CKC's
+    estimated rise + after (AP_BEFORE and AP_AFTER unless given), on the AP_STEP grid."""
+    before = AP_BEFORE if before is None else before
+    after = AP_AFTER if after is None else after
+    first = AP_STEP * np.floor((rise - before) / AP_STEP)
+    return np.arange(first, read + after, AP_STEP)
+
+
 def aperture_plan(rise, read):
     """Cycles of the aperture run: (kind, value) with kind 'zero', 'pulse' (position s), 'level' (V) or
     'after' (zero input after the last level);
     rise and read: estimates of INT's rise and CKC's rise after PH0's source mid-rise."""
     cyc = [("zero", 0.0)] * N_SETTLE
-    first = AP_STEP * np.floor((rise - AP_BEFORE) / AP_STEP)
-    cyc += [("pulse", p) for p in np.arange(first, read + AP_AFTER, AP_STEP)]
+    cyc += [("pulse", p) for p in pulse_positions(rise, read)]
     cyc += [("zero", 0.0)] * 2
     for i, v in enumerate(LEVELS):
         cyc += [("level", v), ("level", -v)]
@@ -330,7 +367,7 @@ def aperture_plan(rise, read):
     return cyc
 
 
-def aperture_deck(c, wd, vcm, cyc, flash, maxstep):
+def aperture_deck(c, wd, vcm, cyc, flash, maxstep, options=None, bsrc=None):
     """Cycle m spans [CK_FIRST + m T_CK - 50 ps, + T_CK): its PH0 source mid-rise at CK_FIRST + m T_CK."""
     e = AP_EDGE / 2
     pts = [(0.0, 0.0)]
@@ -349,24 +386,38 @@ def aperture_deck(c, wd, vcm, cyc, flash, maxstep):
     lines = [f"* model: aperture of slice 0 referred to PH0's source, corner {c['name']} (made by model/blocks.py)",
              f".include {common.header(wd, c)}",
              f".include {(cn := common.cells(wd, ['rx_bias', 'ckbuf', 'phgen', 'integ', 'ladder', 'sacmp']))}",
-             ".options noopiter rshunt=1e9"] + bias_lines(cn, 3 if flash else 4)
-    lines += clock_lines(cn, 32, True) + [f"VIP inp 0 {pwl(p)}", f"VIN inn 0 {pwl(n)}"] + integ_line(cn)
+             f".options {AP_OPTIONS if options is None else options}"] + bias_lines(cn, 3 if flash else 4)
+    # the input pulses keep their PWL corners as breakpoints (a 1 ps step across a 1 ps edge would miss a
+    # corner's area)
+    lines += clock_lines(cn, 32, True, tstop=tstop if (AP_BSRC if bsrc is None else bsrc) else None)
+    lines += [f"VIP inp 0 {pwl(p)}", f"VIN inn 0 {pwl(n)}"] + integ_line(cn)
     lines += flash_lines(cn) if flash else ["Cl_hp hp 0 7f", "Cl_hn hn 0 7f", "Cl_ckc ckc 0 11.55f"]
     lines += [".control", "set wr_singlescale",
               "save hp hn int ckc pa vrt vrb vcmh @n.xi.nip[gm] @n.xi.ncp[gm] @n.xi.ncp[ids] i(vip)",
-              f"tran 1p {tstop:.6e} 0 {maxstep:.3g}",
+              f"tran 1p {tstop:.6e} 0 {maxstep:.3g}", "rusage all",
               "wrdata ap.txt hp hn int ckc pa vrt vrb vcmh @n.xi.nip[gm] @n.xi.ncp[gm] @n.xi.ncp[ids] i(vip)",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def aperture(c, wd, vcm, rise, read, flash=True, maxstep=1e-12):
+def aperture(c, wd, vcm, rise, read, flash=True, maxstep=AP_MAXSTEP):
     """Held values (V) of each cycle read at CKC's rise, with the plan, the clock edges and the
     integrator's operating figures in the window (pair and tail gm, tail current, CM drop)."""
     Path(wd).mkdir(parents=True, exist_ok=True)
     cyc = aperture_plan(rise, read)
     common.run(aperture_deck(c, wd, vcm, cyc, flash, maxstep), wd, "ap")
-    return aperture_read(c, wd, cyc)
+    cyc, held, fig = aperture_read(c, wd, cyc)
+    # the span the aperture is kept on in the model (its zeros beyond the pulses): the pulses' span before
+    # AP_BEFORE and AP_AFTER were cut, so that a window moved by a trim code keeps as much of its tail
+    grid = pulse_positions(rise, read, *AP_SPAN)
+    fig["span_first"], fig["span_last"] = float(grid[0]), float(grid[-1])
+    return cyc, held, fig
+
+
+def integral(t, y, a, b):
+    """The integral of y(t) from a to b, trapezoidal on the run's points with y interpolated at a and b."""
+    tt = np.concatenate([[a], t[(t > a) & (t < b)], [b]])
+    return np.trapezoid(np.interp(tt, t, y), tt)
 
 
 def aperture_read(c, wd, cyc, n_settle=N_SETTLE):
@@ -394,12 +445,13 @@ def aperture_read(c, wd, cyc, n_settle=N_SETTLE):
         held.append(vp - vn)
         cm.append((vp + vn) / 2)
     held = np.array(held)
-    # operating figures over the settled zero-input cycles just before the pulses, inside the window
-    ms = range(n_settle - 4, n_settle)
-    win = np.zeros_like(t, bool)
-    for m in ms:
-        t0 = CK_FIRST + m * T_CK
-        win |= (t > t0 + rise[m] + 5e-12) & (t < t0 + fall[m] - 5e-12)
+    # operating figures over the settled zero-input cycles just before the pulses, inside the window: time
+    # averages (a mean over the time points followed where they lay; doc/notes/model-aperture-averages.md)
+    spans = [(CK_FIRST + m * T_CK + rise[m] + 5e-12, CK_FIRST + m * T_CK + fall[m] - 5e-12)
+             for m in range(n_settle - 4, n_settle)]
+
+    def window_mean(y):
+        return sum(integral(t, np.abs(y), a, b) for a, b in spans) / sum(b - a for a, b in spans)
     m0 = n_settle - 1
     t0 = CK_FIRST + m0 * T_CK
     cm_drop = c["vdd"] - cm[m0]
@@ -411,17 +463,16 @@ def aperture_read(c, wd, cyc, n_settle=N_SETTLE):
             continue
         t0 = CK_FIRST + m * T_CK
         te = t0 + val
-        sel = (t > te - 3e-12) & (t < te + 3e-12)
-        q = -np.trapezoid(col["i_vip"][sel], t[sel])
+        q = -integral(t, col["i_vip"], te - 3e-12, te + 3e-12)
         if rise[m] + 5e-12 < val < fall[m] - 5e-12:
             c_win.append(q / (AP_AMP / 2))
         elif fall[m] + 5e-12 < val < read[m] - 5e-12:
             c_hold.append(q / (AP_AMP / 2))
     fig = {"c_in_window": float(np.median(c_win)) if c_win else float("nan"),
            "c_in_hold": float(np.median(c_hold)) if c_hold else float("nan"),
-           "gm_in": float(np.mean(np.abs(col["gm_in"][win]))),
-           "gm_tail": float(np.mean(np.abs(col["gm_tail"][win]))),
-           "id_tail": float(np.mean(np.abs(col["id_tail"][win]))),
+           "gm_in": float(window_mean(col["gm_in"])),
+           "gm_tail": float(window_mean(col["gm_tail"])),
+           "id_tail": float(window_mean(col["id_tail"])),
            "cm_drop": cm_drop, "held_cm": cm[m0],
            "t_window": float(np.mean(np.array(fall) - np.array(rise))),
            "lsb": float(np.mean((col["vrt"] - col["vrb"])[t > t0])) / 4,
