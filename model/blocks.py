@@ -56,11 +56,12 @@ AP_STEP = 5e-12                 # s: pulse width and step (the 4 ps tiles of a f
                                 # tiles, moved the pooled eye by -0.8 % at tt: 5 ps resolves the shape)
 AP_OPTIONS = "noopiter gminsteps=0 klu rshunt=1e9"  # KLU, its operating point by source stepping (note "Lane:
                                 # the operating point under KLU"); 1 Gohm shunts as the code sweep
-AP_BSRC = True                  # PH0 and PH1 as B sources in the aperture run (no breakpoints)
-AP_MAXSTEP = 2e-12              # s: with B-source clocks and time-averaged figures, 2 ps holds every held value
-                                # within 0.76 mV of 1 ps and the gain within 0.03 % at tt (PULSE clocks at 2 ps:
-                                # +5 %, note "Model: a 2 ps time step raised the integrator's gain by 5 %");
-                                # doc/notes/model-cpu.md
+AP_BSRC = False                 # PH0 and PH1 as PULSE sources in the aperture run, its window figures the mean
+AP_MAXSTEP = 1e-12              # over the time points, at 1 ps, as before. B sources (True), time averages and
+                                # 2 ps: 0.48 of the iterations, every held value within 0.76 mV of 1 ps, the gain
+                                # within 0.03 % at tt and 0.05 % at ss, but the logic's trained codes at tt moved
+                                # (21 21 21 22 -> 21 20 21 21) with the slice table's cursors (up to 0.81 mV):
+                                # not taken until the lane is run on them (doc/notes/model-cpu.md)
 AP_AMP = 0.30                   # V differential: small signal (held ~20 mV for a 5 ps pulse)
 AP_EDGE = 1e-12                 # s: the pulses' linear edges (adjacent pulses overlap on them)
 CLOCK_MAXSTEP = 2e-12           # s: the code sweep's largest time step
@@ -420,8 +421,10 @@ def integral(t, y, a, b):
     return np.trapezoid(np.interp(tt, t, y), tt)
 
 
-def aperture_read(c, wd, cyc, n_settle=N_SETTLE):
-    """The aperture run's held values and figures from its wrdata file."""
+def aperture_read(c, wd, cyc, n_settle=N_SETTLE, time_avg=None):
+    """The aperture run's held values and figures from its wrdata file; time_avg: the window's figures as
+    time averages (default: with B-source clocks, AP_BSRC)."""
+    time_avg = AP_BSRC if time_avg is None else time_avg
     d = np.array(common.read_wrdata(Path(wd) / "ap.txt"))
     t = d[:, 0]
     col = {n: d[:, i + 1] for i, n in enumerate(["hp", "hn", "int", "ckc", "pa", "vrt", "vrb", "vcmh",
@@ -445,12 +448,19 @@ def aperture_read(c, wd, cyc, n_settle=N_SETTLE):
         held.append(vp - vn)
         cm.append((vp + vn) / 2)
     held = np.array(held)
-    # operating figures over the settled zero-input cycles just before the pulses, inside the window: time
-    # averages (a mean over the time points followed where they lay; doc/notes/model-aperture-averages.md)
+    # operating figures over the settled zero-input cycles just before the pulses, inside the window: with
+    # B-source clocks time averages; with PULSE clocks the mean over the time points, as the runs before
+    # (their breakpoints bunch the points after PH0's falling corners in the window: 4 % on gm at tt;
+    # doc/notes/model-cpu.md)
     spans = [(CK_FIRST + m * T_CK + rise[m] + 5e-12, CK_FIRST + m * T_CK + fall[m] - 5e-12)
              for m in range(n_settle - 4, n_settle)]
+    win = np.zeros_like(t, bool)
+    for a, b in spans:
+        win |= (t > a) & (t < b)
 
     def window_mean(y):
+        if not time_avg:
+            return np.mean(np.abs(y[win]))
         return sum(integral(t, np.abs(y), a, b) for a, b in spans) / sum(b - a for a, b in spans)
     m0 = n_settle - 1
     t0 = CK_FIRST + m0 * T_CK
@@ -463,7 +473,11 @@ def aperture_read(c, wd, cyc, n_settle=N_SETTLE):
             continue
         t0 = CK_FIRST + m * T_CK
         te = t0 + val
-        q = -integral(t, col["i_vip"], te - 3e-12, te + 3e-12)
+        if time_avg:
+            q = -integral(t, col["i_vip"], te - 3e-12, te + 3e-12)
+        else:
+            sel = (t > te - 3e-12) & (t < te + 3e-12)
+            q = -np.trapezoid(col["i_vip"][sel], t[sel])
         if rise[m] + 5e-12 < val < fall[m] - 5e-12:
             c_win.append(q / (AP_AMP / 2))
         elif fall[m] + 5e-12 < val < read[m] - 5e-12:
