@@ -15,5 +15,6 @@ CM loop, 5 ps pulses only from INT's rise less 24 ps to CKC's rise plus 12 ps, t
     scratch runs build/model/t3_ap_sac1p and t3_ap_sac2p (model/blocks.py aperture, tt)
 
 **Later (issue 23).** The 5 % came with PULSE clocks, whose breakpoints' restarts bunch the time points; with
-the clocks as B sources the aperture run at 2 ps keeps the gain within 0.03 % of 1 ps at tt, and it now
-runs so (note "Model: the build's CPU and its own offset and noise runs").
+the clocks as B sources the aperture run at 2 ps keeps the gain within 0.03 % of 1 ps at tt; it still runs
+at 1 ps, because the slice table's cursors moved by up to 0.81 mV and the logic's trained codes with them
+(note "Model: the build's CPU and its own offset and noise runs").
