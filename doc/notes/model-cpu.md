@@ -1,0 +1,182 @@
+# Model: the build's CPU and its own offset and noise runs
+
+Issue 23, items 2 and 3; architecture, sections 6 and 7; design review P13. Runs of 2026-12-22 on this
+machine, the other helpers' lane decks sharing it (load average 4-9 on the 8 cores): CPU-seconds here move
+by up to 2 times with the load, so cuts are given by ngspice's counts (`rusage all`), which the load does
+not move, and by runs side by side.
+
+**Seen.** Bench model cost 433.8 CPU-s at tt by hand (commit 9896193 in its own worktree, run `base`, 01:53,
+load 4-6: `cpu_s_blocks` 364.5, the rest Python) and 453-502 CPU-s in the clean-clone sign-off; the lane's
+and the eye map's builds 7.4 CPU-minutes there. Where it went:
+
+| part | transient iterations | time points | CPU-s in run `base` |
+|---|---|---|---|
+| aperture run (clock path, integrator, ladder, seven sacmp; 61 cycles at 1 ps) | 56 594 | 17 380 | ~295 |
+| slice 0's clock path over the 64 codes (132 periods at 2 ps) | 61 347 | 18 331 | ~53 |
+| clock-path estimate at code 32 (6 periods) | 2 893 | 809 | ~10 |
+| the channel's .ac (12 drives, 1 000 points) | | | 7-14 |
+| the CTLE's .ac and .noise (three runs) | | | 1.7 |
+| Python: the statistical eye (`figures()`, 76 error-rate evaluations) | | | ~69 (99 under `cProfile`) |
+| Python: centre codes, pattern eyes, the build's arithmetic | | | ~9 |
+
+(counts: each deck rerun as written with `rusage all`; the estimate's counts are this tree's, same deck
+but for its B sources.) In the aperture run 90 % of ngspice's time is `Matrix load time` (673 OSDI
+devices, 3.3 iterations a point); in the Python `stateye.pdf_sum` took 71 s and `stateye.f1` 27 s.
+
+**Cuts taken (item 2)**, each old against new at tt, same corner, seeds and bits:
+
+1. *The statistical eye (Python, bench model only).* `pdf_sum` takes each row's four shifted copies as
+   contiguous slices of the zero-padded PDF (the same numbers as the modular gather, which it keeps for a
+   grid that would wrap); `f1` sums only over the bins where some row's PDF is not 0. On run `base`'s
+   outputs: PDFs bit for bit equal, error rates within 5e-16 relative, every figure equal; `figures()` 99
+   -> 37 CPU-s (the second under heavier load).
+2. *Fewer aperture cycles.* At tt the pulses from INT's estimated rise - 24 ps to - 9 ps and from CKC's
+   estimated rise - 2 ps to + 12 ps each held 0.00-0.01 % of the aperture's sum (the estimated read lies
+   7 ps after the real one); at ss (run `base` at ss) the six such pulses held 0.003-0.072 mV of ~20 mV.
+   61 -> 55 cycles. The model keeps the aperture on the old span's grid (`AP_SPAN`): with the grid cut
+   with the pulses, a window moved 31 ps by code 63 lost the aperture's tail and the slice table's
+   cursors moved by 6.65 mV in a first try.
+3. *KLU in the aperture run and the code sweep,* the operating point by source stepping (note "Lane: the
+   operating point under KLU"): on the old aperture deck every held value within 0.56 uV and every
+   operating figure within 0.001 % of the default solver's, 4.6 % less CPU at the same moment.
+4. *The code sweep's PH source and trim-code lines as B sources* (no breakpoints): 61 347 -> 55 047
+   iterations.
+
+Aperture: 56 594 -> 50 977 iterations (-10 %), with KLU's factor and solve on top; code sweep -10 %.
+
+**Result at tt** (run `base` of commit 9896193 against this tree's run `new1`, 02:10, which ran these decks;
+its model rebuilt from its run folder with this tree's final code and the stated offset and noise, as the
+lane builds it; scratch script, no simulation):
+
+| figure | old | new |
+|---|---|---|
+| eye_width_ui, eye_width_lane_lags_ui | 0.312, 0.344 | equal |
+| eye_height_mv, lane lags | 66.73, 73.11 | 66.99, 73.37 (+0.27, +0.26 mV) |
+| worst lags, eye centre from peak | 0.5 0.5 0.5 0.5, 0.94 ps | equal |
+| centre_code_s0..s3 | 19 18 18 19 | equal |
+| pattern_eye_code32_mv, pattern_eye_centre_mv | 77.44, 133.34 | 77.75, 133.65 (+0.31 mV each) |
+| ph_to_int_code0/32/63_ps | 52.258 / 77.249 / 108.475 | 52.271 / 77.248 / 108.483 |
+| window_ps, int_to_ckc_code32_ps | 64.313, 34.749 | equal to 0.001 % |
+| integ_gain, long run, offset | 0.8173, 0.7831, -1.237 mV | +0.21 %, +0.10 %, +0.09 % |
+| main_cursor_mv | 145.56 | 145.93 (+0.26 %) |
+| noise ctle, integ (reset, tail, pair), total | 0.4416, 0.9171 (0.508, 0.649, 0.402), 2.0202 | +0.27 %, +0.05 % (0.00, 0.00, +0.27 %), +0.02 % |
+| integ_node_cap_ff, cin_window, cin_hold | 31.874, 0.4365, 0.3354 | +0.00, +0.17, +0.07 % |
+| integ_residue_pct | 0.0110 | 0.0107 (a 1e-4 share) |
+| ctle gain and CM, lsb, pad pulse | | equal |
+
+The slice table for the logic (model/export_logic.py at tt) keeps its header (noise 2.02 mV, centre codes
+19 18 18 19); its cursors moved by at most 0.40 mV, and the logic's training on it (bench/train.py, case
+train_tt) reports trims 21 21 21 22, as on commit 9896193's table (which equals bench/logic/slice_tt.tsv
+byte for byte). The eye map's picked codes at tt (its `pick_codes` on the two models) are 0, 19, 40, 41 with
+the open span 0..40 in both; its printed model error rates at those codes -14.43 / -26.35 / -0.98 / -0.84
+-> -14.49 / -26.61 / -0.98 / -0.85 (log10).
+
+**At ss** (this tree's build `boA` against run `base` at ss, the model rebuilt with the stated table): every
+block figure within 0.09 %, the noise terms within 0.003 %, eye width and height 0 in both, worst lags and
+centre codes 49 49 49 49 equal, pattern eyes -6.90 -> -6.77 mV and 90.18 -> 90.48 mV.
+
+**Tried and not taken: the aperture run at 2 ps.** With B-source clocks (no breakpoints) the 1 ps run
+moved every held value by at most 0.018 mV, but the window's pair gm, tail gm and tail current by -4 %:
+they were the mean of their values at the time points in the window, and PULSE corners (PH0 falls inside
+the window) bunch the points there (ngspice restarts at a tenth of the step after each breakpoint). As time
+averages (trapezoid, ends interpolated; `aperture_read(..., time_avg=True)`) they no longer depend on the
+points, and the run at 2 ps lies within 0.4 % of the 1 ps run on every one of them:
+
+| figure (tt) | point mean, 1 ps PULSE | time average: 1 ps PULSE | 1 ps B source | 2 ps B source | 4 ps B source, trtol 1 |
+|---|---|---|---|---|---|
+| gm_in (mS) | 1.0656 | 1.0234 | 1.0233 | 1.0230 | 1.0236 |
+| gm_tail (uS) | 404.0 | 391.1 | 391.0 | 392.3 | 406.9 |
+| id_tail (uA) | 124.1 | 120.1 | 120.1 | 120.0 | 119.2 |
+| c_in_window (fF) | 0.4372 | 0.4394 | 0.4396 | 0.4382 | 0.4025 |
+| c_in_hold (fF) | 0.3356 | 0.3253 | 0.3260 | 0.3266 | 0.2542 |
+| transient iterations (55 cycles, KLU) | 50 977 | | 46 484 | 27 144 | 16 559 |
+
+At 2 ps the gain stayed within 0.03 % of 1 ps at tt, the held values within 0.76 mV, INT's rise 0.18 ps
+later; at ss (run `new3` against the old 1 ps run read with time averages) the gain within 0.05 %, held
+values within 0.29 mV, every operating figure within 0.21 %. The note "Model: a 2 ps time step raised the
+integrator's gain by 5 %" had PULSE clocks at 2 ps. 4 ps moved the hold capacitance by 22 % and INT's rise
+by 0.9 ps. With 2 ps bench model at tt (run `new2`, rebuilt with the stated table) kept the eye (0.312 UI,
+66.77 mV), the centre codes and the pattern eyes (-1.59 / -0.20 mV), and at ss (run `new3`) centre codes
+49 49 49 49 and pattern eyes within 1.2 mV; the measurement moved the integrator's noise terms by +2 % and
+its node capacitance by -3.5 % at tt (0.1-0.4 % at ss). But the slice table's cursors moved by up to 0.81
+mV and the logic's training on it reported 21 20 21 21 against 21 21 21 22 (also with its noise line held
+at 2.02 mV): the lane's decks would run other codes. The setting is kept (`AP_BSRC = True`, `AP_MAXSTEP =
+2e-12` in model/blocks.py) for when the lane is run on those codes; it would take the aperture to 0.48 of
+the old iterations.
+
+**Item 3: comparator 4's offset after trim and the comparator's noise from bench model's own runs.**
+`model.build(c, wd, own=True)` (bench model) runs beside its block runs:
+
+- comparator 4's offset after trim through the calibration as the offset bench runs it (bench/offset.py
+  `run_deck`, every seed at position 4: the untrimmed bisection, the search from code 32 one decision a
+  step, the trimmed bisection), 26 seeds in two decks of 13, and estimates the worst of 200 as the larger
+  of (a) a normal fit of seeds 1-24: |mean| + 2.807 x sigma, sigma the 95 % upper confidence bound of the
+  sample's (chi-square, 23 degrees of freedom), 2.807 the level a normal passes at either sign once in 200
+  (offset.worst_of), and (b) the worse of seeds 41 and 136, the worst at position 4 in every hand run of all
+  200 (22.75 / 22.75 / 23.75 mV at tt / ss / ff, 21.75 at ss wl 2; both end at OS code 31). The basis and
+  the figures offset_c4_* are printed.
+- the comparator's noise in one pass at the corner's temperature (bench/blocks/sacmp.py `noise_at_corner`:
+  the trip at code 32 from the first of the block bench's trip decks, then `noise()` with kT at the corner).
+
+Why (b): the trimmed offsets at position 4 are not normal. Seeds 1-24 at tt give a worst of 9.25 mV (seed
+3, code 31), sigma 2.30 mV, mean -2.42 mV, so the fit alone estimates 10.98 mV against 22.75 mV over all
+200: the tail is the trim's middle carry (note "Offset: what is left after the trim", cause 1), a few seeds
+in 200, which 24 seeds seldom hold. With the fit alone the model's eye at tt opened from 0.312 to 0.456 UI
+(run `new2`, seeds 1-26). Seeds 41 and 136 hold that tail for the committed cell; a changed cell needs them
+found again by a hand run of all 200 at position 4 (command below), until which (a) alone stands.
+
+| corner (run) | fit of seeds 1-24: worst, sigma, mean; estimate | seeds 41, 136 | taken | hand table | noise (hand table) |
+|---|---|---|---|---|---|
+| tt (new2 and a deck of 41 and 136) | 9.25, 2.30, -2.42 mV; 10.98 mV | 21.25, 22.75 mV | 22.75 mV | 22.75 | 1.745 mV (1.745) |
+| ss (new3) | 13.25, 3.23, -3.33 mV | 22.75 (worse) | 22.75 mV | 22.75 | 2.054 mV (2.054) |
+
+So bench model's figures at tt and ss with its own runs are those of the stated table (offset equal, noise
+within 0.02 %), and row model_eye_width is judged on them: 0.312 UI at tt, 0 at ss. Not run: ff and ss wl 2
+with the own runs.
+
+The lane and the eye map build the model without these runs (`model.build(c, wd)`, unchanged): they take
+the stated values of OFFSET_NOISE (the hand runs) for the centre rule's 3-sigma margin (Model.centre_codes),
+the slice table's noise line (model/export_logic.py) and the eye map's error-rate column, and print one line
+saying so.
+
+**CPU.** ngspice's CPU by part (the decks' own accounting, `/usr/bin/time` around each ngspice; the hand runs'
+own cpu_s also counts a shell that held them to two ngspice runs at a time, 10-60 s a run):
+
+| run (load average) | aperture | code sweep | estimate, channel, CTLE | offset, 26 seeds | noise: trip, pass | Python |
+|---|---|---|---|---|---|---|
+| old `base` tt (4-6) | ~295 | ~53 | ~20 | - | - | ~78 |
+| old build, tt (`bo`, 6-8, 02:56-03:14) | 449.0 | 102.8 | 25.3 | - | - | |
+| this tree's build, tt (`boA`, 6-7, 03:01-03:14) | 298.5 | 73.4 | 20.8 | - | - | |
+| this tree, tt (`new1`, 7-9) | 444.1 | 104.2 | 26.5 | 92.9 | 44.0, 339.1 | ~40 |
+| old `base` ss (6-9, 02:39-02:56) | 486.0 | 115.7 | 24.0 | - | - | |
+| this tree's build, ss (`boA`, 6-7) | 329.0 | 77.8 | 16.6 | - | - | |
+| the 2 ps trial, tt build (`bo`, beside old `bo`) | 185.7 | 91.3 | 25.0 | - | - | |
+| the 2 ps trial, ss (`new3`, beside old `base` ss) | 246.1 | 106.3 | 30.7 | 101.8 | 44.6, 349.0 | |
+
+By counts the taken cuts leave the aperture at 0.90 of the old iterations (with KLU's cheaper factor on top)
+and the code sweep at 0.90; the runs above, not at the same moments, read 0.66-0.68 and 0.67-0.71. The
+lane's and the eye map's build is therefore at roughly 0.7-0.9 of the old, about 5-6.5 CPU-minutes under
+the sign-off's load against the 2 asked: **not met.** The 2 ps trial would take the aperture to 0.48 of
+the old iterations (0.41-0.51 of its CPU side by side) and the build to about 0.52-0.61, still about 4
+CPU-minutes. What remains is the aperture's 24 settling cycles at 1 ps (44 % of its cycles, note "Model:
+the integrator's CM loop takes ~30 cycles to settle with the slice's flash"), its 673 OSDI devices (the
+two ckbufs 228 of them), and the code sweep's 132 periods.
+
+Bench model with its own runs: **not met.** The noise pass alone costs 339-395 CPU-s under the sign-off's
+load (a transient of eight comparators over 26 cycles at 1 ps, 32 trrandom sources of 1 ps samples),
+the trip before it 42-45 and the offset decks 80-102, so bench model runs about 900-1 150 CPU-s at load 7-9
+(run `new1`: 1 147.9, `new3` at ss with the 2 ps trial 926.1) against the 300 asked and 434 for the old
+bench at load 4-6. Tried: the noise pass with 2 ps noise samples, 209 CPU-s, 2.01 mV at tt against the
+1.745 mV of the specified pass (another draw of the same estimate, whose spread is about 15 %): not taken.
+
+**Commands.**
+
+    git worktree add /work/old-model 9896193                 # the baseline (a .venv link beside it)
+    (cd /work/old-model && python3 bench/model.py --corner tt --tag base)      # and --corner ss, side by side:
+    python3 bench/model.py --corner ss --tag new3                              # this tree
+    python3 bench/offset.py --corner tt --position 4 --seeds 41,136 --decks 1 --jobs 1 --dir DIR
+    python3 bench/offset.py --corner C --position 4 --seeds 1-200 --jobs 2    # the worst seeds, after a cell change
+    python3 bench/offset.py --corner tt --seeds 1-13 --decks 1 --jobs 1 --dir DIR   # old and new trees: equal
+    python3 model/export_logic.py --corner tt --out T.tsv; python3 bench/train.py --table T.tsv --workdir DIR
+    # counts: each deck of a run folder (aperture/ap.sp, clock_codes/clk.sp) rerun with `rusage all` before
+    # its wrdata line; the 2 ps trial: AP_BSRC = True, AP_MAXSTEP = 2e-12 in model/blocks.py
