@@ -46,7 +46,8 @@ Aperture: 56 594 -> 50 977 iterations (-10 %), with KLU's factor and solve on to
 
 **Result at tt** (run `base` of commit 9896193 against this tree's run `new1`, 02:10, which ran these decks;
 its model rebuilt from its run folder with this tree's final code and the stated offset and noise, as the
-lane builds it; scratch script, no simulation):
+lane builds it; scratch script, no simulation; run `final` of the committed tree with its own offset and
+noise, 03:14, printed the same figures, its noise_sacmp_mv 1.7447 against the stated 1.745):
 
 | figure | old | new |
 |---|---|---|
@@ -148,25 +149,30 @@ own cpu_s also counts a shell that held them to two ngspice runs at a time, 10-6
 | old build, tt (`bo`, 6-8, 02:56-03:14) | 449.0 | 102.8 | 25.3 | - | - | |
 | this tree's build, tt (`boA`, 6-7, 03:01-03:14) | 298.5 | 73.4 | 20.8 | - | - | |
 | this tree, tt (`new1`, 7-9) | 444.1 | 104.2 | 26.5 | 92.9 | 44.0, 339.1 | ~40 |
+| this tree as committed, tt (`final`, 4-6, 03:14-03:21) | 262.0 | 46.5 | 17.2 | 53.1 | 23.1, 209.8 | ~28 |
 | old `base` ss (6-9, 02:39-02:56) | 486.0 | 115.7 | 24.0 | - | - | |
 | this tree's build, ss (`boA`, 6-7) | 329.0 | 77.8 | 16.6 | - | - | |
 | the 2 ps trial, tt build (`bo`, beside old `bo`) | 185.7 | 91.3 | 25.0 | - | - | |
 | the 2 ps trial, ss (`new3`, beside old `base` ss) | 246.1 | 106.3 | 30.7 | 101.8 | 44.6, 349.0 | |
 
 By counts the taken cuts leave the aperture at 0.90 of the old iterations (with KLU's cheaper factor on top)
-and the code sweep at 0.90; the runs above, not at the same moments, read 0.66-0.68 and 0.67-0.71. The
-lane's and the eye map's build is therefore at roughly 0.7-0.9 of the old, about 5-6.5 CPU-minutes under
-the sign-off's load against the 2 asked: **not met.** The 2 ps trial would take the aperture to 0.48 of
+and the code sweep at 0.90; runs `final` and `base` (same load) read 0.89 and 0.88, the build runs at other
+moments 0.66-0.68 and 0.67-0.71. The lane's and the eye map's build (block runs, centre codes, table) is
+therefore at about 0.9 of the old: 337 against 374 CPU-s at load 4-6, about 6.6 CPU-minutes under the
+sign-off's load against the 2 asked: **not met.** The 2 ps trial would take the aperture to 0.48 of
 the old iterations (0.41-0.51 of its CPU side by side) and the build to about 0.52-0.61, still about 4
 CPU-minutes. What remains is the aperture's 24 settling cycles at 1 ps (44 % of its cycles, note "Model:
 the integrator's CM loop takes ~30 cycles to settle with the slice's flash"), its 673 OSDI devices (the
 two ckbufs 228 of them), and the code sweep's 132 periods.
 
-Bench model with its own runs: **not met.** The noise pass alone costs 339-395 CPU-s under the sign-off's
-load (a transient of eight comparators over 26 cycles at 1 ps, 32 trrandom sources of 1 ps samples),
-the trip before it 42-45 and the offset decks 80-102, so bench model runs about 900-1 150 CPU-s at load 7-9
-(run `new1`: 1 147.9, `new3` at ss with the 2 ps trial 926.1) against the 300 asked and 434 for the old
-bench at load 4-6. Tried: the noise pass with 2 ps noise samples, 209 CPU-s, 2.01 mV at tt against the
+Bench model with its own runs: **not met.** Run `final` (this tree as committed, tt, load 4-6 as the old
+run `base`'s): 642.4 CPU-s against 433.8; its build and eye 355 (old 443: aperture 0.89, code sweep 0.88,
+Python 28 against 78), its own runs 286: the noise pass 209.8 (a transient of eight comparators over 26
+cycles at 1 ps, 32 trrandom sources of 1 ps samples), the trip before it 23.1, the offset decks 53.1. At
+load 7-9 the same runs cost 339-395, 42-45 and 80-102 (runs `new1`, `new2`, `new3`: 915-1 148 CPU-s in
+all). Against the 300 asked: 342 CPU-s over at load 4-6, of which the noise pass is 233 with its trip.
+Its figures: eye_width_ui 0.312, eye_height_mv 67.00, centre codes 19 18 18 19, offset_residue_mv 22.75,
+noise_sacmp_mv 1.745, noise_total_mv 2.020. Tried: the noise pass with 2 ps noise samples, 209 CPU-s, 2.01 mV at tt against the
 1.745 mV of the specified pass (another draw of the same estimate, whose spread is about 15 %): not taken.
 
 **Commands.**
