@@ -175,6 +175,16 @@ Its figures: eye_width_ui 0.312, eye_height_mv 67.00, centre codes 19 18 18 19, 
 noise_sacmp_mv 1.745, noise_total_mv 2.020. Tried: the noise pass with 2 ps noise samples, 209 CPU-s, 2.01 mV at tt against the
 1.745 mV of the specified pass (another draw of the same estimate, whose spread is about 15 %): not taken.
 
+**The offset bench: not cut.** 455-487 CPU-s a run in the sign-off against 420 (35-67 over). One deck of
+13 seeds at tt (1 121 time points, 3 919 transient iterations): 41.3 s, of which `Matrix load time` 35.1
+(45 OSDI devices a comparator), the operating point 4.4 (325 iterations of dynamic gmin stepping), factor
+and solve 2.8. KLU with the operating point by source stepping gave every decision, trim bit and bisection
+input of the 13 seeds the same (holds within 0.33 mV at the rails) for 0.967 of the CPU (whole-process
+figures, three paired runs in turn, medians 22.28 against 23.79 s, 03:24-03:28, load 3-4), too little for
+the budget and not run on all 200 seeds or at ff, where the note "offset bench: faults of the first decks
+and the run's cost" saw KLU's operating point fail; not taken. The bench's refactor (run_seeds, worst_of
+for bench model) leaves its figures and table of seeds 1-13 at tt equal to commit 9896193's.
+
 **Commands.**
 
     git worktree add /work/old-model 9896193                 # the baseline (a .venv link beside it)
@@ -183,6 +193,7 @@ noise_sacmp_mv 1.745, noise_total_mv 2.020. Tried: the noise pass with 2 ps nois
     python3 bench/offset.py --corner tt --position 4 --seeds 41,136 --decks 1 --jobs 1 --dir DIR
     python3 bench/offset.py --corner C --position 4 --seeds 1-200 --jobs 2    # the worst seeds, after a cell change
     python3 bench/offset.py --corner tt --seeds 1-13 --decks 1 --jobs 1 --dir DIR   # old and new trees: equal
+    /usr/bin/time -v ngspice -b offset.sp -o o.log     # that deck, and with `klu gminsteps=0` on its .options
     python3 model/export_logic.py --corner tt --out T.tsv; python3 bench/train.py --table T.tsv --workdir DIR
     # counts: each deck of a run folder (aperture/ap.sp, clock_codes/clk.sp) rerun with `rusage all` before
     # its wrdata line; the 2 ps trial: AP_BSRC = True, AP_MAXSTEP = 2e-12 in model/blocks.py
