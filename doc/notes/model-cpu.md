@@ -181,7 +181,7 @@ noise_sacmp_mv 1.745, noise_total_mv 2.020. Tried: the noise pass with 2 ps nois
 and solve 2.8. KLU with the operating point by source stepping gave every decision, trim bit and bisection
 input of the 13 seeds the same (holds within 0.33 mV at the rails) for 0.967 of the CPU (whole-process
 figures, three paired runs in turn, medians 22.28 against 23.79 s, 03:24-03:28, load 3-4), too little for
-the budget and not run on all 200 seeds or at ff, where the note "offset bench: faults of the first decks
+the budget and not run on all 200 seeds or at ff, where the note "Offset bench: faults of the first decks
 and the run's cost" saw KLU's operating point fail; not taken. The bench's refactor (run_seeds, worst_of
 for bench model) leaves its figures and table of seeds 1-13 at tt equal to commit 9896193's.
 
