@@ -46,10 +46,11 @@ N_SETTLE = 24                   # cycles for the integrator's CM loop from the o
                                 # cycles, 0.483 V after 24, 0.488 V settled; doc/notes/model-cm-settling.md);
                                 # a line through the zero cycles before and after the pulses takes off the
                                 # held offset's remaining drift
-AP_BEFORE, AP_AFTER = 9e-12, -2e-12    # pulses from INT's estimated rise - 9 ps to CKC's estimated rise - 2 ps:
-                                # at tt the pulses before and after these (rise - 24 ps on, to read + 12 ps)
-                                # held 0.00-0.01 % of the aperture's sum each (the estimated read is 7 ps
-                                # after the real one; doc/notes/model-cpu.md)
+AP_BEFORE, AP_AFTER = 24e-12, 12e-12    # pulses from INT's estimated rise - 24 ps to CKC's rise + 12 ps (from
+                                # rise - 9 ps to read - 2 ps, 55 cycles instead of 61, the pulses left out held
+                                # 0.00-0.01 % of the aperture each, but the gain moved 0.2 % through the
+                                # baseline's fit and at ss with wl 2 slice 2's centre code 43 -> 42: not taken,
+                                # doc/notes/model-cpu.md)
 AP_SPAN = (24e-12, 12e-12)      # s: the aperture's grid in the model, from INT's estimated rise - 24 ps to CKC's
                                 # estimated rise + 12 ps (the pulses' span before the cut; model/__init__.py)
 AP_STEP = 5e-12                 # s: pulse width and step (the 4 ps tiles of a first run, averaged over 6 ps
@@ -66,7 +67,8 @@ AP_AMP = 0.30                   # V differential: small signal (held ~20 mV for 
 AP_EDGE = 1e-12                 # s: the pulses' linear edges (adjacent pulses overlap on them)
 CLOCK_MAXSTEP = 2e-12           # s: the code sweep's largest time step
 CLOCK_OPTIONS = "noopiter gminsteps=0 klu rshunt=1e9"  # the code sweep's options (as the aperture run)
-CLOCK_BSRC = True               # the code sweep's PH source and trim-code lines as B sources (no breakpoints)
+CLOCK_BSRC = False              # PULSE and PWL sources in the code sweep, as before (as B sources: 10 % fewer
+                                # iterations, delays within 0.04 ps; not run alone against the old at ss, wl 2)
 LEVELS = [0.25, 0.5]            # V differential: long runs for the compression curve (held ~200, ~330 mV)
 
 
