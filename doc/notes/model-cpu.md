@@ -23,31 +23,41 @@ and the eye map's builds 7.4 CPU-minutes there. Where it went:
 but for its B sources.) In the aperture run 90 % of ngspice's time is `Matrix load time` (673 OSDI
 devices, 3.3 iterations a point); in the Python `stateye.pdf_sum` took 71 s and `stateye.f1` 27 s.
 
-**Cuts taken (item 2)**, each old against new at tt, same corner, seeds and bits:
+**Cuts taken (item 2)**, each old against new, same corner, seeds and bits:
 
 1. *The statistical eye (Python, bench model only).* `pdf_sum` takes each row's four shifted copies as
    contiguous slices of the zero-padded PDF (the same numbers as the modular gather, which it keeps for a
    grid that would wrap); `f1` sums only over the bins where some row's PDF is not 0. On run `base`'s
    outputs: PDFs bit for bit equal, error rates within 5e-16 relative, every figure equal; `figures()` 99
    -> 37 CPU-s (the second under heavier load).
-2. *Fewer aperture cycles.* At tt the pulses from INT's estimated rise - 24 ps to - 9 ps and from CKC's
-   estimated rise - 2 ps to + 12 ps each held 0.00-0.01 % of the aperture's sum (the estimated read lies
-   7 ps after the real one); at ss (run `base` at ss) the six such pulses held 0.003-0.072 mV of ~20 mV.
-   61 -> 55 cycles. The model keeps the aperture on the old span's grid (`AP_SPAN`): with the grid cut
-   with the pulses, a window moved 31 ps by code 63 lost the aperture's tail and the slice table's
-   cursors moved by 6.65 mV in a first try.
-3. *KLU in the aperture run and the code sweep,* the operating point by source stepping (note "Lane: the
-   operating point under KLU"): on the old aperture deck every held value within 0.56 uV and every
-   operating figure within 0.001 % of the default solver's, 4.6 % less CPU at the same moment.
-4. *The code sweep's PH source and trim-code lines as B sources* (no breakpoints): 61 347 -> 55 047
-   iterations.
+2. *KLU in the aperture run and the code sweep,* the operating point by source stepping (note "Lane: the
+   operating point under KLU"): on the old aperture deck at tt every held value within 0.56 uV and every
+   operating figure within 0.001 % of the default solver's, 4.6 % less CPU at the same moment. At ss with
+   wl 2 (old build `bo` and this tree's `boK` side by side, 03:39-03:48, load 5-7) the centre codes 42 41
+   43 43 and every slice's open run of codes are the old ones; ngspice 365.5 against 387.2 CPU-s (aperture
+   288.1 against 305.2, code sweep 63.0 against 63.5). At ff its operating point met `singular matrix` at
+   xbias.selb0 inside source stepping, which then completed (bench/common.py takes that as a step of the
+   stepping).
 
-Aperture: 56 594 -> 50 977 iterations (-10 %), with KLU's factor and solve on top; code sweep -10 %.
+**Tried, kept out of the build:**
 
-**Result at tt** (run `base` of commit 9896193 against this tree's run `new1`, 02:10, which ran these decks;
-its model rebuilt from its run folder with this tree's final code and the stated offset and noise, as the
-lane builds it; scratch script, no simulation; run `final` of the committed tree with its own offset and
-noise, 03:14, printed the same figures, its noise_sacmp_mv 1.7447 against the stated 1.745):
+- *Fewer aperture cycles.* At tt the pulses from INT's estimated rise - 24 ps to - 9 ps and from CKC's
+  estimated rise - 2 ps to + 12 ps each held 0.00-0.01 % of the aperture's sum (the estimated read lies
+  7 ps after the real one), at ss 0.003-0.072 mV of ~20 mV: 61 -> 55 cycles, 56 594 -> 50 977 iterations
+  with KLU. With the grid cut with the pulses, a window moved 31 ps by code 63 lost the aperture's tail
+  (cursors 6.65 mV off in a first try), so the model keeps the aperture on the old span's grid (`AP_SPAN`).
+  Its figures at tt (run `new1`, below) and at ss (build `boA`: block figures within 0.09 %, centre codes
+  49 49 49 49, pattern eyes +0.13 / +0.29 mV) met the tolerances, and the logic's training on its tt table
+  gave the old trims; but the baseline's fit moved the gain 0.2 % at tt, and at ss with wl 2 (build `boA`)
+  slice 2's open run became 22..63 against 23..63 and its centre code 42 against 43 (the lane prints 42 41
+  43 43 there in run CI-fa1d85c). Not taken.
+- *The code sweep's PH source and trim lines as B sources* (no breakpoints): 61 347 -> 55 047 iterations,
+  delays within 0.04 ps at tt; run only together with the cycles' cut at ss with wl 2. Not taken.
+
+**Result of the tried cuts at tt** (run `base` of commit 9896193 against this tree's run `new1`, 02:10,
+which ran the cut cycles, KLU and the B-source code sweep; its model rebuilt from its run folder with the
+stated offset and noise, as the lane builds it; scratch script, no simulation; run `final`, 03:14, with its
+own offset and noise printed the same figures):
 
 | figure | old | new |
 |---|---|---|
@@ -65,16 +75,10 @@ noise, 03:14, printed the same figures, its noise_sacmp_mv 1.7447 against the st
 | integ_residue_pct | 0.0110 | 0.0107 (a 1e-4 share) |
 | ctle gain and CM, lsb, pad pulse | | equal |
 
-The slice table for the logic (model/export_logic.py at tt) keeps its header (noise 2.02 mV, centre codes
-19 18 18 19); its cursors moved by at most 0.40 mV, and the logic's training on it (bench/train.py, case
-train_tt) reports trims 21 21 21 22, as on commit 9896193's table (which equals bench/logic/slice_tt.tsv
-byte for byte). The eye map's picked codes at tt (its `pick_codes` on the two models) are 0, 19, 40, 41 with
-the open span 0..40 in both; its printed model error rates at those codes -14.43 / -26.35 / -0.98 / -0.84
--> -14.49 / -26.61 / -0.98 / -0.85 (log10).
-
-**At ss** (this tree's build `boA` against run `base` at ss, the model rebuilt with the stated table): every
-block figure within 0.09 %, the noise terms within 0.003 %, eye width and height 0 in both, worst lags and
-centre codes 49 49 49 49 equal, pattern eyes -6.90 -> -6.77 mV and 90.18 -> 90.48 mV.
+Its slice table for the logic kept its header (noise 2.02 mV, centre codes 19 18 18 19), its cursors moved
+by at most 0.40 mV, and the logic's training on it (bench/train.py, case train_tt) reported trims 21 21 21
+22, as on commit 9896193's table (which equals bench/logic/slice_tt.tsv byte for byte). The eye map's picked
+codes at tt (its `pick_codes` on the two models) were 0, 19, 40, 41 with the open span 0..40 in both.
 
 **Tried and not taken: the aperture run at 2 ps.** With B-source clocks (no breakpoints) the 1 ps run
 moved every held value by at most 0.018 mV, but the window's pair gm, tail gm and tail current by -4 %:
@@ -147,33 +151,38 @@ own cpu_s also counts a shell that held them to two ngspice runs at a time, 10-6
 |---|---|---|---|---|---|---|
 | old `base` tt (4-6) | ~295 | ~53 | ~20 | - | - | ~78 |
 | old build, tt (`bo`, 6-8, 02:56-03:14) | 449.0 | 102.8 | 25.3 | - | - | |
-| this tree's build, tt (`boA`, 6-7, 03:01-03:14) | 298.5 | 73.4 | 20.8 | - | - | |
-| this tree, tt (`new1`, 7-9) | 444.1 | 104.2 | 26.5 | 92.9 | 44.0, 339.1 | ~40 |
-| this tree as committed, tt (`final`, 4-6, 03:14-03:21) | 262.0 | 46.5 | 17.2 | 53.1 | 23.1, 209.8 | ~28 |
+| cut cycles, B-source sweep: build, tt (`boA`, 6-7, 03:01-03:14) | 298.5 | 73.4 | 20.8 | - | - | |
+| cut cycles, B-source sweep, tt (`new1`, 7-9) | 444.1 | 104.2 | 26.5 | 92.9 | 44.0, 339.1 | ~40 |
+| commit 6f3c83d (cut cycles, B-source sweep), tt (`final`, 4-6, 03:14-03:21) | 262.0 | 46.5 | 17.2 | 53.1 | 23.1, 209.8 | ~28 |
+| old build, ss wl 2 (`bo`, 5-7, 03:39-03:47) | 305.2 | 63.5 | 18.5 | - | - | |
+| this tree (KLU only): build, ss wl 2 (`boK`, beside it) | 288.1 | 63.0 | 14.4 | - | - | |
 | old `base` ss (6-9, 02:39-02:56) | 486.0 | 115.7 | 24.0 | - | - | |
-| this tree's build, ss (`boA`, 6-7) | 329.0 | 77.8 | 16.6 | - | - | |
+| cut cycles, B-source sweep: build, ss (`boA`, 6-7) | 329.0 | 77.8 | 16.6 | - | - | |
 | the 2 ps trial, tt build (`bo`, beside old `bo`) | 185.7 | 91.3 | 25.0 | - | - | |
 | the 2 ps trial, ss (`new3`, beside old `base` ss) | 246.1 | 106.3 | 30.7 | 101.8 | 44.6, 349.0 | |
 
-By counts the taken cuts leave the aperture at 0.90 of the old iterations (with KLU's cheaper factor on top)
-and the code sweep at 0.90; runs `final` and `base` (same load) read 0.89 and 0.88, the build runs at other
-moments 0.66-0.68 and 0.67-0.71. The lane's and the eye map's build (block runs, centre codes, table) is
-therefore at about 0.9 of the old: 337 against 374 CPU-s at load 4-6, about 6.6 CPU-minutes under the
-sign-off's load against the 2 asked: **not met.** The 2 ps trial would take the aperture to 0.48 of
-the old iterations (0.41-0.51 of its CPU side by side) and the build to about 0.52-0.61, still about 4
-CPU-minutes. What remains is the aperture's 24 settling cycles at 1 ps (44 % of its cycles, note "Model:
-the integrator's CM loop takes ~30 cycles to settle with the slice's flash"), its 673 OSDI devices (the
-two ckbufs 228 of them), and the code sweep's 132 periods.
+The cut taken (KLU) leaves the build at 0.94 of the old ngspice CPU side by side (ss wl 2) and the Python
+of bench model at about a third: the lane's and the eye map's build stays at about 7 CPU-minutes under the
+sign-off's load against the 2 asked: **not met.** The cut cycles with the B-source sweep (runs `final`
+against `base` at the same load: aperture 0.89, sweep 0.88; the build runs `boA` against `bo`, not at the
+same moments: 0.66-0.71) would have taken it to about 0.9; the 2 ps trial to about 0.52-0.61 (aperture 0.41-
+0.51 of the old CPU side by side), still about 4 CPU-minutes. What remains is the aperture's 24 settling
+cycles at 1 ps (44 % of its cycles, note "Model: the integrator's CM loop takes ~30 cycles to settle with
+the slice's flash"), its 673 OSDI devices (the two ckbufs 228 of them), and the code sweep's 132 periods;
+each cut that moves the held values by tenths of a mV moves a centre code or a trained code at some corner,
+so a cut there needs the lane and the eye map run on its codes.
 
-Bench model with its own runs: **not met.** Run `final` (this tree as committed, tt, load 4-6 as the old
-run `base`'s): 642.4 CPU-s against 433.8; its build and eye 355 (old 443: aperture 0.89, code sweep 0.88,
-Python 28 against 78), its own runs 286: the noise pass 209.8 (a transient of eight comparators over 26
-cycles at 1 ps, 32 trrandom sources of 1 ps samples), the trip before it 23.1, the offset decks 53.1. At
-load 7-9 the same runs cost 339-395, 42-45 and 80-102 (runs `new1`, `new2`, `new3`: 915-1 148 CPU-s in
-all). Against the 300 asked: 342 CPU-s over at load 4-6, of which the noise pass is 233 with its trip.
-Its figures: eye_width_ui 0.312, eye_height_mv 67.00, centre codes 19 18 18 19, offset_residue_mv 22.75,
-noise_sacmp_mv 1.745, noise_total_mv 2.020. Tried: the noise pass with 2 ps noise samples, 209 CPU-s, 2.01 mV at tt against the
-1.745 mV of the specified pass (another draw of the same estimate, whose spread is about 15 %): not taken.
+Bench model with its own runs: **not met.** Run `final` (tt, load 4-6 as the old run `base`'s, with the
+cut cycles and the B-source sweep): 642.4 CPU-s against 433.8; its build and eye 355 (old 443; Python 28
+against 78), its own runs 286: the noise pass 209.8 (a transient of eight comparators over 26 cycles at
+1 ps, 32 trrandom sources of 1 ps samples), the trip before it 23.1, the offset decks 53.1. At load 7-9 the
+same runs cost 339-395, 42-45 and 80-102 (runs `new1`, `new2`, `new3`: 915-1 148 CPU-s in all). With KLU
+alone the build is about 20 CPU-s dearer than in run `final` (0.94 of the old 365): about 660 CPU-s at load
+4-6 against the 300 asked, 360 over, of which the noise pass with its trip is 233. Its figures in run `final`: eye_width_ui
+0.312, eye_height_mv 67.00, centre codes 19 18 18 19, offset_residue_mv 22.75, noise_sacmp_mv 1.745,
+noise_total_mv 2.020. Tried: the noise pass with 2 ps noise samples, 209 CPU-s at load 7-9, 2.01 mV at tt
+against the 1.745 mV of the specified pass (another draw of the same estimate, whose spread is about 15 %):
+not taken.
 
 **The offset bench: not cut.** 455-487 CPU-s a run in the sign-off against 420 (35-67 over). One deck of
 13 seeds at tt (1 121 time points, 3 919 transient iterations): 41.3 s, of which `Matrix load time` 35.1
