@@ -52,7 +52,7 @@ AP_BEFORE, AP_AFTER = 24e-12, 12e-12    # pulses from INT's estimated rise - 24 
                                 # baseline's fit and at ss with wl 2 slice 2's centre code 43 -> 42: not taken,
                                 # doc/notes/model-cpu.md)
 AP_SPAN = (24e-12, 12e-12)      # s: the aperture's grid in the model, from INT's estimated rise - 24 ps to CKC's
-                                # estimated rise + 12 ps (the pulses' span before the cut; model/__init__.py)
+                                # estimated rise + 12 ps, whatever span the pulses take (model/__init__.py)
 AP_STEP = 5e-12                 # s: pulse width and step (the 4 ps tiles of a first run, averaged over 6 ps
                                 # tiles, moved the pooled eye by -0.8 % at tt: 5 ps resolves the shape)
 AP_OPTIONS = "noopiter gminsteps=0 klu rshunt=1e9"  # KLU, its operating point by source stepping (note "Lane:
