@@ -37,7 +37,10 @@ devices, 3.3 iterations a point); in the Python `stateye.pdf_sum` took 71 s and 
    43 43 and every slice's open run of codes are the old ones; ngspice 365.5 against 387.2 CPU-s (aperture
    288.1 against 305.2, code sweep 63.0 against 63.5). At ff its operating point met `singular matrix` at
    xbias.selb0 inside source stepping, which then completed (bench/common.py takes that as a step of the
-   stepping).
+   stepping). At tt (this tree's build `boK`, 03:49-03:54, rebuilt with the stated table against run
+   `base`): eye width 0.312 / 0.344 UI equal, eye heights within 0.0003 mV, centre codes 19 18 18 19,
+   pattern eyes within 0.001 mV, noise total equal to 1e-6 mV; the slice table's header equal and its
+   cursors within 0.001 mV (so the logic's trained codes are those of the old table).
 
 **Tried, kept out of the build:**
 
@@ -156,6 +159,7 @@ own cpu_s also counts a shell that held them to two ngspice runs at a time, 10-6
 | commit 6f3c83d (cut cycles, B-source sweep), tt (`final`, 4-6, 03:14-03:21) | 262.0 | 46.5 | 17.2 | 53.1 | 23.1, 209.8 | ~28 |
 | old build, ss wl 2 (`bo`, 5-7, 03:39-03:47) | 305.2 | 63.5 | 18.5 | - | - | |
 | this tree (KLU only): build, ss wl 2 (`boK`, beside it) | 288.1 | 63.0 | 14.4 | - | - | |
+| this tree (KLU only): build, tt (`boK`, 4-6, 03:49-03:54) | 245.4 | 56.4 | 13.9 | - | - | |
 | old `base` ss (6-9, 02:39-02:56) | 486.0 | 115.7 | 24.0 | - | - | |
 | cut cycles, B-source sweep: build, ss (`boA`, 6-7) | 329.0 | 77.8 | 16.6 | - | - | |
 | the 2 ps trial, tt build (`bo`, beside old `bo`) | 185.7 | 91.3 | 25.0 | - | - | |
