@@ -58,7 +58,8 @@ GAMMA = 1.0                     # channel-noise factor of the integrator's devic
 # Comparator 4's offset after trim in bench model: two decks of 13 (as the offset bench's), seeds 1-24 for a normal
 # fit of the worst of 200 (offset.worst_of) and seeds 41 and 136, the worst at position 4 of every hand run of all
 # 200 (22.75 / 22.75 / 23.75 mV at tt / ss / ff, 21.75 at ss wl 2; both end at OS code 31, the trim's middle
-# carry, a tail that a normal fit of 24 seeds does not see: doc/notes/model-cpu.md). The estimate is the larger.
+# carry, a tail that a normal fit of 24 seeds does not see: note "Model: the build's CPU and its own offset and
+# noise runs"). The estimate is the larger.
 OWN_FIT = tuple(range(1, 25))
 OWN_WORST = (41, 136)
 OWN_DECKS = 2

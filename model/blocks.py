@@ -50,7 +50,7 @@ AP_BEFORE, AP_AFTER = 24e-12, 12e-12    # pulses from INT's estimated rise - 24 
                                 # rise - 9 ps to read - 2 ps, 55 cycles instead of 61, the pulses left out held
                                 # 0.00-0.01 % of the aperture each, but the gain moved 0.2 % through the
                                 # baseline's fit and at ss with wl 2 slice 2's centre code 43 -> 42: not taken,
-                                # doc/notes/model-cpu.md)
+                                # note "Model: the build's CPU and its own offset and noise runs")
 AP_SPAN = (24e-12, 12e-12)      # s: the aperture's grid in the model, from INT's estimated rise - 24 ps to CKC's
                                 # estimated rise + 12 ps, whatever span the pulses take (model/__init__.py)
 AP_STEP = 5e-12                 # s: pulse width and step (the 4 ps tiles of a first run, averaged over 6 ps
@@ -62,7 +62,8 @@ AP_MAXSTEP = 1e-12              # over the time points, at 1 ps, as before. B so
                                 # 2 ps: 0.48 of the iterations, every held value within 0.76 mV of 1 ps, the gain
                                 # within 0.03 % at tt and 0.05 % at ss, but the logic's trained codes at tt moved
                                 # (21 21 21 22 -> 21 20 21 21) with the slice table's cursors (up to 0.81 mV):
-                                # not taken until the lane is run on them (doc/notes/model-cpu.md)
+                                # not taken until the lane is run on them (note "Model: the build's CPU and
+                                # its own offset and noise runs")
 AP_AMP = 0.30                   # V differential: small signal (held ~20 mV for a 5 ps pulse)
 AP_EDGE = 1e-12                 # s: the pulses' linear edges (adjacent pulses overlap on them)
 CLOCK_MAXSTEP = 2e-12           # s: the code sweep's largest time step
@@ -453,7 +454,7 @@ def aperture_read(c, wd, cyc, n_settle=N_SETTLE, time_avg=None):
     # operating figures over the settled zero-input cycles just before the pulses, inside the window: with
     # B-source clocks time averages; with PULSE clocks the mean over the time points, as the runs before
     # (their breakpoints bunch the points after PH0's falling corners in the window: 4 % on gm at tt;
-    # doc/notes/model-cpu.md)
+    # note "Model: the build's CPU and its own offset and noise runs")
     spans = [(CK_FIRST + m * T_CK + rise[m] + 5e-12, CK_FIRST + m * T_CK + fall[m] - 5e-12)
              for m in range(n_settle - 4, n_settle)]
     win = np.zeros_like(t, bool)

@@ -176,14 +176,37 @@ def input_cap(c, d, ck):
     return cm.measures(cm.run("\n".join(L), d, f"cin{ck}"), ["cin"])["cin"] * 1e15
 
 
+def clock_points(t_end):
+    """(time, level 0..1) corners of head()'s CK pulse (18.75 ps edges, 106.25 ps high, period T_CK) to t_end."""
+    pts, t = [(0.0, 0.0)], T0
+    while t < t_end:
+        pts += [(t, 0.0), (t + 18.75e-12, 1.0), (t + 125e-12, 1.0), (t + 143.75e-12, 0.0)]
+        t += T_CK
+    return pts
+
+
+def bsrc(name, np_, nn, scale, points):
+    """A B source from np_ to nn on the straight lines through points (time, value): no breakpoints. ngspice's
+    pwl() runs its last segment on, so the last value is held to 1 s."""
+    points = list(points) + [(points[-1][0] + 1.0, points[-1][1])]
+    items = [f"{t:.6g}, {v:.5g}" for t, v in points]
+    return "\n".join([f"B{name} {np_} {nn} V = {scale}pwl(time,"] +
+                     ["+ " + ", ".join(items[k:k + 6]) + (")" if k + 6 >= len(items) else ",")
+                      for k in range(0, len(items), 6)])
+
+
 def noise(c, d, trip, ncomp=8, ncyc=26, od=1.5e-3, ts=1e-12, kt=KT):
     """Input-referred noise sigma (mV) from decisions with seeded thermal-noise sources.
 
-    Gate-referred white sources (trrandom, seeded by the header's .option seed) sit in series with INP,
-    INN, REFP and REFN: 4kT/gm for each input device (gamma = 1, gm its peak during evaluation, read from
-    a noiseless run). Half the comparators sit at trip + od, half at trip - od; sigma follows from the two
-    fractions of ones. The latch and the trim units are left out: an estimate. kt: kT (J) of the sources
-    (this bench's 25 C by default; the model passes its corner's temperature).
+    Gate-referred white sources sit in series with INP, INN, REFP and REFN: 4kT/gm for each input device
+    (gamma = 1, gm its peak during evaluation, read from a noiseless run), Gaussian samples every ts drawn
+    from the corner's fixed seed and joined by straight lines in B sources, which set no breakpoints (a
+    trrandom source's steps set one every ts, after which ngspice restarts at a fraction of the step: 4.7
+    time points a ps against 1; note "Model: the build's CPU and its own offset and noise runs"); the
+    lines' spectrum is that of the samples' steps within 2 % up to 100 GHz. CK is the same pulse as a B
+    source. Half the comparators sit at trip + od, half at trip - od; sigma follows from the two fractions
+    of ones. The latch and the trim units are left out: an estimate. kt: kT (J) of the sources (this
+    bench's 25 C by default; the model passes its corner's temperature).
     """
     L = head(c, d, "gm of the input device")
     L += [f"Vp p cm {(trip + od)/2:.6g}", f"Vn n cm {-(trip + od)/2:.6g}", comparator(0, 32, "p", "n"),
@@ -191,14 +214,20 @@ def noise(c, d, trip, ncomp=8, ncyc=26, od=1.5e-3, ts=1e-12, kt=KT):
           f"meas tran gmpk max @n.x0.nip[gm] from={(T0 + T_CK)*1e12:.1f}p", ".endc", ".end"]
     gm = cm.measures(cm.run("\n".join(L), d, "gm"), ["gmpk"])["gmpk"]
     sig = np.sqrt(4 * kt / gm / (2 * ts))
-    L = head(c, d, "noise")
+    t_end = T0 + ncyc * T_CK
+    L = [ln for ln in head(c, d, "noise") if not ln.startswith("VCK")]
+    L.append(bsrc("VCK", "ckd", "0", "{vdd} * ", clock_points(t_end + T_CK)))
+    rng = np.random.default_rng(int(c["seed"]))
+    t = np.arange(int(np.ceil(t_end / ts)) + 2) * ts
     for i in range(ncomp):
         v = trip + (od if i % 2 == 0 else -od)
         L.append(f"Vp{i} p{i}a cm {v/2:.6g}\nVn{i} n{i}a cm {-v/2:.6g}")
         for nm, src in (("p", f"p{i}a"), ("n", f"n{i}a"), ("rp", "cm"), ("rn", "cm")):
-            L.append(f"Vz{nm}{i} {nm}{i} {src} dc 0 trrandom(2 {ts:g} 0 {sig:.4g} 0)")
+            x = sig * rng.standard_normal(t.size)
+            x[0] = 0.0                                  # the operating point without noise
+            L.append(bsrc(f"z{nm}{i}", f"{nm}{i}", src, "", list(zip(t, x))))
         L.append(comparator(i, 32, f"p{i}", f"n{i}", f"rp{i}", f"rn{i}"))
-    L.append(f".tran {ts:g} {(T0 + ncyc * T_CK)*1e12:.1f}p")
+    L.append(f".tran {ts:g} {t_end*1e12:.1f}p 0 {ts:g}")
     L.append(".control\nrun\nwrdata noise.dat " + " ".join(f"v(op{i})" for i in range(ncomp)) + "\n.endc")
     L.append(".end")
     cm.run("\n".join(L), d, "noise")

@@ -188,6 +188,23 @@ noise_total_mv 2.020. Tried: the noise pass with 2 ps noise samples, 209 CPU-s a
 against the 1.745 mV of the specified pass (another draw of the same estimate, whose spread is about 15 %):
 not taken.
 
+**The noise pass without breakpoints (a change of the measurement; lead, 2026-12-22).** The pass's 32
+trrandom sources step every 1 ps, and each step is a breakpoint after which ngspice restarts at a fraction of
+the step: the deck of run `final` took 30 761 time points over its 6.55 ns (4.7 a ps; a 2 ns check deck of one
+trrandom source into an RC took 8 981). `noise()` now draws the same Gaussian samples (sigma
+sqrt(4kT/gm/2ts), ts = 1 ps) from the corner's fixed seed with NumPy and joins them by straight lines in B
+sources, which set no breakpoints (the lines' spectrum is the steps' within 2 % below 100 GHz, where the
+comparator's band lies), CK the same pulse as a B source, a 1 ps largest step: 6 558 time points and 17 877
+iterations, 61.8 CPU-s for the pass at tt (load 4-5; a scratch copy of this tree, 03:45). It is another draw
+of the same estimate, so its figure moves within the estimate's spread: three draws at tt (seeds 1, 2, 3 of
+the sample generator) gave 1.859, 1.270 and 1.572 mV against the hand table's 1.745 (100 decisions a side,
+P(1) 0.78-0.86 and 0.10-0.20). Bench model with it at tt / ss / ff (hand, this tree, 03:56-04:03, the three
+corners and a lane training side by side, load 6-9): noise_sacmp_mv 1.859 / 2.274 / 1.781 (hand table
+1.745 / 2.054 / 1.820), noise_total_mv 2.119 / 2.468 / 2.244, offset_residue_mv 22.75 / 22.75 / 23.75 (equal
+to the table's), eye_width_ui 0.312 / 0 / 0 (equal), eye_height_mv 65.95 at tt (67.00 with the table's
+noise), centre codes 19 18 18 19 / 49 49 49 49 / 24 23 22 23 (equal); cpu_s 524.8 / 527.6 / 532.6 against the
+300 of the budget: **not met**, about 1.1 of the old bench's without its own runs.
+
 **The offset bench: not cut.** 455-487 CPU-s a run in the sign-off against 420 (35-67 over). One deck of
 13 seeds at tt (1 121 time points, 3 919 transient iterations): 41.3 s, of which `Matrix load time` 35.1
 (45 OSDI devices a comparator), the operating point 4.4 (325 iterations of dynamic gmin stepping), factor
