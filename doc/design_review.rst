@@ -3,7 +3,8 @@ badsinc lane: design review table
 
 One row for each finding of the design review of the lane architecture (first round, on the plan: R1-R10;
 second round, "the landed lane and the plan for the rest": V1-V4 and P1-P5; third round, "the
-calibration, the held common mode, the model's offset and the cost": F1-F3 and P6-P10) and for each of the
+calibration, the held common mode, the model's offset and the cost": F1-F3 and P6-P10; fourth round, "EQ
+and G chosen by the logic, the model's own block runs, the cost": P11-P15) and for each of the
 project's own cases S1-S4 (the issue "Cases from a second review of the plan"). Each row gives the failing
 case, its severity, the fix in this project, the test or run that covers it and its state now. The fixes,
 tests, runs, figures and states were first taken from the project's previous review table (Markdown, last
@@ -40,7 +41,9 @@ CI-ecaccf1 (SIGNOFF OPEN, 4491 s); CI-0239df1 (2026-12-21, SIGNOFF FAIL on the m
 integ_nb1n_3fin alone, listed as pending since, 5186 s); CI-32073ff (2026-12-21, SIGNOFF OPEN, 5055 s). The
 latest complete runs are **CI-ba0c749** (2026-12-21, SIGNOFF OPEN, 4808 s, the tests of the project's own
 measurements 346 passed) and **CI-fa1d85c** (2026-12-21, SIGNOFF OPEN, 4333 s, 357 tests passed; every figure
-equal to CI-ba0c749's), every open item on the pending list; the README's results name any later run. A "hand
+equal to CI-ba0c749's), every open item on the pending list; then **CI-a09c977** (2026-12-22, SIGNOFF OPEN,
+5557 s, 359 tests passed; every row's figure equal to CI-fa1d85c's, the model's eye on its own runs; rows P13
+and P14 name it); the README's results name any later run. A "hand
 run" is the named command run on the working tree on the date given, with other runs sharing the
 machine; the lane's hand runs are ``python3 bench/lane.py --corner C --tag lead_`` (the model at the corner,
 then four decks). The logic bench's cases are named as in ``bench/logic.py`` (``python3 bench/logic.py
@@ -339,6 +342,58 @@ reached it.
      - Residue bench.
      - not built yet (issue "Offset after trim: each comparator calibrated at its own threshold"); no key of
        its own in the pending list (see P8).
+   * - P11
+     - IOS found at the reset G and kept when a later step picks another G: every threshold of a slice moves
+       5.8 mV (2.6 IOS steps), and CAL cannot run again without a quiet far end.
+     - major: the calibration's figures hold at one G only
+     - To build: OFFSET_CAL searches IOSk at each of the four G codes and keeps one code a G (architecture,
+       section 5).
+     - Logic bench case with an integrator offset that depends on G; residue bench at the chosen G.
+     - not built yet (issue "The training chooses EQ and G and centres on the eye").
+   * - P12
+     - Sixteen EQ/G settings of one eye scan each overrun TO_EYE; a setting that never locks loops until the
+       time-out; one closed slice raises cause 6 at once; rx_seq's 3-bit state is full.
+     - critical: a healthy lane times out in bring-up
+     - To build: EQ by the eye (four settings, two rounds, a failed setting scores 0), G by amplitude, the
+       chosen setting scanned once more; a state of its own with its cause and a measured time-out.
+     - Logic bench cases: a setting that never locks, one closed slice, the time-out at its default.
+     - not built yet (issue "The training chooses EQ and G and centres on the eye").
+   * - P13
+     - The model at one EQ and one G; a table per setting would make a build about three times dearer; the
+       model's own offset and noise runs each exceed a 3-minute build.
+     - minor: cost; and major for the model's parameters, typed in from hand runs
+     - Bench model runs comparator 4's offset after trim on 26 fixed seeds at position 4 through the offset
+       bench's calibration (the worst of 200 estimated as the larger of a normal fit of seeds 1-24 and the two
+       seeds worst in the hand runs of all 200, its basis printed) and the comparator's noise in one pass at
+       the corner's temperature (its sources without breakpoints); the lane and the eye map build the model
+       without them and say so (issue 23; note "Model: the build's CPU and its own offset and noise runs").
+       EQ's four codes and G's gain at four codes: not built yet (issue "The training chooses EQ and G and
+       centres on the eye").
+     - Model bench CPU printed (``model.cpu_s``); its figures offset_c4_* and noise_sacmp_mv.
+     - built, not met: run CI-a09c977 (2026-12-22, SIGNOFF OPEN): bench model's own figures 22.75 / 22.75 /
+       23.75 mV of offset (the fit of seeds 1-24 alone 9.25 / 13.25 / 8.75 mV worst; seeds 41 and 136 taken)
+       and 1.859 / 2.274 / 1.781 mV of comparator noise at tt / ss / ff, model_eye_width 0.312 / 0 / 0 UI; the
+       bench cost 623-699 CPU-s a run against 300 (pending: budget_model_cpu); the lane's and eye map's builds
+       408-435 CPU-s without the own runs.
+   * - P14
+     - The first CPU budget (200 CPU-minutes) is below the benches' floors (about 310 CPU-minutes).
+     - minor: cost, CI's wall time
+     - Budgets from the floors (architecture, section 7: 330 CPU-minutes and 45 minutes on 8 cores); the
+       analog benches' cuts that leave every figure (issue 23; note "CI: where the CPU goes"); the flow's wall
+       time with the logic's size (the issue "The sign-off's CPU, part 2").
+     - ``.ci/run`` wall and CPU printed; each bench's CPU printed.
+     - built, not met: run CI-a09c977 (2026-12-22, SIGNOFF OPEN) 5557 s (92.6 minutes) and 672.2 CPU-minutes
+       against 45 minutes and 330, as the slowest run before it (CI-9896193, 5539 s, 667 CPU-minutes); no
+       analog bench within its budget (note "CI: where the CPU goes"; pending: budget_ci_time and each bench's
+       budget_*_cpu row); the flow 13,857 CPU-s.
+   * - P15
+     - A main-cursor band by a bias that tracks C and the clock cannot work: the headroom VDDA - VCMH, g_m/I
+       and the CTLE's pulse gain move the main cursor (146 / 119 / 94 mV at tt / ss / ff).
+     - critical: B6 (model_eye_width) at ss and ff
+     - To build: VCMH referred to VDDA, the pairs' inversion level and the CTLE's pulse gain held, G's range
+       sized for what is left.
+     - Model bench's main cursor at tt, ss, ff.
+     - not built yet (issue "The signal held over the corners"); the model bench prints main_cursor_mv.
    * - S1
      - Offset calibration runs on live data: the CAL switch cannot short a terminated line.
      - critical: trims found on live data in the field

@@ -34,30 +34,56 @@ stands in the pending list, `signoff/pending`.
 
 ## Results
 
-Run **CI-fa1d85c**: `bash .ci/run` on a clean clone of commit fa1d85c, started 2026-12-21 19:45 with an empty
-HOME: the tests of the project's own measurements (tests/, 357 passed), then `signoff run signoff/lane.toml`
+Run **CI-a09c977**: `bash .ci/run` on a clean clone of commit a09c977, started 2026-12-22 04:04 with an empty
+HOME: the tests of the project's own measurements (tests/, 359 passed), then `signoff run signoff/lane.toml`
 (every bench at tt, ss and ff, the lane, offset and trim benches also with every wire load doubled; every
-cell in transistors; the lane's trims from the logic trained on the model at each corner; the eye map at tt,
+cell in transistors; the lane's trims from the logic trained on the model at each corner; the model's eye on
+its own runs of comparator 4's offset after trim and the comparator's noise at the corner; the eye map at tt,
 ss and ff; the logic's bench with its Icarus reset test; the logic's flow; then the planted faults). Verdict
 **SIGNOFF OPEN** (every failing item stands in the pending list with its reason; only SIGNOFF PASS is signed
-off); wall **4333 s (72.2 minutes**, within the eye-map issue's target of 75; CI's limit is 120), 539.9
-CPU-minutes; spec group 3830 s, faults 454 s. The run before, CI-ba0c749 (commit ba0c749, the same benches in
-the same order, 17:50 the same day), took 4808 s (80.1 minutes) and 578.6 CPU-minutes: the target is met in one
-run of two, within their spread. Both printed the same figures for every row and every bench (values.csv and
-each bench's printed figures equal, CPU aside); every figure of the table below is theirs unless the row
-names another run, the CPU figures CI-fa1d85c's. Against run CI-32073ff every bench other than the lane
-printed the same figures, and the lane its errors, eyes, codes and model gaps, its energy and pad figures
-moving by the mended averaging window (note "Lane: the pads' and supplies' window fell short of whole PRBS7
-periods"). The lane's and the eye map's decks now run at a lower priority, so that the flow starts about 15
-minutes in (against 22.6); the run is bound by its CPU (note "CI: the sign-off is bound by its CPU, not by the
-flow's start"; pending: budget_ci_time). The flow took 2,691 s and 9,631 CPU-s with the figures of the hand run (setup
-+9.9 / +67.3 ps, hold +7.2 / +42.3 ps, 0 DRC violations, 33,792 cells). The faults: prbs7_seed_zero and the
-trim bench's caught; the offset bench's and the model bench's not catchable while their rows fail.
+off); wall **5557 s (92.6 minutes)**, **672.2 CPU-minutes** (user 665.5, system 6.7), against the
+architecture's 45 minutes and 330 CPU-minutes (section 7; CI's limit is 120 minutes); spec group 4908 s,
+faults 609 s. Every row's figure equals run CI-fa1d85c's (values.csv; the lane's errors, bits, codes, eyes,
+model gaps and energy, the offsets, trims, flash, ladder, logic and flow), and the table below gives them
+with the runs that made them. Changed in this run: the model bench takes comparator 4's offset after trim and
+the comparator's noise from its own block runs at the corner (the eye width is unchanged, 0.312 / 0 / 0 UI);
+the eye map at tt and ss was stopped by its 60-minute time-out, each deck at about 420 CPU-s, beside the
+flow's eight threads (the sign-off printed its stretch row as not measured at those corners; at ff it
+finished: 1 miss, centre 25 against the model's 24, as run CI-fa1d85c); its time-out is 90 minutes since,
+and tt and ss were run by hand on the final tree (the eye map's row below). The faults: prbs7_seed_zero and
+the trim bench's caught; the offset bench's and the model bench's not catchable while their rows fail.
 Failing and listed in `signoff/pending`: the comparator offset after trim (offset_trimmed,
-offset_trimmed_2x; three attempts recorded), the model's eye width at ss and ff with comparator 4's offset at
-the corner (model_eye_width, attempt 1), the flash's thresholds at ss and ff (flash_thresholds, the project's
-own row; three attempts) and the two planted faults whose rows fail without them. The datasheet
-(doc/datasheet.md) carries every figure of this run at each corner, generated from its report.
+offset_trimmed_2x; three attempts recorded), the model's eye width at ss and ff (model_eye_width), the
+flash's thresholds at ss and ff (flash_thresholds, the project's own row; three attempts) and the two planted
+faults whose rows fail without them. The datasheet (doc/datasheet.md) was generated from run CI-fa1d85c,
+whose figures this run repeats except the model's comparator noise (below); its generator stops on this run's
+two eye-map corners without a figure.
+
+**Where the sign-off's CPU goes** (each bench's printed CPU a run in run CI-a09c977, against the budgets of
+architecture section 7 and the run before the cuts, CI-9896193; note "CI: where the CPU goes"). Nothing is
+within its budget; every bench over it stands in the pending list (budget_*_cpu, budget_ci_time):
+
+| bench | runs in CI | CPU-s a run, CI-a09c977 | CI-9896193 | budget |
+|---|---|---|---|---|
+| flow | 1 | 13,857 | 12,587 | 4,500 |
+| lane (model, training, four decks) | 4 | 2,393-2,637 (decks 1,925-2,189 = 3.41-3.88 CPU-s a bit; model 408-435; training 36-41) | 2,274-2,585 (training 92-96) | 960 |
+| eye map | 3 | 2,435 at ff; tt and ss stopped at 60 minutes | 2,195-2,352 | 840 |
+| offset | 6 + 3 (fault) | 465-532 | 455-487 | 420 |
+| model (with its own offset and noise runs since this run) | 3 + 3 (fault) | 623-699 | 453-502 | 300 |
+| trim | 5 + 3 (fault) | 197-232 | 192-228 | 180 |
+| flash | 3 | 169-187 | 183-217 | 120 |
+| ladder | 3 | 113-121 | 122-140 | 90 |
+| logic | 1 + 1 (fault) | 264 | 293 | 240 |
+| whole `.ci/run` | | 672.2 CPU-minutes, 5557 s | 667, 5539 s | 330, 2700 s |
+
+The benches whose code did not change (flow, offset, trim) cost 0-10 % more than in run CI-9896193: the
+run's machine was as slow as the slowest before it, and the cuts taken (the training's build, the logic
+bench's second synthesis, the model's solver and its eye's Python) lie within that spread, while the model
+bench's own runs add 150-200 CPU-s a run. Nine tenths of every transistor bench is the kit's devices'
+evaluation, about 3.9 Newton iterations a time point whatever the tolerances, so the decks need fewer devices
+or time points, not settings (notes "Lane and eye map: where the decks' CPU goes", "Model: the build's CPU
+and its own offset and noise runs", "The short benches' CPU").
+
 *schematic* = transistor netlists before layout (nothing analog is drawn on
 this kit); *model* = the NumPy statistical model; *bench model* = the channel and transmitter; *logic* = the
 RTL in simulation; *layout* = the logic through the OpenROAD flow. The bench that printed each figure is
@@ -76,9 +102,9 @@ further off at ss and ff (25.32 / 31.26 mV to 56.08 / 72.70 mV).
 | each slice's trim code: the logic's TRIM over APB after training on the model's table at the corner (s0..s3); the model's own rule | 21 21 21 22; 19 18 18 19 | 46 46 47 47; 49 49 49 49 | 26 25 26 27; 24 23 22 23 | 40 39 39 40; 42 41 43 43 | - (design review V2; architecture, section 6) | logic on model | lane |
 | eye height at slice 0, pooled over four decks, on the logic's codes (mV) | 133.2 | 77.0 | 71.6 | 88.8 | >= 50 at ss (eye_height, eye_height_2x) | schematic | lane |
 | model's eye height over the same bits (mV) / gap | 130.2 / 2.3 % | 78.7 / 2.2 % | 74.3 / 3.7 % | 97.2 / 9.4 % | gap <= 20 % at tt, ss, ff (model_match) | model | lane |
-| eye width at an estimated 1e-12, both aggressors at their worst lags, comparator 4's offset after trim at the corner (UI) | 0.312 | **0 (unmet)** | **0 (unmet)** | - | >= 0.2 (model_eye_width); stretch 0.3 | model | model |
-| eye height at an estimated 1e-12 (mV) / total noise (mV rms) | 66.7 / 2.02 | 0 (width 0) / 2.27 | 0 (width 0) / 2.28 | - | - | model | model |
-| comparator 4's worst offset after trim, all 200 seeds at position 4 (mV; the model's offset; hand, 2026-12-21, `python3 bench/offset.py --corner C --position 4 --seeds 1-200`) | 22.75 | 22.75 | 23.75 | 21.75 | - (architecture, section 6; design review P7) | schematic | offset, by hand |
+| eye width at an estimated 1e-12, both aggressors at their worst lags, comparator 4's offset after trim and the comparator's noise from bench model's own runs at the corner (UI; run CI-a09c977) | 0.312 | **0 (unmet)** | **0 (unmet)** | - | >= 0.2 (model_eye_width); stretch 0.3 | model | model |
+| eye height at an estimated 1e-12 (mV) / total noise (mV rms); the comparator's noise in it, its own pass at the corner's temperature (mV rms; run CI-a09c977; 1.745 / 2.054 / 1.820 in run CI-fa1d85c's hand table, another draw of the same estimate) | 65.9 / 2.12; 1.859 | 0 (width 0) / 2.47; 2.274 | 0 (width 0) / 2.24; 1.781 | - | - | model | model |
+| comparator 4's offset after trim, the worst of 200 as bench model estimates it from its own 26 seeds at position 4 (mV; the larger of a normal fit of seeds 1-24, whose own worst is given after it, and seeds 41 and 136, the worst at position 4 in the hand runs of all 200, `python3 bench/offset.py --corner C --position 4 --seeds 1-200`, 2026-12-21: 22.75 / 22.75 / 23.75, ss wl 2 21.75; run CI-a09c977) | 22.75 (9.25) | 22.75 (13.25) | 23.75 (8.75) | - | - (architecture, section 6; design review P7, P13) | schematic | model |
 | eye map: misses (run codes where the logic's map differs from the model's); codes run; rtl/eye_scan's centre / the model's; CPU-s (note "eyemap: where the logic's eye map and the model's disagree") | 1 (code 40); 0 19 40 41; 19 / 19; 2017 | 3 (codes 33, 49, 63); 32 33 49 63; 48 / 49; 1967 | 1 (code 51); 0 24 51 52; 25 / 24; 1954 | - | 0 (eyemap_misses, stretch) | schematic and logic against model | eyemap |
 | integrator gain at G = 10 (model's block run); main cursor (mV) | 0.817; 145.6 | 0.599; 119.0 | 0.666; 94.3 | - | - (R9) | schematic | model |
 | worst comparator offset after trim, 200 seeds (mV) | **45.25** | **43.75** | **42.75** | **53.25** (tt 48.75, ff 47.75) | <= 12 (offset_trimmed, offset_trimmed_2x) | schematic | offset |
@@ -94,7 +120,7 @@ further off at ss and ff (25.32 / 31.26 mV to 56.08 / 72.70 mV).
 | CAL residual on the biased ladders, worst LS code (mV) | 0.0000 | 0.0017 | 0.0000 | - | <= 1 (cal_residual, project's own) | schematic | ladder |
 | VCMH / node M, CAL against use (mV) | 0.18 / 0.18 | 0.33 / 0.14 | 0.12 / 0.16 | - | <= 2 (cal_vcmh_shift, cal_m_shift) | schematic | ladder |
 | settling after a CAL edge (ns) | 145.4 | 186.2 | 109.1 | - | <= 512, rx_seq's default wait (cal_settle) | schematic | ladder |
-| lane CPU (s/bit, every corner's lane at once with the other benches, decks at a lower priority) | 3.22 | 3.16 | 3.40 | 3.03 | - (V1) | - | lane |
+| lane decks' CPU (s/bit, every corner's lane at once with the other benches, decks at a lower priority; run CI-a09c977, 3.22 / 3.16 / 3.40 / 3.03 in run CI-fa1d85c) | 3.66 | 3.59 | 3.88 | 3.41 | about 1.2 (architecture, section 7; V1) | - | lane |
 | logic bench: failures / checks (the four slices' table) | 0 / 252 | | | | 0 (logic_failures); >= 200 (logic_checks) | logic | logic |
 | unknown outputs in the Icarus reset test, six runs, every clk_w and PCLK edge (run CI-d61581e; edge checks by hand, 2026-12-21, `python3 bench/logic.py`) | 0 (37,320 edge checks; 6 on the RTL before the repair) | | | | 0 (logic_reset_unknown) | logic | logic |
 | clk_w's read of the holding registers after the last load / before the next; the shortest hop of the reset's release from CKW into a CKR domain (ps, the lane's clocks at tt) | 1001.5 / 755.5; 158.7 | | | | read >= 750 / 250, hop >= 150 (the logic bench's own checks) | logic | logic |

@@ -48,4 +48,51 @@ B-source clocks (0.48 of its iterations, but the logic's trained codes at tt mov
 21) and with 55 cycles (a centre code at ss wl 2 moves); flash with KLU (a trip at ff moves 10 uV); the
 ladder's run after CAL 250 ns (its settling check would stop at 200 ns); the offset bench with KLU (0.967).
 
-**What is left.** RESULT
+**Result (run CI-a09c977: `bash .ci/run` on a clean clone of commit a09c977 with an empty HOME, 2026-12-22
+04:04-05:37).** 359 tests passed, SIGNOFF OPEN (every failing item on the pending list), wall 5557 s (92.6
+minutes), 672.2 CPU-minutes (user 665.5, system 6.7); spec group 4908 s, faults 609 s. Every figure of the
+specification's rows equal to run CI-fa1d85c's (values.csv: lane errors 0 and 564 bits at every corner, eye
+76.97 mV at ss and 88.83 at ss wl 2, model gap 2.28 / 2.23 / 3.72 %, energy 0.1739 pJ a bit, offsets, trims,
+flash, ladder, logic and flow as before), the model's eye width 0.312 / 0 / 0 UI now on its own runs. The eye
+map at tt and ss was stopped by its 60-minute time-out (each deck at about 420 CPU-s; the sign-off printed
+eyemap_misses as not measured at two corners); at ff it finished in 61 minutes. Its time-out is 90 minutes
+since (commit after a09c977), and the two corners were run by hand on this tree (the README names the run).
+Each bench's printed CPU, a run:
+
+| bench | runs | CI-9896193 (before) | CI-a09c977 (after) | budget | status |
+|---|---|---|---|---|---|
+| flow (unchanged) | 1 | 12,587 | 13,857 | 4,500 | over (issue "The sign-off's CPU, part 2") |
+| lane | 4 | 2,274-2,585: decks 1,766-2,040 (3.13-3.62 CPU-s a bit), model 412-449, training 92-96 | 2,393-2,637: decks 1,925-2,189 (3.41-3.88), model 408-435, training 36-41 | 960 | over |
+| eyemap | 3 | 2,195-2,352 (decks 1,775-1,919) | ff 2,435 (decks 1,927); tt, ss stopped at 60 minutes | 840 | over |
+| offset (unchanged) | 6 + 3 | 455-487 | 465-532 | 420 | over |
+| model | 3 + 3 | 453-502, without its own runs | 623-699, with them | 300 | over |
+| trim (unchanged) | 5 + 3 | 192-228 | 197-232 | 180 | over |
+| flash (unchanged) | 3 | 183-217 | 169-187 | 120 | over |
+| ladder (unchanged) | 3 | 122-140 | 113-121 | 90 | over |
+| logic | 1 + 1 | 293 | 264 | 240 | over |
+| whole `.ci/run` | | 667 CPU-minutes, 5539 s | 672.2 CPU-minutes, 5557 s | 330, 2700 s | over |
+
+The benches whose code did not change (flow, offset, trim) cost 0-10 % more in this run than in run
+CI-9896193, so this run's machine was as slow as the slowest of the four before or slower; the cuts that were
+taken (the training 55 CPU-s a lane run, the model's build about 5 %, the logic about 30-60 CPU-s, the
+statistical eye's Python 60 CPU-s a model bench) lie within that spread, and the model bench's own runs add
+150-200 CPU-s a run. The load-independent counts now printed (the lane's decks: 78,365-90,642 Newton
+iterations on 20,796 time points a run; the eye map's at ff 244,705 on 60,596) are the figures to compare the
+next cuts by.
+
+**What is left.** No analog bench is within its budget; each stands in the pending list with its figure and
+attempt (budget_lane_cpu, budget_eyemap_cpu, budget_model_cpu, budget_offset_cpu, budget_trim_cpu,
+budget_flash_cpu, budget_ladder_cpu, budget_ci_time; the logic bench's 264 against 240 under
+budget_ci_time). The budgets of section 7 rest on design review P14's floor of about 1 CPU-s a checked bit for
+a lane deck; on this machine and simulator a lane deck costs 2.6-2.8 CPU-s a bit alone and 3.4-3.9 in the
+sign-off, and no numerical setting cuts it without moving a figure. What would: fewer devices in the decks
+(about 740 of the lane's 2,539 never switch with a static code, 432 of them the clock buffers' thermometer
+decoders; the eye map's load slices), fewer model builds (13 a sign-off, about 7 CPU-minutes each), a cheaper
+aperture run (2 ps with B-source clocks, 0.48 of its iterations, once the lane runs on the codes it trains),
+and the flow's share (issue "The sign-off's CPU, part 2"). The order of the sign-off matters too: the eye map
+starts with the flow, whose eight threads at normal priority leave the decks at nice 10 about a sixth of a core
+each.
+
+    bash .ci/run        # on a clean clone beside ../shared, HOME empty: the run above (its log's last lines)
+    grep -E "^(cpu_s|model_cpu_s|train_cpu_s|cpu_s_per_bit|bits_checked|deck_cpu_s|deck_iterations|deck_timepoints) =" \
+        build/signoff/lane/spec/*/*/command.log          # each bench's printed CPU and counts, in that clone
