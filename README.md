@@ -50,7 +50,7 @@ the comparator's noise from its own block runs at the corner (the eye width is u
 the eye map at tt and ss was stopped by its 60-minute time-out, each deck at about 420 CPU-s, beside the
 flow's eight threads (the sign-off printed its stretch row as not measured at those corners; at ff it
 finished: 1 miss, centre 25 against the model's 24, as run CI-fa1d85c); its time-out is 90 minutes since,
-and tt and ss were run by hand on the final tree (the eye map's row below). The faults: prbs7_seed_zero and
+and tt and ss were run by hand on the final tree, every figure as run CI-fa1d85c's (the eye map's row below). The faults: prbs7_seed_zero and
 the trim bench's caught; the offset bench's and the model bench's not catchable while their rows fail.
 Failing and listed in `signoff/pending`: the comparator offset after trim (offset_trimmed,
 offset_trimmed_2x; three attempts recorded), the model's eye width at ss and ff (model_eye_width), the
@@ -67,7 +67,7 @@ within its budget; every bench over it stands in the pending list (budget_*_cpu,
 |---|---|---|---|---|
 | flow | 1 | 13,857 | 12,587 | 4,500 |
 | lane (model, training, four decks) | 4 | 2,393-2,637 (decks 1,925-2,189 = 3.41-3.88 CPU-s a bit; model 408-435; training 36-41) | 2,274-2,585 (training 92-96) | 960 |
-| eye map | 3 | 2,435 at ff; tt and ss stopped at 60 minutes | 2,195-2,352 | 840 |
+| eye map | 3 | 2,435 at ff; tt and ss stopped at 60 minutes (by hand, alone: 2,579 and 2,584) | 2,195-2,352 | 840 |
 | offset | 6 + 3 (fault) | 465-532 | 455-487 | 420 |
 | model (with its own offset and noise runs since this run) | 3 + 3 (fault) | 623-699 | 453-502 | 300 |
 | trim | 5 + 3 (fault) | 197-232 | 192-228 | 180 |
@@ -105,7 +105,7 @@ further off at ss and ff (25.32 / 31.26 mV to 56.08 / 72.70 mV).
 | eye width at an estimated 1e-12, both aggressors at their worst lags, comparator 4's offset after trim and the comparator's noise from bench model's own runs at the corner (UI; run CI-a09c977) | 0.312 | **0 (unmet)** | **0 (unmet)** | - | >= 0.2 (model_eye_width); stretch 0.3 | model | model |
 | eye height at an estimated 1e-12 (mV) / total noise (mV rms); the comparator's noise in it, its own pass at the corner's temperature (mV rms; run CI-a09c977; 1.745 / 2.054 / 1.820 in run CI-fa1d85c's hand table, another draw of the same estimate) | 65.9 / 2.12; 1.859 | 0 (width 0) / 2.47; 2.274 | 0 (width 0) / 2.24; 1.781 | - | - | model | model |
 | comparator 4's offset after trim, the worst of 200 as bench model estimates it from its own 26 seeds at position 4 (mV; the larger of a normal fit of seeds 1-24, whose own worst is given after it, and seeds 41 and 136, the worst at position 4 in the hand runs of all 200, `python3 bench/offset.py --corner C --position 4 --seeds 1-200`, 2026-12-21: 22.75 / 22.75 / 23.75, ss wl 2 21.75; run CI-a09c977) | 22.75 (9.25) | 22.75 (13.25) | 23.75 (8.75) | - | - (architecture, section 6; design review P7, P13) | schematic | model |
-| eye map: misses (run codes where the logic's map differs from the model's); codes run; rtl/eye_scan's centre / the model's; CPU-s (note "eyemap: where the logic's eye map and the model's disagree") | 1 (code 40); 0 19 40 41; 19 / 19; 2017 | 3 (codes 33, 49, 63); 32 33 49 63; 48 / 49; 1967 | 1 (code 51); 0 24 51 52; 25 / 24; 1954 | - | 0 (eyemap_misses, stretch) | schematic and logic against model | eyemap |
+| eye map: misses (run codes where the logic's map differs from the model's); codes run; rtl/eye_scan's centre / the model's; CPU-s (note "eyemap: where the logic's eye map and the model's disagree"; ff: run CI-a09c977; tt and ss: hand, 2026-12-22 05:37-05:56 on the final tree, `.venv/bin/python bench/eyemap.py --corner C`, both corners side by side alone on the machine, after their 60-minute time-out in that run; every figure as run CI-fa1d85c's) | 1 (code 40); 0 19 40 41; 19 / 19; 2579 | 3 (codes 33, 49, 63); 32 33 49 63; 48 / 49; 2584 | 1 (code 51); 0 24 51 52; 25 / 24; 2435 | - | 0 (eyemap_misses, stretch) | schematic and logic against model | eyemap |
 | integrator gain at G = 10 (model's block run); main cursor (mV) | 0.817; 145.6 | 0.599; 119.0 | 0.666; 94.3 | - | - (R9) | schematic | model |
 | worst comparator offset after trim, 200 seeds (mV) | **45.25** | **43.75** | **42.75** | **53.25** (tt 48.75, ff 47.75) | <= 12 (offset_trimmed, offset_trimmed_2x) | schematic | offset |
 | offset before trim: sigma / worst (mV) | 20.8 / 68 | 22.0 / 68 | 20.5 / 68 | 22.7 / 76 | - | schematic | offset |

@@ -56,7 +56,9 @@ specification's rows equal to run CI-fa1d85c's (values.csv: lane errors 0 and 56
 flash, ladder, logic and flow as before), the model's eye width 0.312 / 0 / 0 UI now on its own runs. The eye
 map at tt and ss was stopped by its 60-minute time-out (each deck at about 420 CPU-s; the sign-off printed
 eyemap_misses as not measured at two corners); at ff it finished in 61 minutes. Its time-out is 90 minutes
-since (commit after a09c977), and the two corners were run by hand on this tree (the README names the run).
+since (commit d4e4eb8), and the two corners were run by hand on the final tree, side by side alone on the
+machine (2026-12-22 05:37-05:56, `.venv/bin/python bench/eyemap.py --corner C`): misses 1 and 3, centres 19 / 19
+and 48 / 49, as run CI-fa1d85c, 2,579 and 2,584 CPU-s.
 Each bench's printed CPU, a run:
 
 | bench | runs | CI-9896193 (before) | CI-a09c977 (after) | budget | status |
