@@ -203,7 +203,7 @@ def noise(c, d, trip, ncomp=8, ncyc=26, od=1.5e-3, ts=1e-12, kt=KT):
     from the corner's fixed seed and joined by straight lines in B sources, which set no breakpoints (a
     trrandom source's steps set one every ts, after which ngspice restarts at a fraction of the step: 4.7
     time points a ps against 1; note "Model: the build's CPU and its own offset and noise runs"); the
-    lines' spectrum is that of the samples' steps within 2 % up to 100 GHz. CK is the same pulse as a B
+    lines' power spectrum is that of the samples' steps within 2 % below 75 GHz. CK is the same pulse as a B
     source. Half the comparators sit at trip + od, half at trip - od; sigma follows from the two fractions
     of ones. The latch and the trim units are left out: an estimate. kt: kT (J) of the sources (this
     bench's 25 C by default; the model passes its corner's temperature).

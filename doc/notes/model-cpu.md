@@ -193,7 +193,7 @@ trrandom sources step every 1 ps, and each step is a breakpoint after which ngsp
 the step: the deck of run `final` took 30 761 time points over its 6.55 ns (4.7 a ps; a 2 ns check deck of one
 trrandom source into an RC took 8 981). `noise()` now draws the same Gaussian samples (sigma
 sqrt(4kT/gm/2ts), ts = 1 ps) from the corner's fixed seed with NumPy and joins them by straight lines in B
-sources, which set no breakpoints (the lines' spectrum is the steps' within 2 % below 100 GHz, where the
+sources, which set no breakpoints (the lines' power spectrum is the steps' within 2 % below 75 GHz, where the
 comparator's band lies), CK the same pulse as a B source, a 1 ps largest step: 6 558 time points and 17 877
 iterations, 61.8 CPU-s for the pass at tt (load 4-5; a scratch copy of this tree, 03:45). It is another draw
 of the same estimate, so its figure moves within the estimate's spread: three draws at tt (seeds 1, 2, 3 of
