@@ -473,10 +473,7 @@ def build(c, workdir, log=print, own=False):
     pi = idx[kinds == "pulse"]
     pos = np.array([cyc[i][1] for i in pi]) + blocks.AP_STEP / 2
     a_t = (held[pi] - base[pi]) / (blocks.AP_AMP * blocks.AP_STEP)
-    # the aperture's grid: 4 ps beyond the first and last pulse of AP_SPAN's plan (zeros beyond the pulses run),
-    # which trim codes far from 32 shift it across (stateye.aperture_shift keeps what stays on the grid)
-    tau = np.arange(min(pos[0], fig["span_first"] + blocks.AP_STEP / 2) - 4e-12,
-                    max(pos[-1], fig["span_last"] + blocks.AP_STEP / 2) + 4e-12, stateye.DT)
+    tau = np.arange(pos[0] - 4e-12, pos[-1] + 4e-12, stateye.DT)
     a = np.interp(tau, pos, a_t, left=0.0, right=0.0)
     gain_ap = np.sum(a) * stateye.DT
     # --- compression: long runs against the aperture's linear gain ------------------------------------

@@ -51,8 +51,6 @@ AP_BEFORE, AP_AFTER = 24e-12, 12e-12    # pulses from INT's estimated rise - 24 
                                 # 0.00-0.01 % of the aperture each, but the gain moved 0.2 % through the
                                 # baseline's fit and at ss with wl 2 slice 2's centre code 43 -> 42: not taken,
                                 # note "Model: the build's CPU and its own offset and noise runs")
-AP_SPAN = (24e-12, 12e-12)      # s: the aperture's grid in the model, from INT's estimated rise - 24 ps to CKC's
-                                # estimated rise + 12 ps, whatever span the pulses take (model/__init__.py)
 AP_STEP = 5e-12                 # s: pulse width and step (the 4 ps tiles of a first run, averaged over 6 ps
                                 # tiles, moved the pooled eye by -0.8 % at tt: 5 ps resolves the shape)
 AP_OPTIONS = "noopiter gminsteps=0 klu rshunt=1e9"  # KLU, its operating point by source stepping (note "Lane:
@@ -346,21 +344,13 @@ def pwl(points):
     return "PWL(" + " ".join(f"{t:.12e} {v:.6g}" for t, v in points) + ")"
 
 
-def pulse_positions(rise, read, before=None, after=None):
-    """The pulses' positions (s after PH0's source mid-rise) from INT's estimated rise - before to CKC's
-    estimated rise + after (AP_BEFORE and AP_AFTER unless given), on the AP_STEP grid."""
-    before = AP_BEFORE if before is None else before
-    after = AP_AFTER if after is None else after
-    first = AP_STEP * np.floor((rise - before) / AP_STEP)
-    return np.arange(first, read + after, AP_STEP)
-
-
 def aperture_plan(rise, read):
     """Cycles of the aperture run: (kind, value) with kind 'zero', 'pulse' (position s), 'level' (V) or
     'after' (zero input after the last level);
     rise and read: estimates of INT's rise and CKC's rise after PH0's source mid-rise."""
     cyc = [("zero", 0.0)] * N_SETTLE
-    cyc += [("pulse", p) for p in pulse_positions(rise, read)]
+    first = AP_STEP * np.floor((rise - AP_BEFORE) / AP_STEP)
+    cyc += [("pulse", p) for p in np.arange(first, read + AP_AFTER, AP_STEP)]
     cyc += [("zero", 0.0)] * 2
     for i, v in enumerate(LEVELS):
         cyc += [("level", v), ("level", -v)]
@@ -410,12 +400,7 @@ def aperture(c, wd, vcm, rise, read, flash=True, maxstep=AP_MAXSTEP):
     Path(wd).mkdir(parents=True, exist_ok=True)
     cyc = aperture_plan(rise, read)
     common.run(aperture_deck(c, wd, vcm, cyc, flash, maxstep), wd, "ap")
-    cyc, held, fig = aperture_read(c, wd, cyc)
-    # the span the aperture is kept on in the model (its zeros beyond the pulses): the pulses' span before
-    # AP_BEFORE and AP_AFTER were cut, so that a window moved by a trim code keeps as much of its tail
-    grid = pulse_positions(rise, read, *AP_SPAN)
-    fig["span_first"], fig["span_last"] = float(grid[0]), float(grid[-1])
-    return cyc, held, fig
+    return aperture_read(c, wd, cyc)
 
 
 def integral(t, y, a, b):
