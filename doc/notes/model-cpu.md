@@ -48,7 +48,7 @@ devices, 3.3 iterations a point); in the Python `stateye.pdf_sum` took 71 s and 
   estimated rise - 2 ps to + 12 ps each held 0.00-0.01 % of the aperture's sum (the estimated read lies
   7 ps after the real one), at ss 0.003-0.072 mV of ~20 mV: 61 -> 55 cycles, 56 594 -> 50 977 iterations
   with KLU. With the grid cut with the pulses, a window moved 31 ps by code 63 lost the aperture's tail
-  (cursors 6.65 mV off in a first try), so the model keeps the aperture on the old span's grid (`AP_SPAN`).
+  (cursors 6.65 mV off in a first try), so the trial kept the aperture on the old span's grid (its `AP_SPAN`, removed with the trial).
   Its figures at tt (run `new1`, below) and at ss (build `boA`: block figures within 0.09 %, centre codes
   49 49 49 49, pattern eyes +0.13 / +0.29 mV) met the tolerances, and the logic's training on its tt table
   gave the old trims; but the baseline's fit moved the gain 0.2 % at tt, and at ss with wl 2 (build `boA`)
