@@ -31,8 +31,18 @@ behavioural sources of the deck compute the next input and trim code from the ho
      low; one decision a step (design review R10: the logic's 16-decision majority is proven by the
      logic bench); after bit 5's step one cycle is not used, while sacmp's T5 inverter charges its 20 fF
      hold (the logic discards four words after each step);
-  3. trimmed: CAL released (design review P4), the code kept, the trip bisected over the threshold
-     +- 64 mV in 8 decisions (0.5 mV bracket).
+  3. trimmed: CAL released (design review P4), the search's code c kept, the trip bisected over the
+     threshold +- 64 mV in 8 decisions (0.5 mV bracket);
+  4. the nearer code (architecture, section 3, "The nearer code"; design review Q2): one cycle not used
+     while the code changes, then the trip at code c - 1 bisected over the threshold +- 64 mV in 7 decisions
+     (1 mV bracket: it serves a step only); one cycle not used, then the trip at code c + 1 over the same
+     window in 8 decisions (0.5 mV bracket, as at c). The logic's last step keeps whichever of c and c + 1 has its
+     count of 16 noisy decisions nearer 8; this transient is noiseless, so the bench keeps the nearer of the
+     two trips it bisects, at c and at c + 1 (a tie keeps c), and calls that the trimmed offset. The trips
+     at c - 1 and c + 1 give each seed's steps either side of c: the trips of the two codes around the one
+     the search ends on (c and c + 1) must lie within twice the nominal step of each other (the trim without
+     gaps, architecture section 3). At code 0 the bisection "at c - 1" repeats code 0, at code 63 the one
+     "at c + 1" repeats code 63, and that step is not defined.
 Offset = trip - (j - 4) x LSB. The controls are smooth steps of time and CK a smooth periodic source, so
 the run has no breakpoints and the largest step (4.5 ps) sets the cost; against a 1 ps run of seeds 1-7
 (12 and 14 decisions) trips moved by at most 0.35 mV at 4 and at 5 ps. A deck that stops on "Timestep too
@@ -42,13 +52,17 @@ faults of the first decks and the run's cost".
     python3 bench/offset.py --corner tt [--wl 2] [--seeds 1-200] [--decks 16] [--jobs 2] [--plot FILE.png]
     python3 bench/offset.py --corner tt --position 4 --seeds 1-200    # by hand: every seed at one position
 
-Figures (signoff adds `offset.`): trimmed_worst_mv (the row: worst |offset| after trim), trimmed_sigma_mv,
-trimmed_mean_mv, untrimmed_worst_mv, untrimmed_sigma_mv, untrimmed_mean_mv, trimmed_worst_j<j>_mv (worst at
-each flash position), code_min and code_max (the trim codes nearest the ends: headroom), codes_at_end
-(seeds that ended at code 0 or 63), seeds, untrimmed_res_mv and trimmed_res_mv (widest bracket of each
-bisection), sigma_fin_mv (the rule applied), reruns (decks run again at a smaller step), cpu_s (ngspice
-CPU seconds of the bench, reruns included). The table of every seed (seed, position, untrimmed offset,
-code, trimmed offset) is written to offset_table.tsv in the run folder. Exits non-zero, one line on
+Figures (signoff adds `offset.`): trimmed_worst_mv (the row: worst |offset| after trim, at the nearer of
+c and c + 1), trimmed_sigma_mv, trimmed_mean_mv, untrimmed_worst_mv, untrimmed_sigma_mv, untrimmed_mean_mv,
+trimmed_worst_j<j>_mv (worst at each flash position; position 4's is trimmed_worst_j4_mv), step_max_mv and
+step_min_mv (the largest and the most negative step either side of the search's code over the run; a
+negative step is an overlap), step_final_max_mv (the largest step from c to c + 1, the two codes around
+the one the search ends on), nearer_moved (seeds whose nearer code is c + 1), code_min and code_max (the
+final codes nearest the ends: headroom), codes_at_end (seeds that end at code 0 or 63; each is listed on
+a '#' line), seeds, untrimmed_res_mv and trimmed_res_mv (widest bracket of the untrimmed and of the
+trimmed bisections at c and c + 1), sigma_fin_mv (the rule applied), reruns (decks run again at a smaller step), cpu_s
+(ngspice CPU seconds of the bench, reruns included). Each seed's codes, offsets at c - 1, c and c + 1 and
+steps are printed on a '#' line and written to offset_table.tsv in the run folder. Exits non-zero, one line on
 stderr, when a run fails, a measure is missing, a decision is not at a rail, a trip lies at the edge of its
 window (the table marks it), or the deck's code or input differs from the bench's own account of the
 search.
@@ -79,11 +93,18 @@ CHANGE = 170e-12            # after CK's rise starts: the next input and trim co
 EDGE = 1e-12                # time constant of the bench's smooth control steps (tanh of time: no breakpoints)
 N_UNTRIM, H_UNTRIM = 5, 0.128   # untrimmed bisection: decisions, half window (V)
 N_TRIM, H_TRIM = 8, 0.064       # trimmed bisection: decisions, half window (V)
+N_LO, H_LO = 7, 0.064           # bisection at c - 1 (a step only): decisions, half window (V; 1 mV bracket)
+N_HI, H_HI = 8, 0.064           # bisection at c + 1 (the trimmed offset where it is nearer): 0.5 mV bracket
 BITS = (5, 4, 3, 2, 1, 0)
 MAX_STEP = 4.5e-12          # largest step: at 4 and 5 ps trips within 0.35 mV of 1 ps; 5 ps stopped at ff
 MIN_STEP = 2.5e-12          # a deck stopped on 'Timestep too small' is rerun at smaller steps down to this
 CLEAR_ON_HIGH = False       # rtl/offset_cal.sv: a low decision clears the trial bit (higher OS, lower input)
 POSITION = 0                # 0: seed s at flash position 1 + (s - 1) mod 7; else every seed at this position
+
+
+def bisections():
+    """The run's bisections: (phase, decisions, half window V)."""
+    return (("u", N_UNTRIM, H_UNTRIM), ("t", N_TRIM, H_TRIM), ("a", N_LO, H_LO), ("b", N_HI, H_HI))
 
 
 def position(seed):
@@ -93,12 +114,15 @@ def position(seed):
 
 def schedule():
     """The cycles of the run: (phase, step). Phases: u untrimmed bisection, s search (step = bit), z
-    settling, t trimmed bisection."""
+    settling with CAL high, t trimmed bisection at the search's code c, w settling in use while the code
+    changes, a and b the bisections at codes c - 1 and c + 1."""
     plan = [("u", k) for k in range(N_UNTRIM)]
     # T5 drives its 32 units through sacmp's own inverter onto a 20 fF hold (~0.1 ns to settle): one cycle
     # whose decision is not used follows the step of bit 5 (the logic discards four words after each step)
     plan += [("s", 5), ("z", 0)] + [("s", b) for b in BITS[1:]]
     plan += [("t", k) for k in range(N_TRIM)]
+    # the code moves to c - 1, then to c + 1 (either may carry into bit 5): one unused cycle before each
+    plan += [("w", 0)] + [("a", k) for k in range(N_LO)] + [("w", 1)] + [("b", k) for k in range(N_HI)]
     return plan
 
 
@@ -137,9 +161,14 @@ def controls(plan, vdd):
     c = {"cal": levels([vdd if p in "sz" else 0.0 for p in ph]),
          "pu": levels([1.0 if p == "u" else 0.0 for p in ph]),
          "pt": levels([1.0 if p == "t" else 0.0 for p in ph]),
-         "ru": levels([0.0 if p in "sz" else 1.0 for p in ph])}
+         "pa": levels([1.0 if p == "a" else 0.0 for p in ph]),
+         "pb": levels([1.0 if p == "b" else 0.0 for p in ph]),
+         "ru": levels([0.0 if p in "sz" else 1.0 for p in ph]),
+         # the code in use: c - 1 from the first w cycle through phase a, c + 1 from the second on
+         "qa": levels([1.0 if i in range(cyc_of(plan, "w", 0), cyc_of(plan, "w", 1)) else 0.0 for i in range(n)]),
+         "qb": levels([1.0 if i >= cyc_of(plan, "w", 1) else 0.0 for i in range(n)])}
     # bisection terms: term m (m >= 1) of a phase is on from step m of that phase
-    for p, nstep in (("u", N_UNTRIM), ("t", N_TRIM)):
+    for p, nstep, _ in bisections():
         for m in range(1, nstep):
             c[f"bis{p}{m}"] = levels([1.0 if i >= cyc[(p, m)] else 0.0 for i in range(n)])
     # trim bits: 'ton' while the bit is 1 whatever the decisions (bit 5 before the search: code 32; each bit
@@ -151,6 +180,10 @@ def controls(plan, vdd):
     for i in range(n):
         c[f"sel{i}"] = f"{step(t_rise(i) + 100e-12)} - {step(t_rise(i) + T_CK + 100e-12)}"
     return c, cyc
+
+
+def cyc_of(plan, p, k):
+    return plan.index((p, k))
 
 
 def hold_of(cyc, p, k):
@@ -174,8 +207,10 @@ def comparator_lines(i, seed, cyc):
             terms += ["-", f"v(bis{p}{m})*{half / 2 ** m:.6g}*{dec(h)}"]
         return terms
 
-    L += cm.spice_words([f"Bx{i}", f"x{i}", "0", "V", "=", "v(pu)*("] + bis("u", N_UNTRIM, H_UNTRIM)
-                        + [")", "+", "v(pt)*("] + bis("t", N_TRIM, H_TRIM) + [")"])
+    words = [f"Bx{i}", f"x{i}", "0", "V", "="]
+    for k, (p, nstep, half) in enumerate(bisections()):
+        words += (["+"] if k else []) + [f"v(p{p})*("] + bis(p, nstep, half) + [")"]
+    L += cm.spice_words(words)
     L += [f"Btp{i} 0 p{i} I = {G_TRACK:g}*v(ckl)*({VCMH}+v(x{i})/2-v(p{i}))",
           f"Btn{i} 0 n{i} I = {G_TRACK:g}*v(ckl)*({VCMH}-v(x{i})/2-v(n{i}))",
           f"Cp{i} p{i} 0 {C_HOLD:g}", f"Cn{i} n{i} 0 {C_HOLD:g}",
@@ -184,10 +219,26 @@ def comparator_lines(i, seed, cyc):
           f"Brn{i} rn{i} 0 V = {VCMH}-v(ru)*({thr / 2:.6g})",
           f"Rck{i} ck ck{i} 100", f"Cwck{i} ck{i} 0 {{wl*0.5f}}",
           f"Cop{i} op{i} 0 1f", f"Cwop{i} op{i} 0 {{wl*0.5f}}", f"Cwon{i} on{i} 0 {{wl*0.15f}}"]
+    # k<b>: bit b of the search's code c (0 or 1), from its step's decision; after the search the deck moves
+    # to c - 1 (qa) and then to c + 1 (qb): bit b of c + 1 is c_b xor (every lower bit of c is 1), of c - 1
+    # c_b xor (every lower bit is 0), each held at c where c is 63 (c + 1) or 0 (c - 1)
     for b in BITS:
         h = hold_of(cyc, "s", b)
-        keep = f"0.5*(1{'-' if CLEAR_ON_HIGH else '+'}{dec(h)})"
-        L.append(f"Bt{b}_{i} t{b}_{i} 0 V = v(vdd)*(v(ton{b})+v(taf{b})*{keep})")
+        L.append(f"Bk{b}_{i} k{b}_{i} 0 V = 0.5*(1{'-' if CLEAR_ON_HIGH else '+'}{dec(h)})")
+
+    def prod(terms):
+        return "*".join(terms) if terms else "1"
+
+    top = prod([f"v(k{q}_{i})" for q in BITS])
+    bottom = prod([f"(1-v(k{q}_{i}))" for q in BITS])
+    for b in BITS:
+        kb = f"v(k{b}_{i})"
+        ones = prod([f"v(k{q}_{i})" for q in BITS if q < b])
+        zeros = prod([f"(1-v(k{q}_{i}))" for q in BITS if q < b])
+        up = f"(1-{top})*({ones})*(1-2*{kb})"
+        down = f"(1-{bottom})*({zeros})*(1-2*{kb})"
+        L += cm.spice_words([f"Bt{b}_{i}", f"t{b}_{i}", "0", "V", "=", f"v(vdd)*(v(ton{b})+v(taf{b})*({kb}",
+                             "+", f"v(qa)*{down}", "+", f"v(qb)*{up}))"])
     for n in range(len(cyc)):
         L += [f"Bh{n}_{i} 0 h{n}_{i} I = 1m*v(sel{n})*v(ckl)*(v(op{i})-v(h{n}_{i}))",
               f"Ch{n}_{i} h{n}_{i} 0 1f"]
@@ -236,11 +287,16 @@ def deck(c, d, seeds, cell_text, maxstep):
         for b in BITS:
             meas.append(f"meas tran c{b}_{i} find v(t{b}_{i}) at={t_end:.6g}")
             names.append(f"c{b}_{i}")
-        # the input the deck applied at the last step of each bisection (checked against the bench's account)
-        for p, nstep in (("u", N_UNTRIM), ("t", N_TRIM)):
+        # the input the deck applied at the last step of each bisection (checked against the bench's account),
+        # and the code of each trimmed bisection
+        for p, nstep, _ in bisections():
             tx = t_rise(cyc[(p, nstep - 1)]) - 5e-12
             meas.append(f"meas tran x{p}_{i} find v(x{i}) at={tx:.6g}")
             names.append(f"x{p}_{i}")
+            if p in "ta":
+                for b in BITS:
+                    meas.append(f"meas tran c{p}{b}_{i} find v(t{b}_{i}) at={tx:.6g}")
+                    names.append(f"c{p}{b}_{i}")
     L += [".control", "save " + " ".join(save), f"tran 1p {tstop:.6g} 0 {maxstep:.6g}"] + meas
     L += ["rusage all", ".endc", ".end", ""]
     return "\n".join(L), names, plan, cyc
@@ -270,7 +326,8 @@ def at_rail(v, vdd):
 def analyse(m, seeds, plan, cyc, vdd):
     rows = []
     for i, s in enumerate(seeds):
-        need = [f"h{n}_{i}" for n in range(len(plan))] + [f"c{b}_{i}" for b in BITS] + [f"xu_{i}", f"xt_{i}"]
+        need = ([f"h{n}_{i}" for n in range(len(plan))] + [f"c{b}_{i}" for b in BITS]
+                + [f"c{p}{b}_{i}" for p in "ta" for b in BITS] + [f"x{p}_{i}" for p, _, _ in bisections()])
         lost = [k for k in need if k not in m or not np.isfinite(m[k])]
         if lost:
             raise cm.BenchError(f"seed {s}: measure(s) {', '.join(lost[:4])} missing or not a number")
@@ -281,43 +338,59 @@ def analyse(m, seeds, plan, cyc, vdd):
         dec = {n: v > vdd / 2 for n, v in h.items()}
         j = position(s)
         thr = (j - 4) * LSB
-        du = [dec[cyc[("u", k)]] for k in range(N_UNTRIM)]
-        dt = [dec[cyc[("t", k)]] for k in range(N_TRIM)]
-        tu, wu, xu, bu = bisect(du, thr, H_UNTRIM)
-        tt, wt, xt, bt = bisect(dt, thr, H_TRIM)
-        errors = []
-        for name, b, half, trip in (("untrimmed", bu, H_UNTRIM, tu), ("trimmed", bt, H_TRIM, tt)):
-            if b[0] <= thr - half + 1e-9 or b[1] >= thr + half - 1e-9:
+        trips, errors = {}, []
+        for p, nstep, half in bisections():
+            trip, width, xs, br = bisect([dec[cyc[(p, k)]] for k in range(nstep)], thr, half)
+            if br[0] <= thr - half + 1e-9 or br[1] >= thr + half - 1e-9:
+                name = {"u": "untrimmed", "t": "trimmed", "a": "code c - 1's", "b": "code c + 1's"}[p]
                 errors.append(f"seed {s}: {name} trip at the edge of its window "
                               f"({(trip - thr) * 1e3:+.1f} mV from the threshold, window "
                               f"+-{half * 1e3:g} mV)")
+            if abs(m[f"x{p}_{i}"] - xs[-1]) > 20e-6:
+                raise cm.BenchError(f"seed {s}: the deck's last {p} input {m[f'x{p}_{i}'] * 1e3:.3f} mV, "
+                                    f"the bisection's {xs[-1] * 1e3:.3f} mV")
+            trips[p] = (trip - thr, width)
         code = 0
         for b in BITS:
             bit = not dec[cyc[("s", b)]] if CLEAR_ON_HIGH else dec[cyc[("s", b)]]
             code |= int(bit) << b
-        deck_code = sum(int(m[f"c{b}_{i}"] > vdd / 2) << b for b in BITS)
-        for b in BITS:
-            if not at_rail(m[f"c{b}_{i}"], vdd):
-                raise cm.BenchError(f"seed {s}: trim bit {b} at the end not at a rail")
-        if deck_code != code:
-            raise cm.BenchError(f"seed {s}: the deck ended at code {deck_code}, the search gives {code}")
-        for p, xs in (("u", xu), ("t", xt)):
-            if abs(m[f"x{p}_{i}"] - xs[-1]) > 20e-6:
-                raise cm.BenchError(f"seed {s}: the deck's last {p} input {m[f'x{p}_{i}'] * 1e3:.3f} mV, "
-                                    f"the bisection's {xs[-1] * 1e3:.3f} mV")
-        rows.append({"seed": s, "j": j, "untrimmed": tu - thr, "code": code, "trimmed": tt - thr,
-                     "res_u": wu, "res_t": wt, "errors": errors})
+        lo, hi = max(code - 1, 0), min(code + 1, 63)
+        for key, want, what in (("ct", code, "the trimmed bisection"), ("ca", lo, "the bisection at c - 1"),
+                                ("c", hi, "the bisection at c + 1")):
+            for b in BITS:
+                if not at_rail(m[f"{key}{b}_{i}"], vdd):
+                    raise cm.BenchError(f"seed {s}: trim bit {b} in {what} not at a rail")
+            got = sum(int(m[f"{key}{b}_{i}"] > vdd / 2) << b for b in BITS)
+            if got != want:
+                raise cm.BenchError(f"seed {s}: the deck ran {what} at code {got}, the search gives {want} "
+                                    f"(search's code {code})")
+        t_c, t_lo, t_hi = trips["t"][0], trips["a"][0], trips["b"][0]
+        # the nearer of the trips at c and c + 1 (a tie keeps c; at code 63 there is no c + 1)
+        near_hi = code < 63 and abs(t_hi) < abs(t_c)
+        rows.append({"seed": s, "j": j, "untrimmed": trips["u"][0], "code": code,
+                     "final": code + 1 if near_hi else code, "trimmed": t_hi if near_hi else t_c,
+                     "trip_c": t_c, "trip_lo": t_lo, "trip_hi": t_hi,
+                     "step_lo": t_c - t_lo if code > 0 else None, "step_hi": t_hi - t_c if code < 63 else None,
+                     "res_u": trips["u"][1], "res_t": max(trips[p][1] for p in "tb"), "errors": errors})
     return rows
+
+
+def steps_of(rows):
+    """Every defined step either side of the search's code, (seed, side, V), side 'lo' (c - 1 to c) or 'hi'
+    (c to c + 1, the two codes the nearer-code step chooses between)."""
+    return [(r["seed"], side, r[f"step_{side}"]) for r in rows for side in ("lo", "hi")
+            if r.get(f"step_{side}") is not None]
 
 
 def figures(rows):
     """The printed figures of the seeds' rows, (name, value, format) each: worst, sigma and mean before and
-    after trim, the worst after trim at each flash position, the codes' ends and the brackets."""
+    after trim, the worst after trim at each flash position, the steps either side of the search's code, the
+    final codes' ends and the brackets."""
     if not rows:
         raise cm.BenchError("no seed's row to take figures from")
     u = np.array([r["untrimmed"] for r in rows])
     t = np.array([r["trimmed"] for r in rows])
-    codes = np.array([r["code"] for r in rows])
+    codes = np.array([r.get("final", r["code"]) for r in rows])
     out = [("trimmed_worst_mv", np.abs(t).max() * 1e3, "{:.3f}"),
            ("trimmed_sigma_mv", t.std(ddof=1) * 1e3 if len(t) > 1 else 0.0, "{:.3f}"),
            ("trimmed_mean_mv", t.mean() * 1e3, "{:.3f}"),
@@ -328,6 +401,15 @@ def figures(rows):
         sel = [abs(r["trimmed"]) for r in rows if r["j"] == j]
         if sel:
             out.append((f"trimmed_worst_j{j}_mv", max(sel) * 1e3, "{:.3f}"))
+    st = steps_of(rows)
+    if st:
+        hi = [v for _, side, v in st if side == "hi"]
+        out += [("step_max_mv", max(v for _, _, v in st) * 1e3, "{:.3f}"),
+                ("step_min_mv", min(v for _, _, v in st) * 1e3, "{:.3f}")]
+        if hi:
+            out += [("step_final_max_mv", max(hi) * 1e3, "{:.3f}")]
+    if "final" in rows[0]:
+        out.append(("nearer_moved", sum(r["final"] != r["code"] for r in rows), "{:.0f}"))
     return out + [("code_min", codes.min(), "{:.0f}"), ("code_max", codes.max(), "{:.0f}"),
                   ("codes_at_end", int(((codes == 0) | (codes == 63)).sum()), "{:.0f}"),
                   ("seeds", len(rows), "{:.0f}"),
@@ -480,11 +562,26 @@ def main():
     except cm.BenchError as e:
         cm.die(str(e), 1)
     cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    def mv(x):
+        return "-" if x is None else f"{x * 1e3:.3f}"
+
     (d / "offset_table.tsv").write_text(
-        "# made by bench/offset.py: seed, flash position j, untrimmed offset (mV), OS code, trimmed offset"
-        " (mV); a trip at the edge of its window is marked\n"
-        + "".join(f"{r['seed']}\t{r['j']}\t{r['untrimmed'] * 1e3:.3f}\t{r['code']}\t{r['trimmed'] * 1e3:.3f}"
-                  + ("\tEDGE" if r["errors"] else "") + "\n" for r in rows))
+        "# made by bench/offset.py: seed, flash position j, untrimmed offset (mV), the search's OS code c, the"
+        " final code (the nearer of c and c + 1), trimmed offset at the final code (mV), offsets at c - 1, c and"
+        " c + 1 (mV), steps c - 1 -> c and c -> c + 1 (mV, '-' where not defined); a trip at the edge of its"
+        " window is marked\n"
+        + "".join(f"{r['seed']}\t{r['j']}\t{r['untrimmed'] * 1e3:.3f}\t{r['code']}\t{r['final']}\t"
+                  f"{r['trimmed'] * 1e3:.3f}\t{mv(r['trip_lo'])}\t{mv(r['trip_c'])}\t{mv(r['trip_hi'])}\t"
+                  f"{mv(r['step_lo'])}\t{mv(r['step_hi'])}" + ("\tEDGE" if r["errors"] else "") + "\n"
+                  for r in rows))
+    # each seed's steps either side of the search's code, and every seed that ends at an end code
+    for r in rows:
+        print(f"# seed {r['seed']} j {r['j']}: code {r['code']} -> {r['final']}, offset at c-1/c/c+1 "
+              f"{mv(r['trip_lo'])} / {mv(r['trip_c'])} / {mv(r['trip_hi'])} mV, steps {mv(r['step_lo'])} / "
+              f"{mv(r['step_hi'])} mV, trimmed {r['trimmed'] * 1e3:+.3f} mV", flush=True)
+    ends = [r for r in rows if r["final"] in (0, 63)]
+    print("# seeds that end at code 0 or 63: " + (", ".join(f"{r['seed']} (j {r['j']}, code {r['final']}, "
+          f"{r['trimmed'] * 1e3:+.2f} mV)" for r in ends) if ends else "none"), flush=True)
     errors = [e for r in rows for e in r["errors"]]
     if errors:
         cpu = (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime)
