@@ -221,24 +221,23 @@ def comparator_lines(i, seed, cyc):
           f"Cop{i} op{i} 0 1f", f"Cwop{i} op{i} 0 {{wl*0.5f}}", f"Cwon{i} on{i} 0 {{wl*0.15f}}"]
     # k<b>: bit b of the search's code c (0 or 1), from its step's decision; after the search the deck moves
     # to c - 1 (qa) and then to c + 1 (qb): bit b of c + 1 is c_b xor (every lower bit of c is 1), of c - 1
-    # c_b xor (every lower bit is 0), each held at c where c is 63 (c + 1) or 0 (c - 1)
+    # c_b xor (every lower bit is 0), each held at c where c is 63 (c + 1) or 0 (c - 1). The products run
+    # as chains of two-input nodes (o<b>: bits below b all 1, z<b>: all 0), so that no source's expression
+    # holds more than a few nodes (long products made each iteration cost twice as much)
     for b in BITS:
         h = hold_of(cyc, "s", b)
         L.append(f"Bk{b}_{i} k{b}_{i} 0 V = 0.5*(1{'-' if CLEAR_ON_HIGH else '+'}{dec(h)})")
-
-    def prod(terms):
-        return "*".join(terms) if terms else "1"
-
-    top = prod([f"v(k{q}_{i})" for q in BITS])
-    bottom = prod([f"(1-v(k{q}_{i}))" for q in BITS])
+    for b in range(1, 7):
+        prev_o = f"v(o{b - 1}_{i})*" if b > 1 else ""
+        prev_z = f"v(z{b - 1}_{i})*" if b > 1 else ""
+        L += [f"Bo{b}_{i} o{b}_{i} 0 V = {prev_o}v(k{b - 1}_{i})",
+              f"Bz{b}_{i} z{b}_{i} 0 V = {prev_z}(1-v(k{b - 1}_{i}))"]
     for b in BITS:
         kb = f"v(k{b}_{i})"
-        ones = prod([f"v(k{q}_{i})" for q in BITS if q < b])
-        zeros = prod([f"(1-v(k{q}_{i}))" for q in BITS if q < b])
-        up = f"(1-{top})*({ones})*(1-2*{kb})"
-        down = f"(1-{bottom})*({zeros})*(1-2*{kb})"
-        L += cm.spice_words([f"Bt{b}_{i}", f"t{b}_{i}", "0", "V", "=", f"v(vdd)*(v(ton{b})+v(taf{b})*({kb}",
-                             "+", f"v(qa)*{down}", "+", f"v(qb)*{up}))"])
+        ones = f"v(o{b}_{i})" if b else "1"
+        zeros = f"v(z{b}_{i})" if b else "1"
+        L.append(f"Bt{b}_{i} t{b}_{i} 0 V = v(vdd)*(v(ton{b})+v(taf{b})*({kb}+(1-2*{kb})*"
+                 f"(v(qa)*(1-v(z6_{i}))*{zeros}+v(qb)*(1-v(o6_{i}))*{ones})))")
     for n in range(len(cyc)):
         L += [f"Bh{n}_{i} 0 h{n}_{i} I = 1m*v(sel{n})*v(ckl)*(v(op{i})-v(h{n}_{i}))",
               f"Ch{n}_{i} h{n}_{i} 0 1f"]
