@@ -34,69 +34,12 @@ stands in the pending list, `signoff/pending`.
 
 ## Results
 
-Run **CI-70b9ab1**: `bash .ci/run` on a clean clone of commit 70b9ab1, started 2026-12-22 15:28 with an empty
-HOME: the tests of the project's own measurements (tests/, 369 passed), then `signoff run signoff/lane.toml`
-(every bench at tt, ss and ff, the lane, offset and trim benches also with every wire load doubled; every
-cell in transistors; the lane's trims from the logic trained on the model at each corner; the model's eye on
-its own runs of comparator 4's offset after trim and the comparator's noise at the corner; the eye map at tt,
-ss and ff; the logic's bench with its Icarus reset test; the logic's flow with its equivalence check; then the
-planted faults). Verdict **SIGNOFF OPEN** (every failing item stands in the pending list with its reason;
-only SIGNOFF PASS is signed off); wall **3092 s (51.5 minutes)**, **393.1 CPU-minutes** (user 388.0, system
-5.1), against the architecture's 45 minutes and 330 CPU-minutes (section 7; CI's limit is 120 minutes);
-spec group 2667 s, faults 391 s. The lane's, model's, offset, trim, flash, ladder and eye map's figures are
-those of the table below (runs CI-a09c977 and CI-fa1d85c); against run CI-fa1d85c, whose tables the
-datasheet held before, the model's gap to the transistors' eye moved in its fifth digit and the training at ss
-with wl 2 no longer fails its h1 check (pending row dfe_h1_resolution: the model's table moved, not the
-logic). Changed in this run: the logic is smaller (20,184 generic cells after synthesis, 24,890 before; note "logic: the size
-of the logic") and its flow faster (placement at two threads, the router on global routing's pin access, no
-metrics reports or pictures; note "Flow: where the CPU goes"): 5,981 CPU-s and 24.7 minutes against 13,857
-CPU-s in run CI-a09c977, every row met, the routed netlist proven equivalent to the synthesised one (row
-flow_equiv: 0 of 17,949 points differ), and the same layout to the bit at two threads and eight (hand runs B2
-and A8, the same 6_final.odb as this run's); the CKR clock trees' parasitics now reach the figures (setup at
-the slow corner +10.0 ps). The other benches' code did not change, yet each took 0.5-0.7 of its CPU in run
-CI-a09c977: this run's machine was faster, and the CPU figures below are this machine's. The faults:
-prbs7_seed_zero and the trim bench's caught; the offset bench's and the model bench's not catchable while
-their rows fail; the layout's (the flow's fast corner dropped) caught by hand and listed for its cost.
-Failing and listed in `signoff/pending`: the comparator offset after trim (offset_trimmed,
-offset_trimmed_2x; three attempts recorded), the model's eye width at ss and ff (model_eye_width), the
-flash's thresholds at ss and ff (flash_thresholds, the project's own row; three attempts) and the two planted
-faults whose rows fail without them. The datasheet (doc/datasheet.md) is generated from this run.
-
-Run **CI-0fb8633** (`bash .ci/run` on a clean clone of commit 0fb8633, started 2026-12-22 18:00, empty HOME; the same benches, plus the calmux cell and its block bench, which the sign-off does not run): 369 tests passed, verdict **SIGNOFF OPEN** with the same failing items, every bench's figures equal to run CI-70b9ab1's but CPU and wall (30 runs compared); wall **2706 s (45.1 minutes)**, **344.3 CPU-minutes** (user 339.4, system 4.8) against 45 minutes and 330; spec group 2372 s, faults 304 s. Its CPU a run: flow 5,429 (22.0 minutes), lane 1,377-1,528, eye map 1,327-1,374, model 305-312, offset 213-234, trim 92-106, flash 94-104, ladder 64-71, logic 125. Over their own budgets in this run: the flow, the lane, the eye map and the model.
-
-**Where the sign-off's CPU goes** (each bench's printed CPU a run in run CI-70b9ab1, against the budgets of
-architecture section 7 and run CI-a09c977, on a slower machine; notes "CI: where the CPU goes", "Flow: where
-the CPU goes"). Every bench still over its budget stands in the pending list (budget_*_cpu, budget_ci_time):
-
-| bench | runs in CI | CPU-s a run, CI-70b9ab1 | CI-a09c977 | budget |
-|---|---|---|---|---|
-| flow | 1 | 5,981 (24.7 minutes) | 13,857 | 4,500 (25 minutes) |
-| lane (model, training, four decks) | 4 | 1,532-1,714 (decks 1,283-1,453 = 2.27-2.58 CPU-s a bit; model 230-243; training 18-20) | 2,393-2,637 | 960 |
-| eye map | 3 | 1,508-1,606 (decks 1,237-1,324) | 2,435 at ff | 840 |
-| offset | 6 + 3 (fault) | 255-284 | 465-532 | 420 |
-| model (with its own offset and noise runs) | 3 + 3 (fault) | 319-333 | 623-699 | 300 |
-| trim | 5 + 3 (fault) | 99-121 | 197-232 | 180 |
-| flash | 3 | 110-117 | 169-187 | 120 |
-| ladder | 3 | 71-92 | 113-121 | 90 |
-| logic | 1 + 1 (fault) | 146 | 264 | 240 |
-| whole `.ci/run` | | 393.1 CPU-minutes, 3092 s | 672.2, 5557 s | 330, 2700 s |
-
-Nine tenths of every transistor bench is the kit's devices' evaluation, about 3.9 Newton iterations a time
-point whatever the tolerances, so the decks need fewer devices or time points, not settings (notes "Lane and
-eye map: where the decks' CPU goes", "Model: the build's CPU and its own offset and noise runs", "The short
-benches' CPU"). The offset, trim and flash benches met their budgets in this run and again in run CI-0fb8633
-(above), and left the pending list.
+Run **CI-0fb8633** (`bash .ci/run` on a clean clone of commit 0fb8633, 2026-12-22, empty HOME) ended **SIGNOFF OPEN**, every failing item in `signoff/pending`; the table below gives the design's figures, each naming the run that made it.
 
 *schematic* = transistor netlists before layout (nothing analog is drawn on
 this kit); *model* = the NumPy statistical model; *bench model* = the channel and transmitter; *logic* = the
 RTL in simulation; *layout* = the logic through the OpenROAD flow. The bench that printed each figure is
 named.
-
-Between runs CI-1dbff4a and CI-f2f324f: the integrator's window now starts ~8 ps after INT rises
-(note "integ: the aperture ran wider than INT"), so its aperture is about one UI wide instead of 65 ps; the
-model's eye at ff opened from 0 to 0.256 UI, the lane's eye grew at every corner (98.0 / 72.9 / 52.2 mV to
-135.8 / 89.0 / 71.4 mV), and the held CM spread over the corners, which took the flash's outer thresholds
-further off at ss and ff (25.32 / 31.26 mV to 56.08 / 72.70 mV).
 
 | figure | tt | ss | ff | ss, wl 2 | limit (row) | tag | bench |
 |---|---|---|---|---|---|---|---|
@@ -145,10 +88,7 @@ in note "wl 2: what the parasitics move"):
 | trim range at ff (ps) | 47.2 | 53.6 | +6.4 | at ss: bottom plates alone +2.0, ckbuf's inner nodes alone +1.8 of +3.8 |
 | eye height at ss (mV; runs CI-ba0c749 and CI-fa1d85c, the logic's trims) | 77.0 | 88.8 | +11.9 | the clock path and the training: the logic's trims 46 46 47 47 to 40 39 39 40, PH0 to INT 110.1 to 117.1 ps (the model over the same bits: 78.7 to 97.2 mV); with the model's codes in run CI-f2f324f 89.0 to 91.0 (centre codes 48-49 to 41-43, PH0 to INT 113.1 to 119.3 ps); the integrator's held nodes gain 0.5 fF of wire against ~31 fF (an estimate: ~2 % of gain) |
 
-The lane's cost (design review V1): 3.92 against 13.49 CPU-s a bit at tt, four decks of this tree and of
-commit c4a6178 started together, 0.29 of the old cost (note "Lane: the transistor lane's CPU cost (design review V1)"). Nothing here is `SIGNOFF
-PASS`, the only verdict that is signed off; what is unmet or unbuilt stands in `signoff/pending`, which CI
-prints after the verdict.
+Nothing here is `SIGNOFF PASS`, the only verdict that is signed off; what is unmet or unbuilt stands in `signoff/pending`, which CI prints after the verdict. The history of the sign-off's runs and where their CPU goes are in the note "CI: where the CPU goes".
 
 ## Set up and run on a fresh machine
 
