@@ -70,15 +70,69 @@ if {$target eq "plot"} {
     exit 0
 }
 
+# The slack after the clock tree at one library corner, in a session of its own on 4_cts.odb
+# (flow/cts_timing.tcl): a dict of cts_setup_slack_C_ps and cts_hold_slack_C_ps.
+proc cts_slack {corner} {
+    global work make root
+    set out $work/cts_$corner.txt
+    file delete $out
+    set ::env(BADSINC_FIGURES) $out
+    set rc [timed {*}$make CORNERS=$corner open_4_cts.odb GUI_TIMING=1 < $root/flow/cts_timing.tcl]
+    if {$rc || ![file exists $out]} { fail "the timing after the clock tree at the $corner corner failed" }
+    set f [open $out]; set text [read $f]; close $f
+    set figs {}
+    foreach line [split $text \n] {
+        if {$line eq ""} { continue }
+        if {![regexp {^(cts_[a-z]+_slack_[a-z]+_ps) = (-?[0-9]+\.[0-9])$} $line -> name value]} {
+            fail "unparsed line from the timing after the clock tree at $corner: '$line'"
+        }
+        dict set figs $name $value
+    }
+    foreach name [list cts_setup_slack_${corner}_ps cts_hold_slack_${corner}_ps] {
+        if {![dict exists $figs $name]} { fail "no figure $name after the clock tree" }
+    }
+    return $figs
+}
+
 set t0 [clock milliseconds]
-if {$target ne "figures"} {
+if {$target in {finish after_cts}} {
     # Synthesis, floorplan and placement at two threads whatever the core count: the placer's threads cost
     # CPU without saving wall time (206 + 574 CPU-s at eight threads against 36 + 169 at two, the same
     # databases to the bit; note "Flow: where the CPU goes"). The clock tree and the routers take every core.
-    if {$target eq "finish" && $cores > 2} {
+    if {$cores > 2} {
         set i [lsearch $make NUM_CORES=*]
         if {[timed {*}[lreplace $make $i $i NUM_CORES=2] place]} { fail "make place failed" }
     }
+    if {[timed {*}$make cts]} { fail "make cts failed" }
+    # The stop after the clock tree (architecture, section 7; design review Q1): the hold at the fast
+    # library corner, timed in a session of its own. A run whose repair never saw the fast corner (the planted
+    # fault flow_fast_corner_dropped) ends here, after about 300 CPU-s, not after a whole flow. Setup never
+    # stops the flow: it moved by -0.3 to +8.4 ps from the tree to the routed layout, and global routing's
+    # repair closed one run's -0.89 ps. The stop prints its hold as the row's figure, named as the hold after
+    # the clock tree, and exits 0: a failing figure, not a failed run.
+    set c0 $cpu_s
+    set after [cts_slack fast]
+    if {$target eq "after_cts"} {
+        # both corners, each in its own session, for the record of a good run's margin (flow/README.md)
+        set after [dict merge [cts_slack slow] $after]
+    }
+    set cts_check_cpu [expr {$cpu_s - $c0}]
+    set hold [dict get $after cts_hold_slack_fast_ps]
+    if {$target eq "after_cts" || $hold < 0} {
+        if {$target eq "finish"} {
+            puts stderr "flow: stopped after the clock tree: the worst hold slack at the fast corner is $hold ps\
+                         (below 0), printed as hold_slack_ps; the layout was not routed (log: $log)"
+            puts "hold_slack_ps = $hold"
+            puts "stopped_after_cts = 1"
+        }
+        dict for {name value} $after { puts "$name = $value" }
+        puts "cts_check_cpu_s = [format %.1f $cts_check_cpu]"
+        puts "cpu_s = [format %.1f $cpu_s]"
+        puts "wall_s = [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]"
+        exit 0
+    }
+}
+if {$target ne "figures"} {
     if {[timed {*}$make $target]} { fail "make $target failed" }
     if {$target ne "finish"} {
         puts "cpu_s = [format %.1f $cpu_s]"
@@ -159,6 +213,11 @@ foreach name {setup_slack_ps hold_slack_slow_ps hold_slack_ps setup_slack_fast_p
               cell_area_um2 core_area_um2 equiv_differences equiv_points} {
     if {![dict exists $figs $name]} { fail "no figure $name" }
     puts "$name = [dict get $figs $name]"
+}
+if {$target eq "finish"} {
+    puts "stopped_after_cts = 0"
+    dict for {name value} $after { puts "$name = $value" }
+    puts "cts_check_cpu_s = [format %.1f $cts_check_cpu]"
 }
 puts "cpu_s = [format %.1f $cpu_s]"
 puts "wall_s = [format %.1f $wall]"
