@@ -131,6 +131,7 @@ if {$target in {finish after_cts}} {
         puts "wall_s = [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]"
         exit 0
     }
+    puts stderr "flow: after the clock tree the worst hold slack at the fast corner is $hold ps; on to the routed layout"
 }
 if {$target ne "figures"} {
     if {[timed {*}$make $target]} { fail "make $target failed" }
