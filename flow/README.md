@@ -7,7 +7,8 @@ synthesis (read_slang, slow corner) to the routed and filled layout, and prints 
 
 | file | what |
 |---|---|
-| `flow.tcl` | the driver: runs the flow's make, the figures, the DRC count and the equivalence check; `plot` makes the layout picture |
+| `flow.tcl` | the driver: runs the flow's make, the stop after the clock tree, the figures, the DRC count and the equivalence check; `plot` makes the layout picture |
+| `cts_timing.tcl` | after the clock tree: the worst setup and hold slack of one corner, in a session on 4_cts.odb |
 | `config.mk` | the design configuration: both library corners, setup and hold repair, the floorplan |
 | `rx_logic.sdc` | clocks, crossings and the 5 % derate, in ps and fF (architecture, section 5; rtl/README.md, "What the flow must time") |
 | `pre_cts.tcl` | before the clock tree: the clk_w port buffer removed, the clock inverters kept (note "Flow: the clock tree builder and clk_w"), clk_w's root inverter sized up |
@@ -19,9 +20,12 @@ synthesis (read_slang, slow corner) to the routed and filled layout, and prints 
 
 Commands, from the repository's root:
 
-- `tclsh flow/flow.tcl` the whole flow, then the figures. The run folder is `$SIGNOFF_DIR/flow` under the
+- `tclsh flow/flow.tcl` the whole flow, then the figures; it stops after the clock tree when the fast corner's
+  hold is below zero there (below, "The stop after the clock tree"). The run folder is `$SIGNOFF_DIR/flow` under the
   sign-off, else `$BADSINC_FLOW_DIR`, else build/flow. NUM_CORES (default: every core, `nproc`) sets the flow's threads: the sign-off starts it after the benches with corners.
 - `tclsh flow/flow.tcl figures` the figures, the DRC count and the equivalence check of a run already made.
+- `tclsh flow/flow.tcl after_cts` the flow up to the clock tree as the whole flow runs it, then the slack after
+  the tree at both corners, each in its own session; it stops there whatever the slack.
 - `tclsh flow/flow.tcl STAGE` one stage of the flow's make (synth, floorplan, place, cts, route).
 - `tclsh flow/flow.tcl plot` writes doc/plots/logic_layout.png from the run's 6_final.gds.
 
@@ -72,6 +76,8 @@ flow/figures.tcl), the derate set again and checked in effect:
 | `equiv_differences` | flow_equiv | points where the routed netlist 6_final.v differs from the synthesised 1_2_yosys.v, 0 when proven equal ("LVS" below) |
 | `equiv_points` | | the points compared: the block's output bits and each register's data, clock, set and reset |
 | `cells`, `cell_area_um2`, `core_area_um2` | | instances less fillers and taps, their area, the core |
+| `cts_hold_slack_fast_ps`, `cts_setup_slack_fast_ps` | | the fast corner's worst hold and setup slack after the clock tree (the stop's timing) |
+| `stopped_after_cts`, `cts_check_cpu_s` | | 1 when the flow stopped after the clock tree, else 0; the stop's own session's CPU |
 | `cpu_s`, `wall_s` | | the flow's CPU (user + system, every child) and wall time |
 
 The DRC count was checked against both forms of the report: on the flow's asap7 example (gcd, run here
@@ -79,6 +85,55 @@ The DRC count was checked against both forms of the report: on the flow's asap7 
 violations = 0" after 15, 9 and 8; with violations the router writes, for each, a line `violation type:
 NAME` followed by its `srcs:` and `bbox = ... on Layer ...` lines (OpenROAD's detailed router, its DRC
 report writer, read). A missing or stale report, or a count that disagrees with the log, fails the run.
+
+## The stop after the clock tree
+
+After the clock tree (4_cts.odb) the whole flow times the fast library corner in a session of its own:
+`make open_4_cts.odb CORNERS=fast GUI_TIMING=1` fed flow/cts_timing.tcl, as the figures time 6_final.odb,
+with the SDC the tree's step wrote (4_cts.sdc, its 5 % derate checked and set again), every clock propagated
+through its tree and the wires estimated from the placement, as the tree's own repair had them. The repair's
+own timing sees only the corners in its CORNERS, and with both corners in one session a divided clock's
+latency mixes them; this session loads the fast corner alone. When the worst hold slack there is below
+zero the flow stops: it prints that slack as `hold_slack_ps` (row flow_hold_slack) with `stopped_after_cts =
+1`, the fast corner's slacks after the tree, `cts_check_cpu_s`, `cpu_s` and `wall_s`, says on stderr that it
+stopped after the clock tree, and exits 0, so that the row fails on its figure (a crash would be no catch);
+the other flow rows then have no figure. Setup never stops it (architecture, section 7; design review Q1). A
+session that fails, a clock not propagated, a missing or stale 4_cts.sdc, a missing figure or an unparsed
+line fails the run (exit 1 with a `flow: ...` line). At or above zero the flow goes on to the routed layout
+and prints its figures as before, with `stopped_after_cts = 0`, the fast corner's slacks after the tree and
+the stop's CPU beside them.
+
+A good run's slack after the tree, each corner in its own session (`after_cts`), against the routed figures
+of run CI-70b9ab1 (the same RTL and flow configuration; the flow writes the same databases run to run, note
+"Flow: where the CPU goes"):
+
+| corner | setup after the tree | hold after the tree | routed setup / hold (CI-70b9ab1) |
+|---|---|---|---|
+| slow | +5.8 ps | +39.1 ps | +10.0 / +42.3 ps |
+| fast | +59.4 ps | **+9.9 ps** (the stop's margin) | +60.2 / +6.7 ps |
+
+- Run good0, commit aa519ac (this RTL and configuration), 2026-12-22 21:44-21:49, beside other helpers' runs:
+  `BADSINC_FLOW_DIR=build/flow-good NUM_CORES=2 tclsh flow/flow.tcl place` (282.2 CPU-s, 219 s), then the
+  same with `NUM_CORES=3 ... cts` (73.5 CPU-s, 46 s; 592 hold buffers); then `NUM_CORES=3 tclsh flow/flow.tcl
+  after_cts` of commit 8e9a471 on that folder (the two sessions 46.1 CPU-s, 30 s): the four slacks above. The
+  worst hold at the fast corner is on pclk's `u_regs.st_p[71]` (+9.9 ps), where the tree's hold repair
+  (HOLD_SLACK_MARGIN 10 ps, both corners) left it.
+- Run run1, commit 878aae0, 2026-12-22 21:53-21:59: `BADSINC_FLOW_DIR=build/flow-run1 NUM_CORES=3 tclsh
+  flow/flow.tcl`, the whole flow: the same 3_place.odb and 4_cts.odb as good0 (md5), the stop's session
+  printed 9.9 ps and the flow went on into global routing (its pin access under way at 21:59), where it was
+  stopped by hand; it printed no figures.
+
+The margin is the tree's hold repair's: the fast corner's hold after the tree sits at its 10 ps margin, and
+in run CI-70b9ab1 it ended 3.2 ps lower on the routed layout, so the stop does not replace the routed figure:
+it ends runs whose repair left the fast corner's hold below zero, as the planted fault's does. The stop's
+session costs about 26 CPU-s (26.2 in the fault's run below; 46.1 for both corners in good0).
+
+The planted fault (bench/faults/flow_fast_corner_dropped.patch, the fast corner left out of CORNERS; in the
+sign-off as fault flow_fast_corner_dropped) on a scratch copy of commit 878aae0 with the patch applied,
+`NUM_CORES=3 tclsh flow/flow.tcl`, 2026-12-22 21:59-22:03: the tree's hold repair inserted 1 buffer, and the
+flow stopped after the tree with `hold_slack_ps = -21.2` (on `u_regs.ack_s[1]`), `stopped_after_cts = 1`, exit
+0; 301.1 CPU-s (the stop's session 26.2) and 227.5 s, against 11,875 CPU-s and 41.7 minutes for the whole flow
+it cost before (run5, note "Flow: where the CPU goes").
 
 ## The run of record
 

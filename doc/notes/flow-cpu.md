@@ -96,6 +96,8 @@ point to the same layout; that is not yet shown for the routed database.
 CORNERS) run once by hand as run5: a scratch copy of commit b0f0f09 with the patch applied, NUM_CORES 6,
 2026-12-22 09:47-10:29 beside run4: hold -21.3 ps at the fast corner (row flow_hold_slack fails; 1 hold
 buffer against 592), every other row met; 11,875 CPU-s and 41.7 minutes, as much as the flow itself.
+Since the stop after the clock tree (note "Flow: the stop after the clock tree") the flow ends after the tree
+with it: 301.1 CPU-s and 227.5 s at three threads (scratch copy of commit 878aae0, 2026-12-22 21:59-22:03).
 
 **Tried and not taken, or not tried.**
 
