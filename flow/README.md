@@ -115,7 +115,8 @@ of run CI-70b9ab1 (the same RTL and flow configuration; the flow writes the same
 - Run good0, commit aa519ac (this RTL and configuration), 2026-12-22 21:44-21:49, beside other helpers' runs:
   `BADSINC_FLOW_DIR=build/flow-good NUM_CORES=2 tclsh flow/flow.tcl place` (282.2 CPU-s, 219 s), then the
   same with `NUM_CORES=3 ... cts` (73.5 CPU-s, 46 s; 592 hold buffers); then `NUM_CORES=3 tclsh flow/flow.tcl
-  after_cts` of commit 8e9a471 on that folder (the two sessions 46.1 CPU-s, 30 s): the four slacks above. The
+  after_cts` on that folder with the draft of commit 8e9a471 (it differed only in requiring six clocks, not
+  seven; the two sessions 46.1 CPU-s, 30 s): the four slacks above. The
   worst hold at the fast corner is on pclk's `u_regs.st_p[71]` (+9.9 ps), where the tree's hold repair
   (HOLD_SLACK_MARGIN 10 ps, both corners) left it.
 - Run run1, commit 878aae0, 2026-12-22 21:53-21:59: `BADSINC_FLOW_DIR=build/flow-run1 NUM_CORES=3 tclsh
@@ -126,7 +127,8 @@ of run CI-70b9ab1 (the same RTL and flow configuration; the flow writes the same
 The margin is the tree's hold repair's: the fast corner's hold after the tree sits at its 10 ps margin, and
 in run CI-70b9ab1 it ended 3.2 ps lower on the routed layout, so the stop does not replace the routed figure:
 it ends runs whose repair left the fast corner's hold below zero, as the planted fault's does. The stop's
-session costs about 26 CPU-s (26.2 in the fault's run below; 46.1 for both corners in good0).
+session costs 24.5 CPU-s and 16 s on a good run's 4_cts.odb (run1's, the fast corner's session alone as
+flow.tcl runs it, by hand at three threads, 2026-12-22 22:08) and 26.2 CPU-s in the fault's run below.
 
 The planted fault (bench/faults/flow_fast_corner_dropped.patch, the fast corner left out of CORNERS; in the
 sign-off as fault flow_fast_corner_dropped) on a scratch copy of commit 878aae0 with the patch applied,
