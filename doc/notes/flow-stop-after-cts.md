@@ -20,8 +20,9 @@ run or a line it cannot read fails the run. The fault is now in the sign-off (si
 **Runs** (flow/README.md, "The stop after the clock tree", has the table).
 
 - A good run after the tree (good0, commit aa519ac, 2026-12-22 21:44-21:49, place at two threads, the tree
-  at three; `after_cts` with the draft of commit 8e9a471, which required six clocks, not seven): slow setup +5.8 / hold +39.1 ps, fast setup +59.4 / hold +9.9 ps;
-  the stop's margin is the fast corner's +9.9 ps, the tree's hold repair's 10 ps margin. Run run1 (commit
+  at three; `after_cts` with the draft of commit 8e9a471, which required six clocks, not seven): slow setup
+  +5.8 / hold +39.1 ps, fast setup +59.4 / hold +9.9 ps; the stop's margin is the fast corner's +9.9 ps, the
+  tree's hold repair's 10 ps margin. Run run1 (commit
   878aae0, `BADSINC_FLOW_DIR=build/flow-run1 NUM_CORES=3 tclsh flow/flow.tcl`, 21:53-21:59): the same
   4_cts.odb, the stop printed 9.9 ps on stderr and the flow went on into global routing, stopped there by hand.
   The stop's session alone on run1's 4_cts.odb, as flow.tcl runs it (by hand, 22:08): 24.5 CPU-s, 16 s.
