@@ -39,7 +39,7 @@ STANDIN_SKEW = (0, 1, 0, -1)    # the stand-in table's slice skews in trim codes
 # The cases of the brief (numbered as there); each is one run of the testbench.
 CASES = [
     ("r2_stuck", 1), ("s2_order", 1), ("s4_sweep", 1), ("p2_closed", 1), ("p2_start", 1), ("r10_vote", 1),
-    ("s1_v4", 1),
+    ("q2_nearer", "Q2"), ("q2_tie", "Q2"), ("s1_v4", 1),
     ("to_bias", 2), ("to_ocal", 2), ("to_eye", 2), ("to_dfe", 2), ("to_check", 2), ("to_clkstop", 2),
     ("to_noclk", 2),
     ("relock", 3), ("reset_mid", 4), ("apb", 5), ("train_tt", 6),
@@ -556,7 +556,10 @@ def main():
               "table_centre_code_s0", "table_centre_code_s1", "table_centre_code_s2", "table_centre_code_s3",
               "model_centre_code_s0", "model_centre_code_s1", "model_centre_code_s2", "model_centre_code_s3",
               "h1_lsb", "model_h1_lsb", "level_lsb", "model_h0_lsb", "train_time_us", "cal_residue_worst_mv",
-              "cal_split_votes", "v4_rise_to_first_decision_ns", "v4_fall_to_first_word_ns",
+              "cal_split_votes", "q2_comparators", "q2_took_c_plus_1", "q2_kept_c", "q2_ties", "q2_end_codes",
+              "q2_truly_nearer", "q2_pairs", "q2_step_min_mv", "q2_step_max_mv", "q2_residue_search_worst_mv",
+              "q2_residue_worst_mv", "q2_residue_search_mean_mv", "q2_residue_mean_mv", "q2_residue_nearer_mean_mv",
+              "q2_beyond_half_step_1sigma", "q2_tie_kept_c", "v4_rise_to_first_decision_ns", "v4_fall_to_first_word_ns",
               "s4_words_collected", "relock_words_unlocked", "relock_drop_edges", "pol_off_cause", "pol_off_error_us"]:
         if k in figs:
             print(f"{k} = {figs[k]:g}")

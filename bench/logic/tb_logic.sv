@@ -4,8 +4,8 @@
 // code c is slice k's own cursors in the table (its clock skew included) at code c + shift (`shift`
 // moves the eye for the cases that need it) on the transmitted symbols, plus Gaussian noise of noise_mv,
 // plus a fixed integrator offset (cancelled by IOS, 2.7 mV a step) and per-comparator offsets (cancelled by OS,
-// 3.3 mV a step), a higher code lowering the comparator's input as the cells do; comparator j outputs
-// held > (j-4) LSB. With CAL high the CTLE inputs are shorted
+// 3.3 mV a step, or steps of unequal size where a case sets them), a higher code lowering the comparator's
+// input as the cells do; comparator j outputs held > (j-4) LSB, with its own noise where a case sets it. With CAL high the CTLE inputs are shorted
 // behind the termination, which leaves 62 % of a live signal (S1), and the ladder collapses: every
 // threshold goes to zero and comes back after CAL falls, settling with tau = 44 ns (P4). The clocks are
 // the lane's at tt (note "logic: the clock phases of the lane"): CKRk rises (k+1) UI + 143.6 ps
@@ -26,11 +26,18 @@ module tb_logic;
     real    oint [4];                       // integrator offsets, mV
     real    ocmp [4][7];                    // comparator offsets, mV
     real    ios_step = 2.7, os_step = 3.3, leak = 0.62, tau_ps = 44000.0;
+    real    os_mv [4][7][64];               // comparator kj's trip moved up by its OS code: os_step (code - 32)
+                                            // unless a case sets unequal steps (q2_model)
+    real    cmp_sigma [4][7];               // comparator kj's own noise, rms (mV); 0 unless a case sets it
+    real    dither_mv = 0.0;                // > 0: that noise as the 16 quantiles below, one a decision in turn
+    real    q16 [16] = '{-1.8627, -1.3180, -1.0100, -0.7764, -0.5791, -0.4023, -0.2372, -0.0784,
+                         0.0784, 0.2372, 0.4023, 0.5791, 0.7764, 1.0100, 1.3180, 1.8627};  // Phi^-1((i + 0.5) / 16)
     int     trim_force = -1;                // >= 0: the clock model uses this code, not TRIMk
     int     tx_mode = 0;                    // 0 quiet, 1 PRBS7, 2 all zero, 3 all one
     bit     prbs [127];
     longint unsigned rng = 64'h9E37_79B9_7F4A_7C15;
     longint unsigned rng_off = 64'h2545_F491_4F6C_DD1D;
+    longint unsigned rng_cmp = 64'hD1B5_4A32_D192_ED03;
     real    t_cal_rise = -1.0e12, t_cal_fall = -1.0e12;
     int     flip_ui = -1;                   // a UI whose symbol is inverted (one bit error)
     int     burst_from = -1, burst_to = -1; // UIs whose symbols are inverted (a burst)
@@ -77,7 +84,8 @@ module tb_logic;
     endfunction
 
     // ------------------------------------------------------------------ random numbers (fixed seeds)
-    // xorshift64; two streams: `rng` for the noise, `rng_off` for the offsets
+    // xorshift64; three streams: `rng` for the noise, `rng_off` for the offsets, `rng_cmp` for the comparators'
+    // own noise and trim steps (cases q2_nearer and q2_tie only, so the other cases draw as before)
     function automatic longint unsigned xs(longint unsigned s);
         longint unsigned x;
         x = s;
@@ -91,10 +99,16 @@ module tb_logic;
         real u1, u2;
         if (stream == 0) begin
             rng = xs(rng); u1 = u01(rng); rng = xs(rng); u2 = u01(rng);
+        end else if (stream == 2) begin
+            rng_cmp = xs(rng_cmp); u1 = u01(rng_cmp); rng_cmp = xs(rng_cmp); u2 = u01(rng_cmp);
         end else begin
             rng_off = xs(rng_off); u1 = u01(rng_off); rng_off = xs(rng_off); u2 = u01(rng_off);
         end
         return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
+    endfunction
+    function automatic real ucmp();
+        rng_cmp = xs(rng_cmp);
+        return u01(rng_cmp);
     endfunction
 
     // ------------------------------------------------------------------ the table
@@ -216,8 +230,12 @@ module tb_logic;
         v = held + oint[k] - ios_step * (real'(ios[5 * k +: 5]) - 16.0) + noise_mv * gauss(0);
         code = 0;
         for (int j = 1; j <= 7; j++) begin
+            real vj;
             thr = real'(j - 4) * lsb_mv * f;
-            out[j - 1] = (v + ocmp[k][j - 1] - os_step * (real'(os[42 * k + 6 * (j - 1) +: 6]) - 32.0)) > thr;
+            vj = v + ocmp[k][j - 1] - os_mv[k][j - 1][int'(os[42 * k + 6 * (j - 1) +: 6])];
+            if (cmp_sigma[k][j - 1] > 0.0) vj += cmp_sigma[k][j - 1] * gauss(2);
+            if (dither_mv > 0.0) vj += dither_mv * q16[(n + j) % 16];
+            out[j - 1] = vj > thr;
             code += out[j - 1];
         end
         d[7 * k +: 7] = out;
@@ -341,6 +359,10 @@ module tb_logic;
     int     wn0 [4], wn1 [4], wn2 [4];      // newest cycle index of each slice in codes0/1/2
     int     map_bad = 0, s4_bad = 0, s4_words = 0;
     int     vote_bad = 0, vote_split = 0, vote_steps = 0;
+    // the nearer code (design review Q2): each OS step's count by its trial code, from the model's record
+    int     rec_n [4][7][64];               // decisions high at each trial code of the last OS search, -1 none
+    int     near_c [4][7], near_exp [4][7]; // the search's code c; the code the rule keeps of c and c + 1
+    int     near_cmp = 0, near_bad = 0, near_missing = 0, near_up = 0, near_stay = 0, near_tie = 0, near_end = 0;
     int     cal_ones_s [4], cal_ones_c [4][7], cal_words = 0;
     int     first_cal_take = 0;  real t_first_cal_take = -1.0;
     real    t_first_eye_use = -1.0;
@@ -444,8 +466,46 @@ module tb_logic;
                     now_c = int'(os[42 * k + 6 * j +: 6]);
                     if (((now_c >> b) & 1) != ((ones_c[k][j] >= 9) ? 1 : 0)) vote_bad++;
                     if (ones_c[k][j] > 0 && ones_c[k][j] < 16) vote_split++;
+                    if (b == 5) for (int x = 0; x < 64; x++) rec_n[k][j][x] = -1;
+                    rec_n[k][j][t] = ones_c[k][j];
+                    if (b == 0) begin
+                        // c: the search's code; of c and c + 1 the rule keeps the count nearer 8, c on a tie;
+                        // c = 63 has no c + 1; c = 0 has no count (0 is never a trial code), and 1 is kept
+                        // only on a count of exactly 8, nearer than any count that keeps a bit (>= 9)
+                        int c, n0, n1, d0, d1;
+                        c = (t & 62) | ((ones_c[k][j] >= 9) ? 1 : 0);
+                        n0 = rec_n[k][j][c];
+                        n1 = c < 63 ? rec_n[k][j][c + 1] : -1;
+                        if ((c > 0 && n0 < 0) || (c < 63 && n1 < 0)) near_missing++;
+                        near_c[k][j] = c;
+                        near_cmp++;
+                        if (c == 63) begin near_exp[k][j] = c; near_end++; end
+                        else if (c == 0) begin near_exp[k][j] = (n1 == 8) ? 1 : 0; near_end++; end
+                        else begin
+                            d0 = n0 >= 8 ? n0 - 8 : 8 - n0;
+                            d1 = n1 >= 8 ? n1 - 8 : 8 - n1;
+                            near_exp[k][j] = d1 < d0 ? c + 1 : c;
+                            if (d1 < d0) near_up++;
+                            else near_stay++;
+                            if (d1 == d0) near_tie++;
+                        end
+                    end
                 end
             end
+        end
+        // the nearer code is set one clk_w cycle after the last step
+        if (phase != 1 && (int'(os_t[5:0]) & 1) == 1) begin
+            @(posedge clk_w);
+            #1;
+            for (int k = 0; k < 4; k++)
+                for (int j = 0; j < 7; j++)
+                    if (int'(os[42 * k + 6 * j +: 6]) != near_exp[k][j]) begin
+                        near_bad++;
+                        $display("# nearer s%0d c%0d: search %0d, counts %0d / %0d, code %0d (want %0d)", k, j + 1,
+                                 near_c[k][j], rec_n[k][j][near_c[k][j]],
+                                 near_c[k][j] < 63 ? rec_n[k][j][near_c[k][j] + 1] : -1,
+                                 os[42 * k + 6 * j +: 6], near_exp[k][j]);
+                    end
         end
     endtask
 
@@ -631,6 +691,11 @@ module tb_logic;
             oint[k] = 15.0 * gauss(1);
             for (int j = 0; j < 7; j++) ocmp[k][j] = 15.0 * gauss(1);
         end
+        for (int k = 0; k < 4; k++)
+            for (int j = 0; j < 7; j++) begin
+                cmp_sigma[k][j] = 0.0;
+                for (int c = 0; c < 64; c++) os_mv[k][j][c] = os_step * (real'(c) - 32.0);
+            end
         // PRBS7 x^7 + x^6 + 1, seeded all-ones (bench/prbs.py)
         for (int i = 0; i < 7; i++) prbs[i] = 1'b1;
         for (int i = 7; i < 127; i++) prbs[i] = prbs[i - 6] ^ prbs[i - 7];
@@ -649,6 +714,8 @@ module tb_logic;
             "s4_sweep":   case_s4_sweep();
             "p2_closed":  case_p2_closed();
             "r10_vote":   case_r10_vote();
+            "q2_nearer":  case_q2_nearer();
+            "q2_tie":     case_q2_tie();
             "s1_v4":      case_s1_v4();
             "to_bias":    case_timeout(1);
             "to_ocal":    case_timeout(2);
@@ -880,11 +947,14 @@ module tb_logic;
         check("r10_votes_were_noisy", vote_split >= 10,
               $sformatf("only %0d split votes: the noise does not exercise the vote", vote_split));
         check("r10_word_map", map_bad == 0, $sformatf("%0d decisions not found at their place", map_bad));
+        check("r10_nearer_rule", near_cmp == 28 && near_bad == 0 && near_missing == 0,
+              $sformatf("%0d comparators judged, %0d final codes not the nearer by the counts, %0d counts missing",
+                        near_cmp, near_bad, near_missing));
         worst = 0.0;
         for (int k = 0; k < 4; k++)
             for (int j = 0; j < 7; j++) begin
                 r = oint[k] - ios_step * (real'(ios[5 * k +: 5]) - 16.0) + ocmp[k][j]
-                    - os_step * (real'(os[42 * k + 6 * j +: 6]) - 32.0);
+                    - os_mv[k][j][int'(os[42 * k + 6 * j +: 6])];
                 $display("# residue s%0d c%0d: %0.2f mV (IOS %0d OS %0d, offsets %0.1f %0.1f)", k, j + 1, r,
                          ios[5 * k +: 5], os[42 * k + 6 * j +: 6], oint[k], ocmp[k][j]);
                 if (r < 0) r = -r;
@@ -895,6 +965,191 @@ module tb_logic;
               $sformatf("worst residue %0.2f mV (want <= %0.2f)", worst, os_step + noise_mv / 2.0));
         fig("cal_residue_worst_mv", worst);
         fig("cal_split_votes", vote_split);
+    endtask
+
+    // ---- Q2: the nearer code on comparators with their own noise and trim steps of unequal size ----
+    // The comparator model of these cases (architecture, section 3): each OS step moves comparator kj's trip by
+    // 0.5 to 2 nominal steps (uniform, so every trip lies within twice the nominal step of its neighbour's, the
+    // rule without gaps), and the held value has no noise of its own (in step 1 the comparator decides on
+    // calmux's held pair): comparator kj's own noise decides, a seeded Gaussian of 1.8 to 2.3 mV rms
+    // (dither = 0), or 2 mV as 16 fixed quantiles, one a decision in turn (dither = 1: every step's count is
+    // then a function of the input alone).
+    task automatic q2_model(bit dither);
+        noise_mv = 0.0;
+        dither_mv = dither ? 2.0 : 0.0;
+        for (int k = 0; k < 4; k++)
+            for (int j = 0; j < 7; j++) begin
+                cmp_sigma[k][j] = dither ? 0.0 : 1.8 + 0.5 * ucmp();
+                os_mv[k][j][32] = 0.0;
+                for (int c = 32; c < 63; c++) os_mv[k][j][c + 1] = os_mv[k][j][c] + os_step * (0.5 + 1.5 * ucmp());
+                for (int c = 31; c >= 0; c--) os_mv[k][j][c] = os_mv[k][j][c + 1] - os_step * (0.5 + 1.5 * ucmp());
+            end
+    endtask
+
+    // comparator kj's input at OS code x with CAL high and the far end quiet, the thresholds settled (mV)
+    function automatic real cal_input(int k, int j, int x);
+        return oint[k] - ios_step * (real'(ios[5 * k +: 5]) - 16.0) + ocmp[k][j] - os_mv[k][j][x];
+    endfunction
+
+    function automatic real absr(real x);
+        return x < 0.0 ? -x : x;
+    endfunction
+
+    // one calibration from IDLE to EYE_SCAN: START low, the far end quiet, START
+    task automatic q2_start();
+        wr(A_CTRL, 32'h0000_00AC);
+        tx_mode = 0;
+        #1000000;
+        agent_on = 1'b1;
+        wr(A_CTRL, CTRL_RUN);
+    endtask
+
+    // Noise: four calibrations with fresh offsets; each final code is the rule on the counts the model recorded,
+    // both outcomes occur, and against the model's own trips the chosen code is the nearer one but for votes
+    // within the noise.
+    task automatic case_q2_nearer();
+        int   PASSES = 4;
+        logic [31:0] s;
+        int   n_true, n_bound, n_sigma, n_pairs;
+        real  w_search, w_final, m_search, m_final, m_ideal, s_min, s_max;
+        q2_model(1'b0);
+        n_true = 0; n_bound = 0; n_sigma = 0; n_pairs = 0;
+        w_search = 0.0; w_final = 0.0; m_search = 0.0; m_final = 0.0; m_ideal = 0.0; s_min = 1.0e9; s_max = 0.0;
+        for (int p = 0; p < PASSES; p++) begin
+            if (p > 0)
+                for (int k = 0; k < 4; k++) begin
+                    oint[k] = 15.0 * gauss(1);
+                    for (int j = 0; j < 7; j++) ocmp[k][j] = 15.0 * gauss(1);
+                end
+            q2_start();
+            wait_state(3, 100, s);
+            check($sformatf("q2_reached_eye_scan_%0d", p), s[2:0] == 3'd3, $sformatf("STATUS %s", hx(s)));
+            for (int k = 0; k < 4; k++)
+                for (int j = 0; j < 7; j++) begin
+                    int c, f;
+                    real r0, r1, rf, st;
+                    c = near_c[k][j];
+                    f = int'(os[42 * k + 6 * j +: 6]);
+                    r0 = absr(cal_input(k, j, c));
+                    rf = absr(cal_input(k, j, f));
+                    if (r0 > w_search) w_search = r0;
+                    if (rf > w_final) w_final = rf;
+                    if (c == 0 || c == 63) continue;
+                    r1 = absr(cal_input(k, j, c + 1));
+                    st = os_mv[k][j][c + 1] - os_mv[k][j][c];
+                    n_pairs++;
+                    m_search += r0;
+                    m_final += rf;
+                    m_ideal += r0 < r1 ? r0 : r1;
+                    if (st < s_min) s_min = st;
+                    if (st > s_max) s_max = st;
+                    if (rf <= (r0 < r1 ? r0 : r1)) n_true++;
+                    // half the local step and two sigma of the comparator's noise: to keep a code further out
+                    // than that the two counts must miss by more than four standard deviations of a count of 16
+                    if (rf > st / 2.0 + cmp_sigma[k][j]) n_sigma++;
+                    if (rf > st / 2.0 + 2.0 * cmp_sigma[k][j]) n_bound++;
+                    if (rf > st / 2.0 + cmp_sigma[k][j]) begin
+                        $display("# q2 s%0d c%0d: search %0d (%0d high), code %0d, residue %0.2f mV, at c + 1 %0.2f mV (%0d high), step %0.2f, sigma %0.2f",
+                                 k, j + 1, c, rec_n[k][j][c], f, cal_input(k, j, f), cal_input(k, j, c + 1),
+                                 rec_n[k][j][c + 1], st, cmp_sigma[k][j]);
+                    end
+                end
+        end
+        check("q2_nearer_rule", near_cmp == 28 * PASSES && near_bad == 0 && near_missing == 0,
+              $sformatf("%0d comparators judged, %0d final codes not the nearer by the counts, %0d counts missing",
+                        near_cmp, near_bad, near_missing));
+        check("q2_took_c_plus_1", near_up >= 5, $sformatf("c + 1 taken %0d times (want >= 5)", near_up));
+        check("q2_kept_c", near_stay >= 5, $sformatf("c kept %0d times with c + 1 there (want >= 5)", near_stay));
+        check("q2_residue_half_step", n_bound == 0,
+              $sformatf("%0d comparators more than half their step and two sigma from their trip", n_bound));
+        check("q2_residue_below_search", w_final < w_search && m_final < m_search,
+              $sformatf("worst and mean residue %0.2f and %0.2f mV, the search's code alone %0.2f and %0.2f", w_final,
+                        m_final / n_pairs, w_search, m_search / n_pairs));
+        fig("q2_comparators", near_cmp);
+        fig("q2_took_c_plus_1", near_up);
+        fig("q2_kept_c", near_stay);
+        fig("q2_ties", near_tie);
+        fig("q2_end_codes", near_end);
+        fig("q2_truly_nearer", n_true);
+        fig("q2_pairs", n_pairs);
+        fig("q2_step_min_mv", s_min);
+        fig("q2_step_max_mv", s_max);
+        fig("q2_residue_search_worst_mv", w_search);
+        fig("q2_residue_worst_mv", w_final);
+        fig("q2_residue_search_mean_mv", m_search / n_pairs);
+        fig("q2_residue_mean_mv", m_final / n_pairs);
+        fig("q2_residue_nearer_mean_mv", m_ideal / n_pairs);
+        fig("q2_beyond_half_step_1sigma", n_sigma);
+    endtask
+
+    // Ties and the end codes, with the noise as fixed quantiles: the offsets are placed once the IOS search is
+    // done, from its codes. Pass 0: every trip midway between codes c and c + 1 (the counts sum to 16, a tie):
+    // c is kept. Pass 1: trips above code 63 (63 kept); c = 0 with 8, 6 and 0 decisions high at code 1 (1 taken
+    // on 8 only); trips 0.3 of the step from c + 1 (c + 1 taken) and from c (c kept).
+    task automatic case_q2_tie();
+        int tie_c [28] = '{1, 2, 3, 4, 6, 7, 8, 12, 15, 16, 19, 23, 24, 28, 30, 31, 32, 33, 35, 39, 40, 43, 47, 48,
+                           51, 55, 56, 62};
+        int near_cs [12] = '{5, 13, 26, 31, 41, 58, 9, 21, 32, 37, 46, 60};
+        logic [31:0] s;
+        int   want [4][7];
+        int   n_tie, n_kept, n_wrong;
+        string tie_counts;
+        q2_model(1'b1);
+        n_tie = 0; n_kept = 0; n_wrong = 0; tie_counts = "";
+        for (int p = 0; p < 2; p++) begin
+            q2_start();
+            while (int'(dut.u_cal.phase) != 2) @(posedge clk_w);
+            #1;
+            for (int k = 0; k < 4; k++)
+                for (int j = 0; j < 7; j++) begin
+                    int q, c;
+                    real at, st;
+                    q = 7 * k + j;
+                    ocmp[k][j] = 0.0;
+                    if (p == 0) begin
+                        c = tie_c[q]; st = os_mv[k][j][c + 1] - os_mv[k][j][c];
+                        at = st / 2.0; want[k][j] = c;           // input +s/2 at c, -s/2 at c + 1
+                    end else if (q < 4) begin
+                        c = 63; at = 8.0; want[k][j] = 63;       // every trial reads 16 high
+                    end else if (q < 16) begin
+                        c = 1; at = q < 8 ? 0.0 : (q < 12 ? -0.6 : -10.0);
+                        want[k][j] = q < 8 ? 1 : 0;              // 8, 6 and 0 high at code 1
+                    end else begin
+                        c = near_cs[q - 16]; st = os_mv[k][j][c + 1] - os_mv[k][j][c];
+                        at = q < 22 ? 0.7 * st : 0.3 * st;
+                        want[k][j] = q < 22 ? c + 1 : c;
+                    end
+                    ocmp[k][j] = at - cal_input(k, j, c);       // cal_input with ocmp = 0
+                end
+            wait_state(3, 100, s);
+            check($sformatf("q2_tie_reached_eye_scan_%0d", p), s[2:0] == 3'd3, $sformatf("STATUS %s", hx(s)));
+            for (int k = 0; k < 4; k++)
+                for (int j = 0; j < 7; j++) begin
+                    int c, f, n0, n1;
+                    c = near_c[k][j];
+                    f = int'(os[42 * k + 6 * j +: 6]);
+                    n0 = rec_n[k][j][c];
+                    n1 = c < 63 ? rec_n[k][j][c + 1] : -1;
+                    if (p == 0) begin
+                        if (c == tie_c[7 * k + j] && n0 + n1 == 16) n_tie++;
+                        if (f == c) n_kept++;
+                        tie_counts = {tie_counts, $sformatf(" %0d/%0d", n0, n1)};
+                    end
+                    if (f != want[k][j]) begin
+                        n_wrong++;
+                        $display("# q2_tie pass %0d s%0d c%0d: search %0d, counts %0d / %0d, code %0d (want %0d)", p,
+                                 k, j + 1, c, n0, n1, f, want[k][j]);
+                    end
+                end
+            if (p == 0) $display("# q2_tie counts at c / c + 1:%s", tie_counts);
+        end
+        check("q2_tie_counts", n_tie == 28, $sformatf("%0d of 28 searches ended on the placed c with counts summing to 16", n_tie));
+        check("q2_tie_keeps_c", n_kept == 28, $sformatf("%0d of 28 ties kept c", n_kept));
+        check("q2_tie_codes", n_wrong == 0, $sformatf("%0d final codes not the placed ones (ties and end codes)", n_wrong));
+        check("q2_tie_rule", near_cmp == 56 && near_bad == 0 && near_missing == 0,
+              $sformatf("%0d comparators judged, %0d final codes not the nearer by the counts, %0d counts missing",
+                        near_cmp, near_bad, near_missing));
+        fig("q2_tie_kept_c", n_kept);
     endtask
 
     // ---- 1, S1 and V4: far-end handshake, data-may-start flag, settling after each CAL edge ----
