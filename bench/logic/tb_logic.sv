@@ -5,12 +5,12 @@
 // moves the eye for the cases that need it) on the transmitted symbols, plus Gaussian noise of noise_mv,
 // plus a fixed integrator offset (cancelled by IOS, 2.7 mV a step) and per-comparator offsets (cancelled by OS,
 // 3.3 mV a step, or steps of unequal size where a case sets them), a higher code lowering the comparator's
-// input as the cells do; comparator j outputs held > (j-4) LSB, with its own noise where a case sets it. With CAL high the CTLE inputs are shorted
-// behind the termination, which leaves 62 % of a live signal (S1), and the ladder collapses: every
-// threshold goes to zero and comes back after CAL falls, settling with tau = 44 ns (P4). The clocks are
-// the lane's at tt (note "logic: the clock phases of the lane"): CKRk rises (k+1) UI + 143.6 ps
-// + 0.88 ps * (TRIMk - 32) into each 250 ps cycle of PH0 and falls 105.5 ps later; D changes 40 ps after
-// the rise. CKW rises 27.9 ps into each cycle and is never trimmed.
+// input as the cells do; comparator j outputs held > (j-4) LSB, with its own noise where a case sets it. With
+// CAL high the CTLE inputs are shorted behind the termination, which leaves 62 % of a live signal (S1), and
+// the ladder collapses: every threshold goes to zero and comes back after CAL falls, settling with
+// tau = 44 ns (P4). The clocks are the lane's at tt (note "logic: the clock phases of the lane"): CKRk rises
+// (k+1) UI + 143.6 ps + 0.88 ps * (TRIMk - 32) into each 250 ps cycle of PH0 and falls 105.5 ps later; D
+// changes 40 ps after the rise. CKW rises 27.9 ps into each cycle and is never trimmed.
 //
 // One case a run (+case=NAME). Each check prints `CHECK PASS name` or `CHECK FAIL name: why`; figures
 // print as `FIG name = value`; the run ends with `END name`. A run without END is a failure.
@@ -363,6 +363,7 @@ module tb_logic;
     int     rec_n [4][7][64];               // decisions high at each trial code of the last OS search, -1 none
     int     near_c [4][7], near_exp [4][7]; // the search's code c; the code the rule keeps of c and c + 1
     int     near_cmp = 0, near_bad = 0, near_missing = 0, near_up = 0, near_stay = 0, near_tie = 0, near_end = 0;
+    int     nq, ncode;                      // 28 comparators, 64 codes: loop bounds set at run time (near_step)
     int     cal_ones_s [4], cal_ones_c [4][7], cal_words = 0;
     int     first_cal_take = 0;  real t_first_cal_take = -1.0;
     real    t_first_eye_use = -1.0;
@@ -466,48 +467,55 @@ module tb_logic;
                     now_c = int'(os[42 * k + 6 * j +: 6]);
                     if (((now_c >> b) & 1) != ((ones_c[k][j] >= 9) ? 1 : 0)) vote_bad++;
                     if (ones_c[k][j] > 0 && ones_c[k][j] < 16) vote_split++;
-                    if (b == 5) for (int x = 0; x < 64; x++) rec_n[k][j][x] = -1;
-                    rec_n[k][j][t] = ones_c[k][j];
-                    if (b == 0) begin
-                        // c: the search's code; of c and c + 1 the rule keeps the count nearer 8, c on a tie;
-                        // c = 63 has no c + 1; c = 0 has no count (0 is never a trial code), and 1 is kept
-                        // only on a count of exactly 8, nearer than any count that keeps a bit (>= 9)
-                        int c, n0, n1, d0, d1;
-                        c = (t & 62) | ((ones_c[k][j] >= 9) ? 1 : 0);
-                        n0 = rec_n[k][j][c];
-                        n1 = c < 63 ? rec_n[k][j][c + 1] : -1;
-                        if ((c > 0 && n0 < 0) || (c < 63 && n1 < 0)) near_missing++;
-                        near_c[k][j] = c;
-                        near_cmp++;
-                        if (c == 63) begin near_exp[k][j] = c; near_end++; end
-                        else if (c == 0) begin near_exp[k][j] = (n1 == 8) ? 1 : 0; near_end++; end
-                        else begin
-                            d0 = n0 >= 8 ? n0 - 8 : 8 - n0;
-                            d1 = n1 >= 8 ? n1 - 8 : 8 - n1;
-                            near_exp[k][j] = d1 < d0 ? c + 1 : c;
-                            if (d1 < d0) near_up++;
-                            else near_stay++;
-                            if (d1 == d0) near_tie++;
-                        end
-                    end
                 end
             end
         end
-        // the nearer code is set one clk_w cycle after the last step
+        // the nearer code, set one clk_w cycle after the last step (the loops run over nq, a variable: Verilator
+        // unrolls a loop over constants, and unrolled these cost the build more than it had cost in all)
+        if (phase != 1)
+            for (int q = 0; q < nq; q++) near_step(q / 7, q % 7, int'(os_t[6 * q +: 6]), ones_c[q / 7][q % 7]);
         if (phase != 1 && (int'(os_t[5:0]) & 1) == 1) begin
             @(posedge clk_w);
             #1;
-            for (int k = 0; k < 4; k++)
-                for (int j = 0; j < 7; j++)
-                    if (int'(os[42 * k + 6 * j +: 6]) != near_exp[k][j]) begin
-                        near_bad++;
-                        $display("# nearer s%0d c%0d: search %0d, counts %0d / %0d, code %0d (want %0d)", k, j + 1,
-                                 near_c[k][j], rec_n[k][j][near_c[k][j]],
-                                 near_c[k][j] < 63 ? rec_n[k][j][near_c[k][j] + 1] : -1,
-                                 os[42 * k + 6 * j +: 6], near_exp[k][j]);
-                    end
+            for (int q = 0; q < nq; q++) begin
+                int k, j;
+                k = q / 7; j = q % 7;
+                if (int'(os[6 * q +: 6]) != near_exp[k][j]) begin
+                    near_bad++;
+                    $display("# nearer s%0d c%0d: search %0d, counts %0d / %0d, code %0d (want %0d)", k, j + 1,
+                             near_c[k][j], rec_n[k][j][near_c[k][j]],
+                             near_c[k][j] < 63 ? rec_n[k][j][near_c[k][j] + 1] : -1, os[6 * q +: 6], near_exp[k][j]);
+                end
+            end
         end
     endtask
+
+    // one OS step of comparator kj at trial code t with n decisions high; after the last step (t odd), the code
+    // that the rule keeps: of c (the search's code) and c + 1 the one whose count lies nearer 8, c on a tie;
+    // c = 63 has no c + 1; c = 0 has no count (0 is never a trial code), and 1 is kept only on a count of
+    // exactly 8, nearer than any count that keeps a bit (>= 9)
+    function automatic void near_step(int k, int j, int t, int n);
+        int c, n0, n1, d0, d1;
+        if (t == 32) for (int x = 0; x < ncode; x++) rec_n[k][j][x] = -1;
+        rec_n[k][j][t] = n;
+        if ((t & 1) == 0) return;
+        c = (t & 62) | ((n >= 9) ? 1 : 0);
+        n0 = rec_n[k][j][c];
+        n1 = c < 63 ? rec_n[k][j][c + 1] : -1;
+        if ((c > 0 && n0 < 0) || (c < 63 && n1 < 0)) near_missing++;
+        near_c[k][j] = c;
+        near_cmp++;
+        if (c == 63) begin near_exp[k][j] = c; near_end++; end
+        else if (c == 0) begin near_exp[k][j] = (n1 == 8) ? 1 : 0; near_end++; end
+        else begin
+            d0 = n0 >= 8 ? n0 - 8 : 8 - n0;
+            d1 = n1 >= 8 ? n1 - 8 : 8 - n1;
+            near_exp[k][j] = d1 < d0 ? c + 1 : c;
+            if (d1 < d0) near_up++;
+            else near_stay++;
+            if (d1 == d0) near_tie++;
+        end
+    endfunction
 
     // ------------------------------------------------------------------ APB3 master
     bit apb_lock = 1'b0;
@@ -674,6 +682,8 @@ module tb_logic;
         int    seed;
         logic [31:0] s, v;
         bit    e;
+        nq = 28;
+        ncode = 64;
         if (!$value$plusargs("case=%s", case_name)) case_name = "train_tt";
         if (case_name == "to_noclk") ckw_run = 1'b0;       // CKW dead from the start
         if (!$value$plusargs("table=%s", path)) path = "bench/logic/slice_tt.tsv";
@@ -977,13 +987,16 @@ module tb_logic;
     task automatic q2_model(bit dither);
         noise_mv = 0.0;
         dither_mv = dither ? 2.0 : 0.0;
-        for (int k = 0; k < 4; k++)
-            for (int j = 0; j < 7; j++) begin
-                cmp_sigma[k][j] = dither ? 0.0 : 1.8 + 0.5 * ucmp();
-                os_mv[k][j][32] = 0.0;
-                for (int c = 32; c < 63; c++) os_mv[k][j][c + 1] = os_mv[k][j][c] + os_step * (0.5 + 1.5 * ucmp());
-                for (int c = 31; c >= 0; c--) os_mv[k][j][c] = os_mv[k][j][c + 1] - os_step * (0.5 + 1.5 * ucmp());
-            end
+        for (int q = 0; q < nq; q++) begin
+            int k, j;
+            k = q / 7; j = q % 7;
+            cmp_sigma[k][j] = dither ? 0.0 : 1.8 + 0.5 * ucmp();
+            os_mv[k][j][32] = 0.0;
+            for (int c = 32; c < ncode - 1; c++)
+                os_mv[k][j][c + 1] = os_mv[k][j][c] + os_step * (0.5 + 1.5 * ucmp());
+            for (int c = ncode / 2 - 1; c >= 0; c--)
+                os_mv[k][j][c] = os_mv[k][j][c + 1] - os_step * (0.5 + 1.5 * ucmp());
+        end
     endtask
 
     // comparator kj's input at OS code x with CAL high and the far end quiet, the thresholds settled (mV)
@@ -1017,43 +1030,43 @@ module tb_logic;
         w_search = 0.0; w_final = 0.0; m_search = 0.0; m_final = 0.0; m_ideal = 0.0; s_min = 1.0e9; s_max = 0.0;
         for (int p = 0; p < PASSES; p++) begin
             if (p > 0)
-                for (int k = 0; k < 4; k++) begin
-                    oint[k] = 15.0 * gauss(1);
-                    for (int j = 0; j < 7; j++) ocmp[k][j] = 15.0 * gauss(1);
+                for (int q = 0; q < nq; q++) begin
+                    if (q % 7 == 0) oint[q / 7] = 15.0 * gauss(1);
+                    ocmp[q / 7][q % 7] = 15.0 * gauss(1);
                 end
             q2_start();
             wait_state(3, 100, s);
             check($sformatf("q2_reached_eye_scan_%0d", p), s[2:0] == 3'd3, $sformatf("STATUS %s", hx(s)));
-            for (int k = 0; k < 4; k++)
-                for (int j = 0; j < 7; j++) begin
-                    int c, f;
-                    real r0, r1, rf, st;
-                    c = near_c[k][j];
-                    f = int'(os[42 * k + 6 * j +: 6]);
-                    r0 = absr(cal_input(k, j, c));
-                    rf = absr(cal_input(k, j, f));
-                    if (r0 > w_search) w_search = r0;
-                    if (rf > w_final) w_final = rf;
-                    if (c == 0 || c == 63) continue;
-                    r1 = absr(cal_input(k, j, c + 1));
-                    st = os_mv[k][j][c + 1] - os_mv[k][j][c];
-                    n_pairs++;
-                    m_search += r0;
-                    m_final += rf;
-                    m_ideal += r0 < r1 ? r0 : r1;
-                    if (st < s_min) s_min = st;
-                    if (st > s_max) s_max = st;
-                    if (rf <= (r0 < r1 ? r0 : r1)) n_true++;
-                    // half the local step and two sigma of the comparator's noise: to keep a code further out
-                    // than that the two counts must miss by more than four standard deviations of a count of 16
-                    if (rf > st / 2.0 + cmp_sigma[k][j]) n_sigma++;
-                    if (rf > st / 2.0 + 2.0 * cmp_sigma[k][j]) n_bound++;
-                    if (rf > st / 2.0 + cmp_sigma[k][j]) begin
-                        $display("# q2 s%0d c%0d: search %0d (%0d high), code %0d, residue %0.2f mV, at c + 1 %0.2f mV (%0d high), step %0.2f, sigma %0.2f",
-                                 k, j + 1, c, rec_n[k][j][c], f, cal_input(k, j, f), cal_input(k, j, c + 1),
-                                 rec_n[k][j][c + 1], st, cmp_sigma[k][j]);
-                    end
+            for (int q = 0; q < nq; q++) begin
+                int k, j, c, f;
+                real r0, r1, rf, st;
+                k = q / 7; j = q % 7;
+                c = near_c[k][j];
+                f = int'(os[6 * q +: 6]);
+                r0 = absr(cal_input(k, j, c));
+                rf = absr(cal_input(k, j, f));
+                if (r0 > w_search) w_search = r0;
+                if (rf > w_final) w_final = rf;
+                if (c == 0 || c == 63) continue;
+                r1 = absr(cal_input(k, j, c + 1));
+                st = os_mv[k][j][c + 1] - os_mv[k][j][c];
+                n_pairs++;
+                m_search += r0;
+                m_final += rf;
+                m_ideal += r0 < r1 ? r0 : r1;
+                if (st < s_min) s_min = st;
+                if (st > s_max) s_max = st;
+                if (rf <= (r0 < r1 ? r0 : r1)) n_true++;
+                // half the local step and two sigma of the comparator's noise: to keep a code further out
+                // than that the two counts must miss by more than four standard deviations of a count of 16
+                if (rf > st / 2.0 + cmp_sigma[k][j]) n_sigma++;
+                if (rf > st / 2.0 + 2.0 * cmp_sigma[k][j]) n_bound++;
+                if (rf > st / 2.0 + cmp_sigma[k][j]) begin
+                    $display("# q2 s%0d c%0d: search %0d (%0d high), code %0d, residue %0.2f mV, at c + 1 %0.2f mV",
+                             k, j + 1, c, rec_n[k][j][c], f, cal_input(k, j, f), cal_input(k, j, c + 1));
+                    $display("#    (%0d high), step %0.2f mV, sigma %0.2f mV", rec_n[k][j][c + 1], st, cmp_sigma[k][j]);
                 end
+            end
         end
         check("q2_nearer_rule", near_cmp == 28 * PASSES && near_bad == 0 && near_missing == 0,
               $sformatf("%0d comparators judged, %0d final codes not the nearer by the counts, %0d counts missing",
@@ -1100,52 +1113,53 @@ module tb_logic;
             q2_start();
             while (int'(dut.u_cal.phase) != 2) @(posedge clk_w);
             #1;
-            for (int k = 0; k < 4; k++)
-                for (int j = 0; j < 7; j++) begin
-                    int q, c;
-                    real at, st;
-                    q = 7 * k + j;
-                    ocmp[k][j] = 0.0;
-                    if (p == 0) begin
-                        c = tie_c[q]; st = os_mv[k][j][c + 1] - os_mv[k][j][c];
-                        at = st / 2.0; want[k][j] = c;           // input +s/2 at c, -s/2 at c + 1
-                    end else if (q < 4) begin
-                        c = 63; at = 8.0; want[k][j] = 63;       // every trial reads 16 high
-                    end else if (q < 16) begin
-                        c = 1; at = q < 8 ? 0.0 : (q < 12 ? -0.6 : -10.0);
-                        want[k][j] = q < 8 ? 1 : 0;              // 8, 6 and 0 high at code 1
-                    end else begin
-                        c = near_cs[q - 16]; st = os_mv[k][j][c + 1] - os_mv[k][j][c];
-                        at = q < 22 ? 0.7 * st : 0.3 * st;
-                        want[k][j] = q < 22 ? c + 1 : c;
-                    end
-                    ocmp[k][j] = at - cal_input(k, j, c);       // cal_input with ocmp = 0
+            for (int q = 0; q < nq; q++) begin
+                int k, j, c;
+                real at, st;
+                k = q / 7; j = q % 7;
+                ocmp[k][j] = 0.0;
+                if (p == 0) begin
+                    c = tie_c[q]; st = os_mv[k][j][c + 1] - os_mv[k][j][c];
+                    at = st / 2.0; want[k][j] = c;           // input +s/2 at c, -s/2 at c + 1
+                end else if (q < 4) begin
+                    c = 63; at = 8.0; want[k][j] = 63;       // every trial reads 16 high
+                end else if (q < 16) begin
+                    c = 1; at = q < 8 ? 0.0 : (q < 12 ? -0.6 : -10.0);
+                    want[k][j] = q < 8 ? 1 : 0;              // 8, 6 and 0 high at code 1
+                end else begin
+                    c = near_cs[q - 16]; st = os_mv[k][j][c + 1] - os_mv[k][j][c];
+                    at = q < 22 ? 0.7 * st : 0.3 * st;
+                    want[k][j] = q < 22 ? c + 1 : c;
                 end
+                ocmp[k][j] = at - cal_input(k, j, c);       // cal_input with ocmp = 0
+            end
             wait_state(3, 100, s);
             check($sformatf("q2_tie_reached_eye_scan_%0d", p), s[2:0] == 3'd3, $sformatf("STATUS %s", hx(s)));
-            for (int k = 0; k < 4; k++)
-                for (int j = 0; j < 7; j++) begin
-                    int c, f, n0, n1;
-                    c = near_c[k][j];
-                    f = int'(os[42 * k + 6 * j +: 6]);
-                    n0 = rec_n[k][j][c];
-                    n1 = c < 63 ? rec_n[k][j][c + 1] : -1;
-                    if (p == 0) begin
-                        if (c == tie_c[7 * k + j] && n0 + n1 == 16) n_tie++;
-                        if (f == c) n_kept++;
-                        tie_counts = {tie_counts, $sformatf(" %0d/%0d", n0, n1)};
-                    end
-                    if (f != want[k][j]) begin
-                        n_wrong++;
-                        $display("# q2_tie pass %0d s%0d c%0d: search %0d, counts %0d / %0d, code %0d (want %0d)", p,
-                                 k, j + 1, c, n0, n1, f, want[k][j]);
-                    end
+            for (int q = 0; q < nq; q++) begin
+                int k, j, c, f, n0, n1;
+                k = q / 7; j = q % 7;
+                c = near_c[k][j];
+                f = int'(os[6 * q +: 6]);
+                n0 = rec_n[k][j][c];
+                n1 = c < 63 ? rec_n[k][j][c + 1] : -1;
+                if (p == 0) begin
+                    if (c == tie_c[q] && n0 + n1 == 16) n_tie++;
+                    if (f == c) n_kept++;
+                    tie_counts = {tie_counts, $sformatf(" %0d/%0d", n0, n1)};
                 end
+                if (f != want[k][j]) begin
+                    n_wrong++;
+                    $display("# q2_tie pass %0d s%0d c%0d: search %0d, counts %0d / %0d, code %0d (want %0d)", p,
+                             k, j + 1, c, n0, n1, f, want[k][j]);
+                end
+            end
             if (p == 0) $display("# q2_tie counts at c / c + 1:%s", tie_counts);
         end
-        check("q2_tie_counts", n_tie == 28, $sformatf("%0d of 28 searches ended on the placed c with counts summing to 16", n_tie));
+        check("q2_tie_counts", n_tie == 28,
+              $sformatf("%0d of 28 searches ended on the placed c with counts summing to 16", n_tie));
         check("q2_tie_keeps_c", n_kept == 28, $sformatf("%0d of 28 ties kept c", n_kept));
-        check("q2_tie_codes", n_wrong == 0, $sformatf("%0d final codes not the placed ones (ties and end codes)", n_wrong));
+        check("q2_tie_codes", n_wrong == 0,
+              $sformatf("%0d final codes not the placed ones (ties and end codes)", n_wrong));
         check("q2_tie_rule", near_cmp == 56 && near_bad == 0 && near_missing == 0,
               $sformatf("%0d comparators judged, %0d final codes not the nearer by the counts, %0d counts missing",
                         near_cmp, near_bad, near_missing));
