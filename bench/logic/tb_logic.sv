@@ -1057,8 +1057,9 @@ module tb_logic;
                 if (st < s_min) s_min = st;
                 if (st > s_max) s_max = st;
                 if (rf <= (r0 < r1 ? r0 : r1)) n_true++;
-                // half the local step and two sigma of the comparator's noise: to keep a code further out
-                // than that the two counts must miss by more than four standard deviations of a count of 16
+                // half the local step and two sigma of the comparator's noise: at the largest step and least
+                // noise of this model a code further out is kept with a probability below 2e-6 (binomial counts
+                // of 16 at both codes; at one sigma up to 0.03)
                 if (rf > st / 2.0 + cmp_sigma[k][j]) n_sigma++;
                 if (rf > st / 2.0 + 2.0 * cmp_sigma[k][j]) n_bound++;
                 if (rf > st / 2.0 + cmp_sigma[k][j]) begin

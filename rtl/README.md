@@ -7,7 +7,7 @@ Synthesisable SystemVerilog, one module a file (architecture, section 5). The to
 | `rx_deser` | one slice: captures D[6:0] on CKRk's fall and loads a holding register of eight raw decisions once every eight decisions on its own CKRk / 8; nothing is counted in the 4 GHz domain |
 | `rx_dfe` | one-tap DFE on the codes, 32 unrolled decisions a word; sign-sign LMS on h1 (with a small leak towards zero) and the data level |
 | `prbs7_chk` | PRBS7 checker, 32 bits a word: unlocked, it predicts each bit from the received bits six and seven before it, and a bit is clean only if the prediction holds from a non-zero state (so all-zero and all-one streams never lock, R2); after 32 clean bits it seeds its generator, which then runs free (a wrong bit counts once, P2); more than 4 errors in any 32 consecutive bits (a window sliding over the last two words, counted as prefix and suffix trees) make a registered verdict that drops the lock a word later (not while the eye scan holds it); counts errors and relocks; `restart` drops the lock without counting a relock |
-| `offset_cal` | with CAL high: IOSk of the four slices on the majority of their seven comparators, then the 28 OS codes, MSB first; each bit kept by the majority of 16 decisions |
+| `offset_cal` | with CAL high: IOSk of the four slices on the majority of their seven comparators, then the 28 OS codes, MSB first; each bit kept by the majority of 16 decisions (9 or more high keep the trial bit). Each OS search then ends on the nearer code (architecture, section 3; design review Q2), one clk_w cycle after its last step: of the search's code c and c + 1 it keeps the one whose count of 16 decisions lies nearer 8, which is c + 1 when the decisions high at c + 1 outnumber the decisions low at c. No step is added: c is the trial code of the last step whose bit was kept and c + 1 that of the last step whose bit was cleared, so each comparator keeps the count of each (3 and 4 bits). A tie keeps c (the two codes are equally near by the counts, and c needs no change); c = 63 stays (no c + 1); c = 0, which has no count (0 is never a trial code), moves to 1 only if code 1 read exactly 8 high, nearer 8 than any count that keeps a bit. IOSk's search is unchanged: the OS search after it takes up what IOS leaves. The OS width is the localparam `OSW` (6) |
 | `eye_scan` | coarse common trim sweep until lock, a scoring pass that puts the trims in the middle of the longest run of locking coarse codes (so no slice decides its neighbour's bit), then each slice alone over codes 0..63: histogram of its codes split by the reference bit, eye map (lowest 1-code, highest 0-code), centre on the widest open span |
 | `rx_seq` | BIAS_WAIT -> OFFSET_CAL -> EYE_SCAN -> DFE_ADAPT -> CHECK -> READY, ERROR with a cause; time-outs on PCLK |
 | `rx_regs` | APB3 register block on PCLK, no wait states; configuration kept on PCLK and taken into clk_w through two flops a bit; status from clk_w by a toggle handshake (PCLK asks, clk_w copies into a shadow and answers, PCLK copies the shadow) |
@@ -47,7 +47,7 @@ Synthesisable SystemVerilog, one module a file (architecture, section 5). The to
   (case `reset`: every output at every clk_w and PCLK edge in Icarus). Flops that carry data only to a
   block that takes it once started have no reset: `raw0`, `codes1`, `codes2`, the DFE's registered signs,
   the checker's window suffixes (cleared while unlocked), the calibration's counts (cleared before each
-  step) and the eye map's entries (read only below the count of entries written). The register
+  step), the nearer code's two counts a comparator (`lo_q`, `hi_q`, loaded in IDLE) and the eye map's entries (read only below the count of entries written). The register
   block's outputs (`eq`, `g`, `ls`, `prdata`) are reset by `PRESETn`.
 
 ## Ports of rx_logic

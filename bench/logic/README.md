@@ -38,7 +38,13 @@ code 32 is closed on every slice, and case s2_order, which keeps slice 0's table
 signal (a closed eye): nothing is known of the pulse there, and clamping to the table's last row made an
 eye of the neighbouring bit that the checker locks to. Noise: Gaussian, `noise_mv`, on each held value.
 Offsets: one per integrator and one per comparator, Gaussian, 15 mV, fixed seed; IOS steps 2.7 mV, OS
-steps 3.3 mV, both raising the comparator's input. Comparator j decides held > (j-4) LSB. With CAL high:
+steps 3.3 mV, both raising the comparator's input. Comparator j decides held > (j-4) LSB. Cases q2_nearer
+and q2_tie give the comparators what the nearer code needs (architecture, section 3): OS steps of unequal
+size, each 0.5 to 2 nominal steps (uniform, seeded), so that the trips either side of any code lie within
+twice the nominal step; no noise on the held value (in calibration step 1 the comparator decides on calmux's
+held pair) but each comparator's own, either a seeded Gaussian of 1.8-2.3 mV rms (a third random stream, so
+the other cases draw as before) or, in q2_tie, 2 mV as the 16 quantiles Phi^-1((i + 0.5) / 16), one a
+decision in turn, so that every step's count is a function of the comparator's input alone. With CAL high:
 62 % of a live signal remains (the far end should be quiet), every threshold collapses to zero, and after
 each CAL edge the thresholds settle with tau = 44 ns (second review, P4). Clocks: CKRk rises at
 (k+1) UI + 143.6 ps + 0.88 ps * (TRIMk - 32) in each 250 ps cycle and falls 105.5 ps later; D changes 40 ps
@@ -55,7 +61,9 @@ PRBS7 (or all zeros or all ones; case pol_swap inverts every symbol, the pair sw
 | s2_order | 1, S2, R6, F1 | reset released in each of the four UIs at trim 32 (the trims' reset value), then the clocks walked one code a clk_w cycle to trims 32, 0 and 63: 64 words in order against the sent pattern; clk_w reads >= 750 ps after the last load and >= 250 ps before the next; the shortest of the release's four hops from CKW into the CKR domains (`rel_w` or `rel_wf` to `u_desK/rel`) >= 150 ps, the platform's plain flop's clock to output and setup at the slow corner (about 110 + 15 ps) and the SDC's 23.2 ps of uncertainty from CKW into a CKR domain |
 | s4_sweep | 1, S4 | every decision of every collected word was taken at the trim code the eye scan files it under (the model's own record, the real word latency); >= 16 words at each code |
 | p2_closed | 1, P2 | code 32 closed on every slice (checked in the table); training reaches READY; centres within 4 codes of the expected centre; trims move one code a cycle |
-| r10_vote | 1, R10 | each kept IOS and OS bit is the majority of the 16 decisions counted from the model's record; split votes occur; residue after calibration <= one OS step + noise_mv / 2 |
+| r10_vote | 1, R10 | each kept IOS and OS bit is the majority of the 16 decisions counted from the model's record; split votes occur; each final OS code is the nearer code by those counts (as in q2_nearer); residue after calibration <= one OS step + noise_mv / 2 |
+| q2_nearer | Q2 | four calibrations, fresh offsets each, on comparators with their own Gaussian noise and unequal OS steps: each final OS code (112) is the nearer of the search's code c and c + 1 by the counts recounted from the model's record (the one whose count of 16 lies nearer 8, c on a tie, c = 63 kept, c = 0 moved to 1 only on a count of exactly 8), and both counts were taken during the search (c is a trial code of a kept step, c + 1 of a cleared one); c + 1 taken and c kept at least 5 times each; against the model's own trips every residue (end codes aside) within half its local step plus two sigma of its comparator's noise (at the largest step and least noise of the model a code further out is kept with a probability below 2e-6, from the binomial counts of 16 at both codes; at one sigma up to 0.03), and the worst and mean residue below those of the search's code alone. Figures `q2_*`: how often c + 1 was taken, c kept, a tie met, the chosen code the truly nearer; the residues before and after |
+| q2_tie | Q2 | the noise as fixed quantiles; once the IOS search is done, each comparator's offset is placed from its IOS code. Pass 0: every comparator's trip midway between codes c and c + 1 (28 codes over 1..62, carries included): the search ends on c with counts summing to 16 (a tie, 15/1 to 11/5) and keeps c. Pass 1: four trips above code 63 (63 kept), c = 0 with 8, 6 and 0 decisions high at code 1 (four each: 1, 0, 0), six trips 0.3 of the step from c + 1 (c + 1 taken) and six 0.3 from c (c kept); every final code also the rule's by the recorded counts |
 | s1_v4 | 1, S1, V4 | with the far end live and FE_QUIET clear the sequencer waits in BIAS_WAIT with CAL low (20 us, TO_BIAS set to 0xFFFFFF for it); the far end sends only after CAL falls; the first decision used comes SETTLE cycles after CAL rises and the first word after CAL falls (SETTLE = 100) |
 | to_bias .. to_check | 2 | each working state's time-out ends in ERROR with its cause, and the clk_w state machine stops in ERROR with CAL low |
 | to_clkstop | 2, R6 | CKW stopped in EYE_SCAN: the PCLK time-out still fires and STATUS shows ERROR, cause 3; after CKW runs again the state machine goes to ERROR |
