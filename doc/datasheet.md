@@ -184,10 +184,13 @@ The lane's clocks (PH0..PH3, hence CKW) and IREF run, and rst_n and PRESETn are 
 2. Waits for STATUS state 1, BIAS_WAIT. The sequencer waits 64 clk_w cycles (128 ns) for the bias, then for
    FE_QUIET. Software puts the far end at zero differential and, once it is there, sets FE_QUIET
    (CTRL = 0xAF) within TO_BIAS of BIAS_WAIT's start.
-3. OFFSET_CAL runs by itself: CAL rises (STATUS[8]), SETTLE is waited, the comparators' and integrators'
-   offset codes are searched, CAL falls and SETTLE is waited again. **The far end stays quiet from FE_QUIET
-   until DATA_OK rises**: the CAL switch sits behind the termination and cannot short a live line (a live
-   signal would leave most of its swing across the CTLE's inputs and spoil the calibration).
+3. OFFSET_CAL runs by itself: CAL rises (STATUS[8]), SETTLE is waited, the integrators' and then the
+   comparators' offset codes are searched MSB first, each bit kept by the majority of 16 decisions, and each
+   comparator's code is then set to the nearer of the code found and the next one up (the one whose count of
+   16 decisions lies nearer 8; the code found on a tie); CAL falls and SETTLE is waited again. **The far end
+   stays quiet from FE_QUIET until DATA_OK rises**: the CAL switch sits behind the termination and cannot
+   short a live line (a live signal would leave most of its swing across the CTLE's inputs and spoil the
+   calibration).
 4. DATA_OK (STATUS[9], port `data_ok`) rises on entering EYE_SCAN, and the logic clears FE_QUIET. **From
    then the far end sends PRBS7** (x^7 + x^6 + 1) and keeps sending it through EYE_SCAN, DFE_ADAPT and CHECK:
    the eye scan sweeps the common trim until the checker locks, centres each slice on its widest open span,
@@ -568,7 +571,7 @@ no plot); where the design has changed since a plot was drawn, it says so.
 | [eye map, tt](plots/eyemap_tt.png) | the logic's eye map on slice 0's transistor decisions against the model's eye (schematic vs model) | `bench/eyemap.py --corner tt --plot`, hand run committed with commit 0239df1 (2026-12-21) |
 | [flash thresholds, tt](plots/flash_tt.png) | the seven trips of a slice's flash in its own load (schematic) | `bench/flash.py --corner tt --plot`, commit ab6d9d9 (2026-12-20); no cell has changed since (commit 969ce86 changed comments only) |
 | [trim curve, ss](plots/trim_ss.png) | slice 0's clock delay and step over the 64 trim codes (schematic) | `.venv/bin/python bench/trim.py --plot --run-missing`, hand run on 2026-12-21 on the tree of commit 7bfdb49 (ss and ff, wl 1 and 2: ranges 59.4 / 47.2 / 63.2 / 53.6 ps) |
-| [training trace, tt](plots/training_tt.png) | rx_logic's states, h1 and the four trims through a training on the model's table at tt (RTL on model) | `bench/logic.py --plot`, case train_tt, commit 2b9194b (2026-12-21); rtl/ has not changed since |
+| [training trace, tt](plots/training_tt.png) | rx_logic's states, h1 and the four trims through a training on the model's table at tt (RTL on model) | `.venv/bin/python bench/logic.py --cases train_tt --plot`, hand run on 2026-12-22 on the tree of commit aac1dfd (offset_cal with the nearer code) |
 | [the logic's layout](plots/logic_layout.png) | rx_logic routed by the OpenROAD flow (layout) | `tclsh flow/flow.tcl plot` on run CI-70b9ab1's flow folder (2026-12-22; the same 6_final.odb as hand runs A8 and B2 of note "Flow: where the CPU goes") |
 
 ## 13. What is not met or not signed off
