@@ -1146,15 +1146,16 @@ module tb_logic;
                 if (p == 0) begin
                     if (c == tie_c[q] && n0 + n1 == 16) n_tie++;
                     if (f == c) n_kept++;
-                    tie_counts = {tie_counts, $sformatf(" %0d/%0d", n0, n1)};
                 end
+                tie_counts = {tie_counts, $sformatf(" %0d:%0d/%0d->%0d", c, n0, n1, f)};
                 if (f != want[k][j]) begin
                     n_wrong++;
                     $display("# q2_tie pass %0d s%0d c%0d: search %0d, counts %0d / %0d, code %0d (want %0d)", p,
                              k, j + 1, c, n0, n1, f, want[k][j]);
                 end
             end
-            if (p == 0) $display("# q2_tie counts at c / c + 1:%s", tie_counts);
+            $display("# q2_tie pass %0d, c: counts at c / c + 1 -> code:%s", p, tie_counts);
+            tie_counts = "";
         end
         check("q2_tie_counts", n_tie == 28,
               $sformatf("%0d of 28 searches ended on the placed c with counts summing to 16", n_tie));
