@@ -102,6 +102,9 @@ after the other (22:08-22:15 UTC).
   -Wall` over rtl/ clean, no latch.
 - `.venv/bin/python bench/logic_reset.py --jobs 1` at commit abafd30 (22:18 UTC): reset_unknown 0, 37,320
   checks, 43.2 CPU-s.
+- The final tree (commit 315baba, the same command, 22:26-22:28 and 22:30-22:31 UTC): every figure as at
+  abafd30, cpu_s 106.5 and 96.1. The CPU side by side with main (its scratch copy run just before, 22:28-22:29,
+  load 6-7): 88.6 against 96.1 CPU-s; the bench's budget is 4 CPU-minutes (architecture, section 7).
 
 **Not done here.** The flow's layout and timing with the 196 flops (its CPU follows the nets: about 4 %
 more cells after synthesis); the offset bench's nearer trip, which architecture section 3 gives to that bench;
