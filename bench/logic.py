@@ -559,8 +559,8 @@ def main():
               "cal_split_votes", "q2_comparators", "q2_took_c_plus_1", "q2_kept_c", "q2_ties", "q2_end_codes",
               "q2_truly_nearer", "q2_pairs", "q2_step_min_mv", "q2_step_max_mv", "q2_residue_search_worst_mv",
               "q2_residue_worst_mv", "q2_residue_search_mean_mv", "q2_residue_mean_mv", "q2_residue_nearer_mean_mv",
-              "q2_beyond_half_step_1sigma", "q2_tie_kept_c", "v4_rise_to_first_decision_ns", "v4_fall_to_first_word_ns",
-              "s4_words_collected", "relock_words_unlocked", "relock_drop_edges", "pol_off_cause", "pol_off_error_us"]:
+              "q2_beyond_half_step_1sigma", "q2_tie_kept_c", "v4_rise_to_first_decision_ns",
+              "v4_fall_to_first_word_ns", "s4_words_collected", "relock_words_unlocked", "relock_drop_edges", "pol_off_cause", "pol_off_error_us"]:
         if k in figs:
             print(f"{k} = {figs[k]:g}")
     for st in ["bias", "ocal", "eye", "dfe", "check"]:
