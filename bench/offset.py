@@ -151,34 +151,41 @@ def seed_subckt(text, seed):
     return t, np.array(draws), n
 
 
+def held(plan):
+    """The cycles whose decisions the deck reads back (each has a hold): the search's steps and every step
+    of a bisection but its last. The bench reads the others (a bisection's last decision, the unused
+    cycles) from OUTP itself at the end of their cycle."""
+    last = {p: n - 1 for p, n, _ in bisections()}
+    return [i for i, (p, k) in enumerate(plan) if p == "s" or (p in last and k < last[p])]
+
+
 def controls(plan, vdd):
     """The shared controls (name -> B-source expression), smooth steps of time that put no breakpoint in the
-    run. sel<n> opens hold n from CK's fall in cycle n to CK's rise in cycle n + 1 (with ckl, CK low), while
-    the SR latch holds decision n."""
+    run. sel<n> opens hold n from CK's fall in cycle n to CK's rise in cycle n + 1, gated by ckl (CK low),
+    while the SR latch holds decision n: one product a cycle for the deck, not one a hold."""
     n = len(plan)
     ph = [p for p, _ in plan]
     cyc = {(p, k): i for i, (p, k) in enumerate(plan)}
     c = {"cal": levels([vdd if p in "sz" else 0.0 for p in ph]),
-         "pu": levels([1.0 if p == "u" else 0.0 for p in ph]),
-         "pt": levels([1.0 if p == "t" else 0.0 for p in ph]),
-         "pa": levels([1.0 if p == "a" else 0.0 for p in ph]),
-         "pb": levels([1.0 if p == "b" else 0.0 for p in ph]),
+         # a bisection is on (the input about the threshold), in any of its four phases
+         "px": levels([1.0 if p in "utab" else 0.0 for p in ph]),
          "ru": levels([0.0 if p in "sz" else 1.0 for p in ph]),
          # the code in use: c - 1 from the first w cycle through phase a, c + 1 from the second on
          "qa": levels([1.0 if i in range(cyc_of(plan, "w", 0), cyc_of(plan, "w", 1)) else 0.0 for i in range(n)]),
          "qb": levels([1.0 if i >= cyc_of(plan, "w", 1) else 0.0 for i in range(n)])}
-    # bisection terms: term m (m >= 1) of a phase is on from step m of that phase
+    # bisection terms: term m (m >= 1) of a phase is on from step m of that phase to the phase's end
     for p, nstep, _ in bisections():
         for m in range(1, nstep):
-            c[f"bis{p}{m}"] = levels([1.0 if i >= cyc[(p, m)] else 0.0 for i in range(n)])
+            c[f"bis{p}{m}"] = levels([1.0 if cyc[(p, m)] <= i <= cyc[(p, nstep - 1)] else 0.0
+                                      for i in range(n)])
     # trim bits: 'ton' while the bit is 1 whatever the decisions (bit 5 before the search: code 32; each bit
     # in its trial step), 'taf' after the bit's step (then the bit follows its decision)
     for b in BITS:
         s = cyc[("s", b)]
         c[f"ton{b}"] = levels([1.0 if (i == s or (b == 5 and i < s)) else 0.0 for i in range(n)])
         c[f"taf{b}"] = levels([1.0 if i > s else 0.0 for i in range(n)])
-    for i in range(n):
-        c[f"sel{i}"] = f"{step(t_rise(i) + 100e-12)} - {step(t_rise(i) + T_CK + 100e-12)}"
+    for i in held(plan):
+        c[f"sel{i}"] = f"( {step(t_rise(i) + 100e-12)} - {step(t_rise(i) + T_CK + 100e-12)} )*v(ckl)"
     return c, cyc
 
 
@@ -190,26 +197,22 @@ def hold_of(cyc, p, k):
     return cyc[(p, k)]
 
 
-def comparator_lines(i, seed, cyc):
-    """Sources, loads and holds of comparator i (seed `seed`)."""
+def comparator_lines(i, seed, cyc, vdd, holds):
+    """Sources, loads and holds of comparator i (seed `seed`); `holds`: the cycles given a hold."""
     j = position(seed)
     thr = (j - 4) * LSB
     L = [f"* comparator {i}: seed {seed}, flash position {j}, ideal threshold {thr * 1e3:g} mV"]
 
     def dec(h):
         """+1 for a high decision held in h, -1 for a low one: exact at the rails, smooth in between."""
-        return f"tanh((v(h{h}_{i})-0.5*v(vdd))/0.01)"
+        return f"tanh((v(h{h}_{i})-{0.5 * vdd!r})/0.01)"
 
-    def bis(p, nstep, half):
-        terms = [f"{thr:.6g}"]
+    # the input: the threshold while a bisection runs, less each earlier step's half-window times its
+    # decision, each term on from its step to the end of its phase (one shared control a term)
+    words = [f"Bx{i}", f"x{i}", "0", "V", "=", f"{thr:.6g}*v(px)"]
+    for p, nstep, half in bisections():
         for m in range(1, nstep):
-            h = hold_of(cyc, p, m - 1)
-            terms += ["-", f"v(bis{p}{m})*{half / 2 ** m:.6g}*{dec(h)}"]
-        return terms
-
-    words = [f"Bx{i}", f"x{i}", "0", "V", "="]
-    for k, (p, nstep, half) in enumerate(bisections()):
-        words += (["+"] if k else []) + [f"v(p{p})*("] + bis(p, nstep, half) + [")"]
+            words += ["-", f"v(bis{p}{m})*{half / 2 ** m:.6g}*{dec(hold_of(cyc, p, m - 1))}"]
     L += cm.spice_words(words)
     L += [f"Btp{i} 0 p{i} I = {G_TRACK:g}*v(ckl)*({VCMH}+v(x{i})/2-v(p{i}))",
           f"Btn{i} 0 n{i} I = {G_TRACK:g}*v(ckl)*({VCMH}-v(x{i})/2-v(n{i}))",
@@ -227,19 +230,22 @@ def comparator_lines(i, seed, cyc):
     for b in BITS:
         h = hold_of(cyc, "s", b)
         L.append(f"Bk{b}_{i} k{b}_{i} 0 V = 0.5*(1{'-' if CLEAR_ON_HIGH else '+'}{dec(h)})")
-    for b in range(1, 7):
-        prev_o = f"v(o{b - 1}_{i})*" if b > 1 else ""
-        prev_z = f"v(z{b - 1}_{i})*" if b > 1 else ""
-        L += [f"Bo{b}_{i} o{b}_{i} 0 V = {prev_o}v(k{b - 1}_{i})",
-              f"Bz{b}_{i} z{b}_{i} 0 V = {prev_z}(1-v(k{b - 1}_{i}))"]
+    # o1 and z1 are k0 and 1 - k0 themselves: no node of their own
+    def ones(b):
+        return "1" if b == 0 else f"v(k0_{i})" if b == 1 else f"v(o{b}_{i})"
+
+    def zeros(b):
+        return "1" if b == 0 else f"(1-v(k0_{i}))" if b == 1 else f"v(z{b}_{i})"
+
+    for b in range(2, 7):
+        L += [f"Bo{b}_{i} o{b}_{i} 0 V = {ones(b - 1)}*v(k{b - 1}_{i})",
+              f"Bz{b}_{i} z{b}_{i} 0 V = {zeros(b - 1)}*(1-v(k{b - 1}_{i}))"]
     for b in BITS:
         kb = f"v(k{b}_{i})"
-        ones = f"v(o{b}_{i})" if b else "1"
-        zeros = f"v(z{b}_{i})" if b else "1"
-        L.append(f"Bt{b}_{i} t{b}_{i} 0 V = v(vdd)*(v(ton{b})+v(taf{b})*({kb}+(1-2*{kb})*"
-                 f"(v(qa)*(1-v(z6_{i}))*{zeros}+v(qb)*(1-v(o6_{i}))*{ones})))")
-    for n in range(len(cyc)):
-        L += [f"Bh{n}_{i} 0 h{n}_{i} I = 1m*v(sel{n})*v(ckl)*(v(op{i})-v(h{n}_{i}))",
+        L.append(f"Bt{b}_{i} t{b}_{i} 0 V = {vdd!r}*(v(ton{b})+v(taf{b})*({kb}+(1-2*{kb})*"
+                 f"(v(qa)*(1-v(z6_{i}))*{zeros(b)}+v(qb)*(1-v(o6_{i}))*{ones(b)})))")
+    for n in holds:
+        L += [f"Bh{n}_{i} 0 h{n}_{i} I = 1m*v(sel{n})*(v(op{i})-v(h{n}_{i}))",
               f"Ch{n}_{i} h{n}_{i} 0 1f"]
     L.append(f"X{i} p{i} n{i} rp{i} rn{i} ck{i} cal op{i} on{i} "
              + " ".join(f"t{b}_{i}" for b in BITS) + f" vdd 0 sacmp_s{seed:03d}")
@@ -272,16 +278,20 @@ def deck(c, d, seeds, cell_text, maxstep):
     L.append("Bckl ckl 0 V = 0.5*(1-tanh((v(ck)-0.07*v(vdd))/(0.01*v(vdd))))")
     for k, v in ctl.items():
         L += cm.spice_words([f"B{k}", k, "0", "V", "="] + v.split(" "))
+    holds = held(plan)
     for i, s in enumerate(seeds):
-        L += comparator_lines(i, s, cyc)
+        L += comparator_lines(i, s, cyc, c["vdd"], holds)
     names, save = [], []
     t_end = tstop - 2e-12
     for i in range(len(seeds)):
-        save += [f"v(h{n}_{i})" for n in range(ncyc)] + [f"v(t{b}_{i})" for b in BITS] + [f"v(x{i})"]
+        save += ([f"v(h{n}_{i})" for n in holds] + [f"v(t{b}_{i})" for b in BITS]
+                 + [f"v(x{i})", f"v(op{i})"])
     meas = []
     for i in range(len(seeds)):
         for n in range(ncyc):
-            meas.append(f"meas tran h{n}_{i} find v(h{n}_{i}) at={t_end:.6g}")
+            # a cycle without a hold: OUTP as the SR latch holds it, 5 ps before CK's next rise
+            meas.append(f"meas tran h{n}_{i} find v(h{n}_{i}) at={t_end:.6g}" if n in holds else
+                        f"meas tran h{n}_{i} find v(op{i}) at={min(t_rise(n + 1) - 5e-12, t_end):.6g}")
             names.append(f"h{n}_{i}")
         for b in BITS:
             meas.append(f"meas tran c{b}_{i} find v(t{b}_{i}) at={t_end:.6g}")
