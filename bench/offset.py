@@ -21,8 +21,10 @@ positions: in use its REFP and REFN are comparator j's ladder taps at the defaul
 (rx_bias collapses the ladder: rows cal_residual and cal_vcmh_shift). The references are ideal sources.
 
 One transient a deck (the seeds split over a few decks), every comparator stepping at once, one decision a
-step. A step's decision is read from OUTP while CK is low (the SR latch holds it) into a hold of its own;
-behavioural sources of the deck compute the next input and trim code from the holds:
+step. A decision that the deck reads back (each step of the search, each step of a bisection but its last)
+is read from OUTP while CK is low (the SR latch holds it) into a hold of its own, and behavioural sources
+of the deck compute the next input and trim code from the holds; the bench reads every decision, the others
+from OUTP itself at the end of their cycle:
   1. untrimmed: OS code 32 (no trim current), CAL low, the trip bisected on the input over the threshold
      +- 128 mV in 5 decisions (8 mV bracket: enough for a spread of ~20 mV);
   2. the search as rtl/offset_cal runs it: CAL high, zero input at the held CM, the OS code searched MSB
@@ -256,7 +258,8 @@ def deck(c, d, seeds, cell_text, maxstep):
     plan = schedule()
     ctl, cyc = controls(plan, c["vdd"])
     ncyc = len(plan)
-    tstop = t_rise(ncyc - 1) + 200e-12       # the last decision is held from CK's fall (~140 ps)
+    # the last decision is read from OUTP while CK is low (below 3 % of vdd from ~145 ps after its rise)
+    tstop = t_rise(ncyc - 1) + 150e-12
     hdr = cm.header(d, c)
     subs = [seed_subckt(cell_text, s)[0] for s in seeds]
     (d / "seeds.spice").write_text(
