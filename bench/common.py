@@ -132,7 +132,8 @@ def include(name):
     return p
 
 
-def spiceinit(workdir):
+def spiceinit(workdir, osdi_more=()):
+    """The run folder's .spiceinit: one thread, the kit's OSDI model and any further OSDI files named."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         die("PDK_ROOT is not set: it names the folder that holds asap7")
@@ -140,7 +141,8 @@ def spiceinit(workdir):
     if not osdi.is_file():
         die(f"missing model file {osdi}")
     (Path(workdir) / ".spiceinit").write_text(
-        f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {osdi}\n")
+        f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {osdi}\n"
+        + "".join(f"osdi {Path(f).resolve()}\n" for f in osdi_more))
 
 
 ABORT = re.compile(r"(simulation\(s\) aborted|Timestep too small|timestep too small|singular matrix|"
@@ -152,14 +154,15 @@ ABORT = re.compile(r"(simulation\(s\) aborted|Timestep too small|timestep too sm
 STEPPED = re.compile(r"(gmin|source) stepping completed", re.I)
 
 
-def run(deck_text, workdir, name="deck", nice=0):
+def run(deck_text, workdir, name="deck", nice=0, osdi=()):
     """Run one ngspice deck in its own folder, one thread; return the log text or raise BenchError.
     nice > 0 runs it at that lower scheduling priority (the long transistor decks of the lane and the eye
     map, so that the sign-off's short benches, the flow and the model builds get the cores first); the
-    deck and its results are the same."""
+    deck and its results are the same. `osdi` names compiled OSDI files the deck's models need besides the
+    kit's."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    spiceinit(workdir)
+    spiceinit(workdir, osdi)
     deck = workdir / f"{name}.sp"
     deck.write_text(deck_text)
     log = workdir / f"{name}.log"

@@ -71,6 +71,8 @@ search.
 """
 import argparse
 import resource
+import shutil
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -199,23 +201,65 @@ def hold_of(cyc, p, k):
     return cyc[(p, k)]
 
 
-def comparator_lines(i, seed, cyc, vdd, holds):
-    """Sources, loads and holds of comparator i (seed `seed`); `holds`: the cycles given a hold."""
+LOOP_CONTROLS = ("px", "qa", "qb", "bis", "ton", "taf", "sel")   # the controls the loop module computes
+
+
+def loop_va(plan, cyc, vdd, holds):
+    """Verilog-A of the deck's loop, one instance a comparator (compiled by OpenVAF): each hold's sampling
+    current, the input x and the trim bits computed from the holds, with the shared controls as functions of
+    $abstime (the same smooth steps as the deck's B-sources). The same equations as behavioural sources, in
+    one compiled evaluation in place of some 50 parse trees a comparator."""
+    ctl, _ = controls(plan, vdd)
+    hp = [f"h{n}" for n in holds]
+    ports = ["op", "ckl", "x"] + [f"t{b}" for b in BITS] + hp
+    loc = [k for k in ctl if k.startswith(LOOP_CONTROLS)]
+
+    def va(e):
+        return e.replace("time", "$abstime").replace("v(ckl)", "V(ckl)")
+
+    def dec(n):
+        """+1 for a high decision held in hold n, -1 for a low one: exact at the rails, smooth in between."""
+        return f"tanh((V(h{n})-{0.5 * vdd!r})/0.01)"
+
+    L = ['`include "disciplines.vams"', "// the offset bench's loop (made by bench/offset.py)",
+         f"module offset_loop({', '.join(ports)});",
+         f"  inout {', '.join(ports)};", f"  electrical {', '.join(ports)};",
+         '  (*type="instance"*) parameter real thr = 0.0;',
+         "  real " + ", ".join(loc + [f"k{b}" for b in BITS] + [f"o{b}" for b in range(1, 7)]
+                              + [f"z{b}" for b in range(1, 7)]) + ";",
+         "  analog begin"]
+    L += [f"    {k} = {va(ctl[k])};" for k in loc]
+    # k<b>: bit b of the search's code c (0 or 1), from its step's decision; after the search the deck moves
+    # to c - 1 (qa) and then to c + 1 (qb): bit b of c + 1 is c_b xor (every lower bit of c is 1), of c - 1
+    # c_b xor (every lower bit is 0), each held at c where c is 63 (c + 1) or 0 (c - 1)
+    for b in BITS:
+        L.append(f"    k{b} = 0.5*(1{'-' if CLEAR_ON_HIGH else '+'}{dec(cyc[('s', b)])});")
+    L += ["    o1 = k0;", "    z1 = 1-k0;"]
+    for b in range(2, 7):
+        L += [f"    o{b} = o{b - 1}*k{b - 1};", f"    z{b} = z{b - 1}*(1-k{b - 1});"]
+    # the input: the threshold while a bisection runs, less each earlier step's half-window times its
+    # decision, each term on from its step to the end of its phase
+    terms = ["thr*px"]
+    for p, nstep, half in bisections():
+        for m in range(1, nstep):
+            terms.append(f"bis{p}{m}*{half / 2 ** m:.6g}*{dec(cyc[(p, m - 1)])}")
+    L.append("    V(x) <+ " + "\n      - ".join(terms) + ";")
+    for b in BITS:
+        ones = f"o{b}" if b else "1"
+        zeros = f"z{b}" if b else "1"
+        L.append(f"    V(t{b}) <+ {vdd!r}*(ton{b}+taf{b}*(k{b}+(1-2*k{b})*"
+                 f"(qa*(1-z6)*{zeros}+qb*(1-o6)*{ones})));")
+    # hold n samples OUTP while sel<n> is open (CK low in its window): 1 mS into its 1 fF
+    L += [f"    I(h{n}) <+ -1m*sel{n}*(V(op)-V(h{n}));" for n in holds]
+    L += ["  end", "endmodule", ""]
+    return "\n".join(L)
+
+
+def comparator_lines(i, seed, holds):
+    """Sources, loads, holds and loop of comparator i (seed `seed`); `holds`: the cycles given a hold."""
     j = position(seed)
     thr = (j - 4) * LSB
     L = [f"* comparator {i}: seed {seed}, flash position {j}, ideal threshold {thr * 1e3:g} mV"]
-
-    def dec(h):
-        """+1 for a high decision held in h, -1 for a low one: exact at the rails, smooth in between."""
-        return f"tanh((v(h{h}_{i})-{0.5 * vdd!r})/0.01)"
-
-    # the input: the threshold while a bisection runs, less each earlier step's half-window times its
-    # decision, each term on from its step to the end of its phase (one shared control a term)
-    words = [f"Bx{i}", f"x{i}", "0", "V", "=", f"{thr:.6g}*v(px)"]
-    for p, nstep, half in bisections():
-        for m in range(1, nstep):
-            words += ["-", f"v(bis{p}{m})*{half / 2 ** m:.6g}*{dec(hold_of(cyc, p, m - 1))}"]
-    L += cm.spice_words(words)
     L += [f"Btp{i} 0 p{i} I = {G_TRACK:g}*v(ckl)*({VCMH}+v(x{i})/2-v(p{i}))",
           f"Btn{i} 0 n{i} I = {G_TRACK:g}*v(ckl)*({VCMH}-v(x{i})/2-v(n{i}))",
           f"Cp{i} p{i} 0 {C_HOLD:g}", f"Cn{i} n{i} 0 {C_HOLD:g}",
@@ -224,31 +268,9 @@ def comparator_lines(i, seed, cyc, vdd, holds):
           f"Brn{i} rn{i} 0 V = {VCMH}-v(ru)*({thr / 2:.6g})",
           f"Rck{i} ck ck{i} 100", f"Cwck{i} ck{i} 0 {{wl*0.5f}}",
           f"Cop{i} op{i} 0 1f", f"Cwop{i} op{i} 0 {{wl*0.5f}}", f"Cwon{i} on{i} 0 {{wl*0.15f}}"]
-    # k<b>: bit b of the search's code c (0 or 1), from its step's decision; after the search the deck moves
-    # to c - 1 (qa) and then to c + 1 (qb): bit b of c + 1 is c_b xor (every lower bit of c is 1), of c - 1
-    # c_b xor (every lower bit is 0), each held at c where c is 63 (c + 1) or 0 (c - 1). The products run
-    # as chains of two-input nodes (o<b>: bits below b all 1, z<b>: all 0), so that no source's expression
-    # holds more than a few nodes (long products made each iteration cost twice as much)
-    for b in BITS:
-        h = hold_of(cyc, "s", b)
-        L.append(f"Bk{b}_{i} k{b}_{i} 0 V = 0.5*(1{'-' if CLEAR_ON_HIGH else '+'}{dec(h)})")
-    # o1 and z1 are k0 and 1 - k0 themselves: no node of their own
-    def ones(b):
-        return "1" if b == 0 else f"v(k0_{i})" if b == 1 else f"v(o{b}_{i})"
-
-    def zeros(b):
-        return "1" if b == 0 else f"(1-v(k0_{i}))" if b == 1 else f"v(z{b}_{i})"
-
-    for b in range(2, 7):
-        L += [f"Bo{b}_{i} o{b}_{i} 0 V = {ones(b - 1)}*v(k{b - 1}_{i})",
-              f"Bz{b}_{i} z{b}_{i} 0 V = {zeros(b - 1)}*(1-v(k{b - 1}_{i}))"]
-    for b in BITS:
-        kb = f"v(k{b}_{i})"
-        L.append(f"Bt{b}_{i} t{b}_{i} 0 V = {vdd!r}*(v(ton{b})+v(taf{b})*({kb}+(1-2*{kb})*"
-                 f"(v(qa)*(1-v(z6_{i}))*{zeros(b)}+v(qb)*(1-v(o6_{i}))*{ones(b)})))")
-    for n in holds:
-        L += [f"Bh{n}_{i} 0 h{n}_{i} I = 1m*v(sel{n})*(v(op{i})-v(h{n}_{i}))",
-              f"Ch{n}_{i} h{n}_{i} 0 1f"]
+    L += [f"Ch{n}_{i} h{n}_{i} 0 1f" for n in holds]
+    L += cm.spice_words([f"Nloop{i}", f"op{i}", "ckl", f"x{i}"] + [f"t{b}_{i}" for b in BITS]
+                        + [f"h{n}_{i}" for n in holds] + ["offset_loop", f"thr={thr:.6g}"])
     L.append(f"X{i} p{i} n{i} rp{i} rn{i} ck{i} cal op{i} on{i} "
              + " ".join(f"t{b}_{i}" for b in BITS) + f" vdd 0 sacmp_s{seed:03d}")
     return L
@@ -280,10 +302,12 @@ def deck(c, d, seeds, cell_text, maxstep):
     # it is 1, so the inputs float from the first ~3 ps of CK's rise on, before the tail conducts
     L.append("Bckl ckl 0 V = 0.5*(1-tanh((v(ck)-0.07*v(vdd))/(0.01*v(vdd))))")
     for k, v in ctl.items():
-        L += cm.spice_words([f"B{k}", k, "0", "V", "="] + v.split(" "))
+        if not k.startswith(LOOP_CONTROLS):
+            L += cm.spice_words([f"B{k}", k, "0", "V", "="] + v.split(" "))
     holds = held(plan)
+    L.append(".model offset_loop offset_loop")
     for i, s in enumerate(seeds):
-        L += comparator_lines(i, s, cyc, c["vdd"], holds)
+        L += comparator_lines(i, s, holds)
     names, save = [], []
     t_end = tstop - 2e-12
     for i in range(len(seeds)):
@@ -429,16 +453,34 @@ def figures(rows):
                   ("trimmed_res_mv", max(r["res_t"] for r in rows) * 1e3, "{:.3f}")]
 
 
-def run_deck(c, d, seeds, cell_text, maxstep):
-    """One deck's rows and the number of reruns. A run that stops on 'Timestep too small' (an ff deck at
+def build_loop(d, vdd):
+    """The loop module (loop_va) written to run folder d and compiled there by OpenVAF: its OSDI file."""
+    if not shutil.which("openvaf"):
+        raise cm.BenchError("openvaf not found: the deck's loop module cannot be compiled")
+    plan = schedule()
+    _, cyc = controls(plan, vdd)
+    va = d / "offset_loop.va"
+    va.write_text(loop_va(plan, cyc, vdd, held(plan)))
+    out = d / "offset_loop.osdi"
+    out.unlink(missing_ok=True)
+    p = subprocess.run(["openvaf", va.name, "-o", out.name], cwd=d, capture_output=True, text=True)
+    if p.returncode or not out.is_file():
+        raise cm.BenchError(f"openvaf failed on {va}: {(p.stdout + p.stderr).strip()[-300:]}")
+    return out
+
+
+def run_deck(c, d, seeds, cell_text, maxstep, osdi=None):
+    """One deck's rows and the number of reruns; osdi: the compiled loop module (build_loop; by default built
+    in the deck's folder). A run that stops on 'Timestep too small' (an ff deck at
     5 ps stopped in a latch's regeneration, and ran at 4 and 4.5 ps) is run again at 0.8 times the step,
     down to MIN_STEP; any other failure, or one at the smallest step, stops the bench."""
     d.mkdir(parents=True, exist_ok=True)
+    osdi = osdi or build_loop(d, c["vdd"])
     reruns = 0
     while True:
         text, names, plan, cyc = deck(c, d, seeds, cell_text, maxstep)
         try:
-            log = cm.run(text, d, "offset")
+            log = cm.run(text, d, "offset", osdi=[osdi])
             break
         except cm.BenchError:
             logf = d / "offset.log"
@@ -456,10 +498,11 @@ def run_seeds(c, d, seeds, jobs=2, decks=None, maxstep=MAX_STEP):
     """The rows of `seeds` (each with its flash position, position()) and the reruns, the seeds split over
     `decks` decks (default: 12-13 seeds a deck, as the bench's 16 for 200) run `jobs` at a time."""
     cell_text = Path(cm.cells(d, CELLS)).read_text()
+    osdi = build_loop(d, c["vdd"])
     ndeck = max(1, min(decks or -(-len(seeds) // 13), len(seeds)))
     parts = [[int(s) for s in p] for p in np.array_split(np.array(seeds), ndeck) if len(p)]
     with ThreadPoolExecutor(max(1, jobs)) as ex:
-        futs = [ex.submit(run_deck, c, d / f"deck{k}", p, cell_text, maxstep) for k, p in enumerate(parts)]
+        futs = [ex.submit(run_deck, c, d / f"deck{k}", p, cell_text, maxstep, osdi) for k, p in enumerate(parts)]
         res = [f.result() for f in futs]
     return [r for rr, _ in res for r in rr], sum(n for _, n in res)
 
