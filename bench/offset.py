@@ -22,9 +22,12 @@ positions: in use its REFP and REFN are comparator j's ladder taps at the defaul
 
 One transient a deck (the seeds split over a few decks), every comparator stepping at once, one decision a
 step. A decision that the deck reads back (each step of the search, each step of a bisection but its last)
-is read from OUTP while CK is low (the SR latch holds it) into a hold of its own, and behavioural sources
-of the deck compute the next input and trim code from the holds; the bench reads every decision, the others
-from OUTP itself at the end of their cycle:
+is read from OUTP while CK is low (the SR latch holds it) into a hold of its own, and the next input and
+trim code are computed from the holds by a loop module, one instance a comparator: behavioural equations in
+Verilog-A, written by this script into the run folder and compiled there by OpenVAF (as B-sources, the
+same equations' parse trees took about a quarter of the run's CPU; note "Offset bench: faults of the first
+decks and the run's cost"). The bench reads every decision, the others from OUTP itself at the end of
+their cycle:
   1. untrimmed: OS code 32 (no trim current), CAL low, the trip bisected on the input over the threshold
      +- 128 mV in 5 decisions (8 mV bracket: enough for a spread of ~20 mV);
   2. the search as rtl/offset_cal runs it: CAL high, zero input at the held CM, the OS code searched MSB
@@ -135,12 +138,12 @@ def t_rise(n):
 
 
 def step(t):
-    """Smooth unit step at time t (s), as a B-source expression of time."""
+    """Smooth unit step at time t (s), as an expression of time."""
     return f"0.5*(1+tanh((time-{t:.6g})/{EDGE:g}))"
 
 
 def levels(values):
-    """B-source expression: values[0] until CHANGE of cycle 0, values[n] from CHANGE of cycle n-1 on."""
+    """Expression of time: values[0] until CHANGE of cycle 0, values[n] from CHANGE of cycle n-1 on."""
     terms = [f"{values[0]:.6g}"]
     for n in range(1, len(values)):
         dv = values[n] - values[n - 1]
@@ -164,9 +167,10 @@ def held(plan):
 
 
 def controls(plan, vdd):
-    """The shared controls (name -> B-source expression), smooth steps of time that put no breakpoint in the
-    run. sel<n> opens hold n from CK's fall in cycle n to CK's rise in cycle n + 1, gated by ckl (CK low),
-    while the SR latch holds decision n: one product a cycle for the deck, not one a hold."""
+    """The shared controls (name -> expression of time), smooth steps that put no breakpoint in the run: the
+    deck drives cal and ru as B-sources, the loop module computes the others (LOOP_CONTROLS). sel<n> opens
+    hold n from CK's fall in cycle n to CK's rise in cycle n + 1, gated by ckl (CK low), while the SR latch
+    holds decision n."""
     n = len(plan)
     ph = [p for p, _ in plan]
     cyc = {(p, k): i for i, (p, k) in enumerate(plan)}
@@ -502,7 +506,8 @@ def run_seeds(c, d, seeds, jobs=2, decks=None, maxstep=MAX_STEP):
     ndeck = max(1, min(decks or -(-len(seeds) // 13), len(seeds)))
     parts = [[int(s) for s in p] for p in np.array_split(np.array(seeds), ndeck) if len(p)]
     with ThreadPoolExecutor(max(1, jobs)) as ex:
-        futs = [ex.submit(run_deck, c, d / f"deck{k}", p, cell_text, maxstep, osdi) for k, p in enumerate(parts)]
+        futs = [ex.submit(run_deck, c, d / f"deck{k}", p, cell_text, maxstep, osdi)
+                for k, p in enumerate(parts)]
         res = [f.result() for f in futs]
     return [r for rr, _ in res for r in rr], sum(n for _, n in res)
 

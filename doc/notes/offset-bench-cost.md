@@ -50,3 +50,63 @@ stepping has moved far enough. Without noopiter, or with `gmin=1e-10`, the same 
 gmin stepping. With `gmin=1e-10` the operating points of all 80 decks run so far (tt, ss, ff, ss at wl 2,
 committed and draft sacmp) converged, against 79 of 80 with the default, and two whole decks gave the same
 decisions, codes and inputs as before: the bench sets it.
+
+**The nearer-code bench's cost, and the loop as a compiled module (2026-12-22).** *Seen:* with the
+bisections at c - 1 and c + 1 (37 cycles in place of 21) a 13-seed deck cost 2.07 times the old one's CPU
+(the issue "Offset after trim, 1": 17.7 against 36.6 CPU-s at tt, side by side). A profile of one 13-seed
+deck at tt (seeds 1-13, `perf record` on `ngspice -b`, the bench's deck of commit b6a1bce): the kit's device
+model 41.6 % of the samples and libm 9.8 % (its pow, log and exp), but ngspice itself 47.3 %, about 24 % in
+one recursive function of the binary (stripped; by its code the evaluator of the B-sources' parse trees).
+*Cause:* the deck's loop was some 65 B-sources a comparator (37 holds, the input, 24 trim-bit nodes) and 80
+shared controls, each a parse tree walked with one derivative tree a variable at every iteration: 2,847
+equations in a 13-seed deck, about 1,100 of them the loop's nodes and branches. The time points (2,066,
+every step the 4.5 ps largest step, none rejected) and the iterations (3.46 a point) are the comparators'.
+*Fix,* every cut leaving the comparator's own deck as it was:
+
+1. Holds only where the deck reads a decision back (the search's steps and each bisection's steps but its
+   last, 30 of 37); the bench reads the other seven decisions from OUTP itself 5 ps before CK's next rise
+   (the SR latch holds them) and checks them at a rail as before.
+2. The loop (holds, input, trim bits) as one Verilog-A module a comparator, `offset_loop`, written by
+   bench/offset.py into the run folder and compiled there by OpenVAF (0.6 s a run); the same equations
+   (each decision tanh((v(h) - vdd/2) / 10 mV), exactly +-1 at the rails; the controls the same smooth
+   steps of $abstime), in one compiled evaluation. The deck keeps CK, ckl, CAL, the references and the
+   held inputs' tracking as B-sources. common.run loads the module's OSDI file beside the kit's.
+3. The run ends 150 ps after the last CK rise in place of 200 (the last decision read while CK is low): the
+   time points before are the same, 2,055 in place of 2,066.
+
+Old (commit b6a1bce's bench) against new (this branch at the commit of this section), each pair side by
+side, one ngspice job each (the decks and seeds of `--decks 2 --jobs 2`, at two jobs in all), 2026-12-22
+22:34-22:46, load 2-7 on the 8 cores; CPU-s as the bench prints them (cpu_s), the rest from the decks'
+`rusage all`:
+
+| corner, seeds | tables | CPU-s old -> new | transient iterations | time points a deck | analysis s |
+|---|---|---|---|---|---|
+| tt, 1-26 | equal | 72.0 -> 43.1 (0.60) | 14,263 -> 14,186 | 2,066 -> 2,055 | 71.5 -> 41.7 |
+| tt, 1-26, again | equal | 88.7 -> 48.8 (0.55) | the same | the same | 88.2 -> 47.4 |
+| ff wl 2, 101-126 | equal | 79.5 -> 47.2 (0.59) | 14,565 -> 14,482 | 2,066 -> 2,055 | 79.0 -> 45.9 |
+| ff wl 2, 101-126, again | equal | 77.0 -> 48.3 (0.63) | the same | the same | 76.5 -> 46.9 |
+| ss, 51-76 | equal | 83.5 -> 60.0 (0.72) | 14,441 -> 14,357 | 2,066 -> 2,055 | 82.8 -> 58.4 |
+| tt, position 4, 1-24, 41, 136 (the model bench's comparator-4 decks) | equal | 81.7 -> 53.5 (0.65) | 14,099 -> 14,018 | 2,066 -> 2,055 | 81.2 -> 52.2 |
+
+"Equal": offset_table.tsv byte for byte and every printed figure but cpu_s. Equations a 13-seed deck 2,847
+-> 2,130; the operating point 382-613 iterations a deck in both. The same deck profiled again: the device
+model 61.7 %, libm 16.5 %, ngspice 19.1 % (the parse trees under 1 %), the loop module 0.6 %. In a sign-off
+run the old 21-cycle bench took 213-284 CPU-s; at 2.07 times that and 0.55-0.72 of it now, about 240-420
+CPU-s a run against the budget's 420 (architecture, section 7): an estimate by ratio, not measured in a
+sign-off run.
+
+Tried and not taken: REFP and REFN from one source a flash position in place of one a comparator moved a
+decision (seed 9's last at c + 1: its trip -10.25 -> -10.75 mV, 13 seeds at tt): that input lay close enough
+to its trip that a change in the order of the solver's sums alone moved it. A loop made of fewer B-sources
+(holds with one shared CK-low product a cycle, the input with one control a term, no o1/z1 nodes, vdd as a
+number) gave the same tables at 0.80-0.85 of the CPU (tt and ff wl 2 on the seeds above; commit bb8de3d);
+comparisons in place of tanh in those sources saved nothing (the loop alone, without comparators: 1.93
+against 1.97 s). What is left is the comparators': time points at the largest step, 3.4-3.6 iterations a
+point and the operating point, not changed here: the step and the tolerances move trips (the sections
+above), and so did a change of the solver's order alone (the shared references).
+
+    .venv/bin/python bench/offset.py --corner tt --seeds 1-26 --decks 2 --jobs 1 --dir DIR    # old and new
+    .venv/bin/python bench/offset.py --corner ff --wl 2 --seeds 101-126 --decks 2 --jobs 1 --dir DIR
+    .venv/bin/python bench/offset.py --corner tt --position 4 --seeds 1,2,...,24,41,136 --decks 2 --jobs 1 --dir DIR
+    cmp OLD/offset_table.tsv NEW/offset_table.tsv
+    perf record -F 499 ngspice -b offset.sp      # in a deck's folder; perf report --sort dso
