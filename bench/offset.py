@@ -201,10 +201,6 @@ def cyc_of(plan, p, k):
     return plan.index((p, k))
 
 
-def hold_of(cyc, p, k):
-    return cyc[(p, k)]
-
-
 LOOP_CONTROLS = ("px", "qa", "qb", "bis", "ton", "taf", "sel")   # the controls the loop module computes
 
 
@@ -212,7 +208,7 @@ def loop_va(plan, cyc, vdd, holds):
     """Verilog-A of the deck's loop, one instance a comparator (compiled by OpenVAF): each hold's sampling
     current, the input x and the trim bits computed from the holds, with the shared controls as functions of
     $abstime (the same smooth steps as the deck's B-sources). The same equations as behavioural sources, in
-    one compiled evaluation in place of some 50 parse trees a comparator."""
+    one compiled evaluation in place of some 55 B-sources a comparator."""
     ctl, _ = controls(plan, vdd)
     hp = [f"h{n}" for n in holds]
     ports = ["op", "ckl", "x"] + [f"t{b}" for b in BITS] + hp

@@ -76,7 +76,7 @@ every step the 4.5 ps largest step, none rejected) and the iterations (3.46 a po
 
 Old (commit b6a1bce's bench) against new (this branch at the commit of this section), each pair side by
 side, one ngspice job each (the decks and seeds of `--decks 2 --jobs 2`, at two jobs in all), 2026-12-22
-22:34-22:46, load 2-7 on the 8 cores; CPU-s as the bench prints them (cpu_s), the rest from the decks'
+22:34-23:08, load 2-7 on the 8 cores; CPU-s as the bench prints them (cpu_s), the rest from the decks'
 `rusage all`:
 
 | corner, seeds | tables | CPU-s old -> new | transient iterations | time points a deck | analysis s |
@@ -87,13 +87,16 @@ side, one ngspice job each (the decks and seeds of `--decks 2 --jobs 2`, at two 
 | ff wl 2, 101-126, again | equal | 77.0 -> 48.3 (0.63) | the same | the same | 76.5 -> 46.9 |
 | ss, 51-76 | equal | 83.5 -> 60.0 (0.72) | 14,441 -> 14,357 | 2,066 -> 2,055 | 82.8 -> 58.4 |
 | tt, position 4, 1-24, 41, 136 (the model bench's comparator-4 decks) | equal | 81.7 -> 53.5 (0.65) | 14,099 -> 14,018 | 2,066 -> 2,055 | 81.2 -> 52.2 |
+| tt, 1-200 (the row's run: 16 decks, the default) | equal | 581.6 -> 361.2 (0.62) | 114,620 -> 113,987 | 2,066 -> 2,055 | 577.8 -> 356.8 |
+| ff wl 2, 1-200 (16 decks) | equal | 545.4 -> 350.9 (0.64) | 116,121 -> 115,467 | 2,066 -> 2,055 | 541.5 -> 346.5 |
 
 "Equal": offset_table.tsv byte for byte and every printed figure but cpu_s. Equations a 13-seed deck 2,847
 -> 2,130; the operating point 382-613 iterations a deck in both. The same deck profiled again: the device
 model 61.7 %, libm 16.5 %, ngspice 19.1 % (the parse trees under 1 %), the loop module 0.6 %. In a sign-off
-run the old 21-cycle bench took 213-284 CPU-s; at 2.07 times that and 0.55-0.72 of it now, about 240-420
-CPU-s a run against the budget's 420 (architecture, section 7): an estimate by ratio, not measured in a
-sign-off run.
+run the old 21-cycle bench took 213-284 CPU-s, so the nearer-code bench about 440-590 at 2.07 times that;
+here the row's 200 seeds took 545-582 CPU-s before and 351-361 now (side by side, load 3-6): at 0.62-0.64,
+about 270-380 CPU-s a sign-off run against the budget's 420 (architecture, section 7), an estimate by ratio,
+not measured in a sign-off run.
 
 Tried and not taken: REFP and REFN from one source a flash position in place of one a comparator moved a
 decision (seed 9's last at c + 1: its trip -10.25 -> -10.75 mV, 13 seeds at tt): that input lay close enough
@@ -108,5 +111,6 @@ above), and so did a change of the solver's order alone (the shared references).
     .venv/bin/python bench/offset.py --corner tt --seeds 1-26 --decks 2 --jobs 1 --dir DIR    # old and new
     .venv/bin/python bench/offset.py --corner ff --wl 2 --seeds 101-126 --decks 2 --jobs 1 --dir DIR
     .venv/bin/python bench/offset.py --corner tt --position 4 --seeds 1,2,...,24,41,136 --decks 2 --jobs 1 --dir DIR
+    .venv/bin/python bench/offset.py --corner tt --jobs 1 --dir DIR     # seeds 1-200 in 16 decks, the defaults; ff: --wl 2
     cmp OLD/offset_table.tsv NEW/offset_table.tsv
     perf record -F 499 ngspice -b offset.sp      # in a deck's folder; perf report --sort dso
