@@ -96,7 +96,10 @@ model 61.7 %, libm 16.5 %, ngspice 19.1 % (the parse trees under 1 %), the loop 
 run the old 21-cycle bench took 213-284 CPU-s, so the nearer-code bench about 440-590 at 2.07 times that;
 here the row's 200 seeds took 545-582 CPU-s before and 351-361 now (side by side, load 3-6): at 0.62-0.64,
 about 270-380 CPU-s a sign-off run against the budget's 420 (architecture, section 7), an estimate by ratio,
-not measured in a sign-off run.
+not measured in a sign-off run. Under the sign-off's own harness (its header and netlist: `signoff sim
+signoff/lane.toml offset --corner tt -j 1 --at wl=1`, 23:12-23:16, the bench at its two jobs) the new
+bench's table equalled the old hand run's of seeds 1-200 at tt byte for byte, cpu_s 388.3 (the rows missed
+as pending: 40.25 mV).
 
 Tried and not taken: REFP and REFN from one source a flash position in place of one a comparator moved a
 decision (seed 9's last at c + 1: its trip -10.25 -> -10.75 mV, 13 seeds at tt): that input lay close enough
