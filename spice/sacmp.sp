@@ -4,15 +4,16 @@
 * and REFP, so the reference pair subtracts. REFP/REFN drive their gates directly: any series switch there
 * turns the evaluation's gate current into a threshold error (note "reference path"). CAL high ties REFP
 * to REFN through two transmission gates in series: zero reference (contract, section 3).
-* T5..T0: offset trim of unit current cells (see the trim section); code 32 adds no current and a higher
-* code moves the trip point up (tt: code 0 -104 mV, code 63 +102 mV, steps 2.6..3.8 mV).
+* T5..T0: offset trim of resistor units (see the trim section); code 32 switches no unit on and a higher
+* code moves the trip point up (tt: code 0 -111 mV, code 63 +108 mV, steps 3.3..3.8 mV; note "sacmp: a trim
+* without gaps").
 * CK pin (the contract with phgen, which sizes its CKC driver for seven of these pins and 0.5 fF of wire):
 * 1.16 fC drawn within 60 ps of a 0 -> 0.7 V edge at tt, i.e. 1.65 fF (bench/blocks/sacmp.py: ck_cap_ff).
 .subckt sacmp INP INN REFP REFN CK CAL OUTP OUTN T5 T4 T3 T2 T1 T0 VDDA VSS
-.param tailf=8 cnode=2f rm=1meg rpu=6.6meg cmid=100f ct5=20f
+.param tailf=10 cnode=2f ru=205k rzs=580 ct5=60f cz=1f
 
 * --- StrongARM core -----------------------------------------------------------------------------------
-Ntail S CK VSS VSS nmos_lvt l=20n nfin={tailf}  $ tail switch: nfin 8 keeps the inputs near weak inversion (linear trim) yet resolves 2 mV in < 60 ps at ss
+Ntail S CK VSS VSS nmos_lvt l=20n nfin={tailf}  $ tail switch: nfin 10 also sinks the trim units' current, so 2 mV resolves in < 60 ps at ss at the end codes
 Nip A INP S VSS nmos_lvt l=20n nfin=12       $ signal pair: nfin 12, sigma 52/sqrt(12) = 15 mV over the four input devices
 Nin B INN S VSS nmos_lvt l=20n nfin=12       $ signal pair, matched to Nip
 Nrp B REFP S VSS nmos_lvt l=20n nfin=12      $ reference pair, cross-connected (REFP on the INN side): subtracts
@@ -21,8 +22,8 @@ Nla XA XB A VSS nmos_lvt l=20n nfin=4        $ latch NMOS: regeneration gm for 2
 Nlb XB XA B VSS nmos_lvt l=20n nfin=4        $ latch NMOS, matched
 Npla XA XB VDDA VDDA pmos_lvt l=20n nfin=2   $ latch PMOS: restores the losing output to vdd
 Nplb XB XA VDDA VDDA pmos_lvt l=20n nfin=2   $ latch PMOS, matched
-Nppa A CK VDDA VDDA pmos_lvt l=20n nfin=4    $ precharge A: fully reset within the 125 ps low phase at ss (no memory)
-Nppb B CK VDDA VDDA pmos_lvt l=20n nfin=4    $ precharge B
+Nppa A CK VDDA VDDA pmos_lvt l=20n nfin=3    $ precharge A: reset within the 125 ps low phase at ss (no memory); nfin 3 pays the tail's two fins on CK
+Nppb B CK VDDA VDDA pmos_lvt l=20n nfin=3    $ precharge B
 Npxa XA CK VDDA VDDA pmos_lvt l=20n nfin=1   $ precharge XA (about 1.5 fF)
 Npxb XB CK VDDA VDDA pmos_lvt l=20n nfin=1   $ precharge XB
 Cna A VSS {cnode*cscale}                     $ 2 fF on A and B: a longer first phase averages the input devices' noise (2.2 -> 1.8 mV)
@@ -60,42 +61,43 @@ Nncn REFN CAL RM VSS nmos_lvt l=20n nfin=4       $ CAL tie, REFN half
 Npcn REFN CALB RM VDDA pmos_lvt l=20n nfin=4
 Rlkm RM VSS 100meg                              $ DC path of the tie's middle net for the operating point
 
-* --- offset trim: unit current cells --------------------------------------------------------------------
-* A unit is one fin with its gate at M and its own switch to the tail node S: while the tail conducts it
-* pulls a fixed fraction of an input device's current out of its node, and it tracks the inputs at every
-* corner (same device, gate near the inputs' CM). Bits T4..T0 switch 2^k units onto B (on when high), T5
-* switches 32 units onto A (on when low): code 32 has no unit on, codes 0 and 63 have 32 on A and 31 on B,
-* so the range is symmetric and every code step moves the trip point up by one unit (monotonic by
-* construction). Each unit has its own local net (0.15 fF of wire per unit).
-Rm1 REFP M {rm*rscale}                          $ M: the taps' midpoint (= VCMH for every comparator); 2 Mohm between the taps moves them < 0.3 mV
-Rm2 REFN M {rm*rscale}
-Rpu VDDA M {rpu*rscale}                         $ lifts M ~18 mV over the midpoint: sets the unit, ~3.3 mV a step at tt (+-103 mV in all)
-Cm M VSS {cmid*cscale}                          $ holds M against the units' gate kick
-Rlk S VSS 100meg                                $ DC path for the floating tail node (the operating point converges); 3 nA
-Npt5 T5B T5 VDDA VDDA pmos_lvt l=20n nfin=4     $ T5 inverter (static)
-Nt5 T5B T5 VSS VSS nmos_lvt l=20n nfin=1
-Ct5 T5B VSS {ct5*cscale}                        $ holds T5B while S moves under the 32 switch gates (else bit 5 is ~1 unit weak)
-Nut0 B M V0 VSS nmos_lvt l=20n nfin=1 m=1       $ bit 0: 1 unit on B
-Nus0 V0 T0 S VSS nmos_lvt l=20n nfin=1 m=1      $ its switch; on-resistance << the fin's, so the fin sets the current
-Rlk0 V0 VSS 100meg                              $ DC path of the unit net for the operating point
-Nut1 B M V1 VSS nmos_lvt l=20n nfin=1 m=2       $ bit 1: 2 units on B
-Nus1 V1 T1 S VSS nmos_lvt l=20n nfin=1 m=2
-Rlk1 V1 VSS 100meg
-Nut2 B M V2 VSS nmos_lvt l=20n nfin=1 m=4       $ bit 2: 4 units on B
-Nus2 V2 T2 S VSS nmos_lvt l=20n nfin=1 m=4
-Rlk2 V2 VSS 100meg
-Nut3 B M V3 VSS nmos_lvt l=20n nfin=1 m=8       $ bit 3: 8 units on B
-Nus3 V3 T3 S VSS nmos_lvt l=20n nfin=1 m=8
-Rlk3 V3 VSS 100meg
-Nut4 B M V4 VSS nmos_lvt l=20n nfin=1 m=16      $ bit 4: 16 units on B
-Nus4 V4 T4 S VSS nmos_lvt l=20n nfin=1 m=16
-Rlk4 V4 VSS 100meg
-Nut5 A M V5 VSS nmos_lvt l=20n nfin=1 m=32      $ bit 5: 32 units on A, on when T5 is low
-Nus5 V5 T5B S VSS nmos_lvt l=20n nfin=1 m=32
-Rlk5 V5 VSS 100meg
-NutD B M VD VSS nmos_lvt l=20n nfin=1 m=1       $ dummy unit, always off: A and B each carry 32 unit drains
-NusD VD VSS S VSS nmos_lvt l=20n nfin=1 m=1
-RlkD VD VSS 100meg
+* --- offset trim: resistor units ---------------------------------------------------------------------
+* A unit is a resistor from A or B to its own one-fin switch; the switches join at Z, which Rzs ties to the
+* tail node S. The kit's resistors are ideal, so a unit's resistor has no mismatch; its switch's has, and
+* it counts wherever Z sits near the switches' threshold (the start of each evaluation). T4..T0 switch 2^k
+* units onto B (on when high), T5 switches 32 units onto A (on when low): code 32 has no switched unit on
+* and every code step adds one unit's current to B or takes one from A. While CK is low the tail is off
+* and the units only lift Z and S until the switches stop a threshold below their gates. The units'
+* current flows through the tail: more units on lift S and take current from the pairs, which makes a
+* unit worth more (2.5 times at code 31 without Rzs); Rzs's drop makes it worth less as the units'
+* current grows, and the fixed units keep the first switched units off the steep start. Left open:
+* between codes 31 and 32 the units' current changes by 63 units, which moves the pairs' operating point
+* and with it the offset of their mismatch, so that step still spreads over the mismatch run (note "sacmp:
+* a trim without gaps").
+Rlk Z VSS 100meg                                 $ DC path for the floating tail node and Z (the operating point converges); 3 nA
+Rzs Z S {rzs*rscale}                             $ shared return: its drop grows with the units' current and offsets the pairs' lost current (tt steps 3.3-3.8 mV; 3.3-8.2 without)
+Cz Z VSS {cz*cscale}                            $ Z's own capacitance: without it the operating point of some 14-seed offset decks started the transient on a step of 1e-24 s
+Npt5 T5B T5 VDDA VDDA pmos_lvt l=20n nfin=16     $ T5 inverter: holds T5B, the gates of bit 5's 32 switches, as stiffly as the pins hold T4..T0 (nfin 8 left bit 5 one mV strong)
+Nt5 T5B T5 VSS VSS nmos_lvt l=20n nfin=16
+Ct5 T5B VSS {ct5*cscale}                         $ with the inverter: T5B settles in about 40 ps after T5 moves (the search discards a cycle after bit 5)
+Ru0 B U0 {ru*rscale} m=1                         $ bit 0: 1 unit on B; 205 kohm sets about 3.4 mV a unit at tt
+Nsw0 U0 T0 Z VSS nmos_lvt l=20n nfin=1 m=1       $ its switch, one fin a unit (four fins a unit halve the carry's spread from the switches alone, not from the pairs)
+Ru1 B U1 {ru*rscale} m=2                         $ bit 1: 2 units on B
+Nsw1 U1 T1 Z VSS nmos_lvt l=20n nfin=1 m=2
+Ru2 B U2 {ru*rscale} m=4                         $ bit 2: 4 units on B
+Nsw2 U2 T2 Z VSS nmos_lvt l=20n nfin=1 m=4
+Ru3 B U3 {ru*rscale} m=8                         $ bit 3: 8 units on B
+Nsw3 U3 T3 Z VSS nmos_lvt l=20n nfin=1 m=8
+Ru4 B U4 {ru*rscale} m=16                        $ bit 4: 16 units on B
+Nsw4 U4 T4 Z VSS nmos_lvt l=20n nfin=1 m=16
+Ru5 A U5 {ru*rscale} m=32                        $ bit 5: 32 units on A, on when T5 is low
+Nsw5 U5 T5B Z VSS nmos_lvt l=20n nfin=1 m=32
+RuD B UD {ru*rscale} m=1                         $ dummy unit, always off: A and B each carry 32 switched units, whose nets load them alike
+NswD UD VSS Z VSS nmos_lvt l=20n nfin=1 m=1
+RfA A UFA {ru*rscale} m=4                        $ fixed units, 4 on each side, always on: the first switched units no longer see the steep start (32 -> 33 was 4.3 mV, now 3.2)
+NfA UFA VDDA Z VSS nmos_lvt l=20n nfin=1 m=4     $ their switch, as the others' (the same drop and the same clamp of Z in precharge)
+RfB B UFB {ru*rscale} m=4
+NfB UFB VDDA Z VSS nmos_lvt l=20n nfin=1 m=4
 
 * --- wire loads of the inner nets (0.15 fF a net; a unit net per unit cell) -----------------------------
 Cw_S S 0 {wl*0.15f}
@@ -109,13 +111,15 @@ Cw_CALB CALB 0 {wl*0.15f}
 Cw_CKD CKD 0 {wl*0.15f}
 Cw_CKE CKE 0 {wl*0.15f}
 Cw_RM RM 0 {wl*0.15f}
-Cw_M M 0 {wl*0.15f}
+Cw_Z Z 0 {wl*0.15f}
 Cw_T5B T5B 0 {wl*0.15f}
-Cw_V0 V0 0 {wl*0.15f*1}
-Cw_V1 V1 0 {wl*0.15f*2}
-Cw_V2 V2 0 {wl*0.15f*4}
-Cw_V3 V3 0 {wl*0.15f*8}
-Cw_V4 V4 0 {wl*0.15f*16}
-Cw_V5 V5 0 {wl*0.15f*32}
-Cw_VD VD 0 {wl*0.15f*1}
+Cw_U0 U0 0 {wl*0.15f*1}
+Cw_U1 U1 0 {wl*0.15f*2}
+Cw_U2 U2 0 {wl*0.15f*4}
+Cw_U3 U3 0 {wl*0.15f*8}
+Cw_U4 U4 0 {wl*0.15f*16}
+Cw_U5 U5 0 {wl*0.15f*32}
+Cw_UD UD 0 {wl*0.15f*1}
+Cw_UFA UFA 0 {wl*0.15f*4}
+Cw_UFB UFB 0 {wl*0.15f*4}
 .ends sacmp

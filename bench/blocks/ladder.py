@@ -10,7 +10,8 @@ load; the clocked kick is the case above), with rx_afe's and slice's wire loads.
 from the operating point (CAL low) raises CAL at T_RISE, holds it WIN_CAL, lowers it and runs WIN_USE more;
 CAL's edges take 20 ps. Read from slice 0:
   residual   v(Rj) - v(R8-j) that comparator j (1..7) sees at the end of the CAL window (CAL ties its pair);
-  shift      VCMH and each comparator's node M at the end of the CAL window against the operating point in
+  shift      VCMH and each comparator's tap midpoint M (the node the fin-unit trim's gates sat on; the
+             resistor-unit trim has no such node) at the end of the CAL window against the operating point in
              use (before the rising edge); peak: the largest distance from that point over the whole run;
   settling   after each edge, the last time any of VCMH, the seven M and the seven references is more than
              SETTLE_V (1 mV, the same at every LSB) from its final value: after the rise the CAL state at
@@ -146,7 +147,7 @@ def cal_deck(c, d, ls):
     vec = ["vcmh", "vrt", "vrb"] + [f"m{j}" for j in J] + [f"d{j}" for j in J]
     L += [f".tran 0.1n {(t_f + WIN_USE)*1e9:g}n 0 0.5n", ".control", "run",
           "let vcmh = v(vcmh)", "let vrt = v(vrt)", "let vrb = v(vrb)"]
-    L += [f"let m{j} = v(xc0{j}.m)" for j in J] + [f"let d{j} = v(r0_{j})-v(r0_{8-j})" for j in J]
+    L += [f"let m{j} = 0.5*(v(r0_{j})+v(r0_{8-j}))" for j in J] + [f"let d{j} = v(r0_{j})-v(r0_{8-j})" for j in J]
     L += ["set wr_singlescale", "set wr_vecnames", "linearize " + " ".join(vec),
           "wrdata cal.txt " + " ".join(vec), ".endc", ".end"]
     return "\n".join(L), vec
