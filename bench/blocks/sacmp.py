@@ -6,12 +6,14 @@ Every deck holds comparators at the held CM (0.45 V) on the corner's supply, CK 
 bisection run in parallel: a deck holds one comparator per case, each with its own static input; a first
 decision at -50 mV (or +50 mV) sets the latch, the second decision is read.
 
-    python3 bench/blocks/sacmp.py [--corner tt] [--quick]
+    python3 bench/blocks/sacmp.py [--corner tt] [--quick] [--end-codes]
 
 Figures: trip point at code 32 and hysteresis, the reference pair's thresholds for comparators 1 and 7 at
 LSB 60 mV, the CAL error, trim range, steps and monotonicity over the 64 codes, resolve time at 2 mV (this
 corner and ss), kickback on a 10 fF held input, power at 4 GS/s with the inputs moving, CK and INP input
-capacitance, and an estimate of the input-referred noise. --quick: 7 codes, no noise run.
+capacitance, and an estimate of the input-referred noise. --quick: 7 codes, no noise run. --end-codes: resolve
+(here and at ss), kick, power and noise also at OS codes 0 and 63 (figures ..._c0_..., ..._c63_...); a
+resolve time is infinite where a decision does not follow its +-2 mV input.
 """
 import argparse
 import sys
@@ -112,13 +114,15 @@ def trips(c, tag, cases, lo, hi, res=0.05e-3, jobs=2, wd=None):
     return (lo + hi) / 2
 
 
-def resolve(c, d, trip, od=2e-3, ncyc=5):
-    """Worst CK rise (50 %) to OUTP/OUTN (50 %) with the input at trip +- od, alternating every cycle."""
+def resolve(c, d, trip, od=2e-3, ncyc=5, code=32):
+    """Worst CK rise (50 %) to OUTP/OUTN (50 %) with the input at trip +- od, alternating every cycle, at OS
+    code `code`. Infinite when a decision does not follow its input (the comparator's memory of its last
+    decision exceeds od): a later edge would otherwise be timed."""
     L = head(c, d, "resolve")
     vals = [(trip + (od if k % 2 == 0 else -od)) / 2 for k in range(ncyc)]
     L.append(f"Vp p cm {pwl_cycles(vals)}")
     L.append("Ep n cm p cm -1")
-    L.append(comparator(0, 32, "p", "n"))
+    L.append(comparator(0, code, "p", "n"))
     L.append(f".tran 0.2p {(T0 + ncyc * T_CK)*1e12:.1f}p")
     names = []
     for k in range(1, ncyc):   # the first decision leaves the operating point's metastable latch: skipped
@@ -127,20 +131,25 @@ def resolve(c, d, trip, od=2e-3, ncyc=5):
         L.append(f".meas tran rs{k} trig v(ck) val={{vdd/2}} td={td:.1f}p rise=1 "
                  f"targ v({out}) val={{vdd/2}} td={td:.1f}p rise=1")
         names.append(f"rs{k}")
+        L.append(f".meas tran ov{k} find v(op0) at={(T0 + k * T_CK + 120e-12)*1e12:.1f}p")
     L.append(".end")
-    m = cm.measures(cm.run("\n".join(L), d, "resolve"), names)
-    return max(m.values())
+    m = cm.measures(cm.run("\n".join(L), d, "resolve"), names + [f"ov{k}" for k in range(1, ncyc)])
+    # cycle k's input is trip + od for even k (OUTP high), trip - od for odd k
+    if any((m[f"ov{k}"] > c["vdd"] / 2) != (k % 2 == 0) for k in range(1, ncyc)):
+        return float("inf")
+    return max(m[n] for n in names)
 
 
-def dynamic(c, d, ncyc=8):
-    """Kickback on 10 fF held inputs, power at 4 GS/s with the inputs moving, charge drawn from CK."""
+def dynamic(c, d, ncyc=8, code=32, trip=0.0):
+    """Kickback on 10 fF held inputs, power at 4 GS/s with the inputs moving, charge drawn from CK, at OS
+    code `code` with the inputs about that code's trip point `trip` (V)."""
     L = head(c, d, "kickback, power, CK charge")
     # comparator 0: INP/INN are 10 fF each (the integrator's held output) fed through 10 Mohm, +-5 mV
-    L += ["Vkp kp cm 5m", "Vkn kn cm -5m", "Rkp kp ip 10meg", "Rkn kn in 10meg", "Ckp ip 0 10f",
-          "Ckn in 0 10f", comparator(0, 32, "ip", "in")]
+    L += [f"Vkp kp cm {trip / 2 + 5e-3:.6g}", f"Vkn kn cm {-trip / 2 - 5e-3:.6g}", "Rkp kp ip 10meg",
+          "Rkn kn in 10meg", "Ckp ip 0 10f", "Ckn in 0 10f", comparator(0, code, "ip", "in")]
     # comparator 1 on its own supply: inputs +-20 mV alternating each cycle, the latch toggles every cycle
-    L.append("Vpp pp cm " + pwl_cycles([0.01 if k % 2 == 0 else -0.01 for k in range(ncyc + 1)]))
-    L += ["Epn pn cm pp cm -1", "VDD1 vdd1 0 {vdd}", comparator(1, 32, "pp", "pn", vdd="vdd1")]
+    L.append("Vpp pp cm " + pwl_cycles([(trip + (0.02 if k % 2 == 0 else -0.02)) / 2 for k in range(ncyc + 1)]))
+    L += ["Epn pn cm pp cm -1", "VDD1 vdd1 0 {vdd}", comparator(1, code, "pp", "pn", vdd="vdd1")]
     t1 = T0 + 2 * T_CK              # from the third CK rise, over ncyc-2 whole periods
     t2 = t1 + (ncyc - 2) * T_CK
     p = lambda t: f"{t*1e12:.1f}p"  # noqa: E731
@@ -195,7 +204,7 @@ def bsrc(name, np_, nn, scale, points):
                       for k in range(0, len(items), 6)])
 
 
-def noise(c, d, trip, ncomp=8, ncyc=26, od=1.5e-3, ts=1e-12, kt=KT):
+def noise(c, d, trip, ncomp=8, ncyc=26, od=1.5e-3, ts=1e-12, kt=KT, code=32):
     """Input-referred noise sigma (mV) from decisions with seeded thermal-noise sources.
 
     Gate-referred white sources sit in series with INP, INN, REFP and REFN: 4kT/gm for each input device
@@ -209,7 +218,7 @@ def noise(c, d, trip, ncomp=8, ncyc=26, od=1.5e-3, ts=1e-12, kt=KT):
     bench's 25 C by default; the model passes its corner's temperature).
     """
     L = head(c, d, "gm of the input device")
-    L += [f"Vp p cm {(trip + od)/2:.6g}", f"Vn n cm {-(trip + od)/2:.6g}", comparator(0, 32, "p", "n"),
+    L += [f"Vp p cm {(trip + od)/2:.6g}", f"Vn n cm {-(trip + od)/2:.6g}", comparator(0, code, "p", "n"),
           ".control", "save @n.x0.nip[gm]", f"tran 0.5p {(T0 + 2*T_CK)*1e12:.1f}p",
           f"meas tran gmpk max @n.x0.nip[gm] from={(T0 + T_CK)*1e12:.1f}p", ".endc", ".end"]
     gm = cm.measures(cm.run("\n".join(L), d, "gm"), ["gmpk"])["gmpk"]
@@ -226,7 +235,7 @@ def noise(c, d, trip, ncomp=8, ncyc=26, od=1.5e-3, ts=1e-12, kt=KT):
             x = sig * rng.standard_normal(t.size)
             x[0] = 0.0                                  # the operating point without noise
             L.append(bsrc(f"z{nm}{i}", f"{nm}{i}", src, "", list(zip(t, x))))
-        L.append(comparator(i, 32, f"p{i}", f"n{i}", f"rp{i}", f"rn{i}"))
+        L.append(comparator(i, code, f"p{i}", f"n{i}", f"rp{i}", f"rn{i}"))
     L.append(f".tran {ts:g} {t_end*1e12:.1f}p 0 {ts:g}")
     L.append(".control\nrun\nwrdata noise.dat " + " ".join(f"v(op{i})" for i in range(ncomp)) + "\n.endc")
     L.append(".end")
@@ -256,10 +265,39 @@ def noise_at_corner(c, wd):
     return (*noise(c, d, t32, kt=kt), t32)
 
 
+def end_codes(c, f, ends, with_noise):
+    """Resolve (at this corner and at ss), kick, power and noise at the trim's end codes: ends maps a code to
+    its trip point (V) at this corner; a figure name carries _c<code>."""
+    def ss_resolve(k):
+        cs = cm.corner("ss", wl=c["wl"])
+        t = trips(cs, f"trip_c{k}_", [(k, -50, 0, 0, 0, 0)], -0.3, 0.3, jobs=1)[0]
+        return resolve(cs, cm.rundir("sacmp", cs, f"resolve_c{k}"), t, code=k)
+    with ThreadPoolExecutor(2) as ex:
+        jobs = {}
+        for k, tk in ends.items():
+            jobs["resolve", k] = ex.submit(resolve, c, cm.rundir("sacmp", c, f"resolve_c{k}"), tk, code=k)
+            if c["name"] != "ss":
+                jobs["ss", k] = ex.submit(ss_resolve, k)
+            jobs["dyn", k] = ex.submit(dynamic, c, cm.rundir("sacmp", c, f"dynamic_c{k}"), code=k, trip=tk)
+            if with_noise:
+                jobs["noise", k] = ex.submit(noise, c, cm.rundir("sacmp", c, f"noise_c{k}"), tk, code=k)
+        r = {key: v.result() for key, v in jobs.items()}
+    for k in ends:
+        f(f"sacmp.resolve_2mv_{c['name']}_c{k}_ps", r["resolve", k] * 1e12, "{:.2f}")
+        if ("ss", k) in r:
+            f(f"sacmp.resolve_2mv_ss_c{k}_ps", r["ss", k] * 1e12, "{:.2f}")
+        for name in ("kick_node_mv", "kick_diff_mv", "power_mw"):
+            f(f"sacmp.{name[:-3]}_c{k}{name[-3:]}", r["dyn", k][name], "{:.4g}")
+        if ("noise", k) in r:
+            f(f"sacmp.noise_sigma_c{k}_mv", r["noise", k][0], "{:.3f}")
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner", default=None)
     ap.add_argument("--quick", action="store_true", help="7 codes only and no noise run")
+    ap.add_argument("--end-codes", action="store_true",
+                    help="also resolve (here and at ss), kick, power and (without --quick) noise at OS codes 0 and 63")
     a = ap.parse_args()
     c = cm.corner(a.corner)
     f = cm.figure
@@ -322,6 +360,8 @@ def main():
             print(f"# noise: input device peak gm {gm*1e6:.0f} uS, P(1) {pp:.3f} at +1.5 mV and {pn:.3f} at "
                   f"-1.5 mV, {n} decisions each")
             f("sacmp.noise_sigma_mv", sg, "{:.3f}")
+        if a.end_codes:
+            end_codes(c, f, {0: tc[0], 63: tc[-1]}, not a.quick)
     except cm.BenchError as e:
         cm.die(str(e), 1)
 
