@@ -133,7 +133,15 @@ def resolve(c, d, trip, od=2e-3, ncyc=5, code=32):
         names.append(f"rs{k}")
         L.append(f".meas tran ov{k} find v(op0) at={(T0 + k * T_CK + 120e-12)*1e12:.1f}p")
     L.append(".end")
-    m = cm.measures(cm.run("\n".join(L), d, "resolve"), names + [f"ov{k}" for k in range(1, ncyc)])
+    try:
+        log = cm.run("\n".join(L), d, "resolve")
+    except cm.BenchError:
+        # an output that never crosses after a CK rise fails its measure: the decision did not follow
+        errs = [ln for ln in (d / "resolve.log").read_text(errors="replace").splitlines() if "Error" in ln]
+        if errs and all(ln.startswith("Error: measure  rs") and "out of interval" in ln for ln in errs):
+            return float("inf")
+        raise
+    m = cm.measures(log, names + [f"ov{k}" for k in range(1, ncyc)])
     # cycle k's input is trip + od for even k (OUTP high), trip - od for odd k
     if any((m[f"ov{k}"] > c["vdd"] / 2) != (k % 2 == 0) for k in range(1, ncyc)):
         return float("inf")
