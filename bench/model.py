@@ -3,10 +3,10 @@
 Runs the model's block runs at the corner (model/blocks.py: the channel's .ac, the CTLE's .ac and .noise,
 slice 0's clock path over the 64 trim codes, the aperture run of the clock path and integrator with the
 slice's flash) with the comparator's own runs at the corner (comparator 4's offset after trim on seeds
-1-24, 41 and 136 through the calibration as bench/offset.py runs it at position 4, with an estimate of the
-worst of 200 seeds: the larger of a normal fit of seeds 1-24 and the worst of 41 and 136, the worst seeds
-of the hand runs of all 200; the comparator's noise at the corner's temperature, bench/blocks/sacmp.py), then the
-statistical eye with both aggressors, their lags swept over one UI.
+1-26, a set fixed before its results, through the calibration as bench/offset.py runs it at position 4,
+with an estimate of the worst of 200 seeds by bench/offset.py's worst_of: a normal fit with the 95 % upper
+bound of its sigma, never below the set's own worst; the comparator's noise at the corner's temperature,
+bench/blocks/sacmp.py), then the statistical eye with both aggressors, their lags swept over one UI.
 
     python3 bench/model.py --corner tt [--wl 2] [--phase-ps 36] [--plot] [--tag NAME]
 
@@ -15,9 +15,9 @@ worst lags, 1.0 ps rms on each window edge, comparator 4's offset after trim at 
 sign), eye_height_mv (at the eye's centre, same conditions), worst_lag_a_ui, worst_lag_b_ui,
 centre_code_s0..s3 (the eye scan's rule at the lane's PHASE_PS), each noise term (mV rms at the held node)
 and the total, offset_residue_mv (the offset the eye assumes: the estimate, its basis on the "# noise
-sources" line), offset_c4_fit_seeds, offset_c4_fit_worst/sigma/mean_mv and offset_c4_worst_seeds_mv
-(the short set's own figures),
-ph_to_int_code0/32/63_ps
+sources" line), offset_c4_seeds, offset_c4_worst/sigma/mean_mv (the set's own figures),
+offset_c4_fit_level_mv (the level the set's normal fit passes once in its count of seeds: a worst beyond it
+is a tail heavier than the normal's), offset_c4_reruns, ph_to_int_code0/32/63_ps
 (PH pin to INT rise), pattern_eye_code32_mv and pattern_eye_centre_mv (the lane's pooled slice 0 eye
 over its four decks, noiseless, at code 32 and at the centre codes), cpu_s (this bench: ngspice and
 Python). Error rates are estimates only. Exits non-zero, printing one line on stderr, when a run fails.

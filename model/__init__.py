@@ -12,9 +12,9 @@
 
 Error rates are estimates: Gaussian noise terms, a linear channel and CTLE, the integrator's aperture
 from one small-signal run with its compression from long runs, and the stated offset and jitter. With own,
-comparator 4's offset after trim (the worst of 200 seeds estimated from OWN_FIT and OWN_WORST) and the comparator's
-noise come from this build's own runs at the corner; without, from the table OFFSET_NOISE of hand runs by
-corner (an unknown corner is an error), for the benches that take only held values and centre codes.
+comparator 4's offset after trim (the worst of 200 seeds estimated from the fixed seeds OWN_SEEDS) and the
+comparator's noise come from this build's own runs at the corner; without, from the stated nominals
+NOMINAL_OFFSET and NOMINAL_NOISE, for the benches that take only held values and centre codes.
 """
 import resource
 import sys
@@ -38,49 +38,29 @@ SKEW = (0.0, 1e-12, 0.0, -1e-12)
 CK_FIRST = blocks.CK_FIRST
 KT = 1.380649e-23               # J/K
 RJ = 1.0e-12                    # s rms on each window edge (specification, "Model")
-# By corner and wire-load factor: comparator 4's offset after trim (V; the offset bench's worst |offset| over
-# all 200 seeds at position 4, taken at its worse sign) and the comparator's input-referred noise (V rms; the
-# decision-based estimate of bench/blocks/sacmp.py's noise(), 100 decisions a side, kT at the corner's
-# temperature), each with the run that made it (architecture, section 6; design review P7).
-NOISE_RUN = ("bench/blocks/sacmp.py's trips() and noise() with kT at {} K{} (note \"Model: comparator 4's offset "
-             "and the comparator's noise at the corner\"), 2026-12-21")
-OFFSET_NOISE = {
-    ("tt", 1): (22.75e-3, "python3 bench/offset.py --corner tt --position 4 --seeds 1-200 --jobs 3, 2026-12-21",
-                1.745e-3, NOISE_RUN.format(298.15, "")),
-    ("ss", 1): (22.75e-3, "python3 bench/offset.py --corner ss --position 4 --seeds 1-200 --jobs 3, 2026-12-21",
-                2.054e-3, NOISE_RUN.format(373.15, "")),
-    ("ff", 1): (23.75e-3, "python3 bench/offset.py --corner ff --position 4 --seeds 1-200 --jobs 3, 2026-12-21",
-                1.820e-3, NOISE_RUN.format(273.15, "")),
-    ("ss", 2): (21.75e-3, "python3 bench/offset.py --corner ss --wl 2 --position 4 --seeds 1-200 --jobs 3, "
-                "2026-12-21", 1.856e-3, NOISE_RUN.format(373.15, ", wl 2")),
-}
+# The lane and the eye map build the model for its held values and centre codes only and skip the comparator's
+# own runs (architecture, section 6): they take these stated nominals, whatever the corner, not a hand run's
+# figures. The offset enters only the statistical eye (the eye map's printed error rates); the noise enters the
+# centre rule's 3-sigma margin, the slice table's noise line that the logic trains on, and that eye.
+NOMINAL_OFFSET = 2.0e-3         # V: half of sacmp's largest trim step (step <= 4 mV, architecture section 2), what
+                                # the nearer-code search leaves at comparator 4, where calibration and use agree
+                                # (section 3, "The nearer code" and the budget of a threshold after calibration)
+NOMINAL_NOISE = 1.5e-3          # V rms: sacmp's noise budget, referred to the held node (architecture, section 2:
+                                # sacmp "noise sigma <= 1.5 mV", and "Signal": comparator <= 1.5 referred there)
+NOMINAL_SOURCE = ("stated nominal: half of sacmp's largest trim step of 4 mV, what the nearer-code search leaves "
+                  "at comparator 4 (architecture, sections 2 and 3)",
+                  "stated nominal: sacmp's noise budget (architecture, section 2)")
 GAMMA = 1.0                     # channel-noise factor of the integrator's devices (as the sacmp estimate)
-# Comparator 4's offset after trim in bench model: two decks of 13 (as the offset bench's), seeds 1-24 for a normal
-# fit of the worst of 200 (offset.worst_of) and seeds 41 and 136, the worst at position 4 of every hand run of all
-# 200 (22.75 / 22.75 / 23.75 mV at tt / ss / ff, 21.75 at ss wl 2; both end at OS code 31, the trim's middle
-# carry, a tail that a normal fit of 24 seeds does not see: note "Model: the build's CPU and its own offset and
-# noise runs"). The estimate is the larger.
-OWN_FIT = tuple(range(1, 25))
-OWN_WORST = (41, 136)
+# Comparator 4's offset after trim in bench model: seeds 1-26 at position 4 in two decks of 13 (as the offset
+# bench's), a set fixed before its results were read (architecture, section 6: a seed kept because a run found it
+# worst describes the cell of that run only); the worst of 200 estimated by offset.worst_of, a normal fit with the
+# 95 % upper bound of sigma, never below the set's own worst.
+OWN_SEEDS = tuple(range(1, 27))
 OWN_DECKS = 2
 N_T = 32000                     # samples of each pulse response (8 ns at 0.25 ps)
 N_LAGS = 8                      # aggressor lags swept over one UI
 MIN_BIT = 64                    # first decided bit of the eye-scan patterns (the cursor memory is full)
 SCAN_SAMPLES = 128              # eye-scan samples a trim code (16 words of 8)
-
-
-def offset_noise(c):
-    """(offset after trim at comparator 4, V; its source; comparator noise, V rms; its source) at corner c. A
-    wire-load factor not in the table takes wl 1's and says so; a corner not in it is an error."""
-    name, wl = c["name"], float(c["wl"])
-    if (name, wl) in OFFSET_NOISE:
-        return OFFSET_NOISE[(name, wl)]
-    if (name, 1) not in OFFSET_NOISE:
-        raise common.BenchError(f"corner '{name}': no comparator offset and noise in the model's table "
-                                f"(model/__init__.py OFFSET_NOISE)")
-    off, off_src, noise, noise_src = OFFSET_NOISE[(name, 1)]
-    note = f" (wl 1's: not run at wl {wl:g})"
-    return off, off_src + note, noise, noise_src + note
 
 
 def open_codes(lo1, hi0, thr, g):
@@ -390,7 +370,7 @@ def _measure(c, wd, log=print, own=False):
 
 
 def comparator_runs(ex, c, wd):
-    """Submit comparator 4's offset after trim (seeds OWN_FIT and OWN_WORST at flash position 4 through the calibration as
+    """Submit comparator 4's offset after trim (seeds OWN_SEEDS at flash position 4 through the calibration as
     bench/offset.py runs it, OWN_DECKS decks) and the comparator's noise at the corner's temperature
     (bench/blocks/sacmp.py noise_at_corner) to the pool ex; returns their futures."""
     if str(ROOT / "bench" / "blocks") not in sys.path:
@@ -401,10 +381,24 @@ def comparator_runs(ex, c, wd):
     d = wd / "offset_c4"
     d.mkdir(parents=True, exist_ok=True)
     cell_text = Path(common.cells(d, ob.CELLS)).read_text()
-    parts = [[int(x) for x in p] for p in np.array_split(np.array(OWN_FIT + OWN_WORST), OWN_DECKS)]
+    parts = [[int(x) for x in p] for p in np.array_split(np.array(OWN_SEEDS), OWN_DECKS)]
     j_off = [ex.submit(ob.run_deck, c, d / f"deck{k}", p, cell_text, ob.MAX_STEP) for k, p in enumerate(parts)]
     j_nz = ex.submit(sb.noise_at_corner, c, wd / "sacmp_noise")
     return j_off, j_nz
+
+
+def tail_check(rows):
+    """The set's own worst |trimmed offset| against the level that its normal fit (mean, sample sigma) passes at
+    either sign once in as many seeds as the set holds: (worst V, level V, words). A worst beyond the level is a
+    tail heavier than the fit's, which the estimate of the worst of 200 then understates."""
+    from scipy.stats import norm
+    t = np.array([r["trimmed"] for r in rows])
+    level = abs(t.mean()) + norm.ppf(1 - 0.5 / len(t)) * t.std(ddof=1)
+    worst = float(np.abs(t).max())
+    words = (f"the set's own worst {worst * 1e3:.2f} mV against {level * 1e3:.2f} mV, the fit's level once in "
+             f"{len(t)} seeds at the sample's sigma: " + ("within it" if worst <= level else
+                                                         "beyond it, a tail heavier than the normal's"))
+    return worst, level, words
 
 
 def comparator_results(c, jobs):
@@ -416,13 +410,12 @@ def comparator_results(c, jobs):
     errors = [e for r in rows for e in r["errors"]]
     if errors:
         raise common.BenchError(f"comparator 4's offset: {errors[0]}")
-    est, basis = ob.worst_of([r for r in rows if r["seed"] in OWN_FIT], 200)
-    worst = max((r for r in rows if r["seed"] in OWN_WORST), key=lambda r: abs(r["trimmed"]))
-    basis += (f"; seeds {', '.join(str(x) for x in OWN_WORST)} (the worst of the hand runs of all 200 at position 4): "
-              f"worst {abs(worst['trimmed']) * 1e3:.2f} mV (seed {worst['seed']}, code {worst['code']})")
-    if abs(worst["trimmed"]) > est:
-        est = abs(worst["trimmed"])
-        basis += " (taken: above the fit)"
+    if sorted(r["seed"] for r in rows) != list(OWN_SEEDS):
+        raise common.BenchError(f"comparator 4's offset: {len(rows)} rows, not seeds "
+                                f"{OWN_SEEDS[0]}..{OWN_SEEDS[-1]}")
+    est, basis = ob.worst_of(rows, 200)
+    basis = (f"seeds {OWN_SEEDS[0]}-{OWN_SEEDS[-1]} at position 4, fixed before their results; {basis}; "
+             + tail_check(rows)[2])
     sg, gm, pp, pn, n, t32 = j_nz.result()
     nbasis = (f"bench/blocks/sacmp.py noise_at_corner: trip at code 32 {t32 * 1e3:.3f} mV, input device peak gm "
               f"{gm * 1e6:.0f} uS, kT at {c['temp'] + 273.15:.2f} K, P(1) {pp:.3f} at +1.5 mV and {pn:.3f} at -1.5 mV, "
@@ -431,28 +424,31 @@ def comparator_results(c, jobs):
 
 
 def own_figures(rows, reruns):
-    """The figures of comparator 4's own run: the fit's seeds (count, worst, sigma, mean) and the worst seeds'."""
-    fit = [r["trimmed"] for r in rows if r["seed"] in OWN_FIT]
-    return {"offset_c4_fit_seeds": len(fit),
-            "offset_c4_fit_worst_mv": max(abs(x) for x in fit) * 1e3,
-            "offset_c4_fit_sigma_mv": np.std(fit, ddof=1) * 1e3,
-            "offset_c4_fit_mean_mv": np.mean(fit) * 1e3,
-            "offset_c4_worst_seeds_mv": max(abs(r["trimmed"]) for r in rows if r["seed"] in OWN_WORST) * 1e3,
+    """The figures of comparator 4's own run: the set's count, its own worst, sigma and mean, the fit's level
+    once in the set's count (tail_check) and the reruns."""
+    t = [r["trimmed"] for r in rows]
+    worst, level, _ = tail_check(rows)
+    return {"offset_c4_seeds": len(t),
+            "offset_c4_worst_mv": worst * 1e3,
+            "offset_c4_sigma_mv": np.std(t, ddof=1) * 1e3,
+            "offset_c4_mean_mv": np.mean(t) * 1e3,
+            "offset_c4_fit_level_mv": level * 1e3,
             "offset_c4_reruns": reruns}
 
 
 def build(c, workdir, log=print, own=False):
     """Run the block runs at corner c in workdir and return the Model. own: also run comparator 4's offset
     after trim and the comparator's noise at the corner (bench model); without, the model is built for its
-    held values and centre codes (the lane, the eye map) and takes the stated values of OFFSET_NOISE for the
-    centre rule's margin, the slice table's noise and the eye, and prints so."""
+    held values and centre codes (the lane, the eye map) and takes the stated nominals NOMINAL_OFFSET and
+    NOMINAL_NOISE for the centre rule's margin, the slice table's noise and the eye, and prints so."""
     if own:
         offset = offset_src = noise_sacmp = noise_src = None
     else:
-        offset, offset_src, noise_sacmp, noise_src = offset_noise(c)     # before the block runs: a bad corner stops
+        offset, noise_sacmp = NOMINAL_OFFSET, NOMINAL_NOISE
+        offset_src, noise_src = NOMINAL_SOURCE
         print(f"# model at {c['name']} wl {c['wl']:g}: comparator 4's offset after trim and the comparator's noise "
-              f"not run in this bench (held values and centre codes): the stated {offset * 1e3:.2f} mV "
-              f"({offset_src}) and {noise_sacmp * 1e3:.3f} mV rms ({noise_src})", flush=True)
+              f"not run in this bench (held values and centre codes): {offset * 1e3:.2f} mV ({offset_src}) and "
+              f"{noise_sacmp * 1e3:.3f} mV rms ({noise_src})", flush=True)
     (f, s, f_c, hc, y_pad, m_ac, codes, f_n, s_n, n_total, cyc, held, fig, cpu, own_res) = _measure(
         c, workdir, log, own)
     own_rows = None
