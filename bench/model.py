@@ -16,8 +16,9 @@ sign), eye_height_mv (at the eye's centre, same conditions), worst_lag_a_ui, wor
 centre_code_s0..s3 (the eye scan's rule at the lane's PHASE_PS), each noise term (mV rms at the held node)
 and the total, offset_residue_mv (the offset the eye assumes: the estimate, its basis on the "# noise
 sources" line), offset_c4_seeds, offset_c4_worst/sigma/mean_mv (the set's own figures),
-offset_c4_fit_level_mv (the level the set's normal fit passes once in its count of seeds: a worst beyond it
-is a tail heavier than the normal's), offset_c4_reruns, ph_to_int_code0/32/63_ps
+offset_c4_grubbs_g and offset_c4_grubbs_crit (Grubbs' test at 5 % of the seed farthest from the set's
+mean: a G above the level is a tail heavier than the normal fit's, which then understates the worst of 200),
+offset_c4_reruns, ph_to_int_code0/32/63_ps
 (PH pin to INT rise), pattern_eye_code32_mv and pattern_eye_centre_mv (the lane's pooled slice 0 eye
 over its four decks, noiseless, at code 32 and at the centre codes), cpu_s (this bench: ngspice and
 Python). Error rates are estimates only. Exits non-zero, printing one line on stderr, when a run fails.

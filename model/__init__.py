@@ -387,18 +387,25 @@ def comparator_runs(ex, c, wd):
     return j_off, j_nz
 
 
-def tail_check(rows):
-    """The set's own worst |trimmed offset| against the level that its normal fit (mean, sample sigma) passes at
-    either sign once in as many seeds as the set holds: (worst V, level V, words). A worst beyond the level is a
-    tail heavier than the fit's, which the estimate of the worst of 200 then understates."""
-    from scipy.stats import norm
-    t = np.array([r["trimmed"] for r in rows])
-    level = abs(t.mean()) + norm.ppf(1 - 0.5 / len(t)) * t.std(ddof=1)
-    worst = float(np.abs(t).max())
-    words = (f"the set's own worst {worst * 1e3:.2f} mV against {level * 1e3:.2f} mV, the fit's level once in "
-             f"{len(t)} seeds at the sample's sigma: " + ("within it" if worst <= level else
-                                                         "beyond it, a tail heavier than the normal's"))
-    return worst, level, words
+def tail_check(rows, alpha=0.05):
+    """Grubbs' two-sided test of the set's seed farthest from its mean: G = |x - mean| / s (sample sigma) against
+    the level that the farthest of as many normal draws passes with probability alpha. A seed beyond it is a
+    tail heavier than the normal fit's, which the estimate of the worst of 200 then understates. Returns
+    (G, the level, words)."""
+    from scipy.stats import t as student
+    x = np.array([r["trimmed"] for r in rows])
+    n, mean, s = len(x), x.mean(), x.std(ddof=1)
+    if n < 3 or not s > 0:
+        raise common.BenchError(f"comparator 4's offset: {n} seeds of sigma {s * 1e3:.3f} mV: no tail check")
+    k = int(np.argmax(np.abs(x - mean)))
+    g = abs(x[k] - mean) / s
+    tq = student.ppf(1 - alpha / (2 * n), n - 2)
+    g_crit = (n - 1) / np.sqrt(n) * np.sqrt(tq ** 2 / (n - 2 + tq ** 2))
+    r = rows[k]
+    words = (f"Grubbs' test of the seed farthest from the mean (seed {r['seed']}, code {r.get('final', r['code'])}, "
+             f"{x[k] * 1e3:+.2f} mV): G {g:.2f} against {g_crit:.2f} at {alpha * 100:g} %: "
+             + ("no outlier" if g <= g_crit else "an outlier, a tail heavier than the normal fit's"))
+    return g, g_crit, words
 
 
 def comparator_results(c, jobs):
@@ -424,15 +431,16 @@ def comparator_results(c, jobs):
 
 
 def own_figures(rows, reruns):
-    """The figures of comparator 4's own run: the set's count, its own worst, sigma and mean, the fit's level
-    once in the set's count (tail_check) and the reruns."""
+    """The figures of comparator 4's own run: the set's count, its own worst, sigma and mean, Grubbs' G of its
+    farthest seed and the level it is tested against (tail_check), and the reruns."""
     t = [r["trimmed"] for r in rows]
-    worst, level, _ = tail_check(rows)
+    g, g_crit, _ = tail_check(rows)
     return {"offset_c4_seeds": len(t),
-            "offset_c4_worst_mv": worst * 1e3,
+            "offset_c4_worst_mv": max(abs(x) for x in t) * 1e3,
             "offset_c4_sigma_mv": np.std(t, ddof=1) * 1e3,
             "offset_c4_mean_mv": np.mean(t) * 1e3,
-            "offset_c4_fit_level_mv": level * 1e3,
+            "offset_c4_grubbs_g": g,
+            "offset_c4_grubbs_crit": g_crit,
             "offset_c4_reruns": reruns}
 
 

@@ -52,19 +52,26 @@ def test_worst_of_too_few_seeds_fails():
         offset.worst_of(rows_of([1 * MV, -1 * MV]), 200)
 
 
-def test_tail_check_known_answer():
-    # 26 seeds alternating +-1 mV: mean 0, sample sigma sqrt(26 / 25) mV, level once in 26 at z(1 - 1/52)
-    t = [(-1) ** k * MV for k in range(26)]
-    worst, level, words = model.tail_check(rows_of(t))
-    assert worst == pytest.approx(1 * MV)
-    assert level == pytest.approx(2.0698 * np.sqrt(26 / 25) * MV, rel=1e-4)
-    assert "within it" in words
+@pytest.mark.parametrize("n,g_crit", [(10, 2.290), (20, 2.709), (25, 2.822), (30, 2.908)])
+def test_tail_check_level_is_grubbs_table(n, g_crit):
+    # the two-sided 5 % critical values of Grubbs' test as commonly tabled
+    rows = rows_of(list(np.linspace(-1, 1, n) * MV))
+    g, level, words = model.tail_check(rows)
+    assert level == pytest.approx(g_crit, abs=1e-3)
+    assert g == pytest.approx(1 / np.std(np.linspace(-1, 1, n), ddof=1))
+    assert "no outlier" in words
 
 
-def test_tail_check_sees_a_tail():
-    worst, level, words = model.tail_check(rows_of([0.5 * MV, -0.5 * MV] * 12 + [0.0, 20 * MV]))
-    assert worst == pytest.approx(20 * MV) and worst > level
-    assert "heavier" in words
+@pytest.mark.parametrize("sign", [1, -1])
+def test_tail_check_sees_a_far_seed_of_either_sign(sign):
+    t = [0.5 * MV, -0.5 * MV] * 12 + [0.0, sign * 20 * MV]
+    g, level, words = model.tail_check(rows_of(t))
+    assert g > level and "outlier, a tail heavier" in words and "seed 26" in words
+
+
+def test_tail_check_of_a_set_without_spread_fails():
+    with pytest.raises(common.BenchError):
+        model.tail_check(rows_of([1 * MV] * 26))
 
 
 def jobs_of(rows, split=13):
@@ -81,6 +88,7 @@ def test_comparator_results_take_every_seed_of_the_fixed_set():
     f = model.own_figures(rows, reruns)
     assert f["offset_c4_seeds"] == 26 and f["offset_c4_worst_mv"] == pytest.approx(2.5)
     assert f["offset_c4_mean_mv"] == pytest.approx(np.mean(t) / MV)
+    assert f["offset_c4_grubbs_g"] == pytest.approx(model.tail_check(rows)[0])
 
 
 @pytest.mark.parametrize("first,count", [(1, 25), (2, 26), (41, 26)])
