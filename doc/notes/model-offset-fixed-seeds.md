@@ -1,0 +1,132 @@
+# Model: comparator 4's offset on seeds fixed before their results, and the lane's stated nominals
+
+Issue "Offset after trim", item 4; architecture, section 6; design review P7, P13 and the fifth round.
+
+**Seen.** Bench model estimated comparator 4's worst offset after trim of 200 seeds as the larger of a
+normal fit of seeds 1-24 and the worse of seeds 41 and 136 (note "Model: the build's CPU and its own offset
+and noise runs"). Seeds 41 and 136 were kept because a hand run of all 200 at position 4 found them worst on
+the cell of that run: a choice made after reading results, which describes that cell only (architecture,
+section 6). The lane and the eye map took the table OFFSET_NOISE, typed in from hand runs by corner (note
+"Model: comparator 4's offset and the comparator's noise at the corner"), which section 6 rules out for them.
+
+**Fix.**
+
+1. *Bench model's seed set.* Seeds 1-26 at position 4, in two decks of 13: the same count and decks as
+   before, fixed before any of their results were read (the first 26 seeds; no seed chosen for what a run
+   showed). OWN_WORST is gone. The estimate of the worst of 200 is the offset bench's `worst_of` over all 26:
+   |mean| + 2.807 x sigma, sigma the 95 % upper confidence bound of the sample's (chi-square, 25 degrees of
+   freedom), 2.807 the level a normal passes at either sign once in 200 draws; never below the set's own
+   worst. Beside it the bench prints Grubbs' two-sided test at 5 % of the seed farthest from the set's mean
+   (figures `offset_c4_grubbs_g` against `offset_c4_grubbs_crit`, 2.84 for 26 seeds; the seed and its code
+   on the "# noise sources" line): a seed beyond the level shows a tail heavier than the fit's, which the
+   estimate then understates. The figures `offset_c4_seeds`, `offset_c4_worst_mv`, `offset_c4_sigma_mv`,
+   `offset_c4_mean_mv` and `offset_c4_reruns` replace `offset_c4_fit_*` and `offset_c4_worst_seeds_mv`.
+   The trimmed offset of a seed is the offset bench's since the lead's change to it (merged here): the
+   nearer of the trips at the search's code c and at c + 1.
+2. *The lane's and the eye map's nominals.* They build the model for held values and centre codes only,
+   skip the comparator's runs, and take two stated values, the same at every corner (model/__init__.py):
+   - `NOMINAL_OFFSET` = 2.0 mV: half of sacmp's largest trim step (step at most 4 mV, architecture section
+     2), what the nearer-code search leaves at comparator 4, where calibration and use agree (section 3,
+     "The nearer code", and the budget of a threshold after calibration). It enters only the statistical
+     eye: the eye map's printed `model_log10_ber_c<k>`; no row reads it.
+   - `NOMINAL_NOISE` = 1.5 mV rms: sacmp's noise budget, referred to the held node (section 2: sacmp and
+     "Signal"). It is a bound that the design must meet, not a figure of one cell; the cell today is above
+     it (1.78-2.27 mV in bench model's own runs, pending row budget_sacmp_noise). It enters the centre rule's
+     3-sigma margin (`Model.centre_codes`, the lane's `model_centre_code_s<k>` and the eye map's centre and
+     load codes), the slice table's `noise_mv` line, whose Gaussian noise the logic's training adds to each
+     held value, and the eye map's error rates.
+
+## The trained codes, old against new
+
+The lane's model-and-training step (what `bench/lane.py --train-only` runs) on one build a corner, once
+with the nominals and once with the former table's values in their place: `model.build`, then
+`export_logic.write_table` at PHASE_PS 36 and `train.train` (the logic, case train_tt, noise seed 1), with
+the model's sigma recomputed for each noise value from the same build's CTLE and integrator terms. Script
+build/codes/compare.py (below), 2026-12-22 21:47-22:24, on commit 8c7a578's cells (those of commit aa519ac),
+run twice (the second with the open runs printed; every code equal in both):
+
+| corner | noise: old -> new (mV; sigma at the held node) | model_centre_code old -> new | trim codes (logic, seed 1) old -> new |
+|---|---|---|---|
+| tt | 1.745 -> 1.5 (2.020 -> 1.813) | 19 18 18 19, equal | 21 21 21 22, equal |
+| ss | 2.054 -> 1.5 (2.267 -> 1.780) | 49 49 49 49 -> 49 **48** 49 49 | 46 46 47 47 -> 46 46 **46** 47 |
+| ff | 1.820 -> 1.5 (2.275 -> 2.028) | 24 23 22 23 -> 24 23 22 **24** | 26 25 26 27 -> 26 **26** 26 27 |
+| ss, wl 2 | 1.856 -> 1.5 (2.122 -> 1.819) | 42 41 43 43 -> 42 41 **42** 43 | 40 39 39 40, equal |
+
+The old column repeats the codes of the lane's earlier runs (tt 19 18 18 19 and 21 21 21 22; ss wl 2
+42 41 43 43). At ss wl 2 the training with the new table printed one failed check, train_h1_thresholds
+(h1 0.500 LSB picks code 5, the model's 0.334 picks 4), the tie of pending row dfe_h1_resolution; it is
+printed, READY was reached, and no row holds it.
+
+**Why the model's centre codes move.** The rule takes the middle, rounded down, of the widest run of codes
+open by 3 sigma. At ss, ff and ss wl 2 that run reaches an end of the trim span (it is wider than the span
+can scan), so its middle moves by half of whatever its inner edge moves, and 3 sigma falls by 0.7-1.5 mV:
+
+| corner | open runs s0..s3 at 3 sigma, old | new | slice that moves |
+|---|---|---|---|
+| ss (bit assignment 1) | 35..63 35..63 35..63 36..63 | 35..63 34..63 35..63 35..63 | s1: (35 + 63) // 2 = 49 -> (34 + 63) // 2 = 48 |
+| ff (assignment 0) | 0..49 0..47 0..45 0..47 | 0..49 0..47 0..45 0..48 | s3: 23 -> 24 |
+| ss, wl 2 (assignment 1) | 22..63 21..62 23..63 23..63 | 22..63 20..62 22..63 23..63 | s2: 43 -> 42 |
+
+At tt the runs do not reach an end and every centre stays. The eye map takes slice 0's centre (equal at every
+corner) and slices 1-3's as its load slices' codes: at ss slice 1's load moves from 49 to 48 and at ff slice
+3's from 23 to 24.
+
+**Why the trained codes move.** The logic's training adds the table's noise as Gaussian draws from a fixed
+seed. Run on the same tables with seeds 1-8 (build/codes/seeds.py, below, 54 CPU-s), the trained codes
+spread by one code at every corner with either table, the noise level unchanged:
+
+| corner | old table: codes (seeds of 8) | new table |
+|---|---|---|
+| tt | 21 21 21 21 (6), 21 21 21 22 (2) | the same, seed for seed |
+| ss | 46 46 46 47 (3), 46 46 47 47 (5) | 46 46 46 47 (8) |
+| ff | 26 25 26 27 (2), 26 26 26 26 (2), 26 26 26 27 (3), 26 26 27 27 (1) | 26 25 26 27 (1), 26 26 26 26 (1), 26 26 26 27 (5), 26 26 27 27 (1) |
+| ss, wl 2 | 39 39 40 40 (3), 40 39 39 40 (2), 40 39 40 40 (3) | 39 39 40 40 (4), 40 39 39 40 (3), 40 39 40 40 (1) |
+
+So the one-code moves at ss (slice 2) and ff (slice 1) lie within what the noise draw alone does to the
+trained code: those slices' codes sit on a tie of the eye scan's vote, and the nominal settles which side
+seed 1 takes. The lane's decks at ss and ff run those codes; the lane was not run here.
+
+## Bench model and the hand runs
+
+**On the cells of commit aa519ac (sacmp with its binary trim, before the trim without gaps).** By hand,
+2026-12-22, the other helpers' runs sharing the machine (load average about 3): `.venv/bin/python
+bench/model.py --corner C --tag cellA`, at tt on commit a995b58 (22:07-22:13) and at ss and ff on commit
+5a81c8d (22:33-22:39; the two differ only in the printed tail check, not in the estimate); then the offset
+bench on every seed at position 4 at tt (commit 5a81c8d, 22:27-22:32):
+
+| corner | seeds 1-26: worst (seed, final code), sigma, mean (mV) | estimate (mV) | Grubbs G / level | noise sacmp, total (mV) | eye width (UI), height (mV) | centre codes | cpu_s |
+|---|---|---|---|---|---|---|---|
+| tt | 9.25 (3, 31), 2.48, -1.12 | 10.21 | 3.29 / 2.84 | 1.859, 2.119 | 0.448, 65.9 | 19 18 18 19 | 371.6 |
+| ss | 8.75 (3, 32), 2.60, +0.06 | 9.62 | 3.34 / 2.84 | 2.274, 2.468 | 0.296, 33.4 | 49 49 49 49 | 354.5 |
+| ff | 8.75 (3, 31), 2.57, -0.94 | 10.38 | 3.04 / 2.84 | 1.781, 2.244 | 0, 0 | 24 23 22 23 | 387.8 |
+
+(At tt the run printed the former check, the fit's level once in 26 seeds; G is computed here from the hand
+run's seeds 1-26, which repeat the build's 26 rows digit for digit: the same decks, 1-13 and 14-26.)
+
+All 200 seeds at position 4 at tt (`.venv/bin/python bench/offset.py --corner tt --position 4 --seeds 1-200
+--jobs 3 --dir build/p4_tt_cellA`, 676.3 CPU-s): worst 21.75 mV (seed 136, search's code 31, final 32:
+the 31/32 step 44.5 mV), sigma 2.57 mV, mean 0.00 mV; the next worst 9.25 mV (seeds 32 and 3). One seed of
+200 lies above the estimate of 10.21 mV, and it is the gap at the trim's middle carry. Seed 3, the set's
+own worst, sits at the same carry (step 20.5 mV), and Grubbs' test flagged the set at every corner: the
+estimate from this cell's 26 seeds understates the worst of 200 by half, as the basis below says it would
+for a trim with gaps.
+
+## What the basis assumes
+
+The fit treats the 26 trimmed offsets as normal draws. With a trim without gaps and the nearer code, a
+seed's trimmed offset lies within about half the step around its trip plus the decision's memory (at most
+0.5 mV), so the offsets are bounded and the normal fit with its bound is conservative: a uniform spread of
+half-width h has sigma 0.58 h, and the fit's level, 2.807 x sigma's upper bound (1.31 x sigma for 25 degrees
+of freedom), lies near 2.1 h. A gap at a carry leaves the seeds whose zero falls in it with up to half the
+gap: a tail of a few seeds in 200 that 26 seeds seldom hold, which the fit does not see. Grubbs' test
+flags such a seed when the set holds one; when it holds none, only the hand run of all 200 at position 4
+after each change of sacmp (section 6) checks the estimate.
+
+**Commands.**
+
+    .venv/bin/python build/codes/compare.py C W RUN     # C W: tt 1, ss 1, ff 1, ss 2; 250-300 CPU-s a corner
+    .venv/bin/python build/codes/seeds.py RUN 8         # the training at seeds 1-8 on compare.py's tables
+
+build/codes/compare.py (kept outside the repository; its whole text):
+
+    (filled in below)
