@@ -127,6 +127,74 @@ after each change of sacmp (section 6) checks the estimate.
     .venv/bin/python build/codes/compare.py C W RUN     # C W: tt 1, ss 1, ff 1, ss 2; 250-300 CPU-s a corner
     .venv/bin/python build/codes/seeds.py RUN 8         # the training at seeds 1-8 on compare.py's tables
 
-build/codes/compare.py (kept outside the repository; its whole text):
+build/codes/compare.py and build/codes/seeds.py (kept outside the repository; their whole text):
 
-    (filled in below)
+    # The lane's model-and-training step (bench/lane.py before its decks) on one build at the corner, once with
+    # the stated nominals (this tree) and once with the former hand table's values in their place.
+    import copy
+    import sys
+    from pathlib import Path
+
+    import numpy as np
+
+    ROOT = Path.cwd()
+    sys.path.insert(0, str(ROOT / "bench"))
+    sys.path.insert(0, str(ROOT))
+    import model  # noqa: E402
+    import common  # noqa: E402
+    import lane  # noqa: E402
+    import train  # noqa: E402
+    from model import export_logic  # noqa: E402
+
+    OLD = {("tt", 1.0): (22.75e-3, 1.745e-3), ("ss", 1.0): (22.75e-3, 2.054e-3),
+           ("ff", 1.0): (23.75e-3, 1.820e-3), ("ss", 2.0): (21.75e-3, 1.856e-3)}   # the former OFFSET_NOISE
+    c = common.corner(sys.argv[1], float(sys.argv[2]))
+    cn = export_logic.corner_name(c)
+    wd = ROOT / "build" / "codes" / sys.argv[3] / cn
+    m = model.build(c, wd / "model", log=lambda *x, **y: None)
+    var_rest = m.sigma ** 2 - model.NOMINAL_NOISE ** 2
+    for tag, (off, noise) in (("new", (model.NOMINAL_OFFSET, model.NOMINAL_NOISE)), ("old", OLD[(c["name"], c["wl"])])):
+        mm = copy.copy(m)
+        mm.offset, mm.sigma, mm._fig = off, float(np.sqrt(var_rest + noise ** 2)), None
+        table = wd / tag / f"slice_{cn}.tsv"
+        centres = export_logic.write_table(mm, lane.PHASE_PS, table)
+        tr = train.train(table, wd / tag / "train")
+        thr = (np.arange(1, 8) - 4) * mm.lsb
+        maps = {o: [mm.scan_map(lane.PHASE_PS, k, o=o) for k in range(4)] for o in (0, 1)}
+        runs = {o: [model.centre_code(model.open_codes(lo1, hi0, thr, 3 * mm.sigma)) for lo1, hi0 in maps[o]]
+                for o in (0, 1)}
+        print(f"{cn} {tag}: open runs at 3 sigma " + "; ".join(
+            f"assignment {o}: " + " ".join("none" if r is None else f"{r[0][0]}..{r[0][1]}" for r in runs[o])
+            for o in (0, 1)), flush=True)
+        print(f"{cn} {tag}: offset {off * 1e3:.2f} mV noise_sacmp {noise * 1e3:.3f} mV sigma {mm.sigma * 1e3:.4f} mV "
+              f"model_centre_code {' '.join(map(str, centres))} trim_code {' '.join(map(str, tr['trims']))} "
+              f"ready {int(tr['ready'])} failures {len(tr['failures'])} {'; '.join(tr['failures'])}", flush=True)
+
+    # The logic's training (bench/train.py's case train_tt) on the tables compare.py wrote, at the logic's noise
+    # seeds 1..N: the trained codes' spread with the noise draw alone.
+    import sys
+    from collections import Counter
+    from pathlib import Path
+
+    ROOT = Path.cwd()
+    sys.path.insert(0, str(ROOT / "bench"))
+    import logic  # noqa: E402
+    import train  # noqa: E402
+
+    run, n = sys.argv[1], int(sys.argv[2])
+    base = ROOT / "build" / "codes" / run
+    wd = base / "seeds"
+    wd.mkdir(parents=True, exist_ok=True)
+    exe = logic.build(wd, defines=train.TRAIN_ONLY)
+    for cn in ("tt", "ss", "ff", "ss_wl2"):
+        for tag in ("old", "new"):
+            table = base / cn / tag / f"slice_{cn}.tsv"
+            _, _, _, _, eye_centres = logic.prepare(table)
+            got = []
+            for seed in range(1, n + 1):
+                _, rc, text, _ = logic.run_case(exe, wd, train.CASE, str(table), 0, eye_centres[0], None, seed=seed)
+                checks, figs, ended = logic.parse_case(train.CASE, text)
+                ok = rc == 0 and ended and any(r[0] == "PASS" and r[1] == "train_ready" for r in checks)
+                got.append(" ".join(str(int(figs[f"trim_apb_s{k}"])) for k in range(4)) if ok else "no READY")
+            print(f"{cn} {tag}: " + "; ".join(f"{k} x{v}" for k, v in sorted(Counter(got).items()))
+                  + f"  (seeds 1-{n}: {', '.join(got)})", flush=True)
