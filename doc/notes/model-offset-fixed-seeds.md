@@ -89,8 +89,8 @@ seed 1 takes. The lane's decks at ss and ff run those codes; the lane was not ru
 With main's logic of commit ae614aa merged (offset_cal's nearer code, note "logic: the nearer code"), the
 same tables trained at seeds 1-8 (`build/codes/seeds.py cellA_logic2 8`, the tables copied, 40 CPU-s)
 give at seed 1, old -> new: tt 21 21 21 22, equal; ss 46 46 46 47, equal; ff 27 25 26 27 -> 27 **26** 26
-27; ss wl 2 40 39 39 40, equal. Over the eight seeds each table again spreads by one code on one to three
-slices (tt slice 3: 21 or 22 with either table; ss slices 0 and 2; ff slices 0, 1 and 2; ss wl 2 slices 0
+27; ss wl 2 40 39 39 40, equal. Over the eight seeds each table again spreads by one code on one to four
+slices (tt slice 3: 21 or 22 with either table; ss slices 0 and 2; ff all four; ss wl 2 slices 0
 and 2), so the move at ff is again one the noise draw alone makes.
 
 ## Bench model and the hand runs
