@@ -110,13 +110,22 @@ bench on every seed at position 4 at tt (commit 5a81c8d, 22:27-22:32):
 (At tt the run printed the former check, the fit's level once in 26 seeds; G is computed here from the hand
 run's seeds 1-26, which repeat the build's 26 rows digit for digit: the same decks, 1-13 and 14-26.)
 
-All 200 seeds at position 4 at tt (`.venv/bin/python bench/offset.py --corner tt --position 4 --seeds 1-200
---jobs 3 --dir build/p4_tt_cellA`, 676.3 CPU-s): worst 21.75 mV (seed 136, search's code 31, final 32:
-the 31/32 step 44.5 mV), sigma 2.57 mV, mean 0.00 mV; the next worst 9.25 mV (seeds 32 and 3). One seed of
-200 lies above the estimate of 10.21 mV, and it is the gap at the trim's middle carry. Seed 3, the set's
-own worst, sits at the same carry (step 20.5 mV), and Grubbs' test flagged the set at every corner: the
-estimate from this cell's 26 seeds understates the worst of 200 by half, as the basis below says it would
-for a trim with gaps.
+All 200 seeds at position 4 (`.venv/bin/python bench/offset.py --corner C --position 4 --seeds 1-200
+--jobs 3 --dir build/p4_C_cellA`; tt on commit 5a81c8d, 22:27-22:32; ss and ff on commit 82267c1,
+23:05-23:12):
+
+| corner | worst (seed, search's code -> final, step c -> c + 1) | next worst | sigma, mean | above the estimate | cpu_s |
+|---|---|---|---|---|---|
+| tt | 21.75 mV (136, 31 -> 32, 44.5 mV) | 9.25 (32 and 3) | 2.57, +0.00 | 1 of 200 (est. 10.21) | 676.3 |
+| ss | 20.75 (136, 31 -> 32, 43.5) | 8.75 (3) | 2.52, +0.16 | 1 (est. 9.62) | 555.0 |
+| ff | 22.75 (136, 31 -> 32, 46.5) | 8.75 (3) | 2.66, -0.16 | 1 (est. 10.38) | 627.4 |
+
+At every corner one seed of 200 lies above the estimate, seed 136 in the gap at the trim's middle carry,
+and the estimate understates the worst of 200 by half. Seed 3, the set's own worst, sits at the same carry
+(step 20.5-22 mV), and Grubbs' test flagged the set at every corner: what the basis below says of a trim
+with gaps. The nearer code (the lead's offset bench) already takes the worst at position 4 from 22.75 /
+22.75 / 23.75 mV (note "Model: comparator 4's offset and the comparator's noise at the corner") to 21.75 /
+20.75 / 22.75 mV, no further, because seed 136's step is larger than twice its offset either side.
 
 ## What the basis assumes
 
