@@ -125,7 +125,8 @@ and the estimate understates the worst of 200 by half. Seed 3, the set's own wor
 (step 20.5-22 mV), and Grubbs' test flagged the set at every corner: what the basis below says of a trim
 with gaps. The nearer code (the lead's offset bench) already takes the worst at position 4 from 22.75 /
 22.75 / 23.75 mV (note "Model: comparator 4's offset and the comparator's noise at the corner") to 21.75 /
-20.75 / 22.75 mV, no further, because seed 136's step is larger than twice its offset either side.
+20.75 / 22.75 mV and no further: seed 136's zero falls near the middle of a 43.5-46.5 mV gap (at tt
+-22.75 mV at code 31, +21.75 at 32), so either code leaves about half of it.
 
 ## What the basis assumes
 
