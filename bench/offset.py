@@ -21,8 +21,13 @@ positions: in use its REFP and REFN are comparator j's ladder taps at the defaul
 (rx_bias collapses the ladder: rows cal_residual and cal_vcmh_shift). The references are ideal sources.
 
 One transient a deck (the seeds split over a few decks), every comparator stepping at once, one decision a
-step. A step's decision is read from OUTP while CK is low (the SR latch holds it) into a hold of its own;
-behavioural sources of the deck compute the next input and trim code from the holds:
+step. A decision that the deck reads back (each step of the search, each step of a bisection but its last)
+is read from OUTP while CK is low (the SR latch holds it) into a hold of its own, and the next input and
+trim code are computed from the holds by a loop module, one instance a comparator: behavioural equations in
+Verilog-A, written by this script into the run folder and compiled there by OpenVAF (as B-sources, the
+same equations' parse trees took about a quarter of the run's CPU; note "Offset bench: faults of the first
+decks and the run's cost"). The bench reads every decision, the others from OUTP itself at the end of
+their cycle:
   1. untrimmed: OS code 32 (no trim current), CAL low, the trip bisected on the input over the threshold
      +- 128 mV in 5 decisions (8 mV bracket: enough for a spread of ~20 mV);
   2. the search as rtl/offset_cal runs it: CAL high, zero input at the held CM, the OS code searched MSB
@@ -69,6 +74,8 @@ search.
 """
 import argparse
 import resource
+import shutil
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -131,12 +138,12 @@ def t_rise(n):
 
 
 def step(t):
-    """Smooth unit step at time t (s), as a B-source expression of time."""
+    """Smooth unit step at time t (s), as an expression of time."""
     return f"0.5*(1+tanh((time-{t:.6g})/{EDGE:g}))"
 
 
 def levels(values):
-    """B-source expression: values[0] until CHANGE of cycle 0, values[n] from CHANGE of cycle n-1 on."""
+    """Expression of time: values[0] until CHANGE of cycle 0, values[n] from CHANGE of cycle n-1 on."""
     terms = [f"{values[0]:.6g}"]
     for n in range(1, len(values)):
         dv = values[n] - values[n - 1]
@@ -151,34 +158,42 @@ def seed_subckt(text, seed):
     return t, np.array(draws), n
 
 
+def held(plan):
+    """The cycles whose decisions the deck reads back (each has a hold): the search's steps and every step
+    of a bisection but its last. The bench reads the others (a bisection's last decision, the unused
+    cycles) from OUTP itself at the end of their cycle."""
+    last = {p: n - 1 for p, n, _ in bisections()}
+    return [i for i, (p, k) in enumerate(plan) if p == "s" or (p in last and k < last[p])]
+
+
 def controls(plan, vdd):
-    """The shared controls (name -> B-source expression), smooth steps of time that put no breakpoint in the
-    run. sel<n> opens hold n from CK's fall in cycle n to CK's rise in cycle n + 1 (with ckl, CK low), while
-    the SR latch holds decision n."""
+    """The shared controls (name -> expression of time), smooth steps that put no breakpoint in the run: the
+    deck drives cal and ru as B-sources, the loop module computes the others (LOOP_CONTROLS). sel<n> opens
+    hold n from CK's fall in cycle n to CK's rise in cycle n + 1, gated by ckl (CK low), while the SR latch
+    holds decision n."""
     n = len(plan)
     ph = [p for p, _ in plan]
     cyc = {(p, k): i for i, (p, k) in enumerate(plan)}
     c = {"cal": levels([vdd if p in "sz" else 0.0 for p in ph]),
-         "pu": levels([1.0 if p == "u" else 0.0 for p in ph]),
-         "pt": levels([1.0 if p == "t" else 0.0 for p in ph]),
-         "pa": levels([1.0 if p == "a" else 0.0 for p in ph]),
-         "pb": levels([1.0 if p == "b" else 0.0 for p in ph]),
+         # a bisection is on (the input about the threshold), in any of its four phases
+         "px": levels([1.0 if p in "utab" else 0.0 for p in ph]),
          "ru": levels([0.0 if p in "sz" else 1.0 for p in ph]),
          # the code in use: c - 1 from the first w cycle through phase a, c + 1 from the second on
          "qa": levels([1.0 if i in range(cyc_of(plan, "w", 0), cyc_of(plan, "w", 1)) else 0.0 for i in range(n)]),
          "qb": levels([1.0 if i >= cyc_of(plan, "w", 1) else 0.0 for i in range(n)])}
-    # bisection terms: term m (m >= 1) of a phase is on from step m of that phase
+    # bisection terms: term m (m >= 1) of a phase is on from step m of that phase to the phase's end
     for p, nstep, _ in bisections():
         for m in range(1, nstep):
-            c[f"bis{p}{m}"] = levels([1.0 if i >= cyc[(p, m)] else 0.0 for i in range(n)])
+            c[f"bis{p}{m}"] = levels([1.0 if cyc[(p, m)] <= i <= cyc[(p, nstep - 1)] else 0.0
+                                      for i in range(n)])
     # trim bits: 'ton' while the bit is 1 whatever the decisions (bit 5 before the search: code 32; each bit
     # in its trial step), 'taf' after the bit's step (then the bit follows its decision)
     for b in BITS:
         s = cyc[("s", b)]
         c[f"ton{b}"] = levels([1.0 if (i == s or (b == 5 and i < s)) else 0.0 for i in range(n)])
         c[f"taf{b}"] = levels([1.0 if i > s else 0.0 for i in range(n)])
-    for i in range(n):
-        c[f"sel{i}"] = f"{step(t_rise(i) + 100e-12)} - {step(t_rise(i) + T_CK + 100e-12)}"
+    for i in held(plan):
+        c[f"sel{i}"] = f"( {step(t_rise(i) + 100e-12)} - {step(t_rise(i) + T_CK + 100e-12)} )*v(ckl)"
     return c, cyc
 
 
@@ -186,31 +201,65 @@ def cyc_of(plan, p, k):
     return plan.index((p, k))
 
 
-def hold_of(cyc, p, k):
-    return cyc[(p, k)]
+LOOP_CONTROLS = ("px", "qa", "qb", "bis", "ton", "taf", "sel")   # the controls the loop module computes
 
 
-def comparator_lines(i, seed, cyc):
-    """Sources, loads and holds of comparator i (seed `seed`)."""
+def loop_va(plan, cyc, vdd, holds):
+    """Verilog-A of the deck's loop, one instance a comparator (compiled by OpenVAF): each hold's sampling
+    current, the input x and the trim bits computed from the holds, with the shared controls as functions of
+    $abstime (the same smooth steps as the deck's B-sources). The same equations as behavioural sources, in
+    one compiled evaluation in place of some 55 B-sources a comparator."""
+    ctl, _ = controls(plan, vdd)
+    hp = [f"h{n}" for n in holds]
+    ports = ["op", "ckl", "x"] + [f"t{b}" for b in BITS] + hp
+    loc = [k for k in ctl if k.startswith(LOOP_CONTROLS)]
+
+    def va(e):
+        return e.replace("time", "$abstime").replace("v(ckl)", "V(ckl)")
+
+    def dec(n):
+        """+1 for a high decision held in hold n, -1 for a low one: exact at the rails, smooth in between."""
+        return f"tanh((V(h{n})-{0.5 * vdd!r})/0.01)"
+
+    L = ['`include "disciplines.vams"', "// the offset bench's loop (made by bench/offset.py)",
+         f"module offset_loop({', '.join(ports)});",
+         f"  inout {', '.join(ports)};", f"  electrical {', '.join(ports)};",
+         '  (*type="instance"*) parameter real thr = 0.0;',
+         "  real " + ", ".join(loc + [f"k{b}" for b in BITS] + [f"o{b}" for b in range(1, 7)]
+                              + [f"z{b}" for b in range(1, 7)]) + ";",
+         "  analog begin"]
+    L += [f"    {k} = {va(ctl[k])};" for k in loc]
+    # k<b>: bit b of the search's code c (0 or 1), from its step's decision; after the search the deck moves
+    # to c - 1 (qa) and then to c + 1 (qb): bit b of c + 1 is c_b xor (every lower bit of c is 1), of c - 1
+    # c_b xor (every lower bit is 0), each held at c where c is 63 (c + 1) or 0 (c - 1)
+    for b in BITS:
+        L.append(f"    k{b} = 0.5*(1{'-' if CLEAR_ON_HIGH else '+'}{dec(cyc[('s', b)])});")
+    L += ["    o1 = k0;", "    z1 = 1-k0;"]
+    for b in range(2, 7):
+        L += [f"    o{b} = o{b - 1}*k{b - 1};", f"    z{b} = z{b - 1}*(1-k{b - 1});"]
+    # the input: the threshold while a bisection runs, less each earlier step's half-window times its
+    # decision, each term on from its step to the end of its phase
+    terms = ["thr*px"]
+    for p, nstep, half in bisections():
+        for m in range(1, nstep):
+            terms.append(f"bis{p}{m}*{half / 2 ** m:.6g}*{dec(cyc[(p, m - 1)])}")
+    L.append("    V(x) <+ " + "\n      - ".join(terms) + ";")
+    for b in BITS:
+        ones = f"o{b}" if b else "1"
+        zeros = f"z{b}" if b else "1"
+        L.append(f"    V(t{b}) <+ {vdd!r}*(ton{b}+taf{b}*(k{b}+(1-2*k{b})*"
+                 f"(qa*(1-z6)*{zeros}+qb*(1-o6)*{ones})));")
+    # hold n samples OUTP while sel<n> is open (CK low in its window): 1 mS into its 1 fF
+    L += [f"    I(h{n}) <+ -1m*sel{n}*(V(op)-V(h{n}));" for n in holds]
+    L += ["  end", "endmodule", ""]
+    return "\n".join(L)
+
+
+def comparator_lines(i, seed, holds):
+    """Sources, loads, holds and loop of comparator i (seed `seed`); `holds`: the cycles given a hold."""
     j = position(seed)
     thr = (j - 4) * LSB
     L = [f"* comparator {i}: seed {seed}, flash position {j}, ideal threshold {thr * 1e3:g} mV"]
-
-    def dec(h):
-        """+1 for a high decision held in h, -1 for a low one: exact at the rails, smooth in between."""
-        return f"tanh((v(h{h}_{i})-0.5*v(vdd))/0.01)"
-
-    def bis(p, nstep, half):
-        terms = [f"{thr:.6g}"]
-        for m in range(1, nstep):
-            h = hold_of(cyc, p, m - 1)
-            terms += ["-", f"v(bis{p}{m})*{half / 2 ** m:.6g}*{dec(h)}"]
-        return terms
-
-    words = [f"Bx{i}", f"x{i}", "0", "V", "="]
-    for k, (p, nstep, half) in enumerate(bisections()):
-        words += (["+"] if k else []) + [f"v(p{p})*("] + bis(p, nstep, half) + [")"]
-    L += cm.spice_words(words)
     L += [f"Btp{i} 0 p{i} I = {G_TRACK:g}*v(ckl)*({VCMH}+v(x{i})/2-v(p{i}))",
           f"Btn{i} 0 n{i} I = {G_TRACK:g}*v(ckl)*({VCMH}-v(x{i})/2-v(n{i}))",
           f"Cp{i} p{i} 0 {C_HOLD:g}", f"Cn{i} n{i} 0 {C_HOLD:g}",
@@ -219,28 +268,9 @@ def comparator_lines(i, seed, cyc):
           f"Brn{i} rn{i} 0 V = {VCMH}-v(ru)*({thr / 2:.6g})",
           f"Rck{i} ck ck{i} 100", f"Cwck{i} ck{i} 0 {{wl*0.5f}}",
           f"Cop{i} op{i} 0 1f", f"Cwop{i} op{i} 0 {{wl*0.5f}}", f"Cwon{i} on{i} 0 {{wl*0.15f}}"]
-    # k<b>: bit b of the search's code c (0 or 1), from its step's decision; after the search the deck moves
-    # to c - 1 (qa) and then to c + 1 (qb): bit b of c + 1 is c_b xor (every lower bit of c is 1), of c - 1
-    # c_b xor (every lower bit is 0), each held at c where c is 63 (c + 1) or 0 (c - 1). The products run
-    # as chains of two-input nodes (o<b>: bits below b all 1, z<b>: all 0), so that no source's expression
-    # holds more than a few nodes (long products made each iteration cost twice as much)
-    for b in BITS:
-        h = hold_of(cyc, "s", b)
-        L.append(f"Bk{b}_{i} k{b}_{i} 0 V = 0.5*(1{'-' if CLEAR_ON_HIGH else '+'}{dec(h)})")
-    for b in range(1, 7):
-        prev_o = f"v(o{b - 1}_{i})*" if b > 1 else ""
-        prev_z = f"v(z{b - 1}_{i})*" if b > 1 else ""
-        L += [f"Bo{b}_{i} o{b}_{i} 0 V = {prev_o}v(k{b - 1}_{i})",
-              f"Bz{b}_{i} z{b}_{i} 0 V = {prev_z}(1-v(k{b - 1}_{i}))"]
-    for b in BITS:
-        kb = f"v(k{b}_{i})"
-        ones = f"v(o{b}_{i})" if b else "1"
-        zeros = f"v(z{b}_{i})" if b else "1"
-        L.append(f"Bt{b}_{i} t{b}_{i} 0 V = v(vdd)*(v(ton{b})+v(taf{b})*({kb}+(1-2*{kb})*"
-                 f"(v(qa)*(1-v(z6_{i}))*{zeros}+v(qb)*(1-v(o6_{i}))*{ones})))")
-    for n in range(len(cyc)):
-        L += [f"Bh{n}_{i} 0 h{n}_{i} I = 1m*v(sel{n})*v(ckl)*(v(op{i})-v(h{n}_{i}))",
-              f"Ch{n}_{i} h{n}_{i} 0 1f"]
+    L += [f"Ch{n}_{i} h{n}_{i} 0 1f" for n in holds]
+    L += cm.spice_words([f"Nloop{i}", f"op{i}", "ckl", f"x{i}"] + [f"t{b}_{i}" for b in BITS]
+                        + [f"h{n}_{i}" for n in holds] + ["offset_loop", f"thr={thr:.6g}"])
     L.append(f"X{i} p{i} n{i} rp{i} rn{i} ck{i} cal op{i} on{i} "
              + " ".join(f"t{b}_{i}" for b in BITS) + f" vdd 0 sacmp_s{seed:03d}")
     return L
@@ -250,7 +280,8 @@ def deck(c, d, seeds, cell_text, maxstep):
     plan = schedule()
     ctl, cyc = controls(plan, c["vdd"])
     ncyc = len(plan)
-    tstop = t_rise(ncyc - 1) + 200e-12       # the last decision is held from CK's fall (~140 ps)
+    # the last decision is read from OUTP while CK is low (below 3 % of vdd from ~145 ps after its rise)
+    tstop = t_rise(ncyc - 1) + 150e-12
     hdr = cm.header(d, c)
     subs = [seed_subckt(cell_text, s)[0] for s in seeds]
     (d / "seeds.spice").write_text(
@@ -271,17 +302,23 @@ def deck(c, d, seeds, cell_text, maxstep):
     # it is 1, so the inputs float from the first ~3 ps of CK's rise on, before the tail conducts
     L.append("Bckl ckl 0 V = 0.5*(1-tanh((v(ck)-0.07*v(vdd))/(0.01*v(vdd))))")
     for k, v in ctl.items():
-        L += cm.spice_words([f"B{k}", k, "0", "V", "="] + v.split(" "))
+        if not k.startswith(LOOP_CONTROLS):
+            L += cm.spice_words([f"B{k}", k, "0", "V", "="] + v.split(" "))
+    holds = held(plan)
+    L.append(".model offset_loop offset_loop")
     for i, s in enumerate(seeds):
-        L += comparator_lines(i, s, cyc)
+        L += comparator_lines(i, s, holds)
     names, save = [], []
     t_end = tstop - 2e-12
     for i in range(len(seeds)):
-        save += [f"v(h{n}_{i})" for n in range(ncyc)] + [f"v(t{b}_{i})" for b in BITS] + [f"v(x{i})"]
+        save += ([f"v(h{n}_{i})" for n in holds] + [f"v(t{b}_{i})" for b in BITS]
+                 + [f"v(x{i})", f"v(op{i})"])
     meas = []
     for i in range(len(seeds)):
         for n in range(ncyc):
-            meas.append(f"meas tran h{n}_{i} find v(h{n}_{i}) at={t_end:.6g}")
+            # a cycle without a hold: OUTP as the SR latch holds it, 5 ps before CK's next rise
+            meas.append(f"meas tran h{n}_{i} find v(h{n}_{i}) at={t_end:.6g}" if n in holds else
+                        f"meas tran h{n}_{i} find v(op{i}) at={min(t_rise(n + 1) - 5e-12, t_end):.6g}")
             names.append(f"h{n}_{i}")
         for b in BITS:
             meas.append(f"meas tran c{b}_{i} find v(t{b}_{i}) at={t_end:.6g}")
@@ -416,16 +453,34 @@ def figures(rows):
                   ("trimmed_res_mv", max(r["res_t"] for r in rows) * 1e3, "{:.3f}")]
 
 
-def run_deck(c, d, seeds, cell_text, maxstep):
-    """One deck's rows and the number of reruns. A run that stops on 'Timestep too small' (an ff deck at
+def build_loop(d, vdd):
+    """The loop module (loop_va) written to run folder d and compiled there by OpenVAF: its OSDI file."""
+    if not shutil.which("openvaf"):
+        raise cm.BenchError("openvaf not found: the deck's loop module cannot be compiled")
+    plan = schedule()
+    _, cyc = controls(plan, vdd)
+    va = d / "offset_loop.va"
+    va.write_text(loop_va(plan, cyc, vdd, held(plan)))
+    out = d / "offset_loop.osdi"
+    out.unlink(missing_ok=True)
+    p = subprocess.run(["openvaf", va.name, "-o", out.name], cwd=d, capture_output=True, text=True)
+    if p.returncode or not out.is_file():
+        raise cm.BenchError(f"openvaf failed on {va}: {(p.stdout + p.stderr).strip()[-300:]}")
+    return out
+
+
+def run_deck(c, d, seeds, cell_text, maxstep, osdi=None):
+    """One deck's rows and the number of reruns; osdi: the compiled loop module (build_loop; by default built
+    in the deck's folder). A run that stops on 'Timestep too small' (an ff deck at
     5 ps stopped in a latch's regeneration, and ran at 4 and 4.5 ps) is run again at 0.8 times the step,
     down to MIN_STEP; any other failure, or one at the smallest step, stops the bench."""
     d.mkdir(parents=True, exist_ok=True)
+    osdi = osdi or build_loop(d, c["vdd"])
     reruns = 0
     while True:
         text, names, plan, cyc = deck(c, d, seeds, cell_text, maxstep)
         try:
-            log = cm.run(text, d, "offset")
+            log = cm.run(text, d, "offset", osdi=[osdi])
             break
         except cm.BenchError:
             logf = d / "offset.log"
@@ -443,10 +498,12 @@ def run_seeds(c, d, seeds, jobs=2, decks=None, maxstep=MAX_STEP):
     """The rows of `seeds` (each with its flash position, position()) and the reruns, the seeds split over
     `decks` decks (default: 12-13 seeds a deck, as the bench's 16 for 200) run `jobs` at a time."""
     cell_text = Path(cm.cells(d, CELLS)).read_text()
+    osdi = build_loop(d, c["vdd"])
     ndeck = max(1, min(decks or -(-len(seeds) // 13), len(seeds)))
     parts = [[int(s) for s in p] for p in np.array_split(np.array(seeds), ndeck) if len(p)]
     with ThreadPoolExecutor(max(1, jobs)) as ex:
-        futs = [ex.submit(run_deck, c, d / f"deck{k}", p, cell_text, maxstep) for k, p in enumerate(parts)]
+        futs = [ex.submit(run_deck, c, d / f"deck{k}", p, cell_text, maxstep, osdi)
+                for k, p in enumerate(parts)]
         res = [f.result() for f in futs]
     return [r for rr, _ in res for r in rr], sum(n for _, n in res)
 
