@@ -128,6 +128,45 @@ with gaps. The nearer code (the lead's offset bench) already takes the worst at 
 20.75 / 22.75 mV and no further: seed 136's zero falls near the middle of a 43.5-46.5 mV gap (at tt
 -22.75 mV at code 31, +21.75 at 32), so either code leaves about half of it.
 
+**On the new cell (sacmp-trim's commit 6bea6f8: the offset trim of resistor units, 40 device lines),
+merged with main's b2d550c (the offset bench's compiled loop) as commit e89bcf9.** By hand, 2026-12-22,
+one run at a time, other helpers' runs sharing the machine: `.venv/bin/python bench/model.py --corner C
+--tag cellB` (tt 23:25-23:28, ss 23:28-23:31, ff 23:31-23:35), then `.venv/bin/python bench/offset.py
+--corner C --position 4 --seeds 1-200 --jobs 3 --dir build/p4_C` (tt 23:38-23:40, ss 23:40-23:42, ff
+23:42-23:44).
+
+Bench model:
+
+| corner | seeds 1-26: worst (seed, final code), sigma, mean (mV) | estimate (mV) | Grubbs G / level | noise sacmp, total (mV) | eye width (UI), height (mV) | lane lags (UI) | centre codes | cpu_s (offset decks) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.25 (17, 34), 1.13, -0.42 | **4.58** | 2.36 / 2.84 | 2.076, 2.307 | **0.480**, 66.8 | 0.504 | 19 18 18 19 | 331.3 (47.6) |
+| ss | 4.75 (12, 33), 2.09, 0.00 | **7.67** | 2.27 / 2.84 | **8.405**, 8.460 | **0**, 0 | 0 | 52 51 51 52 | 319.3 (41.5) |
+| ff | 2.25 (2, 43), 1.23, -0.48 | **5.01** | 1.43 / 2.84 | 1.590, 2.085 | **0.208**, 16.5 | 0.256 | 24 23 22 24 | 380.3 (57.3) |
+
+Main cursor 148.5 / 119.3 / 96.6 mV, integrator gain 0.833 / 0.601 / 0.681. No set has an outlier by
+Grubbs' test. The comparator's noise at ss is the bench's decision-based estimate with P(1) 0.510 at +1.5
+mV and 0.370 at -1.5 mV over 100 decisions a side (at tt 0.760 / 0.230, at ff 0.860 / 0.210; on the former
+cell at ss 0.730 / 0.240, 2.274 mV): 8.4 mV, four times the other corners', closes the ss eye whatever the
+offset. It was not looked into here (it is the comparator's figure, not the offset's); with 100 decisions a
+side the estimate's own spread at that slope is wide (about 6-17 mV for one binomial standard error of each
+fraction).
+
+All 200 seeds at position 4, against the estimate from seeds 1-26 (the hand run's seeds 1-26 repeat the
+build's 26 rows digit for digit: the same decks and cell):
+
+| corner | hand run's worst (seeds, search's code -> final, step c -> c + 1) | estimate | seeds above it | sigma, mean (200) | largest step c -> c + 1 | cpu_s |
+|---|---|---|---|---|---|---|
+| tt | **5.25** mV (98: 31 -> 32, 13.5; 83: 31 -> 31, 10.5) | 4.58 | 2 of 200 | 1.42, -0.24 | 15.0 | 343.3 |
+| ss | **5.25** (98 at 31 -> 32, and 94, 81, 71, 28 at codes 33-40) | 7.67 | 0 | 2.32, +0.04 | 21.0 | 319.7 |
+| ff | **5.75** (98: 31 -> 31, 13.0) | 5.01 | 1 | 1.31, -0.14 | 13.0 | 335.5 |
+
+So on the new cell the worst at position 4 is 5.25 / 5.25 / 5.75 mV (against 21.75 / 20.75 / 22.75 on the
+former cell with the same bench), and the estimate from the fixed set is 0.67 mV short at tt and 0.74 mV
+short at ff, 2.42 mV above at ss. The seeds above it are those at the trim's middle carry (codes 31/32,
+steps 10.5-13.5 mV, about 3-4 nominal steps): the carry still opens a small gap (note in sacmp-trim's
+commit: "the 31/32 carry still spreads over the mismatch run"), and over all 200 Grubbs' test flags it at tt
+(G 3.86) and ff (4.29) against 3.61, not at ss (2.28). 26 seeds held none of those seeds.
+
 ## What the basis assumes
 
 The fit treats the 26 trimmed offsets as normal draws. With a trim without gaps and the nearer code, a
