@@ -148,8 +148,8 @@ Grubbs' test. The comparator's noise at ss is the bench's decision-based estimat
 mV and 0.370 at -1.5 mV over 100 decisions a side (at tt 0.760 / 0.230, at ff 0.860 / 0.210; on the former
 cell at ss 0.730 / 0.240, 2.274 mV): 8.4 mV, four times the other corners', closes the ss eye whatever the
 offset. It was not looked into here (it is the comparator's figure, not the offset's); with 100 decisions a
-side the estimate's own spread at that slope is wide (about 6-17 mV for one binomial standard error of each
-fraction).
+side the estimate is loose at that slope (each fraction moved by one binomial standard error, towards or
+away from the other, gives 4.9 to 28 mV).
 
 All 200 seeds at position 4, against the estimate from seeds 1-26 (the hand run's seeds 1-26 repeat the
 build's 26 rows digit for digit: the same decks and cell):
