@@ -93,6 +93,22 @@ give at seed 1, old -> new: tt 21 21 21 22, equal; ss 46 46 46 47, equal; ff 27 
 slices (tt slice 3: 21 or 22 with either table; ss slices 0 and 2; ff all four; ss wl 2 slices 0
 and 2), so the move at ff is again one the noise draw alone makes.
 
+**On the new cell** (commit e89bcf9: sacmp-trim's cell and main's logic of commit b2d550c, with offset_cal's
+nearer code), the same comparison (`build/codes/compare.py C W cellB`, 23:47-00:04, the noise seeds by
+`build/codes/seeds.py cellB 8`, 77 CPU-s):
+
+| corner | model_centre_code old -> new | trim codes, seed 1, old -> new | trim codes over seeds 1-8, old; new |
+|---|---|---|---|
+| tt | 19 18 18 19, equal | 21 21 21 22, equal | the same eight codes with either table |
+| ss | 49 49 49 49 -> 49 **48** 49 49 | 46 46 46 47, equal | slices 0 and 2 spread 46-47; the same |
+| ff | 24 23 22 24, equal | 26 26 26 27, equal | slices 0-3 spread by one; slices 0, 2 and 3 |
+| ss, wl 2 | 42 41 42 43, equal | 40 39 39 40 -> **39** 39 39 40 | slices 0 and 2 spread 39-40; slices 0 and 2 |
+
+The open runs at ss are those of the former cell (assignment 1: 35..63 35..63 35..63 36..63 -> 35..63
+34..63 35..63 35..63), so slice 1's centre moves from 49 to 48 for the same reason; at ss wl 2 slice 0's
+trained code moves by one, within what seeds 1-8 give with either table. At ss wl 2 both tables' trainings
+print train_h1_thresholds (h1 0.500 LSB, the model's 0.341), READY reached.
+
 ## Bench model and the hand runs
 
 **On the cells of commit aa519ac (sacmp with its binary trim, before the trim without gaps).** By hand,
@@ -166,6 +182,20 @@ short at ff, 2.42 mV above at ss. The seeds above it are those at the trim's mid
 steps 10.5-13.5 mV, about 3-4 nominal steps): the carry still opens a small gap (note in sacmp-trim's
 commit: "the 31/32 carry still spreads over the mismatch run"), and over all 200 Grubbs' test flags it at tt
 (G 3.86) and ff (4.29) against 3.61, not at ss (2.28). 26 seeds held none of those seeds.
+
+**What the shortfall costs at ff, and what closes ss.** The model of the same cell, built as the lane builds
+it and its statistical eye taken with given values (`EYES=... build/codes/compare.py C 1 cellB`, 23:51-00:00;
+the block runs are bench model's, so the eye repeats its figures at its own values):
+
+| corner | offset, comparator noise (mV) | eye width (UI), height (mV) | lane lags (UI) |
+|---|---|---|---|
+| ff | 5.014, 1.590 (bench model's own) | 0.208, 16.5 | 0.256 |
+| ff | **5.75** (the hand run's worst), 1.590 | **0.176**, 16.5 | 0.240 |
+| ss | 7.671, 8.405 (bench model's own) | 0, 0 | 0 |
+| ss | 7.671, 2.076 (the new cell's own figure at tt) | 0.344, 34.6 | 0.376 |
+
+At ff the row model_eye_width (0.2 UI) is met on the estimate and missed on the worst of 200 seeds: the
+estimate's 0.74 mV shortfall is the difference. At ss the comparator's noise figure alone closes the eye.
 
 ## What the basis assumes
 
