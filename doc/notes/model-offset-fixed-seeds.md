@@ -101,7 +101,7 @@ nearer code), the same comparison (`build/codes/compare.py C W cellB`, 23:47-00:
 |---|---|---|---|
 | tt | 19 18 18 19, equal | 21 21 21 22, equal | the same eight codes with either table |
 | ss | 49 49 49 49 -> 49 **48** 49 49 | 46 46 46 47, equal | slices 0 and 2 spread 46-47; the same |
-| ff | 24 23 22 24, equal | 26 26 26 27, equal | slices 0-3 spread by one; slices 0, 2 and 3 |
+| ff | 24 23 22 24, equal | 26 26 26 27, equal | slices 1-3 spread by one; slices 0, 2 and 3 |
 | ss, wl 2 | 42 41 42 43, equal | 40 39 39 40 -> **39** 39 39 40 | slices 0 and 2 spread 39-40; slices 0 and 2 |
 
 The open runs at ss are those of the former cell (assignment 1: 35..63 35..63 35..63 36..63 -> 35..63
