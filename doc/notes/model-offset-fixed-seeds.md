@@ -208,16 +208,35 @@ gap: a tail of a few seeds in 200 that 26 seeds seldom hold, which the fit does 
 flags such a seed when the set holds one; when it holds none, only the hand run of all 200 at position 4
 after each change of sacmp (section 6) checks the estimate.
 
+On the new cell that is what happened: its 31/32 carry still steps 10.5-15 mV at tt and ff (the row's "no
+gap" asks for at most twice the nominal step), a few seeds in 200 fall in it, none of seeds 1-26 did, and
+the estimate came out 0.67-0.74 mV short there; at ss the steps spread more evenly (sigma 2.32 mV over 200)
+and the fit lies 2.42 mV above the worst. So for this cell the estimate is not a bound at tt and ff, and
+model_eye_width at ff rests on that shortfall (0.208 UI on the estimate, 0.176 at the worst of 200). A
+carry that meets "no gap" removes the tail that the fit misses. Not changed here: a larger fixed set
+(the offset decks cost about 45-57 CPU-s for 26 seeds now) or a basis that bounds the worst by the
+largest step around each seed's code; the lead's choice, with the cost in budget_model_cpu.
+
+Not run: bench model and the hand run at ss with wl 2 (the estimate there is not a sign-off figure); the
+lane's decks and the eye map's decks on the new codes; the comparator's noise at ss beyond bench model's
+own pass.
+
 **Commands.**
 
+    .venv/bin/python bench/model.py --corner C --tag cellA|cellB          # one at a time; 320-390 CPU-s
+    .venv/bin/python bench/offset.py --corner C --position 4 --seeds 1-200 --jobs 3 --dir build/p4_C   # cellA runs: build/p4_C_cellA
     .venv/bin/python build/codes/compare.py C W RUN     # C W: tt 1, ss 1, ff 1, ss 2; 250-300 CPU-s a corner
+    EYES="5.01446:1.59004,5.75:1.59004" .venv/bin/python build/codes/compare.py ff 1 cellB   # the eye at given values
+    EYES="7.67121:8.40519,7.67121:2.07591" .venv/bin/python build/codes/compare.py ss 1 cellB
     .venv/bin/python build/codes/seeds.py RUN 8         # the training at seeds 1-8 on compare.py's tables
 
-build/codes/compare.py and build/codes/seeds.py (kept outside the repository; their whole text):
+build/codes/compare.py and build/codes/seeds.py (kept outside the repository; their whole text as run for
+cellB; the cellA runs had neither the open runs' line nor EYES, the cellA2 run had the open runs' line):
 
     # The lane's model-and-training step (bench/lane.py before its decks) on one build at the corner, once with
     # the stated nominals (this tree) and once with the former hand table's values in their place.
     import copy
+    import os
     import sys
     from pathlib import Path
 
@@ -255,6 +274,15 @@ build/codes/compare.py and build/codes/seeds.py (kept outside the repository; th
         print(f"{cn} {tag}: offset {off * 1e3:.2f} mV noise_sacmp {noise * 1e3:.3f} mV sigma {mm.sigma * 1e3:.4f} mV "
               f"model_centre_code {' '.join(map(str, centres))} trim_code {' '.join(map(str, tr['trims']))} "
               f"ready {int(tr['ready'])} failures {len(tr['failures'])} {'; '.join(tr['failures'])}", flush=True)
+    # EYES="OFF_MV:NOISE_MV,...": the statistical eye's figures (bench model's figures()) with those values
+    for pair in filter(None, os.environ.get("EYES", "").split(",")):
+        off, noise = (float(x) * 1e-3 for x in pair.split(":"))
+        mm = copy.copy(m)
+        mm.offset, mm.sigma, mm._fig = off, float(np.sqrt(var_rest + noise ** 2)), None
+        f = mm.figures()
+        print(f"{cn} eye at offset {off * 1e3:.3f} mV, noise_sacmp {noise * 1e3:.3f} mV (sigma {mm.sigma * 1e3:.4f} mV): "
+              f"eye_width_ui {f['eye_width_ui']:.3f} eye_height_mv {f['eye_height_mv']:.2f} "
+              f"eye_width_lane_lags_ui {f['eye_width_lane_lags_ui']:.3f}", flush=True)
 
     # The logic's training (bench/train.py's case train_tt) on the tables compare.py wrote, at the logic's noise
     # seeds 1..N: the trained codes' spread with the noise draw alone.
