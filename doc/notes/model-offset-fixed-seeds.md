@@ -124,7 +124,8 @@ bench on every seed at position 4 at tt (commit 5a81c8d, 22:27-22:32):
 | ff | 8.75 (3, 31), 2.57, -0.94 | 10.38 | 3.04 / 2.84 | 1.781, 2.244 | 0, 0 | 24 23 22 23 | 387.8 |
 
 (At tt the run printed the former check, the fit's level once in 26 seeds; G is computed here from the hand
-run's seeds 1-26, which repeat the build's 26 rows digit for digit: the same decks, 1-13 and 14-26.)
+run's seeds 1-26, whose worst, sigma, mean and estimate repeat the build's to the digits printed: the
+same decks, 1-13 and 14-26.)
 
 All 200 seeds at position 4 (`.venv/bin/python bench/offset.py --corner C --position 4 --seeds 1-200
 --jobs 3 --dir build/p4_C_cellA`; tt on commit 5a81c8d, 22:27-22:32; ss and ff on commit 82267c1,
@@ -168,7 +169,7 @@ side the estimate is loose at that slope (each fraction moved by one binomial st
 away from the other, gives 4.9 to 28 mV).
 
 All 200 seeds at position 4, against the estimate from seeds 1-26 (the hand run's seeds 1-26 repeat the
-build's 26 rows digit for digit: the same decks and cell):
+build's worst, sigma, mean and estimate to the digits printed: the same decks and cell):
 
 | corner | hand run's worst (seeds, search's code -> final, step c -> c + 1) | estimate | seeds above it | sigma, mean (200) | largest step c -> c + 1 | cpu_s |
 |---|---|---|---|---|---|---|
@@ -208,8 +209,8 @@ gap: a tail of a few seeds in 200 that 26 seeds seldom hold, which the fit does 
 flags such a seed when the set holds one; when it holds none, only the hand run of all 200 at position 4
 after each change of sacmp (section 6) checks the estimate.
 
-On the new cell that is what happened: its 31/32 carry still steps 10.5-15 mV at tt and ff (the row's "no
-gap" asks for at most twice the nominal step), a few seeds in 200 fall in it, none of seeds 1-26 did, and
+On the new cell that is what happened: its 31/32 carry still steps 10.5-15 mV at tt and ff (architecture
+section 3's "no gap" asks for at most twice the nominal step), a few seeds in 200 fall in it, none of seeds 1-26 did, and
 the estimate came out 0.67-0.74 mV short there; at ss the steps spread more evenly (sigma 2.32 mV over 200)
 and the fit lies 2.42 mV above the worst. So for this cell the estimate is not a bound at tt and ff, and
 model_eye_width at ff rests on that shortfall (0.208 UI on the estimate, 0.176 at the worst of 200). A
