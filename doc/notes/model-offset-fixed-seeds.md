@@ -9,6 +9,11 @@ the cell of that run: a choice made after reading results, which describes that 
 section 6). The lane and the eye map took the table OFFSET_NOISE, typed in from hand runs by corner (note
 "Model: comparator 4's offset and the comparator's noise at the corner"), which section 6 rules out for them.
 
+**Cause.** On that cell the worst at position 4 came from the binary trim's middle carry, a tail of a few
+seeds in 200 that a normal fit of 24 seeds did not see; keeping the seeds that showed it covered the tail of
+that cell only, and the table gave the lane and the eye map one cell's run figures as if they were the
+design's.
+
 **Fix.**
 
 1. *Bench model's seed set.* Seeds 1-26 at position 4, in two decks of 13: the same count and decks as
