@@ -9,6 +9,11 @@ the cell of that run: a choice made after reading results, which describes that 
 section 6). The lane and the eye map took the table OFFSET_NOISE, typed in from hand runs by corner (note
 "Model: comparator 4's offset and the comparator's noise at the corner"), which section 6 rules out for them.
 
+**Cause.** On that cell the worst at position 4 came from the binary trim's middle carry, a tail of a few
+seeds in 200 that a normal fit of 24 seeds did not see; keeping the seeds that showed it covered the tail of
+that cell only, and the table gave the lane and the eye map one cell's run figures as if they were the
+design's.
+
 **Fix.**
 
 1. *Bench model's seed set.* Seeds 1-26 at position 4, in two decks of 13: the same count and decks as
@@ -93,6 +98,22 @@ give at seed 1, old -> new: tt 21 21 21 22, equal; ss 46 46 46 47, equal; ff 27 
 slices (tt slice 3: 21 or 22 with either table; ss slices 0 and 2; ff all four; ss wl 2 slices 0
 and 2), so the move at ff is again one the noise draw alone makes.
 
+**On the new cell** (commit e89bcf9: sacmp-trim's cell and main's logic of commit b2d550c, with offset_cal's
+nearer code), the same comparison (`build/codes/compare.py C W cellB`, 23:47-00:04, the noise seeds by
+`build/codes/seeds.py cellB 8`, 77 CPU-s):
+
+| corner | model_centre_code old -> new | trim codes, seed 1, old -> new | trim codes over seeds 1-8, old; new |
+|---|---|---|---|
+| tt | 19 18 18 19, equal | 21 21 21 22, equal | the same eight codes with either table |
+| ss | 49 49 49 49 -> 49 **48** 49 49 | 46 46 46 47, equal | slices 0 and 2 spread 46-47; the same |
+| ff | 24 23 22 24, equal | 26 26 26 27, equal | slices 1-3 spread by one; slices 0, 2 and 3 |
+| ss, wl 2 | 42 41 42 43, equal | 40 39 39 40 -> **39** 39 39 40 | slices 0 and 2 spread 39-40; slices 0 and 2 |
+
+The open runs at ss are those of the former cell (assignment 1: 35..63 35..63 35..63 36..63 -> 35..63
+34..63 35..63 35..63), so slice 1's centre moves from 49 to 48 for the same reason; at ss wl 2 slice 0's
+trained code moves by one, within what seeds 1-8 give with either table. At ss wl 2 both tables' trainings
+print train_h1_thresholds (h1 0.500 LSB, the model's 0.341), READY reached.
+
 ## Bench model and the hand runs
 
 **On the cells of commit aa519ac (sacmp with its binary trim, before the trim without gaps).** By hand,
@@ -108,7 +129,8 @@ bench on every seed at position 4 at tt (commit 5a81c8d, 22:27-22:32):
 | ff | 8.75 (3, 31), 2.57, -0.94 | 10.38 | 3.04 / 2.84 | 1.781, 2.244 | 0, 0 | 24 23 22 23 | 387.8 |
 
 (At tt the run printed the former check, the fit's level once in 26 seeds; G is computed here from the hand
-run's seeds 1-26, which repeat the build's 26 rows digit for digit: the same decks, 1-13 and 14-26.)
+run's seeds 1-26, whose worst, sigma, mean and estimate repeat the build's to the digits printed: the
+same decks, 1-13 and 14-26.)
 
 All 200 seeds at position 4 (`.venv/bin/python bench/offset.py --corner C --position 4 --seeds 1-200
 --jobs 3 --dir build/p4_C_cellA`; tt on commit 5a81c8d, 22:27-22:32; ss and ff on commit 82267c1,
@@ -152,7 +174,7 @@ side the estimate is loose at that slope (each fraction moved by one binomial st
 away from the other, gives 4.9 to 28 mV).
 
 All 200 seeds at position 4, against the estimate from seeds 1-26 (the hand run's seeds 1-26 repeat the
-build's 26 rows digit for digit: the same decks and cell):
+build's worst, sigma, mean and estimate to the digits printed: the same decks and cell):
 
 | corner | hand run's worst (seeds, search's code -> final, step c -> c + 1) | estimate | seeds above it | sigma, mean (200) | largest step c -> c + 1 | cpu_s |
 |---|---|---|---|---|---|---|
@@ -167,6 +189,20 @@ steps 10.5-13.5 mV, about 3-4 nominal steps): the carry still opens a small gap 
 commit: "the 31/32 carry still spreads over the mismatch run"), and over all 200 Grubbs' test flags it at tt
 (G 3.86) and ff (4.29) against 3.61, not at ss (2.28). 26 seeds held none of those seeds.
 
+**What the shortfall costs at ff, and what closes ss.** The model of the same cell, built as the lane builds
+it and its statistical eye taken with given values (`EYES=... build/codes/compare.py C 1 cellB`, 23:51-00:00;
+the block runs are bench model's, so the eye repeats its figures at its own values):
+
+| corner | offset, comparator noise (mV) | eye width (UI), height (mV) | lane lags (UI) |
+|---|---|---|---|
+| ff | 5.014, 1.590 (bench model's own) | 0.208, 16.5 | 0.256 |
+| ff | **5.75** (the hand run's worst), 1.590 | **0.176**, 16.5 | 0.240 |
+| ss | 7.671, 8.405 (bench model's own) | 0, 0 | 0 |
+| ss | 7.671, 2.076 (the new cell's own figure at tt) | 0.344, 34.6 | 0.376 |
+
+At ff the row model_eye_width (0.2 UI) is met on the estimate and missed on the worst of 200 seeds: the
+estimate's 0.74 mV shortfall is the difference. At ss the comparator's noise figure alone closes the eye.
+
 ## What the basis assumes
 
 The fit treats the 26 trimmed offsets as normal draws. With a trim without gaps and the nearer code, a
@@ -178,16 +214,35 @@ gap: a tail of a few seeds in 200 that 26 seeds seldom hold, which the fit does 
 flags such a seed when the set holds one; when it holds none, only the hand run of all 200 at position 4
 after each change of sacmp (section 6) checks the estimate.
 
+On the new cell that is what happened: its 31/32 carry still steps 10.5-15 mV at tt and ff (architecture
+section 3's "no gap" asks for at most twice the nominal step), a few seeds in 200 fall in it, none of seeds 1-26 did, and
+the estimate came out 0.67-0.74 mV short there; at ss the steps spread more evenly (sigma 2.32 mV over 200)
+and the fit lies 2.42 mV above the worst. So for this cell the estimate is not a bound at tt and ff, and
+model_eye_width at ff rests on that shortfall (0.208 UI on the estimate, 0.176 at the worst of 200). A
+carry that meets "no gap" removes the tail that the fit misses. Not changed here: a larger fixed set
+(the offset decks cost about 45-57 CPU-s for 26 seeds now) or a basis that bounds the worst by the
+largest step around each seed's code; the lead's choice, with the cost in budget_model_cpu.
+
+Not run: bench model and the hand run at ss with wl 2 (the estimate there is not a sign-off figure); the
+lane's decks and the eye map's decks on the new codes; the comparator's noise at ss beyond bench model's
+own pass.
+
 **Commands.**
 
+    .venv/bin/python bench/model.py --corner C --tag cellA|cellB          # one at a time; 320-390 CPU-s
+    .venv/bin/python bench/offset.py --corner C --position 4 --seeds 1-200 --jobs 3 --dir build/p4_C   # cellA runs: build/p4_C_cellA
     .venv/bin/python build/codes/compare.py C W RUN     # C W: tt 1, ss 1, ff 1, ss 2; 250-300 CPU-s a corner
+    EYES="5.01446:1.59004,5.75:1.59004" .venv/bin/python build/codes/compare.py ff 1 cellB   # the eye at given values
+    EYES="7.67121:8.40519,7.67121:2.07591" .venv/bin/python build/codes/compare.py ss 1 cellB
     .venv/bin/python build/codes/seeds.py RUN 8         # the training at seeds 1-8 on compare.py's tables
 
-build/codes/compare.py and build/codes/seeds.py (kept outside the repository; their whole text):
+build/codes/compare.py and build/codes/seeds.py (kept outside the repository; their whole text as run for
+cellB; the cellA runs had neither the open runs' line nor EYES, the cellA2 run had the open runs' line):
 
     # The lane's model-and-training step (bench/lane.py before its decks) on one build at the corner, once with
     # the stated nominals (this tree) and once with the former hand table's values in their place.
     import copy
+    import os
     import sys
     from pathlib import Path
 
@@ -225,6 +280,15 @@ build/codes/compare.py and build/codes/seeds.py (kept outside the repository; th
         print(f"{cn} {tag}: offset {off * 1e3:.2f} mV noise_sacmp {noise * 1e3:.3f} mV sigma {mm.sigma * 1e3:.4f} mV "
               f"model_centre_code {' '.join(map(str, centres))} trim_code {' '.join(map(str, tr['trims']))} "
               f"ready {int(tr['ready'])} failures {len(tr['failures'])} {'; '.join(tr['failures'])}", flush=True)
+    # EYES="OFF_MV:NOISE_MV,...": the statistical eye's figures (bench model's figures()) with those values
+    for pair in filter(None, os.environ.get("EYES", "").split(",")):
+        off, noise = (float(x) * 1e-3 for x in pair.split(":"))
+        mm = copy.copy(m)
+        mm.offset, mm.sigma, mm._fig = off, float(np.sqrt(var_rest + noise ** 2)), None
+        f = mm.figures()
+        print(f"{cn} eye at offset {off * 1e3:.3f} mV, noise_sacmp {noise * 1e3:.3f} mV (sigma {mm.sigma * 1e3:.4f} mV): "
+              f"eye_width_ui {f['eye_width_ui']:.3f} eye_height_mv {f['eye_height_mv']:.2f} "
+              f"eye_width_lane_lags_ui {f['eye_width_lane_lags_ui']:.3f}", flush=True)
 
     # The logic's training (bench/train.py's case train_tt) on the tables compare.py wrote, at the logic's noise
     # seeds 1..N: the trained codes' spread with the noise draw alone.
