@@ -8,7 +8,8 @@
 * code moves the trip point up (tt: code 0 -111 mV, code 63 +108 mV, steps 3.3..3.8 mV; note "sacmp: a trim
 * without gaps").
 * CK pin (the contract with phgen, which sizes its CKC driver for seven of these pins and 0.5 fF of wire):
-* 1.16 fC drawn within 60 ps of a 0 -> 0.7 V edge at tt, i.e. 1.65 fF (bench/blocks/sacmp.py: ck_cap_ff).
+* 1.65 fF; this cell draws 1.76 fF at tt (bench/blocks/sacmp.py: ck_cap_ff), 7 % over, for the tail's and the
+* precharge's fins (note "sacmp: a trim of resistor units, and what still spreads").
 .subckt sacmp INP INN REFP REFN CK CAL OUTP OUTN T5 T4 T3 T2 T1 T0 VDDA VSS
 .param tailf=10 cnode=2f ru=205k rzs=580 ct5=60f cz=1f
 
@@ -22,8 +23,8 @@ Nla XA XB A VSS nmos_lvt l=20n nfin=4        $ latch NMOS: regeneration gm for 2
 Nlb XB XA B VSS nmos_lvt l=20n nfin=4        $ latch NMOS, matched
 Npla XA XB VDDA VDDA pmos_lvt l=20n nfin=2   $ latch PMOS: restores the losing output to vdd
 Nplb XB XA VDDA VDDA pmos_lvt l=20n nfin=2   $ latch PMOS, matched
-Nppa A CK VDDA VDDA pmos_lvt l=20n nfin=3    $ precharge A: reset within the 125 ps low phase at ss (no memory); nfin 3 pays the tail's two fins on CK
-Nppb B CK VDDA VDDA pmos_lvt l=20n nfin=3    $ precharge B
+Nppa A CK VDDA VDDA pmos_lvt l=20n nfin=4    $ precharge A: resets A and the off units' nets behind their resistors within the 125 ps low phase at ss (nfin 3 left 1.83 mV of memory there)
+Nppb B CK VDDA VDDA pmos_lvt l=20n nfin=4    $ precharge B
 Npxa XA CK VDDA VDDA pmos_lvt l=20n nfin=1   $ precharge XA (about 1.5 fF)
 Npxb XB CK VDDA VDDA pmos_lvt l=20n nfin=1   $ precharge XB
 Cna A VSS {cnode*cscale}                     $ 2 fF on A and B: a longer first phase averages the input devices' noise (2.2 -> 1.8 mV)
