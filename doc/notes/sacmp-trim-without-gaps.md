@@ -190,3 +190,31 @@ The row itself fails without the fault at the outer positions, so the sign-off c
 - The memory of up to 2.3 mV at the end codes, and the scattered steps at ss.
 - Kick 5.59 mV against 5.
 - The block bench's shared CK (2.4 mV between decks).
+
+## The memory at ss: the precharge back to four fins (commit d66362f)
+
+**Seen.** The committed cell read 1.83 mV of hysteresis at ss at code 32 (block bench), bench model's
+decision-based noise estimate at ss came out at 8.41 mV (note "Model: comparator 4's offset on seeds fixed
+before their results, and the lane's stated nominals"), and at ss with wl 2 seven of 56 seeds at position 4
+ended at an end code (21.25 mV).
+
+**Cause.** The precharge devices had gone from 4 fins to 3 to pay for the tail's two extra fins on CK. With
+the off units' nets hanging on A and B behind their resistors, 3 fins no longer reset A, B and those nets
+within the 125 ps low phase at ss, so each decision started from what the last one left.
+
+**Fix.** The precharge devices back at 4 fins. By hand on a scratch copy of commit 177b059 with only that
+change, 2026-12-23 00:00-00:07, other runs sharing the machine:
+
+| figure | 3 fins (committed cell) | 4 fins | command |
+|---|---|---|---|
+| hysteresis at code 32, ss | 1.83 mV | -0.44 mV | `.venv/bin/python bench/blocks/sacmp.py --corner ss --quick` |
+| trim at ss, code 0 / 63 | -97.13 / +99.50 mV | -110.53 / +109.45 mV | the same |
+| resolve 2 mV at ss | 52.68 ps | 56.78 ps | the same |
+| kick on 10 fF, ss / tt | 3.89 / 5.59 mV | 4.24 / 5.84 mV | the same, and `--corner tt --quick` |
+| CK pin at tt | 1.645 fF | **1.762 fF** (contract 1.65) | `--corner tt --quick` |
+| offset bench, ss wl 2, 200 seeds: worst; position 4; seeds at an end code | not run (56 seeds at position 4: 21.25 mV, 7 at an end code) | 53.25 mV; 3.25 mV; 0 | `.venv/bin/python bench/offset.py --corner ss --wl 2 --jobs 2` (371.8 CPU-s) |
+| bench model at ss: comparator noise; eye width | 8.41 mV; 0 UI (the helper's run on the fixed seed set) | 2.78 mV; 0.32 UI (that commit's model: seeds 1-24 and 41, 136) | `.venv/bin/python bench/model.py --corner ss` |
+
+Left open by this fix: the CK pin 7 % over phgen's contract (phgen's CKC driver was sized for 1.65 fF: the
+flash, trim and lane benches run with it in the next sign-off run), the kick over 5 mV at tt, the carry's
+spread, and the range in use at positions 1 and 7 (not run again with 4 fins).
