@@ -4,7 +4,8 @@ badsinc lane: design review table
 One row for each finding of the design review of the lane architecture (first round, on the plan: R1-R10;
 second round, "the landed lane and the plan for the rest": V1-V4 and P1-P5; third round, "the
 calibration, the held common mode, the model's offset and the cost": F1-F3 and P6-P10; fourth round, "EQ
-and G chosen by the logic, the model's own block runs, the cost": P11-P15) and for each of the
+and G chosen by the logic, the model's own block runs, the cost": P11-P15; fifth round, "the trim without
+gaps, the model's seed set, the flow's stop, the cost": Q1-Q5) and for each of the
 project's own cases S1-S4 (the issue "Cases from a second review of the plan"). Each row gives the failing
 case, its severity, the fix in this project, the test or run that covers it and its state now. The fixes,
 tests, runs, figures and states were first taken from the project's previous review table (Markdown, last
@@ -397,6 +398,65 @@ reached it.
        sized for what is left.
      - Model bench's main cursor at tt, ss, ff.
      - not built yet (issue "The signal held over the corners"); the model bench prints main_cursor_mv.
+   * - Q1
+     - A stop after the clock tree on "timing fails at either corner" ends good runs; the planted fault drops
+       the fast corner from the repair's corners, so the repair's own timing never sees it; a missed stop
+       costs a whole flow.
+     - minor: cost (the layout's fault out of the sign-off); major for the fault's check
+     - flow/flow.tcl times the fast library corner's hold after the clock tree in a session of its own
+       (flow/cts_timing.tcl, CORNERS=fast) and stops there when it is below zero, printing it as
+       hold_slack_ps with stopped_after_cts = 1; never on setup. The fault flow_fast_corner_dropped is a
+       [[fault]] of the sign-off (note "Flow: the stop after the clock tree").
+     - Flow bench: cts_hold_slack_fast_ps, stopped_after_cts; the fault's rerun in the sign-off's faults
+       group.
+     - built: a good run's slack after the tree +5.8 / +39.1 ps (setup / hold, slow) and +59.4 / +9.9 ps
+       (fast), by hand 2026-12-22 (flow/README.md); the fault by hand on a patched copy: hold -21.2 ps after
+       the tree, 301.1 CPU-s; a good flow of commit b2d550c by hand (three threads, 2026-12-22): 10.0 ps
+       after the tree, then every row met to the routed layout. Its catch in a sign-off run: the README's
+       results name the run.
+   * - Q2
+     - A search that keeps each bit by a majority sees only a sign and keeps up to a whole local step.
+     - major: B3 (offset_trimmed) and the model's eye at ff
+     - offset_cal's last step keeps whichever of c and c + 1 has its count of 16 decisions nearer 8 (a tie
+       keeps c; note "logic: the nearer code"); the offset bench bisects the trips at c - 1, c and c + 1,
+       keeps the nearer of c and c + 1 and prints each seed's steps.
+     - Logic bench cases q2_nearer and q2_tie (and r10_vote); offset bench figures step_max_mv,
+       step_final_max_mv, nearer_moved; tests/test_offset_trips.py.
+     - done in the logic (logic bench 0 failures in 272 checks, by hand 2026-12-22) and in the offset bench
+       (position 4 over 200 seeds on the binary trim: 22.75 / 22.75 / 23.75 -> 21.75 / 20.75 / 22.75 mV at
+       tt / ss / ff; note "Model: comparator 4's offset on seeds fixed before their results"); the row stays
+       pending (part 2 wires calmux).
+   * - Q3
+     - The trim's +-100 mV at zero reference is about +-58 mV at comparator 1's own taps.
+     - major: B3 at the outer positions
+     - The offset bench prints every seed that ends at code 0 or 63; sacmp's trim of resistor units (note
+       "sacmp: a trim of resistor units, and what still spreads").
+     - Offset bench's codes_at_end and its list; sacmp block bench at each position's taps (by hand).
+     - built, not met: the range in use at positions 1 and 7 is -42.6 / +60.2 and -60.8 / +48.6 mV at ss
+       wl 2 and -71.2 / +91.9 and -92.8 / +73.4 mV at xss_cold (hand, 2026-12-22, the 3-fin draft); a
+       seventh trim bit or a unit that holds its effect at those positions is left to decide (pending:
+       sacmp_trim_range_in_use).
+   * - Q4
+     - The budget table summed to 347.5; a trim that doubles sacmp's device lines adds about half to the lane.
+     - minor: cost
+     - The resistor-unit trim has 40 device lines (45 before); the offset bench's loop as one compiled module a
+       comparator (note "Offset bench: faults of the first decks and the run's cost").
+     - ``.ci/run`` wall and CPU; each bench's CPU.
+     - built: the lane at tt by hand on the resistor-unit draft (2026-12-23): 2.345 CPU-s a checked bit, 0
+       errors in 564 bits, eye 137.0 mV; the offset bench with the nearer code's bisections at 0.62-0.64 of
+       its CPU with every table equal (361.2 / 350.9 CPU-s at tt / ff wl 2 by hand); the sign-off's total:
+       the README's results name the run.
+   * - Q5
+     - A capacitor fine trim sized to overlap the carries stretches the first phase at ss.
+     - major: resolve at ss
+     - Not taken: the trim's units are the kit's resistors, ideal as its capacitors are, with no fine trim
+       (note "sacmp: a trim of resistor units, and what still spreads"); resolve, kick and noise at the end
+       codes from the block bench's ``--end-codes``.
+     - ``python3 bench/blocks/sacmp.py --corner tt --end-codes``.
+     - built: resolve 2 mV at ss 56.8 ps at code 32 (4-fin precharge, hand 2026-12-23), 57.6 ps at code 0
+       and none at code 63 on the 3-fin draft (the old cell neither: the bench's ±2 mV about code 32's trip
+       is far from code 63's); kick and noise at the end codes in the pending rows budget_sacmp_kickback and
+       budget_sacmp_noise.
    * - S1
      - Offset calibration runs on live data: the CAL switch cannot short a terminated line.
      - critical: trims found on live data in the field
