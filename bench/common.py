@@ -152,6 +152,11 @@ ABORT = re.compile(r"(simulation\(s\) aborted|Timestep too small|timestep too sm
 
 
 STEPPED = re.compile(r"(gmin|source) stepping completed", re.I)
+# an operating point that did not converge, and the .options words that keep ngspice from trying the plain
+# Newton step and gmin stepping first
+OP_FAILED = re.compile(r"(Transient op failed|operating point could not be simulated|"
+                       r"Timestep too small; initial timepoint)", re.I)
+OP_SHORTCUTS = re.compile(r"(?<=\s)(noopiter|gminsteps=0)(?=\s)", re.I)
 
 
 def run(deck_text, workdir, name="deck", nice=0, osdi=()):
@@ -164,17 +169,33 @@ def run(deck_text, workdir, name="deck", nice=0, osdi=()):
     workdir.mkdir(parents=True, exist_ok=True)
     spiceinit(workdir, osdi)
     deck = workdir / f"{name}.sp"
-    deck.write_text(deck_text)
     log = workdir / f"{name}.log"
     cmd = ["ngspice", "-b", deck.name, "-o", log.name]
     if nice:
         cmd = ["nice", "-n", str(int(nice))] + cmd
-    p = subprocess.run(cmd, cwd=workdir,
-                       stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                       text=True)
-    text = (log.read_text(errors="replace") if log.is_file() else "") + "\n" + p.stdout
-    if p.returncode != 0:
-        raise BenchError(f"{deck}: ngspice exit {p.returncode}")
+
+    def once(text_in):
+        deck.write_text(text_in)
+        p = subprocess.run(cmd, cwd=workdir,
+                           stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                           text=True)
+        return p.returncode, (log.read_text(errors="replace") if log.is_file() else "") + "\n" + p.stdout
+
+    rc, text = once(deck_text)
+    if OP_FAILED.search(text) and OP_SHORTCUTS.search(deck_text):
+        # The options that skip the plain Newton step and gmin stepping (noopiter, gminsteps=0) set the kit's
+        # operating points on most decks; where one fails there (seen: an offset deck and the model's
+        # aperture deck on the resistor-unit sacmp), the same deck runs once more with both stepping methods
+        # allowed. A deck that converged the first time is never run again, so its figures are unchanged
+        # (note "Decks whose operating point failed under noopiter").
+        first = workdir / f"{name}.op_failed.log"
+        if log.is_file():
+            log.replace(first)
+        print(f"# {deck}: operating point failed with {', '.join(OP_SHORTCUTS.findall(deck_text))}; run "
+              f"again with plain Newton and gmin stepping allowed (first log: {first.name})", flush=True)
+        rc, text = once(OP_SHORTCUTS.sub("", deck_text))
+    if rc != 0:
+        raise BenchError(f"{deck}: ngspice exit {rc}")
     for m in ABORT.finditer(text):
         # a singular matrix met inside gmin or source stepping is a step of the stepping, not a failure,
         # when that stepping then completes (the operating point converged); any other abort still fails
