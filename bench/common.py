@@ -156,6 +156,7 @@ STEPPED = re.compile(r"(gmin|source) stepping completed", re.I)
 # Newton step and gmin stepping first
 OP_FAILED = re.compile(r"(Transient op failed|operating point could not be simulated|"
                        r"Timestep too small; initial timepoint)", re.I)
+OP_OK = re.compile(r"Transient op finished successfully", re.I)
 OP_SHORTCUTS = re.compile(r"(?<=\s)(noopiter|gminsteps=0)(?=\s)", re.I)
 
 
@@ -198,8 +199,14 @@ def run(deck_text, workdir, name="deck", nice=0, osdi=()):
         raise BenchError(f"{deck}: ngspice exit {rc}")
     for m in ABORT.finditer(text):
         # a singular matrix met inside gmin or source stepping is a step of the stepping, not a failure,
-        # when that stepping then completes (the operating point converged); any other abort still fails
+        # when that stepping then completes (the operating point converged); so are a singular matrix and a
+        # failed stepping before the transient's own operating point, when that then finishes successfully
+        # (seen on an offset deck at tt wl 2: every stepping failed, then "Transient op finished
+        # successfully" and the whole transient ran); any other abort still fails
         if m.group(0) == "singular matrix" and STEPPED.search(text, m.end()):
+            continue
+        if (m.group(0) in ("singular matrix", "gmin stepping failed", "source stepping failed")
+                and OP_OK.search(text, m.end())):
             continue
         raise BenchError(f"{deck}: run failed: '{m.group(0)}' in {log}")
     return text

@@ -24,5 +24,12 @@ again, so every other deck's figures are unchanged; the rerun's figures are thos
 same converged operating point, reached another way. Any other failure, or a second failure, still fails
 the bench.
 
+**Seen too.** In the next clean-clone run (commit 1e42eca, started 00:38 and stopped by hand at 00:53) the
+offset bench at tt with wl 2 failed on deck 5 although its run had completed: every stepping failed, then
+"Transient op finished successfully" and the whole transient ran (2,055 time points), but `run()` read the
+singular matrices and the failed steppings as an abort. **Fix:** a singular matrix or a failed stepping
+followed by "Transient op finished successfully" is no longer an abort (as one followed by a completed
+stepping was not); every other abort still fails.
+
 **Command.** `.venv/bin/python bench/offset.py --corner tt --seeds 66-78 --decks 1 --jobs 1` and
 `.venv/bin/python bench/model.py --corner ff` on this tree (results in the next clean-clone run).
