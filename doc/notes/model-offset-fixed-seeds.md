@@ -318,3 +318,31 @@ cellB; the cellA runs had neither the open runs' line nor EYES, the cellA2 run h
                 got.append(" ".join(str(int(figs[f"trim_apb_s{k}"])) for k in range(4)) if ok else "no READY")
             print(f"{cn} {tag}: " + "; ".join(f"{k} x{v}" for k, v in sorted(Counter(got).items()))
                   + f"  (seeds 1-{n}: {', '.join(got)})", flush=True)
+
+## On the cell as committed (the 4-fin precharge, commit d66362f), run CI-bf8ad35 and the hand check
+
+Bench model in run CI-bf8ad35 (clean clone of commit bf8ad35, 2026-12-23; seeds 1-26 at position 4, the
+offset bench with the nearer code; at ff its aperture deck's operating point converged on the rerun of note
+"Decks whose operating point failed under noopiter"):
+
+| corner | seeds 1-26: worst, sigma, mean (mV) | estimate (mV) | Grubbs G / level | noise sacmp, total (mV) | eye width (UI), height (mV) |
+|---|---|---|---|---|---|
+| tt | 1.25, 0.97, -0.21 | 3.77 | 1.51 / 2.84 | 1.710, 1.987 | 0.496, 67.8 |
+| ss | 2.75, 1.49, -0.63 | 6.11 | 1.42 / 2.84 | 2.776, 2.940 | 0.320, 29.1 |
+| ff | 2.25, 1.16, +0.06 | 4.31 | 1.99 / 2.84 | 1.552, 2.060 | 0.224, 16.2 |
+
+The hand check, all 200 seeds at position 4 on this tree (commit bf8ad35), beside that run, 2026-12-23
+01:10-01:30: `.venv/bin/python bench/offset.py --corner C --position 4 --seeds 1-200 --jobs 2 --dir
+build/p4_final_C` (ss with `--jobs 3`):
+
+| corner | worst (mV) | seeds above the estimate | sigma, mean (mV) | largest step c -> c + 1 (mV) | cpu_s |
+|---|---|---|---|---|---|
+| tt | 5.75 (seed 98, 31 -> 32) | 2 of 200: 83 (-4.25 at 31), 98 (+5.75 at 32) | 1.24, -0.03 | 13.5 | 348.3 |
+| ff | 5.75 (seed 98, at 31) | 1: 98 (-5.75 at 31) | 1.28, -0.08 | 13.0 | 336.9 |
+| ss | 5.75 (seed 54, 31 -> 32) | 0 | 1.72, -0.22 | 18.0 | 308.7 |
+
+So the fixed set's estimate is 2.0 / 1.4 mV short of the worst of 200 at tt / ff, the shortfall being the
+seeds at the 31/32 carry, which seeds 1-26 do not hold. With 5.75 mV in place of the estimate the ff eye
+would be narrower than 0.224 UI: not run on this cell; on the 3-fin draft 5.75 mV gave 0.176 UI, below the
+row. The row is judged on the bench's own estimate, as section 6 asks; this check says by how much that
+estimate falls short, and the pending list keeps it (model_offset_estimate).
