@@ -344,6 +344,10 @@ def read_log(path):
         if s.startswith("#"):
             comments.append(s[1:].strip())
             continue
+        if s.startswith(f"{path.parent.parent.name}: "):
+            # the bench's own message on stderr (the flow says where it stops or goes on after the clock tree)
+            comments.append(s)
+            continue
         m = FIGURE_LINE.match(s)
         if not m:
             fail(f"{path}:{n}: unparsed line {s!r}")
@@ -660,7 +664,10 @@ def block_figures(cfg, run, sections=SECTIONS, wl2=WL2):
 
 
 def block_faults(cfg, run):
-    items = {it["name"]: it for it in run["report"]["checks"]["faults"]["items"]}
+    # "pending/NAME" items are the sign-off's word on a pending row under which nothing failed (a stale row),
+    # not faults: the pending section's generator shows the list as it stands
+    items = {it["name"]: it for it in run["report"]["checks"]["faults"]["items"]
+             if not it["name"].startswith("pending/")}
     names = [f["name"] for f in cfg["faults"]]
     extra = sorted(set(items) - set(names))
     if extra:

@@ -412,8 +412,9 @@ reached it.
      - built: a good run's slack after the tree +5.8 / +39.1 ps (setup / hold, slow) and +59.4 / +9.9 ps
        (fast), by hand 2026-12-22 (flow/README.md); the fault by hand on a patched copy: hold -21.2 ps after
        the tree, 301.1 CPU-s; a good flow of commit b2d550c by hand (three threads, 2026-12-22): 10.0 ps
-       after the tree, then every row met to the routed layout. Its catch in a sign-off run: the README's
-       results name the run.
+       after the tree, then every row met to the routed layout. In run CI-bf8ad35 (2026-12-23) the good flow
+       passed the check at +10.0 ps and met every row, and the fault was caught: hold -20.9 ps after the
+       tree, stopped, 261.5 CPU-s and 207.6 s.
    * - Q2
      - A search that keeps each bit by a majority sees only a sign and keeps up to a whole local step.
      - major: B3 (offset_trimmed) and the model's eye at ff
@@ -445,7 +446,8 @@ reached it.
      - built: the lane at tt by hand on the resistor-unit draft (2026-12-23): 2.345 CPU-s a checked bit, 0
        errors in 564 bits, eye 137.0 mV; the offset bench with the nearer code's bisections at 0.62-0.64 of
        its CPU with every table equal (361.2 / 350.9 CPU-s at tt / ff wl 2 by hand); the sign-off's total:
-       the README's results name the run.
+       run CI-bf8ad35 3260 s and 381.6 CPU-minutes against 45 minutes and 345 (pending budget_ci_time); the offset
+       bench 309.8-427.5 CPU-s a run there.
    * - Q5
      - A capacitor fine trim sized to overlap the carries stretches the first phase at ss.
      - major: resolve at ss
