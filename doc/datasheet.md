@@ -640,6 +640,7 @@ The sign-off's failing items and the pending list, item by item:
 | budget_eyemap_cpu | not a sign-off item | the eye map costs 1,508-1,606 CPU-s a corner in run CI-70b9ab1 (decks 1,237-1,324; 227,999-244,705 Newton iterations on 60,596 time points; every figure as before, a faster machine) |
 | budget_lane_cpu | not a sign-off item | the lane costs 1,532-1,714 CPU-s a run in run CI-70b9ab1 (decks 1,283-1,453, 2.27-2.58 CPU-s a checked bit, 78,365-90,642 Newton iterations; model 230-243; training 18-20), with every figure as before on a faster machine |
 | budget_ladder_cpu | not a sign-off item | the ladder bench costs 63.7-70.5 CPU-s a corner in run CI-0fb8633 (met there) and 70.8 / 88.4 / 92.3 CPU-s at tt / ss / ff in run CI-70b9ab1 (ff over by 2.3 on a faster machine), 113-121 CPU-s a corner in run CI-a09c977 (122-140 in run CI-9896193) against the architecture's 1.5 CPU-minutes (section 7) |
+| budget_offset_cpu | not a sign-off item | the offset bench with the nearer code's bisections at c - 1 and c + 1 (37 cycles a seed against 21) costs 427.5 / 419.6 / 414.3 CPU-s at tt / ss / ff and 338.4 / 323.0 / 309.8 with wl 2 in run CI-bf8ad35 (beside hand runs of the same bench for part of it), against architecture section 7's 7 CPU-minutes (420 CPU-s): tt over by 7.5 |
 | bias_cal_recharge | not a sign-off item | after CAL falls the ladders' common mode swings up to 4.7 mV (VCMH) and 2.3 mV (node M) at ff and settles to 1 mV in 109-186 ns (unequal string ends) |
 | dfe_h1_resolution | not a sign-off item | the DFE's h1 settles at 0 LSB against the model's 0.189 LSB at tt (the mean of the four slices' h1 at their table centres; logic bench by hand, 2026-12-21, python3 bench/logic.py on the table of this tree): sign-sign LMS on 3-bit codes cannot resolve a tap below one code |
 
