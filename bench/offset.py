@@ -64,8 +64,10 @@ step_min_mv (the largest and the most negative step either side of the search's 
 negative step is an overlap), step_final_max_mv (the largest step from c to c + 1, the two codes around
 the one the search ends on), nearer_moved (seeds whose nearer code is c + 1), code_min and code_max (the
 final codes nearest the ends: headroom), codes_at_end (seeds that end at code 0 or 63; each is listed on
-a '#' line), seeds, untrimmed_res_mv and trimmed_res_mv (widest bracket of the untrimmed and of the
-trimmed bisections at c and c + 1), sigma_fin_mv (the rule applied), reruns (decks run again at a smaller step), cpu_s
+a '#' line), range_j<j>_lo_mv and range_j<j>_hi_mv (the range in use without mismatch: the offset at
+code 0 and at code 63 with REFP and REFN at the taps of positions 1, 4 and 7, bisected to 1 mV in a deck
+of the sacmp block bench, beside the seeds' decks), seeds, untrimmed_res_mv and trimmed_res_mv (widest
+bracket of the untrimmed and of the trimmed bisections at c and c + 1), sigma_fin_mv (the rule applied), reruns (decks run again at a smaller step), cpu_s
 (ngspice CPU seconds of the bench, reruns included). Each seed's codes, offsets at c - 1, c and c + 1 and
 steps are printed on a '#' line and written to offset_table.tsv in the run folder. Exits non-zero, one line on
 stderr, when a run fails, a measure is missing, a decision is not at a rail, a trip lies at the edge of its
@@ -73,6 +75,7 @@ window (the table marks it), or the deck's code or input differs from the bench'
 search.
 """
 import argparse
+import importlib.util
 import resource
 import shutil
 import subprocess
@@ -107,6 +110,8 @@ MAX_STEP = 4.5e-12          # largest step: at 4 and 5 ps trips within 0.35 mV o
 MIN_STEP = 2.5e-12          # a deck stopped on 'Timestep too small' is rerun at smaller steps down to this
 CLEAR_ON_HIGH = False       # rtl/offset_cal.sv: a low decision clears the trial bit (higher OS, lower input)
 POSITION = 0                # 0: seed s at flash position 1 + (s - 1) mod 7; else every seed at this position
+RANGE_POSITIONS = (1, 4, 7)  # the range in use: the outer positions, where it is shortest, and the centre
+RANGE_RES = 1e-3            # V: bracket of the range's bisections (9 decisions over +-200 mV)
 
 
 def bisections():
@@ -179,8 +184,8 @@ def controls(plan, vdd):
          "px": levels([1.0 if p in "utab" else 0.0 for p in ph]),
          "ru": levels([0.0 if p in "sz" else 1.0 for p in ph]),
          # the code in use: c - 1 from the first w cycle through phase a, c + 1 from the second on
-         "qa": levels([1.0 if i in range(cyc_of(plan, "w", 0), cyc_of(plan, "w", 1)) else 0.0 for i in range(n)]),
-         "qb": levels([1.0 if i >= cyc_of(plan, "w", 1) else 0.0 for i in range(n)])}
+         "qa": levels([1.0 if cyc[("w", 0)] <= i < cyc[("w", 1)] else 0.0 for i in range(n)]),
+         "qb": levels([1.0 if i >= cyc[("w", 1)] else 0.0 for i in range(n)])}
     # bisection terms: term m (m >= 1) of a phase is on from step m of that phase to the phase's end
     for p, nstep, _ in bisections():
         for m in range(1, nstep):
@@ -195,10 +200,6 @@ def controls(plan, vdd):
     for i in held(plan):
         c[f"sel{i}"] = f"( {step(t_rise(i) + 100e-12)} - {step(t_rise(i) + T_CK + 100e-12)} )*v(ckl)"
     return c, cyc
-
-
-def cyc_of(plan, p, k):
-    return plan.index((p, k))
 
 
 LOOP_CONTROLS = ("px", "qa", "qb", "bis", "ton", "taf", "sel")   # the controls the loop module computes
@@ -508,6 +509,22 @@ def run_seeds(c, d, seeds, jobs=2, decks=None, maxstep=MAX_STEP):
     return [r for rr, _ in res for r in rr], sum(n for _, n in res)
 
 
+def range_in_use(c, d):
+    """The trim's range in use without mismatch (architecture section 3, "Range where it is used"): the
+    offset at OS codes 0 and 63 with REFP and REFN at the taps of positions 1, 4 and 7, CAL low, each trip
+    bisected to 1 mV in one deck of six comparators by the sacmp block bench's trips() (inputs held on
+    10 fF from CK's rise, a first decision at -50 mV). Returns {(j, code): offset V}."""
+    path = Path(__file__).resolve().parent / "blocks" / "sacmp.py"
+    spec = importlib.util.spec_from_file_location("sacmp_block_bench", path)
+    blk = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(blk)
+    keys = [(j, code) for j in RANGE_POSITIONS for code in (0, 63)]
+    thr = np.array([(j - 4) * LSB for j, _ in keys])
+    cases = [(code, -50, (j - 4) * LSB / 2 * 1e3, -(j - 4) * LSB / 2 * 1e3, 0, 1) for j, code in keys]
+    t = blk.trips(c, "range", cases, thr - 0.2, thr + 0.2, res=RANGE_RES, jobs=1, wd=d / "range")
+    return {k: v - th for k, v, th in zip(keys, t, thr)}
+
+
 def worst_of(rows, n=200, confidence=0.95):
     """An estimate of the worst |trimmed offset| of n seeds from a shorter set's rows: the level that a
     normal of the rows' own mean and of the upper `confidence` bound of their sigma (chi-square, len(rows)
@@ -614,7 +631,10 @@ def main():
         cell_text = Path(cm.cells(d, CELLS)).read_text()
         _, _, ndev = seed_subckt(cell_text, seeds[0])
         print(f"# {ndev} device lines in sacmp, each with its own draw", flush=True)
-        rows, reruns = run_seeds(c, d, seeds, a.jobs, a.decks, a.maxstep_ps * 1e-12)
+        with ThreadPoolExecutor(1) as ex:
+            rng = ex.submit(range_in_use, c, d)
+            rows, reruns = run_seeds(c, d, seeds, a.jobs, a.decks, a.maxstep_ps * 1e-12)
+            rng = rng.result()
     except cm.BenchError as e:
         cm.die(str(e), 1)
     cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -638,6 +658,8 @@ def main():
     ends = [r for r in rows if r["final"] in (0, 63)]
     print("# seeds that end at code 0 or 63: " + (", ".join(f"{r['seed']} (j {r['j']}, code {r['final']}, "
           f"{r['trimmed'] * 1e3:+.2f} mV)" for r in ends) if ends else "none"), flush=True)
+    print("# range in use, no mismatch (offset at code 0 / code 63 at each position's taps): " + ", ".join(
+        f"j {j} {rng[j, 0] * 1e3:+.1f} / {rng[j, 63] * 1e3:+.1f} mV" for j in RANGE_POSITIONS), flush=True)
     errors = [e for r in rows for e in r["errors"]]
     if errors:
         cpu = (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime)
@@ -650,6 +672,9 @@ def main():
     f = cm.figure
     for name, v, fmt in figs:
         f(name, v, fmt)
+    for j in RANGE_POSITIONS:
+        f(f"range_j{j}_lo_mv", rng[j, 0] * 1e3, "{:.2f}")
+        f(f"range_j{j}_hi_mv", rng[j, 63] * 1e3, "{:.2f}")
     f("sigma_fin_mv", SIGMA_FIN * 1e3, "{:g}")
     f("reruns", reruns, "{:.0f}")
     f("cpu_s", (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime), "{:.1f}")
