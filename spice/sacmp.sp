@@ -4,17 +4,18 @@
 * and REFP, so the reference pair subtracts. REFP/REFN drive their gates directly: any series switch there
 * turns the evaluation's gate current into a threshold error (note "reference path"). CAL high ties REFP
 * to REFN through two transmission gates in series: zero reference (contract, section 3).
-* T5..T0: offset trim of resistor units (see the trim section); code 32 switches no unit on and a higher
-* code moves the trip point up (tt: code 0 -111 mV, code 63 +108 mV, steps 3.3..3.8 mV; note "sacmp: a trim
-* without gaps").
+* T5..T0: offset trim of steered resistor units (see the trim section); code 32 puts 16 units on each side
+* and a higher code moves the trip point up (tt, each code alone: code 0 -106 mV, code 63 +103 mV from code
+* 32, steps 2.6..4.0 mV; the block bench's shared-CK decks read -112 / +109 mV and 2.6..4.6 mV; note "sacmp:
+* a trim without gaps", "Steered units").
 * CK pin (the contract with phgen, which sizes its CKC driver for seven of these pins and 0.5 fF of wire):
-* 1.65 fF; this cell draws 1.76 fF at tt (bench/blocks/sacmp.py: ck_cap_ff), 7 % over, for the tail's and the
+* 1.65 fF; this cell draws 1.744 fF at tt (bench/blocks/sacmp.py: ck_cap_ff), 6 % over, for the tail's and the
 * precharge's fins (note "sacmp: a trim of resistor units, and what still spreads").
 .subckt sacmp INP INN REFP REFN CK CAL OUTP OUTN T5 T4 T3 T2 T1 T0 VDDA VSS
-.param tailf=10 cnode=2f ru=205k rzs=580 ct5=60f cz=1f
+.param tailf=10 cnode=2f ru=255k rzs=720 cz=1f
 
 * --- StrongARM core -----------------------------------------------------------------------------------
-Ntail S CK VSS VSS nmos_lvt l=20n nfin={tailf}  $ tail switch: nfin 10 also sinks the trim units' current, so 2 mV resolves in < 60 ps at ss at the end codes
+Ntail S CK VSS VSS nmos_lvt l=20n nfin={tailf}  $ tail switch: nfin 10 also sinks the trim units' current; 2 mV resolves in 59.9 ps at ss at code 32 (at the end codes the decision follows the last one: the trim note, section Steered units)
 Nip A INP S VSS nmos_lvt l=20n nfin=12       $ signal pair: nfin 12, sigma 52/sqrt(12) = 15 mV over the four input devices
 Nin B INN S VSS nmos_lvt l=20n nfin=12       $ signal pair, matched to Nip
 Nrp B REFP S VSS nmos_lvt l=20n nfin=12      $ reference pair, cross-connected (REFP on the INN side): subtracts
@@ -62,43 +63,46 @@ Nncn REFN CAL RM VSS nmos_lvt l=20n nfin=4       $ CAL tie, REFN half
 Npcn REFN CALB RM VDDA pmos_lvt l=20n nfin=4
 Rlkm RM VSS 100meg                              $ DC path of the tie's middle net for the operating point
 
-* --- offset trim: resistor units ---------------------------------------------------------------------
-* A unit is a resistor from A or B to its own one-fin switch; the switches join at Z, which Rzs ties to the
-* tail node S. The kit's resistors are ideal, so a unit's resistor has no mismatch; its switch's has, and
-* it counts wherever Z sits near the switches' threshold (the start of each evaluation). T4..T0 switch 2^k
-* units onto B (on when high), T5 switches 32 units onto A (on when low): code 32 has no switched unit on
-* and every code step adds one unit's current to B or takes one from A. While CK is low the tail is off
-* and the units only lift Z and S until the switches stop a threshold below their gates. The units'
-* current flows through the tail: more units on lift S and take current from the pairs, which makes a
-* unit worth more (2.5 times at code 31 without Rzs); Rzs's drop makes it worth less as the units'
-* current grows, and the fixed units keep the first switched units off the steep start. Left open:
-* between codes 31 and 32 the units' current changes by 63 units, which moves the pairs' operating point
-* and with it the offset of their mismatch, so that step still spreads over the mismatch run (note "sacmp:
-* a trim without gaps").
+* --- offset trim: steered resistor units ---------------------------------------------------------------
+* A unit is a resistor from A or B to its own switch, four fins a unit; the switches join at Z, which Rzs
+* ties to the tail node S. Bits 5..3 are steered: two groups of 2^(k-1) units, one on B switched by Tk and
+* one on A switched by its complement, so that Tk moves 2^k units of B - A and none of the total. Bits 2..0
+* put 2^k units on B; four fixed units on A make B - A = code - 32 units (code 32: 16 on each side). The
+* units' total current, which sets the pairs' operating point, is 32 to 39 units at every code (it moved by
+* 63 units at the carry 31 -> 32 of the binary trim: note "sacmp: a trim without gaps", "Steered units").
+* An off unit's net hangs on A or B behind its resistor and keeps some of the last decision (left open).
 Rlk Z VSS 100meg                                 $ DC path for the floating tail node and Z (the operating point converges); 3 nA
-Rzs Z S {rzs*rscale}                             $ shared return: its drop grows with the units' current and offsets the pairs' lost current (tt steps 3.3-3.8 mV; 3.3-8.2 without)
-Cz Z VSS {cz*cscale}                            $ Z's own capacitance: without it the operating point of some 14-seed offset decks started the transient on a step of 1e-24 s
-Npt5 T5B T5 VDDA VDDA pmos_lvt l=20n nfin=16     $ T5 inverter: holds T5B, the gates of bit 5's 32 switches, as stiffly as the pins hold T4..T0 (nfin 8 left bit 5 one mV strong)
+Rzs Z S {rzs*rscale}                             $ shared return: its drop holds a unit's effect as the plain bits' 7 units come and go (carries 7 -> 8 / 55 -> 56: 3.66 / 3.99 mV at tt, 4.61 / 3.55 at ff, 2.89 / 4.69 at ss)
+Cz Z VSS {cz*cscale}                             $ Z's own capacitance: without it the operating point of some 14-seed offset decks started the transient on a step of 1e-24 s
+Npt5 T5B T5 VDDA VDDA pmos_lvt l=20n nfin=16     $ T5 inverter for bit 5's A group: a fin for each four switch fins it drives, so the search's next decision sees the new code
 Nt5 T5B T5 VSS VSS nmos_lvt l=20n nfin=16
-Ct5 T5B VSS {ct5*cscale}                         $ with the inverter: T5B settles in about 40 ps after T5 moves (the search discards a cycle after bit 5)
-Ru0 B U0 {ru*rscale} m=1                         $ bit 0: 1 unit on B; 205 kohm sets about 3.4 mV a unit at tt
-Nsw0 U0 T0 Z VSS nmos_lvt l=20n nfin=1 m=1       $ its switch, one fin a unit (four fins a unit halve the carry's spread from the switches alone, not from the pairs)
+Ct5 T5B VSS {16f*cscale}                         $ holds T5B against its switches' coupling; 1 fF a fin of inverter (3.75 fF a fin left the search's step of bit 3 up to 8 mV wrong)
+Npt4 T4B T4 VDDA VDDA pmos_lvt l=20n nfin=8      $ T4 inverter, half of T5's for half the units
+Nt4 T4B T4 VSS VSS nmos_lvt l=20n nfin=8
+Ct4 T4B VSS {8f*cscale}
+Npt3 T3B T3 VDDA VDDA pmos_lvt l=20n nfin=4      $ T3 inverter, a quarter of T5's
+Nt3 T3B T3 VSS VSS nmos_lvt l=20n nfin=4
+Ct3 T3B VSS {4f*cscale}
+Ru5b B U5B {ru*rscale} m=16                      $ bit 5, B group: 16 units; 255 kohm sets 3.3 mV a code at tt (3.1 about code 32, 3.7 at the ends)
+Nsw5b U5B T5 Z VSS nmos_lvt l=20n nfin=4 m=16    $ its switch on the Z side (on the A/B side an on unit's net gave its charge back into A or B: trim reversed); four fins a unit for the switches' part of a carry
+Ru5a A U5A {ru*rscale} m=16                      $ bit 5, A group: 16 units, on when T5 is low
+Nsw5a U5A T5B Z VSS nmos_lvt l=20n nfin=4 m=16
+Ru4b B U4B {ru*rscale} m=8                       $ bit 4: 8 units on B (T4 high) or on A (T4 low)
+Nsw4b U4B T4 Z VSS nmos_lvt l=20n nfin=4 m=8
+Ru4a A U4A {ru*rscale} m=8
+Nsw4a U4A T4B Z VSS nmos_lvt l=20n nfin=4 m=8
+Ru3b B U3B {ru*rscale} m=4                       $ bit 3: 4 units on B (T3 high) or on A (T3 low)
+Nsw3b U3B T3 Z VSS nmos_lvt l=20n nfin=4 m=4
+Ru3a A U3A {ru*rscale} m=4
+Nsw3a U3A T3B Z VSS nmos_lvt l=20n nfin=4 m=4
+Ru2 B U2 {ru*rscale} m=4                         $ bit 2: 4 units on B; the plain bits move the total by at most 7 units
+Nsw2 U2 T2 Z VSS nmos_lvt l=20n nfin=4 m=4
 Ru1 B U1 {ru*rscale} m=2                         $ bit 1: 2 units on B
-Nsw1 U1 T1 Z VSS nmos_lvt l=20n nfin=1 m=2
-Ru2 B U2 {ru*rscale} m=4                         $ bit 2: 4 units on B
-Nsw2 U2 T2 Z VSS nmos_lvt l=20n nfin=1 m=4
-Ru3 B U3 {ru*rscale} m=8                         $ bit 3: 8 units on B
-Nsw3 U3 T3 Z VSS nmos_lvt l=20n nfin=1 m=8
-Ru4 B U4 {ru*rscale} m=16                        $ bit 4: 16 units on B
-Nsw4 U4 T4 Z VSS nmos_lvt l=20n nfin=1 m=16
-Ru5 A U5 {ru*rscale} m=32                        $ bit 5: 32 units on A, on when T5 is low
-Nsw5 U5 T5B Z VSS nmos_lvt l=20n nfin=1 m=32
-RuD B UD {ru*rscale} m=1                         $ dummy unit, always off: A and B each carry 32 switched units, whose nets load them alike
-NswD UD VSS Z VSS nmos_lvt l=20n nfin=1 m=1
-RfA A UFA {ru*rscale} m=4                        $ fixed units, 4 on each side, always on: the first switched units no longer see the steep start (32 -> 33 was 4.3 mV, now 3.2)
-NfA UFA VDDA Z VSS nmos_lvt l=20n nfin=1 m=4     $ their switch, as the others' (the same drop and the same clamp of Z in precharge)
-RfB B UFB {ru*rscale} m=4
-NfB UFB VDDA Z VSS nmos_lvt l=20n nfin=1 m=4
+Nsw1 U1 T1 Z VSS nmos_lvt l=20n nfin=4 m=2
+Ru0 B U0 {ru*rscale} m=1                         $ bit 0: 1 unit on B
+Nsw0 U0 T0 Z VSS nmos_lvt l=20n nfin=4 m=1
+RfA A UFA {ru*rscale} m=4                        $ fixed units, 4 on A, always on: centre code 32 (B - A = code - 32)
+NfA UFA VDDA Z VSS nmos_lvt l=20n nfin=4 m=4     $ their switch, as the others' (the same drop and the same clamp of Z in precharge)
 
 * --- wire loads of the inner nets (0.15 fF a net; a unit net per unit cell) -----------------------------
 Cw_S S 0 {wl*0.15f}
@@ -114,13 +118,16 @@ Cw_CKE CKE 0 {wl*0.15f}
 Cw_RM RM 0 {wl*0.15f}
 Cw_Z Z 0 {wl*0.15f}
 Cw_T5B T5B 0 {wl*0.15f}
-Cw_U0 U0 0 {wl*0.15f*1}
-Cw_U1 U1 0 {wl*0.15f*2}
+Cw_T4B T4B 0 {wl*0.15f}
+Cw_T3B T3B 0 {wl*0.15f}
+Cw_U5B U5B 0 {wl*0.15f*16}
+Cw_U5A U5A 0 {wl*0.15f*16}
+Cw_U4B U4B 0 {wl*0.15f*8}
+Cw_U4A U4A 0 {wl*0.15f*8}
+Cw_U3B U3B 0 {wl*0.15f*4}
+Cw_U3A U3A 0 {wl*0.15f*4}
 Cw_U2 U2 0 {wl*0.15f*4}
-Cw_U3 U3 0 {wl*0.15f*8}
-Cw_U4 U4 0 {wl*0.15f*16}
-Cw_U5 U5 0 {wl*0.15f*32}
-Cw_UD UD 0 {wl*0.15f*1}
+Cw_U1 U1 0 {wl*0.15f*2}
+Cw_U0 U0 0 {wl*0.15f*1}
 Cw_UFA UFA 0 {wl*0.15f*4}
-Cw_UFB UFB 0 {wl*0.15f*4}
 .ends sacmp
