@@ -218,3 +218,175 @@ change, 2026-12-23 00:00-00:07, other runs sharing the machine:
 Left open by this fix: the CK pin 7 % over phgen's contract (phgen's CKC driver was sized for 1.65 fF: the
 flash, trim and lane benches run with it in the next sign-off run), the kick over 5 mV at tt, the carry's
 spread, and the range in use at positions 1 and 7 (not run again with 4 fins).
+
+## Steered units: bits 5..3 move units between A and B (commit on branch steer)
+
+**Seen.** Between codes 31 and 32 the binary trim of resistor units switches 63 units off, so the units'
+total current through the tail changes by 63 units. Over the mismatch run at position 4, the steps on
+either side of the search's code spread from -10.25 to +13.50 mV at tt and up to +20.00 mV at ss with wl 2.
+Every step outside 0-7.25 mV is at 31 -> 32 (the committed cell as it stood, first two rows of the table
+below). The rule is twice the nominal step, about 7 mV.
+
+**Cause.** The units' total current sets S and the pairs' operating point, and with them the offset that
+the pairs' and the latch's mismatch give (section "Cause" above, point 2). A step that changes the total
+moves that offset by a different amount for every seed.
+
+**Fix.** Bits 5..3 are steered. A steered bit k has two groups of 2^(k-1) units, one on B switched by Tk
+and one on A switched by its complement. Flipping Tk moves 2^k units of B - A and leaves the total as it
+was. Bits 2..0 stay plain (2^k units on B), so the total is 32 to 39 units at every code (39 -> 32 at each
+carry into bit 3). The T4 and T3 complements come from two inverters beside T5's. The switches have four
+fins a unit (the mismatch split above), the unit is 255 kohm and Rzs is 720 ohm. The ports are unchanged,
+so no instance, bench or model deck changes. The cell has 45 device lines (N), against 40. Counting R and C
+too (without the Cw_ loads), it has 66 against 58.
+
+**Weighting and centring.** With B - A counted in units, a plain bit j adds 2^j b_j, a steered bit k adds
+(2 b_k - 1) 2^(k-1), and fixed units F on A subtract F. The sum is code - (4 + 8 + 16) - F. So code 32 sits
+at zero with F = 4 on A, and every code step moves B - A by exactly one unit. A draft with groups of 2^k
+units a side doubles the steered bits' weight. Every carry into bits 3..5 then moves B - A by 9 units
+instead of 1: +8 units, about +27 mV, matching the +29 mV of the earlier draft (section "Cause" above).
+Code 32 then lands wherever the A groups and the fixed units put it (+8 units with the old fixed units,
+balanced 4 and 4). That draft's netlist is not in the tree, so its +224 mV at code 32 cannot be traced
+here. At 3.45 mV a unit that is about 65 units off centre, more than wrong weights alone give.
+
+**Attempts.** Every run was by hand on 2026-12-23, 02:31-03:15 UTC, in this worktree, with up to eight of
+this session's ngspice runs sharing the 8 cores. Each draft was written by a throw-away script,
+`build/gen/mk.py NAME --side ab|z|split --fins F --ru R --rzs RZS --invk K --ctk C` (not committed; invk
+and ctk are the inverters' fins and capacitance for each switch fin they drive), and run with
+`BADSINC_DRAFTS=build/drafts/NAME`.
+- The offset bench:
+  `.venv/bin/python bench/offset.py --corner C [--wl 2] --position 4 --seeds 1-56 --decks 4 --jobs 3 --dir build/off_NAME_C`.
+- Trips without mismatch, each comparator with its own 100 ohm from CK: the block bench's trips() called
+  by `build/gen/tr.py --corner C [--wl 2] [--pos J] --codes LIST|all [--pre +-50]`.
+
+| cell | corner | steps either side of c, min / max (mV) | step c -> c + 1, max | position 4's worst | seeds at an end code | device lines | offset bench CPU-s |
+|---|---|---|---|---|---|---|---|
+| committed cell (binary, 4-fin precharge) | tt | -10.25 / +13.50 | 13.50 | 1.75 | 0 | 40 | 103.6 |
+| committed cell | ss, wl 2 | -1.75 / +20.00 | 20.00 | 5.25 | 0 | 40 | 71.2 |
+| a: bits 5..3 steered, switch on the A/B side (one net a group), 1 fin, 205 k, Rzs 580 | tt, no mismatch | trim reversed: code 0 +26.1 mV, code 63 -31.2 mV | - | - | - | 45 | - |
+| b: as a, switch on the Z side | tt, no mismatch | code 0 -117.2, code 63 +109.2; carries 7 -> 8 5.13, 15 -> 16 4.65 | - | - | - | 45 | - |
+| c: b with Rzs 690, inverters 0.5 fin and 1.875 fF a switch fin | tt | +0.25 / +12.50 | 12.50 | 7.75 | 0 | 45 | 90.5 |
+| c with 2 fins a unit | tt | +2.00 / +9.50 | 9.50 | 6.75 | 0 | 45 | 89.3 |
+| c with inverters of 2 fins a switch fin | tt | +0.25 / +12.00 | 12.00 | 3.25 | 0 | 45 | 98.4 |
+| d: c with inverters 1 fin and 0.5 fF a switch fin | tt | +0.75 / +12.50 | 12.50 | 3.25 | 0 | 45 | 94.4 |
+| d with 2 fins a unit (inverters 0.5 / 0.5) | tt | +2.00 / +9.00 | 9.00 | 2.25 | 0 | 45 | 107.8 |
+| d with 4 fins a unit, 205 k (about 4.3 mV a step) | tt | +2.50 / +6.50 | 6.50 | 2.25 | 0 | 45 | 98.7 |
+| e: 4 fins, 260 k | tt | +1.75 / +4.50 | 4.50 | 2.75 | 0 | 45 | 89.6 |
+| e | ss, wl 2 | -0.25 / +7.25 | 4.00 | **10.75** | 0 | 45 | 88.4 |
+| e | ff | +1.25 / +4.25 | 4.00 | 1.25 | 0 | 45 | 90.2 |
+| 3 fins, 250 k | tt | +1.75 / +5.50 | 5.50 | 1.25 | 0 | 45 | 87.2 |
+| **f, committed here**: 4 fins, 255 k, Rzs 720, inverters 0.25 fin and 0.25 fF a switch fin | tt | +1.75 / +5.50 | 5.50 | 2.75 | 0 | 45 | 107.2 |
+| f | ss | -1.75 / +6.75 | 5.50 | 2.75 | 0 | 45 | 108.7 |
+| f | ss, wl 2 | -1.50 / +7.25 | 5.00 | **10.75** | 0 | 45 | 97.3 |
+| f | ff | +2.25 / +4.25 | 4.00 | 1.25 | 0 | 45 | 99.0 |
+| f with 6-fin precharge devices (a check only: CK pin) | ss, wl 2 | -1.00 / +5.25 | 4.00 | 7.75 | 0 | 45 | 98.5 |
+
+What the attempts showed:
+- **Switch on the A/B side (a).** An off unit then hangs on Z, but the trim ran the wrong way and was not
+  monotonic. With four fins (ss, wl 2) the trip moved the wrong way too, and the trips after a high and
+  after a low decision differed by 4-21 mV. In precharge the on unit's net rises to a threshold below vdd,
+  like Z. As A or B falls below it in the evaluation, the switch conducts backwards and the unit gives its
+  net's charge back into A or B. Dropped.
+- **The carries of the plain bits (b).** When the plain bits' 7 units go off, the total falls, and every
+  unit's effect changes with it. The change shows in proportion to B - A, at 7 -> 8 and 55 -> 56.
+  - Rzs sets the sign. With one fin a unit at tt, 7 -> 8 / 55 -> 56 were 5.13 / - mV at 580 ohm, 1.94 /
+    5.02 mV at 800 and -0.51 / 6.04 mV at 1100.
+  - With four fins: 3.92 / 3.73 mV at 690 ohm, 2.93 / 4.58 at 800; at ff, 4.98 / 3.22 at 690 and 3.63 / 4.21
+    at 800.
+  - 720 ohm sits between the tt and ff best values.
+- **The inverters (c, d).** With 3.75 fF a fin of inverter, T3B and T4B were late for the search's step of
+  bit 3. Four seeds ended at code 39 with the trip at 40 still 4.25-7.75 mV below zero. The offset bench
+  leaves an unused cycle only after bit 5. Stronger or less loaded inverters mended it.
+- **Fins a unit.** With 1 or 2 fins, one seed (8) kept a carry 31 -> 32 of 12.5 / 9.0-9.5 mV. That is the
+  switches' own mismatch: three groups flip there. With 4 fins the largest step over the run is 4.5-5.5 mV
+  at 255-260 kohm.
+
+**The cell committed here (f), no mismatch.**
+- Block bench, tt (`.venv/bin/python bench/blocks/sacmp.py --corner tt --end-codes`):
+  - trim -111.92 / +109.33 mV; steps 2.555-4.625 mV, monotonic. `--quick` reads -106.48 / +103.18 mV on
+    the same cell: its decks hold 7 comparators on the shared CK, not 32.
+  - trip at code 32 -1.34 mV, hysteresis -1.10 mV
+  - threshold_err_j1 / j7 -0.36 / +1.27 mV, CAL error 0.37 mV
+  - resolve 2 mV 48.19 ps at tt and 59.91 ps at ss
+  - kick 4.915 mV on 10 fF (5.84 before), power 0.04239 mW (0.03758 before)
+  - CK pin 1.744 fF (1.762 before; contract 1.65)
+  - INP 0.735 / 0.889 fF, noise 1.869 mV
+  - at codes 0 / 63: resolve infinite at tt and at ss, kick 4.188 / 5.825 mV, power 0.04258 / 0.04379 mW,
+    noise 2.942 / 2.429 mV.
+- Block bench, ss (`--corner ss --quick --end-codes`): trim -104.23 / +102.66 mV, resolve 2 mV 59.91 ps,
+  resolve at codes 0 / 63 infinite, kick 3.549 mV, power 0.03477 mW, CK pin 1.549 fF.
+- The block bench's largest steps (4.625 mV at 7 -> 8, 4.44 at 15 -> 16) are the plain bits' carries. Its
+  decks share one 100 ohm of CK among 32 comparators. Each code alone, the tt steps are 2.56-3.99 mV,
+  monotonic, with codes 0 and 63 at -106.2 and +102.9 mV from code 32 (`build/gen/tr.py --corner tt --codes
+  all`). That is 3.32 mV a code, the step now in the behavioural view (spice/behavioural/sacmp.sp; 3.45 mV
+  before).
+- Each code alone at ff and ss (`build/gen/tr.py --corner ff --codes all`, `--corner ss`): ff 3.04-4.61 mV,
+  code 0 -114.0 and code 63 +106.0 mV; ss 1.17-4.69 mV, code 0 -102.9 and code 63 +103.5 mV. Both are
+  monotonic. The largest steps are the plain bits' carries: 7 -> 8 4.61 mV at ff and 55 -> 56 4.69 mV at
+  ss. Rzs cannot set both corners: at ff a unit is worth more with the plain bits on, at ss less. The ss
+  step of 1.17 mV (18 -> 19) is the memory's jump, as at 17 -> 18 at tt (2.56).
+- Range in use at the taps, ss with wl 2 (`build/gen/tr.py --corner ss --wl 2 --pos J --codes 0,32,63`,
+  offset about the ideal threshold at codes 0 / 32 / 63):
+
+  | position | code 0 | code 32 | code 63 | span against position 4's |
+  |---|---|---|---|---|
+  | 1 | -86.4 | -4.6 | +85.6 | 0.87 |
+  | 4 | -96.0 | +2.8 | +101.0 | 1 |
+  | 7 | -81.2 | +14.4 | +92.0 | 0.88 |
+
+  The committed cell there: -42.6 / +60.2 and -60.8 / +48.6 mV. The total current no longer moves with
+  the code, so the unit keeps 0.87-0.88 of its effect at the outer positions, against 0.5-0.7. The xss_cold
+  corner was not run.
+
+**Memory of the last decision** (the trip after a high decision minus the trip after a low one, no
+mismatch, `build/gen/tr.py ... --pre -50` and `--pre 50`):
+
+| cell | tt, code 0 / 63 | ss wl 2, code 0 / 32 / 63 |
+|---|---|---|
+| committed cell | -1.50 / -1.43 | -8.42 / -5.71 / -8.42 |
+| f | -3.04 / -2.53 (e) | -7.87 / -3.84 / -6.45 |
+| e, the off side's unit nets without wire load (a check only) | -0.44 at 0 (B side), -0.40 at 63 (A side) | - |
+| 2 fins, 240 k / 3 fins, 250 k | -2.31 / -1.79, -2.75 / -2.23 | - |
+| resistor split across the switch, 3/4 on the A/B side | -2.23 / -1.83 | -11.79 / -7.58 / -9.48 |
+| f with 6-fin precharge devices | -1.83 / -1.50 (e) | -5.90 / -3.44 / -4.80 |
+
+The memory at the end codes sits in the off units' nets. An off unit hangs on A or B behind its resistor,
+and its net (0.15 fF a unit of wire and four fins of switch drain) does not recover within the precharge.
+Moving the switch to the A/B side takes the net off A and B but reverses the trim (a). Splitting the
+resistor helps at tt and hurts at ss with wl 2.
+
+**The planted fault on this cell.** bench/faults/offset_drop_trim_bit.patch is remade. Bit 3's B-group
+switch gets its gate on VSS and its A-group switch on VDDA, so T3 changes nothing. `patch -p1 --dry-run <
+bench/faults/offset_drop_trim_bit.patch` applies from the worktree's root. The failing case was run with the
+patched cell as a draft (tt, position 4, seeds 1-56, 4 decks, 3 jobs):
+- With the patch: worst 15.25 mV against the 12 mV row, steps on either side of c +1.75 to +30.75 mV, step
+  c -> c + 1 up to 30.50 mV, 91.7 CPU-s.
+- Without it: 2.75 mV.
+
+**Not met.**
+- **ss with wl 2.**
+  - Position 4's worst after trim is 10.75 mV, against 6; the committed cell gives 5.25 on the same seeds.
+  - The step c - 1 -> c reaches 7.25 mV. The limit is twice the nominal step: 6.26 mV (nominal 3.13 mV from
+    codes 0 and 63).
+  - The 10.75 mV is seed 26. Its search ends at code 7, and the bench reads -10.75 mV at both codes 7 and 8.
+    With static inputs the same seed's trips are -45.0 mV at code 7 and -7.2 mV at code 18, so its right
+    code lies near 20.
+  - At ss with wl 2 no decision follows an input alternating +-2, +-5 or +-10 mV about the trip at codes 0,
+    8 and 63 of this cell. The committed cell fails the same way at codes 0, 16 and 63.
+    (`build/gen/rs.py --corner ss --wl 2 --codes ...`: the block bench's resolve() at 2, 5 and 10 mV.)
+  - At code 32 this cell resolves 2 mV in 71.22 ps. The committed cell never follows 2 mV there and takes
+    60.86 ps at 5 mV.
+  - So at ss with wl 2 the comparator far from code 32 keeps its last decision. The search can then stop
+    anywhere in a region several codes wide.
+- **ss, step c - 1 -> c.** One seed reaches 6.75 mV. The limit is twice the nominal step: 6.56 mV (nominal
+  3.28 mV). The c - 1 bisection has a 1 mV bracket.
+- **Resolve at the end codes** is infinite at tt and at ss (memory above 2 mV). The committed cell at tt:
+  51.79 ps at code 0 and infinite at code 63; at ss, 64.74 ps at code 0 and infinite at code 63.
+- **Resolve at code 32 at ss** is 59.91 ps: 0.09 ps inside 60, against 56.78 before. The 32-39 units'
+  current flows at code 32 too.
+- **Step at most 4 mV.** The block bench's step reaches 4.625 mV at tt (shared CK). Each code alone, the
+  largest is 3.99 mV at tt, 4.61 mV at ff and 4.69 mV at ss, all at the plain bits' carries. The committed
+  cell had 4.43 mV at ff. Steering bit 2 as well would cut the total's move to 3 units. That takes 48
+  device lines.
+- **CK pin** 1.744 fF against 1.65.
+- **Not run:** xss_cold; positions other than 4 over the mismatch run; 200 seeds; the lane and eye-map
+  decks. Their sacmp instances (28 in a lane deck) each carry 5 more device lines, 12.5 % more.
