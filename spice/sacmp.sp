@@ -5,17 +5,17 @@
 * turns the evaluation's gate current into a threshold error (note "reference path"). CAL high ties REFP
 * to REFN through two transmission gates in series: zero reference (contract, section 3).
 * T5..T0: offset trim of steered resistor units (see the trim section); code 32 puts 16 units on each side
-* and a higher code moves the trip point up (tt, each code alone: code 0 -106 mV, code 63 +103 mV from code
-* 32, steps 2.6..4.0 mV; the block bench's shared-CK decks read -112 / +109 mV and 2.6..4.6 mV; note "sacmp:
+* and a higher code moves the trip point up (tt, each code alone: code 0 -112 mV, code 63 +109 mV from code
+* 32, steps 2.7..4.4 mV; the block bench's shared-CK decks read -118 / +115 mV and 2.6..4.7 mV; note "sacmp:
 * a trim without gaps", "Steered units").
 * CK pin (the contract with phgen, which sizes its CKC driver for seven of these pins and 0.5 fF of wire):
-* 1.65 fF; this cell draws 1.744 fF at tt (bench/blocks/sacmp.py: ck_cap_ff), 6 % over, for the tail's and the
+* 1.65 fF; this cell draws 1.762 fF at tt (bench/blocks/sacmp.py: ck_cap_ff), 7 % over, for the tail's and the
 * precharge's fins (note "sacmp: a trim of resistor units, and what still spreads").
 .subckt sacmp INP INN REFP REFN CK CAL OUTP OUTN T5 T4 T3 T2 T1 T0 VDDA VSS
-.param tailf=10 cnode=2f ru=255k rzs=720 cz=1f
+.param tailf=10 cnode=2f ru=305k rzs=650 cz=2f
 
 * --- StrongARM core -----------------------------------------------------------------------------------
-Ntail S CK VSS VSS nmos_lvt l=20n nfin={tailf}  $ tail switch: nfin 10 also sinks the trim units' current; 2 mV resolves in 59.9 ps at ss at code 32 (at the end codes the decision follows the last one: the trim note, section Steered units)
+Ntail S CK VSS VSS nmos_lvt l=20n nfin={tailf}  $ tail switch: nfin 10 also sinks the trim units' current; 2 mV resolves in 58.9 ps at ss at code 32 and in up to 62.7 ps at code 63
 Nip A INP S VSS nmos_lvt l=20n nfin=12       $ signal pair: nfin 12, sigma 52/sqrt(12) = 15 mV over the four input devices
 Nin B INN S VSS nmos_lvt l=20n nfin=12       $ signal pair, matched to Nip
 Nrp B REFP S VSS nmos_lvt l=20n nfin=12      $ reference pair, cross-connected (REFP on the INN side): subtracts
@@ -64,16 +64,18 @@ Npcn REFN CALB RM VDDA pmos_lvt l=20n nfin=4
 Rlkm RM VSS 100meg                              $ DC path of the tie's middle net for the operating point
 
 * --- offset trim: steered resistor units ---------------------------------------------------------------
-* A unit is a resistor from A or B to its own switch, four fins a unit; the switches join at Z, which Rzs
-* ties to the tail node S. Bits 5..3 are steered: two groups of 2^(k-1) units, one on B switched by Tk and
-* one on A switched by its complement, so that Tk moves 2^k units of B - A and none of the total. Bits 2..0
-* put 2^k units on B; four fixed units on A make B - A = code - 32 units (code 32: 16 on each side). The
-* units' total current, which sets the pairs' operating point, is 32 to 39 units at every code (it moved by
-* 63 units at the carry 31 -> 32 of the binary trim: note "sacmp: a trim without gaps", "Steered units").
-* An off unit's net hangs on A or B behind its resistor and keeps some of the last decision (left open).
+* A unit cell is a resistor from A or B to its own switch; the switches join at Z, which Rzs ties to the
+* tail node S. Bits 5..3 are steered: two groups of 2^(k-1) units, one on B switched by Tk and one on A
+* switched by its complement, so that Tk moves 2^k units of B - A and none of the total. Bits 2..0 put 2^k
+* units on B; four fixed units on A make B - A = code - 32 units (code 32: 16 on each side). The units'
+* total current, which sets the pairs' operating point, is 32 to 39 units at every code (it moved by 63
+* units at the carry 31 -> 32 of the binary trim). A cell carries four units (ru/4 and a 16-fin switch):
+* an off cell's net hangs on A or B behind its resistor, and with one unit a cell (255 kohm) those nets did
+* not recover in the precharge at ss with wl 2, where the trim then lost about 40 % of its range (note "sacmp:
+* a trim without gaps", "Steered units").
 Rlk Z VSS 100meg                                 $ DC path for the floating tail node and Z (the operating point converges); 3 nA
-Rzs Z S {rzs*rscale}                             $ shared return: its drop holds a unit's effect as the plain bits' 7 units come and go (carries 7 -> 8 / 55 -> 56: 3.66 / 3.99 mV at tt, 4.61 / 3.55 at ff, 2.89 / 4.69 at ss)
-Cz Z VSS {cz*cscale}                             $ Z's own capacitance: without it the operating point of some 14-seed offset decks started the transient on a step of 1e-24 s
+Rzs Z S {rzs*rscale}                             $ shared return: its drop holds a unit's effect as the plain bits' 7 units come and go (carries 7 -> 8 and 55 -> 56)
+Cz Z VSS {cz*cscale}                             $ Z's own capacitance: without it some 14-seed offset decks started on a step of 1e-24 s; 2 fF: with 1 fF one ff deck of four-unit cells stopped on a time step too small down to 2.9 ps
 Npt5 T5B T5 VDDA VDDA pmos_lvt l=20n nfin=16     $ T5 inverter for bit 5's A group: a fin for each four switch fins it drives, so the search's next decision sees the new code
 Nt5 T5B T5 VSS VSS nmos_lvt l=20n nfin=16
 Ct5 T5B VSS {16f*cscale}                         $ holds T5B against its switches' coupling; 1 fF a fin of inverter (3.75 fF a fin left the search's step of bit 3 up to 8 mV wrong)
@@ -83,28 +85,28 @@ Ct4 T4B VSS {8f*cscale}
 Npt3 T3B T3 VDDA VDDA pmos_lvt l=20n nfin=4      $ T3 inverter, a quarter of T5's
 Nt3 T3B T3 VSS VSS nmos_lvt l=20n nfin=4
 Ct3 T3B VSS {4f*cscale}
-Ru5b B U5B {ru*rscale} m=16                      $ bit 5, B group: 16 units; 255 kohm sets 3.3 mV a code at tt (3.1 about code 32, 3.7 at the ends)
-Nsw5b U5B T5 Z VSS nmos_lvt l=20n nfin=4 m=16    $ its switch on the Z side (on the A/B side an on unit's net gave its charge back into A or B: trim reversed); four fins a unit for the switches' part of a carry
-Ru5a A U5A {ru*rscale} m=16                      $ bit 5, A group: 16 units, on when T5 is low
-Nsw5a U5A T5B Z VSS nmos_lvt l=20n nfin=4 m=16
-Ru4b B U4B {ru*rscale} m=8                       $ bit 4: 8 units on B (T4 high) or on A (T4 low)
-Nsw4b U4B T4 Z VSS nmos_lvt l=20n nfin=4 m=8
-Ru4a A U4A {ru*rscale} m=8
-Nsw4a U4A T4B Z VSS nmos_lvt l=20n nfin=4 m=8
-Ru3b B U3B {ru*rscale} m=4                       $ bit 3: 4 units on B (T3 high) or on A (T3 low)
-Nsw3b U3B T3 Z VSS nmos_lvt l=20n nfin=4 m=4
-Ru3a A U3A {ru*rscale} m=4
-Nsw3a U3A T3B Z VSS nmos_lvt l=20n nfin=4 m=4
-Ru2 B U2 {ru*rscale} m=4                         $ bit 2: 4 units on B; the plain bits move the total by at most 7 units
-Nsw2 U2 T2 Z VSS nmos_lvt l=20n nfin=4 m=4
-Ru1 B U1 {ru*rscale} m=2                         $ bit 1: 2 units on B
-Nsw1 U1 T1 Z VSS nmos_lvt l=20n nfin=4 m=2
-Ru0 B U0 {ru*rscale} m=1                         $ bit 0: 1 unit on B
+Ru5b B U5B {ru*rscale/4} m=4                     $ bit 5, B group: 16 units in four cells; 305 kohm sets 3.5 mV a code at tt
+Nsw5b U5B T5 Z VSS nmos_lvt l=20n nfin=16 m=4    $ its switches on the Z side (on the A/B side an on cell's net gave its charge back into A or B: trim reversed); four fins a unit for the switches' part of a carry
+Ru5a A U5A {ru*rscale/4} m=4                     $ bit 5, A group: 16 units in four cells, on when T5 is low
+Nsw5a U5A T5B Z VSS nmos_lvt l=20n nfin=16 m=4
+Ru4b B U4B {ru*rscale/4} m=2                     $ bit 4: 8 units on B (T4 high) or on A (T4 low)
+Nsw4b U4B T4 Z VSS nmos_lvt l=20n nfin=16 m=2
+Ru4a A U4A {ru*rscale/4} m=2
+Nsw4a U4A T4B Z VSS nmos_lvt l=20n nfin=16 m=2
+Ru3b B U3B {ru*rscale/4} m=1                     $ bit 3: 4 units on B (T3 high) or on A (T3 low)
+Nsw3b U3B T3 Z VSS nmos_lvt l=20n nfin=16 m=1
+Ru3a A U3A {ru*rscale/4} m=1
+Nsw3a U3A T3B Z VSS nmos_lvt l=20n nfin=16 m=1
+Ru2 B U2 {ru*rscale/4} m=1                       $ bit 2: 4 units on B; the plain bits move the total by at most 7 units
+Nsw2 U2 T2 Z VSS nmos_lvt l=20n nfin=16 m=1
+Ru1 B U1 {ru*rscale/2*0.9} m=1                   $ bit 1: a cell of 2 units; its net weighs more on a smaller current, so its resistor is cut to 0.9 of ru/2
+Nsw1 U1 T1 Z VSS nmos_lvt l=20n nfin=8 m=1
+Ru0 B U0 {ru*rscale*0.81} m=1                      $ bit 0: a cell of 1 unit, its resistor cut to 0.81 of ru (bit 0 read 0.7 of a unit at ru)
 Nsw0 U0 T0 Z VSS nmos_lvt l=20n nfin=4 m=1
-RfA A UFA {ru*rscale} m=4                        $ fixed units, 4 on A, always on: centre code 32 (B - A = code - 32)
-NfA UFA VDDA Z VSS nmos_lvt l=20n nfin=4 m=4     $ their switch, as the others' (the same drop and the same clamp of Z in precharge)
+RfA A UFA {ru*rscale/4} m=1                      $ fixed units, 4 on A in one cell, always on: centre code 32 (B - A = code - 32)
+NfA UFA VDDA Z VSS nmos_lvt l=20n nfin=16 m=1    $ their switch, as the others' (the same drop and the same clamp of Z in precharge)
 
-* --- wire loads of the inner nets (0.15 fF a net; a unit net per unit cell) -----------------------------
+* --- wire loads of the inner nets (0.15 fF a net; a unit cell's net per cell) ------------------------------
 Cw_S S 0 {wl*0.15f}
 Cw_A A 0 {wl*0.15f}
 Cw_B B 0 {wl*0.15f}
@@ -120,14 +122,14 @@ Cw_Z Z 0 {wl*0.15f}
 Cw_T5B T5B 0 {wl*0.15f}
 Cw_T4B T4B 0 {wl*0.15f}
 Cw_T3B T3B 0 {wl*0.15f}
-Cw_U5B U5B 0 {wl*0.15f*16}
-Cw_U5A U5A 0 {wl*0.15f*16}
-Cw_U4B U4B 0 {wl*0.15f*8}
-Cw_U4A U4A 0 {wl*0.15f*8}
-Cw_U3B U3B 0 {wl*0.15f*4}
-Cw_U3A U3A 0 {wl*0.15f*4}
-Cw_U2 U2 0 {wl*0.15f*4}
-Cw_U1 U1 0 {wl*0.15f*2}
+Cw_U5B U5B 0 {wl*0.15f*4}
+Cw_U5A U5A 0 {wl*0.15f*4}
+Cw_U4B U4B 0 {wl*0.15f*2}
+Cw_U4A U4A 0 {wl*0.15f*2}
+Cw_U3B U3B 0 {wl*0.15f*1}
+Cw_U3A U3A 0 {wl*0.15f*1}
+Cw_U2 U2 0 {wl*0.15f*1}
+Cw_U1 U1 0 {wl*0.15f*1}
 Cw_U0 U0 0 {wl*0.15f*1}
-Cw_UFA UFA 0 {wl*0.15f*4}
+Cw_UFA UFA 0 {wl*0.15f*1}
 .ends sacmp

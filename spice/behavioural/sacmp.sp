@@ -2,7 +2,7 @@
 * On each CK rise the comparator decides [v(INP)-v(INN) > v(REFP)-v(REFN) + vos] and, about 20 ps later,
 * OUTP shows it (OUTN its complement); the result is kept until the next CK rise (the SR latch). Made of a
 * regenerating decision node m and a latch node s (below). CAL high ties REFP to REFN.
-* OS code T5..T0 = 32 adds no offset; 3.32 mV a step (about -106 / +103 mV, the transistor cell at tt).
+* OS code T5..T0 = 32 adds no offset; 3.50 mV a step (about -112 / +109 mV, the transistor cell at tt).
 * The capacitors, resistors and sources below are modelling elements, not parts of the IP: not scaled.
 .subckt sacmp INP INN REFP REFN CK CAL OUTP OUTN T5 T4 T3 T2 T1 T0 VDDA VSS
 .param cs=1f g=1m
@@ -15,7 +15,7 @@ Rck CK ckd 29k
 Cck ckd VSS {cs}
 * the decision (a 0.1 mV soft step), with the reference zeroed by CAL and the offset of the OS code
 Bd d VSS V = 0.5*(1+tanh((v(INP,INN) - (1-u(v(CAL,VSS)-0.5*v(VDDA,VSS)))*v(REFP,REFN)
-+ - 0.00332*(32*u(v(T5,VSS)-0.5*v(VDDA,VSS)) + 16*u(v(T4,VSS)-0.5*v(VDDA,VSS)) + 8*u(v(T3,VSS)-0.5*v(VDDA,VSS))
++ - 0.00350*(32*u(v(T5,VSS)-0.5*v(VDDA,VSS)) + 16*u(v(T4,VSS)-0.5*v(VDDA,VSS)) + 8*u(v(T3,VSS)-0.5*v(VDDA,VSS))
 + + 4*u(v(T2,VSS)-0.5*v(VDDA,VSS)) + 2*u(v(T1,VSS)-0.5*v(VDDA,VSS)) + u(v(T0,VSS)-0.5*v(VDDA,VSS)) - 32))/0.0001))
 * m tracks the decision while CK is low (1 ps) and regenerates to the nearer rail while CK is high (the
 * StrongARM's evaluation: loop gain 10, a 0.1 uV start resolves in about 2 ps), so it holds the decision
