@@ -219,13 +219,13 @@ Left open by this fix: the CK pin 7 % over phgen's contract (phgen's CKC driver 
 flash, trim and lane benches run with it in the next sign-off run), the kick over 5 mV at tt, the carry's
 spread, and the range in use at positions 1 and 7 (not run again with 4 fins).
 
-## Steered units: bits 5..3 move units between A and B (commit on branch steer)
+## Steered units: bits 5..3 move units between A and B, in cells of four units (branch steer)
 
 **Seen.** Between codes 31 and 32 the binary trim of resistor units switches 63 units off, so the units'
 total current through the tail changes by 63 units. Over the mismatch run at position 4, the steps on
 either side of the search's code spread from -10.25 to +13.50 mV at tt and up to +20.00 mV at ss with wl 2.
-Every step outside 0-7.25 mV is at 31 -> 32 (the committed cell as it stood, first two rows of the table
-below). The rule is twice the nominal step, about 7 mV.
+Every step outside 0-7.25 mV is at 31 -> 32 (the committed cell as it stood, first rows of the table below).
+The rule is twice the nominal step, about 7 mV.
 
 **Cause.** The units' total current sets S and the pairs' operating point, and with them the offset that
 the pairs' and the latch's mismatch give (section "Cause" above, point 2). A step that changes the total
@@ -235,9 +235,9 @@ moves that offset by a different amount for every seed.
 and one on A switched by its complement. Flipping Tk moves 2^k units of B - A and leaves the total as it
 was. Bits 2..0 stay plain (2^k units on B), so the total is 32 to 39 units at every code (39 -> 32 at each
 carry into bit 3). The T4 and T3 complements come from two inverters beside T5's. The switches have four
-fins a unit (the mismatch split above), the unit is 255 kohm and Rzs is 720 ohm. The ports are unchanged,
-so no instance, bench or model deck changes. The cell has 45 device lines (N), against 40. Counting R and C
-too (without the Cw_ loads), it has 66 against 58.
+fins a unit (the mismatch split above). The ports are unchanged, so no instance, bench or model deck
+changes. The cell has 45 device lines (N), against 40; counting R and C too (without the Cw_ loads), 66
+against 58. A second fix followed (below): a cell carries four units, not one.
 
 **Weighting and centring.** With B - A counted in units, a plain bit j adds 2^j b_j, a steered bit k adds
 (2 b_k - 1) 2^(k-1), and fixed units F on A subtract F. The sum is code - (4 + 8 + 16) - F. So code 32 sits
@@ -248,11 +248,35 @@ Code 32 then lands wherever the A groups and the fixed units put it (+8 units wi
 balanced 4 and 4). That draft's netlist is not in the tree, so its +224 mV at code 32 cannot be traced
 here. At 3.45 mV a unit that is about 65 units off centre, more than wrong weights alone give.
 
-**Attempts.** Every run was by hand on 2026-12-23, 02:31-03:15 UTC, in this worktree, with up to eight of
-this session's ngspice runs sharing the 8 cores. Each draft was written by a throw-away script,
-`build/gen/mk.py NAME --side ab|z|split --fins F --ru R --rzs RZS --invk K --ctk C` (not committed; invk
-and ctk are the inverters' fins and capacitance for each switch fin they drive), and run with
-`BADSINC_DRAFTS=build/drafts/NAME`.
+**Cells of four units.** With one unit a cell, an off cell's net hangs on A or B behind 255-305 kohm. Its
+wire (0.15 fF x wl a cell) and its switch's drain do not recover within the precharge at ss with wl 2.
+In steady cycling the trim there then lost about 40 % of its range:
+
+| cell | codes 0 / 63, two cycles from the operating point | the same after 8 cycles of one decision |
+|---|---|---|
+| committed cell, ss wl 2 | -91.4 / +96.9 mV | -65.1..-71.8 / +63.0..+69.7 mV |
+| f (one unit a cell), ss wl 2 | -96.0 / +101.0 mV | -55.8..-62.7 / +61.8..+67.4 mV |
+| f, ss wl 2, the unit nets without wire load (a check only) | -139.9 / +123.5 mV | -139.9 / +123.5 mV |
+| f, ss wl 1 | -104.2 / +102.7 mV (block bench) | -93.6..-98.1 / +92.1..+95.7 mV |
+
+(`build/gen/trw.py --corner ss --wl 2 --codes 0,32,63 --pre -50|50 --w 8`: the block bench's trips() with
+8 cycles at the first decision's input before the read.) The block bench's two-cycle reads, which the note
+above and commit b196087's message used for the range at positions 1 and 7, overstate the range at ss with
+wl 2. That message's -86 / +86 and -81 / +92 mV do not hold in cycling: there they are -43..-53 / +45..+49
+mV at position 1 and -34..-39 / +49..+56 mV at position 7, and the committed cell gives -47..-56 / +41..+46
+and -43..-48 / +46..+55 mV.
+
+A cell of four units (ru/4 and a 16-fin switch, one net of 0.15 fF x wl) has a quarter of the resistance
+behind the same wire. Bits 5..2 and the fixed units are then 1 to 4 cells. Bit 1 is one cell of two units,
+bit 0 one cell of one, and both were weak: bit 0 read 0.7 of a unit. Their resistors are cut to 0.90 x ru/2
+and 0.81 x ru. The offset bench draws each switch line's mismatch from its fins and m (26 mV /
+sqrt(16 x m)), the same spread as four one-unit cells.
+
+**Attempts.** Every run was by hand on 2026-12-23, 02:31-03:50 UTC, in this worktree, with up to nine of
+this session's ngspice runs sharing the 8 cores (so CPU-s run high against a run alone). Each draft was
+written by a throw-away script (not committed), run with `BADSINC_DRAFTS=build/drafts/NAME`:
+`build/gen/mk.py NAME --side ab|z|split --fins F --ru R --rzs RZS --invk K --ctk C [--cell N --r01 X --r0 Y]`.
+invk and ctk are the inverters' fins and capacitance for each switch fin they drive.
 - The offset bench:
   `.venv/bin/python bench/offset.py --corner C [--wl 2] --position 4 --seeds 1-56 --decks 4 --jobs 3 --dir build/off_NAME_C`.
 - Trips without mismatch, each comparator with its own 100 ohm from CK: the block bench's trips() called
@@ -274,11 +298,23 @@ and ctk are the inverters' fins and capacitance for each switch fin they drive),
 | e | ss, wl 2 | -0.25 / +7.25 | 4.00 | **10.75** | 0 | 45 | 88.4 |
 | e | ff | +1.25 / +4.25 | 4.00 | 1.25 | 0 | 45 | 90.2 |
 | 3 fins, 250 k | tt | +1.75 / +5.50 | 5.50 | 1.25 | 0 | 45 | 87.2 |
-| **f, committed here**: 4 fins, 255 k, Rzs 720, inverters 0.25 fin and 0.25 fF a switch fin | tt | +1.75 / +5.50 | 5.50 | 2.75 | 0 | 45 | 107.2 |
+| f (commit b196087): 4 fins, 255 k, Rzs 720, inverters 0.25 fin and 0.25 fF a switch fin | tt | +1.75 / +5.50 | 5.50 | 2.75 | 0 | 45 | 107.2 |
 | f | ss | -1.75 / +6.75 | 5.50 | 2.75 | 0 | 45 | 108.7 |
 | f | ss, wl 2 | -1.50 / +7.25 | 5.00 | **10.75** | 0 | 45 | 97.3 |
 | f | ff | +2.25 / +4.25 | 4.00 | 1.25 | 0 | 45 | 99.0 |
 | f with 6-fin precharge devices (a check only: CK pin) | ss, wl 2 | -1.00 / +5.25 | 4.00 | 7.75 | 0 | 45 | 98.5 |
+| g: f in cells of four units, 290 k, Rzs 650, bits 0 and 1 at 0.9 | tt | +1.25 / +5.00 | 5.00 | 1.75 | 0 | 45 | 107.3 |
+| g | ss, wl 2 | +0.25 / +8.00 | 8.00 | 2.75 | 0 | 45 | 103.2 |
+| g | ff | stopped: the bench failed an operating point that source stepping then found ('gmin stepping failed') | - | - | - | 45 | - |
+| k: g at 305 k, bit 0 at 0.81, Cz 1 fF | tt | +1.25 / +4.25 | 4.00 | 1.25 | 0 | 45 | 116.2 |
+| k | ss | +1.75 / +6.50 | 6.50 | 2.75 | 0 | 45 | 86.5 |
+| k | ss, wl 2 | +0.75 / +7.00 | 7.00 | 2.75 | 0 | 45 | 108.8 |
+| k | ff | stopped: one deck on 'Timestep too small' down to 2.9 ps | - | - | - | 45 | - |
+| **k2, committed here**: k with Cz 2 fF | tt | +1.25 / +4.50 | 4.50 | 1.75 | 0 | 45 | 152.2 |
+| k2 | ss | +2.00 / +6.00 | 6.00 | 2.75 | 0 | 45 | 139.2 |
+| k2 | ss, wl 2 | +0.75 / +7.50 | 7.50 | 2.75 | 0 | 45 | 115.0 |
+| k2 | ff | +0.75 / +4.25 | 4.00 | 1.75 | 0 | 45 | **268.0 (8 reruns)** |
+| k2 with inverters of half the fins, Cz 2 / 1 fF | ff | +0.75 / +4.50, +1.25 / +4.25 | 4.50, 4.00 | 1.75, 1.75 | 0 | 45 | 312.4, 332.0 (7 reruns each) |
 
 What the attempts showed:
 - **Switch on the A/B side (a).** An off unit then hangs on Z, but the trim ran the wrong way and was not
@@ -292,101 +328,87 @@ What the attempts showed:
     5.02 mV at 800 and -0.51 / 6.04 mV at 1100.
   - With four fins: 3.92 / 3.73 mV at 690 ohm, 2.93 / 4.58 at 800; at ff, 4.98 / 3.22 at 690 and 3.63 / 4.21
     at 800.
-  - 720 ohm sits between the tt and ff best values.
+  - No one value sets tt, ss and ff alike.
 - **The inverters (c, d).** With 3.75 fF a fin of inverter, T3B and T4B were late for the search's step of
   bit 3. Four seeds ended at code 39 with the trip at 40 still 4.25-7.75 mV below zero. The offset bench
   leaves an unused cycle only after bit 5. Stronger or less loaded inverters mended it.
 - **Fins a unit.** With 1 or 2 fins, one seed (8) kept a carry 31 -> 32 of 12.5 / 9.0-9.5 mV. That is the
-  switches' own mismatch: three groups flip there. With 4 fins the largest step over the run is 4.5-5.5 mV
-  at 255-260 kohm.
+  switches' own mismatch: three groups flip there. With 4 fins the largest step over the run is 4.25-5.5 mV.
+- **f at ss with wl 2.** Seed 26 ended at code 7 with -10.75 mV at codes 7 and 8. The same seed's static
+  trips (two cycles) gave -45.0 mV at code 7 and its right code near 20. In cycling, the unit nets' lag
+  above made the trim too weak there. The cells of four units (g, k, k2) bring that seed and position 4
+  to 2.75 mV.
+- **Cells of four units at ff.** Every ff deck stopped on "Timestep too small" at 4.5 ps and ran at 3.6 or
+  2.9 ps (the bench's reruns). With Cz 1 fF one deck stopped at 2.9 ps too. Cz 2 fF and weaker inverters
+  did not remove the reruns. The figures are as at tt; the CPU is about 2.7 times f's.
 
-**The cell committed here (f), no mismatch.**
+**The cell committed here (k2), no mismatch.**
 - Block bench, tt (`.venv/bin/python bench/blocks/sacmp.py --corner tt --end-codes`):
-  - trim -111.92 / +109.33 mV; steps 2.555-4.625 mV, monotonic. `--quick` reads -106.48 / +103.18 mV on
-    the same cell: its decks hold 7 comparators on the shared CK, not 32.
-  - trip at code 32 -1.34 mV, hysteresis -1.10 mV
-  - threshold_err_j1 / j7 -0.36 / +1.27 mV, CAL error 0.37 mV
-  - resolve 2 mV 48.19 ps at tt and 59.91 ps at ss
-  - kick 4.915 mV on 10 fF (5.84 before), power 0.04239 mW (0.03758 before)
-  - CK pin 1.744 fF (1.762 before; contract 1.65)
-  - INP 0.735 / 0.889 fF, noise 1.869 mV
-  - at codes 0 / 63: resolve infinite at tt and at ss, kick 4.188 / 5.825 mV, power 0.04258 / 0.04379 mW,
-    noise 2.942 / 2.429 mV.
-- Block bench, ss (`--corner ss --quick --end-codes`): trim -104.23 / +102.66 mV, resolve 2 mV 59.91 ps,
-  resolve at codes 0 / 63 infinite, kick 3.549 mV, power 0.03477 mW, CK pin 1.549 fF.
-- The block bench's largest steps (4.625 mV at 7 -> 8, 4.44 at 15 -> 16) are the plain bits' carries. Its
-  decks share one 100 ohm of CK among 32 comparators. Each code alone, the tt steps are 2.56-3.99 mV,
-  monotonic, with codes 0 and 63 at -106.2 and +102.9 mV from code 32 (`build/gen/tr.py --corner tt --codes
-  all`). That is 3.32 mV a code, the step now in the behavioural view (spice/behavioural/sacmp.sp; 3.45 mV
-  before).
-- Each code alone at ff and ss (`build/gen/tr.py --corner ff --codes all`, `--corner ss`): ff 3.04-4.61 mV,
-  code 0 -114.0 and code 63 +106.0 mV; ss 1.17-4.69 mV, code 0 -102.9 and code 63 +103.5 mV. Both are
-  monotonic. The largest steps are the plain bits' carries: 7 -> 8 4.61 mV at ff and 55 -> 56 4.69 mV at
-  ss. Rzs cannot set both corners: at ff a unit is worth more with the plain bits on, at ss less. The ss
-  step of 1.17 mV (18 -> 19) is the memory's jump, as at 17 -> 18 at tt (2.56).
-- Range in use at the taps, ss with wl 2 (`build/gen/tr.py --corner ss --wl 2 --pos J --codes 0,32,63`,
-  offset about the ideal threshold at codes 0 / 32 / 63):
+  - trim -117.83 / +114.87 mV; steps 2.555-4.700 mV, monotonic
+  - trip at code 32 -2.20 mV, hysteresis -0.11 mV (-0.44 before at ss; f -1.10)
+  - threshold_err_j1 / j7 +1.40 / -1.87 mV, CAL error 0.48 mV
+  - resolve 2 mV 46.42 ps at tt and 58.87 ps at ss (56.78 before)
+  - kick 5.993 mV on 10 fF (5.84 before; budget 5), power 0.03708 mW (0.03758 before)
+  - CK pin 1.762 fF (the same; contract 1.65), INP 0.736 / 0.889 fF, noise 1.698 mV
+  - at codes 0 / 63: kick 5.028 / 7.076 mV, power 0.03725 / 0.03853 mW, noise 3.006 / 1.690 mV.
+  - Resolve at codes 0 / 63: 545.53 / 50.08 ps at tt and 557.53 / 62.71 ps at ss. The 545-558 ps at code
+    0 is the first timed cycle, whose OUTN was already high from the decision out of the operating point.
+    The later cycles at code 0 took 45.5-47.9 ps at tt and 57.5-59.6 ps at ss (the decks' rs2..rs4). At
+    code 63, ss, the worst cycle is 62.71 ps, against 60.
+- Block bench, ss (`--corner ss --quick --end-codes`): trim -121.02 / +117.91 mV, resolve 2 mV 58.87 ps,
+  kick 4.756 mV, power 0.03157 mW, CK pin 1.564 fF. At code 63 resolve takes 63.19 ps; at code 0 the figure
+  is 557.31 ps, the first cycle as at tt. Kick at codes 0 / 63 is 3.998 / 5.686 mV.
+- Each code alone at tt (`build/gen/tr.py --corner tt --codes all`): steps 2.67-4.36 mV, monotonic, with
+  codes 0 and 63 at -112.1 and +108.5 mV from code 32. That is 3.50 mV a code, the step now in the
+  behavioural view (spice/behavioural/sacmp.sp; 3.45 mV before). The steps run 3.3-3.4 mV about code 32
+  and 3.9-4.4 mV at the ends. The carries into bit 2 are 2.7-3.5 mV, because bits 0 and 1 are a little
+  strong.
+- Range in use at the taps, ss with wl 2, after 8 cycles of a low decision (`build/gen/trw.py --corner ss
+  --wl 2 --pos J --codes 0,32,63 --pre -50 --w 8`; offset about the ideal threshold at codes 0 / 32 / 63):
 
   | position | code 0 | code 32 | code 63 | span against position 4's |
   |---|---|---|---|---|
-  | 1 | -86.4 | -4.6 | +85.6 | 0.87 |
-  | 4 | -96.0 | +2.8 | +101.0 | 1 |
-  | 7 | -81.2 | +14.4 | +92.0 | 0.88 |
+  | 1 | -91.6 | +1.8 | +100.0 | 0.95 |
+  | 4 | -100.0 | +2.5 | +101.7 | 1 |
+  | 7 | -99.3 | +6.6 | +91.6 | 0.95 |
 
-  The committed cell there: -42.6 / +60.2 and -60.8 / +48.6 mV. The total current no longer moves with
-  the code, so the unit keeps 0.87-0.88 of its effect at the outer positions, against 0.5-0.7. The xss_cold
-  corner was not run.
+  Both outer positions reach +-80 mV in use, with 11.6 mV to spare on their short side. The unit keeps
+  0.95 of its effect there, against 0.5-0.7 for the committed cell. The same reads on the committed cell
+  give -47..-56 / +41..+46 mV at position 1 and -43..-48 / +46..+55 mV at position 7. The trips after 8
+  high decisions were not read for this cell, and xss_cold was not run.
 
 **Memory of the last decision** (the trip after a high decision minus the trip after a low one, no
-mismatch, `build/gen/tr.py ... --pre -50` and `--pre 50`):
+mismatch, two cycles: `build/gen/tr.py ... --pre -50` and `--pre 50`):
 
 | cell | tt, code 0 / 63 | ss wl 2, code 0 / 32 / 63 |
 |---|---|---|
 | committed cell | -1.50 / -1.43 | -8.42 / -5.71 / -8.42 |
-| f | -3.04 / -2.53 (e) | -7.87 / -3.84 / -6.45 |
+| e (one unit a cell, 260 k) | -3.04 / -2.53 | -7.76 / -3.81 / -6.37 |
 | e, the off side's unit nets without wire load (a check only) | -0.44 at 0 (B side), -0.40 at 63 (A side) | - |
+| f | - | -7.87 / -3.84 / -6.45 |
 | 2 fins, 240 k / 3 fins, 250 k | -2.31 / -1.79, -2.75 / -2.23 | - |
 | resistor split across the switch, 3/4 on the A/B side | -2.23 / -1.83 | -11.79 / -7.58 / -9.48 |
-| f with 6-fin precharge devices | -1.83 / -1.50 (e) | -5.90 / -3.44 / -4.80 |
-
-The memory at the end codes sits in the off units' nets. An off unit hangs on A or B behind its resistor,
-and its net (0.15 fF a unit of wire and four fins of switch drain) does not recover within the precharge.
-Moving the switch to the A/B side takes the net off A and B but reverses the trim (a). Splitting the
-resistor helps at tt and hurts at ss with wl 2.
+| e / f with 6-fin precharge devices | -1.83 / -1.50 | -5.90 / -3.44 / -4.80 |
+| c4 (cells of four, 255 k, 8 cycles) | - | -2.67 at 0, -1.94 at 63 |
 
 **The planted fault on this cell.** bench/faults/offset_drop_trim_bit.patch is remade. Bit 3's B-group
 switch gets its gate on VSS and its A-group switch on VDDA, so T3 changes nothing. `patch -p1 --dry-run <
 bench/faults/offset_drop_trim_bit.patch` applies from the worktree's root. The failing case was run with the
 patched cell as a draft (tt, position 4, seeds 1-56, 4 decks, 3 jobs):
-- With the patch: worst 15.25 mV against the 12 mV row, steps on either side of c +1.75 to +30.75 mV, step
-  c -> c + 1 up to 30.50 mV, 91.7 CPU-s.
-- Without it: 2.75 mV.
+- With the patch: worst 14.25 mV against the 12 mV row, steps on either side of c -23.75 to +31.00 mV,
+  107.7 CPU-s.
+- Without it: 1.75 mV.
 
 **Not met.**
-- **ss with wl 2.**
-  - Position 4's worst after trim is 10.75 mV, against 6; the committed cell gives 5.25 on the same seeds.
-  - The step c - 1 -> c reaches 7.25 mV. The limit is twice the nominal step: 6.26 mV (nominal 3.13 mV from
-    codes 0 and 63).
-  - The 10.75 mV is seed 26. Its search ends at code 7, and the bench reads -10.75 mV at both codes 7 and 8.
-    With static inputs the same seed's trips are -45.0 mV at code 7 and -7.2 mV at code 18, so its right
-    code lies near 20.
-  - At ss with wl 2 no decision follows an input alternating +-2, +-5 or +-10 mV about the trip at codes 0,
-    8 and 63 of this cell. The committed cell fails the same way at codes 0, 16 and 63.
-    (`build/gen/rs.py --corner ss --wl 2 --codes ...`: the block bench's resolve() at 2, 5 and 10 mV.)
-  - At code 32 this cell resolves 2 mV in 71.22 ps. The committed cell never follows 2 mV there and takes
-    60.86 ps at 5 mV.
-  - So at ss with wl 2 the comparator far from code 32 keeps its last decision. The search can then stop
-    anywhere in a region several codes wide.
-- **ss, step c - 1 -> c.** One seed reaches 6.75 mV. The limit is twice the nominal step: 6.56 mV (nominal
-  3.28 mV). The c - 1 bisection has a 1 mV bracket.
-- **Resolve at the end codes** is infinite at tt and at ss (memory above 2 mV). The committed cell at tt:
-  51.79 ps at code 0 and infinite at code 63; at ss, 64.74 ps at code 0 and infinite at code 63.
-- **Resolve at code 32 at ss** is 59.91 ps: 0.09 ps inside 60, against 56.78 before. The 32-39 units'
-  current flows at code 32 too.
-- **Step at most 4 mV.** The block bench's step reaches 4.625 mV at tt (shared CK). Each code alone, the
-  largest is 3.99 mV at tt, 4.61 mV at ff and 4.69 mV at ss, all at the plain bits' carries. The committed
-  cell had 4.43 mV at ff. Steering bit 2 as well would cut the total's move to 3 units. That takes 48
-  device lines.
-- **CK pin** 1.744 fF against 1.65.
+- **Step at most 4 mV.** Codes read alone: 2.67-4.36 mV at tt (above 4 only at codes 0-1, 5-6 and 57-62). The block bench reads 4.700 mV at tt (shared CK).
+  The largest steps are at the ends of the range (the trip bends with B - A) and at the plain bits'
+  carries.
+- **Twice the nominal step over the run.** ss with wl 2 reaches 7.50 mV (c -> c + 1, one seed, a carry of
+  the plain bits). The limit is about 6.6 mV there.
+- **Resolve at ss at code 63:** 62.71 ps against 60.
+- **Kick** 5.99 mV at code 32, 7.08 mV at code 63, against 5.
+- **CK pin** 1.762 fF against 1.65.
+- **Offset bench CPU at ff:** about 2.7 times, from reruns at smaller steps (table). The figures are
+  right; the cost is not.
 - **Not run:** xss_cold; positions other than 4 over the mismatch run; 200 seeds; the lane and eye-map
   decks. Their sacmp instances (28 in a lane deck) each carry 5 more device lines, 12.5 % more.
