@@ -363,6 +363,9 @@ What the attempts showed:
   behavioural view (spice/behavioural/sacmp.sp; 3.45 mV before). The steps run 3.3-3.4 mV about code 32
   and 3.9-4.4 mV at the ends. The carries into bit 2 are 2.7-3.5 mV, because bits 0 and 1 are a little
   strong.
+- Each code alone at ff (`--corner ff --codes all`): steps 2.27-4.50 mV, monotonic, with codes 0 and 63 at
+  -110.6 and +107.2 mV from code 32. The carries into bit 2 (2.3-3.0 mV) and the ends (4.2-4.5 mV) are
+  wider apart than at tt.
 - Range in use at the taps, ss with wl 2, after 8 cycles of a low decision (`build/gen/trw.py --corner ss
   --wl 2 --pos J --codes 0,32,63 --pre -50 --w 8`; offset about the ideal threshold at codes 0 / 32 / 63):
 
@@ -400,7 +403,7 @@ patched cell as a draft (tt, position 4, seeds 1-56, 4 decks, 3 jobs):
 - Without it: 1.75 mV.
 
 **Not met.**
-- **Step at most 4 mV.** Codes read alone: 2.67-4.36 mV at tt (above 4 only at codes 0-1, 5-6 and 57-62). The block bench reads 4.700 mV at tt (shared CK).
+- **Step at most 4 mV.** Codes read alone: 2.67-4.36 mV at tt (above 4 only at codes 0-1, 5-6 and 57-62) and 2.27-4.50 mV at ff. The block bench reads 4.700 mV at tt (shared CK).
   The largest steps are at the ends of the range (the trip bends with B - A) and at the plain bits'
   carries.
 - **Twice the nominal step over the run.** ss with wl 2 reaches 7.50 mV (c -> c + 1, one seed, a carry of
