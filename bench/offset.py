@@ -65,8 +65,8 @@ negative step is an overlap), step_final_max_mv (the largest step from c to c + 
 the one the search ends on), nearer_moved (seeds whose nearer code is c + 1), code_min and code_max (the
 final codes nearest the ends: headroom), codes_at_end (seeds that end at code 0 or 63; each is listed on
 a '#' line), range_j<j>_lo_mv and range_j<j>_hi_mv (the range in use without mismatch: the offset at
-code 0 and at code 63 with REFP and REFN at the taps of positions 1, 4 and 7, bisected to 1 mV in a deck
-of the sacmp block bench, beside the seeds' decks), seeds, untrimmed_res_mv and trimmed_res_mv (widest
+code 0 and at code 63 with REFP and REFN at the taps of positions 1, 4 and 7, each read after four
+decisions at -50 mV, bisected to 1 mV in a deck of the sacmp block bench, beside the seeds' decks), seeds, untrimmed_res_mv and trimmed_res_mv (widest
 bracket of the untrimmed and of the trimmed bisections at c and c + 1), sigma_fin_mv (the rule applied), reruns (decks run again at a smaller step), cpu_s
 (ngspice CPU seconds of the bench, reruns included). Each seed's codes, offsets at c - 1, c and c + 1 and
 steps are printed on a '#' line and written to offset_table.tsv in the run folder. Exits non-zero, one line on
@@ -112,6 +112,10 @@ CLEAR_ON_HIGH = False       # rtl/offset_cal.sv: a low decision clears the trial
 POSITION = 0                # 0: seed s at flash position 1 + (s - 1) mod 7; else every seed at this position
 RANGE_POSITIONS = (1, 4, 7)  # the range in use: the outer positions, where it is shortest, and the centre
 RANGE_RES = 1e-3            # V: bracket of the range's bisections (9 decisions over +-200 mV)
+RANGE_CYCLES = 4            # decisions at -50 mV before each read: in cycling an off trim cell's net keeps a memory
+                            # that a read two cycles from the operating point misses (40 % of the range at ss wl 2
+                            # with one unit a cell: note "sacmp: a trim without gaps"); 4, 6 and 8 read alike
+RANGE_TMAX = 2e-12          # the range decks' largest step: the same trips as at 1 ps at 0.39 of the CPU (ss wl 2)
 
 
 def bisections():
@@ -471,10 +475,10 @@ def build_loop(d, vdd):
 
 
 def run_deck(c, d, seeds, cell_text, maxstep, osdi=None):
-    """One deck's rows and the number of reruns; osdi: the compiled loop module (build_loop; by default built
-    in the deck's folder). A run that stops on 'Timestep too small' (an ff deck at
-    5 ps stopped in a latch's regeneration, and ran at 4 and 4.5 ps) is run again at 0.8 times the step,
-    down to MIN_STEP; any other failure, or one at the smallest step, stops the bench."""
+    """One deck's rows, its number of reruns and the largest step it ran at; osdi: the compiled loop module
+    (build_loop; by default built in the deck's folder). A run that stops on 'Timestep too small' (an ff
+    deck at 5 ps stopped in a latch's regeneration, and ran at 4 and 4.5 ps) is run again at 0.8 times the
+    step, down to MIN_STEP; any other failure, or one at the smallest step, stops the bench."""
     d.mkdir(parents=True, exist_ok=True)
     osdi = osdi or build_loop(d, c["vdd"])
     reruns = 0
@@ -492,28 +496,32 @@ def run_deck(c, d, seeds, cell_text, maxstep, osdi=None):
             maxstep *= 0.8
             reruns += 1
     m = cm.measures(log, names)
-    return analyse(m, seeds, plan, cyc, c["vdd"]), reruns
+    return analyse(m, seeds, plan, cyc, c["vdd"]), reruns, maxstep
 
 
 def run_seeds(c, d, seeds, jobs=2, decks=None, maxstep=MAX_STEP):
     """The rows of `seeds` (each with its flash position, position()) and the reruns, the seeds split over
-    `decks` decks (default: 12-13 seeds a deck, as the bench's 16 for 200) run `jobs` at a time."""
+    `decks` decks (default: 12-13 seeds a deck, as the bench's 16 for 200). The first deck runs alone and the
+    others, `jobs` at a time, start at the step it ended at: where the corner's decks all stop on a step
+    too small (ff on the steered trim: every deck at 4.5 and 3.6 ps), only the first pays for the stops, and
+    the step each deck runs at does not hang on which deck ended first."""
     cell_text = Path(cm.cells(d, CELLS)).read_text()
     osdi = build_loop(d, c["vdd"])
     ndeck = max(1, min(decks or -(-len(seeds) // 13), len(seeds)))
     parts = [[int(s) for s in p] for p in np.array_split(np.array(seeds), ndeck) if len(p)]
+    first = run_deck(c, d / "deck0", parts[0], cell_text, maxstep, osdi)
     with ThreadPoolExecutor(max(1, jobs)) as ex:
-        futs = [ex.submit(run_deck, c, d / f"deck{k}", p, cell_text, maxstep, osdi)
-                for k, p in enumerate(parts)]
-        res = [f.result() for f in futs]
-    return [r for rr, _ in res for r in rr], sum(n for _, n in res)
+        futs = [ex.submit(run_deck, c, d / f"deck{k}", p, cell_text, first[2], osdi)
+                for k, p in enumerate(parts) if k]
+        res = [first] + [f.result() for f in futs]
+    return [r for rr, _, _ in res for r in rr], sum(n for _, n, _ in res)
 
 
 def range_in_use(c, d):
     """The trim's range in use without mismatch (architecture section 3, "Range where it is used"): the
     offset at OS codes 0 and 63 with REFP and REFN at the taps of positions 1, 4 and 7, CAL low, each trip
     bisected to 1 mV in one deck of six comparators by the sacmp block bench's trips() (inputs held on
-    10 fF from CK's rise, a first decision at -50 mV). Returns {(j, code): offset V}."""
+    10 fF from CK's rise, four decisions at -50 mV before each read). Returns {(j, code): offset V}."""
     path = Path(__file__).resolve().parent / "blocks" / "sacmp.py"
     spec = importlib.util.spec_from_file_location("sacmp_block_bench", path)
     blk = importlib.util.module_from_spec(spec)
@@ -521,7 +529,8 @@ def range_in_use(c, d):
     keys = [(j, code) for j in RANGE_POSITIONS for code in (0, 63)]
     thr = np.array([(j - 4) * LSB for j, _ in keys])
     cases = [(code, -50, (j - 4) * LSB / 2 * 1e3, -(j - 4) * LSB / 2 * 1e3, 0, 1) for j, code in keys]
-    t = blk.trips(c, "range", cases, thr - 0.2, thr + 0.2, res=RANGE_RES, jobs=1, wd=d / "range")
+    t = blk.trips(c, "range", cases, thr - 0.2, thr + 0.2, res=RANGE_RES, jobs=1, wd=d / "range",
+                  cycles=RANGE_CYCLES, tmax=RANGE_TMAX)
     return {k: v - th for k, v, th in zip(keys, t, thr)}
 
 

@@ -413,7 +413,7 @@ def comparator_results(c, jobs):
     import offset as ob
     j_off, j_nz = jobs
     res = [j.result() for j in j_off]
-    rows = [r for rr, _ in res for r in rr]
+    rows = [r for rr, _, _ in res for r in rr]
     errors = [e for r in rows for e in r["errors"]]
     if errors:
         raise common.BenchError(f"comparator 4's offset: {errors[0]}")
@@ -427,7 +427,7 @@ def comparator_results(c, jobs):
     nbasis = (f"bench/blocks/sacmp.py noise_at_corner: trip at code 32 {t32 * 1e3:.3f} mV, input device peak gm "
               f"{gm * 1e6:.0f} uS, kT at {c['temp'] + 273.15:.2f} K, P(1) {pp:.3f} at +1.5 mV and {pn:.3f} at -1.5 mV, "
               f"{n} decisions a side")
-    return est, basis, rows, sum(k for _, k in res), sg * 1e-3, nbasis
+    return est, basis, rows, sum(k for _, k, _ in res), sg * 1e-3, nbasis
 
 
 def own_figures(rows, reruns):

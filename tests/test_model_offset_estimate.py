@@ -76,7 +76,7 @@ def test_tail_check_of_a_set_without_spread_fails():
 
 def jobs_of(rows, split=13):
     nz = done((1.8, 1e-3, 0.84, 0.16, 100, 0.0))
-    return [done((rows[:split], 0)), done((rows[split:], 1))], nz
+    return [done((rows[:split], 0, 4.5e-12)), done((rows[split:], 1, 3.6e-12))], nz
 
 
 def test_comparator_results_take_every_seed_of_the_fixed_set():

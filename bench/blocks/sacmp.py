@@ -62,25 +62,27 @@ def pwl_cycles(values):
     return "pwl(" + " ".join(pts) + ")"
 
 
-def decide(c, d, cases, dvs):
+def decide(c, d, cases, dvs, cycles=1, tmax=None):
     """One decision per case; dv = v(INP)-v(INN) in V.
 
     case = (code, pre_mV, refp_mV, refn_mV, cal, held): held = 1 holds INP/INN on 10 fF (the integrator's
     output) from CK's rise, so the comparator's kickback acts as in the lane; REFP/REFN come from ideal taps,
-    through 1 Mohm when CAL is high (the tie then sets them)."""
+    through 1 Mohm when CAL is high (the tie then sets them). The input is pre_mV for `cycles` decisions, then
+    dv for the decision read (several cycles at pre: the memory of a run of one decision in cycling); tmax:
+    the transient's largest step (default: ngspice's, the 1 ps print step)."""
     L = head(c, d, "decisions")
     L += [".model swhold sw vt={vdd/2} vh=0.01 ron=200 roff=1e12", "Eckb ckb 0 vol='vdd-v(ck)'"]
     for i, ((code, pre, rp, rn, cal, held), dv) in enumerate(zip(cases, dvs)):
         for x, sgn in (("p", 1), ("n", -1)):
-            L.append(f"V{x}{i} {x}{i}s cm {pwl_cycles([sgn * pre / 2e3, sgn * dv / 2])}")
+            L.append(f"V{x}{i} {x}{i}s cm {pwl_cycles([sgn * pre / 2e3] * cycles + [sgn * dv / 2])}")
             L.append(f"S{x}{i} {x}{i}s {x}{i} ckb 0 swhold\nC{x}{i} {x}{i} 0 10f" if held
                      else f"R{x}{i} {x}{i}s {x}{i} 1")
         rr = "1meg" if cal else "1"
         L.append(f"Vrp{i} rp{i}s cm {rp/1e3:.6g}\nRrp{i} rp{i}s rp{i} {rr}\n"
                  f"Vrn{i} rn{i}s cm {rn/1e3:.6g}\nRrn{i} rn{i}s rn{i} {rr}")
         L.append(comparator(i, code, f"p{i}", f"n{i}", f"rp{i}", f"rn{i}", "vdd" if cal else "0"))
-    t_end = T0 + T_CK + 150e-12
-    L.append(f".tran 1p {t_end*1e12:.1f}p")
+    t_end = T0 + cycles * T_CK + 150e-12
+    L.append(f".tran 1p {t_end*1e12:.1f}p" + (f" 0 {tmax*1e12:g}p" if tmax else ""))
     for i in range(len(cases)):
         L.append(f".meas tran o{i} find v(op{i}) at={t_end*1e12-5:.1f}p")
     L.append(".end")
@@ -89,9 +91,10 @@ def decide(c, d, cases, dvs):
     return np.array([m[f"o{i}"] for i in range(len(cases))]) > c["vdd"] / 2
 
 
-def trips(c, tag, cases, lo, hi, res=0.05e-3, jobs=2, wd=None):
+def trips(c, tag, cases, lo, hi, res=0.05e-3, jobs=2, wd=None, cycles=1, tmax=None):
     """Trip points (V of v(INP)-v(INN)) of the cases by a bisection inside [lo, hi], run as `jobs` decks
-    (in the bench's run folder, or under wd)."""
+    (in the bench's run folder, or under wd); `cycles` decisions at each case's pre input before the read,
+    tmax the decks' largest step (decide)."""
     lo = np.broadcast_to(np.asarray(lo, float), (len(cases),)).copy()
     hi = np.broadcast_to(np.asarray(hi, float), (len(cases),)).copy()
     lo0, hi0 = lo.copy(), hi.copy()
@@ -102,7 +105,7 @@ def trips(c, tag, cases, lo, hi, res=0.05e-3, jobs=2, wd=None):
     with ThreadPoolExecutor(len(parts)) as ex:
         while (hi - lo).max() > res:
             mid = (lo + hi) / 2
-            futs = [ex.submit(decide, c, dirs[j], [cases[i] for i in p], mid[p])
+            futs = [ex.submit(decide, c, dirs[j], [cases[i] for i in p], mid[p], cycles, tmax)
                     for j, p in enumerate(parts)]
             up = np.concatenate([f.result() for f in futs])
             hi = np.where(up, mid, hi)
