@@ -431,7 +431,7 @@ reached it.
      - The trim's +-100 mV at zero reference is about +-58 mV at comparator 1's own taps.
      - major: B3 at the outer positions
      - The offset bench prints every seed that ends at code 0 or 63; sacmp's trim of resistor units (note
-       "sacmp: a trim of resistor units, and what still spreads").
+       "sacmp: a trim without gaps").
      - Offset bench's codes_at_end and its list; sacmp block bench at each position's taps (by hand).
      - built, not met: the range in use at positions 1 and 7 is -42.6 / +60.2 and -60.8 / +48.6 mV at ss
        wl 2 and -71.2 / +91.9 and -92.8 / +73.4 mV at xss_cold (hand, 2026-12-22, the 3-fin draft); a
@@ -452,7 +452,7 @@ reached it.
      - A capacitor fine trim sized to overlap the carries stretches the first phase at ss.
      - major: resolve at ss
      - Not taken: the trim's units are the kit's resistors, ideal as its capacitors are, with no fine trim
-       (note "sacmp: a trim of resistor units, and what still spreads"); resolve, kick and noise at the end
+       (note "sacmp: a trim without gaps"); resolve, kick and noise at the end
        codes from the block bench's ``--end-codes``.
      - ``python3 bench/blocks/sacmp.py --corner tt --end-codes``.
      - built: resolve 2 mV at ss 56.8 ps at code 32 (4-fin precharge, hand 2026-12-23), 57.6 ps at code 0

@@ -117,3 +117,25 @@ above), and so did a change of the solver's order alone (the shared references).
     .venv/bin/python bench/offset.py --corner tt --jobs 1 --dir DIR     # seeds 1-200 in 16 decks, the defaults; ff: --wl 2
     cmp OLD/offset_table.tsv NEW/offset_table.tsv
     perf record -F 499 ngspice -b offset.sp      # in a deck's folder; perf report --sort dso
+
+## The steered trim at ff: every deck stopped on a step too small (2026-12-23)
+
+**Seen.** On the steered trim in cells of four units every ff deck of the offset bench stopped on
+"Timestep too small" at 4.5 and at 3.6 ps and ran whole at 2.88 ps: 8 reruns and 268.0 CPU-s for seeds 1-56
+at position 4 in 4 decks, against about 100 at tt (note "sacmp: a trim without gaps", section "Steered
+units"). The stops fall at the control changes 170 ps after CK's rise (1.72 and 1.97 ns), on a node of one
+comparator or another (x4.qp, x0.t5b, p0, ck0). Neither Gear integration nor xmu 0.3 nor 5 ps edges on the
+trim pins ran a deck at 4.5 ps (one deck of seeds 1-14 each, by hand).
+
+**Fix.** The first deck runs alone and the others start at the step it ended at, so only the first pays
+for the stops. Each deck still reruns on its own stop, and the step a deck starts at does not hang on which
+deck finished first. Seeds 1-56 at position 4, 4 decks, 3 jobs, by hand (2026-12-23): ff 2 reruns
+against 8, every figure equal (worst 1.75 mV, steps +0.75 / +4.25 mV, c -> c + 1 4.00 mV), 303.7 CPU-s
+with the range deck; tt no rerun, every figure equal to the run before the change (1.75 mV, +1.25 / +4.50
+mV), 245.5 CPU-s with the range deck (two benches side by side on the machine).
+
+**The range deck.** Beside the seeds the bench reads the trim's range in use without mismatch: codes 0 and
+63 at the taps of positions 1, 4 and 7, each read after four decisions at -50 mV, bisected to 1 mV at a 2 ps
+largest step, through the sacmp block bench's trips(). At ss with wl 2, four, six and eight decisions
+before the read give the same trips; the 2 ps step gives the same trips as 1 ps at 0.39 of the CPU (17.2
+against 44.3 CPU-s for positions 1 and 7); with position 4 the deck costs 24-25 CPU-s at tt and at ss wl 2.

@@ -1,4 +1,4 @@
-# sacmp: a trim of resistor units (issue "Offset after trim, 1", items 1 and 5), and what still spreads
+# sacmp: a trim without gaps (issue "Offset after trim, 1", items 1 and 5): resistor units, then steered units
 
 Architecture, section 3 ("The trim without gaps"), and design review Q2-Q5 ask for an offset trim whose
 two codes around the one the search ends on trip within twice the nominal step of each other at every
@@ -415,3 +415,20 @@ patched cell as a draft (tt, position 4, seeds 1-56, 4 decks, 3 jobs):
   right; the cost is not.
 - **Not run:** xss_cold; positions other than 4 over the mismatch run; 200 seeds; the lane and eye-map
   decks. Their sacmp instances (28 in a lane deck) each carry 5 more device lines, 12.5 % more.
+
+## The range in use, as the offset bench reads it (2026-12-23)
+
+The offset bench now prints the range in use without mismatch at the taps of positions 1, 4 and 7 (the
+offset at codes 0 and 63 against the ideal threshold, each read after four decisions at -50 mV: note
+"Offset bench: faults of the first decks and the run's cost"). On the cell committed here, by hand
+(`bench/offset.py`'s range_in_use alone, 2026-12-23):
+
+| corner | position 1, code 0 / 63 | position 4 | position 7 |
+|---|---|---|---|
+| tt | -111.33 / +112.11 mV | -112.89 / +105.08 | -121.48 / +99.61 |
+| ss, wl 2 | -92.58 / +101.17 | -100.39 / +101.95 | -99.61 / +92.58 |
+| xss_cold (SIGNOFF_* as bench/crossed.py sets them) | -104.30 / +109.77 | -108.20 / +101.95 | -117.58 / +94.92 |
+
+So the range in use meets +-80 mV at positions 1 and 7 at ss with wl 2 and at the cold crossing. Read after a
+single decision from the operating point, the resistor-unit cell before this one gave -76.95 / +75.39 and
+-72.27 / +87.11 mV at ss with wl 2, which the cycling reads above show to be optimistic for that cell.
