@@ -431,4 +431,5 @@ offset at codes 0 and 63 against the ideal threshold, each read after four decis
 
 So the range in use meets +-80 mV at positions 1 and 7 at ss with wl 2 and at the cold crossing. Read after a
 single decision from the operating point, the resistor-unit cell before this one gave -76.95 / +75.39 and
--72.27 / +87.11 mV at ss with wl 2, which the cycling reads above show to be optimistic for that cell.
+-72.27 / +87.11 mV at ss with wl 2; in cycling that cell gave -47..-56 / +41..+46 mV at position 1 (section
+"Steered units", "Cells of four units"), so a read from the operating point overstates the range there.
