@@ -128,6 +128,7 @@ def resolve(c, d, trip, od=2e-3, ncyc=5, code=32):
     L.append(comparator(0, code, "p", "n"))
     L.append(f".tran 0.2p {(T0 + ncyc * T_CK)*1e12:.1f}p")
     names = []
+    L.append(f".meas tran ov0 find v(op0) at={(T0 + 120e-12)*1e12:.1f}p")
     for k in range(1, ncyc):   # the first decision leaves the operating point's metastable latch: skipped
         out = "op0" if k % 2 == 0 else "on0"
         td = (T0 + k * T_CK - 10e-12) * 1e12
@@ -144,11 +145,14 @@ def resolve(c, d, trip, od=2e-3, ncyc=5, code=32):
         if errs and all(ln.startswith("Error: measure  rs") and "out of interval" in ln for ln in errs):
             return float("inf")
         raise
-    m = cm.measures(log, names + [f"ov{k}" for k in range(1, ncyc)])
+    m = cm.measures(log, names + [f"ov{k}" for k in range(ncyc)])
     # cycle k's input is trip + od for even k (OUTP high), trip - od for odd k
     if any((m[f"ov{k}"] > c["vdd"] / 2) != (k % 2 == 0) for k in range(1, ncyc)):
         return float("inf")
-    return max(m[n] for n in names)
+    # where the first decision, out of the operating point, went the wrong way, cycle 1's output was already
+    # high and its measure times a later edge: cycle 1 is then not timed
+    timed = names if (m["ov0"] > c["vdd"] / 2) else names[1:]
+    return max(m[n] for n in timed)
 
 
 def dynamic(c, d, ncyc=8, code=32, trip=0.0):
