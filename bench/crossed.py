@@ -274,7 +274,7 @@ ROWS = {
         ("sacmp.cal_error_mv", g("sacmp.cal_error_mv"), "-", None),
         ("max abs(threshold_err_j1, _j7) (mV)",
          gmax_abs(["sacmp.threshold_err_j1_mv", "sacmp.threshold_err_j7_mv"]), "-", None),
-        ("sacmp.ck_cap_ff", g("sacmp.ck_cap_ff"), "- (CK-pin contract 1.65 fF)", None),
+        ("sacmp.ck_cap_ff", g("sacmp.ck_cap_ff"), "- (CK-pin contract 1.78 fF)", None),
         ("sacmp.power_mw", g("sacmp.power_mw"), "<= 0.05 mW at tt", "tt0.05"),
     ],
     "ckbuf": [

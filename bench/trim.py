@@ -12,7 +12,7 @@ by side, one operating point each:
 
 sweep  the 64 codes in one transient, phgen loaded by the slice's integrator on INT and RSTB (G = 10,
        IOS = 16, inputs ideal at the CTLE output CM 0.50 V with a fixed 30 mV difference) and CKC by the
-       CK-pin contract (7 x 1.65 fF, the headers of phgen and sacmp) in place of the seven comparators,
+       CK-pin contract (7 x 1.78 fF, the headers of phgen and sacmp) in place of the seven comparators,
        which do not load INT's edges (stand_in_err_ps below). Each code is set 35 ps before PH0's rise,
        runs one period to settle (a code set while an edge is in flight spoils that edge) and is read on
        the next (plan(), scheme 2, as the block benches and the model step their codes).
@@ -75,7 +75,7 @@ CK_FIRST = 0.1e-9               # PH0's first mid-rise at the source (bench/lane
 LEAD = 6                        # periods at code 0 before it is read: within 0.05 ps of 12 periods at tt
 T_SET = 35e-12                  # scheme 2: a new code is set this long before PH0's rise
 T_CODE = 5e-12                  # a code bit's ramp
-CK_PIN = 1.65e-15               # F: one sacmp CK pin as phgen's CKC sees it (the CK-pin contract)
+CK_PIN = 1.78e-15               # F: one sacmp CK pin as phgen's CKC sees it (the CK-pin contract)
 VCMH, LSB = 0.45, 0.060         # the held-CM target and the default LSB (contract levels): --vbck diode only
 VCM_IN = 0.50                   # the CTLE output CM (integrator inputs)
 V_IN = 0.030                    # V differential: held ~25 mV at tt, off every threshold (0, +-60 mV, ...)
@@ -176,7 +176,7 @@ def slice_line(cn):
 def path_lines(cn, nets_a="tr", nets_b="tr"):
     """The slice's clock path alone, as spice/slice.sp wires it: ckbufs A and B on one code, phgen, the
     integrator on INT and RSTB (outputs on their 0.5 fF wires), CKC on the CK-pin contract (seven sacmp CK
-    pins of 1.65 fF, phgen's and sacmp's headers) instead of the seven comparators."""
+    pins of 1.78 fF, phgen's and sacmp's headers) instead of the seven comparators."""
     out = []
     for n, ph, pre in (("a", "pa", nets_a), ("b", "pb", nets_b)):
         code = {f"T{b}": f"{pre}{b}" for b in range(6)}

@@ -13,8 +13,9 @@
 * for equal paths (a sweep with ideal inputs at tt, ss with wl 1 and 2, ff: within 0.7 ps of 62.5 ps).
 * Supply VDDA is the slice's VDDCK. Loads in the bench: INT 1.0 fF + 0.5 fF wire, RSTB 1.5 + 0.5 fF,
 * CKC 7 sacmp CK pins + 0.5 fF, CKR 2 + 0.5 fF. Every inner net carries 0.15 fF of wire.
-* CK-pin contract with sacmp: one pin draws 1.16 fC on CKC's rise at tt, i.e. 1.65 fF (sacmp's header and
-* bench/blocks/sacmp.py: ck_cap_ff), so CKC carries 7 x 1.65 + 0.5 = 12.1 fF (it was sized for 7 x 0.8).
+* CK-pin contract with sacmp: one pin draws 1.78 fF at tt (sacmp's header and bench/blocks/sacmp.py: ck_cap_ff,
+* 1.762 on the steered trim; the contract was 1.65 before it), so CKC carries 7 x 1.78 + 0.5 = 13.0 fF; with
+* seven transistor cells (bench/blocks/phgen.py --sacmp) the guard is 28.9 ps at ff and 45.4 at ss.
 .subckt phgen A B INT RSTB CKC CKR VDDA VSS
 
 * --- input inverters: one equal gate on A and on B --------------------------------------------------------
@@ -46,7 +47,7 @@ NCn1 cb g1 cn VSS nmos_lvt l=20n nfin=2       $ NAND(g1, Bt): g1 last to rise, s
 NCn2 cn Bt VSS VSS nmos_lvt l=20n nfin=2
 NCp1 cb g1 VDDA VDDA pmos_lvt l=20n nfin=2    $ Bt falling (B falls) pulls cb up: CKC falls
 NCp2 cb Bt VDDA VDDA pmos_lvt l=20n nfin=2
-NCKn CKC cb VSS VSS nmos_lvt l=20n nfin=12    $ CKC driver: 12.1 fF of comparator clock pins and wire (the contract),
+NCKn CKC cb VSS VSS nmos_lvt l=20n nfin=12    $ CKC driver: 13.0 fF of comparator clock pins and wire (the contract),
 NCKp CKC cb VDDA VDDA pmos_lvt l=20n nfin=16  $ ~24 ps 10-90 % at tt (bench: ckc_rise_ps; 6/8 fins gave 37 ps on this load)
 
 * --- CKR = CKC buffered ------------------------------------------------------------------------------------

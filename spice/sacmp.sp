@@ -9,8 +9,8 @@
 * 32, steps 2.7..4.4 mV; the block bench's shared-CK decks read -118 / +115 mV and 2.6..4.7 mV; note "sacmp:
 * a trim without gaps", "Steered units").
 * CK pin (the contract with phgen, which sizes its CKC driver for seven of these pins and 0.5 fF of wire):
-* 1.65 fF; this cell draws 1.762 fF at tt (bench/blocks/sacmp.py: ck_cap_ff), 7 % over, for the tail's and the
-* precharge's fins (note "sacmp: a trim without gaps").
+* 1.78 fF at tt; this cell draws 1.762 fF at tt, 1.564 at ss and 2.035 at ff (bench/blocks/sacmp.py:
+* ck_cap_ff); the contract was 1.65 fF until the tail's and the precharge's fins (note "sacmp: a trim without gaps").
 .subckt sacmp INP INN REFP REFN CK CAL OUTP OUTN T5 T4 T3 T2 T1 T0 VDDA VSS
 .param tailf=10 cnode=2f ru=305k rzs=650 cz=2f
 

@@ -4,9 +4,9 @@ INT's fall (R4), CKC edges and phgen's own power (architecture, sections 1 and 2
 As in a slice: PHk and PHk+1 (ideal 4 GHz trapezoids 0..vdd, 10-90 % 15 ps, PHk+1 one UI later) each
 through 100 ohm and 6 fF of wire into a ckbuf (one code for both, VBCK from an ideal 10 uA into an nmos_lvt
 nfin=2 diode); the ckbufs drive A and B with 0.5 fF of wire. Loads: INT 1.0 fF (the integrator's tail
-switch) + 0.5 fF wire, RSTB 1.5 + 0.5 fF, CKC 7 x 1.65 fF + 0.5 fF (the CK-pin contract in the headers of
-phgen and sacmp: one sacmp CK pin draws 1.16 fC on the rise at tt, sacmp's ck_cap_ff), CKR 2 + 0.5 fF; with
---sacmp, CKC drives seven spice/sacmp.sp cells instead of the 11.55 fF. One transient steps the code as
+switch) + 0.5 fF wire, RSTB 1.5 + 0.5 fF, CKC 7 x 1.78 fF + 0.5 fF (the CK-pin contract in the headers of
+phgen and sacmp: one sacmp CK pin at tt, sacmp's ck_cap_ff), CKR 2 + 0.5 fF; with
+--sacmp, CKC drives seven spice/sacmp.sp cells instead of the 12.46 fF. One transient steps the code as
 bench/blocks/ckbuf.py does (a lead-in, then each code set 35 ps before a rising edge, one period to settle,
 read on the next). phgen has its own supply.
 
@@ -27,7 +27,7 @@ import common  # noqa: E402
 from ckbuf import OPTIONS, PERIOD, TD, TR, code_sources, edge  # noqa: E402
 
 UI = PERIOD / 4
-CK_PIN = 1.65e-15    # F: one sacmp CK pin as phgen's CKC sees it (the contract; sacmp's ck_cap_ff)
+CK_PIN = 1.78e-15    # F: one sacmp CK pin as phgen's CKC sees it (the contract; sacmp's ck_cap_ff)
 QUANT = ["a2i", "b2i", "wid", "i2c", "ctr", "ctf", "cfd", "c2r", "p2i", "ia"]
 
 
