@@ -346,3 +346,20 @@ seeds at the 31/32 carry, which seeds 1-26 do not hold. With 5.75 mV in place of
 would be narrower than 0.224 UI: not run on this cell; on the 3-fin draft 5.75 mV gave 0.176 UI, below the
 row. The row is judged on the bench's own estimate, as section 6 asks; this check says by how much that
 estimate falls short, and the pending list keeps it (model_offset_estimate).
+
+## On the steered trim in cells of four units (2026-12-23)
+
+The hand check again, all 200 seeds at position 4 on the steered trim (note "sacmp: a trim without gaps",
+section "Steered units"), by hand 2026-12-23 04:12-04:30, beside a lane run at tt and each other:
+`.venv/bin/python bench/offset.py --corner C --position 4 --seeds 1-200 --jobs 2 --dir build/p4_C`.
+
+| corner | worst (mV) | sigma, mean (mV) | seeds 1-26 alone: worst, sigma, mean | largest step c -> c + 1 (mV) | seeds at an end code | cpu_s |
+|---|---|---|---|---|---|---|
+| tt | 1.75 (seed 7, code 32) | 0.92, -0.08 | 1.75, 0.96, -0.10 | 4.00 | 0 | 384.7 |
+| ss | 2.75 (seed 22, code 29) | 1.25, -0.08 | 2.75, 1.17, -0.35 | 6.50 | 0 | 406.1 |
+| ff | 1.75 (seed 6, code 47) | 0.92, -0.14 | 1.75, 1.11, -0.27 | 4.00 | 0 | 543.2 (2 reruns) |
+
+On this cell the worst of 200 at position 4 lies within the fixed set's own worst at each corner: the
+carry's seeds that the set did not hold (83 and 98 on the cell before) are gone with the carry's spread.
+The bench's estimate from seeds 1-26 (a normal fit's level passed once in 200, never below the set's own
+worst) is then at least the worst of 200 here; its figures on this cell come from the next sign-off run.
