@@ -425,23 +425,29 @@ reached it.
        step_final_max_mv, nearer_moved; tests/test_offset_trips.py.
      - done in the logic (logic bench 0 failures in 272 checks, by hand 2026-12-22) and in the offset bench
        (position 4 over 200 seeds on the binary trim: 22.75 / 22.75 / 23.75 -> 21.75 / 20.75 / 22.75 mV at
-       tt / ss / ff; note "Model: comparator 4's offset on seeds fixed before their results"); the row stays
+       tt / ss / ff; note "Model: comparator 4's offset on seeds fixed before their results"); on the steered
+       trim 1.75 / 2.75 / 1.75 mV over all 200 at position 4 (hand, 2026-12-23, the same note); the row stays
        pending (part 2 wires calmux).
    * - Q3
      - The trim's +-100 mV at zero reference is about +-58 mV at comparator 1's own taps.
      - major: B3 at the outer positions
-     - The offset bench prints every seed that ends at code 0 or 63; sacmp's trim of resistor units (note
-       "sacmp: a trim without gaps").
-     - Offset bench's codes_at_end and its list; sacmp block bench at each position's taps (by hand).
-     - built, not met: the range in use at positions 1 and 7 is -42.6 / +60.2 and -60.8 / +48.6 mV at ss
-       wl 2 and -71.2 / +91.9 and -92.8 / +73.4 mV at xss_cold (hand, 2026-12-22, the 3-fin draft); a
-       seventh trim bit or a unit that holds its effect at those positions is left to decide (pending:
-       sacmp_trim_range_in_use).
+     - The offset bench prints every seed that ends at code 0 or 63 and the range in use without mismatch at
+       the taps of positions 1, 4 and 7; sacmp's trim steers bits 5..3 between A and B in cells of four
+       units, so the units' total current no longer moves with the code and a unit keeps 0.9 or more of its
+       effect at the outer positions (note "sacmp: a trim without gaps", section "Steered units").
+     - Offset bench's codes_at_end and its list, range_j<j>_lo_mv and range_j<j>_hi_mv (each read after
+       four decisions at -50 mV).
+     - built, met without a seventh bit: at ss wl 2 -92.58 / +101.17 mV at position 1 and -99.61 / +92.58 at
+       position 7, at xss_cold -104.30 / +109.77 and -117.58 / +94.92 (hand, 2026-12-23, the offset bench's
+       range deck alone); the resistor-unit cell before it read -76.95 / +75.39 and -72.27 / +87.11 mV at
+       ss wl 2 from the operating point, -47..-56 / +41..+46 at position 1 in cycling.
    * - Q4
      - The budget table summed to 347.5; a trim that doubles sacmp's device lines adds about half to the lane.
      - minor: cost
-     - The resistor-unit trim has 40 device lines (45 before); the offset bench's loop as one compiled module a
-       comparator (note "Offset bench: faults of the first decks and the run's cost").
+     - The steered trim has 45 device lines (the resistor-unit trim 40, the binary fin-unit trim 45); the
+       offset bench's loop as one compiled module a comparator, and its first deck alone so that only it pays
+       for a corner's stops on a step too small (note "Offset bench: faults of the first decks and the run's
+       cost").
      - ``.ci/run`` wall and CPU; each bench's CPU.
      - built: the lane at tt by hand on the resistor-unit draft (2026-12-23): 2.345 CPU-s a checked bit, 0
        errors in 564 bits, eye 137.0 mV; the offset bench with the nearer code's bisections at 0.62-0.64 of
@@ -455,10 +461,10 @@ reached it.
        (note "sacmp: a trim without gaps"); resolve, kick and noise at the end
        codes from the block bench's ``--end-codes``.
      - ``python3 bench/blocks/sacmp.py --corner tt --end-codes``.
-     - built: resolve 2 mV at ss 56.8 ps at code 32 (4-fin precharge, hand 2026-12-23), 57.6 ps at code 0
-       and none at code 63 on the 3-fin draft (the old cell neither: the bench's ±2 mV about code 32's trip
-       is far from code 63's); kick and noise at the end codes in the pending rows budget_sacmp_kickback and
-       budget_sacmp_noise.
+     - built: on the steered trim resolve 2 mV at ss 58.87 ps at code 32, 59.56 at code 0 and 62.71 at code
+       63 (hand, 2026-12-23, ``--corner tt --quick --end-codes``; pending budget_sacmp_resolve_end); kick
+       5.03 / 7.08 mV at codes 0 / 63 at tt and noise 3.01 / 1.69 mV (pending budget_sacmp_kickback and
+       budget_sacmp_noise).
    * - S1
      - Offset calibration runs on live data: the CAL switch cannot short a terminated line.
      - critical: trims found on live data in the field
