@@ -34,7 +34,7 @@ stands in the pending list, `signoff/pending`.
 
 ## Results
 
-Run **CI-bf8ad35** (`bash .ci/run` on a clean clone of commit bf8ad35, 2026-12-23, empty HOME: 392 tests passed, 3260 s and 381.6 CPU-minutes) ended **SIGNOFF FAIL**, on two pending rows alone that its own figures had made stale (the model's eye width, now met at every corner, and the model-row fault, now caught), both removed after it; every other failing item stands in `signoff/pending`, and no clean-clone run of the tree after that removal was made. The table gives the design's figures from that run unless a row names another.
+Run **CI-b3cf160** (`bash .ci/run` on a clean clone of commit b3cf160, 2026-12-23, empty HOME: 392 tests passed, 3422 s and 406.7 CPU-minutes against 45 minutes and 345) ended **SIGNOFF OPEN**: 32 of 35 specification items and 4 of 5 planted faults passed, and every failing item (offset_trimmed, offset_trimmed_2x, flash_thresholds, and the offset fault, which cannot be judged while its row fails) stands in `signoff/pending`. The commits after it change docs and the pending list's text only. The table gives the design's figures from that run unless a row names another.
 
 *schematic* = transistor netlists before layout (nothing analog is drawn on
 this kit); *model* = the NumPy statistical model; *bench model* = the channel and transmitter; *logic* = the
@@ -44,47 +44,48 @@ named.
 | figure | tt | ss | ff | ss, wl 2 | limit (row) | tag | bench |
 |---|---|---|---|---|---|---|---|
 | PRBS7 errors, both aggressors on | 0 | 0 | 0 | 0 | 0 (lane_errors) | schematic | lane |
-| bits checked (four decks) | 564 | 564 | 564 | 564 | >= 127 (lane_bits) | schematic | lane |
-| each slice's trim code: the logic's TRIM over APB after training on the model's table at the corner (s0..s3); the model's own rule | 21 21 21 22; 19 18 18 19 | 46 46 46 47; 49 48 49 49 | 27 26 26 27; 24 23 22 24 | 40 39 39 40; 42 41 42 43 | - (design review V2; architecture, section 6) | logic on model | lane |
-| eye height at slice 0, pooled over four decks, on the logic's codes (mV) | 135.8 | 76.6 | 72.4 | 88.1 | >= 50 at ss (eye_height, eye_height_2x) | schematic | lane |
-| model's eye height over the same bits (mV) / gap | 131.7 / 3.0 % | 78.5 / 2.6 % | 75.4 / 4.2 % | 95.2 / 8.1 % | gap <= 20 % at tt, ss, ff (model_match) | model | lane |
-| eye width at an estimated 1e-12, both aggressors at their worst lags, comparator 4's offset after trim (the estimate below) and the comparator's noise from bench model's own runs at the corner (UI) | 0.496 | 0.320 | 0.224 | - | >= 0.2 (model_eye_width); stretch 0.3 | model | model |
-| eye height at an estimated 1e-12 (mV) / total noise (mV rms); the comparator's noise in it, its own pass at the corner's temperature (mV rms) | 67.8 / 1.99; 1.710 | 29.1 / 2.94; 2.776 | 16.2 / 2.06; 1.552 | - | - | model | model |
-| comparator 4's offset after trim, the worst of 200 as bench model estimates it from seeds 1-26 at position 4, fixed before their results (normal fit with the 95 % bound of its sigma; the set's own worst after it); the hand check of all 200 at position 4 on the same tree (2026-12-23, `bench/offset.py --corner C --position 4 --seeds 1-200`; note "Model: comparator 4's offset on seeds fixed before their results") (mV) | 3.77 (1.25); hand 5.75 | 6.11 (2.75); hand 5.75 | 4.31 (2.25); hand 5.75 | - | - (architecture, section 6; design review P7, P13; pending model_offset_estimate) | schematic | model |
-| eye map: misses; codes run; rtl/eye_scan's centre / the model's; CPU-s (note "eyemap: where the logic's eye map and the model's disagree") | 1; 4; 19 / 19; 1424 | 3; 4; 48 / 49; 1394 | 1; 4; 25 / 24; 1446 | - | 0 (eyemap_misses, stretch) | schematic and logic against model | eyemap |
-| integrator gain at G = 10 (model's block run); main cursor (mV) | 0.827; 147.4 | 0.600; 119.3 | 0.677; 96.0 | - | - (R9) | schematic | model |
-| worst comparator offset after trim, 200 seeds spread over the seven flash positions, calibrated at zero reference, the nearer of the search's code and the next (mV) | **34.75** | **37.25** | **34.25** | **53.25** (tt 40.25, ff 37.25) | <= 12 (offset_trimmed, offset_trimmed_2x) | schematic | offset |
-| of it at flash position 4 (the row's 28-29 seeds there); the largest step from the search's code c to c + 1 over the run; seeds at code 0 or 63 (mV; mV; seeds) | 2.75; 18.5; 0 | 2.75; 21.5; 0 | 1.75; 17.0; 0 | 3.25; 20.5; 0 | position 4 <= 6 (the issue's aim); step <= twice the nominal ~3.4 (architecture section 3; pending sacmp_trim_no_gap) | schematic | offset |
-| offset before trim: sigma / worst (mV) | 21.9 / 76 | 23.9 / 76 | 21.0 / 76 | 26.4 / 84 | - | schematic | offset |
+| bits checked (four decks) | 566 | 566 | 566 | 566 | >= 127 (lane_bits) | schematic | lane |
+| each slice's trim code: the logic's TRIM over APB after training on the model's table at the corner (s0..s3); the model's own rule | 21 21 21 22; 19 18 18 19 | 46 46 46 47; 49 48 49 49 | 27 26 26 27; 24 24 22 24 | 40 39 39 40; 42 41 42 43 | - (design review V2; architecture, section 6) | logic on model | lane |
+| eye height at slice 0, pooled over four decks, on the logic's codes (mV) | 138.3 | 77.2 | 74.5 | 88.8 | >= 50 at ss (eye_height, eye_height_2x) | schematic | lane |
+| model's eye height over the same bits (mV) / gap | 134.9 / 2.5 % | 78.6 / 1.8 % | 77.2 / 3.7 % | 97.2 / 9.5 % | gap <= 20 % at tt, ss, ff (model_match) | model | lane |
+| eye width at an estimated 1e-12, both aggressors at their worst lags, comparator 4's offset after trim (the estimate below) and the comparator's noise from bench model's own runs at the corner (UI) | 0.504 | 0.384 | 0.248 | - | >= 0.2 (model_eye_width); stretch 0.3 (missed at ff) | model | model |
+| eye height at an estimated 1e-12 (mV) / total noise (mV rms); the comparator's noise in it, its own pass at the corner's temperature (mV rms) | 70.1 / 1.97; 1.698 | 33.0 / 2.47; 2.274 | 17.7 / 2.01; 1.497 | - | - | model | model |
+| comparator 4's offset after trim, the worst of 200 as bench model estimates it from seeds 1-26 at position 4, fixed before their results (normal fit with the 95 % bound of its sigma; the set's own worst after it); the hand check of all 200 at position 4 on the steered trim (2026-12-23, `bench/offset.py --corner C --position 4 --seeds 1-200`; note "Model: comparator 4's offset on seeds fixed before their results") (mV) | 3.61 (1.75); hand 1.75 | 4.66 (2.75); hand 2.75 | 4.02 (1.75); hand 1.75 | - | - (architecture, section 6; design review P7, P13) | schematic | model |
+| eye map: misses; codes run; rtl/eye_scan's centre / the model's; CPU-s (note "eyemap: where the logic's eye map and the model's disagree") | 2; 4; 19 / 19; 1404 | 4; 4; 48 / 49; 1361 | 2; 4; 25 / 24; 1418 | - | 0 (eyemap_misses, stretch) | schematic and logic against model | eyemap |
+| integrator gain at G = 10 (model's block run); main cursor (mV) | 0.846; 150.8 | 0.606; 120.2 | 0.691; 98.0 | - | - (R9) | schematic | model |
+| worst comparator offset after trim, 200 seeds spread over the seven flash positions, calibrated at zero reference, the nearer of the search's code and the next (mV) | **35.75** | **34.75** | **36.25** | **33.25** (tt 33.25, ff 34.75) | <= 12 (offset_trimmed, offset_trimmed_2x) | schematic | offset |
+| of it at flash position 4 (the row's 28-29 seeds there); the largest step from the search's code c to c + 1 over the run; seeds at code 0 or 63 (mV; mV; seeds) | 1.25; 5.50; 0 | 2.25; 7.00; 0 | 1.75; 4.50; 0 | 2.75; 8.00; 0 | position 4 <= 6 (the issue's aim); step <= twice the nominal ~3.3 (architecture section 3; pending sacmp_trim_no_gap) | schematic | offset |
+| the trim's range in use without mismatch at the taps of positions 1 / 7: the offset at code 0 and at code 63, each read after four decisions at -50 mV (mV) | -111.3 / +112.1; -121.5 / +99.6 | -112.1 / +119.9; -125.4 / +105.1 | -110.6 / +109.8; -121.5 / +95.7 | -92.6 / +101.2; -99.6 / +92.6 | at least +-80 at ss wl 2 and the cold crossing (architecture section 3, design review Q3; xss_cold by hand: -104.3 / +109.8; -117.6 / +94.9) | schematic | offset |
+| offset before trim: sigma / worst (mV) | 22.4 / 68 | 25.0 / 76 | 21.8 / 68 | 25.1 / 84 | - | schematic | offset |
 | whole path's offset residue after calibration (CTLE, integrator with IOS, seven comparators), worst / at comparator 4, seeds 1-4 (mV) | 95.8 / 4.7 | not run | not run | not run | - (no row of its own; pending offset_residue) | schematic | residue, by hand (`python3 bench/residue.py --corner tt --seeds 1-4`, cells of commit 0f58c28) |
 | clock-trim range, PH0 pin to INT rise, code 63 less code 0 (ps) | 55.6 | 59.4 | 47.2 | 63.2 (ff wl 2: 53.6) | >= 30 at ff (trim_range, trim_range_2x) | schematic | trim |
 | largest / smallest trim step (ps) | 1.08 / 0.47 | 1.18 / 0.60 | 0.95 / 0.39 | 1.30 / 0.67 | <= 3 at ss (trim_step, trim_step_2x); >= 0 (trim_monotonic) | schematic | trim |
 | integration window's (INT's) width error over the 64 codes (ps) | 0.88 | 0.89 | 0.70 | 0.83 | 62.5 +- 3 (architecture, section 1) | schematic | trim |
-| tail off (INTI's fall) to CKC rise, codes 0 and 63 (ps) | 24.2 | 31.3 | 20.2 | 37.1 | >= 15 (R4) | schematic | trim |
-| analog energy (pJ/bit) | 0.189 | 0.185 | 0.231 | 0.189 | <= 0.8 at tt (energy); stretch 0.5 | schematic | lane |
-| of it on VDDA (rx_bias, CTLE, integrators, ladders, comparators) / on VDDCK (ckbufs, phgens, CKW) (pJ/bit) | 0.128 / 0.061 | 0.102 / 0.083 | 0.155 / 0.076 | 0.105 / 0.084 | - (pending: energy_split_by_block) | schematic | lane |
-| worst flash threshold error, untrimmed (mV) | 2.20 | **54.62 (unmet)** | **67.95 (unmet)** | - | <= 15 (flash_thresholds, project's own) | schematic | flash |
+| tail off (INTI's fall) to CKC rise, codes 0 and 63 (ps) | 24.1 | 31.2 | 20.2 | 37.0 | >= 15 (R4) | schematic | trim |
+| analog energy (pJ/bit) | 0.193 | 0.188 | 0.238 | 0.192 | <= 0.8 at tt (energy); stretch 0.5 | schematic | lane |
+| of it on VDDA (rx_bias, CTLE, integrators, ladders, comparators) / on VDDCK (ckbufs, phgens, CKW) (pJ/bit) | 0.132 / 0.061 | 0.105 / 0.083 | 0.161 / 0.076 | 0.108 / 0.084 | - (pending: energy_split_by_block) | schematic | lane |
+| worst flash threshold error, untrimmed (mV) | **17.15 (unmet)** | **72.52 (unmet)** | **49.84 (unmet)** | - | <= 15 (flash_thresholds, project's own) | schematic | flash |
 | CAL residual on the biased ladders, worst LS code (mV) | 0.0000 | 0.0017 | 0.0000 | - | <= 1 (cal_residual, project's own) | schematic | ladder |
 | VCMH / each comparator's reference midpoint, CAL against use (mV) | 0.45 / 0.59 | 0.50 / 0.50 | 0.50 / 0.63 | - | <= 2 (cal_vcmh_shift, cal_m_shift) | schematic | ladder |
 | settling after a CAL edge (ns) | 107.3 | 138.6 | 79.7 | - | <= 512, rx_seq's default wait (cal_settle) | schematic | ladder |
-| lane decks' CPU (s/bit, every corner's lane at once with the other benches, decks at a lower priority) | 2.14 | 2.13 | 2.31 | 2.03 | about 1.2 (architecture, section 7; V1) | - | lane |
+| lane decks' CPU (s/bit, every corner's lane at once with the other benches, decks at a lower priority) | 2.23 | 2.21 | 2.38 | 2.10 | about 1.2 (architecture, section 7; V1) | - | lane |
 | logic bench: failures / checks (the four slices' table) | 0 / 272 |  |  |  | 0 (logic_failures); >= 200 (logic_checks) | logic | logic |
 | unknown outputs in the Icarus reset test, six runs, every clk_w and PCLK edge (run CI-d61581e; edge checks by hand, 2026-12-21, `python3 bench/logic.py`) | 0 (37,320 edge checks; 6 on the RTL before the repair) | | | | 0 (logic_reset_unknown) | logic | logic |
 | clk_w's read of the holding registers after the last load / before the next; the shortest hop of the reset's release from CKW into a CKR domain (ps, the lane's clocks at tt) | 1001.5 / 755.5; 158.7 | | | | read >= 750 / 250, hop >= 150 (the logic bench's own checks) | logic | logic |
 | the logic's flow, from the final database with a 5 % derate: worst setup slack at the slow / fast library corner (ps) | +12.9 / +62.4 |  |  |  | >= 0 (flow_setup_slack, flow_setup_slack_fast) | layout | flow |
 | the logic's flow: worst hold slack at the fast / slow library corner (ps); the fast corner's hold after the clock tree, where the flow would stop below zero (design review Q1) | +7.4 / +32.5; +10.0 |  |  |  | >= 0 (flow_hold_slack, flow_hold_slack_slow) | layout | flow |
-| the logic's flow: the detailed router's violations; cells; cell / core area (um2); CPU-s and minutes (eight threads beside the other benches) | 0; 31,693; 4,163 / 7,872; 5,623 and 1497.7 s (budget 4,500 and 25 minutes: pending budget_flow_cpu) |  |  |  | 0 (flow_drc) | layout | flow |
+| the logic's flow: the detailed router's violations; cells; cell / core area (um2); CPU-s and minutes (eight threads beside the other benches) | 0; 31,693; 4,163 / 7,872; 5,623 and 1383.7 s (budget 4,500 and 25 minutes: pending budget_flow_cpu) |  |  |  |  | 0 (flow_drc) | layout | flow |
 | the logic's flow: points of the routed netlist that differ from the synthesised one (the own check in place of LVS; note "Flow: the netlists' equivalence in place of LVS") | 0 of 18,733 |  |  |  | 0 (flow_equiv) | layout | flow |
 | the logic's cells after synthesis (Yosys, generic, the logic bench; note "logic: the nearer code") | 21,351 |  |  |  | - | logic | logic |
 | Sdd21 loss at 8 GHz (dB); FEXT A / B (dB) | 14.27; -29.57 / -29.57 |  |  |  | 14.0..14.5; -30..-29 | bench model | channel |
 | ladder pulse against FFT of S21 (% of peak); launch (mVppd) | 0.029; 800 |  |  |  | <= 2; 800..820 | bench model | channel |
 
-**With every wire load doubled** (the stand-in for layout; the offset row from run CI-bf8ad35, the others from run
+**With every wire load doubled** (the stand-in for layout; the offset row from run CI-b3cf160, the others from run
 CI-f2f324f and the attribution runs named in note "wl 2: what the parasitics move"):
 
 | figure | wl 1 | wl 2 | change | nets that carry it |
 |---|---|---|---|---|
-| worst offset after trim, tt / ss / ff (mV; run CI-bf8ad35) | 34.75 / 37.25 / 34.25 | 40.25 / 53.25 / 37.25 | +5.5 / +16.0 / +3.0 | not separated: every sacmp wire load doubles at once; the worst of each is at an outer position (position 4: 2.75 / 2.75 / 1.75 against 1.25 / 3.25 / 2.75 mV) |
+| worst offset after trim, tt / ss / ff (mV; run CI-b3cf160) | 35.75 / 34.75 / 36.25 | 33.25 / 33.25 / 34.75 | -2.5 / -1.5 / -1.5 | not separated: every sacmp wire load doubles at once; the worst of each is at an outer position (position 4: 1.25 / 2.25 / 1.75 against 2.25 / 2.75 / 1.75 mV); on the resistor-unit trim before it +5.5 / +16.0 / +3.0 (run CI-bf8ad35) |
 | largest trim step at ss (ps) | 1.18 | 1.30 | +0.12 | ckbuf's unit capacitors' bottom-plate wires (+0.13 alone) and its starved and inner nodes (+0.08 alone) |
 | trim range at ff (ps) | 47.2 | 53.6 | +6.4 | at ss: bottom plates alone +2.0, ckbuf's inner nodes alone +1.8 of +3.8 |
 | eye height at ss (mV; runs CI-ba0c749 and CI-fa1d85c, the logic's trims) | 77.0 | 88.8 | +11.9 | the clock path and the training: the logic's trims 46 46 47 47 to 40 39 39 40, PH0 to INT 110.1 to 117.1 ps (the model over the same bits: 78.7 to 97.2 mV); with the model's codes in run CI-f2f324f 89.0 to 91.0 (centre codes 48-49 to 41-43, PH0 to INT 113.1 to 119.3 ps); the integrator's held nodes gain 0.5 fF of wire against ~31 fF (an estimate: ~2 % of gain) |
@@ -125,7 +126,7 @@ runs the flow alone and draws doc/plots/logic_layout.png.
 | `bench/lane.py`, `bench/prbs.py`, `bench/lane_compare.py` | the lane bench (model first, four decks, PRBS7 with both aggressors, checker, eye, energy, model gap); a pairing of two lane runs' held values and codes |
 | `bench/model.py` | the model bench: statistical eye, centre codes, noise terms |
 | `bench/flash.py` | the flash bench: each comparator's trip bisected in the slice's own load |
-| `bench/offset.py` | the offset bench: 200 comparators a corner with the stated mismatch, the logic's trim search one decision a step, trips before trim and, after CAL is released, at the search's code c and at c - 1 and c + 1 (the nearer of c and c + 1 kept, as offset_cal keeps it; each seed's steps printed); the deck's loop is one compiled Verilog-A module a comparator (OpenVAF) |
+| `bench/offset.py` | the offset bench: 200 comparators a corner with the stated mismatch, the logic's trim search one decision a step, trips before trim and, after CAL is released, at the search's code c and at c - 1 and c + 1 (the nearer of c and c + 1 kept, as offset_cal keeps it; each seed's steps printed); the deck's loop is one compiled Verilog-A module a comparator (OpenVAF); beside the seeds, the trim's range in use at the taps of positions 1, 4 and 7 |
 | `bench/residue.py` | the residue bench, run by hand outside CI: slice 0 with its CTLE, mismatch on all three, the IOS and OS searches in CAL one decision a step, trips after CAL is released, one deck a seed |
 | `bench/trim.py` | the trim bench: slice 0's clock path over the 64 trim codes (range, steps, window width) and the whole slice at codes 0 and 63 (the R4 guard) |
 | `flow/` | the logic's OpenROAD flow on the ASAP7 platform (`tclsh flow/flow.tcl`, the sign-off's bench `flow`; flow/README.md): the driver, the design configuration, the SDC, the fast corner's hold after the clock tree (`flow/cts_timing.tcl`: the flow stops there when it is below zero), the figures of each library corner, the layout picture |
