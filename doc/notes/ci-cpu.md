@@ -128,6 +128,30 @@ each.
     grep -E "^(cpu_s|model_cpu_s|train_cpu_s|cpu_s_per_bit|bits_checked|deck_cpu_s|deck_iterations|deck_timepoints) =" \
         build/signoff/lane/spec/*/*/command.log          # each bench's printed CPU and counts, in that clone
 
+## Run CI-b3cf160 (issue "Offset after trim, 1": the steered trim)
+
+`bash .ci/run` on a clean clone of commit b3cf160, 2026-12-23 04:26-05:23, empty HOME, the machine to itself:
+392 tests passed, **SIGNOFF OPEN**, wall **3422 s (57.0 minutes)**, **406.7 CPU-minutes** (user 401.2, system
+5.5) against 45 minutes and 345; spec group 2670 s, faults 716 s (the offset fault not run: its row fails
+without it). Each bench's printed CPU a run:
+
+| bench | runs in CI | CPU-s a run, CI-b3cf160 | run CI-bf8ad35 | budget |
+|---|---|---|---|---|
+| flow | 1 | 5,623 (1383.7 s) | 5,623 (1497.7 s) | 4,500 (25 minutes) |
+| lane (model, training, four decks) | 4 | about 1,520-1,630 (2.10-2.38 CPU-s a bit on 566 bits; model 235-255; training 20-24) | about 1,400-1,600 | 960 |
+| eye map | 3 | 1,361-1,418 | 1,394-1,446 | 840 |
+| offset | 6 (the fault's 3 not run) | 410-619 (ff 618.6 with the first deck's 2 reruns; range deck 24-25 of each) | 310-428 | 420 |
+| model | 3 (+ 3 for its fault) | 345-432 (ff: 3 reruns of its comparator-4 decks) | 318-351 | 300 |
+| trim | 5 | 108-130 | - | 180 |
+| flash | 3 | 92-102 | - | 120 |
+| ladder | 3 | 62-75 | - | 90 |
+| logic | 1 | 146 | - | 240 |
+
+Against run CI-bf8ad35 the steered trim moved the offset bench's CPU at ff by about half (every ff deck stops
+on a step too small at 4.5 and 3.6 ps and runs at 2.88 ps: note "Offset bench: faults of the first decks and
+the run's cost") and the model's at ff by its reruns; sacmp's 45 device lines (40 before) did not move the
+lane's CPU a bit by more than the runs' spread.
+
 ## The sign-off's runs before issue "Offset after trim, 1" (moved from the README's results)
 
 The README's results opened with these paragraphs and tables until this issue; they are kept here as they stood (each figure names its run).

@@ -362,4 +362,8 @@ section "Steered units"), by hand 2026-12-23 04:12-04:30, beside a lane run at t
 On this cell the worst of 200 at position 4 lies within the fixed set's own worst at each corner: the
 carry's seeds that the set did not hold (83 and 98 on the cell before) are gone with the carry's spread.
 The bench's estimate from seeds 1-26 (a normal fit's level passed once in 200, never below the set's own
-worst) is then at least the worst of 200 here; its figures on this cell come from the next sign-off run.
+worst) is then at least the worst of 200 here. In run CI-b3cf160 (clean clone of commit b3cf160, 2026-12-23)
+bench model gave 3.61 / 4.66 / 4.02 mV at tt / ss / ff (seeds 1-26: worst 1.75 / 2.75 / 1.75, sigma 0.96 /
+1.17 / 1.09 mV; Grubbs G 1.73 / 2.21 / 1.63 against 2.84), above the hand check's 1.75 / 2.75 / 1.75, and
+model_eye_width 0.504 / 0.384 / 0.248 UI on it (the stretch 0.3 missed at ff); the pending row
+model_offset_estimate is removed.
