@@ -439,8 +439,9 @@ reached it.
        four decisions at -50 mV).
      - built, met without a seventh bit: at ss wl 2 -92.58 / +101.17 mV at position 1 and -99.61 / +92.58 at
        position 7, at xss_cold -104.30 / +109.77 and -117.58 / +94.92 (hand, 2026-12-23, the offset bench's
-       range deck alone); the resistor-unit cell before it read -76.95 / +75.39 and -72.27 / +87.11 mV at
-       ss wl 2 from the operating point, -47..-56 / +41..+46 at position 1 in cycling.
+       range deck alone; the same at ss wl 2 in run CI-b3cf160, and at least +-95 mV at every other corner
+       there); the resistor-unit cell before it read -76.95 / +75.39 and -72.27 / +87.11 mV at ss wl 2 from
+       the operating point, -47..-56 / +41..+46 at position 1 in cycling.
    * - Q4
      - The budget table summed to 347.5; a trim that doubles sacmp's device lines adds about half to the lane.
      - minor: cost
@@ -453,7 +454,9 @@ reached it.
        errors in 564 bits, eye 137.0 mV; the offset bench with the nearer code's bisections at 0.62-0.64 of
        its CPU with every table equal (361.2 / 350.9 CPU-s at tt / ff wl 2 by hand); the sign-off's total:
        run CI-bf8ad35 3260 s and 381.6 CPU-minutes against 45 minutes and 345 (pending budget_ci_time); the offset
-       bench 309.8-427.5 CPU-s a run there.
+       bench 309.8-427.5 CPU-s a run there. On the steered trim (45 lines), run CI-b3cf160: 3422 s and 406.7
+       CPU-minutes, the lane 2.10-2.38 CPU-s a checked bit, the offset bench 410-619 CPU-s a run (ff's decks
+       at 2.88 ps).
    * - Q5
      - A capacitor fine trim sized to overlap the carries stretches the first phase at ss.
      - major: resolve at ss
