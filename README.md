@@ -34,7 +34,7 @@ stands in the pending list, `signoff/pending`.
 
 ## Results
 
-Run **CI-b3cf160** (`bash .ci/run` on a clean clone of commit b3cf160, 2026-12-23, empty HOME: 392 tests passed, 3422 s and 406.7 CPU-minutes against 45 minutes and 345) ended **SIGNOFF OPEN**: 32 of 35 specification items and 4 of 5 planted faults passed, and every failing item (offset_trimmed, offset_trimmed_2x, flash_thresholds, and the offset fault, which cannot be judged while its row fails) stands in `signoff/pending`. The commits after it change docs and the pending list's text only. The table gives the design's figures from that run unless a row names another.
+Run **CI-b3cf160** (`bash .ci/run` on a clean clone of commit b3cf160, 2026-12-23, empty HOME: 392 tests passed, 3422 s and 406.7 CPU-minutes against 45 minutes and 345) ended **SIGNOFF OPEN**: 32 of 35 specification items and 4 of 5 planted faults passed, and every failing item (offset_trimmed, offset_trimmed_2x, flash_thresholds, and the offset fault, which cannot be judged while its row fails) stands in `signoff/pending`. Run **CI-b53cc61** (the same on a clean clone of commit b53cc61, whose commits after b3cf160 change docs, the pending list's text and one row's description only: 392 tests passed, 3763 s and 446.6 CPU-minutes, SIGNOFF OPEN, exit 0) printed every one of its 1,017 figures equal to run CI-b3cf160's but CPU and wall times. The table gives the design's figures from those runs unless a row names another.
 
 *schematic* = transistor netlists before layout (nothing analog is drawn on
 this kit); *model* = the NumPy statistical model; *bench model* = the channel and transmitter; *logic* = the
