@@ -68,14 +68,23 @@ set_timing_derate -late  -cell_delay -net_delay 1.05
 # The flow itself propagates the clocks once the tree is built (its stages from the clock tree on).
 
 # ---------------- ports ----------------
-# D[6:0] of slice k comes from its comparators, which decide as CKRk rises; the logic captures on the fall,
-# 105.5 ps later. D changes 20-40 ps after the rise (the logic bench's 40 ps; the lane's latches change at
-# least 74 ps before CKR's fall, note "Lane: ..." retime_margin_ps).
+# D[6:0] of slice k comes from its comparators, which decide as CKRk rises; the logic captures on the fall.
+# The latest change of a decision after CKRk's rise is CKR's high time less the lane's retime margin (the
+# least time from a decision's change to its CKR fall, bench lane's retime_margin_ps, run CI-b3cf160), with
+# the high times of note "logic: the clock phases of the lane" (trim 32):
+#   tt 105.5 - 60.0 = 45.5 ps; ss 98.3 - 41.7 = 56.6 ps; ff 109.9 - 72.2 = 37.7 ps;
+#   ss with every wire load doubled 98.3 - 24.8 = 73.5 ps (CKR's high time there taken as ss's: the note
+#   measures it with single wire loads only).
+# The -max is the latest of these, 73.5 ps, rounded up to 75. The -min, 20 ps, is not measured on the lane:
+# it is the constraint's own assumption, earlier than the logic bench's stimulus (D changes 40 ps after the
+# rise there).
+set d_late  75.0                        ;# latest D change after CKRk's rise, the lane's corners (ps)
+set d_early 20.0                        ;# earliest D change after CKRk's rise, assumed (ps)
 for {set k 0} {$k < 4} {incr k} {
     set dk {}
     for {set j 0} {$j < 7} {incr j} { lappend dk [get_ports "d\[[expr {7 * $k + $j}]\]"] }
-    set_input_delay -max 40 -clock ckr$k $dk
-    set_input_delay -min 20 -clock ckr$k $dk
+    set_input_delay -max $d_late -clock ckr$k $dk
+    set_input_delay -min $d_early -clock ckr$k $dk
 }
 # APB3 on PCLK: 20 % of the period each side.
 set apb_in  [get_ports {psel penable pwrite paddr* pwdata*}]
