@@ -34,7 +34,7 @@ stands in the pending list, `signoff/pending`.
 
 ## Results
 
-Run **CI-b3cf160** (`bash .ci/run` on a clean clone of commit b3cf160, 2026-12-23, empty HOME: 392 tests passed, 3422 s and 406.7 CPU-minutes against 45 minutes and 345) ended **SIGNOFF OPEN**: 32 of 35 specification items and 4 of 5 planted faults passed, and every failing item (offset_trimmed, offset_trimmed_2x, flash_thresholds, and the offset fault, which cannot be judged while its row fails) stands in `signoff/pending`. Run **CI-b53cc61** (the same on a clean clone of commit b53cc61, whose commits after b3cf160 change docs, the pending list's text and one row's description only: 392 tests passed, 3763 s and 446.6 CPU-minutes, SIGNOFF OPEN, exit 0) printed every one of its 1,017 figures equal to run CI-b3cf160's but CPU and wall times. The table gives the design's figures from those runs unless a row names another.
+Run **CI-4812888** (`bash .ci/run` on a clean clone of commit 4812888, 2026-12-23 17:42-18:49, empty HOME: 392 tests passed, 3977 s and 477.9 CPU-minutes against 45 minutes and 345) ended **SIGNOFF OPEN**, exit 0: 32 of 35 specification items and 4 of 5 planted faults passed, and every failing item (offset_trimmed, offset_trimmed_2x, flash_thresholds, and the offset fault, which cannot be judged while its row fails) stands in `signoff/pending`. Its commit changes one constraint after run CI-b3cf160 (clean clone of commit b3cf160, 3422 s and 406.7 CPU-minutes): the logic's SDC gives the decisions D a maximum input delay of 75 ps after CKRk's rise, from the lane's retime margin (flow/rx_logic.sdc, section "ports"). The datasheet, generated from run CI-4812888, holds every figure of run CI-b3cf160 unchanged but the flow's, its planted fault's (-20.8 ps against -20.9) and the CPU and wall times. The table gives the design's figures from run CI-4812888 unless a row names another.
 
 *schematic* = transistor netlists before layout (nothing analog is drawn on
 this kit); *model* = the NumPy statistical model; *bench model* = the channel and transmitter; *logic* = the
@@ -51,7 +51,7 @@ named.
 | eye width at an estimated 1e-12, both aggressors at their worst lags, comparator 4's offset after trim (the estimate below) and the comparator's noise from bench model's own runs at the corner (UI) | 0.504 | 0.384 | 0.248 | - | >= 0.2 (model_eye_width); stretch 0.3 (missed at ff) | model | model |
 | eye height at an estimated 1e-12 (mV) / total noise (mV rms); the comparator's noise in it, its own pass at the corner's temperature (mV rms) | 70.1 / 1.97; 1.698 | 33.0 / 2.47; 2.274 | 17.7 / 2.01; 1.497 | - | - | model | model |
 | comparator 4's offset after trim, the worst of 200 as bench model estimates it from seeds 1-26 at position 4, fixed before their results (normal fit with the 95 % bound of its sigma; the set's own worst after it); the hand check of all 200 at position 4 on the steered trim (2026-12-23, `bench/offset.py --corner C --position 4 --seeds 1-200`; note "Model: comparator 4's offset on seeds fixed before their results") (mV) | 3.61 (1.75); hand 1.75 | 4.66 (2.75); hand 2.75 | 4.02 (1.75); hand 1.75 | - | - (architecture, section 6; design review P7, P13) | schematic | model |
-| eye map: misses; codes run; rtl/eye_scan's centre / the model's; CPU-s (note "eyemap: where the logic's eye map and the model's disagree") | 2; 4; 19 / 19; 1404 | 4; 4; 48 / 49; 1361 | 2; 4; 25 / 24; 1418 | - | 0 (eyemap_misses, stretch) | schematic and logic against model | eyemap |
+| eye map: misses; codes run; rtl/eye_scan's centre / the model's; CPU-s (note "eyemap: where the logic's eye map and the model's disagree") | 2; 4; 19 / 19; 1812 | 4; 4; 48 / 49; 1753 | 2; 4; 25 / 24; 1846 | - | 0 (eyemap_misses, stretch) | schematic and logic against model | eyemap |
 | integrator gain at G = 10 (model's block run); main cursor (mV) | 0.846; 150.8 | 0.606; 120.2 | 0.691; 98.0 | - | - (R9) | schematic | model |
 | worst comparator offset after trim, 200 seeds spread over the seven flash positions, calibrated at zero reference, the nearer of the search's code and the next (mV) | **35.75** | **34.75** | **36.25** | **33.25** (tt 33.25, ff 34.75) | <= 12 (offset_trimmed, offset_trimmed_2x) | schematic | offset |
 | of it at flash position 4 (the row's 28-29 seeds there); the largest step from the search's code c to c + 1 over the run; seeds at code 0 or 63 (mV; mV; seeds) | 1.25; 5.50; 0 | 2.25; 7.00; 0 | 1.75; 4.50; 0 | 2.75; 8.00; 0 | position 4 <= 6 (the issue's aim); step <= twice the nominal ~3.3 (architecture section 3; pending sacmp_trim_no_gap) | schematic | offset |
@@ -68,13 +68,14 @@ named.
 | CAL residual on the biased ladders, worst LS code (mV) | 0.0000 | 0.0017 | 0.0000 | - | <= 1 (cal_residual, project's own) | schematic | ladder |
 | VCMH / each comparator's reference midpoint, CAL against use (mV) | 0.45 / 0.59 | 0.50 / 0.50 | 0.50 / 0.63 | - | <= 2 (cal_vcmh_shift, cal_m_shift) | schematic | ladder |
 | settling after a CAL edge (ns) | 107.3 | 138.6 | 79.7 | - | <= 512, rx_seq's default wait (cal_settle) | schematic | ladder |
-| lane decks' CPU (s/bit, every corner's lane at once with the other benches, decks at a lower priority) | 2.23 | 2.21 | 2.38 | 2.10 | about 1.2 (architecture, section 7; V1) | - | lane |
+| lane decks' CPU (s/bit, every corner's lane at once with the other benches, decks at a lower priority) | 2.73 | 2.69 | 2.92 | 2.57 | about 1.2 (architecture, section 7; V1) | - | lane |
 | logic bench: failures / checks (the four slices' table) | 0 / 272 |  |  |  | 0 (logic_failures); >= 200 (logic_checks) | logic | logic |
 | unknown outputs in the Icarus reset test, six runs, every clk_w and PCLK edge (run CI-d61581e; edge checks by hand, 2026-12-21, `python3 bench/logic.py`) | 0 (37,320 edge checks; 6 on the RTL before the repair) | | | | 0 (logic_reset_unknown) | logic | logic |
 | clk_w's read of the holding registers after the last load / before the next; the shortest hop of the reset's release from CKW into a CKR domain (ps, the lane's clocks at tt) | 1001.5 / 755.5; 158.7 | | | | read >= 750 / 250, hop >= 150 (the logic bench's own checks) | logic | logic |
-| the logic's flow, from the final database with a 5 % derate: worst setup slack at the slow / fast library corner (ps) | +12.9 / +62.4 |  |  |  | >= 0 (flow_setup_slack, flow_setup_slack_fast) | layout | flow |
-| the logic's flow: worst hold slack at the fast / slow library corner (ps); the fast corner's hold after the clock tree, where the flow would stop below zero (design review Q1) | +7.4 / +32.5; +10.0 |  |  |  | >= 0 (flow_hold_slack, flow_hold_slack_slow) | layout | flow |
-| the logic's flow: the detailed router's violations; cells; cell / core area (um2); CPU-s and minutes (eight threads beside the other benches) | 0; 31,693; 4,163 / 7,872; 5,623 and 1383.7 s (budget 4,500 and 25 minutes: pending budget_flow_cpu) |  |  |  |  | 0 (flow_drc) | layout | flow |
+| the logic's flow, from the final database with a 5 % derate: worst setup slack at the slow / fast library corner (ps) | +12.0 / +50.5 |  |  |  | >= 0 (flow_setup_slack, flow_setup_slack_fast) | layout | flow |
+| the logic's flow: worst hold slack at the fast / slow library corner (ps); the fast corner's hold after the clock tree, where the flow would stop below zero (design review Q1) | +6.6 / +39.2; +10.1 |  |  |  | >= 0 (flow_hold_slack, flow_hold_slack_slow) | layout | flow |
+| the logic's flow: the detailed router's violations; cells; cell / core area (um2); CPU-s and minutes (eight threads beside the other benches) | 0; 31,688; 4,163 / 7,872; 6,912 and 1698.7 s (budget 4,500 and 25 minutes: pending budget_flow_cpu) |  |  |  |  | 0 (flow_drc) | layout | flow |
+| the logic's flow: the decisions' paths alone (from the D ports, input delay 75 / 20 ps after CKRk's rise), worst setup slack at the slow / fast library corner; worst hold slack at the slow / fast (ps; by hand, 2026-12-23, OpenSTA's find_timing_paths on run CI-4812888's final database with the 5 % derate, each corner alone) | +69.3 / +50.5; +39.2 / +87.5 |  |  |  | >= 0 (inside flow_setup_slack and the other three rows) | layout | flow, by hand |
 | the logic's flow: points of the routed netlist that differ from the synthesised one (the own check in place of LVS; note "Flow: the netlists' equivalence in place of LVS") | 0 of 18,733 |  |  |  | 0 (flow_equiv) | layout | flow |
 | the logic's cells after synthesis (Yosys, generic, the logic bench; note "logic: the nearer code") | 21,351 |  |  |  | - | logic | logic |
 | Sdd21 loss at 8 GHz (dB); FEXT A / B (dB) | 14.27; -29.57 / -29.57 |  |  |  | 14.0..14.5; -30..-29 | bench model | channel |
