@@ -34,7 +34,7 @@ stands in the pending list, `signoff/pending`.
 
 ## Results
 
-Run **CI-4812888** (`bash .ci/run` on a clean clone of commit 4812888, 2026-12-23 17:42-18:49, empty HOME: 392 tests passed, 3977 s and 477.9 CPU-minutes against 45 minutes and 345) ended **SIGNOFF OPEN**, exit 0: 32 of 35 specification items and 4 of 5 planted faults passed, and every failing item (offset_trimmed, offset_trimmed_2x, flash_thresholds, and the offset fault, which cannot be judged while its row fails) stands in `signoff/pending`. Its commit changes one constraint after run CI-b3cf160 (clean clone of commit b3cf160, 3422 s and 406.7 CPU-minutes): the logic's SDC gives the decisions D a maximum input delay of 75 ps after CKRk's rise, from the lane's retime margin (flow/rx_logic.sdc, section "ports"). The datasheet, generated from run CI-4812888, holds every figure of run CI-b3cf160 unchanged but the flow's, its planted fault's (-20.8 ps against -20.9) and the CPU and wall times. Run **CI-691b7bb** (the same on a clean clone of commit 691b7bb, whose one commit after 4812888 changes the README, the datasheet and the pending list's text only: 392 tests passed, 3886 s and 462.4 CPU-minutes, SIGNOFF OPEN, exit 0) printed every figure equal to run CI-4812888's but CPU and wall times; the datasheet is generated from it. The table gives the design's figures from run CI-4812888 unless a row names another.
+Run **CI-4812888** (`bash .ci/run` on a clean clone of commit 4812888, 2026-12-23 17:42-18:49, empty HOME: 392 tests passed, 3977 s and 477.9 CPU-minutes against 45 minutes and 345) ended **SIGNOFF OPEN**, exit 0: 32 of 35 specification items and 4 of 5 planted faults passed, and every failing item (offset_trimmed, offset_trimmed_2x, flash_thresholds, and the offset fault, which cannot be judged while its row fails) stands in `signoff/pending`. Its commit changes one constraint after run CI-b3cf160 (clean clone of commit b3cf160, 3422 s and 406.7 CPU-minutes): the logic's SDC gives the decisions D a maximum input delay of 75 ps after CKRk's rise, from the lane's retime margin (flow/rx_logic.sdc, section "ports"). Run CI-4812888 printed every figure of run CI-b3cf160 unchanged but the flow's, its planted fault's (-20.8 ps against -20.9) and the CPU and wall times. Run **CI-691b7bb** (the same on a clean clone of commit 691b7bb, whose one commit after 4812888 changes the README, the datasheet and the pending list's text only: 392 tests passed, 3886 s and 462.4 CPU-minutes, SIGNOFF OPEN, exit 0) printed every figure equal to run CI-4812888's but CPU and wall times; the datasheet is generated from it. The table gives the design's figures from run CI-4812888 unless a row names another.
 
 *schematic* = transistor netlists before layout (nothing analog is drawn on
 this kit); *model* = the NumPy statistical model; *bench model* = the channel and transmitter; *logic* = the
